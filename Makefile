@@ -1,0 +1,94 @@
+# ---------------------------------------------------------------------------
+# Makefile  nodelle characterisation flow
+# ---------------------------------------------------------------------------
+SHELL := /bin/bash
+
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it must name the folder that holds sky130A)
+endif
+
+# kit
+KIT       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+KIT_LIB   := $(KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_LEF   := $(KIT)/lef/sky130_fd_sc_hd.lef
+KIT_SPICE := $(KIT)/spice/sky130_fd_sc_hd.spice
+MODELS    := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+
+# cells
+PLAIN_CELLS     := sky130_fd_sc_hd__dlxtn_2
+EXTRACTED_CELLS := sky130_fd_sc_hd__dlclkp_2
+CELLS           := $(PLAIN_CELLS) $(EXTRACTED_CELLS)
+DESCRIPTIONS    := $(foreach cell,$(CELLS),cells/$(cell).toml)
+LIBRARY         := nodelle_tt_025C_1v80
+
+# tools
+BUILD   := build
+NODELLE := $(BUILD)/cmake/nodelle
+TESTS   := $(BUILD)/cmake/nodelle_tests
+JOBS    ?= $(shell nproc)
+COMMIT  := $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
+
+export CCACHE_BASEDIR := $(CURDIR)
+export CCACHE_DIR     ?= $(CURDIR)/$(BUILD)/ccache
+
+.PHONY: all deps nodelle corner netlists cells lib test check-pending signoff commit-lib clean
+.DELETE_ON_ERROR:
+
+all: lib
+
+# ---------------------------------------------------------------------------
+# set-up and build
+# ---------------------------------------------------------------------------
+deps:
+	scripts/install-deps
+
+# A copied tree keeps the original's CMake cache, which names the original
+# folder, so the build folder is made anew there.
+nodelle: deps
+	@if [ -f $(BUILD)/cmake/CMakeCache.txt ] && \
+	    ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' $(BUILD)/cmake/CMakeCache.txt; then \
+	    rm -rf $(BUILD)/cmake; fi
+	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build $(BUILD)/cmake -j $(JOBS)
+
+# ---------------------------------------------------------------------------
+# flow
+# ---------------------------------------------------------------------------
+corner: nodelle
+	$(NODELLE) corner --name tt --liberty $(KIT_LIB) --lef $(KIT_LEF) \
+	    --out $(BUILD)/corner/tt.json $(DESCRIPTIONS)
+
+netlists: nodelle
+	@mkdir -p $(BUILD)/netlists
+	$(foreach cell,$(PLAIN_CELLS),$(NODELLE) netlist --spice $(KIT_SPICE) --cell $(cell) \
+	    --out $(BUILD)/netlists/$(cell).spice &&) true
+	signoff extract signoff/nodelle.toml $(EXTRACTED_CELLS)
+
+cells: corner netlists
+	$(NODELLE) characterise --corner $(BUILD)/corner/tt.json --models $(MODELS) --section tt \
+	    --workers $(JOBS) --command "make cells" --commit $(COMMIT) $(DESCRIPTIONS)
+
+lib: cells
+	$(NODELLE) merge --name $(LIBRARY) --out $(BUILD)/lib/tt/$(LIBRARY).lib \
+	    --command "make lib" --commit $(COMMIT) $(foreach cell,$(CELLS),$(BUILD)/cells/$(cell)/tt.lib)
+	$(NODELLE) pending --list signoff/pending $(foreach cell,$(CELLS),$(BUILD)/cells/$(cell)/tt.json)
+
+# committed copies that [[rebuilt]] holds to the ones CI builds
+commit-lib: lib
+	@mkdir -p lib/tt
+	$(foreach cell,$(CELLS),cp $(BUILD)/cells/$(cell)/tt.lib lib/tt/$(cell).lib &&) true
+
+# ---------------------------------------------------------------------------
+# checks
+# ---------------------------------------------------------------------------
+test: nodelle
+	cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)
+
+check-pending: nodelle
+	$(NODELLE) pending --list signoff/pending $(foreach cell,$(CELLS),$(BUILD)/cells/$(cell)/tt.json)
+
+signoff:
+	signoff run signoff/nodelle.toml
+
+clean:
+	rm -rf $(BUILD)

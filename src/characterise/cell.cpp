@@ -1,0 +1,276 @@
+// ---------------------------------------------------------------------------
+// cell.cpp  characterisation of whole cells with table refinement
+// ---------------------------------------------------------------------------
+#include "characterise/cell.h"
+
+#include <memory>
+
+#include <fmt/format.h>
+
+#include "characterise/delay.h"
+
+namespace nodelle {
+
+namespace {
+
+const std::vector<std::string> delay_tables = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+
+struct ArcWork {
+    std::size_t cell = 0;
+    std::size_t arc = 0;
+    std::unique_ptr<ArcRefiner> refiner;
+    // per point, per state, the measured values
+    std::map<GridPoint, std::vector<std::map<std::string, double>>> states;
+    ArcResult result;
+};
+
+struct Pending {
+    std::size_t work = 0;
+    std::size_t state = 0;
+    std::vector<GridPoint> points;
+    DelaySweep sweep;
+};
+
+// Worst over the states that measured each table, and which state that was
+PointTables combine(const std::vector<std::map<std::string, double>>& per_state,
+                    std::map<std::string, std::size_t>* chosen)
+{
+    PointTables combined;
+    for (const auto& name : delay_tables) {
+        std::vector<double> values;
+        std::vector<std::size_t> owners;
+        for (std::size_t state = 0; state < per_state.size(); ++state) {
+            auto found = per_state[state].find(name);
+            if (found != per_state[state].end()) {
+                values.push_back(found->second);
+                owners.push_back(state);
+            }
+        }
+        const auto [value, index] = slowest(values);
+        combined[name] = value;
+        if (chosen)
+            (*chosen)[name] = owners[index];
+    }
+    return combined;
+}
+
+void run_sweeps(std::vector<Pending>& pending, std::vector<ArcWork>& work, const std::vector<CellSetup>& cells,
+                const Corner& corner, Runner& runner, std::vector<CellResult>& results)
+{
+    if (pending.empty())
+        return;
+    std::vector<Job> jobs;
+    for (const auto& item : pending)
+        jobs.push_back(item.sweep.job);
+    const auto outputs = runner.run(jobs);
+
+    std::vector<Pending> retries;
+    for (std::size_t index = 0; index < pending.size(); ++index) {
+        auto& item = pending[index];
+        auto& arc_work = work[item.work];
+        const auto& setup = cells[arc_work.cell];
+        const auto outcomes = read_delay_sweep(item.sweep, outputs[index], corner, setup.setting.vdd);
+        results[arc_work.cell].model_loads += 1;
+        arc_work.result.sweeps += 1;
+        arc_work.result.transients += item.points.size();
+
+        Pending retry{item.work, item.state, {}, {}};
+        std::vector<SweepPoint> retry_points;
+        for (std::size_t point = 0; point < outcomes.size(); ++point) {
+            if (!outcomes[point].settled) {
+                // one more run with twice the spacing, then it is an error
+                if (item.sweep.points[point].spacing > 1.0)
+                    throw RunError(fmt::format("{}: point {} (slew {} load {}) does not settle: {}",
+                                               item.sweep.job.name, point, item.sweep.points[point].slew,
+                                               item.sweep.points[point].load, outcomes[point].unsettled));
+                retry.points.push_back(item.points[point]);
+                auto again = item.sweep.points[point];
+                again.spacing = 2.0;
+                retry_points.push_back(again);
+                continue;
+            }
+            auto& slot = arc_work.states[item.points[point]];
+            slot.resize(setup.description.arcs[arc_work.arc].states.size());
+            slot[item.state] = outcomes[point].values;
+        }
+        if (!retry.points.empty()) {
+            const auto& description = setup.description;
+            const auto& arc = description.arcs[arc_work.arc];
+            retry.sweep = make_delay_sweep(description, arc, arc.states[item.state], corner, setup.setting,
+                                           setup.ports, retry_points);
+            retries.push_back(std::move(retry));
+        }
+    }
+    run_sweeps(retries, work, cells, corner, runner, results);
+}
+
+}  // namespace
+
+std::vector<CellResult> characterise(const std::vector<CellSetup>& cells, const Corner& corner, Runner& runner,
+                                     const RefineLimits& limits)
+{
+    std::vector<CellResult> results(cells.size());
+    std::vector<ArcWork> work;
+
+    // kit grids
+    for (std::size_t c = 0; c < cells.size(); ++c) {
+        const auto& description = cells[c].description;
+        auto found = corner.cells.find(description.name);
+        if (found == corner.cells.end())
+            throw DescriptionError(fmt::format("the corner file has no cell {}", description.name));
+        results[c].description = description;
+        results[c].area = found->second.area;
+        for (std::size_t a = 0; a < description.arcs.size(); ++a) {
+            const auto& arc = description.arcs[a];
+            const auto& kit_arc = find_kit_arc(found->second, arc.pin, arc.related_pin, arc.timing_type);
+            auto table = kit_arc.tables.find("cell_rise");
+            if (table == kit_arc.tables.end())
+                throw DescriptionError(fmt::format("{} {}: the kit arc has no cell_rise index", description.name,
+                                                   arc.name));
+            ArcWork item;
+            item.cell = c;
+            item.arc = a;
+            item.refiner = std::make_unique<ArcRefiner>(table->second.index_1, table->second.index_2,
+                                                        delay_tables, limits);
+            item.result.arc = arc;
+            work.push_back(std::move(item));
+        }
+    }
+
+    // capacitance, alongside the first delay sweeps
+    std::vector<CapacitanceSweep> capacitance_sweeps;
+    std::vector<Job> capacitance_jobs;
+    for (const auto& setup : cells) {
+        capacitance_sweeps.push_back(make_capacitance_sweep(setup.description, corner, setup.setting, setup.ports));
+        capacitance_jobs.push_back(capacitance_sweeps.back().job);
+    }
+    const auto capacitance_outputs = runner.run(capacitance_jobs);
+    for (std::size_t c = 0; c < cells.size(); ++c) {
+        results[c].capacitance = read_capacitance_sweep(capacitance_sweeps[c], capacitance_outputs[c], corner,
+                                                        cells[c].setting.vdd);
+        results[c].model_loads += 1;
+    }
+
+    // refinement rounds, every arc and state in one batch
+    bool first_batch = true;
+    while (true) {
+        std::vector<Pending> pending;
+        for (std::size_t w = 0; w < work.size(); ++w) {
+            auto& item = work[w];
+            if (item.refiner->done())
+                continue;
+            const auto points = item.refiner->needed();
+            if (points.empty())
+                continue;
+            const auto& setup = cells[item.cell];
+            const auto& arc = setup.description.arcs[item.arc];
+            std::vector<SweepPoint> sweep_points;
+            for (const auto& [slew, load] : points)
+                sweep_points.push_back({slew, load, 1.0});
+            for (std::size_t s = 0; s < arc.states.size(); ++s)
+                pending.push_back({w, s, points,
+                                   make_delay_sweep(setup.description, arc, arc.states[s], corner, setup.setting,
+                                                    setup.ports, sweep_points)});
+        }
+        if (pending.empty()) {
+            bool all_done = true;
+            for (auto& item : work) {
+                if (!item.refiner->done()) {
+                    item.refiner->advance();
+                    all_done = false;
+                }
+            }
+            if (all_done)
+                break;
+            continue;
+        }
+
+        run_sweeps(pending, work, cells, corner, runner, results);
+        for (auto& item : work) {
+            if (item.refiner->done())
+                continue;
+            for (const auto& point : item.refiner->needed()) {
+                const auto& per_state = item.states.at(point);
+                item.refiner->supply(point, combine(per_state, nullptr));
+            }
+            if (first_batch)
+                item.result.kit_grid_transients = item.result.transients;
+            item.refiner->advance();
+        }
+        first_batch = false;
+    }
+
+    // tables and the slowest state of each
+    for (auto& item : work) {
+        auto& result = item.result;
+        const auto& refiner = *item.refiner;
+        result.passed = refiner.passed();
+        result.rounds = refiner.rounds();
+        result.worst_error = refiner.worst_error();
+        result.worst_where = refiner.worst_where();
+        result.index_1 = refiner.index_1();
+        result.index_2 = refiner.index_2();
+        for (const auto& name : delay_tables)
+            result.tables[name] = refiner.table(name);
+
+        std::map<std::string, std::map<std::size_t, std::size_t>> counts;
+        for (double x : result.index_1) {
+            for (double y : result.index_2) {
+                std::map<std::string, std::size_t> chosen;
+                combine(item.states.at({x, y}), &chosen);
+                for (const auto& [name, state] : chosen)
+                    counts[name][state] += 1;
+            }
+        }
+        const auto& states = cells[item.cell].description.arcs[item.arc].states;
+        for (const auto& [name, tally] : counts) {
+            std::size_t best = tally.begin()->first;
+            for (const auto& [state, count] : tally)
+                if (count > tally.at(best))
+                    best = state;
+            result.slowest_state[name] = states[best].name;
+            result.slowest_count[name] = tally.at(best);
+        }
+        results[item.cell].arcs.push_back(result);
+    }
+    return results;
+}
+
+}  // namespace nodelle
+
+namespace nodelle {
+
+nlohmann::json to_json(const CellResult& result)
+{
+    nlohmann::json json;
+    json["cell"] = result.description.name;
+    json["area"] = result.area;
+    json["model_loads"] = result.model_loads;
+    for (const auto& [pin, capacitance] : result.capacitance)
+        json["capacitance"][pin] = {{"rise", capacitance.rise}, {"fall", capacitance.fall}};
+    json["arcs"] = nlohmann::json::array();
+    for (const auto& arc : result.arcs) {
+        nlohmann::json item;
+        item["name"] = arc.arc.name;
+        item["pin"] = arc.arc.pin;
+        item["related_pin"] = arc.arc.related_pin;
+        item["timing_type"] = arc.arc.timing_type;
+        item["passed"] = arc.passed;
+        item["rounds"] = arc.rounds;
+        item["sweeps"] = arc.sweeps;
+        item["kit_grid_transients"] = arc.kit_grid_transients;
+        item["transients"] = arc.transients;
+        item["worst_error"] = arc.worst_error;
+        item["worst_where"] = arc.worst_where;
+        item["index_1"] = arc.index_1;
+        item["index_2"] = arc.index_2;
+        for (const auto& [name, table] : arc.tables)
+            item["tables"][name] = table.values;
+        for (const auto& [name, state] : arc.slowest_state)
+            item["slowest_state"][name] = state;
+        json["arcs"].push_back(item);
+    }
+    return json;
+}
+
+}  // namespace nodelle

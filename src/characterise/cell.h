@@ -1,0 +1,58 @@
+// ---------------------------------------------------------------------------
+// cell.h  characterisation of whole cells with table refinement
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include <nlohmann/json.hpp>
+
+#include "characterise/capacitance.h"
+#include "characterise/description.h"
+#include "characterise/refine.h"
+#include "characterise/table.h"
+#include "corner/corner.h"
+#include "spice/deck.h"
+#include "spice/runner.h"
+
+namespace nodelle {
+
+struct ArcResult {
+    ArcDescription arc;
+    std::vector<double> index_1;
+    std::vector<double> index_2;
+    std::map<std::string, Table> tables;               // cell_rise, cell_fall, rise_transition, fall_transition
+    std::map<std::string, std::string> slowest_state;  // per table, the state slowest at most points
+    std::map<std::string, std::size_t> slowest_count;  // points at which that state was slowest
+    std::size_t kit_grid_transients = 0;               // grid and centres of the kit grid, every state
+    std::size_t transients = 0;                        // all, every state
+    std::size_t sweeps = 0;
+    int rounds = 0;
+    bool passed = false;
+    double worst_error = 0.0;                          // worst centre error of the last round, relative
+    std::string worst_where;
+};
+
+struct CellResult {
+    CellDescription description;
+    double area = 0.0;
+    std::vector<ArcResult> arcs;
+    std::map<std::string, PinCapacitance> capacitance;
+    std::size_t model_loads = 0;                       // one a sweep deck
+};
+
+struct CellSetup {
+    CellDescription description;
+    SimulationSetting setting;
+    std::vector<std::string> ports;
+};
+
+// Characterises every cell, sharing the runner's workers among all sweeps
+std::vector<CellResult> characterise(const std::vector<CellSetup>& cells, const Corner& corner,
+                                     Runner& runner, const RefineLimits& limits);
+
+nlohmann::json to_json(const CellResult& result);
+
+}  // namespace nodelle

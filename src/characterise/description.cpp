@@ -1,0 +1,328 @@
+// ---------------------------------------------------------------------------
+// description.cpp  cell descriptions from cells/CELL.toml
+// ---------------------------------------------------------------------------
+#include "characterise/description.h"
+
+#include <algorithm>
+#include <fstream>
+#include <set>
+#include <sstream>
+
+#include <fmt/format.h>
+#include <toml++/toml.hpp>
+
+namespace nodelle {
+
+namespace {
+
+std::string need_string(const toml::table& table, const std::string& key, const std::string& where)
+{
+    auto value = table[key].value<std::string>();
+    if (!value || value->empty())
+        throw DescriptionError(fmt::format("{}: '{}' is missing or not a string", where, key));
+    return *value;
+}
+
+std::string get_string(const toml::table& table, const std::string& key)
+{
+    return table[key].value_or(std::string());
+}
+
+int need_level(const toml::node_view<const toml::node>& node, const std::string& where)
+{
+    auto value = node.value<int64_t>();
+    if (!value || (*value != 0 && *value != 1))
+        throw DescriptionError(fmt::format("{}: a level must be 0 or 1", where));
+    return static_cast<int>(*value);
+}
+
+std::map<std::string, std::string> string_map(const toml::table& table, const std::string& where)
+{
+    std::map<std::string, std::string> result;
+    for (const auto& [key, node] : table) {
+        if (auto text = node.value<std::string>())
+            result[std::string(key.str())] = *text;
+        else if (auto array = node.as_array()) {
+            std::string joined;
+            for (const auto& item : *array) {
+                auto text_item = item.value<std::string>();
+                if (!text_item)
+                    throw DescriptionError(fmt::format("{}: '{}' must hold strings", where, key.str()));
+                joined += (joined.empty() ? "" : ",") + *text_item;
+            }
+            result[std::string(key.str())] = joined;
+        } else {
+            throw DescriptionError(fmt::format("{}: '{}' must be a string", where, key.str()));
+        }
+    }
+    return result;
+}
+
+std::map<std::string, int> level_map(const toml::table& table, const std::string& where)
+{
+    std::map<std::string, int> result;
+    for (const auto& [key, node] : table) {
+        auto value = node.value<int64_t>();
+        if (!value || (*value != 0 && *value != 1))
+            throw DescriptionError(fmt::format("{}: '{}' must be 0 or 1", where, key.str()));
+        result[std::string(key.str())] = static_cast<int>(*value);
+    }
+    return result;
+}
+
+void check_keys(const toml::table& table, const std::set<std::string>& allowed, const std::string& where)
+{
+    for (const auto& [key, node] : table) {
+        (void)node;
+        if (!allowed.count(std::string(key.str())))
+            throw DescriptionError(fmt::format("{}: unknown key '{}'", where, key.str()));
+    }
+}
+
+const toml::array& need_array(const toml::table& table, const std::string& key, const std::string& where)
+{
+    auto array = table[key].as_array();
+    if (!array || array->empty())
+        throw DescriptionError(fmt::format("{}: '{}' is missing or empty", where, key));
+    return *array;
+}
+
+const toml::table& as_table(const toml::node& node, const std::string& where)
+{
+    auto table = node.as_table();
+    if (!table)
+        throw DescriptionError(fmt::format("{}: expected a table", where));
+    return *table;
+}
+
+double need_positive(const toml::table& table, const std::string& key, const std::string& where)
+{
+    auto value = table[key].value<double>();
+    if (!value || !(*value > 0.0))
+        throw DescriptionError(fmt::format("{}: '{}' must be a positive number", where, key));
+    return *value;
+}
+
+// Each state must start with every input given, and each measured event
+// must move the output
+void check_state(const CellDescription& cell, const ArcDescription& arc, const SideState& state,
+                 const std::string& where)
+{
+    for (const auto& input : cell.inputs())
+        if (!state.start.count(input))
+            throw DescriptionError(fmt::format("{}: start has no level for input {}", where, input));
+    if (!state.start.count(arc.pin))
+        throw DescriptionError(fmt::format("{}: start has no level for output {}", where, arc.pin));
+    for (const auto& [pin, level] : state.start) {
+        (void)level;
+        const auto& description = cell.pin(pin);
+        if (description.direction != "input" && pin != arc.pin)
+            throw DescriptionError(fmt::format("{}: start names {}, which is not an input", where, pin));
+    }
+
+    auto levels = state.start;
+    for (std::size_t i = 0; i < state.events.size(); ++i) {
+        const auto& event = state.events[i];
+        const auto event_where = fmt::format("{} event {}", where, i + 1);
+        if (cell.pin(event.pin).direction != "input")
+            throw DescriptionError(fmt::format("{}: {} is not an input", event_where, event.pin));
+        if (levels[event.pin] == event.to)
+            throw DescriptionError(fmt::format("{}: {} is already at {}", event_where, event.pin, event.to));
+        if (event.measure) {
+            if (event.pin != arc.related_pin)
+                throw DescriptionError(fmt::format("{}: a measured edge must be on {}", event_where,
+                                                   arc.related_pin));
+            if (event.output == levels[arc.pin])
+                throw DescriptionError(fmt::format("{}: the measured edge leaves {} at {}", event_where,
+                                                   arc.pin, event.output));
+        }
+        levels[event.pin] = event.to;
+        levels[arc.pin] = event.output;
+    }
+}
+
+}  // namespace
+
+const PinDescription& CellDescription::pin(const std::string& pin_name) const
+{
+    for (const auto& item : pins)
+        if (item.name == pin_name)
+            return item;
+    throw DescriptionError(fmt::format("cell {} has no pin {}", name, pin_name));
+}
+
+std::vector<std::string> CellDescription::inputs() const
+{
+    std::vector<std::string> result;
+    for (const auto& item : pins)
+        if (item.direction == "input")
+            result.push_back(item.name);
+    return result;
+}
+
+CellDescription parse_description(const std::string& text, const std::string& file_name)
+{
+    toml::table root;
+    try {
+        root = toml::parse(text, file_name);
+    } catch (const toml::parse_error& error) {
+        throw DescriptionError(fmt::format("{}:{}: {}", file_name, error.source().begin.line,
+                                           error.description()));
+    }
+
+    check_keys(root, {"name", "netlist", "side_slew", "capacitance_slew", "pin", "pg_pin", "cell_attributes",
+                      "latch", "statetable", "arc", "capacitance"}, file_name);
+
+    CellDescription cell;
+    cell.name = need_string(root, "name", file_name);
+    cell.netlist = need_string(root, "netlist", file_name);
+    if (cell.netlist != "kit" && cell.netlist != "extracted")
+        throw DescriptionError(fmt::format("{}: netlist must be kit or extracted", file_name));
+    cell.side_slew = need_positive(root, "side_slew", file_name);
+    cell.capacitance_slew = need_positive(root, "capacitance_slew", file_name);
+
+    // pins
+    for (const auto& node : need_array(root, "pin", file_name)) {
+        const auto& table = as_table(node, file_name + " pin");
+        PinDescription pin;
+        pin.name = need_string(table, "name", file_name + " pin");
+        const auto where = fmt::format("{} pin {}", file_name, pin.name);
+        check_keys(table, {"name", "direction", "clock", "function", "state_function", "internal_node", "attributes"},
+                   where);
+        pin.direction = need_string(table, "direction", where);
+        if (pin.direction != "input" && pin.direction != "output" && pin.direction != "internal")
+            throw DescriptionError(fmt::format("{}: direction '{}' is not input, output or internal",
+                                               where, pin.direction));
+        pin.clock = table["clock"].value_or(false);
+        pin.function = get_string(table, "function");
+        pin.state_function = get_string(table, "state_function");
+        pin.internal_node = get_string(table, "internal_node");
+        if (auto attributes = table["attributes"].as_table())
+            pin.attributes = string_map(*attributes, where);
+        cell.pins.push_back(pin);
+    }
+
+    for (const auto& node : need_array(root, "pg_pin", file_name)) {
+        const auto& table = as_table(node, file_name + " pg_pin");
+        PgPinDescription pg;
+        pg.name = need_string(table, "name", file_name + " pg_pin");
+        const auto where = fmt::format("{} pg_pin {}", file_name, pg.name);
+        check_keys(table, {"name", "pg_type", "voltage_name", "related_bias_pin", "physical_connection"}, where);
+        pg.pg_type = need_string(table, "pg_type", where);
+        pg.voltage_name = need_string(table, "voltage_name", where);
+        pg.related_bias_pin = get_string(table, "related_bias_pin");
+        pg.physical_connection = get_string(table, "physical_connection");
+        cell.pg_pins.push_back(pg);
+    }
+
+    if (auto attributes = root["cell_attributes"].as_table())
+        cell.cell_attributes = string_map(*attributes, file_name + " cell_attributes");
+    if (auto latch = root["latch"].as_table())
+        cell.latch = string_map(*latch, file_name + " latch");
+    if (auto statetable = root["statetable"].as_table())
+        cell.statetable = string_map(*statetable, file_name + " statetable");
+
+    // arcs and their side states
+    for (const auto& node : need_array(root, "arc", file_name)) {
+        const auto& table = as_table(node, file_name + " arc");
+        ArcDescription arc;
+        arc.name = need_string(table, "name", file_name + " arc");
+        const auto where = fmt::format("{} arc {}", file_name, arc.name);
+        check_keys(table, {"name", "pin", "related_pin", "timing_type", "timing_sense", "when", "state"}, where);
+        arc.pin = need_string(table, "pin", where);
+        arc.related_pin = need_string(table, "related_pin", where);
+        arc.timing_type = need_string(table, "timing_type", where);
+        arc.timing_sense = get_string(table, "timing_sense");
+        arc.when = get_string(table, "when");
+        if (cell.pin(arc.pin).direction != "output")
+            throw DescriptionError(fmt::format("{}: {} is not an output", where, arc.pin));
+        if (cell.pin(arc.related_pin).direction != "input")
+            throw DescriptionError(fmt::format("{}: {} is not an input", where, arc.related_pin));
+
+        bool measures_rise = false;
+        bool measures_fall = false;
+        for (const auto& state_node : need_array(table, "state", where)) {
+            const auto& state_table = as_table(state_node, where + " state");
+            SideState state;
+            state.name = need_string(state_table, "name", where + " state");
+            const auto state_where = fmt::format("{} state '{}'", where, state.name);
+            check_keys(state_table, {"name", "start", "events"}, state_where);
+            auto start = state_table["start"].as_table();
+            if (!start)
+                throw DescriptionError(fmt::format("{}: 'start' is missing", state_where));
+            state.start = level_map(*start, state_where + " start");
+
+            for (const auto& event_node : need_array(state_table, "events", state_where)) {
+                const auto& event_table = as_table(event_node, state_where + " event");
+                Event event;
+                event.pin = need_string(event_table, "pin", state_where + " event");
+                event.to = need_level(event_table["to"], state_where + " event 'to'");
+                if (!event_table.contains(arc.pin))
+                    throw DescriptionError(fmt::format("{}: an event gives no level for {}",
+                                                       state_where, arc.pin));
+                event.output = need_level(event_table[arc.pin], state_where + " event output");
+                event.measure = event_table["measure"].value_or(false);
+                for (const auto& [key, value] : event_table) {
+                    (void)value;
+                    const std::string name(key.str());
+                    if (name != "pin" && name != "to" && name != "measure" && name != arc.pin)
+                        throw DescriptionError(fmt::format("{}: unknown event key '{}'", state_where, name));
+                }
+                state.events.push_back(event);
+            }
+            check_state(cell, arc, state, state_where);
+
+            int level = state.start.at(arc.pin);
+            for (const auto& event : state.events) {
+                if (event.measure) {
+                    measures_rise |= event.output == 1 && level == 0;
+                    measures_fall |= event.output == 0 && level == 1;
+                }
+                level = event.output;
+            }
+            arc.states.push_back(state);
+        }
+        if (!measures_rise || !measures_fall)
+            throw DescriptionError(fmt::format("{}: the states must measure both a rising and a falling {}",
+                                               where, arc.pin));
+        cell.arcs.push_back(arc);
+    }
+
+    // capacitance states
+    if (auto array = root["capacitance"].as_array()) {
+        for (const auto& node : *array) {
+            const auto& table = as_table(node, file_name + " capacitance");
+            CapacitanceDescription capacitance;
+            capacitance.pin = need_string(table, "pin", file_name + " capacitance");
+            const auto where = fmt::format("{} capacitance {}", file_name, capacitance.pin);
+            check_keys(table, {"pin", "hold"}, where);
+            if (cell.pin(capacitance.pin).direction != "input")
+                throw DescriptionError(fmt::format("{}: not an input", where));
+            if (auto hold = table["hold"].as_table())
+                capacitance.hold = level_map(*hold, where + " hold");
+            for (const auto& input : cell.inputs())
+                if (input != capacitance.pin && !capacitance.hold.count(input))
+                    throw DescriptionError(fmt::format("{}: hold has no level for {}", where, input));
+            cell.capacitances.push_back(capacitance);
+        }
+    }
+    for (const auto& input : cell.inputs()) {
+        auto found = std::find_if(cell.capacitances.begin(), cell.capacitances.end(),
+                                  [&](const auto& item) { return item.pin == input; });
+        if (found == cell.capacitances.end())
+            throw DescriptionError(fmt::format("{}: input {} has no capacitance entry", file_name, input));
+    }
+    return cell;
+}
+
+CellDescription load_description(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw DescriptionError(fmt::format("cannot read cell description {}", path));
+    std::stringstream text;
+    text << file.rdbuf();
+    return parse_description(text.str(), path);
+}
+
+}  // namespace nodelle

@@ -1,0 +1,86 @@
+// ---------------------------------------------------------------------------
+// description.h  cell descriptions from cells/CELL.toml
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <optional>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace nodelle {
+
+class DescriptionError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+struct PinDescription {
+    std::string name;
+    std::string direction;              // input, output, internal
+    bool clock = false;
+    std::string function;               // output function
+    std::string state_function;         // clock gate output
+    std::string internal_node;          // internal pin
+    std::map<std::string, std::string> attributes;   // clock_gate_*_pin and the like
+};
+
+struct PgPinDescription {
+    std::string name;
+    std::string pg_type;
+    std::string voltage_name;
+    std::string related_bias_pin;
+    std::string physical_connection;
+};
+
+// One input edge of a state's sequence and the output level that must follow
+struct Event {
+    std::string pin;
+    int to = 0;
+    int output = 0;
+    bool measure = false;
+};
+
+struct SideState {
+    std::string name;
+    std::map<std::string, int> start;   // every input, and the output's level
+    std::vector<Event> events;
+};
+
+struct ArcDescription {
+    std::string name;
+    std::string pin;
+    std::string related_pin;
+    std::string timing_type;
+    std::string timing_sense;
+    std::string when;
+    std::vector<SideState> states;
+};
+
+struct CapacitanceDescription {
+    std::string pin;
+    std::map<std::string, int> hold;    // the other inputs
+};
+
+struct CellDescription {
+    std::string name;
+    std::string netlist;                // "kit" or "extracted"
+    std::vector<PinDescription> pins;
+    std::vector<PgPinDescription> pg_pins;
+    std::map<std::string, std::string> cell_attributes;   // e.g. clock_gating_integrated_cell
+    std::optional<std::map<std::string, std::string>> latch;   // variables, data_in, enable
+    std::optional<std::map<std::string, std::string>> statetable;  // inputs, state, table
+    std::vector<ArcDescription> arcs;
+    std::vector<CapacitanceDescription> capacitances;
+    double side_slew = 0.0;             // library slew of pins other than the related one
+    double capacitance_slew = 0.0;
+
+    const PinDescription& pin(const std::string& name) const;
+    std::vector<std::string> inputs() const;
+};
+
+CellDescription parse_description(const std::string& text, const std::string& file_name);
+CellDescription load_description(const std::string& path);
+
+}  // namespace nodelle

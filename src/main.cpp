@@ -1,0 +1,278 @@
+// ---------------------------------------------------------------------------
+// main.cpp  nodelle command line
+// ---------------------------------------------------------------------------
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <thread>
+
+#include <CLI/CLI.hpp>
+#include <fmt/format.h>
+#include <nlohmann/json.hpp>
+
+#include "characterise/cell.h"
+#include "characterise/description.h"
+#include "corner/corner.h"
+#include "liberty/liberty.h"
+#include "liberty/merge.h"
+#include "liberty/writer.h"
+#include "netlist/netlist.h"
+#include "report/pending.h"
+#include "spice/cache.h"
+#include "spice/deck.h"
+#include "spice/runner.h"
+
+namespace fs = std::filesystem;
+using namespace nodelle;
+
+namespace {
+
+void write_file(const std::string& path, const std::string& text)
+{
+    const auto parent = fs::path(path).parent_path();
+    if (!parent.empty())
+        fs::create_directories(parent);
+    const auto temporary = path + ".tmp";
+    {
+        std::ofstream file(temporary);
+        if (!file)
+            throw std::runtime_error(fmt::format("cannot write {}", path));
+        file << text;
+        if (!file)
+            throw std::runtime_error(fmt::format("cannot write {}", path));
+    }
+    fs::rename(temporary, path);
+}
+
+// ---------------------------------------------------------------------------
+// corner
+// ---------------------------------------------------------------------------
+int run_corner(const std::string& name, const std::string& liberty_path, const std::string& lef_path,
+               const std::vector<std::string>& descriptions, const std::string& out)
+{
+    std::vector<std::string> cells;
+    for (const auto& path : descriptions)
+        cells.push_back(load_description(path).name);
+    const auto corner = read_corner(name, liberty_path, lef_path, cells);
+    write_file(out, to_json(corner).dump(2) + "\n");
+    std::cout << fmt::format("corner {}: {} cells, derate {}, wrote {}\n", name, cells.size(), corner.slew_derate,
+                             out);
+    return 0;
+}
+
+// ---------------------------------------------------------------------------
+// netlist
+// ---------------------------------------------------------------------------
+int run_netlist(const std::string& spice, const std::string& cell, const std::string& out)
+{
+    const auto text = read_text(spice);
+    write_file(out, "* " + cell + ", cut from the kit SPICE by nodelle netlist\n" + cut_subckt(text, cell, spice));
+    return 0;
+}
+
+// ---------------------------------------------------------------------------
+// characterise
+// ---------------------------------------------------------------------------
+struct CharacteriseOptions {
+    std::string corner;
+    std::vector<std::string> descriptions;
+    std::string netlists = "build/netlists";
+    std::string extracted = "build/extracted";
+    std::string models;
+    std::string section = "tt";
+    std::string decks = "decks";
+    std::string runs = "build/runs";
+    std::string cache = "build/cache";
+    std::string out = "build/cells";
+    std::string library_prefix = "nodelle";
+    std::string command = "make cells";
+    std::string commit = "unknown";
+    unsigned workers = 0;
+};
+
+std::string report_text(const CellResult& result, const std::string& command, const std::string& commit)
+{
+    std::string text = fmt::format("# {}\n\nWritten by `{}` at commit {}.\n\n", result.description.name, command,
+                                   commit);
+    text += "| Arc | Grid | Rounds | Sweeps | Transients (kit grid) | Transients (all) | Worst centre error | "
+            "Written |\n|---|---|---|---|---|---|---|---|\n";
+    for (const auto& arc : result.arcs)
+        text += fmt::format("| {} | {} x {} | {} | {} | {} | {} | {:.2f}% | {} |\n", arc.arc.name, arc.index_1.size(),
+                            arc.index_2.size(), arc.rounds, arc.sweeps, arc.kit_grid_transients, arc.transients,
+                            100.0 * arc.worst_error, arc.passed ? "yes" : "no");
+    text += "\nThe slowest side state of each table, and at how many grid points it was slowest, is given below.\n\n"
+            "| Arc | Table | Slowest state | Points |\n|---|---|---|---|\n";
+    for (const auto& arc : result.arcs)
+        for (const auto& [table, state] : arc.slowest_state)
+            text += fmt::format("| {} | {} | {} | {} of {} |\n", arc.arc.name, table, state,
+                                arc.slowest_count.at(table), arc.index_1.size() * arc.index_2.size());
+    text += "\nPin capacitance by charge over swing (pF) is given below.\n\n| Pin | Rise | Fall |\n|---|---|---|\n";
+    for (const auto& [pin, capacitance] : result.capacitance)
+        text += fmt::format("| {} | {:.6f} | {:.6f} |\n", pin, capacitance.rise, capacitance.fall);
+    text += fmt::format("\nModel loads: {} (one a sweep deck).\n", result.model_loads);
+    return text;
+}
+
+int run_characterise(const CharacteriseOptions& options)
+{
+    const auto corner = load_corner(options.corner);
+    std::vector<CellSetup> setups;
+    std::vector<std::string> netlists;
+    for (const auto& path : options.descriptions) {
+        CellSetup setup;
+        setup.description = load_description(path);
+        const auto& name = setup.description.name;
+        const auto folder = setup.description.netlist == "kit" ? options.netlists : options.extracted;
+        // relative to the run folders, so that a copy of the project hits the same cache entries
+        const auto netlist = folder + "/" + name + ".spice";
+        setup.setting.netlist = fs::relative(fs::absolute(netlist), fs::absolute(options.runs) / "w00").string();
+        setup.setting.models = options.models;
+        setup.setting.section = options.section;
+        setup.setting.decks = options.decks;
+        setup.setting.vdd = corner.nom_voltage;
+        setup.setting.temperature = corner.nom_temperature;
+        setup.ports = subckt_ports(read_text(netlist), name, netlist);
+        netlists.push_back(netlist);
+        setups.push_back(setup);
+    }
+
+    const auto models_root = fs::path(options.models).parent_path().string();
+    RunCache cache(options.cache, cache_context(netlists, ngspice_version_line(), models_root));
+    const unsigned workers = options.workers ? options.workers : std::max(1u, std::thread::hardware_concurrency());
+    Runner runner(options.runs, workers, &cache);
+
+    RefineLimits limits;
+    limits.bound.absolute = 1e-12 / 1e-9;   // 1 ps in the library's ns
+    const auto results = characterise(setups, corner, runner, limits);
+
+    for (const auto& result : results) {
+        const auto& name = result.description.name;
+        const auto folder = options.out + "/" + name;
+        const auto library_name = fmt::format("{}_{}", options.library_prefix, name);
+        const auto library = cell_library(corner, result, library_name);
+        write_file(folder + "/" + corner.name + ".lib",
+                   generated_banner(options.command, options.commit) + liberty::print(library));
+        write_file(folder + "/" + corner.name + ".json", to_json(result).dump(2) + "\n");
+        write_file(folder + "/report.md", report_text(result, options.command, options.commit));
+        std::cout << report_text(result, options.command, options.commit) << "\n";
+    }
+    std::cout << fmt::format("{} sweeps simulated, {} from the cache, {} workers\n", runner.simulated(),
+                             runner.cached(), runner.workers());
+    return 0;
+}
+
+// ---------------------------------------------------------------------------
+// merge
+// ---------------------------------------------------------------------------
+int run_merge(const std::string& name, const std::vector<std::string>& inputs, const std::string& out,
+              const std::string& command, const std::string& commit)
+{
+    std::vector<liberty::Group> libraries;
+    for (const auto& path : inputs)
+        libraries.push_back(liberty::parse_file(path));
+    const auto merged = liberty::merge_libraries(libraries, name);
+    write_file(out, generated_banner(command, commit) + liberty::print(merged));
+    std::cout << fmt::format("merged {} libraries into {}\n", inputs.size(), out);
+    return 0;
+}
+
+// ---------------------------------------------------------------------------
+// pending
+// ---------------------------------------------------------------------------
+int run_pending(const std::string& list, const std::vector<std::string>& results)
+{
+    const auto rows = parse_pending(read_text(list), list);
+    std::vector<LeftOut> left_out;
+    std::vector<std::string> written;
+    for (const auto& path : results) {
+        const auto json = nlohmann::json::parse(read_text(path));
+        for (const auto& arc : json.at("arcs")) {
+            const auto key = fmt::format("model:{}/{}", json.at("cell").get<std::string>(),
+                                         arc.at("name").get<std::string>());
+            if (arc.at("passed").get<bool>())
+                written.push_back(key);
+            else
+                left_out.push_back({key, arc.at("worst_where").get<std::string>()});
+        }
+    }
+    const auto problems = check_pending(rows, left_out, written);
+    for (const auto& problem : problems)
+        std::cerr << list << ": " << problem << "\n";
+    std::cout << fmt::format("{}: {} rows, {} arcs written, {} left out, {} problems\n", list, rows.size(),
+                             written.size(), left_out.size(), problems.size());
+    return problems.empty() ? 0 : 1;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    CLI::App app{"nodelle: characterisation of sky130_fd_sc_hd sequential cells"};
+    app.require_subcommand(1);
+
+    std::string corner_name = "tt", liberty_path, lef_path, corner_out;
+    std::vector<std::string> corner_cells;
+    auto* corner = app.add_subcommand("corner", "read the corner definition from the kit header");
+    corner->add_option("--name", corner_name);
+    corner->add_option("--liberty", liberty_path)->required();
+    corner->add_option("--lef", lef_path)->required();
+    corner->add_option("--out", corner_out)->required();
+    corner->add_option("descriptions", corner_cells)->required();
+
+    std::string spice, netlist_cell, netlist_out;
+    auto* netlist = app.add_subcommand("netlist", "cut one cell out of the kit SPICE");
+    netlist->add_option("--spice", spice)->required();
+    netlist->add_option("--cell", netlist_cell)->required();
+    netlist->add_option("--out", netlist_out)->required();
+
+    CharacteriseOptions options;
+    auto* characterise_command = app.add_subcommand("characterise", "simulate the cells and write Liberty");
+    characterise_command->add_option("--corner", options.corner)->required();
+    characterise_command->add_option("--models", options.models)->required();
+    characterise_command->add_option("--section", options.section);
+    characterise_command->add_option("--netlists", options.netlists);
+    characterise_command->add_option("--extracted", options.extracted);
+    characterise_command->add_option("--decks", options.decks);
+    characterise_command->add_option("--runs", options.runs);
+    characterise_command->add_option("--cache", options.cache);
+    characterise_command->add_option("--out", options.out);
+    characterise_command->add_option("--workers", options.workers);
+    characterise_command->add_option("--command", options.command);
+    characterise_command->add_option("--commit", options.commit);
+    characterise_command->add_option("descriptions", options.descriptions)->required();
+
+    std::string merge_name, merge_out, merge_command = "make lib", merge_commit = "unknown";
+    std::vector<std::string> merge_inputs;
+    auto* merge = app.add_subcommand("merge", "merge per-cell libraries");
+    merge->add_option("--name", merge_name)->required();
+    merge->add_option("--out", merge_out)->required();
+    merge->add_option("--command", merge_command);
+    merge->add_option("--commit", merge_commit);
+    merge->add_option("inputs", merge_inputs)->required();
+
+    std::string pending_list;
+    std::vector<std::string> pending_results;
+    auto* pending = app.add_subcommand("pending", "hold signoff/pending to the arcs left out");
+    pending->add_option("--list", pending_list)->required();
+    pending->add_option("results", pending_results)->required();
+
+    CLI11_PARSE(app, argc, argv);
+
+    try {
+        if (corner->parsed())
+            return run_corner(corner_name, liberty_path, lef_path, corner_cells, corner_out);
+        if (netlist->parsed())
+            return run_netlist(spice, netlist_cell, netlist_out);
+        if (characterise_command->parsed())
+            return run_characterise(options);
+        if (merge->parsed())
+            return run_merge(merge_name, merge_inputs, merge_out, merge_command, merge_commit);
+        if (pending->parsed())
+            return run_pending(pending_list, pending_results);
+    } catch (const std::exception& error) {
+        std::cerr << "nodelle: " << error.what() << "\n";
+        return 1;
+    }
+    return 1;
+}

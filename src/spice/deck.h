@@ -1,0 +1,34 @@
+// ---------------------------------------------------------------------------
+// deck.h  deck templates and the simulation setting
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <stdexcept>
+#include <string>
+
+namespace nodelle {
+
+class DeckError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+// Fills {{key}} fields; a field with no value, or a value with no field, is an error
+std::string render(const std::string& template_text, const std::map<std::string, std::string>& values,
+                   const std::string& template_name);
+
+std::string read_text(const std::string& path);
+
+// What every deck of a run shares
+struct SimulationSetting {
+    std::string models;          // the model library file
+    std::string section;         // tt
+    std::string netlist;         // the cell netlist file
+    std::string decks;           // folder of deck templates
+    double vdd = 0.0;
+    double temperature = 0.0;
+    double time_step = 1e-12;    // tran step, which ngspice also takes as the largest step
+};
+
+}  // namespace nodelle

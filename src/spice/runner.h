@@ -1,0 +1,59 @@
+// ---------------------------------------------------------------------------
+// runner.h  ngspice workers, one run folder each
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <functional>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "spice/cache.h"
+#include "spice/measure.h"
+
+namespace nodelle {
+
+class RunError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+struct Job {
+    std::string name;                         // names the deck in errors
+    std::string deck;
+    std::vector<std::string> measures;        // names each point must echo
+    std::size_t points = 0;
+    std::vector<std::string> may_fail;
+};
+
+struct JobResult {
+    std::vector<PointValues> points;
+    bool cached = false;
+};
+
+class Runner {
+public:
+    // workers: how many ngspice processes at once; folder: build/runs
+    Runner(std::string folder, unsigned workers, const RunCache* cache,
+           std::string ngspice = "ngspice");
+
+    // Runs every job; each worker owns build/runs/wNN and runs one job at a time.
+    // The first failure is thrown once all running jobs have ended.
+    std::vector<JobResult> run(const std::vector<Job>& jobs);
+
+    unsigned workers() const { return workers_; }
+    std::size_t simulated() const { return simulated_; }
+    std::size_t cached() const { return cached_; }
+
+private:
+    JobResult run_one(const Job& job, unsigned worker);
+
+    std::string folder_;
+    unsigned workers_;
+    const RunCache* cache_;
+    std::string ngspice_;
+    std::size_t simulated_ = 0;
+    std::size_t cached_ = 0;
+};
+
+}  // namespace nodelle
