@@ -29,9 +29,10 @@ JOBS    ?= $(shell nproc)
 COMMIT  := $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
 
 export CCACHE_BASEDIR := $(CURDIR)
-export CCACHE_DIR     ?= $(CURDIR)/$(BUILD)/ccache
+# outside the tree, so that the copies that the fault check builds share it
+export CCACHE_DIR     ?= $(if $(HOME),$(HOME)/.cache/ccache,$(CURDIR)/$(BUILD)/ccache)
 
-.PHONY: all deps nodelle corner netlists cells lib test check-pending signoff commit-lib clean
+.PHONY: all deps nodelle corner netlists cells lib test check check-pending signoff commit-lib clean
 .DELETE_ON_ERROR:
 
 all: lib
@@ -49,7 +50,7 @@ nodelle: deps
 	    ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' $(BUILD)/cmake/CMakeCache.txt; then \
 	    rm -rf $(BUILD)/cmake; fi
 	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release > /dev/null
-	cmake --build $(BUILD)/cmake -j $(JOBS)
+	cmake --build $(BUILD)/cmake -j $(JOBS) --target nodelle
 
 # ---------------------------------------------------------------------------
 # flow
@@ -82,7 +83,13 @@ commit-lib: lib
 # checks
 # ---------------------------------------------------------------------------
 test: nodelle
+	cmake --build $(BUILD)/cmake -j $(JOBS) --target nodelle_tests
 	cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)
+
+# own checks on the built library
+check: lib
+	$(NODELLE) check-capacitance --corner $(BUILD)/corner/tt.json --models $(MODELS) --section tt \
+	    --workers $(JOBS) --commit $(COMMIT) --out $(BUILD)/checks/capacitance.md $(DESCRIPTIONS)
 
 check-pending: nodelle
 	$(NODELLE) pending --list signoff/pending $(foreach cell,$(CELLS),$(BUILD)/cells/$(cell)/tt.json)

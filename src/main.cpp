@@ -13,6 +13,7 @@
 
 #include "characterise/cell.h"
 #include "characterise/description.h"
+#include "characterise/rc_capacitance.h"
 #include "corner/corner.h"
 #include "liberty/liberty.h"
 #include "liberty/merge.h"
@@ -114,11 +115,9 @@ std::string report_text(const CellResult& result, const std::string& command, co
     return text;
 }
 
-int run_characterise(const CharacteriseOptions& options)
+std::vector<CellSetup> cell_setups(const CharacteriseOptions& options, std::vector<std::string>& netlists)
 {
-    const auto corner = load_corner(options.corner);
     std::vector<CellSetup> setups;
-    std::vector<std::string> netlists;
     for (const auto& path : options.descriptions) {
         CellSetup setup;
         setup.description = load_description(path);
@@ -130,11 +129,21 @@ int run_characterise(const CharacteriseOptions& options)
         setup.setting.models = options.models;
         setup.setting.section = options.section;
         setup.setting.decks = options.decks;
-        setup.setting.vdd = corner.nom_voltage;
-        setup.setting.temperature = corner.nom_temperature;
         setup.ports = subckt_ports(read_text(netlist), name, netlist);
         netlists.push_back(netlist);
         setups.push_back(setup);
+    }
+    return setups;
+}
+
+int run_characterise(const CharacteriseOptions& options)
+{
+    const auto corner = load_corner(options.corner);
+    std::vector<std::string> netlists;
+    auto setups = cell_setups(options, netlists);
+    for (auto& setup : setups) {
+        setup.setting.vdd = corner.nom_voltage;
+        setup.setting.temperature = corner.nom_temperature;
     }
 
     const auto models_root = fs::path(options.models).parent_path().string();
@@ -160,6 +169,78 @@ int run_characterise(const CharacteriseOptions& options)
     std::cout << fmt::format("{} sweeps simulated, {} from the cache, {} workers\n", runner.simulated(),
                              runner.cached(), runner.workers());
     return 0;
+}
+
+// ---------------------------------------------------------------------------
+// capacitance check
+// ---------------------------------------------------------------------------
+std::map<std::string, PinCapacitance> written_capacitance(const std::string& path, const std::string& cell)
+{
+    const auto library = liberty::parse_file(path);
+    for (const auto* group : library.groups("cell")) {
+        if (group->arg() != cell)
+            continue;
+        std::map<std::string, PinCapacitance> result;
+        for (const auto* pin : group->groups("pin")) {
+            const auto* direction = pin->find("direction");
+            if (!direction || direction->values.at(0).text != "input")
+                continue;
+            const auto* rise = pin->find("rise_capacitance");
+            const auto* fall = pin->find("fall_capacitance");
+            if (!rise || !fall)
+                throw std::runtime_error(fmt::format("{}: input {} has no rise and fall capacitance", path,
+                                                     pin->arg()));
+            result[pin->arg()] = {liberty::to_number(rise->values.at(0), path),
+                                  liberty::to_number(fall->values.at(0), path)};
+        }
+        return result;
+    }
+    throw std::runtime_error(fmt::format("{} holds no cell {}", path, cell));
+}
+
+int run_capacitance_check(const CharacteriseOptions& options, double bound, const std::string& out)
+{
+    const auto corner = load_corner(options.corner);
+    std::vector<std::string> netlists;
+    auto setups = cell_setups(options, netlists);
+    const auto models_root = fs::path(options.models).parent_path().string();
+    RunCache cache(options.cache, cache_context(netlists, ngspice_version_line(), models_root));
+    const unsigned workers = options.workers ? options.workers : std::max(1u, std::thread::hardware_concurrency());
+    Runner runner(options.runs, workers, &cache);
+
+    std::vector<RcSweep> sweeps;
+    std::vector<Job> jobs;
+    for (auto& setup : setups) {
+        setup.setting.vdd = corner.nom_voltage;
+        setup.setting.temperature = corner.nom_temperature;
+        sweeps.push_back(make_rc_sweep(setup.description, corner, setup.setting, setup.ports));
+        jobs.push_back(sweeps.back().job);
+    }
+    const auto results = runner.run(jobs);
+
+    std::string report = fmt::format("# Pin capacitance, second method\n\nWritten by `make check` at commit {}. Each "
+                                     "input is stepped through {} kohm, and C = t50 / (R ln 2) is held to the "
+                                     "written charge-over-swing value within {:.0f}%.\n\n",
+                                     options.commit, rc_resistance / 1e3, 100.0 * bound);
+    std::size_t failures = 0;
+    for (std::size_t index = 0; index < setups.size(); ++index) {
+        const auto& name = setups[index].description.name;
+        const auto second = read_rc_sweep(sweeps[index], results[index], corner);
+        const auto written = written_capacitance(options.out + "/" + name + "/" + corner.name + ".lib", name);
+        const auto comparison = compare_capacitance(written, second, bound);
+        report += fmt::format("## {}\n\n", name);
+        for (const auto& line : comparison.lines)
+            report += "- " + line + "\n";
+        for (const auto& failure : comparison.failures) {
+            report += "- FAIL " + failure + "\n";
+            std::cerr << "capacitance check: " << name << " " << failure << "\n";
+        }
+        report += "\n";
+        failures += comparison.failures.size();
+    }
+    write_file(out, report);
+    std::cout << report;
+    return failures ? 1 : 0;
 }
 
 // ---------------------------------------------------------------------------
@@ -242,6 +323,25 @@ int main(int argc, char** argv)
     characterise_command->add_option("--commit", options.commit);
     characterise_command->add_option("descriptions", options.descriptions)->required();
 
+    CharacteriseOptions check_options;
+    double check_bound = 0.20;
+    std::string check_out = "build/checks/capacitance.md";
+    auto* check = app.add_subcommand("check-capacitance", "second measure of pin capacitance by RC delay");
+    check->add_option("--corner", check_options.corner)->required();
+    check->add_option("--models", check_options.models)->required();
+    check->add_option("--section", check_options.section);
+    check->add_option("--netlists", check_options.netlists);
+    check->add_option("--extracted", check_options.extracted);
+    check->add_option("--decks", check_options.decks);
+    check->add_option("--runs", check_options.runs);
+    check->add_option("--cache", check_options.cache);
+    check->add_option("--cells", check_options.out);
+    check->add_option("--workers", check_options.workers);
+    check->add_option("--commit", check_options.commit);
+    check->add_option("--bound", check_bound);
+    check->add_option("--out", check_out);
+    check->add_option("descriptions", check_options.descriptions)->required();
+
     std::string merge_name, merge_out, merge_command = "make lib", merge_commit = "unknown";
     std::vector<std::string> merge_inputs;
     auto* merge = app.add_subcommand("merge", "merge per-cell libraries");
@@ -266,6 +366,8 @@ int main(int argc, char** argv)
             return run_netlist(spice, netlist_cell, netlist_out);
         if (characterise_command->parsed())
             return run_characterise(options);
+        if (check->parsed())
+            return run_capacitance_check(check_options, check_bound, check_out);
         if (merge->parsed())
             return run_merge(merge_name, merge_inputs, merge_out, merge_command, merge_commit);
         if (pending->parsed())

@@ -1,0 +1,113 @@
+// ---------------------------------------------------------------------------
+// test_capacitance.cpp  both capacitance methods on known capacitors
+// ---------------------------------------------------------------------------
+#include <filesystem>
+
+#include <unistd.h>
+
+#include <gtest/gtest.h>
+
+#include "characterise/capacitance.h"
+#include "characterise/rc_capacitance.h"
+#include "netlist/netlist.h"
+
+using namespace nodelle;
+namespace fs = std::filesystem;
+
+namespace {
+
+const std::string cases = std::string(NODELLE_SOURCE_DIR) + "/tests/cases/cells";
+
+Corner probe_corner()
+{
+    Corner corner;
+    corner.name = "tt";
+    corner.time_unit = "1ns";
+    corner.capacitive_load_scale = 1.0;
+    corner.capacitive_load_name = "pf";
+    corner.input_threshold_rise = corner.input_threshold_fall = 50.0;
+    corner.output_threshold_rise = corner.output_threshold_fall = 50.0;
+    corner.slew_lower_rise = corner.slew_lower_fall = 20.0;
+    corner.slew_upper_rise = corner.slew_upper_fall = 80.0;
+    corner.slew_derate = 1.0;
+    corner.voltage_map = {{"VGND", 0.0}, {"VPWR", 1.8}};
+    return corner;
+}
+
+SimulationSetting probe_setting()
+{
+    SimulationSetting setting;
+    setting.models = cases + "/no_models.lib";
+    setting.section = "tt";
+    setting.netlist = cases + "/cap_probe.spice";
+    setting.decks = std::string(NODELLE_SOURCE_DIR) + "/decks";
+    setting.vdd = 1.8;
+    setting.temperature = 25.0;
+    return setting;
+}
+
+struct Probe {
+    std::map<std::string, PinCapacitance> charge;
+    std::map<std::string, PinCapacitance> delay;
+};
+
+Probe measure_probe()
+{
+    const auto cell = load_description(cases + "/cap_probe.toml");
+    const auto corner = probe_corner();
+    const auto setting = probe_setting();
+    const auto ports = subckt_ports(read_text(setting.netlist), cell.name, setting.netlist);
+    const auto folder = fs::temp_directory_path() / ("nodelle_capacitance_" + std::to_string(::getpid()));
+    fs::remove_all(folder);
+    Runner runner(folder.string(), 2, nullptr);
+    const auto charge_sweep = make_capacitance_sweep(cell, corner, setting, ports);
+    const auto delay_sweep = make_rc_sweep(cell, corner, setting, ports);
+    const auto results = runner.run({charge_sweep.job, delay_sweep.job});
+    Probe probe{read_capacitance_sweep(charge_sweep, results[0], corner, setting.vdd),
+                read_rc_sweep(delay_sweep, results[1], corner)};
+    fs::remove_all(folder);
+    return probe;
+}
+
+}  // namespace
+
+// 2 fF and 5 fF, given in pF, by hand
+TEST(Capacitance, BothMethodsGiveTheProbeCapacitors)
+{
+    const auto probe = measure_probe();
+    EXPECT_NEAR(probe.charge.at("A").rise, 0.002, 0.002 * 0.005);
+    EXPECT_NEAR(probe.charge.at("A").fall, 0.002, 0.002 * 0.005);
+    EXPECT_NEAR(probe.charge.at("B").rise, 0.005, 0.005 * 0.005);
+    EXPECT_NEAR(probe.charge.at("B").fall, 0.005, 0.005 * 0.005);
+    EXPECT_NEAR(probe.delay.at("A").rise, 0.002, 0.002 * 0.01);
+    EXPECT_NEAR(probe.delay.at("B").fall, 0.005, 0.005 * 0.01);
+}
+
+TEST(CapacitanceComparison, JustInsideAndJustPastTheBound)
+{
+    const std::map<std::string, PinCapacitance> written = {{"A", {0.0020, 0.0020}}};
+    EXPECT_TRUE(compare_capacitance(written, {{"A", {0.002398, 0.002398}}}, 0.20).failures.empty());
+    EXPECT_EQ(compare_capacitance(written, {{"A", {0.002402, 0.002402}}}, 0.20).failures.size(), 1u);
+    EXPECT_TRUE(compare_capacitance(written, {{"A", {0.001602, 0.001602}}}, 0.20).failures.empty());
+    EXPECT_EQ(compare_capacitance(written, {{"A", {0.001598, 0.001598}}}, 0.20).failures.size(), 1u);
+}
+
+TEST(CapacitanceComparison, ScaleOfTheWrongSwingFails)
+{
+    // charge divided by the 20% to 80% swing instead of the whole one
+    const std::map<std::string, PinCapacitance> written = {{"A", {0.002 / 0.6, 0.002 / 0.6}}};
+    EXPECT_EQ(compare_capacitance(written, {{"A", {0.002, 0.002}}}, 0.20).failures.size(), 1u);
+}
+
+TEST(CapacitanceComparison, MissingPinOnEitherSideFails)
+{
+    const std::map<std::string, PinCapacitance> one = {{"A", {0.002, 0.002}}};
+    const std::map<std::string, PinCapacitance> two = {{"A", {0.002, 0.002}}, {"B", {0.003, 0.003}}};
+    EXPECT_EQ(compare_capacitance(one, two, 0.20).failures.size(), 1u);
+    EXPECT_EQ(compare_capacitance(two, one, 0.20).failures.size(), 1u);
+}
+
+TEST(CapacitanceComparison, NonPositiveValueFails)
+{
+    EXPECT_EQ(compare_capacitance({{"A", {0.002, 0.0}}}, {{"A", {0.002, 0.002}}}, 0.20).failures.size(), 1u);
+}
