@@ -61,8 +61,9 @@ corner: nodelle
 
 netlists: nodelle
 	@mkdir -p $(BUILD)/netlists
-	$(foreach cell,$(PLAIN_CELLS),$(NODELLE) netlist --spice $(KIT_SPICE) --cell $(cell) \
-	    --out $(BUILD)/netlists/$(cell).spice &&) true
+	for cell in $(PLAIN_CELLS); do \
+	    $(NODELLE) netlist --spice $(KIT_SPICE) --cell $$cell --out $(BUILD)/netlists/$$cell.spice || exit 1; \
+	done
 	signoff extract signoff/nodelle.toml $(EXTRACTED_CELLS)
 
 cells: corner netlists
@@ -77,7 +78,7 @@ lib: cells
 # committed copies that [[rebuilt]] holds to the ones CI builds
 commit-lib: lib
 	@mkdir -p lib/tt
-	$(foreach cell,$(CELLS),cp $(BUILD)/cells/$(cell)/tt.lib lib/tt/$(cell).lib &&) true
+	for cell in $(CELLS); do cp $(BUILD)/cells/$$cell/tt.lib lib/tt/$$cell.lib || exit 1; done
 
 # ---------------------------------------------------------------------------
 # checks

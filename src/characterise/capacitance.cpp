@@ -8,6 +8,7 @@
 #include <fmt/format.h>
 
 #include "characterise/delay.h"
+#include "characterise/table.h"
 #include "corner/units.h"
 #include "spice/stimulus.h"
 
@@ -106,7 +107,7 @@ std::map<std::string, PinCapacitance> read_capacitance_sweep(const CapacitanceSw
         throw MeasureError(fmt::format("{}: {} points read, {} expected", sweep.job.name, result.points.size(),
                                        sweep.pins.size()));
     const double unit = farads_per_load_unit(corner);
-    std::map<std::string, PinCapacitance> capacitances;
+    std::vector<PinCapacitance> capacitances;
     for (std::size_t index = 0; index < sweep.pins.size(); ++index) {
         const auto& values = result.points[index];
         // the source delivers charge on a rising edge and takes it back on a falling one
@@ -115,9 +116,26 @@ std::map<std::string, PinCapacitance> read_capacitance_sweep(const CapacitanceSw
         if (!(rise_charge > 0.0) || !(fall_charge > 0.0))
             throw MeasureError(fmt::format("{}: pin {} charge has the wrong sign (rise {} C, fall {} C)",
                                            sweep.job.name, sweep.pins[index], rise_charge, fall_charge));
-        capacitances[sweep.pins[index]] = {rise_charge / vdd / unit, fall_charge / vdd / unit};
+        capacitances.push_back({rise_charge / vdd / unit, fall_charge / vdd / unit});
     }
-    return capacitances;
+    return largest_per_pin(sweep.pins, capacitances);
+}
+
+std::map<std::string, PinCapacitance> largest_per_pin(const std::vector<std::string>& pins,
+                                                      const std::vector<PinCapacitance>& values)
+{
+    if (pins.size() != values.size())
+        throw MeasureError("capacitance states and values differ in number");
+    std::map<std::string, std::vector<double>> rises;
+    std::map<std::string, std::vector<double>> falls;
+    for (std::size_t index = 0; index < pins.size(); ++index) {
+        rises[pins[index]].push_back(values[index].rise);
+        falls[pins[index]].push_back(values[index].fall);
+    }
+    std::map<std::string, PinCapacitance> result;
+    for (const auto& [pin, rise] : rises)
+        result[pin] = {slowest(rise).first, slowest(falls.at(pin)).first};
+    return result;
 }
 
 }  // namespace nodelle

@@ -22,8 +22,12 @@ struct PinCapacitance {
 
 struct CapacitanceSweep {
     Job job;
-    std::vector<std::string> pins;   // one point a pin
+    std::vector<std::string> pins;   // one point an entry; a pin may have several states
 };
+
+// The largest rise and the largest fall over a pin's states, each on its own
+std::map<std::string, PinCapacitance> largest_per_pin(const std::vector<std::string>& pins,
+                                                      const std::vector<PinCapacitance>& values);
 
 CapacitanceSweep make_capacitance_sweep(const CellDescription& cell, const Corner& corner,
                                         const SimulationSetting& setting, const std::vector<std::string>& ports);

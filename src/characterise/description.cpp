@@ -217,10 +217,19 @@ CellDescription parse_description(const std::string& text, const std::string& fi
 
     if (auto attributes = root["cell_attributes"].as_table())
         cell.cell_attributes = string_map(*attributes, file_name + " cell_attributes");
-    if (auto latch = root["latch"].as_table())
+    if (auto latch = root["latch"].as_table()) {
+        check_keys(*latch, {"variables", "data_in", "enable"}, file_name + " latch");
         cell.latch = string_map(*latch, file_name + " latch");
-    if (auto statetable = root["statetable"].as_table())
+        if (cell.latch->size() != 3 || std::count(cell.latch->at("variables").begin(),
+                                                  cell.latch->at("variables").end(), ',') != 1)
+            throw DescriptionError(fmt::format("{} latch: needs two variables, data_in and enable", file_name));
+    }
+    if (auto statetable = root["statetable"].as_table()) {
+        check_keys(*statetable, {"inputs", "state", "table"}, file_name + " statetable");
         cell.statetable = string_map(*statetable, file_name + " statetable");
+        if (cell.statetable->size() != 3)
+            throw DescriptionError(fmt::format("{} statetable: needs inputs, state and table", file_name));
+    }
 
     // arcs and their side states
     for (const auto& node : need_array(root, "arc", file_name)) {

@@ -100,7 +100,7 @@ std::map<std::string, PinCapacitance> read_rc_sweep(const RcSweep& sweep, const 
         throw MeasureError(fmt::format("{}: {} points read, {} expected", sweep.job.name, result.points.size(),
                                        sweep.pins.size()));
     const double unit = farads_per_load_unit(corner);
-    std::map<std::string, PinCapacitance> capacitances;
+    std::vector<PinCapacitance> capacitances;
     for (std::size_t index = 0; index < sweep.pins.size(); ++index) {
         const auto& values = result.points[index];
         const double rise = values.at("tr");
@@ -109,9 +109,9 @@ std::map<std::string, PinCapacitance> read_rc_sweep(const RcSweep& sweep, const 
             throw MeasureError(fmt::format("{}: pin {} has a delay that is not positive (rise {} s, fall {} s)",
                                            sweep.job.name, sweep.pins[index], rise, fall));
         const double scale = rc_resistance * std::log(2.0) * unit;
-        capacitances[sweep.pins[index]] = {rise / scale, fall / scale};
+        capacitances.push_back({rise / scale, fall / scale});
     }
-    return capacitances;
+    return largest_per_pin(sweep.pins, capacitances);
 }
 
 CapacitanceComparison compare_capacitance(const std::map<std::string, PinCapacitance>& written,

@@ -1,6 +1,7 @@
 // ---------------------------------------------------------------------------
 // test_capacitance.cpp  both capacitance methods on known capacitors
 // ---------------------------------------------------------------------------
+#include <cmath>
 #include <filesystem>
 
 #include <unistd.h>
@@ -110,4 +111,21 @@ TEST(CapacitanceComparison, MissingPinOnEitherSideFails)
 TEST(CapacitanceComparison, NonPositiveValueFails)
 {
     EXPECT_EQ(compare_capacitance({{"A", {0.002, 0.0}}}, {{"A", {0.002, 0.002}}}, 0.20).failures.size(), 1u);
+}
+
+TEST(CapacitanceStates, LargestOfEachEdgeInBothOrders)
+{
+    const auto first = largest_per_pin({"A", "A", "B"}, {{0.0020, 0.0031}, {0.0024, 0.0027}, {0.001, 0.001}});
+    EXPECT_DOUBLE_EQ(first.at("A").rise, 0.0024);
+    EXPECT_DOUBLE_EQ(first.at("A").fall, 0.0031);
+    const auto second = largest_per_pin({"A", "A", "B"}, {{0.0024, 0.0027}, {0.0020, 0.0031}, {0.001, 0.001}});
+    EXPECT_DOUBLE_EQ(second.at("A").rise, 0.0024);
+    EXPECT_DOUBLE_EQ(second.at("A").fall, 0.0031);
+    EXPECT_DOUBLE_EQ(second.at("B").rise, 0.001);
+}
+
+TEST(CapacitanceStates, CountMismatchOrNotFiniteFails)
+{
+    EXPECT_THROW(largest_per_pin({"A"}, {}), MeasureError);
+    EXPECT_THROW(largest_per_pin({"A", "A"}, {{0.002, 0.002}, {std::nan(""), 0.002}}), std::exception);
 }

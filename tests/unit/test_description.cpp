@@ -118,3 +118,15 @@ TEST(Description, ProjectDescriptionsRead)
         EXPECT_EQ(cell.name, name);
     }
 }
+
+TEST(Description, IncompleteLatchOrStatetableFails)
+{
+    const auto base = arc("{ A = 0, B = 1, Y = 0 }", good_events);
+    EXPECT_THROW(parse_description(base + "[latch]\nvariables = [\"IQ\", \"IQ_N\"]\ndata_in = \"A\"\n", "bad.toml"),
+                 DescriptionError);
+    EXPECT_THROW(parse_description(base + "[latch]\nvariables = [\"IQ\"]\ndata_in = \"A\"\nenable = \"B\"\n",
+                                   "bad.toml"),
+                 DescriptionError);
+    EXPECT_THROW(parse_description(base + "[statetable]\ninputs = \"A B\"\nstate = \"M0\"\n", "bad.toml"),
+                 DescriptionError);
+}
