@@ -32,7 +32,7 @@ export CCACHE_BASEDIR := $(CURDIR)
 # outside the tree, so that the copies that the fault check builds share it
 export CCACHE_DIR     ?= $(if $(HOME),$(HOME)/.cache/ccache,$(CURDIR)/$(BUILD)/ccache)
 
-.PHONY: all deps nodelle corner netlists cells lib test check check-pending signoff commit-lib clean
+.PHONY: all deps nodelle corner netlists cells lib test check check-pending probes signoff commit-lib clean
 .DELETE_ON_ERROR:
 
 all: lib
@@ -91,6 +91,10 @@ test: nodelle
 check: lib
 	$(NODELLE) check-capacitance --corner $(BUILD)/corner/tt.json --models $(MODELS) --section tt \
 	    --workers $(JOBS) --commit $(COMMIT) --out $(BUILD)/checks/capacitance.md $(DESCRIPTIONS)
+
+# probes of the second review's cases S1 and S2
+probes:
+	tests/cases/review/run_probes.sh
 
 check-pending: nodelle
 	$(NODELLE) pending --list signoff/pending $(foreach cell,$(CELLS),$(BUILD)/cells/$(cell)/tt.json)
