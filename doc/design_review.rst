@@ -5,7 +5,7 @@ Design review
 1 Findings and their coverage
 =============================
 
-The plan was reviewed twice before code was written. The first review gave the twelve findings R1 to R12 of the Nodelle design review (Section 1, Findings). The second review gave four cases, S1 to S4, found by reading the plan and the specification. The table below gives each failing case, its severity, the fix or the reason for none, and the test, run or open item that covers it. A row whose part is not built yet names its key in signoff/pending, which CI prints.
+Two reviews of the plan came before the code. The first gave the twelve findings R1 to R12 of the Nodelle design review (Section 1, Findings). The second gave four cases, S1 to S4, found by reading the plan and the specification with nothing simulated. S1 and S2 were then probed in ngspice (Section 4). The table below gives each failing case, its severity, the fix or the reason for none, and the test, run or open item that covers it. A row whose part is not built yet names its key in signoff/pending, which CI prints.
 
 .. list-table::
    :header-rows: 1
@@ -105,9 +105,51 @@ Delay and slew tables start from the kit's index lines for each arc. The centre 
 3 Runs
 ======
 
-The figures of this section are filled in from the runs named in each row.
+The runs below give the figures that the findings R6, R8 and S4 rest on. Times are wall times.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Run
+     - Figures
+   * - ``make lib`` on 8 cores with an empty run cache, at commit 18f3fb3
+     - 2 min 10 s (6.0 CPU minutes), 10 sweep decks, each loading the models once
+   * - ``bash .ci/run`` under ``taskset -c 0,1`` with an empty HOME, in a clean clone of commit 504033e
+     - 6 min 2 s in all, of which the latch fault's copy took 78 s; SIGNOFF PASS
+   * - ``signoff run signoff/nodelle.toml`` on the library of commit 18f3fb3
+     - kit median 1.73% over 224 entries for the extracted dlclkp_2 (bound 10%), 17.7% over 392 entries for the plain dlxtn_2 (bound 25%); 28 of 28 arc items and 2 of 2 rebuilt items pass
+   * - ``make check`` on the library of commit 18f3fb3
+     - pin capacitance by RC delay between -5.6% and -11.1% of charge over swing on the four inputs (bound 20%)
+
+The transients of each delay table, summed over its side states, are given below from the same ``make lib`` run. The kit grid count holds the 49 grid points and 36 centres of each state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 15 20 20
+
+   * - Arc
+     - States
+     - Grid
+     - Transients, kit grid
+     - Transients, refined
+   * - dlxtn_2 D to Q
+     - 1
+     - 7 x 7
+     - 85
+     - 85
+   * - dlxtn_2 GATE_N to Q
+     - 1
+     - 7 x 7
+     - 85
+     - 85
+   * - dlclkp_2 CLK to GCLK
+     - 2
+     - 8 x 7
+     - 170
+     - 220
 
 4 Probes of the second review
 =============================
 
-The probes of S1 and S2 are reported in the report on the review probes, written by tests/cases/review/run_probes.sh.
+S1 and S2 were probed on the kit's plain netlists at tt, 25 C and 1.8 V by ``make probes`` (tests/cases/review/run_probes.sh), and the figures are reported in the report on the review probes. sdfxtp_1 needs 79.3 ps of SCE setup with D=0 and SCD=1 but 158.4 ps with D=1 and SCD=0, so S1 holds. dlclkp_2 gives a GCLK pulse that crosses 50% but peaks below 90% of VDD for CLK high widths from 95 ps to 110 ps at 0.05 ns CLK slew, so S2 holds. S3 and S4 need no simulation to show. S3 follows from the recheck points being equal in both slews, and S4 was answered by the capacitance check of Section 3.

@@ -115,7 +115,8 @@ std::string report_text(const CellResult& result, const std::string& command, co
     return text;
 }
 
-std::vector<CellSetup> cell_setups(const CharacteriseOptions& options, std::vector<std::string>& netlists)
+std::vector<CellSetup> cell_setups(const CharacteriseOptions& options, const Corner& corner,
+                                   std::vector<std::string>& netlists)
 {
     std::vector<CellSetup> setups;
     for (const auto& path : options.descriptions) {
@@ -129,6 +130,8 @@ std::vector<CellSetup> cell_setups(const CharacteriseOptions& options, std::vect
         setup.setting.models = options.models;
         setup.setting.section = options.section;
         setup.setting.decks = options.decks;
+        setup.setting.vdd = corner.nom_voltage;
+        setup.setting.temperature = corner.nom_temperature;
         setup.ports = subckt_ports(read_text(netlist), name, netlist);
         netlists.push_back(netlist);
         setups.push_back(setup);
@@ -136,20 +139,25 @@ std::vector<CellSetup> cell_setups(const CharacteriseOptions& options, std::vect
     return setups;
 }
 
+RunCache run_cache(const CharacteriseOptions& options, const std::vector<std::string>& netlists)
+{
+    const auto models_root = fs::path(options.models).parent_path().string();
+    return RunCache(options.cache, cache_context(netlists, ngspice_version_line(), models_root));
+}
+
+unsigned worker_count(const CharacteriseOptions& options)
+{
+    return options.workers ? options.workers : std::max(1u, std::thread::hardware_concurrency());
+}
+
 int run_characterise(const CharacteriseOptions& options)
 {
     const auto corner = load_corner(options.corner);
     std::vector<std::string> netlists;
-    auto setups = cell_setups(options, netlists);
-    for (auto& setup : setups) {
-        setup.setting.vdd = corner.nom_voltage;
-        setup.setting.temperature = corner.nom_temperature;
-    }
+    const auto setups = cell_setups(options, corner, netlists);
 
-    const auto models_root = fs::path(options.models).parent_path().string();
-    RunCache cache(options.cache, cache_context(netlists, ngspice_version_line(), models_root));
-    const unsigned workers = options.workers ? options.workers : std::max(1u, std::thread::hardware_concurrency());
-    Runner runner(options.runs, workers, &cache);
+    const auto cache = run_cache(options, netlists);
+    Runner runner(options.runs, worker_count(options), &cache);
 
     RefineLimits limits;
     limits.bound.absolute = 1e-12 / 1e-9;   // 1 ps in the library's ns
@@ -202,17 +210,13 @@ int run_capacitance_check(const CharacteriseOptions& options, double bound, cons
 {
     const auto corner = load_corner(options.corner);
     std::vector<std::string> netlists;
-    auto setups = cell_setups(options, netlists);
-    const auto models_root = fs::path(options.models).parent_path().string();
-    RunCache cache(options.cache, cache_context(netlists, ngspice_version_line(), models_root));
-    const unsigned workers = options.workers ? options.workers : std::max(1u, std::thread::hardware_concurrency());
-    Runner runner(options.runs, workers, &cache);
+    const auto setups = cell_setups(options, corner, netlists);
+    const auto cache = run_cache(options, netlists);
+    Runner runner(options.runs, worker_count(options), &cache);
 
     std::vector<RcSweep> sweeps;
     std::vector<Job> jobs;
-    for (auto& setup : setups) {
-        setup.setting.vdd = corner.nom_voltage;
-        setup.setting.temperature = corner.nom_temperature;
+    for (const auto& setup : setups) {
         sweeps.push_back(make_rc_sweep(setup.description, corner, setup.setting, setup.ports));
         jobs.push_back(sweeps.back().job);
     }
@@ -285,6 +289,21 @@ int run_pending(const std::string& list, const std::vector<std::string>& results
     return problems.empty() ? 0 : 1;
 }
 
+void add_run_options(CLI::App* command, CharacteriseOptions& options)
+{
+    command->add_option("--corner", options.corner)->required();
+    command->add_option("--models", options.models)->required();
+    command->add_option("--section", options.section);
+    command->add_option("--netlists", options.netlists);
+    command->add_option("--extracted", options.extracted);
+    command->add_option("--decks", options.decks);
+    command->add_option("--runs", options.runs);
+    command->add_option("--cache", options.cache);
+    command->add_option("--workers", options.workers);
+    command->add_option("--commit", options.commit);
+    command->add_option("descriptions", options.descriptions)->required();
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -309,38 +328,18 @@ int main(int argc, char** argv)
 
     CharacteriseOptions options;
     auto* characterise_command = app.add_subcommand("characterise", "simulate the cells and write Liberty");
-    characterise_command->add_option("--corner", options.corner)->required();
-    characterise_command->add_option("--models", options.models)->required();
-    characterise_command->add_option("--section", options.section);
-    characterise_command->add_option("--netlists", options.netlists);
-    characterise_command->add_option("--extracted", options.extracted);
-    characterise_command->add_option("--decks", options.decks);
-    characterise_command->add_option("--runs", options.runs);
-    characterise_command->add_option("--cache", options.cache);
+    add_run_options(characterise_command, options);
     characterise_command->add_option("--out", options.out);
-    characterise_command->add_option("--workers", options.workers);
     characterise_command->add_option("--command", options.command);
-    characterise_command->add_option("--commit", options.commit);
-    characterise_command->add_option("descriptions", options.descriptions)->required();
 
     CharacteriseOptions check_options;
     double check_bound = 0.20;
     std::string check_out = "build/checks/capacitance.md";
     auto* check = app.add_subcommand("check-capacitance", "second measure of pin capacitance by RC delay");
-    check->add_option("--corner", check_options.corner)->required();
-    check->add_option("--models", check_options.models)->required();
-    check->add_option("--section", check_options.section);
-    check->add_option("--netlists", check_options.netlists);
-    check->add_option("--extracted", check_options.extracted);
-    check->add_option("--decks", check_options.decks);
-    check->add_option("--runs", check_options.runs);
-    check->add_option("--cache", check_options.cache);
+    add_run_options(check, check_options);
     check->add_option("--cells", check_options.out);
-    check->add_option("--workers", check_options.workers);
-    check->add_option("--commit", check_options.commit);
     check->add_option("--bound", check_bound);
     check->add_option("--out", check_out);
-    check->add_option("descriptions", check_options.descriptions)->required();
 
     std::string merge_name, merge_out, merge_command = "make lib", merge_commit = "unknown";
     std::vector<std::string> merge_inputs;

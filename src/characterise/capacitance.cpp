@@ -35,9 +35,7 @@ CapacitanceSweep make_capacitance_sweep(const CellDescription& cell, const Corne
         const auto& entry = cell.capacitances[index];
         sweep.pins.push_back(entry.pin);
 
-        std::vector<Pwl> sources;
-        for (const auto& input : cell.inputs())
-            sources.emplace_back(input, input == entry.pin ? 0.0 : entry.hold.at(input) * vdd);
+        auto sources = held_sources(cell, entry, vdd);
 
         auto rise = input_edge(corner, cell.capacitance_slew, true);
         auto fall = input_edge(corner, cell.capacitance_slew, false);
@@ -73,25 +71,11 @@ CapacitanceSweep make_capacitance_sweep(const CellDescription& cell, const Corne
                 first_sources += fmt::format("V{} {} 0 {}\n", pwl.pin(), pwl.pin(), pwl.source_text());
     }
 
-    std::string loads;
-    for (const auto& pin : cell.pins)
-        if (pin.direction == "output")
-            loads += fmt::format("Cload_{} {} 0 {}\n", pin.name, pin.name, spice_number(output_load));
-
     const auto title = fmt::format("nodelle capacitance {}", cell.name);
-    const std::map<std::string, std::string> fields = {
-        {"title", title},
-        {"models", setting.models},
-        {"section", setting.section},
-        {"netlist", setting.netlist},
-        {"temperature", spice_number(setting.temperature)},
-        {"supplies", supply_lines(cell, corner)},
-        {"sources", first_sources},
-        {"ports", port_list(ports)},
-        {"cell", cell.name},
-        {"loads", loads},
-        {"points", point_lines},
-    };
+    auto fields = deck_fields(cell, corner, setting, ports, title);
+    fields["sources"] = first_sources;
+    fields["loads"] = output_loads(cell, output_load);
+    fields["points"] = point_lines;
     sweep.job.name = title;
     sweep.job.deck = render(read_text(setting.decks + "/capacitance.sp"), fields, "capacitance.sp");
     sweep.job.measures = {"qr", "qf"};

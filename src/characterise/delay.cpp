@@ -51,6 +51,39 @@ std::string port_list(const std::vector<std::string>& ports)
     return text;
 }
 
+std::map<std::string, std::string> deck_fields(const CellDescription& cell, const Corner& corner,
+                                               const SimulationSetting& setting,
+                                               const std::vector<std::string>& ports, const std::string& title)
+{
+    return {
+        {"title", title},
+        {"models", setting.models},
+        {"section", setting.section},
+        {"netlist", setting.netlist},
+        {"temperature", spice_number(setting.temperature)},
+        {"supplies", supply_lines(cell, corner)},
+        {"ports", port_list(ports)},
+        {"cell", cell.name},
+    };
+}
+
+std::vector<Pwl> held_sources(const CellDescription& cell, const CapacitanceDescription& entry, double vdd)
+{
+    std::vector<Pwl> sources;
+    for (const auto& input : cell.inputs())
+        sources.emplace_back(input, input == entry.pin ? 0.0 : entry.hold.at(input) * vdd);
+    return sources;
+}
+
+std::string output_loads(const CellDescription& cell, double farads)
+{
+    std::string loads;
+    for (const auto& pin : cell.pins)
+        if (pin.direction == "output")
+            loads += fmt::format("Cload_{} {} 0 {}\n", pin.name, pin.name, spice_number(farads));
+    return loads;
+}
+
 StatePlan plan_state(const CellDescription& cell, const ArcDescription& arc, const SideState& state,
                      const Corner& corner, double vdd, const SweepPoint& point)
 {
@@ -191,20 +224,11 @@ DelaySweep make_delay_sweep(const CellDescription& cell, const ArcDescription& a
         sources += fmt::format("V{} {} 0 {}\n", pwl.pin(), pwl.pin(), pwl.source_text());
 
     const auto title = fmt::format("nodelle delay sweep {} {} '{}'", cell.name, arc.name, state.name);
-    const std::map<std::string, std::string> fields = {
-        {"title", title},
-        {"models", setting.models},
-        {"section", setting.section},
-        {"netlist", setting.netlist},
-        {"temperature", spice_number(setting.temperature)},
-        {"supplies", supply_lines(cell, corner)},
-        {"sources", sources},
-        {"ports", port_list(ports)},
-        {"cell", cell.name},
-        {"output", arc.pin},
-        {"load", spice_number(points.front().load * farads_per_load_unit(corner))},
-        {"points", point_lines},
-    };
+    auto fields = deck_fields(cell, corner, setting, ports, title);
+    fields["sources"] = sources;
+    fields["output"] = arc.pin;
+    fields["load"] = spice_number(points.front().load * farads_per_load_unit(corner));
+    fields["points"] = point_lines;
     sweep.job.name = title;
     sweep.job.deck = render(read_text(setting.decks + "/delay.sp"), fields, "delay.sp");
     sweep.job.measures = names;

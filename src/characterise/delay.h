@@ -81,4 +81,15 @@ constexpr double settle_share = 0.02;
 std::string supply_lines(const CellDescription& cell, const Corner& corner);
 std::string port_list(const std::vector<std::string>& ports);
 
+// Fields that every deck template shares
+std::map<std::string, std::string> deck_fields(const CellDescription& cell, const Corner& corner,
+                                               const SimulationSetting& setting,
+                                               const std::vector<std::string>& ports, const std::string& title);
+
+// Every input at its held level, the measured one at 0 V
+std::vector<Pwl> held_sources(const CellDescription& cell, const CapacitanceDescription& entry, double vdd);
+
+// A fixed load on every output, for decks that measure inputs
+std::string output_loads(const CellDescription& cell, double farads);
+
 }  // namespace nodelle

@@ -37,9 +37,7 @@ RcSweep make_rc_sweep(const CellDescription& cell, const Corner& corner, const S
         const auto& entry = cell.capacitances[index];
         sweep.pins.push_back(entry.pin);
 
-        std::vector<Pwl> sources;
-        for (const auto& input : cell.inputs())
-            sources.emplace_back(input, input == entry.pin ? 0.0 : entry.hold.at(input) * vdd);
+        auto sources = held_sources(cell, entry, vdd);
         const double rise_start = first_edge;
         const double fall_start = rise_start + step + settle;
         const double stop = fall_start + step + settle;
@@ -67,25 +65,11 @@ RcSweep make_rc_sweep(const CellDescription& cell, const Corner& corner, const S
                                              pwl.source_text(), spice_number(rc_resistance));
     }
 
-    std::string loads;
-    for (const auto& pin : cell.pins)
-        if (pin.direction == "output")
-            loads += fmt::format("Cload_{} {} 0 {}\n", pin.name, pin.name, spice_number(output_load));
-
     const auto title = fmt::format("nodelle RC capacitance {}", cell.name);
-    const std::map<std::string, std::string> fields = {
-        {"title", title},
-        {"models", setting.models},
-        {"section", setting.section},
-        {"netlist", setting.netlist},
-        {"temperature", spice_number(setting.temperature)},
-        {"supplies", supply_lines(cell, corner)},
-        {"sources", first_sources},
-        {"ports", port_list(ports)},
-        {"cell", cell.name},
-        {"loads", loads},
-        {"points", point_lines},
-    };
+    auto fields = deck_fields(cell, corner, setting, ports, title);
+    fields["sources"] = first_sources;
+    fields["loads"] = output_loads(cell, output_load);
+    fields["points"] = point_lines;
     sweep.job.name = title;
     sweep.job.deck = render(read_text(setting.decks + "/rc_capacitance.sp"), fields, "rc_capacitance.sp");
     sweep.job.measures = {"tr", "tf"};
