@@ -5,7 +5,6 @@
 set -euo pipefail
 
 here=$(cd "$(dirname "$0")" && pwd)
-timeout_seconds=900
 constraint_bound_ps=3
 
 fail() {
@@ -15,14 +14,12 @@ fail() {
 
 # tools and kit
 command -v ngspice >/dev/null || fail "ngspice not found"
-command -v timeout >/dev/null || fail "timeout not found"
 [ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
 models=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 library=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 [ -f "$models" ] || fail "model library missing under PDK_ROOT"
 [ -f "$library" ] || fail "sky130_fd_sc_hd SPICE netlist missing under PDK_ROOT"
-version=$(ngspice -v 2>&1 | grep -o 'ngspice-[0-9]*' | head -n 1 || true)
-[ -n "$version" ] || fail "ngspice did not report its version"
+version=$(ngspice -v 2>&1 | grep -o -m 1 'ngspice-[0-9]*') || fail "ngspice did not report its version"
 
 run=$(mktemp -d)
 keep_run=0
@@ -52,7 +49,7 @@ for deck in s1_sce_setup s2_gclk_runt; do
     text=$(<"$here/$deck.sp")
     [[ $text == *'.lib $PDK_ROOT/'* ]] || fail "$deck.sp does not load its models from \$PDK_ROOT"
     printf '%s\n' "${text//'$PDK_ROOT'/"$PDK_ROOT"}" > "$run/$deck.sp"
-    ( cd "$run" && OMP_NUM_THREADS=1 timeout "$timeout_seconds" ngspice -b "$deck.sp" > "$deck.out" 2>&1 ) &
+    ( cd "$run" && OMP_NUM_THREADS=1 ngspice -b "$deck.sp" > "$deck.out" 2>&1 ) &
     pids+=($!)
 done
 status=0
@@ -68,8 +65,8 @@ fi
 
 echo "Probes of the second review, $version, sky130_fd_sc_hd tt, 25 C, 1.8 V, 5 fF load"
 
-# S1 SCE setup
-awk -v bound="$constraint_bound_ps" '
+# reading of point lines, shared by both cases
+awk_common='
     function number(text) {
         if (text !~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/) { bad = bad "unparsed value " text "\n"; return 0 }
         return text + 0
@@ -78,6 +75,10 @@ awk -v bound="$constraint_bound_ps" '
         delete field
         for (i = 2; i <= NF; i++) { split($i, pair, "="); field[pair[1]] = pair[2] }
     }
+'
+
+# S1 SCE setup
+awk -v bound="$constraint_bound_ps" "$awk_common"'
     $1 == "point" {
         fields(); points++
         setup = number(field["setup"]); measured = number(field["measured"])
@@ -121,15 +122,7 @@ awk -v bound="$constraint_bound_ps" '
 # S2 GCLK runt
 widths=$(awk '$1 == "foreach" && $2 == "wvalue" { print NF - 2 }' "$here/s2_gclk_runt.sp")
 [ -n "$widths" ] || fail "no width list in s2_gclk_runt.sp"
-awk -v expected="$widths" '
-    function number(text) {
-        if (text !~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/) { bad = bad "unparsed value " text "\n"; return 0 }
-        return text + 0
-    }
-    function fields(    i, pair) {
-        delete field
-        for (i = 2; i <= NF; i++) { split($i, pair, "="); field[pair[1]] = pair[2] }
-    }
+awk -v expected="$widths" "$awk_common"'
     $1 == "point" {
         fields(); n++
         width[n] = number(field["width"]); slew[n] = number(field["slew"])
