@@ -17,7 +17,7 @@ Both decks use the conditions below.
 | Input edges  | straight ramps, 0 to 100% in slew / 0.6 (slew taken 20% to 80%)          |
 | Maximum step | 1 ps, and 0.1 ps on the recheck points                                   |
 
-No parasitics were extracted and no other corner was run. The script fails if ngspice fails, if ngspice prints a warning or error line, or if any check of section 4 misses. Both decks run at once and took 45 s together, in a run of `make probes` on 8 cores.
+No parasitics were extracted and no other corner was run. The script fails if ngspice fails, if ngspice prints a warning or error line, or if any check of section 4 misses. Both decks run at once and took 45 s together, in a run of `make probes` on 8 cores at commit 4e3b50c.
 
 ## 2. Case S1, SCE setup in two side states
 
