@@ -1,6 +1,7 @@
 // ---------------------------------------------------------------------------
 // test_corner.cpp  corner reader, LEF area, slew arithmetic
 // ---------------------------------------------------------------------------
+#include <algorithm>
 #include <gtest/gtest.h>
 
 #include <chrono>
@@ -437,4 +438,31 @@ TEST(Kit, ReadsTheTypicalCorner) {
 
     // the corner JSON round-trips
     EXPECT_EQ(to_json(corner_from_json(to_json(c))), to_json(c));
+}
+
+// the reader's message names the file and the line of the fault
+TEST(Corner, GarbledHeaderNamesTheLine) {
+    const std::string text = read_text(case_path(kLib));
+    const auto at = text.find("nom_voltage : 1.5 ;");
+    ASSERT_NE(at, std::string::npos);
+    const auto line = 1 + std::count(text.begin(), text.begin() + static_cast<long>(at), '\n');
+    std::string garbled = text;
+    garbled.replace(at, 19, "nom_voltage 1.5 ;");
+    const std::string path = write_temp("garbled_header.lib", garbled);
+    const std::string what = error_of([&] { read_corner("tt", path, case_path(kLef), {}); });
+    EXPECT_NE(what.find(path + ":" + std::to_string(line)), std::string::npos) << what;
+}
+
+TEST(Corner, TruncatedHeaderNamesTheLine) {
+    const std::string text = read_text(case_path(kLib));
+    const auto cut = text.find("nom_voltage");
+    ASSERT_NE(cut, std::string::npos);
+    const std::string truncated = text.substr(0, cut);
+    const auto last_line = std::count(truncated.begin(), truncated.end(), '\n');
+    const std::string path = write_temp("truncated_header.lib", truncated);
+    const std::string what = error_of([&] { read_corner("tt", path, case_path(kLef), {}); });
+    EXPECT_NE(what.find(path + ":"), std::string::npos) << what;
+    EXPECT_TRUE(what.find(":" + std::to_string(last_line)) != std::string::npos ||
+                what.find(":" + std::to_string(last_line + 1)) != std::string::npos)
+        << what;
 }
