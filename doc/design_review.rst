@@ -35,7 +35,7 @@ Two reviews of the plan came before the code. The first gave the twelve findings
      - The other side fixed at 2 ns overlapped the leaving edge (sdfrtp_4 D hold at 0.01/1.5 ns), ngspice simulated a backward PWL with a warning only, and the search converged on a wrong waveform.
      - high
      - The stimulus generator refuses overlapping edges and PWL times that do not increase as printed, and any ngspice warning or error line ends the job. Edge gaps follow from each point's ramps and load. Placing the unsearched side of a constraint is not built yet.
-     - unit tests Pwl.OverlappingEdgeIsRefused, Pwl.BackwardTimesAreRefused, Pwl.TimesEqualAsPrintedAreRefused and Runner.BackwardPwlWarning; plan:constraints:setup_hold
+     - unit tests Pwl.OverlappingEdgeIsRefused, Pwl.BackwardTimesAreRefused, Pwl.TimesEqualAsPrintedAreRefused, DelaySweep.OverlappingEdgesAreRefused and Runner.BackwardPwlWarning; plan:constraints:setup_hold
    * - R5
      - The kit's 3 by 3 constraint tables bend by up to 38 ps between points, and nothing checked between them.
      - high
@@ -95,7 +95,7 @@ Two reviews of the plan came before the code. The first gave the twelve findings
      - A pin capacitance written 1.67 times too large (charge over the whole ramp divided by the 20% to 80% swing) would pass every check that the plan lists, and the device fits had no second check either.
      - medium
      - Pin capacitance is measured a second way, by the 50% delay through 100 kohm (`make check`, 20% on the mean of both edges), and the sign-off's arcs check compares it with charge over swing within a factor of 1.35. Device fits are not built yet, and will get a one-point hand calculation from simulated currents within 20%.
-     - unit tests Capacitance.BothMethodsGiveTheProbeCapacitors and CapacitanceComparison.ScaleOfTheWrongSwingFails; make check in CI; plan:devices:fits
+     - unit tests Capacitance.BothMethodsGiveTheProbeCapacitors and CapacitanceComparison.ScaleOfTheWrongSwingFails; make check in CI; the sign-off fault capacitance_partial_swing; plan:devices:fits
 
 2 Delay tables
 ==============

@@ -62,6 +62,15 @@ The cells built so far are listed below. The other four cells of the study, the 
 
 Each input carries rise_capacitance, fall_capacitance and their mean as capacitance, by charge over swing.
 
-## 5 Open items
+## 5 Planted faults
+
+The sign-off plants each fault below in a copy of the project, builds it and expects the named check to fail. The patches are in tests/faults/ and are never applied to the tree itself.
+
+| Fault | Patch changes | Must fail |
+|---|---|---|
+| latch_d_to_q_from_gate_n | every output edge timed from the last clock-pin edge, so dlxtn_2 D to Q is timed from GATE_N | sign-off arcs check |
+| capacitance_partial_swing | pin charge divided by the 20% to 80% swing, so capacitances are written 1/0.6 too large | `make check` |
+
+## 6 Open items
 
 signoff/pending lists every part of the specification that is not built yet and every arc left out of the library, one row each with its reason. It must be empty before a release is cut. doc/design_review.rst holds the design review as a table.
