@@ -115,10 +115,10 @@ The runs below give the figures that the findings R6, R8 and S4 rest on. Times a
      - Figures
    * - ``make lib`` on 8 cores with an empty run cache, at commit 18f3fb3
      - 2 min 10 s (6.0 CPU minutes), 10 sweep decks, each loading the models once
-   * - ``bash .ci/run`` under ``taskset -c 0,1`` with an empty HOME, in a clean clone of commit 504033e
-     - 6 min 2 s in all, of which the latch fault's copy took 78 s; SIGNOFF PASS
-   * - ``signoff run signoff/nodelle.toml`` on the library of commit 18f3fb3
-     - kit median 1.73% over 224 entries for the extracted dlclkp_2 (bound 10%), 17.7% over 392 entries for the plain dlxtn_2 (bound 25%); 28 of 28 arc items and 2 of 2 rebuilt items pass
+   * - ``bash .ci/run`` under ``taskset -c 0,1`` with an empty HOME, in a clean clone of commit 3dfc66f
+     - 5 min 15 s in all (8.2 CPU minutes), of which the two fault copies took 64 s; 171 unit tests passed; SIGNOFF PASS
+   * - ``signoff run signoff/nodelle.toml`` in the same CI run, on the library rebuilt there
+     - kit median 1.73% over 224 entries for the extracted dlclkp_2 (bound 10%), 17.7% over 392 entries for the plain dlxtn_2 (bound 25%); 28 of 28 arc items, 2 of 2 rebuilt items and 2 of 2 faults pass
    * - ``make check`` on the library of commit 18f3fb3
      - pin capacitance by RC delay between -5.6% and -11.1% of charge over swing on the four inputs (bound 20%)
 
