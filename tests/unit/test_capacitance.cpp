@@ -8,6 +8,8 @@
 
 #include <gtest/gtest.h>
 
+#include "probe.h"
+
 #include "characterise/capacitance.h"
 #include "characterise/rc_capacitance.h"
 #include "netlist/netlist.h"
@@ -17,35 +19,7 @@ namespace fs = std::filesystem;
 
 namespace {
 
-const std::string cases = std::string(NODELLE_SOURCE_DIR) + "/tests/cases/cells";
-
-Corner probe_corner()
-{
-    Corner corner;
-    corner.name = "tt";
-    corner.time_unit = "1ns";
-    corner.capacitive_load_scale = 1.0;
-    corner.capacitive_load_name = "pf";
-    corner.input_threshold_rise = corner.input_threshold_fall = 50.0;
-    corner.output_threshold_rise = corner.output_threshold_fall = 50.0;
-    corner.slew_lower_rise = corner.slew_lower_fall = 20.0;
-    corner.slew_upper_rise = corner.slew_upper_fall = 80.0;
-    corner.slew_derate = 1.0;
-    corner.voltage_map = {{"VGND", 0.0}, {"VPWR", 1.8}};
-    return corner;
-}
-
-SimulationSetting probe_setting()
-{
-    SimulationSetting setting;
-    setting.models = cases + "/no_models.lib";
-    setting.section = "tt";
-    setting.netlist = cases + "/cap_probe.spice";
-    setting.decks = std::string(NODELLE_SOURCE_DIR) + "/decks";
-    setting.vdd = 1.8;
-    setting.temperature = 25.0;
-    return setting;
-}
+using probe::cases;
 
 struct Probe {
     std::map<std::string, PinCapacitance> charge;
@@ -55,8 +29,8 @@ struct Probe {
 Probe measure_probe()
 {
     const auto cell = load_description(cases + "/cap_probe.toml");
-    const auto corner = probe_corner();
-    const auto setting = probe_setting();
+    const auto corner = probe::corner();
+    const auto setting = probe::setting();
     const auto ports = subckt_ports(read_text(setting.netlist), cell.name, setting.netlist);
     const auto folder = fs::temp_directory_path() / ("nodelle_capacitance_" + std::to_string(::getpid()));
     fs::remove_all(folder);

@@ -3,6 +3,8 @@
 // ---------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include "probe.h"
+
 #include "characterise/delay.h"
 #include "spice/stimulus.h"
 
@@ -10,35 +12,7 @@ using namespace nodelle;
 
 namespace {
 
-const std::string cases = std::string(NODELLE_SOURCE_DIR) + "/tests/cases/cells";
-
-Corner probe_corner()
-{
-    Corner corner;
-    corner.name = "tt";
-    corner.time_unit = "1ns";
-    corner.capacitive_load_scale = 1.0;
-    corner.capacitive_load_name = "pf";
-    corner.input_threshold_rise = corner.input_threshold_fall = 50.0;
-    corner.output_threshold_rise = corner.output_threshold_fall = 50.0;
-    corner.slew_lower_rise = corner.slew_lower_fall = 20.0;
-    corner.slew_upper_rise = corner.slew_upper_fall = 80.0;
-    corner.slew_derate = 1.0;
-    corner.voltage_map = {{"VGND", 0.0}, {"VPWR", 1.8}};
-    return corner;
-}
-
-SimulationSetting probe_setting()
-{
-    SimulationSetting setting;
-    setting.models = cases + "/no_models.lib";
-    setting.section = "tt";
-    setting.netlist = cases + "/cap_probe.spice";
-    setting.decks = std::string(NODELLE_SOURCE_DIR) + "/decks";
-    setting.vdd = 1.8;
-    setting.temperature = 25.0;
-    return setting;
-}
+using probe::cases;
 
 std::size_t count(const std::string& text, const std::string& part)
 {
@@ -54,7 +28,7 @@ TEST(DelaySweep, OneModelLoadAndOneThreadForAllPoints)
 {
     const auto cell = load_description(cases + "/cap_probe.toml");
     const auto& arc = cell.arcs[0];
-    const auto sweep = make_delay_sweep(cell, arc, arc.states[0], probe_corner(), probe_setting(),
+    const auto sweep = make_delay_sweep(cell, arc, arc.states[0], probe::corner(), probe::setting(),
                                         {"A", "B", "VGND", "VPWR", "Y"}, {{0.1, 0.01, 1.0}, {1.5, 0.3, 1.0}});
     const auto& deck = sweep.job.deck;
     EXPECT_EQ(deck.rfind("* nodelle delay sweep cap_probe a_to_y", 0), 0u);
@@ -70,7 +44,7 @@ TEST(DelaySweep, ThresholdsAndEdgesFollowTheCorner)
 {
     const auto cell = load_description(cases + "/cap_probe.toml");
     const auto& arc = cell.arcs[0];
-    const auto sweep = make_delay_sweep(cell, arc, arc.states[0], probe_corner(), probe_setting(),
+    const auto sweep = make_delay_sweep(cell, arc, arc.states[0], probe::corner(), probe::setting(),
                                         {"A", "B", "VGND", "VPWR", "Y"}, {{0.6, 0.01, 1.0}});
     const auto& deck = sweep.job.deck;
     // delay at 50% of 1.8 V, rising input to rising output, from the edge start
@@ -89,10 +63,10 @@ TEST(DelaySweep, OverlappingEdgesAreRefused)
     // a spacing of zero puts the second edge of A on top of the first
     const auto cell = load_description(cases + "/cap_probe.toml");
     const auto& arc = cell.arcs[0];
-    EXPECT_THROW(make_delay_sweep(cell, arc, arc.states[0], probe_corner(), probe_setting(),
+    EXPECT_THROW(make_delay_sweep(cell, arc, arc.states[0], probe::corner(), probe::setting(),
                                   {"A", "B", "VGND", "VPWR", "Y"}, {{0.1, 0.01, 0.0}}),
                  StimulusError);
-    EXPECT_THROW(make_delay_sweep(cell, arc, arc.states[0], probe_corner(), probe_setting(),
+    EXPECT_THROW(make_delay_sweep(cell, arc, arc.states[0], probe::corner(), probe::setting(),
                                   {"A", "B", "VGND", "VPWR", "Y"}, {{0.1, 0.01, -1.0}}),
                  StimulusError);
 }
@@ -101,8 +75,8 @@ TEST(DelaySweep, ReadsValuesAndFlagsAnUnsettledOutput)
 {
     const auto cell = load_description(cases + "/cap_probe.toml");
     const auto& arc = cell.arcs[0];
-    const auto corner = probe_corner();
-    const auto sweep = make_delay_sweep(cell, arc, arc.states[0], corner, probe_setting(),
+    const auto corner = probe::corner();
+    const auto sweep = make_delay_sweep(cell, arc, arc.states[0], corner, probe::setting(),
                                         {"A", "B", "VGND", "VPWR", "Y"}, {{0.1, 0.01, 1.0}, {0.1, 0.02, 1.0}});
     JobResult result;
     const PointValues settled = {{"d1", 1.2e-10}, {"s1", 6e-11}, {"d2", 1.1e-10}, {"s2", 5e-11},
@@ -125,8 +99,8 @@ TEST(DelaySweep, SettleLimitJustInsideAndJustPast)
 {
     const auto cell = load_description(cases + "/cap_probe.toml");
     const auto& arc = cell.arcs[0];
-    const auto corner = probe_corner();
-    const auto sweep = make_delay_sweep(cell, arc, arc.states[0], corner, probe_setting(),
+    const auto corner = probe::corner();
+    const auto sweep = make_delay_sweep(cell, arc, arc.states[0], corner, probe::setting(),
                                         {"A", "B", "VGND", "VPWR", "Y"}, {{0.1, 0.01, 1.0}, {0.1, 0.02, 1.0}});
     JobResult result;
     const PointValues inside = {{"d1", 1.2e-10}, {"s1", 6e-11}, {"d2", 1.1e-10}, {"s2", 5e-11},
@@ -143,8 +117,8 @@ TEST(DelaySweep, MissingValueOrPointFails)
 {
     const auto cell = load_description(cases + "/cap_probe.toml");
     const auto& arc = cell.arcs[0];
-    const auto corner = probe_corner();
-    const auto sweep = make_delay_sweep(cell, arc, arc.states[0], corner, probe_setting(),
+    const auto corner = probe::corner();
+    const auto sweep = make_delay_sweep(cell, arc, arc.states[0], corner, probe::setting(),
                                         {"A", "B", "VGND", "VPWR", "Y"}, {{0.1, 0.01, 1.0}});
     JobResult result;
     result.points = {{{"d1", 1.2e-10}, {"s1", 6e-11}, {"v0", 0.0}, {"v1", 1.8}, {"v2", 0.0}}};
