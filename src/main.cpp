@@ -139,10 +139,15 @@ std::vector<CellSetup> cell_setups(const CharacteriseOptions& options, const Cor
     return setups;
 }
 
-RunCache run_cache(const CharacteriseOptions& options, const std::vector<std::string>& netlists)
+// one cache context a cell, so that a changed netlist re-runs only its own cell
+std::vector<RunCache> run_caches(const CharacteriseOptions& options, const std::vector<std::string>& netlists)
 {
     const auto models_root = fs::path(options.models).parent_path().string();
-    return RunCache(options.cache, cache_context(netlists, ngspice_version_line(), models_root));
+    const auto version = ngspice_version_line();
+    std::vector<RunCache> caches;
+    for (const auto& netlist : netlists)
+        caches.emplace_back(options.cache, cache_context({netlist}, version, models_root));
+    return caches;
 }
 
 unsigned worker_count(const CharacteriseOptions& options)
@@ -154,10 +159,11 @@ int run_characterise(const CharacteriseOptions& options)
 {
     const auto corner = load_corner(options.corner);
     std::vector<std::string> netlists;
-    const auto setups = cell_setups(options, corner, netlists);
-
-    const auto cache = run_cache(options, netlists);
-    Runner runner(options.runs, worker_count(options), &cache);
+    auto setups = cell_setups(options, corner, netlists);
+    const auto caches = run_caches(options, netlists);
+    for (std::size_t index = 0; index < setups.size(); ++index)
+        setups[index].cache = &caches[index];
+    Runner runner(options.runs, worker_count(options), nullptr);
 
     RefineLimits limits;
     limits.bound.absolute = 1e-12 / 1e-9;   // 1 ps in the library's ns
@@ -211,13 +217,14 @@ int run_capacitance_check(const CharacteriseOptions& options, double bound, cons
     const auto corner = load_corner(options.corner);
     std::vector<std::string> netlists;
     const auto setups = cell_setups(options, corner, netlists);
-    const auto cache = run_cache(options, netlists);
-    Runner runner(options.runs, worker_count(options), &cache);
+    const auto caches = run_caches(options, netlists);
+    Runner runner(options.runs, worker_count(options), nullptr);
 
     std::vector<RcSweep> sweeps;
     std::vector<Job> jobs;
     for (const auto& setup : setups) {
         sweeps.push_back(make_rc_sweep(setup.description, corner, setup.setting, setup.ports));
+        sweeps.back().job.cache = &caches[sweeps.size() - 1];
         jobs.push_back(sweeps.back().job);
     }
     const auto results = runner.run(jobs);

@@ -98,6 +98,7 @@ void run_sweeps(std::vector<Pending>& pending, std::vector<ArcWork>& work, const
             const auto& arc = description.arcs[arc_work.arc];
             retry.sweep = make_delay_sweep(description, arc, arc.states[item.state], corner, setup.setting,
                                            setup.ports, retry_points);
+            retry.sweep.job.cache = setup.cache;
             retries.push_back(std::move(retry));
         }
     }
@@ -142,6 +143,7 @@ std::vector<CellResult> characterise(const std::vector<CellSetup>& cells, const 
     std::vector<Job> capacitance_jobs;
     for (const auto& setup : cells) {
         capacitance_sweeps.push_back(make_capacitance_sweep(setup.description, corner, setup.setting, setup.ports));
+        capacitance_sweeps.back().job.cache = setup.cache;
         capacitance_jobs.push_back(capacitance_sweeps.back().job);
     }
     const auto capacitance_outputs = runner.run(capacitance_jobs);
@@ -167,10 +169,12 @@ std::vector<CellResult> characterise(const std::vector<CellSetup>& cells, const 
             std::vector<SweepPoint> sweep_points;
             for (const auto& [slew, load] : points)
                 sweep_points.push_back({slew, load, 1.0});
-            for (std::size_t s = 0; s < arc.states.size(); ++s)
+            for (std::size_t s = 0; s < arc.states.size(); ++s) {
                 pending.push_back({w, s, points,
                                    make_delay_sweep(setup.description, arc, arc.states[s], corner, setup.setting,
                                                     setup.ports, sweep_points)});
+                pending.back().sweep.job.cache = setup.cache;
+            }
         }
         if (pending.empty()) {
             bool all_done = true;

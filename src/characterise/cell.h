@@ -47,6 +47,7 @@ struct CellSetup {
     CellDescription description;
     SimulationSetting setting;
     std::vector<std::string> ports;
+    const RunCache* cache = nullptr;   // keyed by this cell's own netlist
 };
 
 // Characterises every cell, sharing the runner's workers among all sweeps

@@ -214,10 +214,11 @@ JobResult Runner::run_one(const Job& job, unsigned worker)
         write_deck(deck_path, job.deck);
 
         // cache hit
-        if (cache_) {
-            if (auto log = cache_->load(job.deck)) {
+        const RunCache* cache = job.cache ? job.cache : cache_;
+        if (cache) {
+            if (auto log = cache->load(job.deck)) {
                 fs::remove(log_path);
-                JobResult result{check(*log, "cached log " + cache_->entry_path(job.deck)), true};
+                JobResult result{check(*log, "cached log " + cache->entry_path(job.deck)), true};
                 std::lock_guard<std::mutex> lock(count_mutex);
                 ++cached_;
                 return result;
@@ -243,7 +244,7 @@ JobResult Runner::run_one(const Job& job, unsigned worker)
         JobResult result{check(log, "ngspice log"), false};
 
         // only a passed job is stored
-        if (cache_) cache_->store(job.deck, log);
+        if (cache) cache->store(job.deck, log);
         return result;
     } catch (const RunError&) {
         throw;

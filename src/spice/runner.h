@@ -24,6 +24,7 @@ struct Job {
     std::vector<std::string> measures;        // names each point must echo
     std::size_t points = 0;
     std::vector<std::string> may_fail;
+    const RunCache* cache = nullptr;          // the job's own cache, in place of the runner's
 };
 
 struct JobResult {

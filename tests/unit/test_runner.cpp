@@ -324,3 +324,24 @@ TEST(Runner, WorkerCountLimits)
     EXPECT_THROW(Runner("runs", 100, nullptr), std::invalid_argument);
     EXPECT_NO_THROW(Runner("runs", 99, nullptr));
 }
+
+TEST(Runner, JobCacheKeepsCellsApart)
+{
+    // two cells' caches in one folder: each job is served only by its own context
+    TempFolder temp;
+    const RunCache first_cell((temp.path() / "cache").string(), context_for_tests() + "netlist of one cell\n");
+    const RunCache second_cell((temp.path() / "cache").string(), context_for_tests() + "netlist of another\n");
+    Runner runner((temp.path() / "runs").string(), 1, nullptr);
+    auto job = rc_job("rc_1k", "1k");
+    job.cache = &first_cell;
+    runner.run({job});
+    EXPECT_EQ(runner.simulated(), 1u);
+
+    runner.run({job});
+    EXPECT_EQ(runner.simulated(), 1u);
+    EXPECT_EQ(runner.cached(), 1u);
+
+    job.cache = &second_cell;
+    runner.run({job});
+    EXPECT_EQ(runner.simulated(), 2u);
+}
