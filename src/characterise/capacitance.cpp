@@ -35,7 +35,6 @@ CapacitanceSweep make_capacitance_sweep(const CellDescription& cell, const Corne
         const auto& entry = cell.capacitances[index];
         sweep.pins.push_back(entry.pin);
 
-        auto sources = held_sources(cell, entry, vdd);
 
         auto rise = input_edge(corner, cell.capacitance_slew, true);
         auto fall = input_edge(corner, cell.capacitance_slew, false);
@@ -47,13 +46,7 @@ CapacitanceSweep make_capacitance_sweep(const CellDescription& cell, const Corne
         const double rise_end = rise_start + rise.back().first + settle;
         const double fall_start = rise_end + first_edge;
         const double fall_end = fall_start + fall.back().first + settle;
-
-        for (auto& pwl : sources) {
-            if (pwl.pin() != entry.pin)
-                continue;
-            pwl.add_edge(rise_start, rise, 0.0, vdd);
-            pwl.add_edge(fall_start, fall, vdd, 0.0);
-        }
+        const auto sources = pulsed_sources(cell, entry, vdd, rise_start, rise, fall_start, fall);
 
         std::string lines = fmt::format("* pin {}\n", entry.pin);
         for (const auto& pwl : sources)

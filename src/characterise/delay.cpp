@@ -67,11 +67,18 @@ std::map<std::string, std::string> deck_fields(const CellDescription& cell, cons
     };
 }
 
-std::vector<Pwl> held_sources(const CellDescription& cell, const CapacitanceDescription& entry, double vdd)
+std::vector<Pwl> pulsed_sources(const CellDescription& cell, const CapacitanceDescription& entry, double vdd,
+                                double rise_start, const std::vector<std::pair<double, double>>& rise,
+                                double fall_start, const std::vector<std::pair<double, double>>& fall)
 {
     std::vector<Pwl> sources;
-    for (const auto& input : cell.inputs())
+    for (const auto& input : cell.inputs()) {
         sources.emplace_back(input, input == entry.pin ? 0.0 : entry.hold.at(input) * vdd);
+        if (input == entry.pin) {
+            sources.back().add_edge(rise_start, rise, 0.0, vdd);
+            sources.back().add_edge(fall_start, fall, vdd, 0.0);
+        }
+    }
     return sources;
 }
 

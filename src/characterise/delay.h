@@ -86,8 +86,10 @@ std::map<std::string, std::string> deck_fields(const CellDescription& cell, cons
                                                const SimulationSetting& setting,
                                                const std::vector<std::string>& ports, const std::string& title);
 
-// Every input at its held level, the measured one at 0 V
-std::vector<Pwl> held_sources(const CellDescription& cell, const CapacitanceDescription& entry, double vdd);
+// Every input at its held level, and the measured one pulsed from 0 V to vdd and back
+std::vector<Pwl> pulsed_sources(const CellDescription& cell, const CapacitanceDescription& entry, double vdd,
+                                double rise_start, const std::vector<std::pair<double, double>>& rise,
+                                double fall_start, const std::vector<std::pair<double, double>>& fall);
 
 // A fixed load on every output, for decks that measure inputs
 std::string output_loads(const CellDescription& cell, double farads);

@@ -37,16 +37,10 @@ RcSweep make_rc_sweep(const CellDescription& cell, const Corner& corner, const S
         const auto& entry = cell.capacitances[index];
         sweep.pins.push_back(entry.pin);
 
-        auto sources = held_sources(cell, entry, vdd);
         const double rise_start = first_edge;
         const double fall_start = rise_start + step + settle;
         const double stop = fall_start + step + settle;
-        for (auto& pwl : sources) {
-            if (pwl.pin() != entry.pin)
-                continue;
-            pwl.add_edge(rise_start, rise, 0.0, vdd);
-            pwl.add_edge(fall_start, fall, vdd, 0.0);
-        }
+        const auto sources = pulsed_sources(cell, entry, vdd, rise_start, rise, fall_start, fall);
 
         std::string lines = fmt::format("* pin {}\n", entry.pin);
         for (const auto& pwl : sources)
