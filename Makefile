@@ -87,8 +87,8 @@ test: nodelle
 	cmake --build $(BUILD)/cmake -j $(JOBS) --target nodelle_tests
 	cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)
 
-# own checks on the built library
-check: lib
+# own checks on the library that make wrote; they rebuild nothing but the program
+check: nodelle
 	$(NODELLE) check-capacitance --corner $(BUILD)/corner/tt.json --models $(MODELS) --section tt \
 	    --workers $(JOBS) --commit $(COMMIT) --out $(BUILD)/checks/capacitance.md $(DESCRIPTIONS)
 

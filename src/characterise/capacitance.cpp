@@ -7,7 +7,7 @@
 
 #include <fmt/format.h>
 
-#include "characterise/delay.h"
+#include "characterise/cell_deck.h"
 #include "characterise/table.h"
 #include "corner/units.h"
 #include "spice/stimulus.h"
@@ -65,14 +65,8 @@ CapacitanceSweep make_capacitance_sweep(const CellDescription& cell, const Corne
     }
 
     const auto title = fmt::format("nodelle capacitance {}", cell.name);
-    auto fields = deck_fields(cell, corner, setting, ports, title);
-    fields["sources"] = first_sources;
-    fields["loads"] = output_loads(cell, output_load);
-    fields["points"] = point_lines;
-    sweep.job.name = title;
-    sweep.job.deck = render(read_text(setting.decks + "/capacitance.sp"), fields, "capacitance.sp");
-    sweep.job.measures = {"qr", "qf"};
-    sweep.job.points = sweep.pins.size();
+    sweep.job = input_pin_job(cell, corner, setting, ports, title, "capacitance.sp", first_sources, point_lines,
+                              output_load, {"qr", "qf"});
     return sweep;
 }
 

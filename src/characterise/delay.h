@@ -7,6 +7,7 @@
 #include <string>
 #include <vector>
 
+#include "characterise/cell_deck.h"
 #include "characterise/description.h"
 #include "corner/corner.h"
 #include "spice/deck.h"
@@ -77,21 +78,5 @@ std::vector<PointOutcome> read_delay_sweep(const DelaySweep& sweep, const JobRes
 
 // settle limit: the output must lie within this share of the swing of its rail
 constexpr double settle_share = 0.02;
-
-std::string supply_lines(const CellDescription& cell, const Corner& corner);
-std::string port_list(const std::vector<std::string>& ports);
-
-// Fields that every deck template shares
-std::map<std::string, std::string> deck_fields(const CellDescription& cell, const Corner& corner,
-                                               const SimulationSetting& setting,
-                                               const std::vector<std::string>& ports, const std::string& title);
-
-// Every input at its held level, and the measured one pulsed from 0 V to vdd and back
-std::vector<Pwl> pulsed_sources(const CellDescription& cell, const CapacitanceDescription& entry, double vdd,
-                                double rise_start, const std::vector<std::pair<double, double>>& rise,
-                                double fall_start, const std::vector<std::pair<double, double>>& fall);
-
-// A fixed load on every output, for decks that measure inputs
-std::string output_loads(const CellDescription& cell, double farads);
 
 }  // namespace nodelle

@@ -7,7 +7,7 @@
 
 #include <fmt/format.h>
 
-#include "characterise/delay.h"
+#include "characterise/cell_deck.h"
 #include "corner/units.h"
 #include "spice/stimulus.h"
 
@@ -60,14 +60,8 @@ RcSweep make_rc_sweep(const CellDescription& cell, const Corner& corner, const S
     }
 
     const auto title = fmt::format("nodelle RC capacitance {}", cell.name);
-    auto fields = deck_fields(cell, corner, setting, ports, title);
-    fields["sources"] = first_sources;
-    fields["loads"] = output_loads(cell, output_load);
-    fields["points"] = point_lines;
-    sweep.job.name = title;
-    sweep.job.deck = render(read_text(setting.decks + "/rc_capacitance.sp"), fields, "rc_capacitance.sp");
-    sweep.job.measures = {"tr", "tf"};
-    sweep.job.points = sweep.pins.size();
+    sweep.job = input_pin_job(cell, corner, setting, ports, title, "rc_capacitance.sp", first_sources, point_lines,
+                              output_load, {"tr", "tf"});
     return sweep;
 }
 

@@ -14,6 +14,15 @@ namespace {
 
 using probe::cases;
 
+const std::vector<std::string> probe_ports = {"A", "B", "VGND", "VPWR", "Y"};
+
+DelaySweep probe_sweep(const std::vector<SweepPoint>& points)
+{
+    const auto cell = load_description(cases + "/cap_probe.toml");
+    const auto& arc = cell.arcs[0];
+    return make_delay_sweep(cell, arc, arc.states[0], probe::corner(), probe::setting(), probe_ports, points);
+}
+
 std::size_t count(const std::string& text, const std::string& part)
 {
     std::size_t found = 0;
@@ -26,10 +35,7 @@ std::size_t count(const std::string& text, const std::string& part)
 
 TEST(DelaySweep, OneModelLoadAndOneThreadForAllPoints)
 {
-    const auto cell = load_description(cases + "/cap_probe.toml");
-    const auto& arc = cell.arcs[0];
-    const auto sweep = make_delay_sweep(cell, arc, arc.states[0], probe::corner(), probe::setting(),
-                                        {"A", "B", "VGND", "VPWR", "Y"}, {{0.1, 0.01, 1.0}, {1.5, 0.3, 1.0}});
+    const auto sweep = probe_sweep({{0.1, 0.01, 1.0}, {1.5, 0.3, 1.0}});
     const auto& deck = sweep.job.deck;
     EXPECT_EQ(deck.rfind("* nodelle delay sweep cap_probe a_to_y", 0), 0u);
     EXPECT_EQ(count(deck, "\n.lib "), 1u);
@@ -42,10 +48,7 @@ TEST(DelaySweep, OneModelLoadAndOneThreadForAllPoints)
 
 TEST(DelaySweep, ThresholdsAndEdgesFollowTheCorner)
 {
-    const auto cell = load_description(cases + "/cap_probe.toml");
-    const auto& arc = cell.arcs[0];
-    const auto sweep = make_delay_sweep(cell, arc, arc.states[0], probe::corner(), probe::setting(),
-                                        {"A", "B", "VGND", "VPWR", "Y"}, {{0.6, 0.01, 1.0}});
+    const auto sweep = probe_sweep({{0.6, 0.01, 1.0}});
     const auto& deck = sweep.job.deck;
     // delay at 50% of 1.8 V, rising input to rising output, from the edge start
     EXPECT_NE(deck.find("meas tran d1 TRIG v(A) VAL=0.9 RISE=1 TD=5e-10 TARG v(Y) VAL=0.9 RISE=1 TD=5e-10"),
@@ -61,23 +64,14 @@ TEST(DelaySweep, ThresholdsAndEdgesFollowTheCorner)
 TEST(DelaySweep, OverlappingEdgesAreRefused)
 {
     // a spacing of zero puts the second edge of A on top of the first
-    const auto cell = load_description(cases + "/cap_probe.toml");
-    const auto& arc = cell.arcs[0];
-    EXPECT_THROW(make_delay_sweep(cell, arc, arc.states[0], probe::corner(), probe::setting(),
-                                  {"A", "B", "VGND", "VPWR", "Y"}, {{0.1, 0.01, 0.0}}),
-                 StimulusError);
-    EXPECT_THROW(make_delay_sweep(cell, arc, arc.states[0], probe::corner(), probe::setting(),
-                                  {"A", "B", "VGND", "VPWR", "Y"}, {{0.1, 0.01, -1.0}}),
-                 StimulusError);
+    EXPECT_THROW(probe_sweep({{0.1, 0.01, 0.0}}), StimulusError);
+    EXPECT_THROW(probe_sweep({{0.1, 0.01, -1.0}}), StimulusError);
 }
 
 TEST(DelaySweep, ReadsValuesAndFlagsAnUnsettledOutput)
 {
-    const auto cell = load_description(cases + "/cap_probe.toml");
-    const auto& arc = cell.arcs[0];
     const auto corner = probe::corner();
-    const auto sweep = make_delay_sweep(cell, arc, arc.states[0], corner, probe::setting(),
-                                        {"A", "B", "VGND", "VPWR", "Y"}, {{0.1, 0.01, 1.0}, {0.1, 0.02, 1.0}});
+    const auto sweep = probe_sweep({{0.1, 0.01, 1.0}, {0.1, 0.02, 1.0}});
     JobResult result;
     const PointValues settled = {{"d1", 1.2e-10}, {"s1", 6e-11}, {"d2", 1.1e-10}, {"s2", 5e-11},
                                  {"v0", 0.0},     {"v1", 1.79},  {"v2", 0.01}};
@@ -97,11 +91,8 @@ TEST(DelaySweep, ReadsValuesAndFlagsAnUnsettledOutput)
 
 TEST(DelaySweep, SettleLimitJustInsideAndJustPast)
 {
-    const auto cell = load_description(cases + "/cap_probe.toml");
-    const auto& arc = cell.arcs[0];
     const auto corner = probe::corner();
-    const auto sweep = make_delay_sweep(cell, arc, arc.states[0], corner, probe::setting(),
-                                        {"A", "B", "VGND", "VPWR", "Y"}, {{0.1, 0.01, 1.0}, {0.1, 0.02, 1.0}});
+    const auto sweep = probe_sweep({{0.1, 0.01, 1.0}, {0.1, 0.02, 1.0}});
     JobResult result;
     const PointValues inside = {{"d1", 1.2e-10}, {"s1", 6e-11}, {"d2", 1.1e-10}, {"s2", 5e-11},
                                 {"v0", 0.035},   {"v1", 1.8},   {"v2", 0.0}};
@@ -115,11 +106,8 @@ TEST(DelaySweep, SettleLimitJustInsideAndJustPast)
 
 TEST(DelaySweep, MissingValueOrPointFails)
 {
-    const auto cell = load_description(cases + "/cap_probe.toml");
-    const auto& arc = cell.arcs[0];
     const auto corner = probe::corner();
-    const auto sweep = make_delay_sweep(cell, arc, arc.states[0], corner, probe::setting(),
-                                        {"A", "B", "VGND", "VPWR", "Y"}, {{0.1, 0.01, 1.0}});
+    const auto sweep = probe_sweep({{0.1, 0.01, 1.0}});
     JobResult result;
     result.points = {{{"d1", 1.2e-10}, {"s1", 6e-11}, {"v0", 0.0}, {"v1", 1.8}, {"v2", 0.0}}};
     EXPECT_THROW(read_delay_sweep(sweep, result, corner, 1.8), MeasureError);

@@ -15,7 +15,7 @@ The other targets are given below.
 
 | Target | What it does |
 |---|---|
-| `make check` | own checks on the built library (pin capacitance by a second method) |
+| `make check` | own checks on the library that `make` wrote (pin capacitance by a second method); it fails if there is none |
 | `make signoff` | `signoff run signoff/nodelle.toml`, the project's sign-off |
 | `make commit-lib` | copies the per-cell libraries to lib/tt/ for commit |
 | `make clean` | removes build/ |
