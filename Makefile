@@ -68,17 +68,19 @@ netlists: nodelle
 
 cells: corner netlists
 	$(NODELLE) characterise --corner $(BUILD)/corner/tt.json --models $(MODELS) --section tt \
-	    --workers $(JOBS) --command "make cells" --commit $(COMMIT) $(DESCRIPTIONS)
+	    --workers $(JOBS) --command "make cells" --commit $(COMMIT) --kit-liberty $(KIT_LIB) \
+	    --constraints-report $(BUILD)/reports/constraints.md $(DESCRIPTIONS)
 
 lib: cells
 	$(NODELLE) merge --name $(LIBRARY) --out $(BUILD)/lib/tt/$(LIBRARY).lib \
 	    --command "make lib" --commit $(COMMIT) $(foreach cell,$(CELLS),$(BUILD)/cells/$(cell)/tt.lib)
 	$(NODELLE) pending --list signoff/pending $(foreach cell,$(CELLS),$(BUILD)/cells/$(cell)/tt.json)
 
-# committed copies that [[rebuilt]] holds to the ones CI builds
+# committed copies that [[rebuilt]] holds to the ones CI builds, and the constraints report
 commit-lib: lib
 	@mkdir -p lib/tt
 	for cell in $(CELLS); do cp $(BUILD)/cells/$$cell/tt.lib lib/tt/$$cell.lib || exit 1; done
+	cp $(BUILD)/reports/constraints.md doc/reports/constraints.md
 
 # ---------------------------------------------------------------------------
 # checks
@@ -91,6 +93,8 @@ test: nodelle
 check: nodelle
 	$(NODELLE) check-capacitance --corner $(BUILD)/corner/tt.json --models $(MODELS) --section tt \
 	    --workers $(JOBS) --commit $(COMMIT) --out $(BUILD)/checks/capacitance.md $(DESCRIPTIONS)
+	$(NODELLE) check-constraints --corner $(BUILD)/corner/tt.json --models $(MODELS) --section tt \
+	    --workers $(JOBS) --commit $(COMMIT) --out $(BUILD)/checks/constraints.md $(DESCRIPTIONS)
 
 # probes of the second review's cases S1 and S2
 probes:

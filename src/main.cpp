@@ -5,6 +5,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <optional>
 #include <thread>
 
 #include <CLI/CLI.hpp>
@@ -19,6 +20,8 @@
 #include "liberty/merge.h"
 #include "liberty/writer.h"
 #include "netlist/netlist.h"
+#include "recheck/recheck.h"
+#include "report/cell_report.h"
 #include "report/pending.h"
 #include "spice/cache.h"
 #include "spice/deck.h"
@@ -89,31 +92,10 @@ struct CharacteriseOptions {
     std::string library_prefix = "nodelle";
     std::string command = "make cells";
     std::string commit = "unknown";
+    std::string kit_liberty;                  // read for comparison in reports only
+    std::string constraints_report = "build/reports/constraints.md";
     unsigned workers = 0;
 };
-
-std::string report_text(const CellResult& result, const std::string& command, const std::string& commit)
-{
-    std::string text = fmt::format("# {}\n\nWritten by `{}` at commit {}.\n\n", result.description.name, command,
-                                   commit);
-    text += "| Arc | Grid | Rounds | Sweeps | Transients (kit grid) | Transients (all) | Worst centre error | "
-            "Written |\n|---|---|---|---|---|---|---|---|\n";
-    for (const auto& arc : result.arcs)
-        text += fmt::format("| {} | {} x {} | {} | {} | {} | {} | {:.2f}% | {} |\n", arc.arc.name, arc.index_1.size(),
-                            arc.index_2.size(), arc.rounds, arc.sweeps, arc.kit_grid_transients, arc.transients,
-                            100.0 * arc.worst_error, arc.passed ? "yes" : "no");
-    text += "\nThe slowest side state of each table, and at how many grid points it was slowest, is given below.\n\n"
-            "| Arc | Table | Slowest state | Points |\n|---|---|---|---|\n";
-    for (const auto& arc : result.arcs)
-        for (const auto& [table, state] : arc.slowest_state)
-            text += fmt::format("| {} | {} | {} | {} of {} |\n", arc.arc.name, table, state,
-                                arc.slowest_count.at(table), arc.index_1.size() * arc.index_2.size());
-    text += "\nPin capacitance by charge over swing (pF) is given below.\n\n| Pin | Rise | Fall |\n|---|---|---|\n";
-    for (const auto& [pin, capacitance] : result.capacitance)
-        text += fmt::format("| {} | {:.6f} | {:.6f} |\n", pin, capacitance.rise, capacitance.fall);
-    text += fmt::format("\nModel loads: {} (one a sweep deck).\n", result.model_loads);
-    return text;
-}
 
 std::vector<CellSetup> cell_setups(const CharacteriseOptions& options, const Corner& corner,
                                    std::vector<std::string>& netlists)
@@ -142,11 +124,11 @@ std::vector<CellSetup> cell_setups(const CharacteriseOptions& options, const Cor
 // one cache context a cell, so that a changed netlist re-runs only its own cell
 std::vector<RunCache> run_caches(const CharacteriseOptions& options, const std::vector<std::string>& netlists)
 {
-    const auto models_root = fs::path(options.models).parent_path().string();
     const auto version = ngspice_version_line();
+    ModelFiles models;
     std::vector<RunCache> caches;
     for (const auto& netlist : netlists)
-        caches.emplace_back(options.cache, cache_context({netlist}, version, models_root));
+        caches.emplace_back(options.cache, cache_context({netlist}, version, options.models, options.section, models));
     return caches;
 }
 
@@ -169,17 +151,24 @@ int run_characterise(const CharacteriseOptions& options)
     limits.bound.absolute = 1e-12 / 1e-9;   // 1 ps in the library's ns
     const auto results = characterise(setups, corner, runner, limits);
 
+    std::optional<liberty::Group> kit;
+    if (!options.kit_liberty.empty())
+        kit = liberty::parse_file(options.kit_liberty);
+    const auto* kit_library = kit ? &*kit : nullptr;
     for (const auto& result : results) {
         const auto& name = result.description.name;
         const auto folder = options.out + "/" + name;
         const auto library_name = fmt::format("{}_{}", options.library_prefix, name);
         const auto library = cell_library(corner, result, library_name);
+        const auto report = cell_report(result, kit_library, options.command, options.commit);
         write_file(folder + "/" + corner.name + ".lib",
                    generated_banner(options.command, options.commit) + liberty::print(library));
         write_file(folder + "/" + corner.name + ".json", to_json(result).dump(2) + "\n");
-        write_file(folder + "/report.md", report_text(result, options.command, options.commit));
-        std::cout << report_text(result, options.command, options.commit) << "\n";
+        write_file(folder + "/report.md", report);
+        std::cout << report << "\n";
     }
+    write_file(options.constraints_report,
+               constraints_report(results, kit_library, options.command, options.commit));
     std::cout << fmt::format("{} sweeps simulated, {} from the cache, {} workers\n", runner.simulated(),
                              runner.cached(), runner.workers());
     return 0;
@@ -225,6 +214,8 @@ int run_capacitance_check(const CharacteriseOptions& options, double bound, cons
     for (const auto& setup : setups) {
         sweeps.push_back(make_rc_sweep(setup.description, corner, setup.setting, setup.ports));
         sweeps.back().job.cache = &caches[sweeps.size() - 1];
+        sweeps.back().job.cell = setup.description.name;
+        sweeps.back().job.arc = "RC capacitance";
         jobs.push_back(sweeps.back().job);
     }
     const auto results = runner.run(jobs);
@@ -255,6 +246,27 @@ int run_capacitance_check(const CharacteriseOptions& options, double bound, cons
 }
 
 // ---------------------------------------------------------------------------
+// constraint recheck
+// ---------------------------------------------------------------------------
+int run_constraint_check(const CharacteriseOptions& options, const std::string& out)
+{
+    const auto corner = load_corner(options.corner);
+    std::vector<std::string> netlists;
+    const auto setups = cell_setups(options, corner, netlists);
+    const auto caches = run_caches(options, netlists);
+    Runner runner(options.runs, worker_count(options), nullptr);
+
+    std::vector<RecheckCell> cells;
+    for (std::size_t index = 0; index < setups.size(); ++index) {
+        const auto& setup = setups[index];
+        const auto folder = options.out + "/" + setup.description.name + "/" + corner.name;
+        cells.push_back({setup.description, setup.setting, setup.ports, &caches[index], folder + ".lib",
+                         folder + ".json"});
+    }
+    return run_recheck(cells, corner, runner, options.command, options.commit, out, std::cout, std::cerr);
+}
+
+// ---------------------------------------------------------------------------
 // merge
 // ---------------------------------------------------------------------------
 int run_merge(const std::string& name, const std::vector<std::string>& inputs, const std::string& out,
@@ -277,21 +289,12 @@ int run_pending(const std::string& list, const std::vector<std::string>& results
     const auto rows = parse_pending(read_text(list), list);
     std::vector<LeftOut> left_out;
     std::vector<std::string> written;
-    for (const auto& path : results) {
-        const auto json = nlohmann::json::parse(read_text(path));
-        for (const auto& arc : json.at("arcs")) {
-            const auto key = fmt::format("model:{}/{}", json.at("cell").get<std::string>(),
-                                         arc.at("name").get<std::string>());
-            if (arc.at("passed").get<bool>())
-                written.push_back(key);
-            else
-                left_out.push_back({key, arc.at("worst_where").get<std::string>()});
-        }
-    }
+    for (const auto& path : results)
+        collect_results(nlohmann::json::parse(read_text(path)), path, written, left_out);
     const auto problems = check_pending(rows, left_out, written);
     for (const auto& problem : problems)
         std::cerr << list << ": " << problem << "\n";
-    std::cout << fmt::format("{}: {} rows, {} arcs written, {} left out, {} problems\n", list, rows.size(),
+    std::cout << fmt::format("{}: {} rows, {} arcs and tables written, {} left out, {} problems\n", list, rows.size(),
                              written.size(), left_out.size(), problems.size());
     return problems.empty() ? 0 : 1;
 }
@@ -338,6 +341,8 @@ int main(int argc, char** argv)
     add_run_options(characterise_command, options);
     characterise_command->add_option("--out", options.out);
     characterise_command->add_option("--command", options.command);
+    characterise_command->add_option("--kit-liberty", options.kit_liberty);
+    characterise_command->add_option("--constraints-report", options.constraints_report);
 
     CharacteriseOptions check_options;
     double check_bound = 0.20;
@@ -347,6 +352,14 @@ int main(int argc, char** argv)
     check->add_option("--cells", check_options.out);
     check->add_option("--bound", check_bound);
     check->add_option("--out", check_out);
+
+    CharacteriseOptions recheck_options;
+    recheck_options.command = "make check";
+    std::string recheck_out = "build/checks/constraints.md";
+    auto* recheck = app.add_subcommand("check-constraints", "recheck the written constraint tables at +3 and -3 ps");
+    add_run_options(recheck, recheck_options);
+    recheck->add_option("--cells", recheck_options.out);
+    recheck->add_option("--out", recheck_out);
 
     std::string merge_name, merge_out, merge_command = "make lib", merge_commit = "unknown";
     std::vector<std::string> merge_inputs;
@@ -374,6 +387,8 @@ int main(int argc, char** argv)
             return run_characterise(options);
         if (check->parsed())
             return run_capacitance_check(check_options, check_bound, check_out);
+        if (recheck->parsed())
+            return run_constraint_check(recheck_options, recheck_out);
         if (merge->parsed())
             return run_merge(merge_name, merge_inputs, merge_out, merge_command, merge_commit);
         if (pending->parsed())

@@ -54,15 +54,20 @@ PointTables combine(const std::vector<std::map<std::string, double>>& per_state,
     return combined;
 }
 
-void run_sweeps(std::vector<Pending>& pending, std::vector<ArcWork>& work, const std::vector<CellSetup>& cells,
-                const Corner& corner, Runner& runner, std::vector<CellResult>& results)
+// Runs the delay sweeps behind `lead`, the long jobs that start first, and
+// returns the lead jobs' results
+std::vector<JobResult> run_sweeps(std::vector<Pending>& pending, std::vector<ArcWork>& work,
+                                  const std::vector<CellSetup>& cells, const Corner& corner, Runner& runner,
+                                  std::vector<CellResult>& results, const std::vector<Job>& lead = {})
 {
-    if (pending.empty())
-        return;
-    std::vector<Job> jobs;
+    if (pending.empty() && lead.empty())
+        return {};
+    std::vector<Job> jobs = lead;
     for (const auto& item : pending)
         jobs.push_back(item.sweep.job);
-    const auto outputs = runner.run(jobs);
+    auto outputs = runner.run(jobs);
+    std::vector<JobResult> lead_results(outputs.begin(), outputs.begin() + static_cast<long>(lead.size()));
+    outputs.erase(outputs.begin(), outputs.begin() + static_cast<long>(lead.size()));
 
     std::vector<Pending> retries;
     for (std::size_t index = 0; index < pending.size(); ++index) {
@@ -99,10 +104,13 @@ void run_sweeps(std::vector<Pending>& pending, std::vector<ArcWork>& work, const
             retry.sweep = make_delay_sweep(description, arc, arc.states[item.state], corner, setup.setting,
                                            setup.ports, retry_points);
             retry.sweep.job.cache = setup.cache;
+            retry.sweep.job.cell = description.name;
+            retry.sweep.job.arc = fmt::format("{} '{}' at twice the spacing", arc.name, arc.states[item.state].name);
             retries.push_back(std::move(retry));
         }
     }
     run_sweeps(retries, work, cells, corner, runner, results);
+    return lead_results;
 }
 
 }  // namespace
@@ -123,7 +131,7 @@ std::vector<CellResult> characterise(const std::vector<CellSetup>& cells, const 
         results[c].area = found->second.area;
         for (std::size_t a = 0; a < description.arcs.size(); ++a) {
             const auto& arc = description.arcs[a];
-            const auto& kit_arc = find_kit_arc(found->second, arc.pin, arc.related_pin, arc.timing_type);
+            const auto& kit_arc = find_kit_arc(found->second, arc.pin, arc.related_pin, arc.timing_type, arc.when);
             auto table = kit_arc.tables.find("cell_rise");
             if (table == kit_arc.tables.end())
                 throw DescriptionError(fmt::format("{} {}: the kit arc has no cell_rise index", description.name,
@@ -138,19 +146,24 @@ std::vector<CellResult> characterise(const std::vector<CellSetup>& cells, const 
         }
     }
 
-    // capacitance, alongside the first delay sweeps
+    // constraint searches, the longest jobs, then capacitance, ahead of the first delay sweeps
+    std::vector<std::vector<constraints::TablePlan>> plans;
+    std::vector<Job> lead;
+    for (const auto& setup : cells) {
+        plans.push_back(constraints::plan_tables(setup.description, corner, setup.setting, setup.ports));
+        for (auto& plan : plans.back())
+            for (auto& deck : plan.decks) {
+                deck.job.cache = setup.cache;
+                lead.push_back(deck.job);
+            }
+    }
     std::vector<CapacitanceSweep> capacitance_sweeps;
-    std::vector<Job> capacitance_jobs;
     for (const auto& setup : cells) {
         capacitance_sweeps.push_back(make_capacitance_sweep(setup.description, corner, setup.setting, setup.ports));
         capacitance_sweeps.back().job.cache = setup.cache;
-        capacitance_jobs.push_back(capacitance_sweeps.back().job);
-    }
-    const auto capacitance_outputs = runner.run(capacitance_jobs);
-    for (std::size_t c = 0; c < cells.size(); ++c) {
-        results[c].capacitance = read_capacitance_sweep(capacitance_sweeps[c], capacitance_outputs[c], corner,
-                                                        cells[c].setting.vdd);
-        results[c].model_loads += 1;
+        capacitance_sweeps.back().job.cell = setup.description.name;
+        capacitance_sweeps.back().job.arc = "pin capacitance";
+        lead.push_back(capacitance_sweeps.back().job);
     }
 
     // refinement rounds, every arc and state in one batch
@@ -174,6 +187,8 @@ std::vector<CellResult> characterise(const std::vector<CellSetup>& cells, const 
                                    make_delay_sweep(setup.description, arc, arc.states[s], corner, setup.setting,
                                                     setup.ports, sweep_points)});
                 pending.back().sweep.job.cache = setup.cache;
+                pending.back().sweep.job.cell = setup.description.name;
+                pending.back().sweep.job.arc = fmt::format("{} '{}'", arc.name, arc.states[s].name);
             }
         }
         if (pending.empty()) {
@@ -189,7 +204,27 @@ std::vector<CellResult> characterise(const std::vector<CellSetup>& cells, const 
             continue;
         }
 
-        run_sweeps(pending, work, cells, corner, runner, results);
+        const auto lead_results =
+            run_sweeps(pending, work, cells, corner, runner, results, first_batch ? lead : std::vector<Job>{});
+        if (first_batch) {
+            std::size_t next = 0;
+            for (std::size_t c = 0; c < cells.size(); ++c) {
+                for (auto& plan : plans[c]) {
+                    std::vector<JobResult> own(lead_results.begin() + static_cast<long>(next),
+                                               lead_results.begin() + static_cast<long>(next + plan.decks.size()));
+                    next += plan.decks.size();
+                    constraints::finish_table(plan, own);
+                    results[c].model_loads += plan.decks.size();
+                    results[c].constraints.push_back(plan.table);
+                }
+                constraints::check_setup_hold_sums(cells[c].description.name, results[c].constraints);
+            }
+            for (std::size_t c = 0; c < cells.size(); ++c) {
+                results[c].capacitance = read_capacitance_sweep(capacitance_sweeps[c], lead_results[next + c], corner,
+                                                                cells[c].setting.vdd);
+                results[c].model_loads += 1;
+            }
+        }
         for (auto& item : work) {
             if (item.refiner->done())
                 continue;
@@ -273,6 +308,20 @@ nlohmann::json to_json(const CellResult& result)
         for (const auto& [name, state] : arc.slowest_state)
             item["slowest_state"][name] = state;
         json["arcs"].push_back(item);
+    }
+
+    // constraint tables, grouped by timing group
+    json["constraints"] = nlohmann::json::array();
+    for (const auto& constraint : result.description.constraints) {
+        nlohmann::json group = {{"name", constraint.name},
+                                {"pin", constraint.pin},
+                                {"related_pin", constraint.related_pin},
+                                {"timing_type", constraint.timing_type},
+                                {"tables", nlohmann::json::array()}};
+        for (const auto& table : result.constraints)
+            if (table.constraint == constraint.name)
+                group["tables"].push_back(constraints::to_json(table));
+        json["constraints"].push_back(group);
     }
     return json;
 }

@@ -13,6 +13,7 @@
 #include "characterise/description.h"
 #include "characterise/refine.h"
 #include "characterise/table.h"
+#include "constraints/tables.h"
 #include "corner/corner.h"
 #include "spice/deck.h"
 #include "spice/runner.h"
@@ -40,7 +41,8 @@ struct CellResult {
     double area = 0.0;
     std::vector<ArcResult> arcs;
     std::map<std::string, PinCapacitance> capacitance;
-    std::size_t model_loads = 0;                       // one a sweep deck
+    std::vector<constraints::ConstraintTable> constraints;
+    std::size_t model_loads = 0;                       // one a sweep or search deck
 };
 
 struct CellSetup {

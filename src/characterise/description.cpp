@@ -141,6 +141,135 @@ void check_state(const CellDescription& cell, const ArcDescription& arc, const S
     }
 }
 
+// The probed edge leaves the constrained pin's old level, the related pin
+// starts where its edge begins, and the prelude hands every input back at
+// its start level
+void check_constraint_state(const CellDescription& cell, const ConstraintDescription& constraint,
+                            const ConstraintState& state, const std::string& where)
+{
+    for (const auto& input : cell.inputs())
+        if (!state.start.count(input))
+            throw DescriptionError(fmt::format("{}: start has no level for input {}", where, input));
+    if (!state.start.count(constraint.output))
+        throw DescriptionError(fmt::format("{}: start has no level for output {}", where, constraint.output));
+    for (const auto& [pin, level] : state.start) {
+        (void)level;
+        if (cell.pin(pin).direction != "input" && pin != constraint.output)
+            throw DescriptionError(fmt::format("{}: start names {}, which is not an input", where, pin));
+    }
+
+    if (state.table != "rise_constraint" && state.table != "fall_constraint")
+        throw DescriptionError(fmt::format("{}: table must be rise_constraint or fall_constraint", where));
+    if (state.start.at(constraint.pin) != (state.data_rises() ? 0 : 1))
+        throw DescriptionError(fmt::format("{}: {} must start at {} for a {}", where, constraint.pin,
+                                           state.data_rises() ? 0 : 1, state.table));
+    if (state.start.at(constraint.related_pin) != (constraint.related_rises() ? 0 : 1))
+        throw DescriptionError(fmt::format("{}: {} must start at {} for {}", where, constraint.related_pin,
+                                           constraint.related_rises() ? 0 : 1, constraint.timing_type));
+
+    if (state.outcome != "follow" && state.outcome != "stand" && state.outcome != "pulse")
+        throw DescriptionError(fmt::format("{}: outcome '{}' is not follow, stand or pulse", where, state.outcome));
+    if (state.outcome == "stand") {
+        if (!state.delay_from.empty())
+            throw DescriptionError(fmt::format("{}: a standing output has no delay_from", where));
+    } else if (state.delay_from != constraint.pin && state.delay_from != constraint.related_pin) {
+        throw DescriptionError(fmt::format("{}: delay_from must be {} or {}", where, constraint.pin,
+                                           constraint.related_pin));
+    }
+    if (state.outcome == "pulse") {
+        if (!constraint.related_returns || !constraint.related_rises())
+            throw DescriptionError(fmt::format("{}: a pulse needs a rising related pin that returns", where));
+        if (state.start.at(constraint.output) != 0)
+            throw DescriptionError(fmt::format("{}: a pulse starts with {} low", where, constraint.output));
+    }
+
+    auto levels = state.start;
+    for (std::size_t i = 0; i < state.prelude.size(); ++i) {
+        const auto& edge = state.prelude[i];
+        const auto edge_where = fmt::format("{} prelude edge {}", where, i + 1);
+        if (cell.pin(edge.pin).direction != "input")
+            throw DescriptionError(fmt::format("{}: {} is not an input", edge_where, edge.pin));
+        if (levels[edge.pin] == edge.to)
+            throw DescriptionError(fmt::format("{}: {} is already at {}", edge_where, edge.pin, edge.to));
+        levels[edge.pin] = edge.to;
+    }
+    for (const auto& input : cell.inputs())
+        if (levels.at(input) != state.start.at(input))
+            throw DescriptionError(fmt::format("{}: the prelude leaves {} at {}, not at its start level", where,
+                                               input, levels.at(input)));
+}
+
+ConstraintDescription parse_constraint(const CellDescription& cell, const toml::table& table,
+                                       const std::string& file_name)
+{
+    ConstraintDescription constraint;
+    constraint.name = need_string(table, "name", file_name + " constraint");
+    const auto where = fmt::format("{} constraint {}", file_name, constraint.name);
+    check_keys(table, {"name", "pin", "related_pin", "timing_type", "output", "related_returns", "state"}, where);
+    constraint.pin = need_string(table, "pin", where);
+    constraint.related_pin = need_string(table, "related_pin", where);
+    constraint.timing_type = need_string(table, "timing_type", where);
+    constraint.output = need_string(table, "output", where);
+    if (table.contains("related_returns")) {
+        auto value = table["related_returns"].value<bool>();
+        if (!value || !table["related_returns"].is_boolean())
+            throw DescriptionError(fmt::format("{}: 'related_returns' must be true or false", where));
+        constraint.related_returns = *value;
+    }
+    for (const auto& name : {constraint.pin, constraint.related_pin, constraint.output}) {
+        try {
+            cell.pin(name);
+        } catch (const DescriptionError& error) {
+            throw DescriptionError(fmt::format("{}: {}", where, error.what()));
+        }
+    }
+    if (constraint.timing_type != "setup_rising" && constraint.timing_type != "hold_rising" &&
+        constraint.timing_type != "setup_falling" && constraint.timing_type != "hold_falling")
+        throw DescriptionError(fmt::format("{}: timing_type '{}' is not setup or hold, rising or falling", where,
+                                           constraint.timing_type));
+    if (cell.pin(constraint.pin).direction != "input")
+        throw DescriptionError(fmt::format("{}: {} is not an input", where, constraint.pin));
+    if (cell.pin(constraint.related_pin).direction != "input" || constraint.related_pin == constraint.pin)
+        throw DescriptionError(fmt::format("{}: {} is not another input", where, constraint.related_pin));
+    if (cell.pin(constraint.output).direction != "output")
+        throw DescriptionError(fmt::format("{}: {} is not an output", where, constraint.output));
+
+    bool rise = false;
+    bool fall = false;
+    for (const auto& node : need_array(table, "state", where)) {
+        const auto& state_table = as_table(node, where + " state");
+        ConstraintState state;
+        state.name = need_string(state_table, "name", where + " state");
+        const auto state_where = fmt::format("{} state '{}'", where, state.name);
+        check_keys(state_table, {"name", "table", "start", "prelude", "outcome", "delay_from"}, state_where);
+        state.table = need_string(state_table, "table", state_where);
+        state.outcome = need_string(state_table, "outcome", state_where);
+        state.delay_from = get_string(state_table, "delay_from");
+        auto start = state_table["start"].as_table();
+        if (!start)
+            throw DescriptionError(fmt::format("{}: 'start' is missing", state_where));
+        state.start = level_map(*start, state_where + " start");
+        if (auto prelude = state_table["prelude"].as_array()) {
+            for (const auto& edge_node : *prelude) {
+                const auto& edge_table = as_table(edge_node, state_where + " prelude");
+                check_keys(edge_table, {"pin", "to"}, state_where + " prelude");
+                state.prelude.push_back({need_string(edge_table, "pin", state_where + " prelude"),
+                                         need_level(edge_table["to"], state_where + " prelude 'to'")});
+            }
+        }
+        check_constraint_state(cell, constraint, state, state_where);
+        for (const auto& other : constraint.states)
+            if (other.name == state.name)
+                throw DescriptionError(fmt::format("{}: the state name stands twice", state_where));
+        rise |= state.data_rises();
+        fall |= !state.data_rises();
+        constraint.states.push_back(state);
+    }
+    if (!rise || !fall)
+        throw DescriptionError(fmt::format("{}: the states must cover rise_constraint and fall_constraint", where));
+    return constraint;
+}
+
 }  // namespace
 
 const PinDescription& CellDescription::pin(const std::string& pin_name) const
@@ -171,7 +300,7 @@ CellDescription parse_description(const std::string& text, const std::string& fi
     }
 
     check_keys(root, {"name", "netlist", "side_slew", "capacitance_slew", "pin", "pg_pin", "cell_attributes",
-                      "latch", "statetable", "arc", "capacitance"}, file_name);
+                      "latch", "statetable", "arc", "constraint", "capacitance"}, file_name);
 
     CellDescription cell;
     cell.name = need_string(root, "name", file_name);
@@ -295,6 +424,21 @@ CellDescription parse_description(const std::string& text, const std::string& fi
             throw DescriptionError(fmt::format("{}: the states must measure both a rising and a falling {}",
                                                where, arc.pin));
         cell.arcs.push_back(arc);
+    }
+
+    // constraint arcs
+    if (auto array = root["constraint"].as_array()) {
+        for (const auto& node : *array) {
+            auto constraint = parse_constraint(cell, as_table(node, file_name + " constraint"), file_name);
+            for (const auto& other : cell.constraints)
+                if (other.name == constraint.name || (other.pin == constraint.pin &&
+                                                       other.related_pin == constraint.related_pin &&
+                                                       other.timing_type == constraint.timing_type))
+                    throw DescriptionError(fmt::format("{} constraint {}: a second {} of {} against {}", file_name,
+                                                       constraint.name, constraint.timing_type, constraint.pin,
+                                                       constraint.related_pin));
+            cell.constraints.push_back(constraint);
+        }
     }
 
     // capacitance states

@@ -58,6 +58,42 @@ struct ArcDescription {
     std::vector<SideState> states;
 };
 
+// One input edge that sets up the stored state before a constraint probe
+struct PreludeEdge {
+    std::string pin;
+    int to = 0;
+};
+
+// The probe of one constraint table in one side state. `start` holds every
+// input and the output just before the probed edge, so the constrained pin is
+// at its old level there. The outcome names what the output must do:
+//   follow  end at the other rail (latch setup, flop capture)
+//   stand   keep its level (latch hold, clock gate disable)
+//   pulse   reach 90% of the swing and stay until the related pin falls
+struct ConstraintState {
+    std::string name;
+    std::string table;                  // rise_constraint or fall_constraint
+    std::map<std::string, int> start;
+    std::vector<PreludeEdge> prelude;
+    std::string outcome;
+    std::string delay_from;             // pin whose edge times the output edge (follow, pulse)
+
+    bool data_rises() const { return table == "rise_constraint"; }
+};
+
+struct ConstraintDescription {
+    std::string name;
+    std::string pin;                    // constrained pin
+    std::string related_pin;
+    std::string timing_type;            // setup_rising, hold_rising, setup_falling, hold_falling
+    std::string output;
+    bool related_returns = false;       // the related pin goes back once the output has answered
+    std::vector<ConstraintState> states;
+
+    bool setup() const { return timing_type == "setup_rising" || timing_type == "setup_falling"; }
+    bool related_rises() const { return timing_type == "setup_rising" || timing_type == "hold_rising"; }
+};
+
 struct CapacitanceDescription {
     std::string pin;
     std::map<std::string, int> hold;    // the other inputs
@@ -72,6 +108,7 @@ struct CellDescription {
     std::optional<std::map<std::string, std::string>> latch;   // variables, data_in, enable
     std::optional<std::map<std::string, std::string>> statetable;  // inputs, state, table
     std::vector<ArcDescription> arcs;
+    std::vector<ConstraintDescription> constraints;
     std::vector<CapacitanceDescription> capacitances;
     double side_slew = 0.0;             // library slew of pins other than the related one
     double capacitance_slew = 0.0;

@@ -10,6 +10,7 @@
 #include <stdexcept>
 
 #include <fmt/format.h>
+#include <fmt/ranges.h>
 
 #include "liberty/liberty.h"
 
@@ -552,12 +553,36 @@ std::vector<std::pair<double, double>> input_edge(const Corner& corner, double s
 }
 
 const KitArc& find_kit_arc(const KitCell& cell, const std::string& pin, const std::string& related_pin,
-                           const std::string& timing_type) {
+                           const std::string& timing_type, const std::string& when) {
+    auto condition = [](const std::string& text) {
+        return text.empty() ? std::string("without when") : fmt::format("when \"{}\"", text);
+    };
+    const std::string arc_name = fmt::format("on pin {} related to pin {} of type {} {}", pin, related_pin,
+                                             timing_type, condition(when));
+
+    std::vector<const KitArc*> candidates;
+    const KitArc* found = nullptr;
     for (const auto& arc : cell.arcs) {
-        if (arc.pin == pin && arc.related_pin == related_pin && arc.timing_type == timing_type) return arc;
+        if (arc.pin != pin || arc.related_pin != related_pin || arc.timing_type != timing_type) continue;
+        candidates.push_back(&arc);
+        if (arc.when != when) continue;
+        if (found) throw std::runtime_error(fmt::format("cell {}: two kit timing arcs {}", cell.name, arc_name));
+        found = &arc;
     }
-    throw std::runtime_error(fmt::format("cell {}: no kit timing arc on pin {} related to pin {} of type {}",
-                                         cell.name, pin, related_pin, timing_type));
+    if (found) return *found;
+
+    // A kit arc without when holds in every state, so when it is the only one
+    // it also gives the grid of a conditional arc (dlxtn Q from D, written
+    // with when "!GATE_N", has an unconditional kit arc).
+    if (candidates.size() == 1 && candidates.front()->when.empty()) return *candidates.front();
+
+    std::string message = fmt::format("cell {}: no kit timing arc {}", cell.name, arc_name);
+    if (!candidates.empty()) {
+        std::vector<std::string> others;
+        for (const KitArc* arc : candidates) others.push_back(condition(arc->when));
+        message += fmt::format("; the kit has this arc {}", fmt::join(others, ", "));
+    }
+    throw std::runtime_error(message);
 }
 
 }  // namespace nodelle

@@ -106,7 +106,9 @@ double written_slew(const Corner& corner, double threshold_time, bool rising);
 // where the header has one, else a straight ramp
 std::vector<std::pair<double, double>> input_edge(const Corner& corner, double slew, bool rising);
 
-const KitArc& find_kit_arc(const KitCell& cell, const std::string& pin,
-                           const std::string& related_pin, const std::string& timing_type);
+// The one kit arc that matches all four keys, where an empty `when` matches an
+// arc without one. Failing that, a sole kit arc without when serves any `when`.
+const KitArc& find_kit_arc(const KitCell& cell, const std::string& pin, const std::string& related_pin,
+                           const std::string& timing_type, const std::string& when);
 
 }  // namespace nodelle

@@ -73,14 +73,20 @@ void add_header(Group& library, const Corner& corner)
         library.add_complex("voltage_map", {quoted(name), plain(format_number(volts))});
 }
 
-std::string template_name(std::size_t rows, std::size_t columns)
+// A template is named by its kind and size, and by its first variable where
+// that is not the kind's usual one, so that two orders never share a name
+std::string template_name(std::size_t rows, std::size_t columns, const std::vector<std::string>& variables,
+                          const char* kind = "delay")
 {
-    return fmt::format("delay_template_{}x{}", rows, columns);
+    const char* usual = std::string(kind) == "delay" ? "input_net_transition" : "related_pin_transition";
+    const auto name = fmt::format("{}_template_{}x{}", kind, rows, columns);
+    return variables.at(0) == usual ? name : name + "_" + variables.at(0);
 }
 
-void add_template(Group& library, const std::vector<std::string>& variables, std::size_t rows, std::size_t columns)
+void add_template(Group& library, const std::vector<std::string>& variables, std::size_t rows, std::size_t columns,
+                  const char* kind = "delay")
 {
-    const auto name = template_name(rows, columns);
+    const auto name = template_name(rows, columns, variables, kind);
     for (const auto* existing : library.groups("lu_table_template"))
         if (existing->arg() == name)
             return;
@@ -91,15 +97,45 @@ void add_template(Group& library, const std::vector<std::string>& variables, std
     group.add_complex("index_2", {quoted(placeholder_index(columns))});
 }
 
-void add_table(Group& timing, const std::string& kind, const Table& table)
+void add_table(Group& timing, const std::string& kind, const Table& table, const std::vector<std::string>& variables,
+               const char* template_kind = "delay")
 {
-    auto& group = timing.add_group(kind, {quoted(template_name(table.index_1.size(), table.index_2.size()))});
+    auto& group = timing.add_group(
+        kind, {quoted(template_name(table.index_1.size(), table.index_2.size(), variables, template_kind))});
     group.add_complex("index_1", {quoted(format_list(table.index_1))});
     group.add_complex("index_2", {quoted(format_list(table.index_2))});
     std::vector<Value> rows;
     for (const auto& row : table.values)
         rows.push_back(quoted(format_list(row)));
     group.add_complex("values", rows);
+}
+
+// The kit template's variables of a delay arc, which the tables follow as
+// input slew by load
+const std::vector<std::string>& delay_variables(const Corner& corner, const KitCell& kit_cell, const ArcResult& arc)
+{
+    const auto& kit_arc = find_kit_arc(kit_cell, arc.arc.pin, arc.arc.related_pin, arc.arc.timing_type, arc.arc.when);
+    const auto& variables = kit_template(corner, kit_arc.tables.at("cell_rise").template_name).variables;
+    if (variables.size() != 2 || variables[0] != "input_net_transition" ||
+        variables[1] != "total_output_net_capacitance")
+        throw std::runtime_error(fmt::format("{}: the kit's delay template does not index input slew by load",
+                                             arc.arc.name));
+    return variables;
+}
+
+// A constraint table in its template's index order
+Table constraint_table(const constraints::ConstraintTable& table)
+{
+    Table result{table.related_index, table.constrained_index, table.values(true)};
+    if (table.variables.at(0) == "related_pin_transition")
+        return result;
+    Table swapped{table.constrained_index, table.related_index, {}};
+    for (std::size_t j = 0; j < table.constrained_index.size(); ++j) {
+        swapped.values.emplace_back();
+        for (std::size_t i = 0; i < table.related_index.size(); ++i)
+            swapped.values.back().push_back(result.values[i][j]);
+    }
+    return swapped;
 }
 
 std::string power_pin(const CellDescription& cell, const std::string& type)
@@ -124,10 +160,13 @@ liberty::Group cell_library(const Corner& corner, const CellResult& result, cons
     for (const auto& arc : result.arcs) {
         if (!arc.passed)
             continue;
-        const auto& kit_arc = find_kit_arc(kit_cell, arc.arc.pin, arc.arc.related_pin, arc.arc.timing_type);
-        const auto& variables = kit_template(corner, kit_arc.tables.at("cell_rise").template_name).variables;
+        const auto& variables = delay_variables(corner, kit_cell, arc);
         add_template(library, variables, arc.index_1.size(), arc.index_2.size());
     }
+    for (const auto& table : result.constraints)
+        if (table.written)
+            add_template(library, table.variables, constraint_table(table).index_1.size(),
+                         constraint_table(table).index_2.size(), "constraint");
 
     auto& group = library.add_group("cell", {quoted(cell.name)});
     group.add_simple("area", format_number(result.area));
@@ -175,6 +214,36 @@ liberty::Group cell_library(const Corner& corner, const CellResult& result, cons
             pin_group.add_simple("capacitance", format_number(capacitance.mean()));
             pin_group.add_simple("rise_capacitance", format_number(capacitance.rise));
             pin_group.add_simple("fall_capacitance", format_number(capacitance.fall));
+
+            // the largest slew that a written table indexes for this pin
+            double max_slew = 0.0;
+            for (const auto& arc : result.arcs)
+                if (arc.passed && arc.arc.related_pin == pin.name)
+                    max_slew = std::max(max_slew, arc.index_1.back());
+            for (const auto& table : result.constraints) {
+                if (table.written && table.pin == pin.name)
+                    max_slew = std::max(max_slew, table.constrained_index.back());
+                if (table.written && table.related_pin == pin.name)
+                    max_slew = std::max(max_slew, table.related_index.back());
+            }
+            if (max_slew > 0.0)
+                pin_group.add_simple("max_transition", format_number(max_slew));
+
+            for (const auto& constraint : cell.constraints) {
+                if (constraint.pin != pin.name)
+                    continue;
+                std::vector<const constraints::ConstraintTable*> written;
+                for (const auto& table : result.constraints)
+                    if (table.written && table.constraint == constraint.name)
+                        written.push_back(&table);
+                if (written.empty())
+                    continue;
+                auto& timing = pin_group.add_group("timing", {});
+                timing.add_simple("related_pin", constraint.related_pin, true);
+                timing.add_simple("timing_type", constraint.timing_type);
+                for (const auto* table : written)
+                    add_table(timing, table->table, constraint_table(*table), table->variables, "constraint");
+            }
             continue;
         }
 
@@ -183,11 +252,17 @@ liberty::Group cell_library(const Corner& corner, const CellResult& result, cons
         if (!pin.state_function.empty())
             pin_group.add_simple("state_function", pin.state_function, true);
         double max_load = 0.0;
-        for (const auto& arc : result.arcs)
-            if (arc.arc.pin == pin.name)
+        double max_slew = 0.0;
+        for (const auto& arc : result.arcs) {
+            if (arc.arc.pin == pin.name && arc.passed) {
                 max_load = std::max(max_load, arc.index_2.back());
+                max_slew = std::max(max_slew, arc.index_1.back());
+            }
+        }
         if (max_load > 0.0)
             pin_group.add_simple("max_capacitance", format_number(max_load));
+        if (max_slew > 0.0)
+            pin_group.add_simple("max_transition", format_number(max_slew));
 
         for (const auto& arc : result.arcs) {
             if (arc.arc.pin != pin.name || !arc.passed)
@@ -199,10 +274,9 @@ liberty::Group cell_library(const Corner& corner, const CellResult& result, cons
             timing.add_simple("timing_type", arc.arc.timing_type);
             if (!arc.arc.when.empty())
                 timing.add_simple("when", arc.arc.when, true);
-            add_table(timing, "cell_rise", arc.tables.at("cell_rise"));
-            add_table(timing, "rise_transition", arc.tables.at("rise_transition"));
-            add_table(timing, "cell_fall", arc.tables.at("cell_fall"));
-            add_table(timing, "fall_transition", arc.tables.at("fall_transition"));
+            const auto& variables = delay_variables(corner, kit_cell, arc);
+            for (const char* kind : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"})
+                add_table(timing, kind, arc.tables.at(kind), variables);
         }
     }
 

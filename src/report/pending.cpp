@@ -52,6 +52,42 @@ std::vector<PendingRow> parse_pending(const std::string& text, const std::string
     return rows;
 }
 
+void collect_results(const nlohmann::json& results, const std::string& file_name, std::vector<std::string>& written,
+                     std::vector<LeftOut>& left_out)
+{
+    auto list = [&](const nlohmann::json& node, const char* name) -> const nlohmann::json& {
+        const auto& value = node.at(name);
+        if (!value.is_array())
+            throw PendingError(fmt::format("{}: '{}' is not a list", file_name, name));
+        return value;
+    };
+    try {
+        const auto cell = results.at("cell").get<std::string>();
+        for (const auto& arc : list(results, "arcs")) {
+            const auto key = fmt::format("model:{}/{}", cell, arc.at("name").get<std::string>());
+            if (arc.at("passed").get<bool>())
+                written.push_back(key);
+            else
+                left_out.push_back({key, arc.at("worst_where").get<std::string>()});
+        }
+        for (const auto& constraint : list(results, "constraints")) {
+            if (list(constraint, "tables").empty())
+                throw PendingError(fmt::format("{}: constraint {} has no tables", file_name,
+                                               constraint.at("name").get<std::string>()));
+            for (const auto& table : list(constraint, "tables")) {
+                const auto key = fmt::format("model:{}/{}/{}", cell, constraint.at("name").get<std::string>(),
+                                             table.at("table").get<std::string>());
+                if (table.at("written").get<bool>())
+                    written.push_back(key);
+                else
+                    left_out.push_back({key, table.at("reason").get<std::string>()});
+            }
+        }
+    } catch (const nlohmann::json::exception& error) {
+        throw PendingError(fmt::format("{}: {}", file_name, error.what()));
+    }
+}
+
 std::vector<std::string> check_pending(const std::vector<PendingRow>& rows, const std::vector<LeftOut>& left_out,
                                        const std::vector<std::string>& written_arcs)
 {

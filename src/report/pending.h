@@ -7,6 +7,8 @@
 #include <string>
 #include <vector>
 
+#include <nlohmann/json.hpp>
+
 namespace nodelle {
 
 class PendingError : public std::runtime_error {
@@ -26,6 +28,13 @@ struct LeftOut {
     std::string key;        // model:CELL/ARC
     std::string error;      // measured error, for the message
 };
+
+// The keys of one cell's results: model:CELL/ARC for a delay arc and
+// model:CELL/CONSTRAINT/TABLE for a constraint table, each either written or
+// left out with its measured error. A result file without its arcs or
+// constraints is an error.
+void collect_results(const nlohmann::json& results, const std::string& file_name, std::vector<std::string>& written,
+                     std::vector<LeftOut>& left_out);
 
 // Problems with the list: a left-out arc without its row, a model: row for
 // an arc that was written, or an accuracy gate standing on the list

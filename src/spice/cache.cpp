@@ -7,11 +7,12 @@
 #include <atomic>
 #include <cctype>
 #include <cerrno>
-#include <cstdint>
 #include <cstring>
 #include <filesystem>
 #include <fstream>
 #include <functional>
+#include <optional>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 #include <thread>
@@ -131,11 +132,205 @@ void RunCache::store(const std::string& deck, const std::string& log) const
 }
 
 // ---------------------------------------------------------------------------
+// model files
+// ---------------------------------------------------------------------------
+namespace {
+
+using Directive = ModelFiles::Directive;
+
+std::string lower(std::string text)
+{
+    std::transform(text.begin(), text.end(), text.begin(),
+                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
+    return text;
+}
+
+// Words of a line, where a word may be quoted with " or '; nothing for an unclosed quote
+std::optional<std::vector<std::string>> split_words(const std::string& line)
+{
+    std::vector<std::string> words;
+    std::size_t at = 0;
+    while (true) {
+        while (at < line.size() && std::isspace(static_cast<unsigned char>(line[at]))) ++at;
+        if (at == line.size()) return words;
+        if (line[at] == '"' || line[at] == '\'') {
+            const auto close = line.find(line[at], at + 1);
+            if (close == std::string::npos) return std::nullopt;
+            words.push_back(line.substr(at + 1, close - at - 1));
+            at = close + 1;
+        } else {
+            const std::size_t begin = at;
+            while (at < line.size() && !std::isspace(static_cast<unsigned char>(line[at]))) ++at;
+            words.push_back(line.substr(begin, at - begin));
+        }
+    }
+}
+
+ModelFiles::File read_model_file(const std::string& path)
+{
+    const std::string text = read_file(path);
+    ModelFiles::File file;
+    file.hash = sha256_hex(text);
+
+    std::istringstream lines(text);
+    std::string line;
+    std::size_t number = 0;
+    while (std::getline(lines, line)) {
+        ++number;
+        const auto first = line.find_first_not_of(" \t\r");
+        if (first == std::string::npos || line[first] != '.') continue;
+        const auto end = line.find_first_of(" \t\r", first);
+        const std::string keyword = lower(line.substr(first, end == std::string::npos ? end : end - first));
+        if (keyword != ".include" && keyword != ".inc" && keyword != ".lib" && keyword != ".endl") continue;
+
+        auto words = split_words(line.substr(first));
+        if (!words) throw std::runtime_error(fmt::format("{}:{}: unclosed quote", path, number));
+        std::vector<std::string> arguments(words->begin() + 1, words->end());
+        Directive directive{Directive::include, arguments, number};
+        if (keyword == ".endl") {
+            directive.kind = Directive::section_end;
+        } else if (keyword == ".lib" && arguments.size() == 1) {
+            directive.kind = Directive::section_begin;
+        } else if (keyword == ".lib" && arguments.size() == 2) {
+            directive.kind = Directive::library_call;
+        } else if (keyword == ".lib") {
+            throw std::runtime_error(fmt::format("{}:{}: .lib takes a section name, or a file and a section",
+                                                 path, number));
+        } else if (arguments.size() != 1) {
+            throw std::runtime_error(fmt::format("{}:{}: {} takes one file name", path, number, keyword));
+        }
+        file.directives.push_back(std::move(directive));
+    }
+    return file;
+}
+
+fs::path normal(const fs::path& path)
+{
+    return fs::absolute(path).lexically_normal();
+}
+
+// One walk from a .lib line through everything it loads
+class ModelWalk {
+public:
+    ModelWalk(ModelFiles& files, fs::path root) : files_(files), root_(std::move(root)) {}
+
+    void whole(const fs::path& path)
+    {
+        if (!whole_.insert(path.string()).second) return;
+        const auto& file = read(path);
+        const Directive* open = nullptr;
+        for (const auto& directive : file.directives) {
+            switch (directive.kind) {
+            case Directive::section_begin:
+                if (open) throw nested(path, *open, directive);
+                open = &directive;
+                break;
+            case Directive::section_end:
+                if (!open)
+                    throw std::runtime_error(fmt::format("{}:{}: .endl without .lib", path.string(), directive.line));
+                open = nullptr;
+                break;
+            default:
+                // a section definition loads nothing until a .lib line calls it
+                if (!open) follow(path, directive);
+            }
+        }
+        if (open) throw unclosed(path, *open);
+    }
+
+    void section(const fs::path& path, const std::string& name)
+    {
+        if (!sections_.emplace(path.string(), lower(name)).second) return;
+        const auto& file = read(path);
+        const auto& directives = file.directives;
+        auto at = std::find_if(directives.begin(), directives.end(), [&](const Directive& directive) {
+            return directive.kind == Directive::section_begin && lower(directive.arguments[0]) == lower(name);
+        });
+        if (at == directives.end())
+            throw std::runtime_error(fmt::format("{}: no section {}", path.string(), name));
+        const Directive& open = *at;
+        for (++at; at != directives.end(); ++at) {
+            if (at->kind == Directive::section_end) return;
+            if (at->kind == Directive::section_begin) throw nested(path, open, *at);
+            follow(path, *at);
+        }
+        throw unclosed(path, open);
+    }
+
+    std::map<std::string, std::string> loaded;
+
+private:
+    const ModelFiles::File& read(const fs::path& path)
+    {
+        const auto& file = files_.file(path.string());
+        const auto relative = path.lexically_relative(root_);
+        loaded[relative.empty() ? path.generic_string() : relative.generic_string()] = file.hash;
+        return file;
+    }
+
+    void follow(const fs::path& from, const Directive& directive)
+    {
+        fs::path target = directive.arguments[0];
+        if (target.is_relative()) target = from.parent_path() / target;
+        target = normal(target);
+        if (!fs::is_regular_file(target))
+            throw std::runtime_error(fmt::format("{}:{}: cannot read {}", from.string(), directive.line,
+                                                 target.string()));
+        if (directive.kind == Directive::include)
+            whole(target);
+        else
+            section(target, directive.arguments[1]);
+    }
+
+    static std::runtime_error nested(const fs::path& path, const Directive& open, const Directive& inner)
+    {
+        return std::runtime_error(fmt::format("{}:{}: section {} opens inside section {} of line {}",
+                                              path.string(), inner.line, inner.arguments[0],
+                                              open.arguments[0], open.line));
+    }
+
+    static std::runtime_error unclosed(const fs::path& path, const Directive& open)
+    {
+        return std::runtime_error(fmt::format("{}:{}: section {} has no .endl", path.string(), open.line,
+                                              open.arguments[0]));
+    }
+
+    ModelFiles& files_;
+    fs::path root_;
+    std::set<std::string> whole_;
+    std::set<std::pair<std::string, std::string>> sections_;
+};
+
+}  // namespace
+
+const ModelFiles::File& ModelFiles::file(const std::string& path)
+{
+    auto found = files_.find(path);
+    if (found == files_.end()) found = files_.emplace(path, read_model_file(path)).first;
+    return found->second;
+}
+
+std::map<std::string, std::string> ModelFiles::loaded(const std::string& library, const std::string& section)
+{
+    if (library.empty()) throw std::runtime_error("model library file name is empty");
+    if (section.empty()) throw std::runtime_error("model section name is empty");
+    const fs::path path = normal(library);
+    if (!fs::is_regular_file(path))
+        throw std::runtime_error(fmt::format("model library {} is missing", library));
+
+    ModelWalk walk(*this, path.parent_path());
+    walk.section(path, section);
+    return walk.loaded;
+}
+
+// ---------------------------------------------------------------------------
 // context
 // ---------------------------------------------------------------------------
 std::string cache_context(const std::vector<std::string>& netlists,
                           const std::string& ngspice_version,
-                          const std::string& model_root)
+                          const std::string& model_library,
+                          const std::string& section,
+                          ModelFiles& models)
 {
     std::string text;
 
@@ -154,19 +349,10 @@ std::string cache_context(const std::vector<std::string>& netlists,
         throw std::runtime_error(fmt::format("'{}' is not an ngspice version line", ngspice_version));
     text += "simulator " + ngspice_version + '\n';
 
-    // model files and sizes
-    if (model_root.empty() || !fs::is_directory(model_root))
-        throw std::runtime_error(fmt::format("model folder '{}' is missing", model_root));
-    std::vector<std::pair<std::string, std::uintmax_t>> files;
-    for (const auto& entry : fs::recursive_directory_iterator(
-             model_root, fs::directory_options::follow_directory_symlink)) {
-        if (!entry.is_regular_file()) continue;
-        files.emplace_back(fs::relative(entry.path(), model_root).generic_string(), entry.file_size());
-    }
-    if (files.empty()) throw std::runtime_error(fmt::format("model folder '{}' holds no files", model_root));
-    std::sort(files.begin(), files.end());
-    text += fmt::format("models {}\n", files.size());
-    for (const auto& [path, size] : files) text += fmt::format("{} {}\n", path, size);
+    // model files and their hashes
+    const auto files = models.loaded(model_library, section);
+    text += fmt::format("models {} section {}\n", files.size(), section);
+    for (const auto& [path, hash] : files) text += fmt::format("{} {}\n", path, hash);
     return text;
 }
 

@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
+#include <map>
 #include <optional>
 #include <string>
 #include <vector>
@@ -12,7 +13,7 @@ namespace nodelle {
 class RunCache {
 public:
     // `context` holds what besides the deck decides a result: netlist text,
-    // ngspice version line, model file list with sizes
+    // ngspice version line, model file hashes
     RunCache(std::string folder, std::string context);
 
     std::string key(const std::string& deck) const;
@@ -27,10 +28,43 @@ private:
     std::string context_;
 };
 
-// The text that makes the context: file contents and the simulator's version line
+// ---------------------------------------------------------------------------
+// model files
+// ---------------------------------------------------------------------------
+// The files that a `.lib FILE SECTION` line loads, found by following .include
+// and .lib lines. Each file is read and hashed once for the object's lifetime,
+// so one object serves a whole run.
+class ModelFiles {
+public:
+    // A .include, .lib or .endl line of a model file
+    struct Directive {
+        enum Kind { include, library_call, section_begin, section_end };
+        Kind kind;
+        std::vector<std::string> arguments;
+        std::size_t line;
+    };
+    struct File {
+        std::string hash;
+        std::vector<Directive> directives;
+    };
+
+    // Path relative to the library's folder, and SHA-256 of the content
+    std::map<std::string, std::string> loaded(const std::string& library, const std::string& section);
+
+    // The file at an absolute, normal path
+    const File& file(const std::string& path);
+
+private:
+    std::map<std::string, File> files_;
+};
+
+// The text that makes the context: netlist contents, the simulator's version
+// line and the model files that `.lib model_library section` loads
 std::string cache_context(const std::vector<std::string>& netlists,
                           const std::string& ngspice_version,
-                          const std::string& model_root);
+                          const std::string& model_library,
+                          const std::string& section,
+                          ModelFiles& models);
 
 std::string ngspice_version_line();
 

@@ -274,8 +274,15 @@ std::vector<std::string> log_faults(const std::string& log, const std::vector<st
     std::set<std::string> excused;
     for (const auto& name : may_fail) excused.insert(lower(name));
 
+    // ngspice echoes the deck title once as "Circuit: TITLE", and a title may
+    // hold any word, so that first echo is not scanned
+    bool title_seen = false;
     std::vector<std::string> faults;
     for (const auto& line : split_lines(log)) {
+        if (!title_seen && starts_with(line, "Circuit: ")) {
+            title_seen = true;
+            continue;
+        }
         if (!is_fault(line)) continue;
         const auto name = failed_measure(line);
         if (name && excused.count(*name)) continue;

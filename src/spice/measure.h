@@ -28,7 +28,8 @@ std::vector<PointValues> parse_measurements(const std::string& log,
                                             std::size_t points,
                                             const std::vector<std::string>& may_fail = {});
 
-// Lines of an ngspice log that must end a job: warnings and errors
+// Lines of an ngspice log that must end a job: warnings and errors. The first
+// "Circuit: " line, where ngspice echoes the deck title, is not scanned.
 std::vector<std::string> log_faults(const std::string& log);
 
 // As above, except the failure lines of measurements named in `may_fail`

@@ -10,6 +10,7 @@
 #include <exception>
 #include <filesystem>
 #include <fstream>
+#include <iostream>
 #include <mutex>
 #include <sstream>
 #include <thread>
@@ -17,6 +18,7 @@
 
 #include <fcntl.h>
 #include <signal.h>
+#include <sys/resource.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
@@ -33,6 +35,9 @@ namespace {
 // Guards simulated_ and cached_ while workers run; the header keeps them as
 // plain counters, so the lock lives here.
 std::mutex count_mutex;
+
+// one whole progress line at a time
+std::mutex progress_mutex;
 
 std::string read_log(const fs::path& path)
 {
@@ -57,9 +62,10 @@ void write_deck(const fs::path& path, const std::string& deck)
 struct Exit {
     bool signalled = false;
     int code = 0;
+    double cpu_seconds = 0.0;
 };
 
-// Runs `program -b deck.sp` in `folder` with stdout and stderr in run.log.
+// Runs `program -n -b deck.sp` in `folder` with stdout and stderr in run.log.
 // Throws when the program cannot be started.
 Exit run_ngspice(const std::string& program, const fs::path& folder, const fs::path& log_path)
 {
@@ -67,7 +73,8 @@ Exit run_ngspice(const std::string& program, const fs::path& folder, const fs::p
     const std::string executable =
         program.find('/') == std::string::npos ? program : fs::absolute(program).string();
     const std::string work_folder = fs::absolute(folder).string();
-    std::vector<std::string> arguments = {executable, "-b", "deck.sp"};
+    // -n: a .spiceinit in HOME or the run folder would otherwise set options unseen
+    std::vector<std::string> arguments = {executable, "-n", "-b", "deck.sp"};
     std::vector<char*> argv;
     for (auto& argument : arguments) argv.push_back(argument.data());
     argv.push_back(nullptr);
@@ -125,17 +132,20 @@ Exit run_ngspice(const std::string& program, const fs::path& folder, const fs::p
     while (count < 0 && errno == EINTR);
     ::close(report[0]);
     int status = 0;
-    while (::waitpid(child, &status, 0) < 0) {
+    struct rusage usage {};
+    while (::wait4(child, &status, 0, &usage) < 0) {
         if (errno != EINTR) throw std::runtime_error(fmt::format("cannot wait for {}", program));
     }
+    const double cpu_seconds = static_cast<double>(usage.ru_utime.tv_sec + usage.ru_stime.tv_sec) +
+                               1e-6 * static_cast<double>(usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
 
     if (count == sizeof failure) {
         const char* stage = failure[0] == 1 ? "cannot enter" : "cannot run";
         const std::string target = failure[0] == 1 ? work_folder : program;
         throw std::runtime_error(fmt::format("{} {}: {}", stage, target, std::strerror(failure[1])));
     }
-    if (WIFSIGNALED(status)) return {true, WTERMSIG(status)};
-    return {false, WEXITSTATUS(status)};
+    if (WIFSIGNALED(status)) return {true, WTERMSIG(status), cpu_seconds};
+    return {false, WEXITSTATUS(status), cpu_seconds};
 }
 
 }  // namespace
@@ -158,6 +168,30 @@ std::vector<JobResult> Runner::run(const std::vector<Job>& jobs)
     std::vector<JobResult> results(jobs.size());
     std::vector<std::exception_ptr> errors(jobs.size());
 
+    // progress
+    std::size_t finished = 0;
+    auto report = [&](const Job& job, const std::exception_ptr& error) {
+        std::string label = job.cell;
+        if (!job.arc.empty()) label += (label.empty() ? "" : " ") + job.arc;
+        if (label.empty()) label = job.name;
+
+        // a failure is named at once, since the run goes on to its end
+        std::string why;
+        if (error) {
+            try {
+                std::rethrow_exception(error);
+            } catch (const std::exception& caught) {
+                why = fmt::format(": {}", caught.what());
+            } catch (...) {
+                why = ": not a standard exception";
+            }
+        }
+        std::lock_guard<std::mutex> lock(progress_mutex);
+        ++finished;
+        std::cerr << fmt::format("nodelle: {} {}, {} of {}{}\n", label, error ? "failed" : "done", finished,
+                                 jobs.size(), why);
+    };
+
     // Worker i starts on job i and then takes the next free job in order.
     std::atomic<std::size_t> next{workers_};
     auto work = [&](unsigned worker) {
@@ -167,6 +201,7 @@ std::vector<JobResult> Runner::run(const std::vector<Job>& jobs)
             } catch (...) {
                 errors[index] = std::current_exception();
             }
+            report(jobs[index], errors[index]);
         }
     };
 
@@ -198,18 +233,29 @@ JobResult Runner::run_one(const Job& job, unsigned worker)
         return RunError(fmt::format("job {} (deck {}): {}", job.name, deck_path.string(), what));
     };
 
-    auto check = [&](const std::string& log, const std::string& source) {
+    auto check = [&](const std::string& log, const std::string& source, JobResult& result) {
         const auto faults = log_faults(log, job.may_fail);
         if (!faults.empty()) throw failure(fmt::format("{} line: {}", source, faults.front()));
+        if (job.accept) {
+            try {
+                job.accept(log);
+            } catch (const std::exception& error) {
+                throw failure(fmt::format("{}: {}", source, error.what()));
+            } catch (...) {
+                throw failure(source + ": the log reader threw a value that is not an exception");
+            }
+            result.log = log;
+            return;
+        }
         try {
-            return parse_measurements(log, job.measures, job.points, job.may_fail);
+            result.points = parse_measurements(log, job.measures, job.points, job.may_fail);
         } catch (const MeasureError& error) {
             throw failure(fmt::format("{}: {}", source, error.what()));
         }
     };
 
     try {
-        if (job.points == 0) throw failure("job has no points");
+        if (!job.accept && job.points == 0) throw failure("job has no points");
         fs::create_directories(folder);
         write_deck(deck_path, job.deck);
 
@@ -218,7 +264,9 @@ JobResult Runner::run_one(const Job& job, unsigned worker)
         if (cache) {
             if (auto log = cache->load(job.deck)) {
                 fs::remove(log_path);
-                JobResult result{check(*log, "cached log " + cache->entry_path(job.deck)), true};
+                JobResult result;
+                result.cached = true;
+                check(*log, "cached log " + cache->entry_path(job.deck), result);
                 std::lock_guard<std::mutex> lock(count_mutex);
                 ++cached_;
                 return result;
@@ -241,7 +289,9 @@ JobResult Runner::run_one(const Job& job, unsigned worker)
                                                      : "first fault line: " + faults.front();
             throw failure(ending + ", " + first);
         }
-        JobResult result{check(log, "ngspice log"), false};
+        JobResult result;
+        result.cpu_seconds = exit.cpu_seconds;
+        check(log, "ngspice log", result);
 
         // only a passed job is stored
         if (cache) cache->store(job.deck, log);

@@ -25,11 +25,19 @@ struct Job {
     std::size_t points = 0;
     std::vector<std::string> may_fail;
     const RunCache* cache = nullptr;          // the job's own cache, in place of the runner's
+    std::string cell{}, arc{};                // progress labels, else the name is printed
+
+    // Reads the whole log in place of the point parser, for decks that echo a
+    // varying number of lines; measures and points are then not used. A throw
+    // fails the job, and a log is cached only after it was accepted.
+    std::function<void(const std::string&)> accept{};
 };
 
 struct JobResult {
     std::vector<PointValues> points;
     bool cached = false;
+    std::string log;                          // for jobs with accept
+    double cpu_seconds = 0.0;                 // user and system time of ngspice, 0 from the cache
 };
 
 class Runner {
@@ -39,7 +47,8 @@ public:
            std::string ngspice = "ngspice");
 
     // Runs every job; each worker owns build/runs/wNN and runs one job at a time.
-    // The first failure is thrown once all running jobs have ended.
+    // The first failure is thrown once all running jobs have ended. A line on
+    // stderr reports each finished job.
     std::vector<JobResult> run(const std::vector<Job>& jobs);
 
     unsigned workers() const { return workers_; }

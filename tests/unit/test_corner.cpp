@@ -150,7 +150,7 @@ TEST(Corner, ReadsCellsAreasAndGrids) {
     EXPECT_NEAR(c.cells.at("made_up_gate").area, 1.38 * 2.72, 1e-9);
     ASSERT_EQ(latch.arcs.size(), 4u);
 
-    const KitArc& setup = find_kit_arc(latch, "D", "G", "setup_falling");
+    const KitArc& setup = find_kit_arc(latch, "D", "G", "setup_falling", "");
     EXPECT_EQ(setup.timing_sense, "");
     EXPECT_EQ(setup.when, "");
     ASSERT_EQ(setup.tables.size(), 2u);
@@ -159,13 +159,13 @@ TEST(Corner, ReadsCellsAreasAndGrids) {
     expect_vector(setup.tables.at("rise_constraint").index_2, {0.04, 0.8});
     expect_vector(setup.tables.at("fall_constraint").index_2, {0.04, 0.8});
 
-    const KitArc& pulse = find_kit_arc(latch, "G", "G", "min_pulse_width");
+    const KitArc& pulse = find_kit_arc(latch, "G", "G", "min_pulse_width", "");
     ASSERT_EQ(pulse.tables.size(), 1u);
     EXPECT_EQ(pulse.tables.at("rise_constraint").template_name, "pulse_2");
     expect_vector(pulse.tables.at("rise_constraint").index_1, {0.05, 0.7});
     EXPECT_TRUE(pulse.tables.at("rise_constraint").index_2.empty());
 
-    const KitArc& clock_to_q = find_kit_arc(latch, "Q", "G", "rising_edge");
+    const KitArc& clock_to_q = find_kit_arc(latch, "Q", "G", "rising_edge", "");
     EXPECT_EQ(clock_to_q.timing_sense, "positive_unate");
     ASSERT_EQ(clock_to_q.tables.size(), 2u);
     EXPECT_EQ(clock_to_q.tables.at("cell_rise").template_name, "delay_3x2");
@@ -173,11 +173,11 @@ TEST(Corner, ReadsCellsAreasAndGrids) {
     expect_vector(clock_to_q.tables.at("rise_transition").index_2, {0.001, 0.05});
 
     // no timing_type: Liberty's default, combinational
-    const KitArc& d_to_q = find_kit_arc(latch, "Q", "D", "combinational");
+    const KitArc& d_to_q = find_kit_arc(latch, "Q", "D", "combinational", "G");
     EXPECT_EQ(d_to_q.when, "G");
     EXPECT_EQ(d_to_q.tables.count("cell_fall"), 1u);
 
-    const KitArc& gate = find_kit_arc(c.cells.at("made_up_gate"), "Y", "A", "combinational");
+    const KitArc& gate = find_kit_arc(c.cells.at("made_up_gate"), "Y", "A", "combinational", "");
     EXPECT_EQ(gate.timing_sense, "negative_unate");
 }
 
@@ -266,8 +266,84 @@ TEST(Corner, CellMissingFromTheLefFails) {
 
 TEST(Corner, FindKitArcNamesEverythingWhenMissing) {
     Corner c = small_corner();
-    std::string what = error_of([&] { find_kit_arc(c.cells.at("made_up_latch"), "Q", "D", "hold_rising"); });
+    std::string what = error_of([&] { find_kit_arc(c.cells.at("made_up_latch"), "Q", "D", "hold_rising", ""); });
     for (const char* part : {"made_up_latch", "Q", "D", "hold_rising"}) {
+        EXPECT_NE(what.find(part), std::string::npos) << part << " in " << what;
+    }
+}
+
+namespace {
+
+KitArc conditional_arc(const std::string& when, const std::string& template_name) {
+    KitArc arc;
+    arc.pin = "Q";
+    arc.related_pin = "D";
+    arc.timing_type = "combinational";
+    arc.when = when;
+    arc.tables["cell_rise"].template_name = template_name;
+    return arc;
+}
+
+}  // namespace
+
+TEST(Corner, FindKitArcKeysOnWhen) {
+    // both orders, so the first match is never the answer by position alone
+    for (bool swapped : {false, true}) {
+        KitCell cell;
+        cell.name = "made_up_latch";
+        cell.arcs = {conditional_arc("G", "open"), conditional_arc("!G", "closed")};
+        if (swapped) std::swap(cell.arcs[0], cell.arcs[1]);
+        EXPECT_EQ(find_kit_arc(cell, "Q", "D", "combinational", "G").tables.at("cell_rise").template_name, "open");
+        EXPECT_EQ(find_kit_arc(cell, "Q", "D", "combinational", "!G").tables.at("cell_rise").template_name,
+                  "closed");
+
+        // no arc without when, so an empty when picks neither
+        std::string what = error_of([&] { find_kit_arc(cell, "Q", "D", "combinational", ""); });
+        for (const char* part : {"made_up_latch", "without when", "when \"G\"", "when \"!G\""}) {
+            EXPECT_NE(what.find(part), std::string::npos) << part << " in " << what;
+        }
+        what = error_of([&] { find_kit_arc(cell, "Q", "D", "combinational", "G&D"); });
+        EXPECT_NE(what.find("when \"G&D\""), std::string::npos) << what;
+    }
+}
+
+TEST(Corner, FindKitArcEmptyWhenMatchesTheArcWithout) {
+    KitCell cell;
+    cell.name = "made_up_latch";
+    cell.arcs = {conditional_arc("G", "conditional"), conditional_arc("", "plain")};
+    EXPECT_EQ(find_kit_arc(cell, "Q", "D", "combinational", "").tables.at("cell_rise").template_name, "plain");
+    EXPECT_EQ(find_kit_arc(cell, "Q", "D", "combinational", "G").tables.at("cell_rise").template_name,
+              "conditional");
+}
+
+TEST(Corner, FindKitArcSoleUnconditionalArcServesAnyWhen) {
+    KitCell cell;
+    cell.name = "made_up_latch";
+    cell.arcs = {conditional_arc("", "plain")};
+    EXPECT_EQ(find_kit_arc(cell, "Q", "D", "combinational", "!G").tables.at("cell_rise").template_name, "plain");
+
+    // not when the sole arc has a condition of its own
+    cell.arcs = {conditional_arc("G", "conditional")};
+    std::string what = error_of([&] { find_kit_arc(cell, "Q", "D", "combinational", "!G"); });
+    EXPECT_NE(what.find("when \"G\""), std::string::npos) << what;
+
+    // nor when a conditional arc sits beside it, in either order
+    for (bool swapped : {false, true}) {
+        cell.arcs = {conditional_arc("", "plain"), conditional_arc("G", "conditional")};
+        if (swapped) std::swap(cell.arcs[0], cell.arcs[1]);
+        what = error_of([&] { find_kit_arc(cell, "Q", "D", "combinational", "!G"); });
+        for (const char* part : {"no kit timing arc", "when \"!G\"", "without when", "when \"G\""}) {
+            EXPECT_NE(what.find(part), std::string::npos) << part << " in " << what;
+        }
+    }
+}
+
+TEST(Corner, FindKitArcTwoEqualArcsFail) {
+    KitCell cell;
+    cell.name = "made_up_latch";
+    cell.arcs = {conditional_arc("G", "first"), conditional_arc("G", "second")};
+    std::string what = error_of([&] { find_kit_arc(cell, "Q", "D", "combinational", "G"); });
+    for (const char* part : {"made_up_latch", "two kit timing arcs", "Q", "D", "combinational", "when \"G\""}) {
         EXPECT_NE(what.find(part), std::string::npos) << part << " in " << what;
     }
 }
@@ -423,7 +499,7 @@ TEST(Kit, ReadsTheTypicalCorner) {
 
     const KitCell& gate = c.cells.at("sky130_fd_sc_hd__dlclkp_2");
     EXPECT_NEAR(gate.area, 18.768, 1e-9);
-    const KitArc& arc = find_kit_arc(gate, "GCLK", "CLK", "combinational");
+    const KitArc& arc = find_kit_arc(gate, "GCLK", "CLK", "combinational", "");
     ASSERT_EQ(arc.tables.count("cell_rise"), 1u);
     const TableIndex& rise = arc.tables.at("cell_rise");
     ASSERT_EQ(rise.index_1.size(), 7u);

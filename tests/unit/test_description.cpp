@@ -130,3 +130,226 @@ TEST(Description, IncompleteLatchOrStatetableFails)
     EXPECT_THROW(parse_description(base + "[statetable]\ninputs = \"A B\"\nstate = \"M0\"\n", "bad.toml"),
                  DescriptionError);
 }
+
+// ---------------------------------------------------------------------------
+// constraint tables
+// ---------------------------------------------------------------------------
+namespace {
+
+const std::string good_constraint = R"(
+[[constraint]]
+name = "a_setup"
+pin = "A"
+related_pin = "B"
+timing_type = "setup_rising"
+output = "Y"
+related_returns = true
+[[constraint.state]]
+name = "a rises"
+table = "rise_constraint"
+start = { A = 0, B = 0, Y = 0 }
+prelude = [ { pin = "A", to = 1 }, { pin = "A", to = 0 } ]
+outcome = "pulse"
+delay_from = "B"
+[[constraint.state]]
+name = "a falls"
+table = "fall_constraint"
+start = { A = 1, B = 0, Y = 1 }
+outcome = "follow"
+delay_from = "A"
+)";
+
+// the good constraint with each edit applied once
+std::string constraint(const std::vector<std::pair<std::string, std::string>>& edits = {})
+{
+    auto text = good_constraint;
+    for (const auto& [from, to] : edits) {
+        const auto at = text.find(from);
+        if (at == std::string::npos)
+            throw std::logic_error("the constraint has no '" + from + "'");
+        text.replace(at, from.size(), to);
+    }
+    return arc("{ A = 0, B = 1, Y = 0 }", good_events) + text;
+}
+
+void expect_constraint_error(const std::string& text, const std::string& what,
+                             const std::string& name = "a_setup")
+{
+    try {
+        parse_description(text, "bad.toml");
+        ADD_FAILURE() << "no error, expected '" << what << "'";
+    } catch (const DescriptionError& error) {
+        const std::string message = error.what();
+        EXPECT_NE(message.find("bad.toml constraint " + name), std::string::npos) << message;
+        EXPECT_NE(message.find(what), std::string::npos) << message;
+    }
+}
+
+}  // namespace
+
+TEST(DescriptionConstraint, ReadsAGoodConstraint)
+{
+    const auto cell = parse_description(constraint(), "good.toml");
+    ASSERT_EQ(cell.constraints.size(), 1u);
+    const auto& item = cell.constraints[0];
+    EXPECT_EQ(item.pin, "A");
+    EXPECT_EQ(item.related_pin, "B");
+    EXPECT_EQ(item.timing_type, "setup_rising");
+    EXPECT_EQ(item.output, "Y");
+    EXPECT_TRUE(item.related_returns);
+    ASSERT_EQ(item.states.size(), 2u);
+
+    const auto& rise = item.states[0];
+    EXPECT_EQ(rise.name, "a rises");
+    EXPECT_EQ(rise.table, "rise_constraint");
+    EXPECT_EQ(rise.start, (std::map<std::string, int>{{"A", 0}, {"B", 0}, {"Y", 0}}));
+    EXPECT_EQ(rise.outcome, "pulse");
+    EXPECT_EQ(rise.delay_from, "B");
+    ASSERT_EQ(rise.prelude.size(), 2u);
+    EXPECT_EQ(rise.prelude[0].pin, "A");
+    EXPECT_EQ(rise.prelude[0].to, 1);
+    EXPECT_EQ(rise.prelude[1].to, 0);
+
+    const auto& fall = item.states[1];
+    EXPECT_EQ(fall.table, "fall_constraint");
+    EXPECT_EQ(fall.outcome, "follow");
+    EXPECT_EQ(fall.delay_from, "A");
+    EXPECT_TRUE(fall.prelude.empty());
+}
+
+TEST(DescriptionConstraint, UnknownKeyFails)
+{
+    expect_constraint_error(constraint({{"related_returns = true\n", "related_returns = true\ncolour = 1\n"}}),
+                            "unknown key 'colour'");
+    expect_constraint_error(constraint({{"outcome = \"follow\"\n", "outcome = \"follow\"\ncolour = 1\n"}}),
+                            "unknown key 'colour'");
+}
+
+TEST(DescriptionConstraint, TimingTypeOtherThanSetupOrHoldFails)
+{
+    expect_constraint_error(constraint({{"setup_rising", "recovery_rising"}}), "timing_type 'recovery_rising'");
+    expect_constraint_error(constraint({{"setup_rising", "setup"}}), "timing_type 'setup'");
+}
+
+TEST(DescriptionConstraint, ConstrainedOutputOrRelatedSelfFails)
+{
+    expect_constraint_error(constraint({{"\npin = \"A\"\n", "\npin = \"Y\"\n"}}), "Y is not an input");
+    expect_constraint_error(constraint({{"related_pin = \"B\"", "related_pin = \"A\""}}), "A is not another input");
+}
+
+TEST(DescriptionConstraint, StartWithoutAnInputOrTheOutputFails)
+{
+    expect_constraint_error(constraint({{"{ A = 1, B = 0, Y = 1 }", "{ A = 1, Y = 1 }"}}),
+                            "start has no level for input B");
+    expect_constraint_error(constraint({{"{ A = 1, B = 0, Y = 1 }", "{ A = 1, B = 0 }"}}),
+                            "start has no level for output Y");
+}
+
+TEST(DescriptionConstraint, ConstrainedPinAwayFromItsOldLevelFails)
+{
+    expect_constraint_error(constraint({{"{ A = 0, B = 0, Y = 0 }", "{ A = 1, B = 0, Y = 0 }"}}),
+                            "A must start at 0 for a rise_constraint");
+    expect_constraint_error(constraint({{"{ A = 1, B = 0, Y = 1 }", "{ A = 0, B = 0, Y = 1 }"}}),
+                            "A must start at 1 for a fall_constraint");
+}
+
+TEST(DescriptionConstraint, RelatedPinAfterItsEdgeFails)
+{
+    expect_constraint_error(constraint({{"{ A = 0, B = 0, Y = 0 }", "{ A = 0, B = 1, Y = 0 }"}}),
+                            "B must start at 0 for setup_rising");
+    expect_constraint_error(constraint({{"setup_rising", "setup_falling"}}), "B must start at 1 for setup_falling");
+}
+
+TEST(DescriptionConstraint, UnknownOutcomeFails)
+{
+    expect_constraint_error(constraint({{"outcome = \"follow\"", "outcome = \"rise\""}}),
+                            "outcome 'rise' is not follow, stand or pulse");
+}
+
+TEST(DescriptionConstraint, DelayFromMissingOrOnAThirdPinFails)
+{
+    expect_constraint_error(constraint({{"delay_from = \"A\"\n", ""}}), "delay_from must be A or B");
+    expect_constraint_error(constraint({{"delay_from = \"B\"\n", ""}}), "delay_from must be A or B");
+    expect_constraint_error(constraint({{"delay_from = \"A\"", "delay_from = \"Y\""}}), "delay_from must be A or B");
+}
+
+TEST(DescriptionConstraint, StandWithDelayFromFails)
+{
+    expect_constraint_error(constraint({{"outcome = \"follow\"", "outcome = \"stand\""}}),
+                            "a standing output has no delay_from");
+}
+
+TEST(DescriptionConstraint, PulseWithoutReturnOnFallingRelatedOrFromHighFails)
+{
+    expect_constraint_error(constraint({{"related_returns = true\n", ""}}),
+                            "a pulse needs a rising related pin that returns");
+    expect_constraint_error(constraint({{"setup_rising", "setup_falling"},
+                                        {"{ A = 0, B = 0, Y = 0 }", "{ A = 0, B = 1, Y = 0 }"},
+                                        {"{ A = 1, B = 0, Y = 1 }", "{ A = 1, B = 1, Y = 1 }"}}),
+                            "a pulse needs a rising related pin that returns");
+    expect_constraint_error(constraint({{"{ A = 0, B = 0, Y = 0 }", "{ A = 0, B = 0, Y = 1 }"}}),
+                            "a pulse starts with Y low");
+}
+
+TEST(DescriptionConstraint, PreludeEdgeToTheHeldLevelFails)
+{
+    expect_constraint_error(constraint({{"{ pin = \"A\", to = 1 }, { pin = \"A\", to = 0 }", "{ pin = \"A\", to = 0 }"}}),
+                            "prelude edge 1: A is already at 0");
+}
+
+TEST(DescriptionConstraint, PreludeLeavingAnInputOffItsStartFails)
+{
+    expect_constraint_error(constraint({{"{ pin = \"A\", to = 1 }, { pin = \"A\", to = 0 }", "{ pin = \"A\", to = 1 }"}}),
+                            "the prelude leaves A at 1");
+}
+
+TEST(DescriptionConstraint, TwoStatesOfOneNameFail)
+{
+    expect_constraint_error(constraint({{"name = \"a falls\"", "name = \"a rises\""}}),
+                            "the state name stands twice");
+}
+
+TEST(DescriptionConstraint, StatesOfOneTableOnlyFail)
+{
+    expect_constraint_error(constraint({{"table = \"fall_constraint\"\nstart = { A = 1, B = 0, Y = 1 }",
+                                         "table = \"rise_constraint\"\nstart = { A = 0, B = 0, Y = 1 }"}}),
+                            "the states must cover rise_constraint and fall_constraint");
+    expect_constraint_error(
+        constraint({{"table = \"rise_constraint\"\nstart = { A = 0, B = 0, Y = 0 }\n"
+                     "prelude = [ { pin = \"A\", to = 1 }, { pin = \"A\", to = 0 } ]",
+                     "table = \"fall_constraint\"\nstart = { A = 1, B = 0, Y = 0 }"}}),
+        "the states must cover rise_constraint and fall_constraint");
+}
+
+TEST(DescriptionConstraint, SecondConstraintOfOnePinPairAndTypeFails)
+{
+    const auto again = [](const std::string& name, const std::string& type) {
+        auto text = good_constraint;
+        text.replace(text.find("a_setup"), 7, name);
+        text.replace(text.find("setup_rising"), 12, type);
+        return text;
+    };
+    expect_constraint_error(constraint() + again("a_setup_again", "setup_rising"),
+                            "a second setup_rising of A against B", "a_setup_again");
+
+    // the same pins under hold_rising are another constraint
+    const auto cell = parse_description(constraint() + again("a_hold", "hold_rising"), "good.toml");
+    EXPECT_EQ(cell.constraints.size(), 2u);
+}
+
+// With no pulse state nothing else stops a related_returns that is not a
+// boolean, so it must fail on its own rather than read as false
+TEST(DescriptionConstraint, RelatedReturnsThatIsNotABooleanFails)
+{
+    for (const auto* value : {"\"yes\"", "1"}) {
+        expect_constraint_error(constraint({{"related_returns = true", std::string("related_returns = ") + value},
+                                            {"outcome = \"pulse\"", "outcome = \"follow\""}}),
+                                "related_returns");
+    }
+
+    // the same constraint with a boolean reads
+    const auto cell = parse_description(constraint({{"related_returns = true", "related_returns = false"},
+                                                    {"outcome = \"pulse\"", "outcome = \"follow\""}}),
+                                        "good.toml");
+    EXPECT_FALSE(cell.constraints.at(0).related_returns);
+}

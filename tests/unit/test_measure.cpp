@@ -288,3 +288,20 @@ TEST(LogFaults, CaseInsensitive)
 {
     EXPECT_EQ(log_faults("WARNING: something\nerror: other\nfine\n").size(), 2u);
 }
+
+// ngspice-45 echoes the title of a deck as "Circuit: * title", lowercased
+TEST(LogFaults, TitleEchoIsNotAFault)
+{
+    const std::string title = "Circuit: * setup error and warning probe\n";
+    EXPECT_TRUE(log_faults("\nNote: No compatibility mode selected!\n\n" + title + "point 0 x=1\n").empty());
+
+    // the same words elsewhere still end the job
+    const auto faults = log_faults(title + "Circuit: * setup error and warning probe\n"
+                                           "note: an error in the run\n"
+                                           " Circuit: warning\n");
+    ASSERT_EQ(faults.size(), 3u);
+    EXPECT_EQ(faults[0], "Circuit: * setup error and warning probe");
+    EXPECT_EQ(faults[1], "note: an error in the run");
+    EXPECT_EQ(faults[2], " Circuit: warning");
+    EXPECT_EQ(log_faults("warning ahead\n" + title).size(), 1u);
+}

@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #include <cmath>
 #include <cstdlib>
+#include <optional>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
@@ -286,7 +287,7 @@ TEST(Runner, LaunchContract)
 {
     TempFolder temp;
     const std::string program = fake_ngspice(temp.path(),
-        "[ \"$#\" = 2 ] && [ \"$1\" = -b ] && [ \"$2\" = deck.sp ] && [ -f deck.sp ] || exit 4\n"
+        "[ \"$#\" = 3 ] && [ \"$1\" = -n ] && [ \"$2\" = -b ] && [ \"$3\" = deck.sp ] && [ -f deck.sp ] || exit 4\n"
         "case \"$PWD\" in */runs/w00) ;; *) exit 5 ;; esac\n"
         "echo \"point 0 omp=$OMP_NUM_THREADS\"\n"
         "echo \"point 1 omp=$OMP_NUM_THREADS\" >&2");
@@ -344,4 +345,235 @@ TEST(Runner, JobCacheKeepsCellsApart)
     job.cache = &second_cell;
     runner.run({job});
     EXPECT_EQ(runner.simulated(), 2u);
+}
+
+// ---------------------------------------------------------------------------
+// start-up files
+// ---------------------------------------------------------------------------
+namespace {
+
+// Echoes whether a .spiceinit in HOME or in the run folder set its variable
+const std::string kSpiceinitDeck =
+    "* spiceinit probe\n"
+    "R1 a 0 1k\n"
+    "V1 a 0 1\n"
+    ".control\n"
+    "set num_threads=1\n"
+    "op\n"
+    "echo \"point 0 home=$?from_home folder=$?from_folder\"\n"
+    ".endc\n"
+    ".end\n";
+
+// HOME for the lifetime of the object
+class HomeSetting {
+public:
+    explicit HomeSetting(const fs::path& home)
+    {
+        if (const char* old = std::getenv("HOME")) old_ = old;
+        ::setenv("HOME", home.c_str(), 1);
+    }
+    ~HomeSetting()
+    {
+        if (old_)
+            ::setenv("HOME", old_->c_str(), 1);
+        else
+            ::unsetenv("HOME");
+    }
+
+private:
+    std::optional<std::string> old_;
+};
+
+// ngspice without -n on the probe deck in `folder`, as the control case
+std::string plain_ngspice(const fs::path& folder)
+{
+    std::ofstream(folder / "plain.sp") << kSpiceinitDeck;
+    const std::string command = "cd '" + folder.string() + "' && ngspice -b plain.sp > plain.log 2>&1";
+    if (std::system(command.c_str()) != 0) throw std::runtime_error("ngspice -b plain.sp failed");
+    return read_text(folder / "plain.log");
+}
+
+}  // namespace
+
+TEST(Runner, SpiceinitIsNotRead)
+{
+    TempFolder temp;
+    const fs::path folder = temp.path() / "runs" / "w00";
+    fs::create_directories(folder);
+    fs::create_directories(temp.path() / "home");
+    std::ofstream(folder / ".spiceinit") << "set from_folder\n";
+    std::ofstream(temp.path() / "home" / ".spiceinit") << "set from_home\n";
+    const HomeSetting home(temp.path() / "home");
+    Runner runner((temp.path() / "runs").string(), 1, nullptr);
+    const Job job{"spiceinit", kSpiceinitDeck, {"home", "folder"}, 1, {}};
+
+    // ngspice reads the folder's file in place of the one in HOME
+    EXPECT_NE(plain_ngspice(folder).find("point 0 home=0 folder=1"), std::string::npos);
+    auto point = runner.run({job})[0].points[0];
+    EXPECT_DOUBLE_EQ(point.at("folder"), 0.0);
+    EXPECT_DOUBLE_EQ(point.at("home"), 0.0);
+
+    fs::remove(folder / ".spiceinit");
+    EXPECT_NE(plain_ngspice(folder).find("point 0 home=1 folder=0"), std::string::npos);
+    point = runner.run({job})[0].points[0];
+    EXPECT_DOUBLE_EQ(point.at("home"), 0.0);
+    EXPECT_DOUBLE_EQ(point.at("folder"), 0.0);
+}
+
+// ---------------------------------------------------------------------------
+// deck title
+// ---------------------------------------------------------------------------
+TEST(Runner, TitleWordsAreNotFaults)
+{
+    TempFolder temp;
+    Runner runner((temp.path() / "runs").string(), 1, nullptr);
+    std::string text = rc_deck("1k");
+    text.replace(0, text.find('\n'), "* RC step, no error and no warning expected");
+    const auto results = runner.run({{"title_job", text, {"t50", "t90"}, 2, {}}});
+    EXPECT_EQ(results[0].points.size(), 2u);
+    EXPECT_NE(read_text(temp.path() / "runs" / "w00" / "run.log").find("Circuit: * rc step, no error"),
+              std::string::npos);
+}
+
+// ---------------------------------------------------------------------------
+// progress
+// ---------------------------------------------------------------------------
+TEST(Runner, OneProgressLineEachJob)
+{
+    TempFolder temp;
+    const std::string program = fake_ngspice(temp.path(), "grep -q bad deck.sp && exit 2\necho \"point 0 x=1\"");
+    Runner runner((temp.path() / "runs").string(), 1, nullptr, program);
+    Job labelled{"first", "title\n.end\n", {"x"}, 1, {}};
+    labelled.cell = "sky130_fd_sc_hd__dlxtn_2";
+    labelled.arc = "d_to_q";
+    const Job plain{"second", "title\n.end\n", {"x"}, 1, {}};
+
+    testing::internal::CaptureStderr();
+    runner.run({labelled, plain});
+    EXPECT_EQ(testing::internal::GetCapturedStderr(),
+              "nodelle: sky130_fd_sc_hd__dlxtn_2 d_to_q done, 1 of 2\n"
+              "nodelle: second done, 2 of 2\n");
+
+    // a failed job is finished too, and its line ends in the error
+    const Job bad{"bad_job", "bad title\n.end\n", {"x"}, 1, {}};
+    std::string message;
+    testing::internal::CaptureStderr();
+    try {
+        runner.run({plain, bad});
+    } catch (const RunError& error) {
+        message = error.what();
+    }
+    const std::string text = testing::internal::GetCapturedStderr();
+    EXPECT_NE(message.find("job bad_job"), std::string::npos) << message;
+    EXPECT_NE(message.find("ngspice exited with status 2"), std::string::npos) << message;
+    EXPECT_EQ(text, "nodelle: second done, 1 of 2\n"
+                    "nodelle: bad_job failed, 2 of 2: " +
+                        message + "\n");
+}
+
+TEST(Runner, ProgressCountsOnTwoWorkers)
+{
+    TempFolder temp;
+    Runner runner((temp.path() / "runs").string(), 2, nullptr);
+    testing::internal::CaptureStderr();
+    runner.run({rc_job("rc_1k", "1k"), rc_job("rc_2k", "2k")});
+    const std::string text = testing::internal::GetCapturedStderr();
+    EXPECT_NE(text.find(" done, 1 of 2\n"), std::string::npos) << text;
+    EXPECT_NE(text.find(" done, 2 of 2\n"), std::string::npos) << text;
+    EXPECT_NE(text.find("nodelle: rc_1k done"), std::string::npos) << text;
+    EXPECT_NE(text.find("nodelle: rc_2k done"), std::string::npos) << text;
+    EXPECT_EQ(std::count(text.begin(), text.end(), '\n'), 2);
+}
+
+// ---------------------------------------------------------------------------
+// log-reading jobs
+// ---------------------------------------------------------------------------
+namespace {
+
+// An RC job whose log is read whole; `calls` counts the reads
+Job log_job(const std::string& name, int& calls)
+{
+    Job job;
+    job.name = name;
+    job.deck = rc_deck("1k");
+    job.accept = [&calls](const std::string& log) {
+        ++calls;
+        if (log.find("point 1 t50=") == std::string::npos) throw std::runtime_error("no point 1 line");
+    };
+    return job;
+}
+
+}  // namespace
+
+TEST(Runner, AcceptGetsTheLog)
+{
+    TempFolder temp;
+    Runner runner((temp.path() / "runs").string(), 1, nullptr);
+    int calls = 0;
+    const auto results = runner.run({log_job("probe_job", calls)});
+    EXPECT_EQ(calls, 1);
+    EXPECT_EQ(results[0].log, read_text(temp.path() / "runs" / "w00" / "run.log"));
+    EXPECT_NE(results[0].log.find("point 0 t50="), std::string::npos);
+    EXPECT_TRUE(results[0].points.empty());
+    EXPECT_FALSE(results[0].cached);
+}
+
+TEST(Runner, AcceptThatThrowsFailsAndStoresNothing)
+{
+    TempFolder temp;
+    const RunCache cache((temp.path() / "cache").string(), context_for_tests());
+    Runner runner((temp.path() / "runs").string(), 1, &cache);
+    Job job;
+    job.name = "probe_job";
+    job.deck = rc_deck("1k");
+    job.accept = [](const std::string&) { throw std::runtime_error("probe 3 unclassified"); };
+    expect_run_error(runner, {job}, {"probe_job", "w00/deck.sp", "ngspice log", "probe 3 unclassified"});
+    EXPECT_FALSE(cache.load(job.deck).has_value());
+    EXPECT_EQ(runner.simulated(), 1u);
+
+    // a fault line ends the job before the log is read
+    int calls = 0;
+    job.deck = deck("rc_pwl_backward.sp");
+    job.accept = [&calls](const std::string&) { ++calls; };
+    expect_run_error(runner, {job}, {"probe_job", "non-increasing PWL time points"});
+    EXPECT_EQ(calls, 0);
+    EXPECT_FALSE(cache.load(job.deck).has_value());
+}
+
+TEST(Runner, CachedLogIsAcceptedAgain)
+{
+    TempFolder temp;
+    const RunCache cache((temp.path() / "cache").string(), context_for_tests());
+    Runner runner((temp.path() / "runs").string(), 1, &cache);
+    int calls = 0;
+    const Job job = log_job("probe_job", calls);
+    const auto first = runner.run({job});
+    const auto second = runner.run({job});
+    EXPECT_EQ(calls, 2);
+    EXPECT_TRUE(second[0].cached);
+    EXPECT_EQ(second[0].log, first[0].log);
+    EXPECT_EQ(runner.simulated(), 1u);
+
+    // the cached log must pass the reader as well
+    Job strict = job;
+    strict.accept = [](const std::string&) { throw std::runtime_error("probe 0 unclassified"); };
+    expect_run_error(runner, {strict}, {"probe_job", "cached log", "probe 0 unclassified"});
+    EXPECT_EQ(runner.simulated(), 1u);
+}
+
+// ---------------------------------------------------------------------------
+// CPU time
+// ---------------------------------------------------------------------------
+TEST(Runner, CpuSecondsOfSimulatedJobsOnly)
+{
+    TempFolder temp;
+    const RunCache cache((temp.path() / "cache").string(), context_for_tests());
+    Runner runner((temp.path() / "runs").string(), 1, &cache);
+    const Job job = rc_job("rc_1k", "1k");
+    const auto simulated = runner.run({job});
+    EXPECT_GT(simulated[0].cpu_seconds, 0.0);
+    EXPECT_LT(simulated[0].cpu_seconds, 60.0);
+    const auto cached = runner.run({job});
+    ASSERT_TRUE(cached[0].cached);
+    EXPECT_EQ(cached[0].cpu_seconds, 0.0);
 }

@@ -1,0 +1,692 @@
+// ---------------------------------------------------------------------------
+// search.cpp  constraint search decks and their probe logs
+// ---------------------------------------------------------------------------
+#include "constraints/search.h"
+
+#include <algorithm>
+#include <cmath>
+#include <map>
+#include <optional>
+#include <set>
+#include <sstream>
+
+#include <fmt/format.h>
+
+#include "characterise/cell_deck.h"
+#include "spice/stimulus.h"
+
+namespace nodelle::constraints {
+
+namespace {
+
+// ---------------------------------------------------------------------------
+// control-block text
+// ---------------------------------------------------------------------------
+std::string number(double value) { return spice_number(value); }
+
+std::string term_text(const Term& term)
+{
+    std::string text = number(term.constant);
+    auto add = [&](double factor, const char* name) {
+        if (factor == 0.0)
+            return;
+        if (factor == 1.0)
+            text += fmt::format(" + {}", name);
+        else if (factor == -1.0)
+            text += fmt::format(" - {}", name);
+        else
+            text += fmt::format(" + {} * {}", number(factor), name);
+    };
+    add(term.offset, "s_off");
+    add(term.placement, "s_pl");
+    return "(" + text + ")";
+}
+
+// The largest (or the smallest) of several expressions into `name`
+std::string extreme(const std::string& name, const std::vector<std::string>& values, bool smallest = false)
+{
+    std::string text = fmt::format("let {} = {}\n", name, values.front());
+    for (std::size_t k = 1; k < values.size(); ++k)
+        text += fmt::format("let s_cand = {}\nif s_cand {} {}\n  let {} = s_cand\nend\n", values[k],
+                            smallest ? "lt" : "gt", name, name);
+    return text;
+}
+
+std::string indent(const std::string& text, int depth)
+{
+    const std::string pad(2 * depth, ' ');
+    std::string result;
+    std::istringstream stream(text);
+    std::string line;
+    while (std::getline(stream, line))
+        result += (line.empty() ? "" : pad) + line + "\n";
+    return result;
+}
+
+struct Judge {
+    std::string output;
+    std::string outcome;
+    double vdd = 0.0;
+    int old_level = 0;
+    std::string trigger_pin;          // the delay_from pin
+    bool trigger_rises = false;
+    std::size_t trigger_edge = 0;     // index into the layout's edges
+    double time_step = 1e-12;
+};
+
+// Stimulus, transient, measurements and verdicts of one probe at `off`
+std::string probe_text(const ProbeLayout& layout, const Judge& judge, bool reference)
+{
+    std::string text;
+
+    // edge times, each on the time grid
+    auto grid = [](const std::string& value) {
+        return fmt::format("floor(({}) * {:.17g} + 0.5) / {:.17g}", value, time_grid_steps, time_grid_steps);
+    };
+    std::vector<std::string> lead;
+    std::vector<std::string> tail;
+    for (std::size_t k = 0; k < layout.edges.size(); ++k) {
+        const auto& edge = layout.edges[k];
+        std::vector<std::string> terms;
+        for (const auto& term : edge.middle)
+            terms.push_back(term_text(term));
+        text += extreme(fmt::format("s_m{}", k), terms, edge.earliest);
+        if (edge.window) {
+            lead.push_back(fmt::format("{} - s_m{}", number(edge.shape.half), k));
+            tail.push_back(fmt::format("s_m{} + {}", k, number(edge.shape.ramp - edge.shape.half)));
+        }
+    }
+    text += extreme("s_lead", lead);
+    text += fmt::format("let s_tr = {}\n", grid(term_text(layout.window_start) + " + s_lead"));
+    text += extreme("s_tail", tail);
+    text += fmt::format("let s_tend = {}\n", grid(fmt::format("s_tr + s_tail + s_pl + {}", number(settle_tail))));
+    text += "let s_tm = s_tend - 1p\n";
+    for (std::size_t k = 0; k < layout.edges.size(); ++k) {
+        const auto& edge = layout.edges[k];
+        text += fmt::format("let s_e{} = {}\n", k,
+                            grid(fmt::format("{}s_m{} - {}", edge.window ? "s_tr + " : "", k,
+                                             number(edge.shape.half))));
+        for (std::size_t j = 1; j < edge.shape.points.size(); ++j)
+            text += fmt::format("let s_e{}p{} = {}\n", k, j,
+                                grid(fmt::format("s_e{} + {}", k, number(edge.shape.points[j].first))));
+    }
+
+    // sources of the pins that move, as vectors so that no time is rounded in print
+    std::map<std::string, std::vector<std::size_t>> by_pin;
+    for (std::size_t k = 0; k < layout.edges.size(); ++k)
+        by_pin[layout.edges[k].pin].push_back(k);
+    for (const auto& [pin, edges] : by_pin) {
+        std::vector<std::pair<std::string, double>> points = {{"0", layout.initial.at(pin) * judge.vdd}};
+        for (const auto k : edges) {
+            const auto& edge = layout.edges[k];
+            const double from = edge.rising ? 0.0 : judge.vdd;
+            const double to = judge.vdd - from;
+            const double first = edge.shape.points.front().second;
+            const double span = edge.shape.points.back().second - first;
+            for (std::size_t j = 0; j < edge.shape.points.size(); ++j) {
+                const double progress = (edge.shape.points[j].second - first) / span;
+                points.emplace_back(fmt::format("s_e{}{}", k, j ? fmt::format("p{}", j) : ""),
+                                    from + progress * (to - from));
+            }
+        }
+        for (std::size_t j = 0; j < points.size(); ++j)
+            text += fmt::format("let s_w{}[{}] = {}\nlet s_w{}[{}] = {}\n", pin, 2 * j, points[j].first, pin, 2 * j + 1,
+                                number(points[j].second));
+        text += fmt::format("alter @V{}[pwl] = s_w{}\n", pin, pin);
+    }
+
+    // transient and the measures that always exist
+    const double half = 0.5 * judge.vdd;
+    const double old_rail = judge.old_level * judge.vdd;
+    text += fmt::format("tran {:.17g} $&s_tend\n", judge.time_step);
+    text += fmt::format("let s_rs = s_e{}\n", layout.related_edge);
+    text += fmt::format("meas tran s_mfin FIND v({}) AT=$&s_tm\n", judge.output);
+    text += fmt::format("meas tran s_mext {} v({}) FROM=$&s_rs TO=$&s_tm\n", judge.old_level ? "MIN" : "MAX",
+                        judge.output);
+    text += "let s_fin = s_mfin\n";
+    text += fmt::format("let s_exc = abs(s_mext - {})\n", number(old_rail));
+    text += "let s_d = -1\nlet s_met = 0\n";
+
+    // the delay is measured only where the output made its edge, because a
+    // failed meas prints an error line
+    const bool output_rises = judge.outcome == "pulse" || (judge.outcome == "follow" && judge.old_level == 0);
+    const std::string delay = fmt::format(
+        "let s_ts = s_e{}\nmeas tran s_mdly TRIG v({}) VAL={} {}=1 TD=$&s_ts TARG v({}) VAL={} {}=1 TD=$&s_ts\nlet s_d = s_mdly\n"
+        "{}let s_met = s_d / s_ref - 1.1\n",
+        judge.trigger_edge, judge.trigger_pin, number(half), judge.trigger_rises ? "RISE" : "FALL", judge.output,
+        number(half), output_rises ? "RISE" : "FALL", reference ? "let s_ref = s_d\n" : "");
+
+    if (judge.outcome == "follow") {
+        const double new_rail = judge.vdd - old_rail;
+        text += fmt::format("let s_pf = abs(s_fin - {}) le {}\n", number(new_rail), number(0.1 * judge.vdd));
+        text += "if s_pf\n" + indent(delay, 1) + "end\n";
+        text += "let s_po = s_pf and (s_met le 0)\n";
+    } else if (judge.outcome == "stand") {
+        text += fmt::format("let s_pf = (abs(s_fin - {}) le {}) and (s_exc lt {})\n", number(old_rail),
+                            number(0.1 * judge.vdd), number(0.5 * judge.vdd));
+        text += fmt::format("let s_met = s_exc / {} - 0.1\n", number(judge.vdd));
+        text += fmt::format("let s_po = s_pf and (s_exc lt {})\n", number(0.1 * judge.vdd));
+    } else {
+        const double high = 0.9 * judge.vdd;
+        text += fmt::format("let s_tf = s_e{}\n", layout.related_return);
+        text += fmt::format("meas tran s_mpk MAX v({}) FROM=$&s_rs TO=$&s_tf\n", judge.output);
+        text += "let s_pf = 0\n";
+        text += fmt::format("if s_mpk ge {}\n", number(high));
+        text += fmt::format("  meas tran s_mt90 WHEN v({})={} RISE=1 TD=$&s_rs\n", judge.output, number(high));
+        text += "  let s_tq = s_mt90 + 1p\n  if s_tq lt s_tf\n";
+        text += fmt::format("    meas tran s_mmn MIN v({}) FROM=$&s_tq TO=$&s_tf\n", judge.output);
+        text += fmt::format("    let s_pf = s_mmn ge {}\n", number(high));
+        text += "  end\nend\n";
+        text += "if s_pf\n" + indent(delay, 1) + "end\n";
+        text += "let s_po = s_pf and (s_met le 0)\n";
+    }
+    return text;
+}
+
+std::string probe_echo(std::size_t point)
+{
+    return fmt::format("echo \"probe {} $&s_k off=$&s_off fin=$&s_fin exc=$&s_exc dly=$&s_d pf=$&s_pf po=$&s_po ph=$&s_ph\"\n"
+                       "destroy $curplot\n",
+                       point);
+}
+
+// The bracketed search of one point: pass-fail bisected, then pushout by a
+// secant on the delay ratio or the excursion, each closed to the resolution
+std::string point_text(std::size_t index, const SearchPoint& point, const ProbeLayout& layout, const Judge& judge)
+{
+    std::string text = fmt::format("* point {}: related {} ns, constrained {} ns\n", index, number(point.related),
+                                   number(point.constrained));
+    const double limit = layout.reference_offset;
+    const std::string probe = probe_text(layout, judge, false);
+
+    // guesses from earlier points
+    std::string guess = "0";
+    std::string gap = "0";
+    if (!point.guess.empty()) {
+        guess.clear();
+        gap.clear();
+        for (const auto& [earlier, weight] : point.guess) {
+            guess += fmt::format("{}{} * s_pfr{}", guess.empty() ? "" : " + ", number(weight), earlier);
+            gap += fmt::format("{}{} * (s_por{} - s_pfr{})", gap.empty() ? "" : " + ", number(weight), earlier, earlier);
+        }
+    }
+
+    // reference probe
+    text += fmt::format("let s_k = 0\nlet s_ph = 0\nlet s_st = 0\nlet s_pl = {}\nlet s_ref = 0\nlet s_off = {}\n",
+                        number(delay_estimate), number(limit));
+    text += probe_text(layout, judge, true);
+    text += probe_echo(index);
+    text += "let s_refmet = s_met\nif (s_pf and s_po) eq 0\n  let s_st = 3\nend\n";
+    if (judge.outcome != "stand")
+        text += "let s_pl = s_ref\n";
+
+    // brackets
+    text += fmt::format("let s_g = {}\nlet s_gap = {}\nif s_gap lt 0\n  let s_gap = 0\nend\n", guess, gap);
+    text += fmt::format("let s_lo = s_g - {0}\nlet s_hi = s_g + {0}\nlet s_step = {1}\n", number(point.half_width),
+                        number(2.0 * point.half_width));
+    text += "let s_lok = 0\nlet s_hik = 0\nlet s_wid1 = 0\nlet s_wid2 = 0\nlet s_n1 = 0\nlet s_n2 = 0\nlet s_lim1 = 0\n"
+            "let s_lim2 = 0\nlet s_w1 = 0\nlet s_w2 = 0\nlet s_plk = 0\nlet s_phk = 0\nlet s_plo = 0\nlet s_phi = 0\n"
+            "let s_plm = 0\nlet s_phm = 0\nlet s_plv = 0\nlet s_side = 0\n";
+    text += fmt::format("let s_pstep = s_gap + {}\n", number(point.guess.empty() ? point.half_width : 0.2 * point.half_width));
+    text += fmt::format("if s_hi ge {0}\n  let s_hi = {0}\nend\n", number(limit));
+    text += "let s_ph = 1\nif s_st ne 0\n  let s_ph = 3\nend\n";
+
+    // loop
+    std::string loop;
+    loop += "let s_go = 0\n";
+    loop += fmt::format("if s_ph eq 1\n  if s_hik and s_lok\n    if (s_hi - s_lo) le {}\n      let s_ph = 2\n    end\n  end\n"
+                        "end\n",
+                        number(resolution));
+    loop += fmt::format("if s_ph eq 2\n  if s_phk eq 0\n    if (s_plo + s_pstep) ge {0}\n      let s_phi = {0}\n"
+                        "      let s_phk = 1\n      let s_phm = s_refmet\n    end\n  end\n"
+                        "  if s_phk\n    if (s_phi - s_plo) le {1}\n      let s_ph = 3\n    end\n  end\nend\n",
+                        number(limit), number(resolution));
+
+    // choice of the next offset
+    std::string choose;
+    choose += "if s_ph eq 1\n  if s_hik eq 0\n    let s_off = s_hi\n  else\n    if s_lok eq 0\n      let s_off = s_lo\n"
+              "    else\n      let s_off = (s_lo + s_hi) / 2\n    end\n  end\nelse\n";
+    choose += "  if s_phk eq 0\n    let s_off = s_plo + s_pstep\n    let s_pstep = 2 * s_pstep\n    let s_wid2 = s_wid2 + 1\n"
+              "  else\n    let s_ww = s_phi - s_plo\n    let s_off = (s_plo + s_phi) / 2\n    if s_plv\n"
+              "      let s_off = s_plo + s_ww * s_plm / (s_plm - s_phm)\n";
+    choose += fmt::format("      let s_edge = {}\n      if s_edge gt (0.1 * s_ww)\n        let s_edge = 0.1 * s_ww\n      end\n",
+                          number(0.2 * resolution));
+    choose += "      if s_off lt (s_plo + s_edge)\n        let s_off = s_plo + s_edge\n      end\n"
+              "      if s_off gt (s_phi - s_edge)\n        let s_off = s_phi - s_edge\n      end\n    end\n  end\nend\n";
+
+    // bracket updates after a probe
+    std::string update;
+    update += "if s_pf\n  if (s_hik eq 0) or (s_off lt s_hi)\n    let s_hi = s_off\n    let s_hik = 1\n  end\nelse\n"
+              "  if (s_lok eq 0) or (s_off gt s_lo)\n    let s_lo = s_off\n    let s_lok = 1\n  end\nend\n";
+    update += "if s_po\n  if (s_phk eq 0) or (s_off lt s_phi)\n    let s_phi = s_off\n    let s_phk = 1\n    let s_phm = s_met\n"
+              "  end\nelse\n  if (s_plk eq 0) or (s_off gt s_plo)\n    let s_plo = s_off\n    let s_plk = 1\n    let s_plm = s_met\n"
+              "    let s_plv = s_pf\n  end\nend\n";
+    update += fmt::format(
+        "if s_ph eq 1\n  let s_n1 = s_n1 + 1\n  if (s_pf eq 0) and (s_hik eq 0)\n    let s_hi = s_off + s_step\n"
+        "    let s_step = 2 * s_step\n    let s_wid1 = s_wid1 + 1\n    if s_hi ge {0}\n      let s_hi = {0}\n      let s_hik = 1\n"
+        "    end\n  end\n  if s_pf and (s_lok eq 0) and (s_off eq s_lo)\n    let s_lo = s_off - s_step\n    let s_step = 2 * s_step\n"
+        "    let s_wid1 = s_wid1 + 1\n  end\n  if s_hik and s_lok\n    if s_w1 eq 0\n      let s_w1 = s_hi - s_lo\n"
+        "      let s_lim1 = s_wid1 + ceil(ln(s_w1 / {1}) / ln(2) - 1e-9) + 4\n    end\n  end\n"
+        "  if s_wid1 gt {2}\n    let s_st = 2\n    let s_ph = 3\n  end\n"
+        "  if s_lim1 gt 0\n    if s_n1 gt s_lim1\n      let s_st = 1\n      let s_ph = 3\n    end\n  end\nelse\n"
+        "  let s_n2 = s_n2 + 1\n  if s_po\n    if s_side gt 0\n      let s_plm = s_plm / 2\n    end\n    let s_side = 1\n"
+        "  else\n    if s_side lt 0\n      let s_phm = s_phm / 2\n    end\n    let s_side = -1\n  end\n"
+        "  if s_phk\n    if s_w2 eq 0\n      let s_w2 = s_phi - s_plo\n      let s_lim2 = s_wid2 + ceil(ln(s_w2 / {1}) / ln(2) - 1e-9) + 4\n"
+        "    end\n  end\n  if s_wid2 gt {2}\n    let s_st = 2\n    let s_ph = 3\n  end\n"
+        "  if s_lim2 gt 0\n    if s_n2 gt s_lim2\n      let s_st = 1\n      let s_ph = 3\n    end\n  end\nend\n",
+        number(limit), number(resolution), widening_limit);
+
+    loop += "if s_ph lt 3\n  let s_go = 1\nend\nif s_go\n" + indent(choose, 1) + indent(probe, 1) + "  let s_k = s_k + 1\n" +
+            indent(probe_echo(index), 1) + indent(update, 1) + "end\n";
+    // a runaway loop ends as a count-limit status
+    loop += "if s_k gt 80\n  let s_st = 1\n  let s_ph = 3\nend\n";
+    text += "while s_ph lt 3\n" + indent(loop, 1) + "end\n";
+
+    text += fmt::format("echo \"search {} st=$&s_st pf=$&s_hi po=$&s_phi lo=$&s_lo plo=$&s_plo ref=$&s_ref "
+                        "n1=$&s_n1 n2=$&s_n2 wid1=$&s_wid1 wid2=$&s_wid2 w1=$&s_w1 w2=$&s_w2\"\n",
+                        index);
+    text += fmt::format("let s_pfr{0} = s_hi\nlet s_por{0} = s_phi\n", index);
+    return text;
+}
+
+// Every vector of the control block, declared before the first transient so
+// that it outlives each transient's plot
+std::string declarations(const std::string& body)
+{
+    std::set<std::string> names;
+    std::istringstream stream(body);
+    std::string line;
+    while (std::getline(stream, line)) {
+        const auto first = line.find_first_not_of(' ');
+        if (first == std::string::npos || line.compare(first, 4, "let ") != 0)
+            continue;
+        const auto end = line.find(' ', first + 4);
+        names.insert(line.substr(first + 4, end - first - 4));
+    }
+    std::string text;
+    for (const auto& name : names)
+        if (name.find('[') == std::string::npos)
+            text += fmt::format("let {} = 0\n", name);
+    return text;
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// deck
+// ---------------------------------------------------------------------------
+namespace {
+
+Judge make_judge(const ConstraintDescription& constraint, const ConstraintState& state,
+                 const SimulationSetting& setting)
+{
+    Judge judge;
+    judge.output = constraint.output;
+    judge.outcome = state.outcome;
+    judge.vdd = setting.vdd;
+    judge.old_level = state.start.at(constraint.output);
+    judge.time_step = grid_step(setting.time_step);
+    if (state.outcome != "stand") {
+        judge.trigger_pin = state.delay_from;
+        judge.trigger_rises = state.delay_from == constraint.pin ? state.data_rises() : constraint.related_rises();
+    }
+    return judge;
+}
+
+std::string render_deck(const CellDescription& cell, const ConstraintDescription& constraint, const Corner& corner,
+                        const SimulationSetting& setting, const std::vector<std::string>& ports,
+                        const ProbeLayout& layout, const std::string& title, const std::string& body)
+{
+    // sources at their initial levels, reshaped per probe
+    std::string sources;
+    for (const auto& input : cell.inputs())
+        sources += fmt::format("V{} {} 0 pwl(0 {})\n", input, input, number(layout.initial.at(input) * setting.vdd));
+
+    // every moving pin's PWL vector, and only the probed pins and the output kept
+    std::string vectors;
+    std::map<std::string, std::size_t> lengths;
+    for (const auto& edge : layout.edges)
+        lengths[edge.pin] += 2 * edge.shape.points.size();
+    for (const auto& [pin, length] : lengths)
+        vectors += fmt::format("let s_w{} = vector({})\n", pin, length + 2);
+    std::set<std::string> kept = {constraint.output, constraint.pin, constraint.related_pin};
+    std::string save = "save";
+    for (const auto& name : kept)
+        save += " " + name;
+
+    auto fields = deck_fields(cell, corner, setting, ports, title);
+    fields["sources"] = sources;
+    fields["loads"] = output_loads(cell, probe_load);
+    fields["search"] = declarations(body) + vectors + save + "\n" + body;
+    return render(read_text(setting.decks + "/constraint.sp"), fields, "constraint.sp");
+}
+
+}  // namespace
+
+SearchDeck make_search_deck(const CellDescription& cell, const ConstraintDescription& constraint,
+                            const ConstraintState& state, const Corner& corner, const SimulationSetting& setting,
+                            const std::vector<std::string>& ports, const std::vector<SearchPoint>& points)
+{
+    if (points.empty())
+        throw SearchError(fmt::format("{} {} {}: a search needs at least one point", cell.name, constraint.name,
+                                      state.table));
+    SearchDeck deck;
+    deck.cell = cell.name;
+    deck.where = fmt::format("{} {} '{}'", constraint.name, state.table, state.name);
+    deck.points = points;
+
+    auto judge = make_judge(constraint, state, setting);
+    std::string body;
+    for (std::size_t index = 0; index < points.size(); ++index) {
+        const auto& point = points[index];
+        for (const auto& [earlier, weight] : point.guess)
+            if (earlier >= index)
+                throw SearchError(fmt::format("{} {}: point {} guesses from point {}, which comes later", cell.name,
+                                              deck.where, index, earlier));
+        auto layout = make_layout(cell, constraint, state, corner, point.related, point.constrained);
+        judge.trigger_edge = state.delay_from == constraint.pin ? layout.probed_edge : layout.related_edge;
+        body += point_text(index, point, layout, judge);
+        deck.layouts.push_back(std::move(layout));
+    }
+
+    const auto title = fmt::format("nodelle constraint search {} {}", cell.name, deck.where);
+    deck.job.name = title;
+    deck.job.cell = cell.name;
+    deck.job.arc = deck.where;
+    deck.job.deck = render_deck(cell, constraint, corner, setting, ports, deck.layouts.front(), title, body);
+
+    // the runner caches a log only once its probes read cleanly
+    SearchDeck header;
+    header.cell = deck.cell;
+    header.where = deck.where;
+    header.points = deck.points;
+    deck.job.accept = [header](const std::string& log) { read_search_log(header, log); };
+    return deck;
+}
+
+std::string single_probe_deck(const CellDescription& cell, const ConstraintDescription& constraint,
+                              const ConstraintState& state, const Corner& corner, const SimulationSetting& setting,
+                              const std::vector<std::string>& ports, double related, double constrained,
+                              double offset, double placement, double reference)
+{
+    auto judge = make_judge(constraint, state, setting);
+    const auto layout = make_layout(cell, constraint, state, corner, related, constrained);
+    judge.trigger_edge = state.delay_from == constraint.pin ? layout.probed_edge : layout.related_edge;
+    const auto body = fmt::format("let s_k = 0\nlet s_ph = 1\nlet s_off = {}\nlet s_pl = {}\nlet s_ref = {}\n",
+                                  number(offset), number(placement), number(reference)) +
+                      probe_text(layout, judge, false) + probe_echo(0);
+    return render_deck(cell, constraint, corner, setting, ports, layout,
+                       fmt::format("nodelle single probe {} {} '{}'", cell.name, constraint.name, state.name), body);
+}
+
+// ---------------------------------------------------------------------------
+// log
+// ---------------------------------------------------------------------------
+int count_limit(int widening, double width)
+{
+    if (!(width > 0.0))
+        return widening + 4;
+    return widening + static_cast<int>(std::ceil(std::log2(width / resolution) - 1e-9)) + 4;
+}
+
+namespace {
+
+// 6 significant digits in the echo lines
+constexpr double echo_tolerance = 0.02e-12;
+
+struct SearchLine {
+    int status = 0;
+    double pass_fail = 0.0;
+    double pushout = 0.0;
+    double reference = 0.0;
+    int first_count = 0;
+    int second_count = 0;
+    int first_widening = 0;
+    int second_widening = 0;
+    double first_width = 0.0;
+    double second_width = 0.0;
+};
+
+std::map<std::string, std::string> fields_of(std::istringstream& stream, const std::string& line,
+                                             const std::vector<std::string>& names)
+{
+    std::map<std::string, std::string> fields;
+    std::string token;
+    while (stream >> token) {
+        const auto equals = token.find('=');
+        if (equals == std::string::npos || equals == 0)
+            throw SearchError(fmt::format("garbled entry '{}' in line: {}", token, line));
+        const auto name = token.substr(0, equals);
+        if (std::find(names.begin(), names.end(), name) == names.end())
+            throw SearchError(fmt::format("unknown entry '{}' in line: {}", name, line));
+        if (!fields.emplace(name, token.substr(equals + 1)).second)
+            throw SearchError(fmt::format("entry '{}' stands twice in line: {}", name, line));
+    }
+    for (const auto& name : names)
+        if (!fields.count(name))
+            throw SearchError(fmt::format("entry '{}' is missing in line: {}", name, line));
+    return fields;
+}
+
+double value_of(const std::map<std::string, std::string>& fields, const std::string& name, const std::string& line)
+{
+    const auto& text = fields.at(name);
+    std::size_t used = 0;
+    double value = 0.0;
+    try {
+        value = std::stod(text, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used == 0 || used != text.size() || !std::isfinite(value))
+        throw SearchError(fmt::format("'{}={}' is not a finite number in line: {}", name, text, line));
+    return value;
+}
+
+bool flag_of(const std::map<std::string, std::string>& fields, const std::string& name, const std::string& line)
+{
+    const double value = value_of(fields, name, line);
+    if (value != 0.0 && value != 1.0)
+        throw SearchError(fmt::format("'{}' must be 0 or 1 in line: {}", name, line));
+    return value == 1.0;
+}
+
+int whole_of(const std::map<std::string, std::string>& fields, const std::string& name, const std::string& line)
+{
+    const double value = value_of(fields, name, line);
+    if (value != std::floor(value) || value < 0.0 || value > 1e6)
+        throw SearchError(fmt::format("'{}' must be a count in line: {}", name, line));
+    return static_cast<int>(value);
+}
+
+std::size_t index_of(std::istringstream& stream, std::size_t points, const std::string& line)
+{
+    std::string text;
+    stream >> text;
+    if (text.empty() || text.size() > 6 || !std::all_of(text.begin(), text.end(), ::isdigit))
+        throw SearchError(fmt::format("no point index in line: {}", line));
+    const auto index = std::stoul(text);
+    if (index >= points)
+        throw SearchError(fmt::format("point {} is out of range in line: {}", index, line));
+    return index;
+}
+
+Probe probe_of(std::istringstream& stream, const std::string& line)
+{
+    const auto fields = fields_of(stream, line, {"off", "fin", "exc", "dly", "pf", "po", "ph"});
+    Probe probe;
+    probe.offset = value_of(fields, "off", line);
+    probe.final = value_of(fields, "fin", line);
+    probe.excursion = value_of(fields, "exc", line);
+    probe.delay = value_of(fields, "dly", line);
+    probe.pass_fail = flag_of(fields, "pf", line);
+    probe.pushout = flag_of(fields, "po", line);
+    probe.phase = whole_of(fields, "ph", line);
+    return probe;
+}
+
+// The smallest passing and the largest failing offset of one criterion, with
+// every pass above every failure
+std::pair<double, double> bracket(const std::vector<Probe>& probes, bool Probe::*verdict, const char* name)
+{
+    double lowest_pass = INFINITY;
+    double highest_fail = -INFINITY;
+    for (const auto& probe : probes) {
+        if (probe.*verdict)
+            lowest_pass = std::min(lowest_pass, probe.offset);
+        else
+            highest_fail = std::max(highest_fail, probe.offset);
+    }
+    if (!std::isfinite(lowest_pass) || !std::isfinite(highest_fail))
+        throw SearchError(fmt::format("{}: the bracket never flips", name));
+    if (highest_fail >= lowest_pass)
+        throw SearchError(fmt::format("{}: not monotonic, a probe passes at {:.2f} ps below one that fails at {:.2f} ps",
+                                      name, lowest_pass * 1e12, highest_fail * 1e12));
+    if (lowest_pass - highest_fail > resolution + echo_tolerance)
+        throw SearchError(fmt::format("{}: the bracket {:.2f} to {:.2f} ps is wider than {} ps", name,
+                                      highest_fail * 1e12, lowest_pass * 1e12, resolution * 1e12));
+    return {lowest_pass, highest_fail};
+}
+
+}  // namespace
+
+std::vector<PointResult> read_search_log(const SearchDeck& deck, const std::string& log)
+{
+    const auto count = deck.points.size();
+    std::vector<PointResult> results(count);
+    std::vector<bool> searched(count, false);
+    std::vector<SearchLine> summaries(count);
+
+    auto where = [&](std::size_t index) {
+        return fmt::format("{} {} at related {} ns, constrained {} ns", deck.cell, deck.where,
+                           deck.points[index].related, deck.points[index].constrained);
+    };
+
+    // one probe or summary line of a point
+    auto read_line = [&](std::istringstream& stream, const std::string& line, bool probe_line, std::size_t index) {
+        if (searched[index])
+            throw SearchError(fmt::format("a line after the point's summary: {}", line));
+        if (probe_line) {
+            std::string number_text;
+            stream >> number_text;
+            if (number_text != std::to_string(results[index].probes.size()))
+                throw SearchError(fmt::format("probe {} out of order in line: {}", number_text, line));
+            const auto probe = probe_of(stream, line);
+            if (probe.phase > 2 || (probe.phase == 0) != results[index].probes.empty())
+                throw SearchError(fmt::format("phase {} out of order in line: {}", probe.phase, line));
+            results[index].probes.push_back(probe);
+            return;
+        }
+        const auto fields =
+            fields_of(stream, line, {"st", "pf", "po", "lo", "plo", "ref", "n1", "n2", "wid1", "wid2", "w1", "w2"});
+        auto& summary = summaries[index];
+        summary.status = whole_of(fields, "st", line);
+        summary.pass_fail = value_of(fields, "pf", line);
+        summary.pushout = value_of(fields, "po", line);
+        summary.reference = value_of(fields, "ref", line);
+        summary.first_count = whole_of(fields, "n1", line);
+        summary.second_count = whole_of(fields, "n2", line);
+        summary.first_widening = whole_of(fields, "wid1", line);
+        summary.second_widening = whole_of(fields, "wid2", line);
+        summary.first_width = value_of(fields, "w1", line);
+        summary.second_width = value_of(fields, "w2", line);
+        searched[index] = true;
+    };
+
+    std::istringstream lines(log);
+    std::string line;
+    while (std::getline(lines, line)) {
+        if (!line.empty() && line.back() == '\r')
+            line.pop_back();
+        const bool probe_line = line.rfind("probe ", 0) == 0;
+        const bool search_line = line.rfind("search ", 0) == 0;
+        if (!probe_line && !search_line)
+            continue;
+        std::istringstream stream(line.substr(probe_line ? 6 : 7));
+        const auto index = index_of(stream, count, line);
+        try {
+            read_line(stream, line, probe_line, index);
+        } catch (const SearchError& error) {
+            throw SearchError(fmt::format("{}: {}", where(index), error.what()));
+        }
+    }
+
+    for (std::size_t index = 0; index < count; ++index) {
+        if (!searched[index])
+            throw SearchError(fmt::format("{}: the search printed no summary", where(index)));
+        const auto& summary = summaries[index];
+        auto& result = results[index];
+        if (result.probes.empty())
+            throw SearchError(fmt::format("{}: no probe was printed", where(index)));
+        const auto& reference = result.probes.front();
+        if (summary.status == 3 || !reference.pass_fail || !reference.pushout)
+            throw SearchError(fmt::format("{}: the reference probe at {:.1f} ps fails (final {} V, excursion {} V)",
+                                          where(index), reference.offset * 1e12, reference.final,
+                                          reference.excursion));
+        if (summary.status == 2)
+            throw SearchError(fmt::format("{}: the bracket never flips within {} widening steps", where(index),
+                                          widening_limit));
+        if (summary.status == 1)
+            throw SearchError(fmt::format("{}: the search hit its count limit after {} probes", where(index),
+                                          result.probes.size()));
+        if (summary.status != 0)
+            throw SearchError(fmt::format("{}: unknown search status {}", where(index), summary.status));
+
+        // counts against the limit of each criterion
+        int first = 0;
+        int second = 0;
+        for (const auto& probe : result.probes) {
+            first += probe.phase == 1;
+            second += probe.phase == 2;
+        }
+        if (first != summary.first_count || second != summary.second_count)
+            throw SearchError(fmt::format("{}: {} and {} probes printed, {} and {} counted", where(index), first,
+                                          second, summary.first_count, summary.second_count));
+        const int first_limit = count_limit(summary.first_widening, summary.first_width);
+        const int second_limit = count_limit(summary.second_widening, summary.second_width);
+        if (first > first_limit || second > second_limit)
+            throw SearchError(fmt::format("{}: {} pass-fail and {} pushout probes against limits of {} and {}",
+                                          where(index), first, second, first_limit, second_limit));
+
+        for (const auto& probe : result.probes)
+            if (probe.pushout && !probe.pass_fail)
+                throw SearchError(fmt::format("{}: pushout passes at {:.2f} ps where pass-fail does not",
+                                              where(index), probe.offset * 1e12));
+        const auto pass_fail = bracket(result.probes, &Probe::pass_fail, (where(index) + " pass-fail").c_str());
+        const auto pushout = bracket(result.probes, &Probe::pushout, (where(index) + " pushout").c_str());
+        if (std::fabs(pass_fail.first - summary.pass_fail) > echo_tolerance ||
+            std::fabs(pushout.first - summary.pushout) > echo_tolerance)
+            throw SearchError(fmt::format("{}: the summary's {:.2f} and {:.2f} ps differ from the probes' {:.2f} and "
+                                          "{:.2f} ps",
+                                          where(index), summary.pass_fail * 1e12, summary.pushout * 1e12,
+                                          pass_fail.first * 1e12, pushout.first * 1e12));
+        result.pass_fail = pass_fail.first;
+        result.pushout = pushout.first;
+        result.reference = summary.reference;
+    }
+    return results;
+}
+
+Probe read_single_probe(const std::string& log)
+{
+    std::istringstream lines(log);
+    std::string line;
+    std::optional<Probe> found;
+    while (std::getline(lines, line)) {
+        if (line.rfind("probe ", 0) != 0)
+            continue;
+        if (found)
+            throw SearchError(fmt::format("a second probe line: {}", line));
+        std::istringstream stream(line.substr(6));
+        std::string point, number_text;
+        stream >> point >> number_text;
+        if (point != "0" || number_text != "0")
+            throw SearchError(fmt::format("not the probe 0 0: {}", line));
+        found = probe_of(stream, line);
+    }
+    if (!found)
+        throw SearchError("the log holds no probe line");
+    return *found;
+}
+
+}  // namespace nodelle::constraints

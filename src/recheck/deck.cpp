@@ -1,0 +1,445 @@
+// ---------------------------------------------------------------------------
+// deck.cpp  recheck deck of one constraint timing group
+// ---------------------------------------------------------------------------
+#include "recheck/deck.h"
+
+#include <cmath>
+#include <set>
+
+#include <fmt/format.h>
+
+#include "characterise/cell_deck.h"
+#include "corner/units.h"
+#include "spice/measure.h"
+#include "spice/stimulus.h"
+
+namespace nodelle::recheck {
+
+namespace {
+
+constexpr double sentinel = -1.0;
+
+// Deck vectors are declared before the first tran so that they outlive its
+// plot, and carry a prefix that no node of a cell can have.
+const std::vector<std::string> scalars = {
+    "rk_p",  "rk_lead", "rk_x",  "rk_tr", "rk_last", "rk_tend",  "rk_at",  "rk_from",
+    "rk_ts", "rk_tt",   "rk_tf", "rk_lo", "rk_gap",  "rk_delay", "rk_low", "rk_dref",
+};
+
+// echoed name and the deck vector behind it
+const std::vector<std::pair<std::string, std::string>> echoes = {
+    {"final", "rk_final"}, {"top", "rk_top"}, {"bottom", "rk_bottom"}, {"delay", "rk_delay"},
+    {"gap", "rk_gap"},     {"low", "rk_low"}, {"p", "rk_p"},           {"tr", "rk_tr"},
+};
+
+std::string pin_vector(const std::string& pin, std::size_t size)
+{
+    return fmt::format("rk_w_{}_{}", pin, size);
+}
+
+// "base + c + k * rk_p", with the signs written out
+std::string affine_text(const Affine& value, const std::string& base)
+{
+    std::string text = base;
+    auto term = [&](double number, const std::string& factor) {
+        if (text.empty()) {
+            text = spice_number(number) + factor;
+            return;
+        }
+        text += number < 0 ? " - " + spice_number(-number) + factor : " + " + spice_number(number) + factor;
+    };
+    if (base.empty() || value.constant != 0.0)
+        term(value.constant, "");
+    if (value.per_delay == 1.0)
+        text += " + rk_p";
+    else if (value.per_delay == -1.0)
+        text += " - rk_p";
+    else if (value.per_delay != 0.0)
+        term(value.per_delay, " * rk_p");
+    return text;
+}
+
+std::string window_time(const Affine& value) { return affine_text(value, "rk_tr"); }
+
+// an expression rounded to the time grid
+std::string on_grid(const std::string& expression)
+{
+    const auto scale = fmt::format("{:.17g}", 1.0 / time_grid);
+    return fmt::format("floor(({}) * {} + 0.5) / {}", expression, scale, scale);
+}
+
+// lines that leave in `target` the largest of the values
+std::string largest(const std::string& target, const std::vector<std::string>& values)
+{
+    std::string lines = fmt::format("let {} = {}\n", target, values.at(0));
+    for (std::size_t k = 1; k < values.size(); ++k)
+        lines += fmt::format("let rk_x = {}\nif rk_x gt {}\nlet {} = rk_x\nend\n", values[k], target, target);
+    return lines;
+}
+
+const ConstraintState& state_of(const GroupDeck& deck, const PlannedProbe& probe)
+{
+    return deck.constraint.states.at(probe.state);
+}
+
+// ---------------------------------------------------------------------------
+// probe lines
+// ---------------------------------------------------------------------------
+std::string placement_lines(const PlannedProbe& probe, const Placement& fixed)
+{
+    const auto& schedule = probe.schedule;
+    std::string lines;
+    lines += probe.measured_delay ? std::string("let rk_p = rk_dref\n")
+                                  : fmt::format("let rk_p = {}\n", spice_number(first_estimate));
+
+    std::vector<std::string> leads;
+    std::vector<std::string> ends;
+    for (const auto& edge : schedule.edges) {
+        if (!edge.window)
+            continue;
+        leads.push_back(affine_text(Affine{} - edge.start, ""));
+        ends.push_back(affine_text(edge.start + edge.shape.ramp, ""));
+    }
+    lines += largest("rk_lead", leads);
+    lines += fmt::format("let rk_tr = {} + rk_lead\n", affine_text(schedule.window_start, ""));
+    lines += largest("rk_last", ends);
+    lines += fmt::format("let rk_tend = {}\n", on_grid("rk_tr + rk_last + rk_p + " + spice_number(end_gap)));
+
+    // The PWL goes to alter as a vector, because $& prints six digits (0.1 ps
+    // at 10 ns) and so leaves the grid. Its times come from the deck's own P,
+    // its levels and point count from the placement at E.
+    for (const auto& source : fixed.sources) {
+        const auto& points = source.points();
+        const auto name = pin_vector(source.pin(), 2 * points.size());
+        lines += fmt::format("let {}[0] = 0\nlet {}[1] = {}\n", name, name, spice_number(points[0].second));
+        std::size_t index = 1;
+        for (const auto& edge : schedule.edges) {
+            if (edge.pin != source.pin())
+                continue;
+            for (const auto& [time, share] : edge.shape.points) {
+                (void)share;
+                const auto at = edge.start + time;
+                lines += fmt::format("let {}[{}] = {}\nlet {}[{}] = {}\n", name, 2 * index,
+                                     on_grid(edge.window ? window_time(at) : affine_text(at, "")), name,
+                                     2 * index + 1, spice_number(points.at(index).second));
+                ++index;
+            }
+        }
+        if (index != points.size())
+            throw RecheckError(fmt::format("pin {}: {} PWL points placed, {} expected", source.pin(), index,
+                                           points.size()));
+        lines += fmt::format("alter @V{}[pwl] = {}\n", source.pin(), name);
+    }
+    return lines;
+}
+
+std::string measure_lines(const GroupDeck& deck, const PlannedProbe& probe, double vdd, double step)
+{
+    const auto& state = state_of(deck, probe);
+    const auto& schedule = probe.schedule;
+    const auto output = deck.constraint.output;
+    const int old_level = state.start.at(output);
+    std::string lines;
+
+    lines += fmt::format("let rk_at = rk_tend - {}\n", spice_number(sample_lead));
+    lines += fmt::format("let rk_from = {}\n", window_time(schedule.edges.at(schedule.related).start));
+    lines += fmt::format("meas tran rk_final FIND v({}) AT=$&rk_at\n", output);
+    lines += fmt::format("meas tran rk_top MAX v({}) FROM=$&rk_from TO=$&rk_at\n", output);
+    lines += fmt::format("meas tran rk_bottom MIN v({}) FROM=$&rk_from TO=$&rk_at\n", output);
+    lines += fmt::format("let rk_delay = {}\nlet rk_gap = {}\nlet rk_low = {}\n", sentinel, sentinel, sentinel);
+
+    // The output's first 50% crossing after the trigger starts, only where it
+    // is on the old side then and crosses later, because a meas that finds no
+    // crossing prints an error line that ends the job.
+    if (state.outcome == "follow" || state.outcome == "pulse") {
+        const bool rising = state.outcome == "pulse" || old_level == 0;
+        const auto& trigger = schedule.edges.at(schedule.trigger);
+        const auto half = spice_number(0.5 * vdd);
+        lines += fmt::format("let rk_ts = {}\n", window_time(trigger.start));
+        lines += fmt::format("let rk_tt = rk_ts + {}\n", spice_number(trigger.shape.half));
+        lines += fmt::format("meas tran rk_dv FIND v({}) AT=$&rk_ts\n", output);
+        lines += fmt::format("meas tran rk_dx {} v({}) FROM=$&rk_ts TO=$&rk_at\n", rising ? "MAX" : "MIN", output);
+        lines += fmt::format("if rk_dv {} {}\nif rk_dx {} {}\n", rising ? "lt" : "gt", half, rising ? "gt" : "lt",
+                             half);
+        lines += fmt::format("meas tran rk_dt WHEN v({})={} {}=1 TD=$&rk_ts\n", output, half, rising ? "RISE" : "FALL");
+        lines += "let rk_delay = rk_dt - rk_tt\nend\nend\n";
+    }
+
+    // t90 and the least output after it, up to the start of the related fall
+    if (state.outcome == "pulse") {
+        if (!schedule.related_return)
+            throw RecheckError(fmt::format("{} {}: a pulse needs the related pin to return", deck.cell,
+                                           deck.constraint.name));
+        const auto high = spice_number(0.9 * vdd);
+        lines += fmt::format("let rk_tf = {}\n", window_time(schedule.edges.at(*schedule.related_return).start));
+        lines += fmt::format("meas tran rk_hv FIND v({}) AT=$&rk_from\n", output);
+        lines += fmt::format("meas tran rk_hx MAX v({}) FROM=$&rk_from TO=$&rk_tf\n", output);
+        lines += fmt::format("if rk_hv lt {}\nif rk_hx gt {}\n", high, high);
+        lines += fmt::format("meas tran rk_t90 WHEN v({})={} RISE=1 TD=$&rk_from\n", output, high);
+        lines += "let rk_gap = rk_tf - rk_t90\n";
+        lines += fmt::format("if rk_gap gt {}\nlet rk_lo = rk_t90 + {}\n", spice_number(pulse_hold),
+                             spice_number(pulse_hold));
+        lines += fmt::format("meas tran rk_la FIND v({}) AT=$&rk_lo\n", output);
+        lines += fmt::format("meas tran rk_lb FIND v({}) AT=$&rk_tf\n", output);
+        lines += "let rk_low = rk_la\nif rk_lb lt rk_low\nlet rk_low = rk_lb\nend\n";
+        // A MIN over a window that holds no time step gives 0 without a word,
+        // so the ends above are sampled on their own and the MIN runs only
+        // over windows of two steps or more.
+        lines += fmt::format("if rk_gap gt {}\n", spice_number(pulse_hold + 2 * step));
+        lines += fmt::format("meas tran rk_lc MIN v({}) FROM=$&rk_lo TO=$&rk_tf\n", output);
+        lines += "if rk_lc lt rk_low\nlet rk_low = rk_lc\nend\nend\n";
+        lines += "end\nend\nend\n";
+    }
+    return lines;
+}
+
+std::string echo_line(std::size_t index)
+{
+    std::string line = fmt::format("echo \"point {}", index);
+    for (const auto& [name, vector] : echoes)
+        line += fmt::format(" {}=$&{}", name, vector);
+    return line + "\"\n";
+}
+
+std::optional<double> present(double value)
+{
+    if (value == sentinel)
+        return std::nullopt;
+    return value;
+}
+
+bool near(double a, double b, double relative)
+{
+    return std::fabs(a - b) <= relative * std::max(std::fabs(a), std::fabs(b)) + 1e-18;
+}
+
+}  // namespace
+
+double transient_step(double time_step)
+{
+    if (!std::isfinite(time_step) || !(time_step >= time_grid))
+        throw RecheckError(fmt::format("time step {} s is not a finite step of at least 2^-50 s", time_step));
+    int exponent = 0;
+    std::frexp(time_step, &exponent);
+    return std::ldexp(1.0, exponent - 1);
+}
+
+std::string column_name(std::size_t column)
+{
+    return column == pass_fail_column ? "pass-fail" : "pushout";
+}
+
+const std::vector<std::string>& echoed_names()
+{
+    static const std::vector<std::string> names = [] {
+        std::vector<std::string> list;
+        for (const auto& echo : echoes)
+            list.push_back(echo.first);
+        return list;
+    }();
+    return names;
+}
+
+std::string probe_label(const GroupDeck& deck, const PlannedProbe& probe)
+{
+    const auto& table = deck.tables.at(probe.table);
+    const auto& point = table.points.at(probe.point).point;
+    auto label = fmt::format("{} {} {} {} point ({:.6g}, {:.6g} ns) state '{}'", deck.cell, deck.constraint.name,
+                             table.table, point.name, point.related, point.constrained, state_of(deck, probe).name);
+    if (probe.reference)
+        return label + " reference";
+    return label + fmt::format(" {} v {} 3 ps", column_name(probe.column), probe.sign > 0 ? "+" : "-");
+}
+
+// ---------------------------------------------------------------------------
+// group_deck
+// ---------------------------------------------------------------------------
+GroupDeck group_deck(const CellDescription& cell, const ConstraintDescription& constraint,
+                     const std::vector<TablePlan>& tables, const Corner& corner, const SimulationSetting& setting,
+                     const std::vector<std::string>& ports)
+{
+    GroupDeck deck;
+    deck.cell = cell.name;
+    deck.constraint = constraint;
+    deck.tables = tables;
+    const double time_unit = seconds_per_time_unit(corner);
+
+    // probes
+    for (std::size_t t = 0; t < tables.size(); ++t) {
+        if (tables[t].states.empty())
+            throw RecheckError(fmt::format("{} {} {}: no state probes this table", cell.name, constraint.name,
+                                           tables[t].table));
+        for (std::size_t p = 0; p < tables[t].points.size(); ++p) {
+            const auto& value = tables[t].points[p];
+            for (const auto s : tables[t].states) {
+                const auto& state = constraint.states.at(s);
+                if (state.table != tables[t].table)
+                    throw RecheckError(fmt::format("{} {}: state '{}' probes {}, not {}", cell.name, constraint.name,
+                                                   state.name, state.table, tables[t].table));
+                const bool measured = state.outcome == "follow" || state.outcome == "pulse";
+                auto add = [&](bool reference, std::size_t column, int sign, double offset) {
+                    PlannedProbe probe;
+                    probe.table = t;
+                    probe.point = p;
+                    probe.state = s;
+                    probe.reference = reference;
+                    probe.column = column;
+                    probe.sign = sign;
+                    probe.offset = offset;
+                    probe.measured_delay = measured && !reference;
+                    probe.schedule = schedule_probe(cell, constraint, state, corner, value.point.related,
+                                                    value.point.constrained, offset);
+                    deck.probes.push_back(std::move(probe));
+                };
+                add(true, pass_fail_column, 0,
+                    reference_offset(constraint, state, corner, value.point.related, value.point.constrained));
+                for (const auto column : {pass_fail_column, pushout_column})
+                    for (const int sign : {1, -1})
+                        add(false, column, sign, value.values[column] * time_unit + sign * margin);
+            }
+        }
+    }
+    if (deck.probes.empty())
+        throw RecheckError(fmt::format("{} {}: nothing to recheck", cell.name, constraint.name));
+
+    // Placed at E before the run, so that a stimulus that cannot be built
+    // stops here rather than in ngspice.
+    std::vector<Placement> fixed;
+    for (const auto& probe : deck.probes) {
+        try {
+            fixed.push_back(place(probe.schedule, first_estimate, setting.vdd));
+        } catch (const std::exception& error) {
+            throw RecheckError(fmt::format("{}: {}", probe_label(deck, probe), error.what()));
+        }
+    }
+
+    // declarations
+    std::string control;
+    for (const auto& name : scalars)
+        control += fmt::format("let {} = 0\n", name);
+    std::set<std::string> vectors;
+    for (const auto& placement : fixed)
+        for (const auto& source : placement.sources)
+            vectors.insert(fmt::format("let {} = vector({})\n", pin_vector(source.pin(), 2 * source.points().size()),
+                                       2 * source.points().size()));
+    for (const auto& line : vectors)
+        control += line;
+
+    // probes
+    // $& prints six digits, so the stop time reaches tran off the grid,
+    // within 0.05 ps at 10 ns.
+    const double step = transient_step(setting.time_step);
+    for (std::size_t k = 0; k < deck.probes.size(); ++k) {
+        const auto& probe = deck.probes[k];
+        control += fmt::format("\n* probe {}: {}\n", k, probe_label(deck, probe));
+        control += placement_lines(probe, fixed[k]);
+        control += fmt::format("tran {:.17g} $&rk_tend\n", step);
+        control += measure_lines(deck, probe, setting.vdd, step);
+        control += echo_line(k);
+        if (probe.reference && state_of(deck, probe).outcome != "stand")
+            control += fmt::format("let rk_dref = rk_delay\nif rk_dref le 0\nlet rk_dref = {}\nend\n",
+                                   spice_number(first_estimate));
+        control += "destroy all\n";
+    }
+
+    std::string sources;
+    for (const auto& source : fixed.front().sources)
+        sources += fmt::format("V{} {} 0 {}\n", source.pin(), source.pin(), source.source_text());
+
+    const auto title = fmt::format("nodelle constraint recheck {} {}", cell.name, constraint.name);
+    auto fields = deck_fields(cell, corner, setting, ports, title);
+    fields["sources"] = sources;
+    fields["loads"] = output_loads(cell, output_load);
+    fields["probes"] = control;
+    deck.job.name = title;
+    deck.job.cell = cell.name;
+    deck.job.arc = constraint.name;
+    deck.job.deck = render(read_text(setting.decks + "/recheck.sp"), fields, "recheck.sp");
+    deck.job.measures = echoed_names();
+    deck.job.points = deck.probes.size();
+    return deck;
+}
+
+// ---------------------------------------------------------------------------
+// reading
+// ---------------------------------------------------------------------------
+std::vector<ProbeOutcome> read_group(const GroupDeck& deck, const JobResult& result, double vdd)
+{
+    if (result.points.size() != deck.probes.size())
+        throw RecheckError(fmt::format("{}: {} probes read, {} expected", deck.job.name, result.points.size(),
+                                       deck.probes.size()));
+    std::vector<ProbeOutcome> outcomes;
+    std::optional<double> reference_delay;
+    for (std::size_t k = 0; k < deck.probes.size(); ++k) {
+        const auto& probe = deck.probes[k];
+        const auto& state = state_of(deck, probe);
+        const auto label = probe_label(deck, probe);
+        auto value = [&](const std::string& name) {
+            const auto found = result.points[k].find(name);
+            if (found == result.points[k].end())
+                throw RecheckError(fmt::format("{}: no {} echoed", label, name));
+            return found->second;
+        };
+
+        ProbeOutcome outcome;
+        outcome.reading.final = value("final");
+        outcome.reading.top = value("top");
+        outcome.reading.bottom = value("bottom");
+        outcome.reading.delay = present(value("delay"));
+        outcome.reading.gap = present(value("gap"));
+        outcome.reading.low = present(value("low"));
+        outcome.delay = value("p");
+        if (outcome.reading.gap && *outcome.reading.gap < 0.0)
+            throw RecheckError(fmt::format("{}: the output reached 90% after the related pin fell", label));
+
+        // the deck's placement against the schedule's
+        if (probe.reference)
+            reference_delay.reset();
+        const double expected = probe.measured_delay ? reference_delay.value_or(first_estimate) : first_estimate;
+        if (!near(outcome.delay, expected, 1e-5))
+            throw RecheckError(fmt::format("{}: placed with P = {} s, not {} s", label, outcome.delay, expected));
+        Placement placement;
+        try {
+            placement = place(probe.schedule, outcome.delay, vdd);
+        } catch (const std::exception& error) {
+            throw RecheckError(fmt::format("{}: {}", label, error.what()));
+        }
+        if (!near(value("tr"), placement.related, 1e-5))
+            throw RecheckError(fmt::format("{}: the deck placed the related edge at {} s, the schedule at {} s", label,
+                                           value("tr"), placement.related));
+
+        const int old_level = state.start.at(deck.constraint.output);
+        if (probe.reference) {
+            outcome.reference_delay = outcome.reading.delay;
+            outcome.verdict = judge(state.outcome, outcome.reading, old_level, vdd, outcome.reading.delay);
+            const bool measured = state.outcome != "stand";
+            if (!outcome.verdict.pass_fail || !outcome.verdict.pushout ||
+                (measured && !(outcome.reading.delay && *outcome.reading.delay > 0.0)))
+                throw RecheckError(fmt::format(
+                    "{}: the reference probe at {:.3f} ps fails (final {} V, extremes {} and {} V, delay {})", label,
+                    probe.offset * 1e12, outcome.reading.final, outcome.reading.top, outcome.reading.bottom,
+                    outcome.reading.delay ? fmt::format("{:.3f} ps", *outcome.reading.delay * 1e12)
+                                          : std::string("none")));
+            if (measured)
+                reference_delay = outcome.reading.delay;
+        } else {
+            outcome.reference_delay = reference_delay;
+            outcome.verdict = judge(state.outcome, outcome.reading, old_level, vdd, reference_delay);
+        }
+        outcomes.push_back(outcome);
+    }
+    return outcomes;
+}
+
+std::vector<ProbeOutcome> read_group_log(const GroupDeck& deck, const std::string& log, double vdd)
+{
+    JobResult result;
+    try {
+        result.points = parse_measurements(log, deck.job.measures, deck.job.points);
+    } catch (const MeasureError& error) {
+        throw RecheckError(fmt::format("{}: {}", deck.job.name, error.what()));
+    }
+    return read_group(deck, result, vdd);
+}
+
+}  // namespace nodelle::recheck

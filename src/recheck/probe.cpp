@@ -1,0 +1,248 @@
+// ---------------------------------------------------------------------------
+// probe.cpp  recheck probe stimulus and judges
+// ---------------------------------------------------------------------------
+#include "recheck/probe.h"
+
+#include <algorithm>
+#include <cmath>
+
+#include <fmt/format.h>
+
+#include "corner/units.h"
+
+namespace nodelle::recheck {
+
+namespace {
+
+// judge thresholds, shares of vdd
+constexpr double settle_share   = 0.10;
+constexpr double glitch_share   = 0.50;
+constexpr double pushout_glitch = 0.10;
+constexpr double pulse_share    = 0.90;
+constexpr double delay_ratio    = 1.10;
+
+double crossing_time(const std::vector<std::pair<double, double>>& points)
+{
+    for (std::size_t k = 0; k + 1 < points.size(); ++k) {
+        const auto& [t0, s0] = points[k];
+        const auto& [t1, s1] = points[k + 1];
+        if (s0 == 0.5)
+            return t0;
+        if ((s0 - 0.5) * (s1 - 0.5) < 0.0 || s1 == 0.5)
+            return t0 + (0.5 - s0) / (s1 - s0) * (t1 - t0);
+    }
+    throw RecheckError("an input edge never crosses half its swing");
+}
+
+}  // namespace
+
+Affine operator+(Affine a, Affine b) { return {a.constant + b.constant, a.per_delay + b.per_delay}; }
+Affine operator-(Affine a, Affine b) { return {a.constant - b.constant, a.per_delay - b.per_delay}; }
+Affine operator+(Affine a, double b) { return {a.constant + b, a.per_delay}; }
+Affine operator-(Affine a, double b) { return {a.constant - b, a.per_delay}; }
+
+EdgeShape edge_shape(const Corner& corner, double slew, bool rising)
+{
+    EdgeShape shape;
+    shape.points = input_edge(corner, slew, rising);
+    const double time_unit = seconds_per_time_unit(corner);
+    for (auto& point : shape.points)
+        point.first *= time_unit;
+    if (shape.points.size() < 2 || !(shape.points.back().first > 0.0))
+        throw RecheckError(fmt::format("slew {} gives an edge of no length", slew));
+
+    // two grid steps apart, so that the deck's rounding keeps the times increasing
+    for (std::size_t k = 1; k < shape.points.size(); ++k)
+        if (!(shape.points[k].first - shape.points[k - 1].first >= 2 * time_grid))
+            throw RecheckError(fmt::format("slew {} gives edge points {} s apart, closer than the deck's time grid",
+                                           slew, shape.points[k].first - shape.points[k - 1].first));
+    shape.ramp = shape.points.back().first;
+    shape.half = crossing_time(shape.points);
+    return shape;
+}
+
+// ---------------------------------------------------------------------------
+// placement
+// ---------------------------------------------------------------------------
+Schedule schedule_probe(const CellDescription& cell, const ConstraintDescription& constraint,
+                        const ConstraintState& state, const Corner& corner, double related_slew,
+                        double constrained_slew, double offset)
+{
+    const auto where = fmt::format("{} {} '{}'", cell.name, constraint.name, state.name);
+    const bool setup = constraint.setup();
+    const bool related_rises = constraint.related_rises();
+    const bool data_rises = state.data_rises();
+    const Affine delay{0.0, 1.0};
+
+    Schedule schedule;
+    for (const auto& input : cell.inputs()) {
+        const auto level = state.start.find(input);
+        if (level == state.start.end())
+            throw RecheckError(fmt::format("{}: no start level for {}", where, input));
+        schedule.initial[input] = level->second;
+    }
+    // a hold probe starts with the constrained pin at its new level
+    if (!setup)
+        schedule.initial[constraint.pin] = 1 - schedule.initial[constraint.pin];
+
+    // prelude
+    auto levels = schedule.initial;
+    Affine at{first_edge, 0.0};
+    for (const auto& edge : state.prelude) {
+        if (!setup && edge.pin == constraint.pin)
+            throw RecheckError(fmt::format("{}: a hold prelude cannot move the constrained pin {}", where, edge.pin));
+        if (!levels.count(edge.pin) || levels[edge.pin] == edge.to)
+            throw RecheckError(fmt::format("{}: prelude edge of {} to {} leaves no level", where, edge.pin, edge.to));
+        const double slew = edge.pin == constraint.related_pin ? related_slew
+                            : edge.pin == constraint.pin       ? constrained_slew
+                                                               : cell.side_slew;
+        auto shape = edge_shape(corner, slew, edge.to == 1);
+        const double ramp = shape.ramp;
+        schedule.edges.push_back({edge.pin, edge.to, std::move(shape), at, false});
+        at = at + ramp + edge_gap + delay;
+        levels[edge.pin] = edge.to;
+    }
+    if (levels != schedule.initial)
+        throw RecheckError(fmt::format("{}: the prelude does not return every input to its start level", where));
+    schedule.window_start = state.prelude.empty() ? Affine{first_edge, 0.0} : at;
+
+    // window
+    const int data_old = state.start.at(constraint.pin);
+    const int related_old = state.start.at(constraint.related_pin);
+    const auto related = edge_shape(corner, related_slew, related_rises);
+    const auto probed = edge_shape(corner, constrained_slew, data_rises);
+    const auto back = edge_shape(corner, constrained_slew, !data_rises);
+    const double related_ramp = related.ramp;
+    const double related_half = related.half;
+    const double probed_ramp = probed.ramp;
+    const double probed_half = probed.half;
+
+    // The unsearched data edge is kept P + 100 ps clear of the related and the
+    // probed edge, because a hold's old-value edge placed from the related 50%
+    // alone had not reached Q on dlxtn_2 when a 1.5 ns related edge began, and
+    // the excursion measured from that start saw Q still moving. A setup's
+    // return edge gets the same guard after the related edge.
+    std::size_t probed_index = 0;
+    if (setup) {
+        probed_index = schedule.edges.size();
+        schedule.edges.push_back({constraint.pin, 1 - data_old, probed, {-offset - probed_half, 0.0}, true});
+        const double clear = edge_gap + back.half;
+        const double middle = std::max({probed_ramp + edge_gap, -offset + (probed_ramp - probed_half) + clear,
+                                        (related_ramp - related_half) + clear});
+        schedule.edges.push_back({constraint.pin, data_old, back, Affine{middle - back.half, 0.0} + delay, true});
+    } else {
+        const double clear = edge_gap + (back.ramp - back.half);
+        const double middle = std::min({-(clear + probed_half), offset - (clear + probed_half),
+                                        -related_half - clear});
+        schedule.edges.push_back({constraint.pin, data_old, back, Affine{middle - back.half, 0.0} - delay, true});
+        probed_index = schedule.edges.size();
+        schedule.edges.push_back({constraint.pin, 1 - data_old, probed, {offset - probed_half, 0.0}, true});
+    }
+
+    schedule.related = schedule.edges.size();
+    schedule.edges.push_back({constraint.related_pin, 1 - related_old, related, {-related_half, 0.0}, true});
+    if (constraint.related_returns) {
+        const auto returning = edge_shape(corner, related_slew, !related_rises);
+        const Affine middle = Affine{related_ramp + edge_gap, 0.0} + delay;
+        schedule.related_return = schedule.edges.size();
+        schedule.edges.push_back({constraint.related_pin, related_old, returning, middle - returning.half, true});
+    }
+    schedule.trigger = state.delay_from == constraint.pin ? probed_index : schedule.related;
+    return schedule;
+}
+
+double reference_offset(const ConstraintDescription& constraint, const ConstraintState& state,
+                        const Corner& corner, double related_slew, double constrained_slew)
+{
+    const auto probed = edge_shape(corner, constrained_slew, state.data_rises());
+    const auto related = edge_shape(corner, related_slew, constraint.related_rises());
+    return std::max(reference_floor, probed.ramp + related.half + first_estimate + edge_gap);
+}
+
+double window_lead(const Schedule& schedule, double delay)
+{
+    std::optional<double> lead;
+    for (const auto& edge : schedule.edges)
+        if (edge.window && (!lead || -edge.start.at(delay) > *lead))
+            lead = -edge.start.at(delay);
+    if (!lead)
+        throw RecheckError("a probe window has no edges");
+    return *lead;
+}
+
+double window_last_end(const Schedule& schedule, double delay)
+{
+    std::optional<double> last;
+    for (const auto& edge : schedule.edges)
+        if (edge.window && (!last || edge.start.at(delay) + edge.shape.ramp > *last))
+            last = edge.start.at(delay) + edge.shape.ramp;
+    if (!last)
+        throw RecheckError("a probe window has no edges");
+    return *last;
+}
+
+Placement place(const Schedule& schedule, double delay, double vdd)
+{
+    Placement placement;
+    placement.related = schedule.window_start.at(delay) + window_lead(schedule, delay);
+    for (const auto& edge : schedule.edges)
+        placement.starts.push_back(edge.window ? placement.related + edge.start.at(delay) : edge.start.at(delay));
+    placement.end = placement.related + window_last_end(schedule, delay) + delay + end_gap;
+
+    placement.related_start = placement.starts.at(schedule.related);
+    placement.trigger_start = placement.starts.at(schedule.trigger);
+    placement.trigger = placement.trigger_start + schedule.edges.at(schedule.trigger).shape.half;
+    if (schedule.related_return)
+        placement.fall_start = placement.starts.at(*schedule.related_return);
+
+    for (const auto& [pin, level] : schedule.initial) {
+        Pwl source(pin, level * vdd);
+        for (std::size_t k = 0; k < schedule.edges.size(); ++k) {
+            const auto& edge = schedule.edges[k];
+            if (edge.pin == pin)
+                source.add_edge(placement.starts[k], edge.shape.points, source.level(), edge.to * vdd);
+        }
+        placement.sources.push_back(std::move(source));
+    }
+    return placement;
+}
+
+// ---------------------------------------------------------------------------
+// judges
+// ---------------------------------------------------------------------------
+Verdict judge(const std::string& outcome, const Reading& reading, int old_level, double vdd,
+              std::optional<double> reference_delay)
+{
+    const double old_rail = old_level * vdd;
+    const bool in_time = reading.delay && reference_delay && *reading.delay <= delay_ratio * *reference_delay;
+
+    Verdict verdict;
+    if (outcome == "follow") {
+        const double new_rail = (1 - old_level) * vdd;
+        verdict.pass_fail = std::fabs(reading.final - new_rail) <= settle_share * vdd;
+        verdict.pushout = verdict.pass_fail && in_time;
+    } else if (outcome == "stand") {
+        const double excursion = std::max(std::fabs(reading.top - old_rail), std::fabs(reading.bottom - old_rail));
+        verdict.pass_fail = std::fabs(reading.final - old_rail) <= settle_share * vdd && excursion < glitch_share * vdd;
+        verdict.pushout = verdict.pass_fail && excursion < pushout_glitch * vdd;
+    } else if (outcome == "pulse") {
+        const bool reached = reading.gap && *reading.gap > pulse_hold;
+        verdict.pass_fail = reached && reading.low && *reading.low >= pulse_share * vdd;
+        verdict.pushout = verdict.pass_fail && in_time;
+    } else {
+        throw RecheckError(fmt::format("outcome '{}' is not follow, stand or pulse", outcome));
+    }
+    return verdict;
+}
+
+bool holds(const std::vector<bool>& plus_passes, const std::vector<bool>& minus_passes)
+{
+    if (plus_passes.empty() || plus_passes.size() != minus_passes.size())
+        throw RecheckError(fmt::format("{} states at v + 3 ps against {} at v - 3 ps", plus_passes.size(),
+                                       minus_passes.size()));
+    const bool plus = std::all_of(plus_passes.begin(), plus_passes.end(), [](bool pass) { return pass; });
+    const bool minus = std::any_of(minus_passes.begin(), minus_passes.end(), [](bool pass) { return !pass; });
+    return plus && minus;
+}
+
+}  // namespace nodelle::recheck

@@ -1,0 +1,47 @@
+// ---------------------------------------------------------------------------
+// recheck.h  constraint recheck at v + 3 ps and v - 3 ps
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <cstddef>
+#include <ostream>
+#include <string>
+#include <vector>
+
+#include "characterise/description.h"
+#include "corner/corner.h"
+#include "recheck/probe.h"
+#include "spice/cache.h"
+#include "spice/deck.h"
+#include "spice/runner.h"
+
+namespace nodelle {
+
+struct RecheckCell {
+    CellDescription description;
+    SimulationSetting setting;
+    std::vector<std::string> ports;
+    const RunCache* cache = nullptr;
+    std::string liberty_path;           // build/cells/CELL/tt.lib, the pushout values
+    std::string results_path;           // build/cells/CELL/tt.json, the pass-fail values
+};
+
+struct RecheckSummary {
+    std::size_t tables = 0;             // rechecked
+    std::size_t misses = 0;             // table points and columns that miss
+    std::vector<std::string> miss_lines;
+    std::string report;                 // Markdown
+};
+
+// Throws RecheckError on a missing or inconsistent input and RunError on a
+// failed deck; a miss is a result, not an error.
+RecheckSummary recheck_constraints(const std::vector<RecheckCell>& cells, const Corner& corner, Runner& runner,
+                                   const std::string& command, const std::string& commit);
+
+// Writes the report to report_path and `out`, every miss and any error to
+// `err`, and returns 0 only when every table holds
+int run_recheck(const std::vector<RecheckCell>& cells, const Corner& corner, Runner& runner,
+                const std::string& command, const std::string& commit, const std::string& report_path,
+                std::ostream& out, std::ostream& err);
+
+}  // namespace nodelle

@@ -1,0 +1,391 @@
+// ---------------------------------------------------------------------------
+// written.cpp  written constraint tables and their check points
+// ---------------------------------------------------------------------------
+#include "recheck/written.h"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <map>
+#include <set>
+
+#include <fmt/format.h>
+#include <fmt/ranges.h>
+
+#include "recheck/probe.h"
+
+namespace nodelle::recheck {
+
+namespace {
+
+constexpr const char* related_variable = "related_pin_transition";
+constexpr const char* constrained_variable = "constrained_pin_transition";
+
+// a Liberty index printed to ten digits against the full value in the results
+bool same_index(const std::vector<double>& a, const std::vector<double>& b)
+{
+    if (a.size() != b.size())
+        return false;
+    for (std::size_t k = 0; k < a.size(); ++k)
+        if (std::fabs(a[k] - b[k]) > 1e-9 * std::max(std::fabs(a[k]), std::fabs(b[k])) + 1e-15)
+            return false;
+    return true;
+}
+
+std::string list_text(const std::vector<double>& values)
+{
+    return fmt::format("{}", fmt::join(values, ", "));
+}
+
+// ---------------------------------------------------------------------------
+// Liberty
+// ---------------------------------------------------------------------------
+std::string simple_value(const liberty::Group& group, const std::string& name, const std::string& where)
+{
+    const auto* attribute = group.find(name);
+    if (!attribute)
+        return "";
+    if (attribute->values.size() != 1)
+        throw RecheckError(fmt::format("{}: {} does not hold one value", where, name));
+    return attribute->values[0].text;
+}
+
+std::vector<double> index_values(const liberty::Group& table, const liberty::Group& table_template,
+                                 const std::string& name, const std::string& where)
+{
+    const auto* attribute = table.find(name);
+    if (!attribute)
+        attribute = table_template.find(name);
+    if (!attribute || attribute->values.size() != 1)
+        throw RecheckError(fmt::format("{}: no single {} in the table or its template", where, name));
+    try {
+        return liberty::to_numbers(attribute->values[0], where + " " + name);
+    } catch (const std::runtime_error& error) {
+        throw RecheckError(error.what());
+    }
+}
+
+// One rise_constraint or fall_constraint group of a timing group
+struct LibertyTable {
+    std::string pin;
+    std::string related_pin;
+    std::string timing_type;
+    std::string table;
+    const liberty::Group* group = nullptr;
+};
+
+std::vector<LibertyTable> liberty_tables(const liberty::Group& cell, const std::string& where)
+{
+    std::vector<LibertyTable> tables;
+    for (const auto* pin : cell.groups("pin")) {
+        for (const auto& name : pin->args) {
+            for (const auto* timing : pin->groups("timing")) {
+                const auto timing_where = fmt::format("{} pin {} timing group of line {}", where, name.text,
+                                                      timing->line);
+                for (const auto* table_type : {"rise_constraint", "fall_constraint"}) {
+                    const auto groups = timing->groups(table_type);
+                    if (groups.size() > 1)
+                        throw RecheckError(fmt::format("{}: {} {} groups", timing_where, groups.size(), table_type));
+                    if (groups.empty())
+                        continue;
+                    tables.push_back({name.text, simple_value(*timing, "related_pin", timing_where),
+                                      simple_value(*timing, "timing_type", timing_where), table_type, groups[0]});
+                }
+            }
+        }
+    }
+    return tables;
+}
+
+// ---------------------------------------------------------------------------
+// results
+// ---------------------------------------------------------------------------
+const nlohmann::json& member(const nlohmann::json& object, const std::string& name, const std::string& where)
+{
+    if (!object.is_object() || !object.contains(name))
+        throw RecheckError(fmt::format("{}: no '{}'", where, name));
+    return object.at(name);
+}
+
+std::string text_member(const nlohmann::json& object, const std::string& name, const std::string& where)
+{
+    const auto& value = member(object, name, where);
+    if (!value.is_string())
+        throw RecheckError(fmt::format("{}: '{}' is not a string", where, name));
+    return value.get<std::string>();
+}
+
+std::vector<double> number_list(const nlohmann::json& value, const std::string& where)
+{
+    if (!value.is_array() || value.empty())
+        throw RecheckError(fmt::format("{}: not a list of numbers", where));
+    std::vector<double> numbers;
+    for (const auto& item : value) {
+        if (!item.is_number() || !std::isfinite(item.get<double>()))
+            throw RecheckError(fmt::format("{}: '{}' is not a finite number", where, item.dump()));
+        numbers.push_back(item.get<double>());
+    }
+    return numbers;
+}
+
+struct ResultTable {
+    bool written = false;
+    std::string reason;
+    std::vector<double> related_index;
+    std::vector<double> constrained_index;
+    std::vector<std::vector<double>> pass_fail;
+};
+
+ResultTable result_table(const nlohmann::json& entry, const std::string& where)
+{
+    ResultTable table;
+    const auto& written = member(entry, "written", where);
+    if (!written.is_boolean())
+        throw RecheckError(fmt::format("{}: 'written' is not true or false", where));
+    table.written = written.get<bool>();
+    if (!table.written) {
+        table.reason = text_member(entry, "reason", where);
+        if (table.reason.empty())
+            throw RecheckError(fmt::format("{}: a table left out needs a reason", where));
+        return table;
+    }
+    table.related_index = number_list(member(entry, "related_index", where), where + " related_index");
+    table.constrained_index = number_list(member(entry, "constrained_index", where), where + " constrained_index");
+    const auto& rows = member(entry, "pass_fail", where);
+    if (!rows.is_array() || rows.size() != table.related_index.size())
+        throw RecheckError(fmt::format("{}: pass_fail needs one row a related slew", where));
+    for (const auto& row : rows) {
+        table.pass_fail.push_back(number_list(row, where + " pass_fail"));
+        if (table.pass_fail.back().size() != table.constrained_index.size())
+            throw RecheckError(fmt::format("{}: a pass_fail row needs one value a constrained slew", where));
+    }
+    return table;
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// check points
+// ---------------------------------------------------------------------------
+std::vector<CheckPoint> check_points(const std::vector<double>& related_index,
+                                     const std::vector<double>& constrained_index)
+{
+    const auto n = related_index.size();
+    const auto m = constrained_index.size();
+    if (n < 2 || m < 2)
+        throw RecheckError(fmt::format("a constraint table of {} by {} slews has no last interval", n, m));
+    const double related = related_index[n - 2] + 0.3 * (related_index[n - 1] - related_index[n - 2]);
+    const double constrained = constrained_index[m - 2] + 0.7 * (constrained_index[m - 1] - constrained_index[m - 2]);
+    return {{"grid", related_index.front(), constrained_index.back()}, {"off-grid", related, constrained}};
+}
+
+// ---------------------------------------------------------------------------
+// Liberty tables
+// ---------------------------------------------------------------------------
+Table liberty_constraint_table(const liberty::Group& library, const liberty::Group& table, const std::string& where)
+{
+    const auto name = table.arg();
+    const liberty::Group* table_template = nullptr;
+    for (const auto* candidate : library.groups("lu_table_template")) {
+        if (candidate->arg() != name)
+            continue;
+        if (table_template)
+            throw RecheckError(fmt::format("{}: template {} is defined twice", where, name));
+        table_template = candidate;
+    }
+    if (!table_template)
+        throw RecheckError(fmt::format("{}: unknown template '{}'", where, name));
+
+    const auto first = simple_value(*table_template, "variable_1", where + " template " + name);
+    const auto second = simple_value(*table_template, "variable_2", where + " template " + name);
+    const bool related_first = first == related_variable && second == constrained_variable;
+    if (!related_first && !(first == constrained_variable && second == related_variable))
+        throw RecheckError(fmt::format("{}: template {} has variables '{}' and '{}', not {} and {}", where, name,
+                                       first, second, related_variable, constrained_variable));
+
+    const auto index_1 = index_values(table, *table_template, "index_1", where);
+    const auto index_2 = index_values(table, *table_template, "index_2", where);
+    const auto* values = table.find("values");
+    if (!values || values->values.size() != index_1.size())
+        throw RecheckError(fmt::format("{}: values need one row an index_1 entry", where));
+    std::vector<std::vector<double>> rows;
+    for (const auto& row : values->values) {
+        try {
+            rows.push_back(liberty::to_numbers(row, where + " values"));
+        } catch (const std::runtime_error& error) {
+            throw RecheckError(error.what());
+        }
+        if (rows.back().size() != index_2.size())
+            throw RecheckError(fmt::format("{}: a values row needs one entry an index_2 entry", where));
+    }
+
+    Table result;
+    if (related_first) {
+        result.index_1 = index_1;
+        result.index_2 = index_2;
+        result.values = rows;
+        return result;
+    }
+    result.index_1 = index_2;
+    result.index_2 = index_1;
+    result.values.assign(index_2.size(), std::vector<double>(index_1.size()));
+    for (std::size_t i = 0; i < index_2.size(); ++i)
+        for (std::size_t j = 0; j < index_1.size(); ++j)
+            result.values[i][j] = rows[j][i];
+    return result;
+}
+
+// ---------------------------------------------------------------------------
+// both files
+// ---------------------------------------------------------------------------
+WrittenCell read_written(const CellDescription& cell, const liberty::Group& library, const nlohmann::json& results,
+                         const std::string& liberty_name, const std::string& results_name)
+{
+    // cell group
+    const liberty::Group* cell_group = nullptr;
+    for (const auto* candidate : library.groups("cell")) {
+        if (candidate->arg() != cell.name)
+            continue;
+        if (cell_group)
+            throw RecheckError(fmt::format("{}: cell {} stands twice", liberty_name, cell.name));
+        cell_group = candidate;
+    }
+    if (!cell_group)
+        throw RecheckError(fmt::format("{}: no cell {}", liberty_name, cell.name));
+
+    // results by constraint and table
+    std::map<std::pair<std::string, std::string>, ResultTable> results_tables;
+    if (!results.is_object())
+        throw RecheckError(fmt::format("{}: not a JSON object", results_name));
+    if (!cell.constraints.empty() && !results.contains("constraints"))
+        throw RecheckError(fmt::format("{}: no constraints, while {} describes {}", results_name, cell.name,
+                                       cell.constraints.size()));
+    if (results.contains("constraints")) {
+        const auto& entries = results.at("constraints");
+        if (!entries.is_array())
+            throw RecheckError(fmt::format("{}: constraints is not a list", results_name));
+        std::set<std::string> names;
+        for (const auto& entry : entries) {
+            const auto name = text_member(entry, "name", results_name + " constraint");
+            const auto where = fmt::format("{} constraint {}", results_name, name);
+            const ConstraintDescription* described = nullptr;
+            for (const auto& constraint : cell.constraints)
+                if (constraint.name == name)
+                    described = &constraint;
+            if (!described)
+                throw RecheckError(fmt::format("{}: {} describes no such constraint", where, cell.name));
+            if (!names.insert(name).second)
+                throw RecheckError(fmt::format("{}: listed twice", where));
+            if (text_member(entry, "pin", where) != described->pin ||
+                text_member(entry, "related_pin", where) != described->related_pin ||
+                text_member(entry, "timing_type", where) != described->timing_type)
+                throw RecheckError(fmt::format("{}: pin, related_pin or timing_type differ from the description",
+                                               where));
+
+            const auto& tables = member(entry, "tables", where);
+            if (!tables.is_array())
+                throw RecheckError(fmt::format("{}: tables is not a list", where));
+            for (const auto& table_entry : tables) {
+                const auto table = text_member(table_entry, "table", where + " table");
+                const auto table_where = fmt::format("{} {}", where, table);
+                const bool described_table = std::any_of(
+                    described->states.begin(), described->states.end(),
+                    [&](const ConstraintState& state) { return state.table == table; });
+                if (!described_table)
+                    throw RecheckError(fmt::format("{}: no state of the description has this table", table_where));
+                if (!results_tables.emplace(std::make_pair(name, table), result_table(table_entry, table_where))
+                         .second)
+                    throw RecheckError(fmt::format("{}: listed twice", table_where));
+            }
+        }
+    }
+
+    // the Liberty's constraint groups
+    WrittenCell written;
+    std::map<std::pair<std::string, std::string>, const liberty::Group*> liberty_groups;
+    const auto where = fmt::format("{} cell {}", liberty_name, cell.name);
+    for (const auto& table : liberty_tables(*cell_group, where)) {
+        if (table.timing_type == "min_pulse_width" || table.timing_type == "minimum_period") {
+            written.unchecked.push_back({table.pin, table.related_pin, table.timing_type, table.table});
+            continue;
+        }
+        const ConstraintDescription* described = nullptr;
+        for (const auto& constraint : cell.constraints)
+            if (constraint.pin == table.pin && constraint.related_pin == table.related_pin &&
+                constraint.timing_type == table.timing_type)
+                described = &constraint;
+        const auto table_where = fmt::format("{} pin {} {} against {} {}", where, table.pin, table.timing_type,
+                                             table.related_pin, table.table);
+        if (!described)
+            throw RecheckError(fmt::format("{}: no constraint description covers it", table_where));
+        if (!liberty_groups.emplace(std::make_pair(described->name, table.table), table.group).second)
+            throw RecheckError(fmt::format("{}: stands twice", table_where));
+    }
+
+    // every described table, from both files
+    for (const auto& constraint : cell.constraints) {
+        std::vector<std::string> names;
+        for (const auto& state : constraint.states)
+            if (std::find(names.begin(), names.end(), state.table) == names.end())
+                names.push_back(state.table);
+        for (const auto& name : names) {
+            const auto key = std::make_pair(constraint.name, name);
+            const auto table_where = fmt::format("{} {} {}", cell.name, constraint.name, name);
+            const auto result = results_tables.find(key);
+            if (result == results_tables.end())
+                throw RecheckError(fmt::format("{}: {} does not list it", table_where, results_name));
+            const auto group = liberty_groups.find(key);
+
+            WrittenTable table;
+            table.constraint = constraint.name;
+            table.table = name;
+            table.written = result->second.written;
+            table.reason = result->second.reason;
+            if (!table.written) {
+                if (group != liberty_groups.end())
+                    throw RecheckError(fmt::format("{}: {} carries it but {} marks it left out", table_where,
+                                                   liberty_name, results_name));
+                written.tables.push_back(table);
+                continue;
+            }
+            if (group == liberty_groups.end())
+                throw RecheckError(fmt::format("{}: {} marks it written but {} lacks it", table_where, results_name,
+                                               liberty_name));
+            table.pushout = liberty_constraint_table(library, *group->second, table_where);
+            table.pass_fail = {result->second.related_index, result->second.constrained_index,
+                               result->second.pass_fail};
+            if (!same_index(table.pushout.index_1, table.pass_fail.index_1) ||
+                !same_index(table.pushout.index_2, table.pass_fail.index_2))
+                throw RecheckError(fmt::format(
+                    "{}: indices differ, related ({}) and constrained ({}) in {} against ({}) and ({}) in {}",
+                    table_where, list_text(table.pushout.index_1), list_text(table.pushout.index_2), liberty_name,
+                    list_text(table.pass_fail.index_1), list_text(table.pass_fail.index_2), results_name));
+            written.tables.push_back(table);
+        }
+    }
+    return written;
+}
+
+WrittenCell load_written(const CellDescription& cell, const std::string& liberty_path,
+                         const std::string& results_path)
+{
+    liberty::Group library;
+    try {
+        library = liberty::parse_file(liberty_path);
+    } catch (const std::runtime_error& error) {
+        throw RecheckError(error.what());
+    }
+
+    std::ifstream stream(results_path);
+    if (!stream)
+        throw RecheckError(fmt::format("cannot open {}", results_path));
+    nlohmann::json results;
+    try {
+        results = nlohmann::json::parse(stream);
+    } catch (const nlohmann::json::exception& error) {
+        throw RecheckError(fmt::format("{}: {}", results_path, error.what()));
+    }
+    return read_written(cell, library, results, liberty_path, results_path);
+}
+
+}  // namespace nodelle::recheck

@@ -1,0 +1,25 @@
+// ---------------------------------------------------------------------------
+// cell_report.h  Markdown reports of characterisation runs
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "characterise/cell.h"
+#include "liberty/liberty.h"
+
+namespace nodelle {
+
+// build/cells/CELL/report.md: delay tables, constraint tables point by point
+// with both criteria, the state that set each value, the transients and the
+// kit's value, and pin capacitance
+std::string cell_report(const CellResult& result, const liberty::Group* kit, const std::string& command,
+                        const std::string& commit);
+
+// The constraint tables of every cell, shortened for doc/reports/constraints.md
+std::string constraints_report(const std::vector<CellResult>& results, const liberty::Group* kit,
+                               const std::string& command, const std::string& commit);
+
+}  // namespace nodelle

@@ -1,0 +1,146 @@
+// ---------------------------------------------------------------------------
+// test_constraints_rc_gate.cpp  searched clock gate against its closed form
+// ---------------------------------------------------------------------------
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <filesystem>
+#include <iostream>
+
+#include <unistd.h>
+
+#include <fmt/format.h>
+#include <gtest/gtest.h>
+
+#include "probe.h"
+
+#include "constraints/search.h"
+
+using namespace nodelle;
+using namespace nodelle::constraints;
+namespace fs = std::filesystem;
+
+namespace {
+
+using probe::cases;
+
+constexpr double tau = 10001 * 10e-15;       // 10 kohm and the 1 ohm switch into 10 fF
+constexpr double line_delay = 50e-12;        // CLK to c2
+constexpr double hold_delay = 150e-12;       // CLK to c3, after which n holds
+constexpr double slew = 0.05;                // ns, both pins
+constexpr double ramp = slew * 1e-9 / 0.6;   // s, rail to rail
+
+// n / vdd for a ramp into the RC, u after the ramp starts
+double charge(double u)
+{
+    if (u <= 0.0)
+        return 0.0;
+    if (u <= ramp)
+        return (u - tau * (1.0 - std::exp(-u / tau))) / ramp;
+    return 1.0 - tau / ramp * std::expm1(ramp / tau) * std::exp(-u / tau);
+}
+
+// u at which charge(u) reaches share
+double solve(double share)
+{
+    double low = 0.0;
+    double high = ramp + 40.0 * tau;
+    for (int step = 0; step < 200; ++step) {
+        const double middle = 0.5 * (low + high);
+        (charge(middle) < share ? low : high) = middle;
+    }
+    return 0.5 * (low + high);
+}
+
+// Setup of D rising: n must reach 0.9 vdd by t_r + 150 ps, where it starts
+// to hold, and D's ramp starts o + T/2 before t_r
+double setup_boundary() { return solve(0.9) - ramp / 2 - hold_delay; }
+
+// Hold of D falling: D rose on the old-value edge, whose 50% lies P + 100 ps
+// + T before t_r, and falls from t_r + o - T/2. n is the difference of the
+// two ramp responses and must be at least 0.9 vdd at t_r + 150 ps. With P
+// about 50 ps the rise has reached only 0.978 vdd there, which moves the
+// boundary 5.5 ps later than for n starting at vdd.
+double hold_boundary(double placement)
+{
+    const double risen = charge(hold_delay + placement + 100e-12 + 1.5 * ramp);
+    return hold_delay + ramp / 2 - solve(risen - 0.9);
+}
+
+// The reference delay: in the reference probe the old-value edge ends 0.6 ns
+// + 100 ps before CLK starts, and Q = n c2 / vdd crosses half the supply
+// just after c2 does
+double hold_reference()
+{
+    const double rise_start = -(delay_estimate + 100e-12 + 1.5 * ramp);
+    auto q = [&](double t) {
+        const double c2 = std::clamp((t - line_delay + ramp / 2) / ramp, 0.0, 1.0);
+        return charge(t - rise_start) * c2;
+    };
+    double low = line_delay - ramp / 2;
+    double high = line_delay + ramp / 2;
+    for (int step = 0; step < 200; ++step) {
+        const double middle = 0.5 * (low + high);
+        (q(middle) < 0.5 ? low : high) = middle;
+    }
+    return 0.5 * (low + high);
+}
+
+struct Folder {
+    Folder() : path(fs::temp_directory_path() / ("nodelle_search_" + std::to_string(::getpid()))) {}
+    ~Folder() { fs::remove_all(path); }
+    fs::path path;
+};
+
+// Searches one rc_gate table at (0.05, 0.05 ns) with a 0.1 ps step
+PointResult search(const std::string& constraint_name, const std::string& table)
+{
+    const auto cell = load_description(cases + "/rc_gate.toml");
+    auto setting = probe::setting();
+    setting.netlist = cases + "/rc_gate.spice";
+    setting.time_step = 0.1e-12;
+    for (const auto& constraint : cell.constraints) {
+        if (constraint.name != constraint_name)
+            continue;
+        for (const auto& state : constraint.states) {
+            if (state.table != table)
+                continue;
+            const auto deck = make_search_deck(cell, constraint, state, probe::corner(), setting,
+                                               {"CLK", "D", "VGND", "VPWR", "Q"}, {{slew, slew, {}, first_half_width}});
+            const Folder folder;
+            Runner runner((folder.path / "runs").string(), 1, nullptr);
+            const auto results = runner.run({deck.job});
+            return read_search_log(deck, results.at(0).log).at(0);
+        }
+    }
+    throw std::runtime_error(fmt::format("rc_gate has no {} {}", constraint_name, table));
+}
+
+}  // namespace
+
+TEST(ConstraintSearchRcGate, SetupRiseLiesWithinTheResolutionAboveItsClosedForm)
+{
+    const auto start = std::chrono::steady_clock::now();
+    const auto result = search("d_setup", "rise_constraint");
+    const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    const double boundary = setup_boundary();
+    std::cout << fmt::format("rc_gate setup rise: {:.3f} ps searched, {:.3f} ps closed form, {} probes in {:.2f} s\n",
+                             result.pass_fail * 1e12, boundary * 1e12, result.probes.size(), seconds);
+    EXPECT_GE(result.pass_fail, boundary);
+    EXPECT_LE(result.pass_fail, boundary + resolution);
+}
+
+TEST(ConstraintSearchRcGate, HoldFallLiesWithinTheResolutionAboveItsClosedForm)
+{
+    const auto start = std::chrono::steady_clock::now();
+    const auto result = search("d_hold", "fall_constraint");
+    const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    EXPECT_NEAR(result.reference, hold_reference(), 0.05e-12);
+    const double boundary = hold_boundary(hold_reference());
+    std::cout << fmt::format("rc_gate hold fall: {:.3f} ps searched, {:.3f} ps closed form, reference {:.3f} ps, "
+                             "{} probes in {:.2f} s\n",
+                             result.pass_fail * 1e12, boundary * 1e12, result.reference * 1e12, result.probes.size(),
+                             seconds);
+    EXPECT_GE(result.pass_fail, boundary);
+    EXPECT_LE(result.pass_fail, boundary + resolution);
+}

@@ -1,0 +1,103 @@
+// ---------------------------------------------------------------------------
+// test_kit_tables.cpp  kit constraint tables read for reports
+// ---------------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include "liberty/liberty.h"
+#include "report/kit_tables.h"
+
+using namespace nodelle;
+
+namespace {
+
+const liberty::Group& kit()
+{
+    static const auto library =
+        liberty::parse_file(std::string(NODELLE_SOURCE_DIR) + "/tests/cases/liberty/kit_constraints.lib");
+    return library;
+}
+
+std::optional<Table> read(const std::string& cell, const std::string& timing_type,
+                          const std::string& table = "rise_constraint")
+{
+    return kit_constraint_table(kit(), cell, "D", "G", timing_type, table);
+}
+
+std::string error_of(const std::string& cell, const std::string& timing_type)
+{
+    try {
+        read(cell, timing_type);
+    } catch (const std::runtime_error& error) {
+        return error.what();
+    }
+    return "(no error)";
+}
+
+}  // namespace
+
+TEST(KitTables, RelatedFirstTemplateReadsAsWritten)
+{
+    const auto table = read("latch_a", "setup_rising");
+    ASSERT_TRUE(table);
+    EXPECT_EQ(table->index_1, (std::vector<double>{0.01, 0.5, 1.5}));
+    EXPECT_EQ(table->index_2, (std::vector<double>{0.02, 0.4, 1.2}));
+    EXPECT_EQ(table->values, (std::vector<std::vector<double>>{
+                                 {0.11, 0.12, 0.13}, {0.21, 0.22, 0.23}, {0.31, 0.32, 0.33}}));
+}
+
+TEST(KitTables, ConstrainedFirstTemplateComesBackRelatedByConstrained)
+{
+    const auto table = read("latch_a", "hold_rising");
+    ASSERT_TRUE(table);
+    EXPECT_EQ(table->index_1, (std::vector<double>{0.01, 0.5, 1.5}));
+    EXPECT_EQ(table->index_2, (std::vector<double>{0.02, 0.4}));
+    EXPECT_EQ(table->values, (std::vector<std::vector<double>>{{-0.11, -0.12}, {-0.21, -0.22}, {-0.31, -0.32}}));
+}
+
+TEST(KitTables, MissingTableGivesNothing)
+{
+    EXPECT_FALSE(read("latch_a", "setup_rising", "fall_constraint"));
+    EXPECT_FALSE(read("latch_a", "setup_falling"));
+    EXPECT_FALSE(read("missing_cell", "setup_rising"));
+    EXPECT_FALSE(kit_constraint_table(kit(), "latch_a", "D", "CLK", "setup_rising", "rise_constraint"));
+    EXPECT_FALSE(kit_constraint_table(kit(), "latch_a", "G", "D", "setup_rising", "rise_constraint"));
+}
+
+TEST(KitTables, TableWithoutValuesFails)
+{
+    EXPECT_NE(error_of("broken_a", "setup_rising").find("values missing"), std::string::npos);
+}
+
+TEST(KitTables, RowShortOfIndex2Fails)
+{
+    EXPECT_NE(error_of("broken_a", "hold_rising").find("columns do not match index_2"), std::string::npos);
+}
+
+TEST(KitTables, TemplateWithoutBothVariablesFails)
+{
+    EXPECT_NE(error_of("broken_a", "setup_falling").find("template vio_related_only"), std::string::npos);
+}
+
+// Two tables of one kind in one timing group are a garbled kit, not a table
+// that is missing
+TEST(KitTables, TwoTablesOfOneKindFail)
+{
+    EXPECT_NE(error_of("broken_a", "hold_falling"), "(no error)");
+}
+
+TEST(KitTables, ValueOnTheGridOnly)
+{
+    const auto table = read("latch_a", "hold_rising");
+    ASSERT_TRUE(table);
+    EXPECT_EQ(kit_value_at(table, 0.01, 0.02), -0.11);
+    EXPECT_EQ(kit_value_at(table, 1.5, 0.02), -0.31);
+    EXPECT_EQ(kit_value_at(table, 0.01, 0.4), -0.12);
+    EXPECT_EQ(kit_value_at(table, 1.5, 0.4), -0.32);
+
+    // between the points, past the grid, and with the axes swapped
+    EXPECT_FALSE(kit_value_at(table, 0.26, 0.02));
+    EXPECT_FALSE(kit_value_at(table, 0.01, 0.21));
+    EXPECT_FALSE(kit_value_at(table, 0.01, 1.2));
+    EXPECT_FALSE(kit_value_at(table, 0.02, 0.01));
+    EXPECT_FALSE(kit_value_at(std::nullopt, 0.01, 0.02));
+}

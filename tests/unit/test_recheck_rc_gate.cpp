@@ -1,0 +1,242 @@
+// ---------------------------------------------------------------------------
+// test_recheck_rc_gate.cpp  recheck of a closed-form clock gate in ngspice
+// ---------------------------------------------------------------------------
+#include <chrono>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <sstream>
+
+#include <unistd.h>
+
+#include <fmt/format.h>
+#include <gtest/gtest.h>
+
+#include "probe.h"
+
+#include "recheck/recheck.h"
+
+using namespace nodelle;
+namespace fs = std::filesystem;
+
+namespace {
+
+using probe::cases;
+
+constexpr double tau = 10001 * 10e-15;       // 10 kohm and the 1 ohm switch into 10 fF
+constexpr double line_delay = 50e-12;        // CLK to c2, so D_ref
+constexpr double hold_delay = 150e-12;       // CLK to c3, after which n holds
+
+// n / vdd for a ramp of rail-to-rail time ramp into the RC, u after the ramp starts
+double charge(double u, double ramp)
+{
+    if (u <= ramp)
+        return (u - tau * (1.0 - std::exp(-u / tau))) / ramp;
+    return 1.0 - tau / ramp * std::expm1(ramp / tau) * std::exp(-u / tau);
+}
+
+// u at which n reaches share * vdd
+double solve(double share, double ramp)
+{
+    double low = 0.0;
+    double high = ramp + 40.0 * tau;
+    for (int step = 0; step < 200; ++step) {
+        const double middle = 0.5 * (low + high);
+        (charge(middle, ramp) < share ? low : high) = middle;
+    }
+    return 0.5 * (low + high);
+}
+
+// Setup of D rising against CLK, in ns, from straight ramps of slew / 0.6.
+// Pass-fail: n reaches 0.9 vdd by t_r + 150 ps, where it starts to hold, and
+// Q = n c2 / vdd then reaches it before the CLK fall starts at t_r + 150 ps +
+// R_r / 2. Pushout adds Q's 50% crossing by t_r + 1.1 D_ref, where c2 is
+// (0.5 + 0.1 D_ref / R_r) of the swing.
+struct Boundary {
+    double pass_fail;
+    double pushout;
+};
+
+Boundary closed_form(double related_slew, double constrained_slew)
+{
+    const double related_ramp = related_slew * 1e-9 / 0.6;
+    const double ramp = constrained_slew * 1e-9 / 0.6;
+    const double pass_fail = solve(0.9, ramp) - ramp / 2 - hold_delay;
+    const double c2 = std::min(1.0, 0.5 + 0.1 * line_delay / related_ramp);
+    const double in_time = solve(0.5 / c2, ramp) - ramp / 2 - 1.1 * line_delay;
+    return {pass_fail * 1e9, std::max(pass_fail, in_time) * 1e9};
+}
+
+std::string row(const std::vector<double>& values)
+{
+    return fmt::format("\"{:.9f}, {:.9f}, {:.9f}\"", values[0], values[1], values[2]);
+}
+
+// 3 by 3 tables on 0.01, 0.5, 1.5 ns whose two check points hold the closed
+// form: the grid point (0.01, 1.5) and the off-grid point (0.8, 1.2), which
+// lies inside the corners [1..2][1..2]
+struct Written {
+    std::vector<std::vector<double>> pass_fail;
+    std::vector<std::vector<double>> pushout;
+};
+
+Written written_tables(double shift)
+{
+    const auto grid = closed_form(0.01, 1.5);
+    const auto off = closed_form(0.8, 1.2);
+    Written written;
+    written.pass_fail = {{0.3, 0.4, grid.pass_fail},
+                         {0.2, off.pass_fail, off.pass_fail},
+                         {0.1, off.pass_fail, off.pass_fail}};
+    written.pushout = {{0.3, 0.4, grid.pushout}, {0.2, off.pushout, off.pushout}, {0.1, off.pushout, off.pushout}};
+    for (auto* table : {&written.pass_fail, &written.pushout})
+        for (auto& line : *table)
+            for (auto& value : line)
+                value += shift;
+    return written;
+}
+
+void write_text(const fs::path& path, const std::string& text)
+{
+    std::ofstream stream(path);
+    stream << text;
+}
+
+RecheckCell written_cell(const fs::path& folder, double shift)
+{
+    const auto tables = written_tables(shift);
+    fs::create_directories(folder);
+    write_text(folder / "tt.lib", fmt::format(R"(library ("rc_gate_test") {{
+    lu_table_template ("vio_3_3") {{
+        variable_1 : related_pin_transition ;
+        variable_2 : constrained_pin_transition ;
+        index_1 ("1, 2, 3") ;
+        index_2 ("1, 2, 3") ;
+    }}
+    cell ("rc_gate") {{
+        pin ("D") {{
+            direction : input ;
+            timing () {{
+                related_pin : "CLK" ;
+                timing_type : setup_rising ;
+                rise_constraint ("vio_3_3") {{
+                    index_1 ("0.01, 0.5, 1.5") ;
+                    index_2 ("0.01, 0.5, 1.5") ;
+                    values ({}, {}, {}) ;
+                }}
+            }}
+        }}
+    }}
+}}
+)",
+                                              row(tables.pushout[0]), row(tables.pushout[1]),
+                                              row(tables.pushout[2])));
+
+    nlohmann::json left_out = {{"table", "fall_constraint"}, {"written", false}, {"reason", "not in this test"}};
+    nlohmann::json results;
+    results["constraints"] = {
+        {{"name", "d_setup"},
+         {"pin", "D"},
+         {"related_pin", "CLK"},
+         {"timing_type", "setup_rising"},
+         {"tables",
+          {{{"table", "rise_constraint"},
+            {"written", true},
+            {"reason", ""},
+            {"related_index", {0.01, 0.5, 1.5}},
+            {"constrained_index", {0.01, 0.5, 1.5}},
+            {"pass_fail", tables.pass_fail},
+            {"pushout", tables.pushout}},
+           left_out}}},
+        {{"name", "d_hold"},
+         {"pin", "D"},
+         {"related_pin", "CLK"},
+         {"timing_type", "hold_rising"},
+         {"tables",
+          {{{"table", "rise_constraint"}, {"written", false}, {"reason", "not in this test"}}, left_out}}}};
+    write_text(folder / "tt.json", results.dump(2));
+
+    RecheckCell cell;
+    cell.description = load_description(cases + "/rc_gate.toml");
+    cell.setting = probe::setting();
+    cell.setting.netlist = cases + "/rc_gate.spice";
+    cell.ports = {"CLK", "D", "VGND", "VPWR", "Q"};
+    cell.liberty_path = (folder / "tt.lib").string();
+    cell.results_path = (folder / "tt.json").string();
+    return cell;
+}
+
+struct Folder {
+    Folder() : path(fs::temp_directory_path() / ("nodelle_recheck_" + std::to_string(::getpid()))) {}
+    ~Folder() { fs::remove_all(path); }
+    fs::path path;
+};
+
+}  // namespace
+
+// 10 probes a run: two points of one table in one state, a reference and
+// v + 3, v - 3 ps in both columns
+TEST(RecheckRcGate, ClosedFormTableHoldsAndAShiftedOneMisses)
+{
+    const Folder folder;
+    const auto corner = probe::corner();
+    const RunCache cache((folder.path / "cache").string(), "rc_gate");
+    Runner runner((folder.path / "runs").string(), 1, nullptr);
+
+    auto cell = written_cell(folder.path / "exact", 0.0);
+    cell.cache = &cache;
+    const auto start = std::chrono::steady_clock::now();
+    const auto summary = recheck_constraints({cell}, corner, runner, "test", "none");
+    const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    std::cout << fmt::format("rc_gate recheck: 10 probes in {:.2f} s\n", seconds);
+    EXPECT_EQ(summary.tables, 1u);
+    EXPECT_EQ(summary.misses, 0u) << summary.report;
+    EXPECT_NE(summary.report.find("| d_setup | fall_constraint | not in this test |"), std::string::npos);
+    EXPECT_EQ(runner.simulated(), 1u);
+
+    // unchanged inputs come from the cache
+    const auto again = recheck_constraints({cell}, corner, runner, "test", "none");
+    EXPECT_EQ(runner.simulated(), 1u);
+    EXPECT_EQ(runner.cached(), 1u);
+    EXPECT_EQ(again.misses, 0u);
+
+    // 10 ps late: v - 3 ps passes in the only state, in both columns at both points
+    auto shifted = written_cell(folder.path / "shifted", 0.010);
+    shifted.cache = &cache;
+    const auto missed = recheck_constraints({shifted}, corner, runner, "test", "none");
+    EXPECT_EQ(missed.misses, 4u) << missed.report;
+    const auto grid = closed_form(0.01, 1.5);
+    const auto expected = fmt::format(
+        "rc_gate d_setup rise_constraint pass-fail grid point (0.01, 1.5 ns): v = {:.3f} ps, v - 3 ps passes in "
+        "every state ('enable')",
+        (grid.pass_fail + 0.010) * 1e3);
+    ASSERT_FALSE(missed.miss_lines.empty());
+    EXPECT_EQ(missed.miss_lines.front(), expected);
+
+    // the command's form: report file and stdout, misses on stderr, non-zero
+    std::ostringstream out;
+    std::ostringstream err;
+    const auto report = folder.path / "checks" / "constraints.md";
+    EXPECT_EQ(run_recheck({shifted}, corner, runner, "nodelle recheck", "abc1234", report.string(), out, err), 1);
+    EXPECT_EQ(out.str().rfind("# Constraint recheck\n\nWritten by `nodelle recheck` at commit abc1234.", 0), 0u);
+    EXPECT_EQ(read_text(report.string()), out.str());
+    EXPECT_NE(err.str().find("miss: " + expected + "\n"), std::string::npos);
+}
+
+TEST(RecheckRcGate, MissingResultsFailTheRunAndReplaceTheReport)
+{
+    const Folder folder;
+    Runner runner((folder.path / "runs").string(), 1, nullptr);
+    auto cell = written_cell(folder.path / "cell", 0.0);
+    cell.results_path = (folder.path / "cell" / "missing.json").string();
+    const auto report = folder.path / "constraints.md";
+    write_text(report, "an old report");
+
+    std::ostringstream out;
+    std::ostringstream err;
+    EXPECT_EQ(run_recheck({cell}, probe::corner(), runner, "test", "none", report.string(), out, err), 1);
+    EXPECT_NE(err.str().find("cannot open " + cell.results_path), std::string::npos);
+    EXPECT_NE(read_text(report.string()).find("The recheck stopped: cannot open"), std::string::npos);
+    EXPECT_EQ(runner.simulated(), 0u);
+}

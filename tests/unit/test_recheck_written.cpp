@@ -1,0 +1,290 @@
+// ---------------------------------------------------------------------------
+// test_recheck_written.cpp  written constraint tables and check points
+// ---------------------------------------------------------------------------
+#include <functional>
+
+#include <fmt/format.h>
+#include <gtest/gtest.h>
+
+#include "probe.h"
+
+#include "recheck/probe.h"
+#include "recheck/written.h"
+
+using namespace nodelle;
+using namespace nodelle::recheck;
+
+namespace {
+
+const std::string template_text = R"(
+    lu_table_template ("vio_3_3") {
+        variable_1 : related_pin_transition ;
+        variable_2 : constrained_pin_transition ;
+        index_1 ("1, 2, 3") ;
+        index_2 ("1, 2, 3") ;
+    }
+    lu_table_template ("vio_flipped") {
+        variable_1 : "constrained_pin_transition" ;
+        variable_2 : "related_pin_transition" ;
+        index_1 ("1, 2") ;
+        index_2 ("1, 2, 3") ;
+    })";
+
+// rc_gate with its setup rise table written; `timing` replaces the timing groups of pin D
+std::string liberty_text(const std::string& timing)
+{
+    return fmt::format(R"(library ("test") {{ {}
+    cell ("rc_gate") {{
+        pin ("CLK") {{
+            direction : input ;
+            timing () {{
+                related_pin : "CLK" ;
+                timing_type : min_pulse_width ;
+                fall_constraint ("vio_3_3") {{
+                    index_1 ("0.01, 0.5, 1.5") ;
+                    values ("0.1, 0.8, 2.5") ;
+                }}
+            }}
+        }}
+        pin ("D") {{
+            direction : input ; {}
+        }}
+    }}
+}})",
+                       template_text, timing);
+}
+
+const std::string setup_rise = R"(
+            timing () {
+                related_pin : "CLK" ;
+                timing_type : setup_rising ;
+                rise_constraint ("vio_3_3") {
+                    index_1 ("0.01, 0.5, 1.5") ;
+                    index_2 ("0.02, 0.6, 1.4") ;
+                    values ("0.11, 0.12, 0.13", "0.21, 0.22, 0.23", "0.31, 0.32, 0.33") ;
+                }
+            })";
+
+nlohmann::json left_out(const std::string& table)
+{
+    return {{"table", table}, {"written", false}, {"reason", "left out by the search"}};
+}
+
+nlohmann::json results_json()
+{
+    nlohmann::json written = {{"table", "rise_constraint"},
+                              {"written", true},
+                              {"reason", ""},
+                              {"related_index", {0.01, 0.5, 1.5}},
+                              {"constrained_index", {0.02, 0.6, 1.4}},
+                              {"pass_fail", {{0.1, 0.11, 0.12}, {0.2, 0.21, 0.22}, {0.3, 0.31, 0.32}}},
+                              {"pushout", {{0.11, 0.12, 0.13}, {0.21, 0.22, 0.23}, {0.31, 0.32, 0.33}}}};
+    nlohmann::json results;
+    results["constraints"] = {{{"name", "d_setup"},
+                               {"pin", "D"},
+                               {"related_pin", "CLK"},
+                               {"timing_type", "setup_rising"},
+                               {"tables", {written, left_out("fall_constraint")}}},
+                              {{"name", "d_hold"},
+                               {"pin", "D"},
+                               {"related_pin", "CLK"},
+                               {"timing_type", "hold_rising"},
+                               {"tables", {left_out("rise_constraint"), left_out("fall_constraint")}}}};
+    return results;
+}
+
+WrittenCell read(const std::string& timing, const nlohmann::json& results)
+{
+    const auto cell = load_description(probe::cases + "/rc_gate.toml");
+    return read_written(cell, liberty::parse(liberty_text(timing), "test.lib"), results, "test.lib", "test.json");
+}
+
+std::string read_error(const std::string& timing, const nlohmann::json& results)
+{
+    try {
+        read(timing, results);
+    } catch (const RecheckError& error) {
+        return error.what();
+    }
+    return "no error";
+}
+
+void replace(std::string& text, const std::string& from, const std::string& to)
+{
+    const auto at = text.find(from);
+    ASSERT_NE(at, std::string::npos) << from;
+    text.replace(at, from.size(), to);
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// check points
+// ---------------------------------------------------------------------------
+TEST(RecheckPoints, GridAndOffGridFromUnequalSlews)
+{
+    const auto points = check_points({0.01, 0.5, 1.5}, {0.02, 0.6, 1.4});
+    ASSERT_EQ(points.size(), 2u);
+    EXPECT_EQ(points[0].name, "grid");
+    EXPECT_DOUBLE_EQ(points[0].related, 0.01);
+    EXPECT_DOUBLE_EQ(points[0].constrained, 1.4);
+    EXPECT_EQ(points[1].name, "off-grid");
+    EXPECT_DOUBLE_EQ(points[1].related, 0.8);
+    EXPECT_DOUBLE_EQ(points[1].constrained, 0.6 + 0.7 * 0.8);
+}
+
+// The off-grid point lies in the last interval of both axes, off every
+// index, so every one of its four corners weighs in
+TEST(RecheckPoints, OffGridValueOnATableWhoseCornersAllDiffer)
+{
+    Table table;
+    table.index_1 = {0.01, 0.5, 1.5};
+    table.index_2 = {0.02, 0.6, 1.4};
+    table.values = {{1, 2, 3}, {4, 5, 7}, {11, 13, 17}};
+    const auto points = check_points(table.index_1, table.index_2);
+    EXPECT_DOUBLE_EQ(bilinear(table, points[0].related, points[0].constrained), 3.0);
+    const double expected = 0.7 * 0.3 * 5 + 0.3 * 0.3 * 13 + 0.7 * 0.7 * 7 + 0.3 * 0.7 * 17;
+    EXPECT_NEAR(bilinear(table, points[1].related, points[1].constrained), expected, 1e-12);
+    for (const double related : table.index_1)
+        EXPECT_NE(points[1].related, related);
+    for (const double constrained : table.index_2)
+        EXPECT_NE(points[1].constrained, constrained);
+}
+
+TEST(RecheckPoints, TableWithoutALastIntervalIsAnError)
+{
+    EXPECT_THROW(check_points({0.5}, {0.01, 0.5}), RecheckError);
+    EXPECT_THROW(check_points({0.01, 0.5}, {}), RecheckError);
+}
+
+// ---------------------------------------------------------------------------
+// templates
+// ---------------------------------------------------------------------------
+TEST(RecheckTemplate, ConstrainedFirstGivesTheTransposedReading)
+{
+    const auto library = liberty::parse(liberty_text(R"(
+            timing () {
+                related_pin : "CLK" ;
+                timing_type : setup_rising ;
+                rise_constraint ("vio_flipped") {
+                    index_1 ("0.05, 1.0") ;
+                    index_2 ("0.01, 0.5, 1.5") ;
+                    values ("1, 2, 3", "4, 5, 6") ;
+                }
+            })"),
+                                        "test.lib");
+    const auto* group = library.groups("cell")[0]->groups("pin")[1]->groups("timing")[0]->groups("rise_constraint")[0];
+    const auto table = liberty_constraint_table(library, *group, "test");
+    EXPECT_EQ(table.index_1, (std::vector<double>{0.01, 0.5, 1.5}));
+    EXPECT_EQ(table.index_2, (std::vector<double>{0.05, 1.0}));
+    EXPECT_EQ(table.values, (std::vector<std::vector<double>>{{1, 4}, {2, 5}, {3, 6}}));
+}
+
+TEST(RecheckTemplate, RelatedFirstReadsAsWritten)
+{
+    const auto written = read(setup_rise, results_json());
+    ASSERT_EQ(written.tables.size(), 4u);
+    const auto& table = written.tables[0];
+    EXPECT_TRUE(table.written);
+    EXPECT_EQ(table.pushout.index_2, (std::vector<double>{0.02, 0.6, 1.4}));
+    EXPECT_DOUBLE_EQ(table.pushout.values[2][0], 0.31);
+    EXPECT_DOUBLE_EQ(table.pass_fail.values[2][0], 0.3);
+    EXPECT_FALSE(written.tables[1].written);
+    EXPECT_EQ(written.tables[1].reason, "left out by the search");
+    // the pulse width has no probe here and is listed
+    ASSERT_EQ(written.unchecked.size(), 1u);
+    EXPECT_EQ(written.unchecked[0].timing_type, "min_pulse_width");
+}
+
+TEST(RecheckTemplate, UnknownTemplateOrOtherVariablesAreErrors)
+{
+    auto timing = setup_rise;
+    replace(timing, "(\"vio_3_3\")", "(\"vio_9_9\")");
+    EXPECT_NE(read_error(timing, results_json()).find("unknown template 'vio_9_9'"), std::string::npos);
+
+    timing = setup_rise;
+    replace(timing, "(\"vio_3_3\")", "(\"vio_flipped\")");
+    auto text = liberty_text(timing);
+    replace(text, "variable_2 : \"related_pin_transition\"", "variable_2 : \"input_net_transition\"");
+    const auto cell = load_description(probe::cases + "/rc_gate.toml");
+    EXPECT_THROW(read_written(cell, liberty::parse(text, "test.lib"), results_json(), "test.lib", "test.json"),
+                 RecheckError);
+}
+
+// ---------------------------------------------------------------------------
+// the two files against each other
+// ---------------------------------------------------------------------------
+TEST(RecheckWritten, WrittenInTheResultsButNotInTheLiberty)
+{
+    EXPECT_NE(read_error("", results_json())
+                  .find("d_setup rise_constraint: test.json marks it written but test.lib lacks it"),
+              std::string::npos);
+}
+
+TEST(RecheckWritten, InTheLibertyButLeftOutInTheResults)
+{
+    auto results = results_json();
+    results["constraints"][0]["tables"][0] = left_out("rise_constraint");
+    EXPECT_NE(read_error(setup_rise, results).find("test.lib carries it but test.json marks it left out"),
+              std::string::npos);
+}
+
+TEST(RecheckWritten, IndicesThatDifferAreAnError)
+{
+    auto results = results_json();
+    results["constraints"][0]["tables"][0]["constrained_index"] = {0.02, 0.6, 1.5};
+    EXPECT_NE(read_error(setup_rise, results).find("indices differ"), std::string::npos);
+}
+
+TEST(RecheckWritten, GarbledNumbersAreErrors)
+{
+    auto timing = setup_rise;
+    replace(timing, "0.22,", "0.2x2,");
+    EXPECT_NE(read_error(timing, results_json()).find("0.2x2"), std::string::npos);
+
+    auto results = results_json();
+    results["constraints"][0]["tables"][0]["pass_fail"][1][1] = "0.21";
+    EXPECT_NE(read_error(setup_rise, results).find("is not a finite number"), std::string::npos);
+
+    results = results_json();
+    results["constraints"][0]["tables"][0]["pass_fail"][1] = {0.2, 0.21};
+    EXPECT_NE(read_error(setup_rise, results).find("one value a constrained slew"), std::string::npos);
+}
+
+TEST(RecheckWritten, UnlistedOrUndescribedTablesAreErrors)
+{
+    // the results lack a described constraint
+    auto results = results_json();
+    results["constraints"].erase(1);
+    EXPECT_NE(read_error(setup_rise, results).find("d_hold rise_constraint: test.json does not list it"),
+              std::string::npos);
+
+    // a Liberty timing group that no description covers
+    EXPECT_NE(read_error(setup_rise + R"(
+            timing () {
+                related_pin : "CLK" ;
+                timing_type : removal_rising ;
+                rise_constraint ("vio_3_3") {
+                    index_1 ("0.01, 0.5, 1.5") ;
+                    index_2 ("0.02, 0.6, 1.4") ;
+                    values ("1, 1, 1", "1, 1, 1", "1, 1, 1") ;
+                }
+            })",
+                         results_json())
+                  .find("no constraint description covers it"),
+              std::string::npos);
+
+    // a table left out without a reason
+    results = results_json();
+    results["constraints"][1]["tables"][0]["reason"] = "";
+    EXPECT_NE(read_error(setup_rise, results).find("needs a reason"), std::string::npos);
+
+    // no constraints at all in the results
+    EXPECT_NE(read_error(setup_rise, nlohmann::json::object()).find("no constraints"), std::string::npos);
+}
+
+TEST(RecheckWritten, MissingFilesAreErrors)
+{
+    const auto cell = load_description(probe::cases + "/rc_gate.toml");
+    EXPECT_THROW(load_written(cell, "/nonexistent/tt.lib", "/nonexistent/tt.json"), RecheckError);
+}
