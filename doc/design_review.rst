@@ -5,7 +5,7 @@ Design review
 1 Findings and their coverage
 =============================
 
-Two reviews of the plan came before the code. The first gave the twelve findings R1 to R12 of the Nodelle design review (Section 1, Findings). The second gave four cases, S1 to S4, found by reading the plan and the specification with nothing simulated. S1 and S2 were then probed in ngspice (Section 4). The table below gives each failing case, its severity, the fix or the reason for none, and the test, run or open item that covers it. A row whose part is not built yet names its key in signoff/pending, which CI prints.
+Two reviews of the plan came before the code. The first gave the twelve findings R1 to R12 of the Nodelle design review (Section 1, Findings). The second gave four cases, S1 to S4, found by reading the plan and the specification with nothing simulated, and S1 and S2 were then probed in ngspice (Section 4). The constraint review gave Q1 to Q5 (Nodelle design review, Section 2, the constraint review). B1 to B8 were found while the constraint search was built, by trial runs and by the unit tests. The table below gives each failing case, its severity, the fix or the reason for none, and the test, run or open item that covers it. A row whose part is not built yet names its key in signoff/pending, which CI prints.
 
 .. list-table::
    :header-rows: 1
@@ -19,28 +19,28 @@ Two reviews of the plan came before the code. The first gave the twelve findings
    * - R1
      - A bracket of 2 ns bisected to 0.25 ps needs about 25 runs for both criteria (dlclkp_2 GATE rise setup at 0.5/0.5 ns), so a cap of 24 turns most searches into errors.
      - high
-     - Warm-started bracket from the neighbouring point, pass-fail to 0.5 ps, bracketed secant for pushout, count limit from the bracket width. Not built yet.
-     - plan:constraints:setup_hold
+     - Each point opens 50 ps either side of its neighbour's value (3 ps either side of the bilinear value between grid points), widens only the side that has not flipped, bisects pass-fail to 0.5 ps and closes pushout by an Illinois secant to 0.5 ps. The count limit is widening steps plus ceil(log2(width / 0.5 ps)) plus 4 a criterion, checked in the deck and again in C++.
+     - unit tests ConstraintSearchLog.CountLimitHoldsInEachPhase, ConstraintSearchLog.BracketJustPastTheResolutionFailsInEachCriterion and ConstraintSearchRcGate.*; the make lib run of Section 3 (10 to 16 transients a point and state, no limit hit)
    * - R2
      - A constraint search must simulate failing offsets, and a failed measurement ended every job, so no constraint table could be written.
      - high
-     - The measure parser takes a list of names that may fail, and drops them from a point only when ngspice printed their failure. Delay decks list none, so a failed delay measure stays an error. The probe classification is not built yet.
-     - unit tests ParseMeasurements.* and Runner.MeasurementWithoutCrossingMayFail; plan:constraints:setup_hold
+     - A probe measures the output's final value and its largest excursion after the related edge starts, which always exist, and measures a delay or a 90% crossing only where a guard shows that it exists. The search deck prints no failed measurement, and a failing probe is an outcome. Delay decks still treat a failed measure as an error.
+     - unit tests ConstraintJudge.*, RecheckJudge.*, ParseMeasurements.* and Runner.MeasurementWithoutCrossingMayFail; the make lib run of Section 3
    * - R3
      - Pushout had no edge to measure where the correct outcome is a standing output (latch setup, clock gate disable, DE fall setup, removal).
      - high
-     - Criteria follow the correct outcome: D to Q pushout for latch setup, a glitch limit for a standing output. Not built yet.
-     - plan:constraints:setup_hold
+     - Each state names its outcome: follow (latch setup, D to Q delay), stand (latch hold, clock gate disable, glitch limits of 50% and 10% of the swing) or pulse (clock gate enable, CLK to GCLK delay and the 90% rule).
+     - unit tests ConstraintJudge.* and RecheckJudge.*, each just past every limit; DescriptionConstraint.*
    * - R4
      - The other side fixed at 2 ns overlapped the leaving edge (sdfrtp_4 D hold at 0.01/1.5 ns), ngspice simulated a backward PWL with a warning only, and the search converged on a wrong waveform.
      - high
-     - The stimulus generator refuses overlapping edges and PWL times that do not increase as printed, and any ngspice warning or error line ends the job. Edge gaps follow from each point's ramps and load. Placing the unsearched side of a constraint is not built yet.
-     - unit tests Pwl.OverlappingEdgeIsRefused, Pwl.BackwardTimesAreRefused, Pwl.TimesEqualAsPrintedAreRefused, DelaySweep.OverlappingEdgesAreRefused and Runner.BackwardPwlWarning; plan:constraints:setup_hold
+     - The unsearched data edge is placed from the point's ramps and the placement delay (the reference delay, or 0.6 ns for a standing output), keeping P + 100 ps from the related and the probed edge, so no two edges of one pin overlap at any offset. Any ngspice warning or error line ends the job, and delay decks refuse overlapping edges.
+     - unit tests ConstraintLayout.EdgesKeepTheirGapsFromMinusToPlusThreeNanoseconds, RecheckPlacement.*, Pwl.OverlappingEdgeIsRefused and Runner.BackwardPwlWarning
    * - R5
      - The kit's 3 by 3 constraint tables bend by up to 38 ps between points, and nothing checked between them.
      - high
-     - Constraint refinement at 1.5 ps, up to 7 points an axis, and an off-grid recheck. Not built yet. Delay tables are refined already (Section 2).
-     - plan:constraints:refinement, plan:recheck
+     - Every grid cell's centre and the point at 30% and 70% of the last intervals are searched, and a table is written only where each lies within 2.5 ps of the bilinear value. On the kit grid every table of both cells misses by 7.5 to 23.6 ps and is left out. Refinement, which brings them back, is not built yet.
+     - unit tests ConstraintFinishTable.*; the make lib run of Section 3; plan:constraints:refinement and the model: rows of signoff/pending
    * - R6
      - The CI budget left out the fault copies and used the wrong search cost.
      - high
@@ -79,23 +79,88 @@ Two reviews of the plan came before the code. The first gave the twelve findings
    * - S1
      - sdfxtp_1 SCE setup differs between the states D=0, SCD=1 and D=1, SCD=0, so a search in one state can write the smaller value, and its recheck passes.
      - high
-     - Constraint arcs enumerate side states, the largest value is written at each point, and in the recheck v + 3 ps must pass in every state and v - 3 ps fail in at least one. Not built yet.
-     - plan:constraints:side_states; probe in Section 4
+     - Every state is searched at every point and the largest is written with the state that set it. The recheck asks v + 3 ps to pass in every state and v - 3 ps to fail in at least one. dlxtn_2 and dlclkp_2 have one state an edge; the select-pin states come with sdfxtp_1.
+     - unit tests ConstraintLargest.*, ConstraintFinishTable.LargerStateIsWrittenInEitherOrder and RecheckRule.TwoStatesOfUnequalBoundariesInBothOrders; plan:constraints:side_states; probe in Section 4
    * - S2
      - A narrow CLK pulse on dlclkp_2 can lift GCLK past 50% without reaching a full clock level, so the final-rail rule and the delay measure both accept a runt clock.
      - high
-     - In the GATE hold and CLK-high pulse-width searches and their recheck, GCLK must reach 90% of VDD and stay there until CLK falls. Not built yet.
-     - plan:constraints:clock_gate_criteria; probe in Section 4
+     - Where GCLK must pulse (GATE rise setup, GATE fall hold), it must reach 90% of VDD and stay there until CLK starts to fall, in the search and in the recheck. The CLK-high pulse width is not built yet.
+     - unit tests ConstraintJudge.PulseFlipsAtNineTenthsOfTheSwing, ConstraintJudge.PulseThatDipsBelowNineTenthsBeforeTheFallFails and RecheckJudge.PulseHoldsNinetyPercentUntilTheRelatedFall; plan:constraints:clock_gate_criteria; probe in Section 4
    * - S3
      - Both CI recheck points have equal related and constrained slews, so swapped axes pass, and the off-grid point at 1.0 ns becomes a grid point once refinement splits the last interval.
      - medium
-     - The two CI points are taken from the written indices: the grid point of first related and last constrained slew, and the point at 30% and 70% of the two last intervals. Not built yet.
-     - plan:recheck
+     - The CI points come from the written indices, read in the template's variable order: the grid point of the first related and the last constrained slew, and the point at 30% and 70% of the two last intervals. The writer names each template by its first variable, so two orders never share one. The planted axis swap waits for a written table.
+     - unit tests RecheckPoints.*, RecheckTemplate.*, WriterConstraint.* and KitTables.*; plan:fault:constraint_axes
    * - S4
      - A pin capacitance written 1.67 times too large (charge over the whole ramp divided by the 20% to 80% swing) would pass every check that the plan lists, and the device fits had no second check either.
      - medium
      - Pin capacitance is measured a second way, by the 50% delay through 100 kohm (`make check`, 20% on the mean of both edges), and the sign-off's arcs check compares it with charge over swing within a factor of 1.35. Device fits are not built yet, and will get a one-point hand calculation from simulated currents within 20%.
      - unit tests Capacitance.BothMethodsGiveTheProbeCapacitors and CapacitanceComparison.ScaleOfTheWrongSwingFails; make check in CI; the sign-off fault capacitance_partial_swing; plan:devices:fits
+   * - Q1
+     - Every probe was its own ngspice job, so a search of dlclkp_2 GATE setup at 0.01/1.5 ns cost 15 model loads (75 s against 9 s budgeted).
+     - high
+     - The search of a whole table in one state runs in one deck's control block, which places, runs and judges each probe and echoes it. A table costs one model load a state.
+     - the make lib run of Section 3 (8 search decks, one model load each, for 8 tables of 14 points)
+   * - Q2
+     - A hold can be far negative (dlclkp_2 GATE fall hold at 0.01/1.5 ns), and an old-value edge placed from the clock alone overlapped the probed edge's 2.5 ns ramp.
+     - high
+     - The old-value edge lies before the earlier of the related and the probed edge and ends P + 100 ps before either starts; widening is one-sided.
+     - unit tests ConstraintLayout.EdgesKeepTheirGapsFromMinusToPlusThreeNanoseconds and RecheckPlacement.HoldOldValueEdgeEndsBeforeTheRelatedAndTheProbedEdgeStart; the make lib run (that point searched to -530.1 ps pass-fail)
+   * - Q3
+     - Only the written pushout value was rechecked, so a pass-fail error of tens of ps would pass every check.
+     - medium
+     - Both columns are rechecked at v + 3 and v - 3 ps, each on its own criterion; the pass-fail values come from tt.json.
+     - unit tests RecheckRcGate.ClosedFormTableHoldsAndAShiftedOneMisses and RecheckRule.*; no table is written yet, so CI rechecks none (plan:recheck)
+   * - Q4
+     - The budget's search counts were too low (a warm-started point needs about 20 probes).
+     - medium
+     - Measured on whole tables instead: 10 to 16 transients a point and state, 166 to 314 CPU s a table on this machine.
+     - the make lib run of Section 3
+   * - Q5
+     - The two CI recheck points are defined on two axes, so the one-axis min_pulse_width tables had none.
+     - medium
+     - First index and 30% of the last interval. Pulse widths are not built yet.
+     - plan:constraints:pulse_width, plan:recheck
+   * - B1
+     - A search deck on the extracted dlclkp_2 ended with 'Timestep too small' at 3.325 ns: with a 1 ps step, ngspice reached a PWL breakpoint at a whole picosecond a few ulp short.
+     - high
+     - Every PWL time lies on a 2^-50 s grid and the transient step is 2^-40 s, so whole steps meet each breakpoint exactly. The failing deck needs the extracted cell and the kit models, so it is not a unit test.
+     - unit tests ConstraintLayout.GridStepIsThePowerOfTwoBelowTheStep, RecheckStep.* and RecheckGrid.*; the make lib run of Section 3 (no timestep error)
+   * - B2
+     - ngspice prints a control vector through $& with six significant digits, so PWL times passed as text were rounded.
+     - medium
+     - PWL vectors are built with let and handed to alter whole.
+     - unit test RecheckGrid.SourcesHoldGridTimesInNgspice
+   * - B3
+     - A control vector named d shadowed the node D, so the D to Q delay measure of dlxtn_2 read the vector and failed.
+     - high
+     - Every control vector carries a prefix (``s_`` in the search, ``rk_`` in the recheck).
+     - unit test ConstraintJudge.FollowDelayFlipsPushoutAtElevenTenthsOfTheReference (delay from D); the make lib run
+   * - B4
+     - With T lines, ngspice 45 reads outside its memory on a second transient in one deck (shown under valgrind), and a fixture search ended with signal 11.
+     - medium
+     - The ideal fixtures use lossless LTRA lines. No cell netlist holds a T line.
+     - unit test ConstraintSearchRcGate.HoldFallLiesWithinTheResolutionAboveItsClosedForm
+   * - B5
+     - In a dlxtn_2 hold probe at a 1.5 ns GATE_N slew the related edge began before the old value had reached Q, and the reference probe failed on the excursion.
+     - high
+     - The old-value edge ends P + 100 ps before the related edge starts, and a setup's return edge starts P + 100 ps after it ends.
+     - unit tests ConstraintLayout.EdgesKeepTheirGapsFromMinusToPlusThreeNanoseconds and RecheckPlacement.*; the make lib run
+   * - B6
+     - A sum of exactly -0.5 ps or a check point exactly 2.5 ps off landed an ulp past its bound.
+     - low
+     - The comparisons allow 1e-6 ps of rounding.
+     - unit tests ConstraintSetupHoldSums.SumAtMinusTheResolutionPassesInEachColumn and ConstraintFinishTable.CheckPointWithinTheBoundIsWritten
+   * - B7
+     - Two constraint templates of one size in opposite variable orders shared one name, so one table would be read transposed.
+     - medium
+     - Templates are named by their first variable where it is not the usual one.
+     - unit test WriterConstraint.TemplatesOfBothOrdersKeepTheirOwnVariables
+   * - B8
+     - The ideal fixture rc_gate moves Q as CLK falls, so its standing-output reference probe fails at a 1.5 ns related slew.
+     - low
+     - None; the fixture is used at 0.05 ns, where its closed form holds.
+     - unit tests ConstraintSearchRcGate.* and RecheckRcGate.*
 
 2 Delay tables
 ==============

@@ -151,23 +151,25 @@ std::string probe_text(const ProbeLayout& layout, const Judge& judge, bool refer
     // failed meas prints an error line
     const bool output_rises = judge.outcome == "pulse" || (judge.outcome == "follow" && judge.old_level == 0);
     const std::string delay = fmt::format(
-        "let s_ts = s_e{}\nmeas tran s_mdly TRIG v({}) VAL={} {}=1 TD=$&s_ts TARG v({}) VAL={} {}=1 TD=$&s_ts\nlet s_d = s_mdly\n"
-        "{}let s_met = s_d / s_ref - 1.1\n",
+        "let s_ts = s_e{}\n"
+        "meas tran s_mdly TRIG v({}) VAL={} {}=1 TD=$&s_ts TARG v({}) VAL={} {}=1 TD=$&s_ts\n"
+        "let s_d = s_mdly\n"
+        "{}let s_met = s_d / s_ref - {}\n",
         judge.trigger_edge, judge.trigger_pin, number(half), judge.trigger_rises ? "RISE" : "FALL", judge.output,
-        number(half), output_rises ? "RISE" : "FALL", reference ? "let s_ref = s_d\n" : "");
+        number(half), output_rises ? "RISE" : "FALL", reference ? "let s_ref = s_d\n" : "", number(pushout_ratio));
 
     if (judge.outcome == "follow") {
         const double new_rail = judge.vdd - old_rail;
-        text += fmt::format("let s_pf = abs(s_fin - {}) le {}\n", number(new_rail), number(0.1 * judge.vdd));
+        text += fmt::format("let s_pf = abs(s_fin - {}) le {}\n", number(new_rail), number(final_share * judge.vdd));
         text += "if s_pf\n" + indent(delay, 1) + "end\n";
         text += "let s_po = s_pf and (s_met le 0)\n";
     } else if (judge.outcome == "stand") {
         text += fmt::format("let s_pf = (abs(s_fin - {}) le {}) and (s_exc lt {})\n", number(old_rail),
-                            number(0.1 * judge.vdd), number(0.5 * judge.vdd));
-        text += fmt::format("let s_met = s_exc / {} - 0.1\n", number(judge.vdd));
-        text += fmt::format("let s_po = s_pf and (s_exc lt {})\n", number(0.1 * judge.vdd));
+                            number(final_share * judge.vdd), number(glitch_pass_fail * judge.vdd));
+        text += fmt::format("let s_met = s_exc / {} - {}\n", number(judge.vdd), number(glitch_pushout));
+        text += fmt::format("let s_po = s_pf and (s_exc lt {})\n", number(glitch_pushout * judge.vdd));
     } else {
-        const double high = 0.9 * judge.vdd;
+        const double high = pulse_share * judge.vdd;
         text += fmt::format("let s_tf = s_e{}\n", layout.related_return);
         text += fmt::format("meas tran s_mpk MAX v({}) FROM=$&s_rs TO=$&s_tf\n", judge.output);
         text += "let s_pf = 0\n";
@@ -185,20 +187,16 @@ std::string probe_text(const ProbeLayout& layout, const Judge& judge, bool refer
 
 std::string probe_echo(std::size_t point)
 {
-    return fmt::format("echo \"probe {} $&s_k off=$&s_off fin=$&s_fin exc=$&s_exc dly=$&s_d pf=$&s_pf po=$&s_po ph=$&s_ph\"\n"
+    return fmt::format("echo \"probe {} $&s_k off=$&s_off fin=$&s_fin exc=$&s_exc dly=$&s_d "
+                       "pf=$&s_pf po=$&s_po ph=$&s_ph\"\n"
                        "destroy $curplot\n",
                        point);
 }
 
-// The bracketed search of one point: pass-fail bisected, then pushout by a
-// secant on the delay ratio or the excursion, each closed to the resolution
-std::string point_text(std::size_t index, const SearchPoint& point, const ProbeLayout& layout, const Judge& judge)
+// The bracketed search of one point, from decks/constraint_point.sp
+std::string point_text(const std::string& point_template, std::size_t index, const SearchPoint& point,
+                       const ProbeLayout& layout, const Judge& judge)
 {
-    std::string text = fmt::format("* point {}: related {} ns, constrained {} ns\n", index, number(point.related),
-                                   number(point.constrained));
-    const double limit = layout.reference_offset;
-    const std::string probe = probe_text(layout, judge, false);
-
     // guesses from earlier points
     std::string guess = "0";
     std::string gap = "0";
@@ -207,86 +205,32 @@ std::string point_text(std::size_t index, const SearchPoint& point, const ProbeL
         gap.clear();
         for (const auto& [earlier, weight] : point.guess) {
             guess += fmt::format("{}{} * s_pfr{}", guess.empty() ? "" : " + ", number(weight), earlier);
-            gap += fmt::format("{}{} * (s_por{} - s_pfr{})", gap.empty() ? "" : " + ", number(weight), earlier, earlier);
+            gap += fmt::format("{}{} * (s_por{} - s_pfr{})", gap.empty() ? "" : " + ", number(weight), earlier,
+                               earlier);
         }
     }
 
-    // reference probe
-    text += fmt::format("let s_k = 0\nlet s_ph = 0\nlet s_st = 0\nlet s_pl = {}\nlet s_ref = 0\nlet s_off = {}\n",
-                        number(delay_estimate), number(limit));
-    text += probe_text(layout, judge, true);
-    text += probe_echo(index);
-    text += "let s_refmet = s_met\nif (s_pf and s_po) eq 0\n  let s_st = 3\nend\n";
-    if (judge.outcome != "stand")
-        text += "let s_pl = s_ref\n";
-
-    // brackets
-    text += fmt::format("let s_g = {}\nlet s_gap = {}\nif s_gap lt 0\n  let s_gap = 0\nend\n", guess, gap);
-    text += fmt::format("let s_lo = s_g - {0}\nlet s_hi = s_g + {0}\nlet s_step = {1}\n", number(point.half_width),
-                        number(2.0 * point.half_width));
-    text += "let s_lok = 0\nlet s_hik = 0\nlet s_wid1 = 0\nlet s_wid2 = 0\nlet s_n1 = 0\nlet s_n2 = 0\nlet s_lim1 = 0\n"
-            "let s_lim2 = 0\nlet s_w1 = 0\nlet s_w2 = 0\nlet s_plk = 0\nlet s_phk = 0\nlet s_plo = 0\nlet s_phi = 0\n"
-            "let s_plm = 0\nlet s_phm = 0\nlet s_plv = 0\nlet s_side = 0\n";
-    text += fmt::format("let s_pstep = s_gap + {}\n", number(point.guess.empty() ? point.half_width : 0.2 * point.half_width));
-    text += fmt::format("if s_hi ge {0}\n  let s_hi = {0}\nend\n", number(limit));
-    text += "let s_ph = 1\nif s_st ne 0\n  let s_ph = 3\nend\n";
-
-    // loop
-    std::string loop;
-    loop += "let s_go = 0\n";
-    loop += fmt::format("if s_ph eq 1\n  if s_hik and s_lok\n    if (s_hi - s_lo) le {}\n      let s_ph = 2\n    end\n  end\n"
-                        "end\n",
-                        number(resolution));
-    loop += fmt::format("if s_ph eq 2\n  if s_phk eq 0\n    if (s_plo + s_pstep) ge {0}\n      let s_phi = {0}\n"
-                        "      let s_phk = 1\n      let s_phm = s_refmet\n    end\n  end\n"
-                        "  if s_phk\n    if (s_phi - s_plo) le {1}\n      let s_ph = 3\n    end\n  end\nend\n",
-                        number(limit), number(resolution));
-
-    // choice of the next offset
-    std::string choose;
-    choose += "if s_ph eq 1\n  if s_hik eq 0\n    let s_off = s_hi\n  else\n    if s_lok eq 0\n      let s_off = s_lo\n"
-              "    else\n      let s_off = (s_lo + s_hi) / 2\n    end\n  end\nelse\n";
-    choose += "  if s_phk eq 0\n    let s_off = s_plo + s_pstep\n    let s_pstep = 2 * s_pstep\n    let s_wid2 = s_wid2 + 1\n"
-              "  else\n    let s_ww = s_phi - s_plo\n    let s_off = (s_plo + s_phi) / 2\n    if s_plv\n"
-              "      let s_off = s_plo + s_ww * s_plm / (s_plm - s_phm)\n";
-    choose += fmt::format("      let s_edge = {}\n      if s_edge gt (0.1 * s_ww)\n        let s_edge = 0.1 * s_ww\n      end\n",
-                          number(0.2 * resolution));
-    choose += "      if s_off lt (s_plo + s_edge)\n        let s_off = s_plo + s_edge\n      end\n"
-              "      if s_off gt (s_phi - s_edge)\n        let s_off = s_phi - s_edge\n      end\n    end\n  end\nend\n";
-
-    // bracket updates after a probe
-    std::string update;
-    update += "if s_pf\n  if (s_hik eq 0) or (s_off lt s_hi)\n    let s_hi = s_off\n    let s_hik = 1\n  end\nelse\n"
-              "  if (s_lok eq 0) or (s_off gt s_lo)\n    let s_lo = s_off\n    let s_lok = 1\n  end\nend\n";
-    update += "if s_po\n  if (s_phk eq 0) or (s_off lt s_phi)\n    let s_phi = s_off\n    let s_phk = 1\n    let s_phm = s_met\n"
-              "  end\nelse\n  if (s_plk eq 0) or (s_off gt s_plo)\n    let s_plo = s_off\n    let s_plk = 1\n    let s_plm = s_met\n"
-              "    let s_plv = s_pf\n  end\nend\n";
-    update += fmt::format(
-        "if s_ph eq 1\n  let s_n1 = s_n1 + 1\n  if (s_pf eq 0) and (s_hik eq 0)\n    let s_hi = s_off + s_step\n"
-        "    let s_step = 2 * s_step\n    let s_wid1 = s_wid1 + 1\n    if s_hi ge {0}\n      let s_hi = {0}\n      let s_hik = 1\n"
-        "    end\n  end\n  if s_pf and (s_lok eq 0) and (s_off eq s_lo)\n    let s_lo = s_off - s_step\n    let s_step = 2 * s_step\n"
-        "    let s_wid1 = s_wid1 + 1\n  end\n  if s_hik and s_lok\n    if s_w1 eq 0\n      let s_w1 = s_hi - s_lo\n"
-        "      let s_lim1 = s_wid1 + ceil(ln(s_w1 / {1}) / ln(2) - 1e-9) + 4\n    end\n  end\n"
-        "  if s_wid1 gt {2}\n    let s_st = 2\n    let s_ph = 3\n  end\n"
-        "  if s_lim1 gt 0\n    if s_n1 gt s_lim1\n      let s_st = 1\n      let s_ph = 3\n    end\n  end\nelse\n"
-        "  let s_n2 = s_n2 + 1\n  if s_po\n    if s_side gt 0\n      let s_plm = s_plm / 2\n    end\n    let s_side = 1\n"
-        "  else\n    if s_side lt 0\n      let s_phm = s_phm / 2\n    end\n    let s_side = -1\n  end\n"
-        "  if s_phk\n    if s_w2 eq 0\n      let s_w2 = s_phi - s_plo\n      let s_lim2 = s_wid2 + ceil(ln(s_w2 / {1}) / ln(2) - 1e-9) + 4\n"
-        "    end\n  end\n  if s_wid2 gt {2}\n    let s_st = 2\n    let s_ph = 3\n  end\n"
-        "  if s_lim2 gt 0\n    if s_n2 gt s_lim2\n      let s_st = 1\n      let s_ph = 3\n    end\n  end\nend\n",
-        number(limit), number(resolution), widening_limit);
-
-    loop += "if s_ph lt 3\n  let s_go = 1\nend\nif s_go\n" + indent(choose, 1) + indent(probe, 1) + "  let s_k = s_k + 1\n" +
-            indent(probe_echo(index), 1) + indent(update, 1) + "end\n";
-    // a runaway loop ends as a count-limit status
-    loop += "if s_k gt 80\n  let s_st = 1\n  let s_ph = 3\nend\n";
-    text += "while s_ph lt 3\n" + indent(loop, 1) + "end\n";
-
-    text += fmt::format("echo \"search {} st=$&s_st pf=$&s_hi po=$&s_phi lo=$&s_lo plo=$&s_plo ref=$&s_ref "
-                        "n1=$&s_n1 n2=$&s_n2 wid1=$&s_wid1 wid2=$&s_wid2 w1=$&s_w1 w2=$&s_w2\"\n",
-                        index);
-    text += fmt::format("let s_pfr{0} = s_hi\nlet s_por{0} = s_phi\n", index);
-    return text;
+    const std::map<std::string, std::string> fields = {
+        {"point", std::to_string(index)},
+        {"related", number(point.related)},
+        {"constrained", number(point.constrained)},
+        {"reference_offset", number(layout.reference_offset)},
+        {"estimate", number(delay_estimate)},
+        {"reference_probe", probe_text(layout, judge, true)},
+        {"probe", indent(probe_text(layout, judge, false), 2)},
+        {"echo", indent(probe_echo(index), 2)},
+        {"placement", judge.outcome == "stand" ? "* a standing output keeps the first estimate as P"
+                                               : "let s_pl = s_ref"},
+        {"guess", guess},
+        {"gap", gap},
+        {"half_width", number(point.half_width)},
+        {"step", number(2.0 * point.half_width)},
+        {"pushout_step", number(point.guess.empty() ? point.half_width : 0.2 * point.half_width)},
+        {"resolution", number(resolution)},
+        {"secant_margin", number(0.2 * resolution)},
+        {"widening_limit", std::to_string(widening_limit)},
+    };
+    return render(point_template, fields, "constraint_point.sp");
 }
 
 // Every vector of the control block, declared before the first transient so
@@ -376,6 +320,7 @@ SearchDeck make_search_deck(const CellDescription& cell, const ConstraintDescrip
     deck.points = points;
 
     auto judge = make_judge(constraint, state, setting);
+    const auto point_template = read_text(setting.decks + "/constraint_point.sp");
     std::string body;
     for (std::size_t index = 0; index < points.size(); ++index) {
         const auto& point = points[index];
@@ -385,7 +330,7 @@ SearchDeck make_search_deck(const CellDescription& cell, const ConstraintDescrip
                                               deck.where, index, earlier));
         auto layout = make_layout(cell, constraint, state, corner, point.related, point.constrained);
         judge.trigger_edge = state.delay_from == constraint.pin ? layout.probed_edge : layout.related_edge;
-        body += point_text(index, point, layout, judge);
+        body += point_text(point_template, index, point, layout, judge);
         deck.layouts.push_back(std::move(layout));
     }
 
@@ -540,7 +485,8 @@ std::pair<double, double> bracket(const std::vector<Probe>& probes, bool Probe::
     if (!std::isfinite(lowest_pass) || !std::isfinite(highest_fail))
         throw SearchError(fmt::format("{}: the bracket never flips", name));
     if (highest_fail >= lowest_pass)
-        throw SearchError(fmt::format("{}: not monotonic, a probe passes at {:.2f} ps below one that fails at {:.2f} ps",
+        throw SearchError(fmt::format("{}: not monotonic, a probe passes at {:.2f} ps below one that fails at "
+                                      "{:.2f} ps",
                                       name, lowest_pass * 1e12, highest_fail * 1e12));
     if (lowest_pass - highest_fail > resolution + echo_tolerance)
         throw SearchError(fmt::format("{}: the bracket {:.2f} to {:.2f} ps is wider than {} ps", name,

@@ -21,6 +21,13 @@ public:
     using std::runtime_error::runtime_error;
 };
 
+// criteria of the specification, as shares of the swing
+constexpr double final_share = 0.10;         // the final value's distance from its rail
+constexpr double glitch_pass_fail = 0.50;    // a standing output's excursion, pass-fail
+constexpr double glitch_pushout = 0.10;      // and pushout
+constexpr double pulse_share = 0.90;         // a pulse reaches and holds this
+constexpr double pushout_ratio = 1.10;       // edge delay over its reference
+
 constexpr double resolution = 0.5e-12;       // s, both criteria
 constexpr double first_half_width = 50e-12;  // s, the warm-started bracket
 constexpr int widening_limit = 6;            // doublings of a bracket side

@@ -143,7 +143,8 @@ std::vector<TablePlan> plan_tables(const CellDescription& cell, const Corner& co
 
             // check points, opened around their bilinear guess at the class bound
             auto check = [&](std::size_t i, std::size_t j, double u, double v) {
-                const double related = table.related_index[i] + u * (table.related_index[i + 1] - table.related_index[i]);
+                const double related =
+                    table.related_index[i] + u * (table.related_index[i + 1] - table.related_index[i]);
                 const double constrained =
                     table.constrained_index[j] + v * (table.constrained_index[j + 1] - table.constrained_index[j]);
                 plan.points.push_back({related, constrained, weights(order, i, j, u, v), check_bound + resolution});

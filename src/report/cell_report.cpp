@@ -3,6 +3,8 @@
 // ---------------------------------------------------------------------------
 #include "report/cell_report.h"
 
+#include <cmath>
+
 #include <fmt/format.h>
 
 #include "report/kit_tables.h"
@@ -57,20 +59,61 @@ std::string table_title(const constraints::ConstraintTable& table)
                        table.related_pin);
 }
 
+std::size_t searched_points(const constraints::ConstraintTable& table)
+{
+    return table.related_index.size() * table.constrained_index.size() + table.checks.size();
+}
+
+bool from_cache(const constraints::ConstraintTable& table)
+{
+    for (const auto& state : table.states)
+        if (state.cached)
+            return true;
+    return false;
+}
+
 std::string table_summary(const constraints::ConstraintTable& table)
 {
-    std::size_t points = table.related_index.size() * table.constrained_index.size() + table.checks.size();
-    bool cached = false;
-    for (const auto& state : table.states)
-        cached |= state.cached;
-    return fmt::format("{}. {} states, {} points searched ({} on the grid, {} between), {} transients ({:.1f} a "
-                       "point and state), {} model loads, {:.0f} CPU s in this run{}. Worst check point: {:+.1f} ps "
-                       "({}).\n",
-                       table.written ? "Written" : "Left out: " + table.reason, table.states.size(), points,
-                       points - table.checks.size(), table.checks.size(), table.transients(),
+    const auto points = searched_points(table);
+    return fmt::format("{}. Searched at {} points ({} on the grid, {} between) in {} side state{}, {} transients "
+                       "({:.1f} a point and state), {} model load{}, {:.0f} CPU s{}.\n",
+                       table.written ? fmt::format("Written; the check points lie within {:.1f} ps of the bilinear "
+                                                   "value", std::fabs(table.worst_miss))
+                                     : "Left out: " + table.reason,
+                       points, points - table.checks.size(), table.checks.size(), table.states.size(),
+                       table.states.size() == 1 ? "" : "s", table.transients(),
                        double(table.transients()) / double(points * table.states.size()), table.states.size(),
-                       table.cpu_seconds(), cached ? ", partly from the run cache" : "", table.worst_miss,
-                       table.worst_where);
+                       table.states.size() == 1 ? "" : "s", table.cpu_seconds(),
+                       from_cache(table) ? " (the run cache served some decks, which count zero)" : "");
+}
+
+std::string check_rows(const constraints::ConstraintTable& table)
+{
+    const double unit = table.time_unit;
+    std::string text = "\nThe check points between the grid points hold the searched value against the bilinear "
+                       "value of the grid.\n\n| Related (ns) | Constrained (ns) | Pass-fail (ps) | Bilinear (ps) | "
+                       "Pushout (ps) | Bilinear (ps) | Set by | Transients |\n|---|---|---|---|---|---|---|---|\n";
+    for (const auto& check : table.checks)
+        text += fmt::format("| {:.4g} | {:.4g} | {} | {} | {} | {} | {} | {} |\n", check.related, check.constrained,
+                            picoseconds(check.pass_fail.value, unit), picoseconds(check.interpolated_pass_fail, unit),
+                            picoseconds(check.pushout.value, unit), picoseconds(check.interpolated_pushout, unit),
+                            check.pushout.state, check.transients);
+    return text;
+}
+
+// one line a table, for the head of a report
+std::string overview(const std::vector<const CellResult*>& results)
+{
+    std::string text = "| Cell | Table | Written | Worst check point (ps) | Transients | Transients a point | "
+                       "CPU s |\n|---|---|---|---|---|---|---|\n";
+    for (const auto* result : results)
+        for (const auto& table : result->constraints)
+            text += fmt::format("| {} | {} {} | {} | {:+.1f} | {} | {:.1f} | {:.0f} |\n", result->description.name,
+                                table.constraint, table.table, table.written ? "yes" : "no", table.worst_miss,
+                                table.transients(),
+                                double(table.transients()) / double(searched_points(table) * table.states.size()),
+                                table.cpu_seconds());
+    return text;
 }
 
 }  // namespace
@@ -104,17 +147,7 @@ std::string cell_report(const CellResult& result, const liberty::Group* kit, con
         for (const auto& table : result.constraints) {
             text += fmt::format("\n### {}\n\n{}\n", table_title(table), table_summary(table));
             text += grid_rows(result.description.name, table, kit);
-            text += "\nThe check points between the grid points hold the searched value against the bilinear value "
-                    "of the grid.\n\n| Related (ns) | Constrained (ns) | Pass-fail (ps) | Bilinear (ps) | Pushout (ps) "
-                    "| Bilinear (ps) | Set by | Transients |\n|---|---|---|---|---|---|---|---|\n";
-            const double unit = table.time_unit;
-            for (const auto& check : table.checks)
-                text += fmt::format("| {:.4g} | {:.4g} | {} | {} | {} | {} | {} | {} |\n", check.related,
-                                    check.constrained, picoseconds(check.pass_fail.value, unit),
-                                    picoseconds(check.interpolated_pass_fail, unit),
-                                    picoseconds(check.pushout.value, unit),
-                                    picoseconds(check.interpolated_pushout, unit), check.pushout.state,
-                                    check.transients);
+            text += check_rows(table);
         }
     }
 
@@ -134,8 +167,14 @@ std::string constraints_report(const std::vector<CellResult>& results, const lib
         "slews, at tt, 25 C and 1.8 V with 5 fF on the output. Each value is the largest over the table's side "
         "states. Pass-fail asks only for the right final outcome; pushout also holds the output edge to 1.10 "
         "times its reference delay, or a standing output's glitch below 10% of the swing, and is the value "
-        "written to the library. The kit's value at the same point is read for comparison and written nowhere.\n",
+        "written to the library. The kit's value at the same point is read for comparison and written nowhere.\n\n"
+        "A table is written only where the searched value at every check point between the grid points lies within "
+        "2.5 ps of the grid's bilinear value. The tables are listed below.\n\n",
         command, commit, command, commit);
+    std::vector<const CellResult*> pointers;
+    for (const auto& result : results)
+        pointers.push_back(&result);
+    text += overview(pointers);
     for (const auto& result : results) {
         if (result.constraints.empty())
             continue;
@@ -143,6 +182,7 @@ std::string constraints_report(const std::vector<CellResult>& results, const lib
         for (const auto& table : result.constraints) {
             text += fmt::format("\n### {}\n\n{}\n", table_title(table), table_summary(table));
             text += grid_rows(result.description.name, table, kit);
+            text += check_rows(table);
         }
     }
     return text;

@@ -1,6 +1,6 @@
 # Nodelle
 
-Nodelle characterises sequential and clock-gating cells of sky130_fd_sc_hd with ngspice and writes Liberty that OpenSTA and Yosys read. The simulated library is the reference for a study of how far four textbook delay estimates carry on the same arcs, stage by stage. Every number in the library comes from the project's own ngspice runs. The kit's Liberty is read for its header, its index grids and nothing else.
+Nodelle characterises sequential and clock-gating cells of sky130_fd_sc_hd with ngspice and writes Liberty that OpenSTA and Yosys read. The simulated library is the reference for a study of how far four textbook delay estimates carry on the same arcs, stage by stage. Every number in the library comes from the project's own ngspice runs. The kit's Liberty is read for its header and its index grids, and its constraint values are set beside the project's own in the reports, never written.
 
 ## 1 Set-up and use
 
@@ -15,9 +15,9 @@ The other targets are given below.
 
 | Target | What it does |
 |---|---|
-| `make check` | own checks on the library that `make` wrote (pin capacitance by a second method); it fails if there is none |
+| `make check` | own checks on the library that `make` wrote: pin capacitance by a second method, and every written setup and hold table rechecked at +3 and -3 ps; it fails if there is no library |
 | `make signoff` | `signoff run signoff/nodelle.toml`, the project's sign-off |
-| `make commit-lib` | copies the per-cell libraries to lib/tt/ for commit |
+| `make commit-lib` | copies the per-cell libraries to lib/tt/ and the constraints report to doc/reports/ for commit |
 | `make clean` | removes build/ |
 
 CI runs .ci/run, which calls `make test`, `make` and `make check`, prints signoff/pending and runs `signoff run signoff/nodelle.toml` whole.
@@ -44,25 +44,42 @@ The flow is one C++ program, `nodelle`, driven by make. Its stages are listed be
 |---|---|---|---|
 | Corner | `nodelle corner` | kit tt Liberty header and index lines, kit LEF | build/corner/tt.json |
 | Netlists | `nodelle netlist`, `signoff extract` | kit SPICE, kit layout | build/netlists/, build/extracted/ |
-| Characterisation | `nodelle characterise` | cells/*.toml, decks/*.sp, corner, netlists | build/cells/CELL/tt.lib, tt.json, report.md |
+| Characterisation | `nodelle characterise` | cells/*.toml, decks/*.sp, corner, netlists, kit Liberty (report only) | build/cells/CELL/tt.lib, tt.json, report.md, build/reports/constraints.md |
 | Merge | `nodelle merge` | per-cell libraries | build/lib/tt/nodelle_tt_025C_1v80.lib |
 | Open items | `nodelle pending` | signoff/pending, per-cell results | nothing; fails on a missing or stale row |
 | Capacitance check | `nodelle check-capacitance` | per-cell libraries | build/checks/capacitance.md |
+| Constraint recheck | `nodelle check-constraints` | per-cell libraries and results | build/checks/constraints.md |
 
-Decks are generated from the templates in decks/. A sweep is one deck that loads the models once and walks its points with `alter`, `tran` and `meas` in a `.control` loop. Workers run one ngspice each in their own folder (build/runs/wNN), and results are cached in build/cache under the SHA-256 of the deck text, the netlist, the ngspice version line and the model file list.
+Decks are generated from the templates in decks/. A sweep is one deck that loads the models once and walks its points with `alter`, `tran` and `meas` in a `.control` loop. Workers run one ngspice each in their own folder (build/runs/wNN), started with `-n` so that no `.spiceinit` is read, and print a line to stderr as each deck ends. Results are cached in build/cache under the SHA-256 of the deck text, the netlist, the ngspice version line and the content of every model file that the deck loads, found by following the model library's `.lib` section and its includes.
 
 ## 4 Cells and arcs
 
-The cells built so far are listed below. The other four cells of the study, the constraints and the study itself stand in signoff/pending.
+The cells built so far are listed below. The other four cells of the study and the study itself stand in signoff/pending.
 
-| Cell | Netlist | Arcs | Liberty groups |
+| Cell | Netlist | Delay arcs | Constraint arcs | Liberty groups |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__dlxtn_2 | kit SPICE, plain | D to Q (combinational, positive_unate, when !GATE_N), GATE_N to Q (falling_edge) | D against GATE_N, setup_rising and hold_rising | latch, pg_pin |
+| sky130_fd_sc_hd__dlclkp_2 | Magic extraction, C only | CLK to GCLK (combinational, positive_unate, latch holding 1) | GATE against CLK, setup_rising and hold_rising | clock_gating_integrated_cell latch_posedge, clock_gate pin attributes, internal node M0, statetable, pg_pin |
+
+Each input carries rise_capacitance, fall_capacitance and their mean as capacitance, by charge over swing, and max_transition from the last slew index of the written tables that index it. Each output carries max_capacitance and max_transition from the last indices of its written delay tables.
+
+## 5 Setup and hold
+
+Each constraint table is searched on the kit's 3 by 3 grid of related and constrained slews, in the order that the kit's template gives, with 5 fF on the output. One deck (decks/constraint.sp, with one block of decks/constraint_point.sp a point) holds the whole search of a table in one side state, so a table costs one model load a state. Its `.control` block places the edges of each probe, runs it, judges it and picks the next offset, and echoes every probe. The judges follow the correct outcome of the event, as the table below gives.
+
+| Outcome | Example | Pass-fail | Pushout |
 |---|---|---|---|
-| sky130_fd_sc_hd__dlxtn_2 | kit SPICE, plain | D to Q (combinational, positive_unate, when !GATE_N), GATE_N to Q (falling_edge) | latch, pg_pin |
-| sky130_fd_sc_hd__dlclkp_2 | Magic extraction, C only | CLK to GCLK (combinational, positive_unate, latch holding 1) | clock_gating_integrated_cell latch_posedge, clock_gate pin attributes, internal node M0, statetable, pg_pin |
+| follow | dlxtn_2 D setup | output ends within 10% of its new rail | and its edge's delay is at most 1.10 times the reference delay |
+| stand | dlxtn_2 D hold, dlclkp_2 GATE fall setup | output ends within 10% of its old rail, glitch below 50% of the swing | and glitch below 10% of the swing |
+| pulse | dlclkp_2 GATE rise setup | GCLK reaches 90% of VDD and stays there until CLK starts to fall | and its delay is at most 1.10 times the reference delay |
 
-Each input carries rise_capacitance, fall_capacitance and their mean as capacitance, by charge over swing.
+Every point starts with a reference probe with the data edge far on the safe side, which gives the reference delay and must pass. The pass-fail boundary is then bisected to 0.5 ps from a bracket of 50 ps either side of the neighbouring grid point's value (3 ps either side of the bilinear value at a point between the grid points), and the pushout boundary is found from there by a bracketed secant (Illinois) to 0.5 ps. The unsearched data edge keeps the reference delay plus 100 ps clear of the related and probed edges. Edge times lie on a 2^-50 s grid and the transient step is 2^-40 s, because breakpoints at whole picoseconds with a 1 ps step ended runs with "timestep too small". The C++ side reads every probe and fails on a status other than clean, an outcome that is not monotonic in the offset, a bracket wider than 0.5 ps, or a count past its limit (widening steps plus ceil(log2(width / 0.5 ps)) plus 4).
 
-## 5 Planted faults
+Each value written is the largest over the table's side states. Every grid cell's centre, and the point at 30% of the last related and 70% of the last constrained interval, is searched too, and a table is written only where each of them lies within 2.5 ps (the 3 ps class bound less the resolution) of the grid's bilinear value. A table that misses is left out and stands in signoff/pending as model:CELL/CONSTRAINT/TABLE. Setup and hold of one edge are one boundary seen from both sides, so their sum at every point must not be below -0.5 ps, and a smaller sum is an error that names the point. build/cells/CELL/report.md and doc/reports/constraints.md give both criteria, the state, the transients and the kit's value at every point.
+
+`make check` rechecks each written table with code of its own (src/recheck/, which includes nothing from src/constraints/). At the grid point of the first related and the last constrained slew, and at the off-grid point above, it runs each column's value v at v + 3 ps, which must pass in every state, and at v - 3 ps, which must fail in at least one.
+
+## 6 Planted faults
 
 The sign-off plants each fault below in a copy of the project, builds it and expects the named check to fail. The patches are in tests/faults/ and are never applied to the tree itself.
 
@@ -71,6 +88,6 @@ The sign-off plants each fault below in a copy of the project, builds it and exp
 | latch_d_to_q_from_gate_n | every output edge timed from the last clock-pin edge, so dlxtn_2 D to Q is timed from GATE_N | sign-off arcs check |
 | capacitance_partial_swing | pin charge divided by the 20% to 80% swing, so capacitances are written 1/0.6 too large | `make check` |
 
-## 6 Open items
+## 7 Open items
 
 signoff/pending lists every part of the specification that is not built yet and every arc left out of the library, one row each with its reason. It must be empty before a release is cut. doc/design_review.rst holds the design review as a table.
