@@ -137,19 +137,34 @@ unsigned worker_count(const CharacteriseOptions& options)
     return options.workers ? options.workers : std::max(1u, std::thread::hardware_concurrency());
 }
 
+// What every simulating command reads first: the corner, each cell with its
+// own run cache, and the runner
+struct RunInputs {
+    Corner corner;
+    std::vector<CellSetup> setups;
+    std::vector<RunCache> caches;
+    Runner runner;
+
+    explicit RunInputs(const CharacteriseOptions& options)
+        : corner(load_corner(options.corner)), runner(options.runs, worker_count(options), nullptr)
+    {
+        std::vector<std::string> netlists;
+        setups = cell_setups(options, corner, netlists);
+        caches = run_caches(options, netlists);
+        for (std::size_t index = 0; index < setups.size(); ++index)
+            setups[index].cache = &caches[index];
+    }
+};
+
 int run_characterise(const CharacteriseOptions& options)
 {
-    const auto corner = load_corner(options.corner);
-    std::vector<std::string> netlists;
-    auto setups = cell_setups(options, corner, netlists);
-    const auto caches = run_caches(options, netlists);
-    for (std::size_t index = 0; index < setups.size(); ++index)
-        setups[index].cache = &caches[index];
-    Runner runner(options.runs, worker_count(options), nullptr);
+    RunInputs inputs(options);
+    const auto& corner = inputs.corner;
+    auto& runner = inputs.runner;
 
     RefineLimits limits;
     limits.bound.absolute = 1e-12 / 1e-9;   // 1 ps in the library's ns
-    const auto results = characterise(setups, corner, runner, limits);
+    const auto results = characterise(inputs.setups, corner, runner, limits);
 
     std::optional<liberty::Group> kit;
     if (!options.kit_liberty.empty())
@@ -203,17 +218,16 @@ std::map<std::string, PinCapacitance> written_capacitance(const std::string& pat
 
 int run_capacitance_check(const CharacteriseOptions& options, double bound, const std::string& out)
 {
-    const auto corner = load_corner(options.corner);
-    std::vector<std::string> netlists;
-    const auto setups = cell_setups(options, corner, netlists);
-    const auto caches = run_caches(options, netlists);
-    Runner runner(options.runs, worker_count(options), nullptr);
+    RunInputs inputs(options);
+    const auto& corner = inputs.corner;
+    const auto& setups = inputs.setups;
+    auto& runner = inputs.runner;
 
     std::vector<RcSweep> sweeps;
     std::vector<Job> jobs;
     for (const auto& setup : setups) {
         sweeps.push_back(make_rc_sweep(setup.description, corner, setup.setting, setup.ports));
-        sweeps.back().job.cache = &caches[sweeps.size() - 1];
+        sweeps.back().job.cache = setup.cache;
         sweeps.back().job.cell = setup.description.name;
         sweeps.back().job.arc = "RC capacitance";
         jobs.push_back(sweeps.back().job);
@@ -250,20 +264,15 @@ int run_capacitance_check(const CharacteriseOptions& options, double bound, cons
 // ---------------------------------------------------------------------------
 int run_constraint_check(const CharacteriseOptions& options, const std::string& out)
 {
-    const auto corner = load_corner(options.corner);
-    std::vector<std::string> netlists;
-    const auto setups = cell_setups(options, corner, netlists);
-    const auto caches = run_caches(options, netlists);
-    Runner runner(options.runs, worker_count(options), nullptr);
-
+    RunInputs inputs(options);
     std::vector<RecheckCell> cells;
-    for (std::size_t index = 0; index < setups.size(); ++index) {
-        const auto& setup = setups[index];
-        const auto folder = options.out + "/" + setup.description.name + "/" + corner.name;
-        cells.push_back({setup.description, setup.setting, setup.ports, &caches[index], folder + ".lib",
+    for (const auto& setup : inputs.setups) {
+        const auto folder = options.out + "/" + setup.description.name + "/" + inputs.corner.name;
+        cells.push_back({setup.description, setup.setting, setup.ports, setup.cache, folder + ".lib",
                          folder + ".json"});
     }
-    return run_recheck(cells, corner, runner, options.command, options.commit, out, std::cout, std::cerr);
+    return run_recheck(cells, inputs.corner, inputs.runner, options.command, options.commit, out, std::cout,
+                       std::cerr);
 }
 
 // ---------------------------------------------------------------------------
