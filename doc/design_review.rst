@@ -170,7 +170,7 @@ Delay and slew tables start from the kit's index lines for each arc. The centre 
 3 Runs
 ======
 
-The runs below give the figures that the findings R6, R8 and S4 rest on. Times are wall times.
+The runs below give the figures that the findings rest on. Times are wall times. The first four are from build step 1; the rest are from the constraint search of build step 2.
 
 .. list-table::
    :header-rows: 1
@@ -186,6 +186,14 @@ The runs below give the figures that the findings R6, R8 and S4 rest on. Times a
      - kit median 1.73% over 224 entries for the extracted dlclkp_2 (bound 10%), 17.7% over 392 entries for the plain dlxtn_2 (bound 25%); 28 of 28 arc items, 2 of 2 rebuilt items and 2 of 2 faults pass
    * - ``make check`` on the library of commit 18f3fb3
      - pin capacitance by RC delay between -5.6% and -11.1% of charge over swing on the four inputs (bound 20%)
+   * - ``make lib`` on 8 cores with an empty run cache, at commit f0f4dcf
+     - 4 min 53 s (30.8 CPU minutes), 18 decks: 8 constraint searches, 2 capacitance and 8 delay sweeps; the 8 constraint tables took 1387 CPU s together (123 to 233 s a table) and 1470 transients over 112 searched points (13.1 a point, 9.9 to 15.9 a table), one model load a table; every table left out, 7.5 to 23.6 ps off the bilinear value between grid points (Q1, Q4, R5)
+   * - ``bash .ci/run`` under ``taskset -c 0,1`` with an empty HOME, in a clean clone of commit beb4ab2
+     - 25 min 13 s in all (46.5 CPU minutes), with a cold compiler cache; 305 unit tests passed; 18 decks simulated on 2 workers; the fault copies took 126 s; SIGNOFF PASS, kit median 1.73% for the extracted dlclkp_2 and 17.74% for the plain dlxtn_2; under the 40 minutes of the sample rule, so CI rebuilds both cells whole
+   * - ``signoff run signoff/nodelle.toml`` on the library of that run, at commit beb4ab2
+     - SIGNOFF PASS: rebuilt 2 of 2, liberty 10 of 10 (its note lists setup and hold of D and GATE as left out), reference 2 of 2, logic 2 of 2, arcs 28 of 28, faults 2 of 2
+   * - ``nodelle check-constraints`` in a scratch copy whose gate between grid points was lifted to 1 ns, so that all 8 tables were written; not committed
+     - the independent recheck held all 16 grid-point columns (v at the search's own value) and 13 of 16 off-grid columns, and missed the 3 where the search had put the bilinear value 2.7 to 3.4 ps off (dlxtn_2 D rise setup, both columns, and D rise hold, pushout); its reference delays equalled the search's to 0.001 ps (276.246, 489.539 and 134.264 ps)
 
 The transients of each delay table, summed over its side states, are given below from the same ``make lib`` run. The kit grid count holds the 49 grid points and 36 centres of each state.
 

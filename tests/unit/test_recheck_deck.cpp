@@ -15,6 +15,7 @@
 #include "probe.h"
 
 #include "recheck/deck.h"
+#include "recheck_cases.h"
 
 using namespace nodelle;
 using namespace nodelle::recheck;
@@ -24,20 +25,7 @@ namespace {
 
 const std::string grid_scale = "1125899906842624";    // 2^50
 
-// rc_gate's setup rise table at two points, built without ngspice
-GroupDeck rc_gate_deck(double time_step)
-{
-    const auto cell = load_description(probe::cases + "/rc_gate.toml");
-    const auto& constraint = cell.constraints.at(0);
-    TablePlan plan;
-    plan.table = "rise_constraint";
-    plan.points = {{{"grid", 0.01, 1.5}, {0.95, 0.95}}, {{"off-grid", 0.8, 1.2}, {0.75, 1.135}}};
-    plan.states.push_back(0);
-    auto setting = probe::setting();
-    setting.netlist = probe::cases + "/rc_gate.spice";
-    setting.time_step = time_step;
-    return group_deck(cell, constraint, {plan}, probe::corner(), setting, {"CLK", "D", "VGND", "VPWR", "Q"});
-}
+using cases::rc_gate_deck;
 
 std::vector<std::string> lines_of(const std::string& text)
 {

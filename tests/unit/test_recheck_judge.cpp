@@ -9,6 +9,7 @@
 #include "probe.h"
 
 #include "recheck/deck.h"
+#include "recheck_cases.h"
 
 using namespace nodelle;
 using namespace nodelle::recheck;
@@ -24,19 +25,7 @@ Reading pulse(double gap, double low)
     return {0.0, vdd, 0.0, 50e-12, gap, low};
 }
 
-// a deck of rc_gate's setup rise table at two points, built without ngspice
-GroupDeck rc_gate_deck()
-{
-    const auto cell = load_description(probe::cases + "/rc_gate.toml");
-    const auto& constraint = cell.constraints.at(0);
-    TablePlan plan;
-    plan.table = "rise_constraint";
-    plan.points = {{{"grid", 0.01, 1.5}, {0.95, 0.95}}, {{"off-grid", 0.8, 1.2}, {0.75, 1.135}}};
-    plan.states.push_back(0);
-    auto setting = probe::setting();
-    setting.netlist = probe::cases + "/rc_gate.spice";
-    return group_deck(cell, constraint, {plan}, probe::corner(), setting, {"CLK", "D", "VGND", "VPWR", "Q"});
-}
+using cases::rc_gate_deck;
 
 // echo lines as the deck would print them; `change` edits one probe's line
 std::string echo_log(const GroupDeck& deck, const std::function<void(std::size_t, std::string&)>& change = {})
