@@ -191,7 +191,8 @@ std::vector<CellResult> characterise(const std::vector<CellSetup>& cells, const 
                 pending.back().sweep.job.arc = fmt::format("{} '{}'", arc.name, arc.states[s].name);
             }
         }
-        if (pending.empty()) {
+        // the first batch runs even without a delay point, since it carries the other jobs
+        if (pending.empty() && !first_batch) {
             bool all_done = true;
             for (auto& item : work) {
                 if (!item.refiner->done()) {

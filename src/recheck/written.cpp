@@ -12,14 +12,12 @@
 #include <fmt/format.h>
 #include <fmt/ranges.h>
 
+#include "liberty/constraint_table.h"
 #include "recheck/probe.h"
 
 namespace nodelle::recheck {
 
 namespace {
-
-constexpr const char* related_variable = "related_pin_transition";
-constexpr const char* constrained_variable = "constrained_pin_transition";
 
 // a Liberty index printed to ten digits against the full value in the results
 bool same_index(const std::vector<double>& a, const std::vector<double>& b)
@@ -48,21 +46,6 @@ std::string simple_value(const liberty::Group& group, const std::string& name, c
     if (attribute->values.size() != 1)
         throw RecheckError(fmt::format("{}: {} does not hold one value", where, name));
     return attribute->values[0].text;
-}
-
-std::vector<double> index_values(const liberty::Group& table, const liberty::Group& table_template,
-                                 const std::string& name, const std::string& where)
-{
-    const auto* attribute = table.find(name);
-    if (!attribute)
-        attribute = table_template.find(name);
-    if (!attribute || attribute->values.size() != 1)
-        throw RecheckError(fmt::format("{}: no single {} in the table or its template", where, name));
-    try {
-        return liberty::to_numbers(attribute->values[0], where + " " + name);
-    } catch (const std::runtime_error& error) {
-        throw RecheckError(error.what());
-    }
 }
 
 // One rise_constraint or fall_constraint group of a timing group
@@ -184,55 +167,11 @@ std::vector<CheckPoint> check_points(const std::vector<double>& related_index,
 // ---------------------------------------------------------------------------
 Table liberty_constraint_table(const liberty::Group& library, const liberty::Group& table, const std::string& where)
 {
-    const auto name = table.arg();
-    const liberty::Group* table_template = nullptr;
-    for (const auto* candidate : library.groups("lu_table_template")) {
-        if (candidate->arg() != name)
-            continue;
-        if (table_template)
-            throw RecheckError(fmt::format("{}: template {} is defined twice", where, name));
-        table_template = candidate;
+    try {
+        return liberty::constraint_table(library, table, where);
+    } catch (const std::runtime_error& error) {
+        throw RecheckError(error.what());
     }
-    if (!table_template)
-        throw RecheckError(fmt::format("{}: unknown template '{}'", where, name));
-
-    const auto first = simple_value(*table_template, "variable_1", where + " template " + name);
-    const auto second = simple_value(*table_template, "variable_2", where + " template " + name);
-    const bool related_first = first == related_variable && second == constrained_variable;
-    if (!related_first && !(first == constrained_variable && second == related_variable))
-        throw RecheckError(fmt::format("{}: template {} has variables '{}' and '{}', not {} and {}", where, name,
-                                       first, second, related_variable, constrained_variable));
-
-    const auto index_1 = index_values(table, *table_template, "index_1", where);
-    const auto index_2 = index_values(table, *table_template, "index_2", where);
-    const auto* values = table.find("values");
-    if (!values || values->values.size() != index_1.size())
-        throw RecheckError(fmt::format("{}: values need one row an index_1 entry", where));
-    std::vector<std::vector<double>> rows;
-    for (const auto& row : values->values) {
-        try {
-            rows.push_back(liberty::to_numbers(row, where + " values"));
-        } catch (const std::runtime_error& error) {
-            throw RecheckError(error.what());
-        }
-        if (rows.back().size() != index_2.size())
-            throw RecheckError(fmt::format("{}: a values row needs one entry an index_2 entry", where));
-    }
-
-    Table result;
-    if (related_first) {
-        result.index_1 = index_1;
-        result.index_2 = index_2;
-        result.values = rows;
-        return result;
-    }
-    result.index_1 = index_2;
-    result.index_2 = index_1;
-    result.values.assign(index_2.size(), std::vector<double>(index_1.size()));
-    for (std::size_t i = 0; i < index_2.size(); ++i)
-        for (std::size_t j = 0; j < index_1.size(); ++j)
-            result.values[i][j] = rows[j][i];
-    return result;
 }
 
 // ---------------------------------------------------------------------------

@@ -65,12 +65,13 @@ TEST(KitTables, MissingTableGivesNothing)
 
 TEST(KitTables, TableWithoutValuesFails)
 {
-    EXPECT_NE(error_of("broken_a", "setup_rising").find("values missing"), std::string::npos);
+    EXPECT_NE(error_of("broken_a", "setup_rising").find("values need one row an index_1 entry"), std::string::npos);
 }
 
 TEST(KitTables, RowShortOfIndex2Fails)
 {
-    EXPECT_NE(error_of("broken_a", "hold_rising").find("columns do not match index_2"), std::string::npos);
+    EXPECT_NE(error_of("broken_a", "hold_rising").find("a values row needs one entry an index_2 entry"),
+              std::string::npos);
 }
 
 TEST(KitTables, TemplateWithoutBothVariablesFails)
