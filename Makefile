@@ -32,7 +32,7 @@ export CCACHE_BASEDIR := $(CURDIR)
 # outside the tree, so that the copies that the fault check builds share it
 export CCACHE_DIR     ?= $(if $(HOME),$(HOME)/.cache/ccache,$(CURDIR)/$(BUILD)/ccache)
 
-.PHONY: all deps nodelle corner netlists cells lib test check check-pending probes signoff commit-lib clean
+.PHONY: all deps nodelle corner netlists cells lib test check constraints-report check-full check-pending probes signoff commit-lib clean
 .DELETE_ON_ERROR:
 
 all: lib
@@ -66,10 +66,17 @@ netlists: nodelle
 	done
 	signoff extract signoff/nodelle.toml $(EXTRACTED_CELLS)
 
+# The CI sample: cells named in COMMITTED_CONSTRAINTS take their
+# constraint tables from lib/tt/CELL.constraints.json, and RESEARCH names grid
+# points of them to search again (CELL/CONSTRAINT/TABLE/I[/J]).
+COMMITTED_CONSTRAINTS ?=
+RESEARCH              ?=
+
 cells: corner netlists
 	$(NODELLE) characterise --corner $(BUILD)/corner/tt.json --models $(MODELS) --section tt \
 	    --workers $(JOBS) --command "make cells" --commit $(COMMIT) --kit-liberty $(KIT_LIB) \
-	    --constraints-report $(BUILD)/reports/constraints.md $(DESCRIPTIONS)
+	    $(foreach cell,$(COMMITTED_CONSTRAINTS),--committed-constraints $(cell)=lib/tt/$(cell).constraints.json) \
+	    $(foreach point,$(RESEARCH),--research $(point)) $(DESCRIPTIONS)
 
 lib: cells
 	$(NODELLE) merge --name $(LIBRARY) --out $(BUILD)/lib/tt/$(LIBRARY).lib \
@@ -77,9 +84,12 @@ lib: cells
 	$(NODELLE) pending --list signoff/pending $(foreach cell,$(CELLS),$(BUILD)/cells/$(cell)/tt.json)
 
 # committed copies that [[rebuilt]] holds to the ones CI builds, and the constraints report
-commit-lib: lib
+commit-lib: lib constraints-report
 	@mkdir -p lib/tt
-	for cell in $(CELLS); do cp $(BUILD)/cells/$$cell/tt.lib lib/tt/$$cell.lib || exit 1; done
+	for cell in $(CELLS); do \
+	    cp $(BUILD)/cells/$$cell/tt.lib lib/tt/$$cell.lib && \
+	    cp $(BUILD)/cells/$$cell/constraints.json lib/tt/$$cell.constraints.json || exit 1; \
+	done
 	cp $(BUILD)/reports/constraints.md doc/reports/constraints.md
 
 # ---------------------------------------------------------------------------
@@ -95,6 +105,19 @@ check: nodelle
 	    --workers $(JOBS) --commit $(COMMIT) --out $(BUILD)/checks/capacitance.md $(DESCRIPTIONS)
 	$(NODELLE) check-constraints --corner $(BUILD)/corner/tt.json --models $(MODELS) --section tt \
 	    --workers $(JOBS) --commit $(COMMIT) --out $(BUILD)/checks/constraints.md $(DESCRIPTIONS)
+
+# the constraint tables with both rechecks; the full recheck is read where
+# make check-full has written one, and is said to be missing otherwise
+constraints-report: check
+	$(NODELLE) constraints-report --kit-liberty $(KIT_LIB) --check $(BUILD)/checks/constraints.md \
+	    --check-full $(BUILD)/checks/constraints-full.md --allow-missing-check check-full \
+	    --command "make constraints-report" --commit $(COMMIT) --out $(BUILD)/reports/constraints.md \
+	    $(foreach cell,$(CELLS),$(BUILD)/cells/$(cell)/tt.json)
+
+# the constraint recheck at every grid point and refinement centre
+check-full: nodelle
+	$(NODELLE) check-constraints --full --corner $(BUILD)/corner/tt.json --models $(MODELS) --section tt \
+	    --workers $(JOBS) --commit $(COMMIT) --out $(BUILD)/checks/constraints-full.md $(DESCRIPTIONS)
 
 # probes of the second review's cases S1 and S2
 probes:

@@ -23,6 +23,12 @@ if s_gap lt 0
 end
 let s_lo = s_g - {{half_width}}
 let s_hi = s_g + {{half_width}}
+if s_lo lt {{lowest_offset}}
+  let s_lo = {{lowest_offset}}
+end
+if s_hi le s_lo
+  let s_hi = s_lo + {{half_width}}
+end
 let s_step = {{step}}
 let s_lok = 0
 let s_hik = 0
@@ -160,9 +166,17 @@ while s_ph lt 3
         end
       end
       if s_pf and (s_lok eq 0) and (s_off eq s_lo)
-        let s_lo = s_off - s_step
-        let s_step = 2 * s_step
-        let s_wid1 = s_wid1 + 1
+        if s_off le {{lowest_offset}}
+          let s_st = 2
+          let s_ph = 3
+        else
+          let s_lo = s_off - s_step
+          if s_lo lt {{lowest_offset}}
+            let s_lo = {{lowest_offset}}
+          end
+          let s_step = 2 * s_step
+          let s_wid1 = s_wid1 + 1
+        end
       end
       if s_hik and s_lok
         if s_w1 eq 0

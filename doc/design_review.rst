@@ -39,8 +39,8 @@ Two reviews of the plan came before the code. The first gave the twelve findings
    * - R5
      - The kit's 3 by 3 constraint tables bend by up to 38 ps between points, and nothing checked between them.
      - high
-     - Every grid cell's centre and the point at 30% and 70% of the last intervals are searched, and a table is written only where each lies within 2.5 ps of the bilinear value. On the kit grid every table of both cells misses by 7.5 to 23.6 ps and is left out. Refinement, which brings them back, is not built yet.
-     - unit tests ConstraintFinishTable.*; the make lib run of Section 3; plan:constraints:refinement and the model: rows of signoff/pending
+     - Every grid cell's centre is searched. A cell whose centre misses the bilinear value by more than 1.5 ps has its edge midpoints searched and its axes split, up to 7 points an axis and three rounds, and a table is written once every centre of its final grid lies within 2.5 ps, the class bound less the resolution. At 7 by 7 only dlxtn_2 D fall hold comes within it (1.8 ps); the other seven setup and hold tables miss by 2.9 to 8.3 ps and the three pulse widths at 7 points by 5.2 to 7.2 ps, so they stay out with their misses.
+     - unit tests ConstraintRefine.*, ConstraintInterpolate.*, ConstraintFinishTable.* and ConstraintNextDecks.*; the make lib run of Section 3; make check-full; the model: rows of signoff/pending
    * - R6
      - The CI budget left out the fault copies and used the wrong search cost.
      - high
@@ -84,8 +84,8 @@ Two reviews of the plan came before the code. The first gave the twelve findings
    * - S2
      - A narrow CLK pulse on dlclkp_2 can lift GCLK past 50% without reaching a full clock level, so the final-rail rule and the delay measure both accept a runt clock.
      - high
-     - Where GCLK must pulse (GATE rise setup, GATE fall hold), it must reach 90% of VDD and stay there until CLK starts to fall, in the search and in the recheck. The CLK-high pulse width is not built yet.
-     - unit tests ConstraintJudge.PulseFlipsAtNineTenthsOfTheSwing, ConstraintJudge.PulseThatDipsBelowNineTenthsBeforeTheFallFails and RecheckJudge.PulseHoldsNinetyPercentUntilTheRelatedFall; plan:constraints:clock_gate_criteria; probe in Section 4
+     - Where GCLK must pulse (GATE rise setup, GATE fall hold, the CLK low pulse that enables and the CLK high pulse), its peak after the trigger edge starts must reach 90% of VDD, and where it crosses 90% before the clock starts to fall it must stay there until then. A pulse narrower than its ramp is probed as a runt with the same ramp rates and its 50% crossings w apart. The search and the recheck each hold this rule in their own code, and the planted fault pulse_width_fifty_percent judges the pulse widths by a 50% crossing instead.
+     - unit tests ConstraintPulse.HighRuntPassesOnceItsTopReachesNinetyPercent, ConstraintPulse.HighRuntJustPastTheNinetyPercentRule, ConstraintJudge.PulseFlipsAtNineTenthsOfTheSwing, RecheckPulseJudge.* and RecheckPulseRcGate.*; the sign-off fault pulse_width_fifty_percent
    * - S3
      - Both CI recheck points have equal related and constrained slews, so swapped axes pass, and the off-grid point at 1.0 ns becomes a grid point once refinement splits the last interval.
      - medium
@@ -114,13 +114,13 @@ Two reviews of the plan came before the code. The first gave the twelve findings
    * - Q4
      - The budget's search counts were too low (a warm-started point needs about 20 probes).
      - medium
-     - Measured on whole tables instead: 10 to 16 transients a point and state, 166 to 314 CPU s a table on this machine.
+     - Measured on whole tables instead. Refined tables reach 103 to 128 searched points in 5 to 7 decks a state, at 9 to 15 transients a point and state, and the search runs with a largest step of 4 ps, which matched 1 ps within 0.05 ps at the three points tried and made probes 2.6 times faster. CI passed 40 minutes with both cells rebuilt whole, so dlclkp_2's constraint tables are read from lib/tt/ and rechecked (Section 13.3).
      - the make lib run of Section 3
    * - Q5
      - The two CI recheck points are defined on two axes, so the one-axis min_pulse_width tables had none.
      - medium
-     - First index and 30% of the last interval. Pulse widths are not built yet.
-     - plan:constraints:pulse_width, plan:recheck
+     - A one-axis table is rechecked at its first index and at 30% of its last interval, against the linear value there.
+     - unit tests RecheckPulsePoints.* and RecheckPulseRcGate.ClosedFormTablesHoldAtTheCheckPoints
    * - B1
      - A search deck on the extracted dlclkp_2 ended with 'Timestep too small' at 3.325 ns: with a 1 ps step, ngspice reached a PWL breakpoint at a whole picosecond a few ulp short.
      - high
@@ -161,6 +161,21 @@ Two reviews of the plan came before the code. The first gave the twelve findings
      - low
      - None; the fixture is used at 0.05 ns, where its closed form holds.
      - unit tests ConstraintSearchRcGate.* and RecheckRcGate.*
+   * - B9
+     - Refinement rounds after the kit grid searched every new point at its related slew on both axes, because the deck builder asked the table, whose refined grid is only filled in at the end, whether it had one axis. The centres of the 5 by 5 grids then missed their bilinear values by up to 158 ps.
+     - high
+     - The deck builder asks the refiner. Found in the first make lib run with refinement, before any table was written.
+     - unit test ConstraintNextDecks.EdgeRoundSearchesEachPointAtItsOwnSlews
+   * - B10
+     - The pulse judge of the search measured the least GCLK between the 90% crossing and the start of the clock's fall with MIN, and a window shorter than a time step holds no sample, where MIN gives 0 and fails a good probe. Found by reading the search while the recheck was written.
+     - medium
+     - A window shorter than two steps is judged by its end sample, as the recheck does.
+     - none: no test places a window under two steps, in the search or in the recheck
+   * - B11
+     - The Liberty constraint table reader took the first of a repeated index_1, index_2 or values without a word. Found by reading the reader while the recheck was written.
+     - medium
+     - A repeat is an error.
+     - unit test ConstraintTableRead.RepeatedIndexOrValuesFails
 
 2 Delay tables
 ==============

@@ -22,6 +22,7 @@
 #include "netlist/netlist.h"
 #include "recheck/recheck.h"
 #include "report/cell_report.h"
+#include "report/constraints_report.h"
 #include "report/pending.h"
 #include "spice/cache.h"
 #include "spice/deck.h"
@@ -93,7 +94,8 @@ struct CharacteriseOptions {
     std::string command = "make cells";
     std::string commit = "unknown";
     std::string kit_liberty;                  // read for comparison in reports only
-    std::string constraints_report = "build/reports/constraints.md";
+    std::vector<std::string> committed;       // CELL=PATH, constraint tables read rather than searched
+    std::vector<std::string> research;        // CELL/CONSTRAINT/TABLE/I[/J] of a committed table
     unsigned workers = 0;
 };
 
@@ -162,6 +164,40 @@ int run_characterise(const CharacteriseOptions& options)
     const auto& corner = inputs.corner;
     auto& runner = inputs.runner;
 
+    // the CI sample's committed constraint tables, and points of them searched again
+    for (const auto& item : options.committed) {
+        const auto equals = item.find('=');
+        if (equals == std::string::npos)
+            throw std::runtime_error(fmt::format("--committed-constraints '{}' is not CELL=PATH", item));
+        const auto cell = item.substr(0, equals);
+        const auto path = item.substr(equals + 1);
+        bool found = false;
+        for (auto& setup : inputs.setups) {
+            if (setup.description.name != cell)
+                continue;
+            try {
+                setup.committed_constraints = nlohmann::json::parse(read_text(path));
+            } catch (const nlohmann::json::exception& error) {
+                throw std::runtime_error(fmt::format("{}: {}", path, error.what()));
+            }
+            found = true;
+        }
+        if (!found)
+            throw std::runtime_error(fmt::format("--committed-constraints names {}, which is not characterised", cell));
+    }
+    for (const auto& item : options.research) {
+        const auto slash = item.find('/');
+        bool found = false;
+        for (auto& setup : inputs.setups) {
+            if (slash == std::string::npos || setup.description.name != item.substr(0, slash))
+                continue;
+            setup.research.push_back(constraints::parse_research(item.substr(slash + 1)));
+            found = true;
+        }
+        if (!found)
+            throw std::runtime_error(fmt::format("--research '{}' names no characterised cell", item));
+    }
+
     RefineLimits limits;
     limits.bound.absolute = 1e-12 / 1e-9;   // 1 ps in the library's ns
     const auto results = characterise(inputs.setups, corner, runner, limits);
@@ -179,11 +215,14 @@ int run_characterise(const CharacteriseOptions& options)
         write_file(folder + "/" + corner.name + ".lib",
                    generated_banner(options.command, options.commit) + liberty::print(library));
         write_file(folder + "/" + corner.name + ".json", to_json(result).dump(2) + "\n");
+        write_file(folder + "/constraints.json",
+                   constraints::committed_json(result.description, result.constraints, options.command,
+                                               options.commit)
+                           .dump(1) +
+                       "\n");
         write_file(folder + "/report.md", report);
         std::cout << report << "\n";
     }
-    write_file(options.constraints_report,
-               constraints_report(results, kit_library, options.command, options.commit));
     std::cout << fmt::format("{} sweeps simulated, {} from the cache, {} workers\n", runner.simulated(),
                              runner.cached(), runner.workers());
     return 0;
@@ -262,7 +301,7 @@ int run_capacitance_check(const CharacteriseOptions& options, double bound, cons
 // ---------------------------------------------------------------------------
 // constraint recheck
 // ---------------------------------------------------------------------------
-int run_constraint_check(const CharacteriseOptions& options, const std::string& out)
+int run_constraint_check(const CharacteriseOptions& options, const std::string& out, bool full)
 {
     RunInputs inputs(options);
     std::vector<RecheckCell> cells;
@@ -272,7 +311,7 @@ int run_constraint_check(const CharacteriseOptions& options, const std::string& 
                          folder + ".json"});
     }
     return run_recheck(cells, inputs.corner, inputs.runner, options.command, options.commit, out, std::cout,
-                       std::cerr);
+                       std::cerr, full ? RecheckMode::full : RecheckMode::ci);
 }
 
 // ---------------------------------------------------------------------------
@@ -351,7 +390,14 @@ int main(int argc, char** argv)
     characterise_command->add_option("--out", options.out);
     characterise_command->add_option("--command", options.command);
     characterise_command->add_option("--kit-liberty", options.kit_liberty);
-    characterise_command->add_option("--constraints-report", options.constraints_report);
+    // one value an occurrence, so that the descriptions after them stay positional
+    characterise_command
+        ->add_option("--committed-constraints", options.committed,
+                     "CELL=PATH: read the cell's constraint tables instead of searching them")
+        ->allow_extra_args(false);
+    characterise_command
+        ->add_option("--research", options.research, "CELL/CONSTRAINT/TABLE/I[/J]: search a committed grid point again")
+        ->allow_extra_args(false);
 
     CharacteriseOptions check_options;
     double check_bound = 0.20;
@@ -365,10 +411,12 @@ int main(int argc, char** argv)
     CharacteriseOptions recheck_options;
     recheck_options.command = "make check";
     std::string recheck_out = "build/checks/constraints.md";
+    bool recheck_full = false;
     auto* recheck = app.add_subcommand("check-constraints", "recheck the written constraint tables at +3 and -3 ps");
     add_run_options(recheck, recheck_options);
     recheck->add_option("--cells", recheck_options.out);
     recheck->add_option("--out", recheck_out);
+    recheck->add_flag("--full", recheck_full, "every grid point and refinement centre, not the CI sample");
 
     std::string merge_name, merge_out, merge_command = "make lib", merge_commit = "unknown";
     std::vector<std::string> merge_inputs;
@@ -378,6 +426,20 @@ int main(int argc, char** argv)
     merge->add_option("--command", merge_command);
     merge->add_option("--commit", merge_commit);
     merge->add_option("inputs", merge_inputs)->required();
+
+    ConstraintsReportOptions report_options;
+    auto* report = app.add_subcommand("constraints-report", "write the constraints report from the run's results");
+    report->add_option("--kit-liberty", report_options.kit_liberty)->required();
+    report->add_option("--check", report_options.check)->required();
+    report->add_option("--check-full", report_options.check_full)->required();
+    report->add_option("--allow-missing-check", report_options.allow_missing,
+                       "check or check-full, a recheck report that may be missing")
+        ->allow_extra_args(false)
+        ->check(CLI::IsMember({"check", "check-full"}));
+    report->add_option("--command", report_options.command);
+    report->add_option("--commit", report_options.commit);
+    report->add_option("--out", report_options.out)->required();
+    report->add_option("results", report_options.results)->required();
 
     std::string pending_list;
     std::vector<std::string> pending_results;
@@ -396,12 +458,17 @@ int main(int argc, char** argv)
             return run_characterise(options);
         if (check->parsed())
             return run_capacitance_check(check_options, check_bound, check_out);
-        if (recheck->parsed())
-            return run_constraint_check(recheck_options, recheck_out);
+        if (recheck->parsed()) {
+            if (recheck_full)
+                recheck_options.command = "make check-full";
+            return run_constraint_check(recheck_options, recheck_out, recheck_full);
+        }
         if (merge->parsed())
             return run_merge(merge_name, merge_inputs, merge_out, merge_command, merge_commit);
         if (pending->parsed())
             return run_pending(pending_list, pending_results);
+        if (report->parsed())
+            return run_constraints_report(report_options, std::cout, std::cerr);
     } catch (const std::exception& error) {
         std::cerr << "nodelle: " << error.what() << "\n";
         return 1;

@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #include "characterise/cell.h"
 
+#include <iostream>
 #include <memory>
 
 #include <fmt/format.h>
@@ -146,29 +147,83 @@ std::vector<CellResult> characterise(const std::vector<CellSetup>& cells, const 
         }
     }
 
-    // constraint searches, the longest jobs, then capacitance, ahead of the first delay sweeps
-    std::vector<std::vector<constraints::TablePlan>> plans;
-    std::vector<Job> lead;
-    for (const auto& setup : cells) {
-        plans.push_back(constraints::plan_tables(setup.description, corner, setup.setting, setup.ports));
-        for (auto& plan : plans.back())
-            for (auto& deck : plan.decks) {
-                deck.job.cache = setup.cache;
-                lead.push_back(deck.job);
+    // constraint tables, refined round by round
+    std::vector<std::vector<constraints::TableWork>> tables;
+    std::vector<std::vector<constraints::TableWork>> research(cells.size());
+    std::vector<std::vector<constraints::Research>> research_points(cells.size());
+    for (std::size_t c = 0; c < cells.size(); ++c) {
+        const auto& setup = cells[c];
+        if (!setup.committed_constraints) {
+            if (!setup.research.empty())
+                throw DescriptionError(fmt::format("{}: research points need committed constraint tables",
+                                                   setup.description.name));
+            tables.push_back(constraints::plan_tables(setup.description, corner));
+            continue;
+        }
+        tables.emplace_back();
+        results[c].constraints = constraints::read_committed(setup.description, corner, *setup.committed_constraints,
+                                                             setup.description.name + " committed constraints");
+
+        // each research point, one deck a state, warm-started from the committed value
+        for (const auto& point : setup.research) {
+            const constraints::ConstraintTable* committed = nullptr;
+            for (const auto& table : results[c].constraints)
+                if (table.constraint == point.constraint && table.table == point.table)
+                    committed = &table;
+            if (!committed)
+                throw DescriptionError(fmt::format("{}: no committed table {} {} to search again",
+                                                   setup.description.name, point.constraint, point.table));
+            auto work = constraints::research_work(setup.description, *committed, point);
+            const auto& [related, constrained] = work.deck_points.front().first;
+            const auto column = committed->one_axis() ? 0 : point.constrained;
+            constraints::SearchPoint search{related, committed->one_axis() ? related : constrained, {},
+                                            constraints::refine_half_width, {}};
+            search.prior = std::pair<double, double>{
+                committed->pass_fail.at(point.related).at(column).value * committed->time_unit,
+                committed->pushout.at(point.related).at(column).value * committed->time_unit};
+            for (const auto* state : work.states) {
+                work.decks.push_back(constraints::make_search_deck(setup.description, *work.constraint, *state, corner,
+                                                                   setup.setting, setup.ports, {search}));
+                work.decks.back().job.arc += " research";
             }
+            research[c].push_back(std::move(work));
+            research_points[c].push_back(point);
+        }
     }
+
     std::vector<CapacitanceSweep> capacitance_sweeps;
     for (const auto& setup : cells) {
         capacitance_sweeps.push_back(make_capacitance_sweep(setup.description, corner, setup.setting, setup.ports));
         capacitance_sweeps.back().job.cache = setup.cache;
         capacitance_sweeps.back().job.cell = setup.description.name;
         capacitance_sweeps.back().job.arc = "pin capacitance";
-        lead.push_back(capacitance_sweeps.back().job);
     }
 
-    // refinement rounds, every arc and state in one batch
+    // refinement rounds, every arc, table and state in one batch; the
+    // constraint searches are the longest jobs and start first
     bool first_batch = true;
     while (true) {
+        std::vector<Job> lead;
+        for (std::size_t c = 0; c < cells.size(); ++c) {
+            for (auto& table : tables[c]) {
+                for (auto& deck : constraints::next_decks(table, cells[c].description, corner, cells[c].setting,
+                                                          cells[c].ports)) {
+                    deck.job.cache = cells[c].cache;
+                    lead.push_back(deck.job);
+                }
+            }
+        }
+        if (first_batch) {
+            for (std::size_t c = 0; c < cells.size(); ++c)
+                for (auto& work : research[c])
+                    for (auto& deck : work.decks) {
+                        deck.job.cache = cells[c].cache;
+                        lead.push_back(deck.job);
+                    }
+            for (const auto& sweep : capacitance_sweeps)
+                lead.push_back(sweep.job);
+        }
+
         std::vector<Pending> pending;
         for (std::size_t w = 0; w < work.size(); ++w) {
             auto& item = work[w];
@@ -191,8 +246,7 @@ std::vector<CellResult> characterise(const std::vector<CellSetup>& cells, const 
                 pending.back().sweep.job.arc = fmt::format("{} '{}'", arc.name, arc.states[s].name);
             }
         }
-        // the first batch runs even without a delay point, since it carries the other jobs
-        if (pending.empty() && !first_batch) {
+        if (pending.empty() && lead.empty()) {
             bool all_done = true;
             for (auto& item : work) {
                 if (!item.refiner->done()) {
@@ -205,20 +259,44 @@ std::vector<CellResult> characterise(const std::vector<CellSetup>& cells, const 
             continue;
         }
 
-        const auto lead_results =
-            run_sweeps(pending, work, cells, corner, runner, results, first_batch ? lead : std::vector<Job>{});
+        const auto lead_results = run_sweeps(pending, work, cells, corner, runner, results, lead);
+        std::size_t next = 0;
+        for (std::size_t c = 0; c < cells.size(); ++c) {
+            for (auto& table : tables[c]) {
+                const auto count = table.decks.size();
+                if (count == 0)
+                    continue;
+                std::vector<JobResult> own(lead_results.begin() + static_cast<long>(next),
+                                           lead_results.begin() + static_cast<long>(next + count));
+                next += count;
+                constraints::take_round(table, own);
+                results[c].model_loads += count;
+                const auto& refiner = *table.refiner;
+                std::cout << fmt::format("nodelle: {} {} {}: {} by {} grid after {} round{}, worst centre {:+.2f} ps, "
+                                         "{}\n",
+                                         cells[c].description.name, table.table.constraint, table.table.table,
+                                         refiner.related().size(), std::max<std::size_t>(refiner.constrained().size(), 1),
+                                         refiner.rounds(), refiner.rounds() == 1 ? "" : "s",
+                                         refiner.worst_error() * table.table.time_unit * 1e12,
+                                         refiner.done() ? (refiner.passed() ? "done" : "stopped " + refiner.stop_reason())
+                                                        : fmt::format("{} points next", refiner.needed().size()))
+                          << std::flush;
+            }
+        }
         if (first_batch) {
-            std::size_t next = 0;
             for (std::size_t c = 0; c < cells.size(); ++c) {
-                for (auto& plan : plans[c]) {
-                    std::vector<JobResult> own(lead_results.begin() + static_cast<long>(next),
-                                               lead_results.begin() + static_cast<long>(next + plan.decks.size()));
-                    next += plan.decks.size();
-                    constraints::finish_table(plan, own);
-                    results[c].model_loads += plan.decks.size();
-                    results[c].constraints.push_back(plan.table);
+                for (std::size_t k = 0; k < research[c].size(); ++k) {
+                    auto& work = research[c][k];
+                    for (std::size_t state = 0; state < work.decks.size(); ++state) {
+                        const auto found = constraints::read_search_log(work.decks[state], lead_results[next++].log);
+                        work.found[state][work.deck_points.front().first] = found.at(0);
+                    }
+                    results[c].model_loads += work.decks.size();
+                    for (auto& table : results[c].constraints)
+                        if (table.constraint == research_points[c][k].constraint &&
+                            table.table == research_points[c][k].table)
+                            constraints::apply_research(table, research_points[c][k], work);
                 }
-                constraints::check_setup_hold_sums(cells[c].description.name, results[c].constraints);
             }
             for (std::size_t c = 0; c < cells.size(); ++c) {
                 results[c].capacitance = read_capacitance_sweep(capacitance_sweeps[c], lead_results[next + c], corner,
@@ -238,6 +316,16 @@ std::vector<CellResult> characterise(const std::vector<CellSetup>& cells, const 
             item.refiner->advance();
         }
         first_batch = false;
+    }
+
+    for (std::size_t c = 0; c < cells.size(); ++c) {
+        if (cells[c].committed_constraints)
+            continue;
+        for (auto& table : tables[c]) {
+            constraints::finish_table(table);
+            results[c].constraints.push_back(table.table);
+        }
+        constraints::check_setup_hold_sums(cells[c].description.name, results[c].constraints);
     }
 
     // tables and the slowest state of each

@@ -4,6 +4,7 @@
 #pragma once
 
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -50,6 +51,10 @@ struct CellSetup {
     SimulationSetting setting;
     std::vector<std::string> ports;
     const RunCache* cache = nullptr;   // keyed by this cell's own netlist
+    // constraint tables read from the committed copy rather than searched
+    // (the CI sample), and grid points of them searched again
+    std::optional<nlohmann::json> committed_constraints;
+    std::vector<constraints::Research> research;
 };
 
 // Characterises every cell, sharing the runner's workers among all sweeps

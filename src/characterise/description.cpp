@@ -163,21 +163,29 @@ void check_constraint_state(const CellDescription& cell, const ConstraintDescrip
     if (state.start.at(constraint.pin) != (state.data_rises() ? 0 : 1))
         throw DescriptionError(fmt::format("{}: {} must start at {} for a {}", where, constraint.pin,
                                            state.data_rises() ? 0 : 1, state.table));
-    if (state.start.at(constraint.related_pin) != (constraint.related_rises() ? 0 : 1))
+    if (!constraint.pulse_width() && state.start.at(constraint.related_pin) != (constraint.related_rises(state) ? 0 : 1))
         throw DescriptionError(fmt::format("{}: {} must start at {} for {}", where, constraint.related_pin,
-                                           constraint.related_rises() ? 0 : 1, constraint.timing_type));
+                                           constraint.related_rises(state) ? 0 : 1, constraint.timing_type));
 
     if (state.outcome != "follow" && state.outcome != "stand" && state.outcome != "pulse")
         throw DescriptionError(fmt::format("{}: outcome '{}' is not follow, stand or pulse", where, state.outcome));
     if (state.outcome == "stand") {
         if (!state.delay_from.empty())
             throw DescriptionError(fmt::format("{}: a standing output has no delay_from", where));
+    } else if (constraint.pulse_width()) {
+        if (state.delay_from != "opening" && state.delay_from != "closing")
+            throw DescriptionError(fmt::format("{}: delay_from must be opening or closing", where));
     } else if (state.delay_from != constraint.pin && state.delay_from != constraint.related_pin) {
         throw DescriptionError(fmt::format("{}: delay_from must be {} or {}", where, constraint.pin,
                                            constraint.related_pin));
     }
+
+    // GCLK pulses after a rising edge and falls with the next edge of the clock
     if (state.outcome == "pulse") {
-        if (!constraint.related_returns || !constraint.related_rises())
+        const bool trigger_rises = constraint.pulse_width()
+                                       ? (state.delay_from == "opening") == state.data_rises()
+                                       : constraint.related_rises(state);
+        if (!trigger_rises || (!constraint.pulse_width() && !constraint.related_returns))
             throw DescriptionError(fmt::format("{}: a pulse needs a rising related pin that returns", where));
         if (state.start.at(constraint.output) != 0)
             throw DescriptionError(fmt::format("{}: a pulse starts with {} low", where, constraint.output));
@@ -224,13 +232,23 @@ ConstraintDescription parse_constraint(const CellDescription& cell, const toml::
         }
     }
     if (constraint.timing_type != "setup_rising" && constraint.timing_type != "hold_rising" &&
-        constraint.timing_type != "setup_falling" && constraint.timing_type != "hold_falling")
-        throw DescriptionError(fmt::format("{}: timing_type '{}' is not setup or hold, rising or falling", where,
-                                           constraint.timing_type));
+        constraint.timing_type != "setup_falling" && constraint.timing_type != "hold_falling" &&
+        !constraint.pulse_width())
+        throw DescriptionError(fmt::format("{}: timing_type '{}' is not setup or hold, rising or falling, or "
+                                           "min_pulse_width",
+                                           where, constraint.timing_type));
     if (cell.pin(constraint.pin).direction != "input")
         throw DescriptionError(fmt::format("{}: {} is not an input", where, constraint.pin));
-    if (cell.pin(constraint.related_pin).direction != "input" || constraint.related_pin == constraint.pin)
+    if (constraint.pulse_width()) {
+        if (constraint.related_pin != constraint.pin)
+            throw DescriptionError(fmt::format("{}: a pulse width is related to its own pin", where));
+        if (constraint.related_returns)
+            throw DescriptionError(fmt::format("{}: a pulse width takes no related_returns; a pulse timed from "
+                                               "the closing edge brings the pin back",
+                                               where));
+    } else if (cell.pin(constraint.related_pin).direction != "input" || constraint.related_pin == constraint.pin) {
         throw DescriptionError(fmt::format("{}: {} is not another input", where, constraint.related_pin));
+    }
     if (cell.pin(constraint.output).direction != "output")
         throw DescriptionError(fmt::format("{}: {} is not an output", where, constraint.output));
 
@@ -265,7 +283,7 @@ ConstraintDescription parse_constraint(const CellDescription& cell, const toml::
         fall |= !state.data_rises();
         constraint.states.push_back(state);
     }
-    if (!rise || !fall)
+    if (!constraint.pulse_width() && (!rise || !fall))
         throw DescriptionError(fmt::format("{}: the states must cover rise_constraint and fall_constraint", where));
     return constraint;
 }

@@ -69,14 +69,17 @@ struct PreludeEdge {
 // at its old level there. The outcome names what the output must do:
 //   follow  end at the other rail (latch setup, flop capture)
 //   stand   keep its level (latch hold, clock gate disable)
-//   pulse   reach 90% of the swing and stay until the related pin falls
+//   pulse   reach 90% of the swing and stay until the clock falls
+// A pulse width's probed edge is the pulse's opening edge and its related
+// edge the closing one. There the output's start level is the level once the
+// opening edge has acted, and delay_from names the edge, opening or closing.
 struct ConstraintState {
     std::string name;
     std::string table;                  // rise_constraint or fall_constraint
     std::map<std::string, int> start;
     std::vector<PreludeEdge> prelude;
     std::string outcome;
-    std::string delay_from;             // pin whose edge times the output edge (follow, pulse)
+    std::string delay_from;             // pin or pulse edge that times the output edge (follow, pulse)
 
     bool data_rises() const { return table == "rise_constraint"; }
 };
@@ -90,8 +93,21 @@ struct ConstraintDescription {
     bool related_returns = false;       // the related pin goes back once the output has answered
     std::vector<ConstraintState> states;
 
-    bool setup() const { return timing_type == "setup_rising" || timing_type == "setup_falling"; }
-    bool related_rises() const { return timing_type == "setup_rising" || timing_type == "hold_rising"; }
+    bool pulse_width() const { return timing_type == "min_pulse_width"; }
+    bool setup() const
+    {
+        return timing_type == "setup_rising" || timing_type == "setup_falling" || pulse_width();
+    }
+    // the related edge's direction; a pulse's closing edge goes against its opening one
+    bool related_rises(const ConstraintState& state) const
+    {
+        return pulse_width() ? !state.data_rises() : timing_type == "setup_rising" || timing_type == "hold_rising";
+    }
+    // a pulse that GCLK makes after the closing edge needs the pin to go back
+    bool returns(const ConstraintState& state) const
+    {
+        return pulse_width() ? state.outcome == "pulse" && state.delay_from == "closing" : related_returns;
+    }
 };
 
 struct CapacitanceDescription {

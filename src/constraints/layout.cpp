@@ -59,7 +59,7 @@ ProbeLayout make_layout(const CellDescription& cell, const ConstraintDescription
     ProbeLayout layout;
     const bool setup = constraint.setup();
     const bool data_rises = state.data_rises();
-    const bool related_rises = constraint.related_rises();
+    const bool related_rises = constraint.related_rises(state);
 
     for (const auto& input : cell.inputs())
         layout.initial[input] = state.start.at(input);
@@ -70,7 +70,7 @@ ProbeLayout make_layout(const CellDescription& cell, const ConstraintDescription
     double start = first_start;
     int count = 0;
     for (const auto& edge : state.prelude) {
-        if (edge.pin == constraint.pin)
+        if (edge.pin == constraint.pin && !constraint.pulse_width())
             throw DescriptionError(fmt::format("{} {} '{}': a prelude may not move the constrained pin", cell.name,
                                                constraint.name, state.name));
         const auto shape = edge_shape(corner, cell.side_slew, edge.to == 1);
@@ -97,6 +97,31 @@ ProbeLayout make_layout(const CellDescription& cell, const ConstraintDescription
     // value before a slow related edge begins to close the cell.
     const auto& pin = constraint.pin;
     const double sign = setup ? -1.0 : 1.0;   // the probed 50% is t_r + sign * o
+
+    // a pulse opens at t_r - w and closes at t_r, with edges in time order
+    if (constraint.pulse_width()) {
+        for (const auto* shape : {&related, &probed})
+            for (const auto& [time, share] : shape->points)
+                if (std::fabs(share - (shape->points.front().second +
+                                       (shape->points.back().second - shape->points.front().second) * time /
+                                           shape->ramp)) > 1e-6)
+                    throw DescriptionError(fmt::format("{} {}: a pulse is built from linear ramps, and the edge of "
+                                                       "slew {} is not one",
+                                                       cell.name, constraint.name, related_slew));
+        layout.pulse = true;
+        layout.probed_edge = layout.edges.size();
+        layout.edges.push_back({pin, data_rises, {{0.0, -1.0, 0.0}}, false, probed, true});
+        layout.related_edge = layout.edges.size();
+        layout.edges.push_back({pin, related_rises, {{}}, false, related, true});
+        layout.related_return = layout.edges.size();
+        if (constraint.returns(state)) {
+            const auto back = edge_shape(corner, related_slew, !related_rises);
+            layout.edges.push_back(
+                {pin, !related_rises, {{related.ramp + edge_gap, 0.0, 1.0}}, false, back, true});
+        }
+        return layout;
+    }
+
     layout.related_edge = layout.edges.size();
     layout.edges.push_back({constraint.related_pin, related_rises, {{}}, false, related, true});
     if (setup) {
@@ -118,7 +143,7 @@ ProbeLayout make_layout(const CellDescription& cell, const ConstraintDescription
         layout.edges.push_back({pin, data_rises, {{0.0, sign, 0.0}}, false, probed, true});
     }
     layout.related_return = layout.edges.size();
-    if (constraint.related_returns) {
+    if (constraint.returns(state)) {
         const auto back = edge_shape(corner, related_slew, !related_rises);
         layout.edges.push_back({constraint.related_pin, !related_rises, {{related.ramp + edge_gap, 0.0, 1.0}},
                                 false, back, true});

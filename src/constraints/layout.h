@@ -74,6 +74,7 @@ struct ProbeLayout {
     std::size_t related_edge = 0;            // index into edges
     std::size_t probed_edge = 0;
     std::size_t related_return = 0;          // index, or edges.size() when the related pin stays
+    bool pulse = false;                      // the probed edge opens a pulse that the related edge closes
 };
 
 ProbeLayout make_layout(const CellDescription& cell, const ConstraintDescription& constraint,

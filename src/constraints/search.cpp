@@ -111,27 +111,58 @@ std::string probe_text(const ProbeLayout& layout, const Judge& judge, bool refer
                                 grid(fmt::format("s_e{} + {}", k, number(edge.shape.points[j].first))));
     }
 
+    // A pulse narrower than its ramp is a runt with the same ramp rates and its
+    // 50% crossings w apart. Its two peak points stay one grid step apart so
+    // that the PWL times keep increasing.
+    if (layout.pulse) {
+        const auto& opening = layout.edges[layout.probed_edge];
+        const auto& closing = layout.edges[layout.related_edge];
+        const double ramp = opening.shape.ramp;
+        const double from = opening.rising ? 0.0 : judge.vdd;
+        text += fmt::format("let s_pa = s_off / 2\nif s_pa gt {}\n  let s_pa = {}\nend\n", number(0.5 * ramp),
+                            number(0.5 * ramp));
+        text += fmt::format("let s_pk1 = {}\n", grid(fmt::format("s_e{} + {} + s_pa", layout.probed_edge,
+                                                                  number(opening.shape.half))));
+        text += fmt::format("let s_pk2 = {}\n", grid(fmt::format("s_e{} + {} - s_pa", layout.related_edge,
+                                                                  number(closing.shape.half))));
+        text += fmt::format("if s_pk2 le s_pk1\n  let s_pk2 = s_pk1 + {:.17g}\nend\n", 1.0 / time_grid_steps);
+        text += fmt::format("let s_pv = {} + {} * (s_pa + {}) / {}\n", number(from),
+                            number((opening.rising ? 1.0 : -1.0) * judge.vdd), number(0.5 * ramp), number(ramp));
+    }
+
     // sources of the pins that move, as vectors so that no time is rounded in print
     std::map<std::string, std::vector<std::size_t>> by_pin;
     for (std::size_t k = 0; k < layout.edges.size(); ++k)
         by_pin[layout.edges[k].pin].push_back(k);
     for (const auto& [pin, edges] : by_pin) {
-        std::vector<std::pair<std::string, double>> points = {{"0", layout.initial.at(pin) * judge.vdd}};
+        std::vector<std::pair<std::string, std::string>> points = {
+            {"0", number(layout.initial.at(pin) * judge.vdd)}};
         for (const auto k : edges) {
             const auto& edge = layout.edges[k];
             const double from = edge.rising ? 0.0 : judge.vdd;
             const double to = judge.vdd - from;
+            const auto last = edge.shape.points.size() - 1;
+            if (layout.pulse && k == layout.probed_edge) {
+                points.emplace_back(fmt::format("s_e{}", k), number(from));
+                points.emplace_back("s_pk1", "s_pv");
+                continue;
+            }
+            if (layout.pulse && k == layout.related_edge) {
+                points.emplace_back("s_pk2", "s_pv");
+                points.emplace_back(fmt::format("s_e{}p{}", k, last), number(to));
+                continue;
+            }
             const double first = edge.shape.points.front().second;
             const double span = edge.shape.points.back().second - first;
             for (std::size_t j = 0; j < edge.shape.points.size(); ++j) {
                 const double progress = (edge.shape.points[j].second - first) / span;
                 points.emplace_back(fmt::format("s_e{}{}", k, j ? fmt::format("p{}", j) : ""),
-                                    from + progress * (to - from));
+                                    number(from + progress * (to - from)));
             }
         }
         for (std::size_t j = 0; j < points.size(); ++j)
             text += fmt::format("let s_w{}[{}] = {}\nlet s_w{}[{}] = {}\n", pin, 2 * j, points[j].first, pin, 2 * j + 1,
-                                number(points[j].second));
+                                points[j].second);
         text += fmt::format("alter @V{}[pwl] = s_w{}\n", pin, pin);
     }
 
@@ -139,7 +170,11 @@ std::string probe_text(const ProbeLayout& layout, const Judge& judge, bool refer
     const double half = 0.5 * judge.vdd;
     const double old_rail = judge.old_level * judge.vdd;
     text += fmt::format("tran {:.17g} $&s_tend\n", judge.time_step);
-    text += fmt::format("let s_rs = s_e{}\n", layout.related_edge);
+    // a pulse width's standing output is judged from the closing edge's 50% crossing
+    if (layout.pulse && judge.outcome == "stand")
+        text += "let s_rs = s_tr\n";
+    else
+        text += fmt::format("let s_rs = s_e{}\n", layout.related_edge);
     text += fmt::format("meas tran s_mfin FIND v({}) AT=$&s_tm\n", judge.output);
     text += fmt::format("meas tran s_mext {} v({}) FROM=$&s_rs TO=$&s_tm\n", judge.old_level ? "MIN" : "MAX",
                         judge.output);
@@ -169,14 +204,28 @@ std::string probe_text(const ProbeLayout& layout, const Judge& judge, bool refer
         text += fmt::format("let s_met = s_exc / {} - {}\n", number(judge.vdd), number(glitch_pushout));
         text += fmt::format("let s_po = s_pf and (s_exc lt {})\n", number(glitch_pushout * judge.vdd));
     } else {
+        // GCLK must reach 90% after the trigger edge starts, and once there it
+        // must stay until the clock starts to fall: at the return edge, or at
+        // the closing edge of a high pulse (its peak, for a runt)
         const double high = pulse_share * judge.vdd;
-        text += fmt::format("let s_tf = s_e{}\n", layout.related_return);
-        text += fmt::format("meas tran s_mpk MAX v({}) FROM=$&s_rs TO=$&s_tf\n", judge.output);
+        if (layout.pulse && judge.trigger_edge == layout.probed_edge)
+            text += "let s_tf = s_pk2\n";
+        else
+            text += fmt::format("let s_tf = s_e{}\n", layout.related_return);
+        text += fmt::format("let s_tt = s_e{}\n", judge.trigger_edge);
+        text += fmt::format("meas tran s_mpk MAX v({}) FROM=$&s_tt TO=$&s_tm\n", judge.output);
         text += "let s_pf = 0\n";
         text += fmt::format("if s_mpk ge {}\n", number(high));
-        text += fmt::format("  meas tran s_mt90 WHEN v({})={} RISE=1 TD=$&s_rs\n", judge.output, number(high));
+        text += fmt::format("  meas tran s_mt90 WHEN v({})={} RISE=1 TD=$&s_tt\n", judge.output, number(high));
+        text += "  let s_pf = 1\n";
+        // a window shorter than two steps may hold no time point, where MIN
+        // would give 0, so it is judged by its end sample
         text += "  let s_tq = s_mt90 + 1p\n  if s_tq lt s_tf\n";
-        text += fmt::format("    meas tran s_mmn MIN v({}) FROM=$&s_tq TO=$&s_tf\n", judge.output);
+        text += fmt::format("    if (s_tf - s_tq) ge {:.17g}\n", 2.0 * judge.time_step);
+        text += fmt::format("      meas tran s_mmn MIN v({}) FROM=$&s_tq TO=$&s_tf\n", judge.output);
+        text += "    else\n";
+        text += fmt::format("      meas tran s_mmn FIND v({}) AT=$&s_tf\n", judge.output);
+        text += "    end\n";
         text += fmt::format("    let s_pf = s_mmn ge {}\n", number(high));
         text += "  end\nend\n";
         text += "if s_pf\n" + indent(delay, 1) + "end\n";
@@ -200,7 +249,10 @@ std::string point_text(const std::string& point_template, std::size_t index, con
     // guesses from earlier points
     std::string guess = "0";
     std::string gap = "0";
-    if (!point.guess.empty()) {
+    if (point.prior) {
+        guess = number(point.prior->first);
+        gap = number(point.prior->second - point.prior->first);
+    } else if (!point.guess.empty()) {
         guess.clear();
         gap.clear();
         for (const auto& [earlier, weight] : point.guess) {
@@ -225,10 +277,12 @@ std::string point_text(const std::string& point_template, std::size_t index, con
         {"gap", gap},
         {"half_width", number(point.half_width)},
         {"step", number(2.0 * point.half_width)},
-        {"pushout_step", number(point.guess.empty() ? point.half_width : 0.2 * point.half_width)},
+        {"pushout_step",
+         number(point.guess.empty() && !point.prior ? point.half_width : 0.2 * point.half_width)},
         {"resolution", number(resolution)},
         {"secant_margin", number(0.2 * resolution)},
         {"widening_limit", std::to_string(widening_limit)},
+        {"lowest_offset", number(layout.pulse ? lowest_width : -layout.reference_offset - 1e-6)},
     };
     return render(point_template, fields, "constraint_point.sp");
 }
@@ -269,12 +323,24 @@ Judge make_judge(const ConstraintDescription& constraint, const ConstraintState&
     judge.outcome = state.outcome;
     judge.vdd = setting.vdd;
     judge.old_level = state.start.at(constraint.output);
-    judge.time_step = grid_step(setting.time_step);
+    judge.time_step = grid_step(setting.search_step);
     if (state.outcome != "stand") {
-        judge.trigger_pin = state.delay_from;
-        judge.trigger_rises = state.delay_from == constraint.pin ? state.data_rises() : constraint.related_rises();
+        judge.trigger_pin = constraint.pulse_width() ? constraint.pin : state.delay_from;
+        if (constraint.pulse_width())
+            judge.trigger_rises = (state.delay_from == "opening") == state.data_rises();
+        else
+            judge.trigger_rises =
+                state.delay_from == constraint.pin ? state.data_rises() : constraint.related_rises(state);
     }
     return judge;
+}
+
+std::size_t trigger_edge(const ConstraintDescription& constraint, const ConstraintState& state,
+                         const ProbeLayout& layout)
+{
+    if (constraint.pulse_width())
+        return state.delay_from == "opening" ? layout.probed_edge : layout.related_edge;
+    return state.delay_from == constraint.pin ? layout.probed_edge : layout.related_edge;
 }
 
 std::string render_deck(const CellDescription& cell, const ConstraintDescription& constraint, const Corner& corner,
@@ -329,7 +395,7 @@ SearchDeck make_search_deck(const CellDescription& cell, const ConstraintDescrip
                 throw SearchError(fmt::format("{} {}: point {} guesses from point {}, which comes later", cell.name,
                                               deck.where, index, earlier));
         auto layout = make_layout(cell, constraint, state, corner, point.related, point.constrained);
-        judge.trigger_edge = state.delay_from == constraint.pin ? layout.probed_edge : layout.related_edge;
+        judge.trigger_edge = trigger_edge(constraint, state, layout);
         body += point_text(point_template, index, point, layout, judge);
         deck.layouts.push_back(std::move(layout));
     }
@@ -356,7 +422,7 @@ std::string single_probe_deck(const CellDescription& cell, const ConstraintDescr
 {
     auto judge = make_judge(constraint, state, setting);
     const auto layout = make_layout(cell, constraint, state, corner, related, constrained);
-    judge.trigger_edge = state.delay_from == constraint.pin ? layout.probed_edge : layout.related_edge;
+    judge.trigger_edge = trigger_edge(constraint, state, layout);
     const auto body = fmt::format("let s_k = 0\nlet s_ph = 1\nlet s_off = {}\nlet s_pl = {}\nlet s_ref = {}\n",
                                   number(offset), number(placement), number(reference)) +
                       probe_text(layout, judge, false) + probe_echo(0);

@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
+#include <optional>
 #include <stdexcept>
 #include <string>
 #include <utility>
@@ -30,16 +31,21 @@ constexpr double pushout_ratio = 1.10;       // edge delay over its reference
 
 constexpr double resolution = 0.5e-12;       // s, both criteria
 constexpr double first_half_width = 50e-12;  // s, the warm-started bracket
+constexpr double centre_half_width = 10e-12; // s, around a grid cell's bilinear value
+constexpr double refine_half_width = 10e-12; // s, around an earlier grid's value
 constexpr int widening_limit = 6;            // doublings of a bracket side
+constexpr double lowest_width = 1e-12;       // s, the narrowest pulse probed
 
-// A searched point. The bracket opens around a guess: zero, or a weighted sum
-// of earlier points' results (the nearest neighbour, or the bilinear value of
-// a grid cell's corners).
+// A searched point. The bracket opens around a guess: zero, a weighted sum
+// of earlier points' results in the same deck (the nearest neighbour, or the
+// bilinear value of a grid cell's corners), or values known before the deck
+// (an earlier round's grid).
 struct SearchPoint {
     double related = 0.0;                    // ns
     double constrained = 0.0;                // ns
     std::vector<std::pair<std::size_t, double>> guess;
     double half_width = first_half_width;    // s
+    std::optional<std::pair<double, double>> prior;   // pass-fail and pushout, s
 };
 
 struct SearchDeck {

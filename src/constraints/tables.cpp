@@ -3,8 +3,10 @@
 // ---------------------------------------------------------------------------
 #include "constraints/tables.h"
 
+#include <algorithm>
 #include <cmath>
 #include <map>
+#include <set>
 #include <tuple>
 
 #include <fmt/format.h>
@@ -22,21 +24,6 @@ const LuTemplate& find_template(const Corner& corner, const std::string& name)
         if (item.name == name)
             return item;
     throw SearchError(fmt::format("the corner file has no template {}", name));
-}
-
-// Bilinear weights of a point inside grid cell (i, j), by snake index
-std::vector<std::pair<std::size_t, double>> weights(const std::vector<std::vector<std::size_t>>& order,
-                                                    std::size_t i, std::size_t j, double u, double v)
-{
-    return {{order[i][j], (1 - u) * (1 - v)},
-            {order[i + 1][j], u * (1 - v)},
-            {order[i][j + 1], (1 - u) * v},
-            {order[i + 1][j + 1], u * v}};
-}
-
-Table grid_table(const ConstraintTable& table, bool pushout_column)
-{
-    return {table.related_index, table.constrained_index, table.values(pushout_column)};
 }
 
 }  // namespace
@@ -85,177 +72,313 @@ std::vector<std::vector<double>> ConstraintTable::values(bool pushout_column) co
 // ---------------------------------------------------------------------------
 // plans
 // ---------------------------------------------------------------------------
-std::vector<TablePlan> plan_tables(const CellDescription& cell, const Corner& corner,
-                                   const SimulationSetting& setting, const std::vector<std::string>& ports)
+std::vector<TableWork> plan_tables(const CellDescription& cell, const Corner& corner)
 {
     auto kit_cell = corner.cells.find(cell.name);
     if (kit_cell == corner.cells.end())
         throw SearchError(fmt::format("the corner file has no cell {}", cell.name));
 
-    std::vector<TablePlan> plans;
+    std::vector<TableWork> plans;
     for (const auto& constraint : cell.constraints) {
         const auto& kit_arc = find_kit_arc(kit_cell->second, constraint.pin, constraint.related_pin,
                                            constraint.timing_type, "");
         for (const std::string name : {"rise_constraint", "fall_constraint"}) {
-            TablePlan plan;
-            auto& table = plan.table;
+            TableWork work;
+            work.constraint = &constraint;
+            for (const auto& state : constraint.states)
+                if (state.table == name)
+                    work.states.push_back(&state);
+            if (work.states.empty()) {
+                if (constraint.pulse_width())
+                    continue;
+                throw SearchError(fmt::format("{} {}: no state searches {}", cell.name, constraint.name, name));
+            }
+            work.found.resize(work.states.size());
+            auto& table = work.table;
             table.constraint = constraint.name;
             table.pin = constraint.pin;
             table.related_pin = constraint.related_pin;
             table.timing_type = constraint.timing_type;
             table.table = name;
+            table.time_unit = seconds_per_time_unit(corner);
+            for (const auto* state : work.states)
+                table.states.push_back({state->name, 0, 0, 0.0, true});
 
-            // the kit's index lines, in the order that its template gives
+            // the kit's index lines, in the order that its template gives; a
+            // pulse width's one line indexes the pin's own slew and serves both pulses
             auto index = kit_arc.tables.find(name);
+            if (index == kit_arc.tables.end() && constraint.pulse_width() && kit_arc.tables.size() == 1)
+                index = kit_arc.tables.begin();
             if (index == kit_arc.tables.end())
                 throw SearchError(fmt::format("{} {}: the kit arc has no {}", cell.name, constraint.name, name));
             table.variables = find_template(corner, index->second.template_name).variables;
-            if (table.variables == std::vector<std::string>{"related_pin_transition", "constrained_pin_transition"}) {
-                table.related_index = index->second.index_1;
-                table.constrained_index = index->second.index_2;
+            if (constraint.pulse_width()) {
+                if (table.variables != std::vector<std::string>{"related_pin_transition"} ||
+                    !index->second.index_2.empty())
+                    throw SearchError(fmt::format("{} {} {}: template {} does not index the pin's own "
+                                                  "transition alone",
+                                                  cell.name, constraint.name, name, index->second.template_name));
+                table.kit_related_index = index->second.index_1;
+            } else if (table.variables ==
+                       std::vector<std::string>{"related_pin_transition", "constrained_pin_transition"}) {
+                table.kit_related_index = index->second.index_1;
+                table.kit_constrained_index = index->second.index_2;
             } else if (table.variables ==
                        std::vector<std::string>{"constrained_pin_transition", "related_pin_transition"}) {
-                table.related_index = index->second.index_2;
-                table.constrained_index = index->second.index_1;
+                table.kit_related_index = index->second.index_2;
+                table.kit_constrained_index = index->second.index_1;
             } else {
                 throw SearchError(fmt::format("{} {} {}: template {} does not index related and constrained "
                                               "transitions",
                                               cell.name, constraint.name, name, index->second.template_name));
             }
-            const auto rows = table.related_index.size();
-            const auto columns = table.constrained_index.size();
-            if (rows < 2 || columns < 2)
+            if (table.kit_related_index.size() < 2 ||
+                (!constraint.pulse_width() && table.kit_constrained_index.size() < 2))
                 throw SearchError(fmt::format("{} {} {}: the kit grid needs two points on each axis", cell.name,
                                               constraint.name, name));
-
-            // the grid in a snake, so that each point follows a neighbour
-            std::vector<std::vector<std::size_t>> order(rows, std::vector<std::size_t>(columns));
-            for (std::size_t i = 0; i < rows; ++i) {
-                for (std::size_t step = 0; step < columns; ++step) {
-                    const auto j = i % 2 ? columns - 1 - step : step;
-                    order[i][j] = plan.points.size();
-                    SearchPoint point{table.related_index[i], table.constrained_index[j], {}, first_half_width};
-                    if (!plan.points.empty())
-                        point.guess = {{plan.points.size() - 1, 1.0}};
-                    plan.points.push_back(point);
-                }
-            }
-
-            // check points, opened around their bilinear guess at the class bound
-            auto check = [&](std::size_t i, std::size_t j, double u, double v) {
-                const double related =
-                    table.related_index[i] + u * (table.related_index[i + 1] - table.related_index[i]);
-                const double constrained =
-                    table.constrained_index[j] + v * (table.constrained_index[j + 1] - table.constrained_index[j]);
-                plan.points.push_back({related, constrained, weights(order, i, j, u, v), check_bound + resolution});
-                CheckPoint point;
-                point.related = related;
-                point.constrained = constrained;
-                table.checks.push_back(point);
-            };
-            for (std::size_t i = 0; i + 1 < rows; ++i)
-                for (std::size_t j = 0; j + 1 < columns; ++j)
-                    check(i, j, 0.5, 0.5);
-            check(rows - 2, columns - 2, 0.3, 0.7);
-
-            for (const auto& state : constraint.states) {
-                if (state.table != name)
-                    continue;
-                plan.states.push_back(&state);
-                plan.decks.push_back(make_search_deck(cell, constraint, state, corner, setting, ports, plan.points));
-            }
-            table.time_unit = seconds_per_time_unit(corner);
-            plans.push_back(std::move(plan));
+            work.refiner = std::make_unique<TableRefiner>(table.kit_related_index, table.kit_constrained_index,
+                                                          refine_bound / table.time_unit);
+            plans.push_back(std::move(work));
         }
     }
     return plans;
 }
 
-// ---------------------------------------------------------------------------
-// results
-// ---------------------------------------------------------------------------
-void finish_table(TablePlan& plan, const std::vector<JobResult>& results)
+namespace {
+
+// One state's values on a grid searched whole, in s
+std::vector<std::vector<double>> state_grid(const TableWork& work, std::size_t state, bool pushout)
 {
-    auto& table = plan.table;
-    if (results.size() != plan.decks.size())
+    std::vector<std::vector<double>> values;
+    for (double x : work.known_related) {
+        values.emplace_back();
+        auto add = [&](double y) {
+            const auto& result = work.found[state].at({x, y});
+            values.back().push_back(pushout ? result.pushout : result.pass_fail);
+        };
+        if (work.known_constrained.empty())
+            add(0.0);
+        for (double y : work.known_constrained)
+            add(y);
+    }
+    return values;
+}
+
+// The kit grid in a snake, then the centres from their corners, in one deck
+std::vector<SearchPoint> first_points(const TableWork& work,
+                                      const std::vector<std::pair<TablePoint, PointRole>>& needed,
+                                      std::vector<std::pair<TablePoint, PointRole>>& order)
+{
+    const auto& related = work.table.kit_related_index;
+    const auto& constrained = work.table.kit_constrained_index;
+    const bool one_axis = constrained.empty();
+    const auto rows = related.size();
+    const auto columns = one_axis ? 1 : constrained.size();
+    auto column_value = [&](std::size_t j) { return one_axis ? 0.0 : constrained[j]; };
+
+    std::vector<SearchPoint> points;
+    std::vector<std::vector<std::size_t>> at(rows, std::vector<std::size_t>(columns));
+    for (std::size_t i = 0; i < rows; ++i) {
+        for (std::size_t step = 0; step < columns; ++step) {
+            const auto j = i % 2 ? columns - 1 - step : step;
+            at[i][j] = points.size();
+            SearchPoint point{related[i], one_axis ? related[i] : constrained[j], {}, first_half_width, {}};
+            if (!points.empty())
+                point.guess = {{points.size() - 1, 1.0}};
+            points.push_back(point);
+            order.emplace_back(TablePoint{related[i], column_value(j)}, PointRole::grid);
+        }
+    }
+    for (std::size_t i = 0; i + 1 < rows; ++i) {
+        const double x = 0.5 * (related[i] + related[i + 1]);
+        if (one_axis) {
+            points.push_back({x, x, {{at[i][0], 0.5}, {at[i + 1][0], 0.5}}, centre_half_width, {}});
+            order.emplace_back(TablePoint{x, 0.0}, PointRole::centre);
+            continue;
+        }
+        for (std::size_t j = 0; j + 1 < columns; ++j) {
+            const double y = 0.5 * (constrained[j] + constrained[j + 1]);
+            points.push_back({x,
+                              y,
+                              {{at[i][j], 0.25}, {at[i + 1][j], 0.25}, {at[i][j + 1], 0.25}, {at[i + 1][j + 1], 0.25}},
+                              centre_half_width,
+                              {}});
+            order.emplace_back(TablePoint{x, y}, PointRole::centre);
+        }
+    }
+    if (order.size() != needed.size())
+        throw SearchError(fmt::format("{} {}: the first round lists {} points, the refiner {}", work.table.constraint,
+                                      work.table.table, order.size(), needed.size()));
+    return points;
+}
+
+}  // namespace
+
+std::vector<SearchDeck>& next_decks(TableWork& work, const CellDescription& cell, const Corner& corner,
+                                    const SimulationSetting& setting, const std::vector<std::string>& ports)
+{
+    work.decks.clear();
+    work.deck_points.clear();
+    const auto needed = work.refiner->needed();
+    if (needed.empty())
+        return work.decks;
+
+    const bool first = work.known_related.empty();
+    std::vector<std::pair<TablePoint, PointRole>> order;
+    std::vector<SearchPoint> shared;
+    if (first)
+        shared = first_points(work, needed, order);
+    else
+        order = needed;
+    work.deck_points = order;
+
+    for (std::size_t state = 0; state < work.states.size(); ++state) {
+        auto points = shared;
+        if (!first) {
+            // each state from its own last whole grid
+            const auto pass_fail = state_grid(work, state, false);
+            const auto pushout = state_grid(work, state, true);
+            for (const auto& [point, role] : order) {
+                (void)role;
+                const double y = work.refiner->one_axis() ? point.first : point.second;
+                SearchPoint item{point.first, y, {}, refine_half_width, {}};
+                item.prior = std::pair<double, double>{
+                    interpolate(work.known_related, work.known_constrained, pass_fail, point.first, point.second),
+                    interpolate(work.known_related, work.known_constrained, pushout, point.first, point.second)};
+                points.push_back(item);
+            }
+        }
+        work.decks.push_back(
+            make_search_deck(cell, *work.constraint, *work.states[state], corner, setting, ports, points));
+        work.decks.back().job.arc = fmt::format("{} round {}", work.decks.back().job.arc, work.refiner->rounds());
+    }
+    return work.decks;
+}
+
+void take_round(TableWork& work, const std::vector<JobResult>& results)
+{
+    auto& table = work.table;
+    if (results.size() != work.decks.size())
         throw SearchError(fmt::format("{} {}: {} searches run for {} states", table.constraint, table.table,
-                                      results.size(), plan.decks.size()));
-    table.states.clear();
-    for (std::size_t k = 0; k < plan.decks.size(); ++k) {
-        StateRun run;
-        run.state = plan.states[k]->name;
-        run.points = read_search_log(plan.decks[k], results[k].log);
-        for (const auto& point : run.points)
+                                      results.size(), work.decks.size()));
+
+    // every state's points
+    std::vector<std::vector<PointResult>> per_state;
+    for (std::size_t k = 0; k < work.decks.size(); ++k) {
+        per_state.push_back(read_search_log(work.decks[k], results[k].log));
+        auto& run = table.states[k];
+        for (const auto& point : per_state.back())
             run.transients += point.probes.size();
-        run.cpu_seconds = results[k].cpu_seconds;
-        run.cached = results[k].cached;
-        table.states.push_back(std::move(run));
+        run.decks += 1;
+        run.cpu_seconds += results[k].cpu_seconds;
+        run.cached = run.cached && results[k].cached;
     }
 
     // largest over states, in the library's time unit
     const double unit = table.time_unit;
-    auto probes_at = [&](std::size_t point) {
-        std::size_t count = 0;
-        for (const auto& run : table.states)
-            count += run.points.at(point).probes.size();
-        return count;
-    };
-    auto at = [&](std::size_t point, bool pushout_column) {
-        std::vector<std::pair<std::string, double>> values;
-        for (const auto& run : table.states) {
-            const auto& result = run.points.at(point);
-            values.emplace_back(run.state, (pushout_column ? result.pushout : result.pass_fail) / unit);
+    for (std::size_t index = 0; index < work.deck_points.size(); ++index) {
+        const auto& [point, role] = work.deck_points[index];
+        SearchedPoint searched;
+        searched.related = point.first;
+        searched.constrained = point.second;
+        searched.round = work.refiner->rounds();
+        searched.role = role;
+        std::vector<std::pair<std::string, double>> pass_fail;
+        std::vector<std::pair<std::string, double>> pushout;
+        for (std::size_t state = 0; state < per_state.size(); ++state) {
+            const auto& result = per_state[state].at(index);
+            work.found[state][point] = result;
+            pass_fail.emplace_back(work.states[state]->name, result.pass_fail / unit);
+            pushout.emplace_back(work.states[state]->name, result.pushout / unit);
+            searched.transients += result.probes.size();
         }
-        return largest_over_states(values);
-    };
-
-    const auto rows = table.related_index.size();
-    const auto columns = table.constrained_index.size();
-    table.pass_fail.assign(rows, std::vector<Largest>(columns));
-    table.pushout.assign(rows, std::vector<Largest>(columns));
-    table.transients_at.assign(rows, std::vector<std::size_t>(columns));
-    std::size_t index = 0;
-    for (; index < rows * columns; ++index) {
-        const auto& point = plan.points[index];
-        std::size_t i = 0, j = 0;
-        while (table.related_index[i] != point.related)
-            ++i;
-        while (table.constrained_index[j] != point.constrained)
-            ++j;
-        table.pass_fail[i][j] = at(index, false);
-        table.pushout[i][j] = at(index, true);
-        table.transients_at[i][j] = probes_at(index);
+        searched.pass_fail = largest_over_states(pass_fail);
+        searched.pushout = largest_over_states(pushout);
+        table.points.push_back(searched);
+        work.refiner->supply(point, {searched.pass_fail.value, searched.pushout.value});
     }
 
-    // the check points against the grid
-    const auto pass_fail_grid = grid_table(table, false);
-    const auto pushout_grid = grid_table(table, true);
-    table.worst_miss = 0.0;
-    table.worst_where.clear();
-    for (auto& check : table.checks) {
-        check.pass_fail = at(index, false);
-        check.pushout = at(index, true);
-        check.transients = probes_at(index);
-        ++index;
-        check.interpolated_pass_fail = bilinear(pass_fail_grid, check.related, check.constrained);
-        check.interpolated_pushout = bilinear(pushout_grid, check.related, check.constrained);
-        for (const auto& [column, searched, interpolated] :
-             {std::tuple<const char*, double, double>{"pass-fail", check.pass_fail.value, check.interpolated_pass_fail},
-              {"pushout", check.pushout.value, check.interpolated_pushout}}) {
-            const double miss = (searched - interpolated) * unit * 1e12;
-            if (std::fabs(miss) > std::fabs(table.worst_miss)) {
-                table.worst_miss = miss;
-                table.worst_where = fmt::format("{} at related {:.4g} ns, constrained {:.4g} ns: searched {:.1f} ps, "
-                                                "bilinear {:.1f} ps",
-                                                column, check.related, check.constrained, searched * unit * 1e12,
-                                                interpolated * unit * 1e12);
-            }
-        }
+    // a grid round leaves the whole grid known to guess the next round from
+    bool whole = true;
+    for (double x : work.refiner->related()) {
+        if (work.refiner->one_axis())
+            whole = whole && work.refiner->known({x, 0.0});
+        for (double y : work.refiner->constrained())
+            whole = whole && work.refiner->known({x, y});
     }
-    table.written = std::fabs(table.worst_miss) * 1e-12 <= check_bound + rounding;
-    table.reason = table.written ? std::string()
-                                 : fmt::format("misses bilinear interpolation by {:.1f} ps ({}), beyond {} ps",
-                                               table.worst_miss, table.worst_where, check_bound * 1e12);
+    if (whole) {
+        work.known_related = work.refiner->related();
+        work.known_constrained = work.refiner->constrained();
+    }
+    work.decks.clear();
+    work.deck_points.clear();
+    work.refiner->advance();
+}
+
+void finish_table(TableWork& work)
+{
+    auto& table = work.table;
+    const auto& refiner = *work.refiner;
+    if (!refiner.done())
+        throw SearchError(fmt::format("{} {}: refinement has not ended", table.constraint, table.table));
+
+    auto searched_at = [&](const TablePoint& point) -> const SearchedPoint& {
+        for (const auto& item : table.points)
+            if (item.related == point.first && item.constrained == point.second)
+                return item;
+        throw SearchError(fmt::format("{} {}: no search at {} ns, {} ns", table.constraint, table.table,
+                                      point.first, point.second));
+    };
+
+    table.related_index = refiner.related();
+    table.constrained_index = refiner.constrained();
+    table.rounds = refiner.rounds();
+    table.pass_fail.clear();
+    table.pushout.clear();
+    table.transients_at.clear();
+    for (double x : table.related_index) {
+        table.pass_fail.emplace_back();
+        table.pushout.emplace_back();
+        table.transients_at.emplace_back();
+        auto add = [&](double y) {
+            const auto& item = searched_at({x, y});
+            table.pass_fail.back().push_back(item.pass_fail);
+            table.pushout.back().push_back(item.pushout);
+            table.transients_at.back().push_back(item.transients);
+        };
+        if (table.one_axis())
+            add(0.0);
+        for (double y : table.constrained_index)
+            add(y);
+    }
+
+    table.checks.clear();
+    for (const auto& centre : refiner.centres()) {
+        const auto& item = searched_at(centre.point);
+        CheckPoint check;
+        check.related = centre.point.first;
+        check.constrained = centre.point.second;
+        check.pass_fail = item.pass_fail;
+        check.pushout = item.pushout;
+        check.interpolated_pass_fail = centre.interpolated.pass_fail;
+        check.interpolated_pushout = centre.interpolated.pushout;
+        check.transients = item.transients;
+        table.checks.push_back(check);
+    }
+
+    table.worst_miss = refiner.worst_error() * table.time_unit * 1e12;
+    table.worst_where = refiner.worst_where();
+    table.refined = refiner.passed();
+    table.written = std::fabs(table.worst_miss) * 1e-12 <= write_bound + rounding;
+    table.reason.clear();
+    if (!table.written)
+        table.reason = fmt::format("a centre lies {:.1f} ps from the interpolated value ({}), beyond {} ps, on a "
+                                   "{} grid, where refinement ended because {}",
+                                   std::fabs(table.worst_miss), table.worst_where, write_bound * 1e12,
+                                   table.one_axis() ? fmt::format("{}-point", table.related_index.size())
+                                                    : fmt::format("{} by {}", table.related_index.size(),
+                                                                  table.constrained_index.size()),
+                                   refiner.stop_reason());
 }
 
 void check_setup_hold_sums(const std::string& cell, const std::vector<ConstraintTable>& tables)
@@ -270,19 +393,10 @@ void check_setup_hold_sums(const std::string& cell, const std::vector<Constraint
                 edge(hold.timing_type) != edge(setup.timing_type))
                 continue;
 
-            // every point that both tables searched
+            // every point that both tables searched, in any round
             std::vector<std::tuple<double, double, Largest, Largest, Largest, Largest>> pairs;
-            for (std::size_t i = 0; i < setup.related_index.size(); ++i)
-                for (std::size_t j = 0; j < setup.constrained_index.size(); ++j)
-                    for (std::size_t a = 0; a < hold.related_index.size(); ++a)
-                        for (std::size_t b = 0; b < hold.constrained_index.size(); ++b)
-                            if (hold.related_index[a] == setup.related_index[i] &&
-                                hold.constrained_index[b] == setup.constrained_index[j])
-                                pairs.emplace_back(setup.related_index[i], setup.constrained_index[j],
-                                                   setup.pass_fail[i][j], hold.pass_fail[a][b], setup.pushout[i][j],
-                                                   hold.pushout[a][b]);
-            for (const auto& one : setup.checks)
-                for (const auto& other : hold.checks)
+            for (const auto& one : setup.points)
+                for (const auto& other : hold.points)
                     if (one.related == other.related && one.constrained == other.constrained)
                         pairs.emplace_back(one.related, one.constrained, one.pass_fail, other.pass_fail, one.pushout,
                                            other.pushout);
@@ -310,27 +424,52 @@ void check_setup_hold_sums(const std::string& cell, const std::vector<Constraint
 // ---------------------------------------------------------------------------
 nlohmann::json to_json(const ConstraintTable& table)
 {
+    // a one-axis table keeps one value a point
+    auto column = [&](bool pushout_column) {
+        const auto values = table.values(pushout_column);
+        if (!table.one_axis())
+            return nlohmann::json(values);
+        nlohmann::json flat = nlohmann::json::array();
+        for (const auto& row : values)
+            flat.push_back(row.at(0));
+        return flat;
+    };
+    auto states = [&](const std::vector<std::vector<Largest>>& grid) {
+        nlohmann::json result = nlohmann::json::array();
+        for (const auto& row : grid) {
+            if (table.one_axis()) {
+                result.push_back(row.at(0).state);
+                continue;
+            }
+            result.push_back(nlohmann::json::array());
+            for (const auto& item : row)
+                result.back().push_back(item.state);
+        }
+        return result;
+    };
+    auto role_name = [](PointRole role) {
+        return role == PointRole::grid ? "grid" : role == PointRole::centre ? "centre" : "edge";
+    };
+
     nlohmann::json json;
     json["table"] = table.table;
     json["written"] = table.written;
     json["reason"] = table.reason;
     json["variables"] = table.variables;
+    json["kit_related_index"] = table.kit_related_index;
+    json["kit_constrained_index"] = table.kit_constrained_index;
     json["related_index"] = table.related_index;
     json["constrained_index"] = table.constrained_index;
-    json["pass_fail"] = table.values(false);
-    json["pushout"] = table.values(true);
-    for (const auto& [key, grid] : {std::pair<const char*, const std::vector<std::vector<Largest>>*>{
-                                        "pass_fail_state", &table.pass_fail},
-                                    {"pushout_state", &table.pushout}}) {
-        json[key] = nlohmann::json::array();
-        for (const auto& row : *grid) {
-            json[key].push_back(nlohmann::json::array());
-            for (const auto& item : row)
-                json[key].back().push_back(item.state);
-        }
-    }
+    json["pass_fail"] = column(false);
+    json["pushout"] = column(true);
+    json["pass_fail_state"] = states(table.pass_fail);
+    json["pushout_state"] = states(table.pushout);
+    json["rounds"] = table.rounds;
     json["worst_miss_ps"] = table.worst_miss;
+    json["refined"] = table.refined;
     json["worst_where"] = table.worst_where;
+    json["transients"] = table.transients();
+    json["cpu_seconds"] = table.cpu_seconds();
     json["checks"] = nlohmann::json::array();
     for (const auto& check : table.checks)
         json["checks"].push_back({{"related", check.related},
@@ -339,23 +478,269 @@ nlohmann::json to_json(const ConstraintTable& table)
                                   {"pass_fail_state", check.pass_fail.state},
                                   {"pushout", check.pushout.value},
                                   {"pushout_state", check.pushout.state},
-                                  {"bilinear_pass_fail", check.interpolated_pass_fail},
-                                  {"bilinear_pushout", check.interpolated_pushout}});
+                                  {"interpolated_pass_fail", check.interpolated_pass_fail},
+                                  {"interpolated_pushout", check.interpolated_pushout}});
+    json["points"] = nlohmann::json::array();
+    for (const auto& point : table.points)
+        json["points"].push_back({{"related", point.related},
+                                  {"constrained", point.constrained},
+                                  {"round", point.round},
+                                  {"role", role_name(point.role)},
+                                  {"pass_fail", point.pass_fail.value},
+                                  {"pass_fail_state", point.pass_fail.state},
+                                  {"pushout", point.pushout.value},
+                                  {"pushout_state", point.pushout.state},
+                                  {"transients", point.transients}});
     json["states"] = nlohmann::json::array();
-    for (const auto& run : table.states) {
-        nlohmann::json state = {{"name", run.state},
-                                {"transients", run.transients},
-                                {"cpu_seconds", run.cpu_seconds},
-                                {"cached", run.cached}};
-        state["points"] = nlohmann::json::array();
-        for (const auto& point : run.points)
-            state["points"].push_back({{"pass_fail", point.pass_fail / table.time_unit},
-                                       {"pushout", point.pushout / table.time_unit},
-                                       {"reference", point.reference / table.time_unit},
-                                       {"probes", point.probes.size()}});
-        json["states"].push_back(state);
+    for (const auto& run : table.states)
+        json["states"].push_back({{"name", run.state},
+                                  {"transients", run.transients},
+                                  {"decks", run.decks},
+                                  {"cpu_seconds", run.cpu_seconds},
+                                  {"cached", run.cached}});
+    return json;
+}
+
+// ---------------------------------------------------------------------------
+// committed tables
+// ---------------------------------------------------------------------------
+namespace {
+
+nlohmann::json grid_json(const std::vector<std::vector<Largest>>& grid, bool one_axis, bool states)
+{
+    nlohmann::json result = nlohmann::json::array();
+    for (const auto& row : grid) {
+        if (one_axis) {
+            result.push_back(states ? nlohmann::json(row.at(0).state) : nlohmann::json(row.at(0).value));
+            continue;
+        }
+        result.push_back(nlohmann::json::array());
+        for (const auto& item : row)
+            result.back().push_back(states ? nlohmann::json(item.state) : nlohmann::json(item.value));
+    }
+    return result;
+}
+
+const nlohmann::json& need(const nlohmann::json& object, const std::string& key, const std::string& where)
+{
+    if (!object.is_object() || !object.contains(key))
+        throw SearchError(fmt::format("{}: '{}' is missing", where, key));
+    return object.at(key);
+}
+
+std::vector<double> numbers(const nlohmann::json& value, const std::string& where)
+{
+    if (!value.is_array())
+        throw SearchError(fmt::format("{}: not a list of numbers", where));
+    std::vector<double> result;
+    for (const auto& item : value) {
+        if (!item.is_number() || !std::isfinite(item.get<double>()))
+            throw SearchError(fmt::format("{}: not a list of numbers", where));
+        result.push_back(item.get<double>());
+    }
+    return result;
+}
+
+std::vector<std::vector<Largest>> grid_of(const nlohmann::json& values, const nlohmann::json& states,
+                                          std::size_t rows, std::size_t columns, const std::string& where)
+{
+    const bool one_axis = columns == 0;
+    if (!values.is_array() || !states.is_array() || values.size() != rows || states.size() != rows)
+        throw SearchError(fmt::format("{}: the grid does not have {} rows", where, rows));
+    std::vector<std::vector<Largest>> grid;
+    for (std::size_t i = 0; i < rows; ++i) {
+        grid.emplace_back();
+        const auto row = one_axis ? nlohmann::json::array({values[i]}) : values[i];
+        const auto names = one_axis ? nlohmann::json::array({states[i]}) : states[i];
+        if (!row.is_array() || !names.is_array() || row.size() != (one_axis ? 1 : columns) ||
+            names.size() != row.size())
+            throw SearchError(fmt::format("{}: row {} does not have {} values", where, i, columns));
+        for (std::size_t j = 0; j < row.size(); ++j) {
+            if (!row[j].is_number() || !std::isfinite(row[j].get<double>()) || !names[j].is_string())
+                throw SearchError(fmt::format("{}: row {} holds a value that is not a number and a state", where, i));
+            grid.back().push_back({row[j].get<double>(), names[j].get<std::string>()});
+        }
+    }
+    return grid;
+}
+
+}  // namespace
+
+nlohmann::json committed_json(const CellDescription& cell, const std::vector<ConstraintTable>& tables,
+                              const std::string& command, const std::string& commit)
+{
+    nlohmann::json json;
+    json["generated"] = fmt::format("by `{}` at commit {}; edit the cell description, not this file", command, commit);
+    json["cell"] = cell.name;
+    json["groups"] = nlohmann::json::array();
+    for (const auto& constraint : cell.constraints) {
+        nlohmann::json group = {{"name", constraint.name},
+                                {"pin", constraint.pin},
+                                {"related_pin", constraint.related_pin},
+                                {"timing_type", constraint.timing_type},
+                                {"tables", nlohmann::json::array()}};
+        for (const auto& table : tables) {
+            if (table.constraint != constraint.name)
+                continue;
+            group["tables"].push_back({{"table", table.table},
+                                       {"written", table.written},
+                                       {"reason", table.reason},
+                                       {"variables", table.variables},
+                                       {"kit_related_index", table.kit_related_index},
+                                       {"kit_constrained_index", table.kit_constrained_index},
+                                       {"related_index", table.related_index},
+                                       {"constrained_index", table.constrained_index},
+                                       {"pass_fail", grid_json(table.pass_fail, table.one_axis(), false)},
+                                       {"pushout", grid_json(table.pushout, table.one_axis(), false)},
+                                       {"pass_fail_state", grid_json(table.pass_fail, table.one_axis(), true)},
+                                       {"pushout_state", grid_json(table.pushout, table.one_axis(), true)},
+                                       {"rounds", table.rounds},
+                                       {"worst_miss_ps", table.worst_miss},
+                                       {"refined", table.refined},
+                                       {"worst_where", table.worst_where}});
+        }
+        json["groups"].push_back(group);
     }
     return json;
+}
+
+std::vector<ConstraintTable> read_committed(const CellDescription& cell, const Corner& corner,
+                                            const nlohmann::json& committed, const std::string& where)
+{
+    if (need(committed, "cell", where) != cell.name)
+        throw SearchError(fmt::format("{}: the file holds {}, not {}", where, committed.at("cell").dump(), cell.name));
+    const auto& groups = need(committed, "groups", where);
+    if (!groups.is_array())
+        throw SearchError(fmt::format("{}: 'groups' is not a list", where));
+
+    std::vector<ConstraintTable> tables;
+    for (const auto& constraint : cell.constraints) {
+        const nlohmann::json* found = nullptr;
+        for (const auto& group : groups)
+            if (group.is_object() && group.value("name", "") == constraint.name)
+                found = &group;
+        if (!found)
+            throw SearchError(fmt::format("{}: no committed group {}", where, constraint.name));
+        const auto group_where = fmt::format("{} {}", where, constraint.name);
+        for (const auto* key : {"pin", "related_pin", "timing_type"})
+            if (need(*found, key, group_where) !=
+                (std::string(key) == "pin" ? constraint.pin
+                                           : std::string(key) == "related_pin" ? constraint.related_pin
+                                                                               : constraint.timing_type))
+                throw SearchError(fmt::format("{}: '{}' differs from the description", group_where, key));
+
+        std::set<std::string> names;
+        for (const auto& state : constraint.states)
+            names.insert(state.table);
+        for (const auto& name : names) {
+            const nlohmann::json* entry = nullptr;
+            for (const auto& item : need(*found, "tables", group_where))
+                if (item.is_object() && item.value("table", "") == name)
+                    entry = &item;
+            const auto table_where = fmt::format("{} {}", group_where, name);
+            if (!entry)
+                throw SearchError(fmt::format("{}: the table is missing", table_where));
+
+            ConstraintTable table;
+            table.constraint = constraint.name;
+            table.pin = constraint.pin;
+            table.related_pin = constraint.related_pin;
+            table.timing_type = constraint.timing_type;
+            table.table = name;
+            table.time_unit = seconds_per_time_unit(corner);
+            const auto& written = need(*entry, "written", table_where);
+            if (!written.is_boolean())
+                throw SearchError(fmt::format("{}: 'written' is not true or false", table_where));
+            table.written = written.get<bool>();
+            table.reason = need(*entry, "reason", table_where).get<std::string>();
+            for (const auto& variable : need(*entry, "variables", table_where))
+                table.variables.push_back(variable.get<std::string>());
+            table.kit_related_index = numbers(need(*entry, "kit_related_index", table_where), table_where);
+            table.kit_constrained_index = numbers(need(*entry, "kit_constrained_index", table_where), table_where);
+            table.related_index = numbers(need(*entry, "related_index", table_where), table_where);
+            table.constrained_index = numbers(need(*entry, "constrained_index", table_where), table_where);
+            if (table.related_index.size() < 2 || table.constrained_index.size() == 1 ||
+                constraint.pulse_width() != table.constrained_index.empty())
+                throw SearchError(fmt::format("{}: the grid's indices do not fit a {} table", table_where,
+                                              constraint.timing_type));
+            const auto rows = table.related_index.size();
+            const auto columns = table.constrained_index.size();
+            table.pass_fail = grid_of(need(*entry, "pass_fail", table_where),
+                                      need(*entry, "pass_fail_state", table_where), rows, columns, table_where);
+            table.pushout = grid_of(need(*entry, "pushout", table_where), need(*entry, "pushout_state", table_where),
+                                    rows, columns, table_where);
+            table.rounds = need(*entry, "rounds", table_where).get<int>();
+            table.worst_miss = need(*entry, "worst_miss_ps", table_where).get<double>();
+            table.refined = need(*entry, "refined", table_where).get<bool>();
+            table.committed = true;
+            table.transients_at.assign(rows, std::vector<std::size_t>(columns ? columns : 1, 0));
+            table.worst_where = need(*entry, "worst_where", table_where).get<std::string>();
+            tables.push_back(std::move(table));
+        }
+    }
+    return tables;
+}
+
+Research parse_research(const std::string& text)
+{
+    std::vector<std::string> parts;
+    std::size_t start = 0;
+    while (true) {
+        const auto slash = text.find('/', start);
+        parts.push_back(text.substr(start, slash - start));
+        if (slash == std::string::npos)
+            break;
+        start = slash + 1;
+    }
+    auto index = [&](const std::string& part) {
+        if (part.empty() || part.size() > 2 || !std::all_of(part.begin(), part.end(), ::isdigit))
+            throw SearchError(fmt::format("research point '{}': '{}' is not a grid index", text, part));
+        return static_cast<std::size_t>(std::stoul(part));
+    };
+    if (parts.size() < 3 || parts.size() > 4 || parts[0].empty() ||
+        (parts[1] != "rise_constraint" && parts[1] != "fall_constraint"))
+        throw SearchError(fmt::format("research point '{}' is not CONSTRAINT/TABLE/I or CONSTRAINT/TABLE/I/J", text));
+    Research research{parts[0], parts[1], index(parts[2]), 0};
+    if (parts.size() == 4)
+        research.constrained = index(parts[3]);
+    return research;
+}
+
+TableWork research_work(const CellDescription& cell, const ConstraintTable& committed, const Research& research)
+{
+    TableWork work;
+    for (const auto& constraint : cell.constraints)
+        if (constraint.name == research.constraint)
+            work.constraint = &constraint;
+    if (!work.constraint)
+        throw SearchError(fmt::format("{}: research point of unknown constraint {}", cell.name, research.constraint));
+    for (const auto& state : work.constraint->states)
+        if (state.table == research.table)
+            work.states.push_back(&state);
+    if (research.related >= committed.related_index.size() ||
+        (committed.one_axis() ? research.constrained != 0 : research.constrained >= committed.constrained_index.size()))
+        throw SearchError(fmt::format("{} {} {}: research point {}/{} lies off the written grid", cell.name,
+                                      research.constraint, research.table, research.related, research.constrained));
+    work.table = committed;
+    work.found.resize(work.states.size());
+    const double related = committed.related_index[research.related];
+    const double constrained = committed.one_axis() ? 0.0 : committed.constrained_index[research.constrained];
+    work.deck_points = {{{related, constrained}, PointRole::grid}};
+    return work;
+}
+
+void apply_research(ConstraintTable& committed, const Research& research, const TableWork& work)
+{
+    const auto column = committed.one_axis() ? 0 : research.constrained;
+    std::vector<std::pair<std::string, double>> pass_fail;
+    std::vector<std::pair<std::string, double>> pushout;
+    for (std::size_t state = 0; state < work.states.size(); ++state) {
+        const auto& result = work.found.at(state).begin()->second;
+        pass_fail.emplace_back(work.states[state]->name, result.pass_fail / committed.time_unit);
+        pushout.emplace_back(work.states[state]->name, result.pushout / committed.time_unit);
+    }
+    committed.pass_fail.at(research.related).at(column) = largest_over_states(pass_fail);
+    committed.pushout.at(research.related).at(column) = largest_over_states(pushout);
 }
 
 }  // namespace nodelle::constraints

@@ -3,6 +3,8 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
+#include <map>
+#include <memory>
 #include <string>
 #include <utility>
 #include <vector>
@@ -10,6 +12,7 @@
 #include <nlohmann/json.hpp>
 
 #include "characterise/description.h"
+#include "constraints/refine.h"
 #include "constraints/search.h"
 #include "corner/corner.h"
 #include "spice/deck.h"
@@ -26,12 +29,11 @@ struct Largest {
 // The larger of several states' values; the first wins a tie
 Largest largest_over_states(const std::vector<std::pair<std::string, double>>& values);
 
-// Points between the grid points, where the table's bilinear value is held
-// against a search: every grid cell's centre, and the point at 30% of the
-// last related and 70% of the last constrained interval
+// A centre of the final grid, searched and held against the grid's
+// bilinear (one axis: linear) value
 struct CheckPoint {
     double related = 0.0;                    // ns
-    double constrained = 0.0;
+    double constrained = 0.0;                // ns, 0 on a one-axis table
     Largest pass_fail;
     Largest pushout;
     double interpolated_pass_fail = 0.0;     // ns
@@ -39,12 +41,23 @@ struct CheckPoint {
     std::size_t transients = 0;              // every state
 };
 
+// Every point searched in every round, largest over the states
+struct SearchedPoint {
+    double related = 0.0;                    // ns
+    double constrained = 0.0;
+    Largest pass_fail;
+    Largest pushout;
+    std::size_t transients = 0;              // every state
+    int round = 0;                           // the grid it was searched for
+    PointRole role = PointRole::grid;
+};
+
 struct StateRun {
     std::string state;
-    std::vector<PointResult> points;         // grid points, then check points
     std::size_t transients = 0;
+    std::size_t decks = 0;                   // model loads
     double cpu_seconds = 0.0;
-    bool cached = false;
+    bool cached = true;                      // every deck came from the cache
 };
 
 struct ConstraintTable {
@@ -54,48 +67,74 @@ struct ConstraintTable {
     std::string timing_type;
     std::string table;                       // rise_constraint, fall_constraint
     std::vector<std::string> variables;      // the kit template's, in index order
-    std::vector<double> related_index;       // ns
-    std::vector<double> constrained_index;
-    std::vector<std::vector<Largest>> pass_fail;   // [related][constrained]
+    std::vector<double> kit_related_index;   // ns, the grid the search started from
+    std::vector<double> kit_constrained_index;
+    std::vector<double> related_index;       // ns, the refined grid
+    std::vector<double> constrained_index;   // empty on a one-axis table (a pulse width)
+    std::vector<std::vector<Largest>> pass_fail;   // [related][constrained], one column on one axis
     std::vector<std::vector<Largest>> pushout;
     std::vector<std::vector<std::size_t>> transients_at;   // every state, per grid point
-    std::vector<CheckPoint> checks;
+    std::vector<CheckPoint> checks;          // centres of the refined grid
+    std::vector<SearchedPoint> points;
     std::vector<StateRun> states;
-    double worst_miss = 0.0;                 // ps, largest |searched - bilinear| at the check points
+    int rounds = 0;
+    double worst_miss = 0.0;                 // ps, the largest |searched - interpolated| at the centres
+    bool refined = false;                    // every centre within refine_bound
     std::string worst_where;
     bool written = false;
+    bool committed = false;                  // read from the committed results, not searched in this run
     std::string reason;                      // why a table is left out
     double time_unit = 1e-9;                 // seconds per library time unit
 
+    bool one_axis() const { return constrained_index.empty(); }
     std::size_t transients() const;
     double cpu_seconds() const;
     std::vector<std::vector<double>> values(bool pushout_column) const;
 };
 
-// bound between the bilinear value and a search at a check point: the 3 ps
-// class bound less the search resolution
-constexpr double check_bound = 2.5e-12;      // s
+// A refined table is written once every centre of its final grid lies within
+// the 3 ps class bound less the search resolution of its interpolated value,
+// which the recheck at +3 and -3 ps can then confirm. Refinement itself splits
+// at 1.5 ps (refine_bound).
+constexpr double write_bound = 2.5e-12;      // s
 
 // Values are decimals read back from the deck and the library unit, so a sum
 // or difference that is exactly at a bound can land an ulp past it; the
 // comparisons against the bounds allow this much.
 constexpr double rounding = 1e-18;           // s
 
-// The searched points of one table: the kit grid in a snake, each point
-// warm-started from the one before, then the check points
-struct TablePlan {
+// One table under refinement: its states, the refiner and what each state
+// found at each point. Each round searches the refiner's needed points in one
+// deck a state.
+struct TableWork {
     ConstraintTable table;
-    std::vector<SearchPoint> points;
+    const ConstraintDescription* constraint = nullptr;
     std::vector<const ConstraintState*> states;
+    std::unique_ptr<TableRefiner> refiner;
+    std::vector<std::map<TablePoint, PointResult>> found;    // per state, in s
+    std::vector<double> known_related;       // the last grid searched whole
+    std::vector<double> known_constrained;
+
+    // the round in flight
     std::vector<SearchDeck> decks;           // one a state
+    std::vector<std::pair<TablePoint, PointRole>> deck_points;
 };
 
-std::vector<TablePlan> plan_tables(const CellDescription& cell, const Corner& corner,
-                                   const SimulationSetting& setting, const std::vector<std::string>& ports);
+std::vector<TableWork> plan_tables(const CellDescription& cell, const Corner& corner);
 
-// Reads one plan's searches into its table: largest over states, the check
-// points against bilinear interpolation, and whether the table is written
-void finish_table(TablePlan& plan, const std::vector<JobResult>& results);
+// The decks of the table's next round, empty once it is done. The kit grid is
+// searched in a snake, each point warm-started from the one before and each
+// centre from its corners; later points start from the state's last whole
+// grid.
+std::vector<SearchDeck>& next_decks(TableWork& work, const CellDescription& cell, const Corner& corner,
+                                    const SimulationSetting& setting, const std::vector<std::string>& ports);
+
+// Reads one round's searches, gives the refiner the largest over states and
+// advances it
+void take_round(TableWork& work, const std::vector<JobResult>& results);
+
+// The refined table, its centres and whether it is written
+void finish_table(TableWork& work);
 
 // Setup and hold of one edge are one boundary seen from both sides, so at
 // every point that both searched their sum is at least minus the resolution
@@ -103,5 +142,35 @@ void finish_table(TablePlan& plan, const std::vector<JobResult>& results);
 void check_setup_hold_sums(const std::string& cell, const std::vector<ConstraintTable>& tables);
 
 nlohmann::json to_json(const ConstraintTable& table);
+
+// The committed form of a cell's constraint tables (lib/tt/CELL.constraints.json):
+// each timing group with its tables' grids, both columns, their states and
+// whether each is written, without the searched points
+nlohmann::json committed_json(const CellDescription& cell, const std::vector<ConstraintTable>& tables,
+                              const std::string& command, const std::string& commit);
+
+// Reads the committed tables back for a cell whose constraints CI does not
+// search (Section 13.3). Every table of the description must be there, in
+// the library's time unit of the corner.
+std::vector<ConstraintTable> read_committed(const CellDescription& cell, const Corner& corner,
+                                            const nlohmann::json& committed, const std::string& where);
+
+// A grid point of a committed table searched again in every state, its
+// values replacing the committed ones there
+struct Research {
+    std::string constraint;
+    std::string table;
+    std::size_t related = 0;                 // index into the written grid
+    std::size_t constrained = 0;
+};
+
+// Research points as CONSTRAINT/TABLE/I or CONSTRAINT/TABLE/I/J
+Research parse_research(const std::string& text);
+
+// One deck a state for a research point, warm-started from the committed value
+TableWork research_work(const CellDescription& cell, const ConstraintTable& committed, const Research& research);
+
+// The research point's largest values written into the committed table
+void apply_research(ConstraintTable& committed, const Research& research, const TableWork& work);
 
 }  // namespace nodelle::constraints

@@ -14,9 +14,23 @@ namespace {
 constexpr const char* related_variable = "related_pin_transition";
 constexpr const char* constrained_variable = "constrained_pin_transition";
 
+// find() takes the first of a repeated attribute, so a repeat is refused
+const Attribute* single(const Group& group, const std::string& name, const std::string& where)
+{
+    const Attribute* found = nullptr;
+    for (const auto& statement : group.body) {
+        if (statement.is_group || statement.attribute.name != name)
+            continue;
+        if (found)
+            throw std::runtime_error(fmt::format("{}: {} stands twice", where, name));
+        found = &statement.attribute;
+    }
+    return found;
+}
+
 std::string simple_value(const Group& group, const std::string& name, const std::string& where)
 {
-    const auto* attribute = group.find(name);
+    const auto* attribute = single(group, name, where);
     if (!attribute)
         return "";
     if (attribute->values.size() != 1)
@@ -27,9 +41,9 @@ std::string simple_value(const Group& group, const std::string& name, const std:
 std::vector<double> index_values(const Group& table, const Group& table_template,
                                  const std::string& name, const std::string& where)
 {
-    const auto* attribute = table.find(name);
+    const auto* attribute = single(table, name, where);
     if (!attribute)
-        attribute = table_template.find(name);
+        attribute = single(table_template, name, where);
     if (!attribute || attribute->values.size() != 1)
         throw std::runtime_error(fmt::format("{}: no single {} in the table or its template", where, name));
     return to_numbers(attribute->values[0], where + " " + name);
@@ -60,7 +74,7 @@ Table constraint_table(const Group& library, const Group& table, const std::stri
 
     const auto index_1 = index_values(table, *table_template, "index_1", where);
     const auto index_2 = index_values(table, *table_template, "index_2", where);
-    const auto* values = table.find("values");
+    const auto* values = single(table, "values", where);
     if (!values || values->values.size() != index_1.size())
         throw std::runtime_error(fmt::format("{}: values need one row an index_1 entry", where));
     std::vector<std::vector<double>> rows;

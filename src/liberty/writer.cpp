@@ -110,6 +110,28 @@ void add_table(Group& timing, const std::string& kind, const Table& table, const
     group.add_complex("values", rows);
 }
 
+// A pulse width indexes the pin's own slew alone
+void add_pulse_template(Group& library, std::size_t points)
+{
+    const auto name = fmt::format("pulse_template_{}", points);
+    for (const auto* existing : library.groups("lu_table_template"))
+        if (existing->arg() == name)
+            return;
+    auto& group = library.add_group("lu_table_template", {quoted(name)});
+    group.add_simple("variable_1", "related_pin_transition");
+    group.add_complex("index_1", {quoted(placeholder_index(points))});
+}
+
+void add_pulse_table(Group& timing, const constraints::ConstraintTable& table)
+{
+    auto& group = timing.add_group(table.table, {quoted(fmt::format("pulse_template_{}", table.related_index.size()))});
+    group.add_complex("index_1", {quoted(format_list(table.related_index))});
+    std::vector<double> values;
+    for (const auto& row : table.values(true))
+        values.push_back(row.at(0));
+    group.add_complex("values", {quoted(format_list(values))});
+}
+
 // The kit template's variables of a delay arc, which the tables follow as
 // input slew by load
 const std::vector<std::string>& delay_variables(const Corner& corner, const KitCell& kit_cell, const ArcResult& arc)
@@ -163,10 +185,15 @@ liberty::Group cell_library(const Corner& corner, const CellResult& result, cons
         const auto& variables = delay_variables(corner, kit_cell, arc);
         add_template(library, variables, arc.index_1.size(), arc.index_2.size());
     }
-    for (const auto& table : result.constraints)
-        if (table.written)
+    for (const auto& table : result.constraints) {
+        if (!table.written)
+            continue;
+        if (table.one_axis())
+            add_pulse_template(library, table.related_index.size());
+        else
             add_template(library, table.variables, constraint_table(table).index_1.size(),
                          constraint_table(table).index_2.size(), "constraint");
+    }
 
     auto& group = library.add_group("cell", {quoted(cell.name)});
     group.add_simple("area", format_number(result.area));
@@ -221,7 +248,7 @@ liberty::Group cell_library(const Corner& corner, const CellResult& result, cons
                 if (arc.passed && arc.arc.related_pin == pin.name)
                     max_slew = std::max(max_slew, arc.index_1.back());
             for (const auto& table : result.constraints) {
-                if (table.written && table.pin == pin.name)
+                if (table.written && table.pin == pin.name && !table.one_axis())
                     max_slew = std::max(max_slew, table.constrained_index.back());
                 if (table.written && table.related_pin == pin.name)
                     max_slew = std::max(max_slew, table.related_index.back());
@@ -241,8 +268,12 @@ liberty::Group cell_library(const Corner& corner, const CellResult& result, cons
                 auto& timing = pin_group.add_group("timing", {});
                 timing.add_simple("related_pin", constraint.related_pin, true);
                 timing.add_simple("timing_type", constraint.timing_type);
-                for (const auto* table : written)
-                    add_table(timing, table->table, constraint_table(*table), table->variables, "constraint");
+                for (const auto* table : written) {
+                    if (table->one_axis())
+                        add_pulse_table(timing, *table);
+                    else
+                        add_table(timing, table->table, constraint_table(*table), table->variables, "constraint");
+                }
             }
             continue;
         }

@@ -23,13 +23,14 @@ constexpr double sentinel = -1.0;
 // plot, and carry a prefix that no node of a cell can have.
 const std::vector<std::string> scalars = {
     "rk_p",  "rk_lead", "rk_x",  "rk_tr", "rk_last", "rk_tend",  "rk_at",  "rk_from",
-    "rk_ts", "rk_tt",   "rk_tf", "rk_lo", "rk_gap",  "rk_delay", "rk_low", "rk_dref",
+    "rk_ts", "rk_tt",   "rk_tf", "rk_lo", "rk_gap",  "rk_delay", "rk_low", "rk_dref", "rk_peak",
 };
 
 // echoed name and the deck vector behind it
 const std::vector<std::pair<std::string, std::string>> echoes = {
     {"final", "rk_final"}, {"top", "rk_top"}, {"bottom", "rk_bottom"}, {"delay", "rk_delay"},
-    {"gap", "rk_gap"},     {"low", "rk_low"}, {"p", "rk_p"},           {"tr", "rk_tr"},
+    {"peak", "rk_peak"},   {"gap", "rk_gap"}, {"low", "rk_low"},       {"p", "rk_p"},
+    {"tr", "rk_tr"},
 };
 
 std::string pin_vector(const std::string& pin, std::size_t size)
@@ -116,11 +117,18 @@ std::string placement_lines(const PlannedProbe& probe, const Placement& fixed)
         for (const auto& edge : schedule.edges) {
             if (edge.pin != source.pin())
                 continue;
+            const auto first = index;
             for (const auto& [time, share] : edge.shape.points) {
                 (void)share;
                 const auto at = edge.start + time;
-                lines += fmt::format("let {}[{}] = {}\nlet {}[{}] = {}\n", name, 2 * index,
-                                     on_grid(edge.window ? window_time(at) : affine_text(at, "")), name,
+                // A joined edge starts exactly one grid step after the last
+                // point, which rounding each time on its own cannot promise.
+                const auto when = edge.joined && index == first
+                                      ? fmt::format("{}[{}] + {:.17g}", name, 2 * index - 2, time_grid)
+                                      : on_grid(edge.window ? window_time(at) : affine_text(at, ""));
+                if (edge.joined && index == first && index < 2)
+                    throw RecheckError(fmt::format("pin {}: a joined edge follows no point", source.pin()));
+                lines += fmt::format("let {}[{}] = {}\nlet {}[{}] = {}\n", name, 2 * index, when, name,
                                      2 * index + 1, spice_number(points.at(index).second));
                 ++index;
             }
@@ -142,11 +150,12 @@ std::string measure_lines(const GroupDeck& deck, const PlannedProbe& probe, doub
     std::string lines;
 
     lines += fmt::format("let rk_at = rk_tend - {}\n", spice_number(sample_lead));
-    lines += fmt::format("let rk_from = {}\n", window_time(schedule.edges.at(schedule.related).start));
+    lines += fmt::format("let rk_from = {}\n", window_time(schedule.judged_from));
     lines += fmt::format("meas tran rk_final FIND v({}) AT=$&rk_at\n", output);
     lines += fmt::format("meas tran rk_top MAX v({}) FROM=$&rk_from TO=$&rk_at\n", output);
     lines += fmt::format("meas tran rk_bottom MIN v({}) FROM=$&rk_from TO=$&rk_at\n", output);
-    lines += fmt::format("let rk_delay = {}\nlet rk_gap = {}\nlet rk_low = {}\n", sentinel, sentinel, sentinel);
+    lines += fmt::format("let rk_delay = {}\nlet rk_peak = {}\nlet rk_gap = {}\nlet rk_low = {}\n", sentinel,
+                         sentinel, sentinel, sentinel);
 
     // The output's first 50% crossing after the trigger starts, only where it
     // is on the old side then and crosses later, because a meas that finds no
@@ -165,30 +174,36 @@ std::string measure_lines(const GroupDeck& deck, const PlannedProbe& probe, doub
         lines += "let rk_delay = rk_dt - rk_tt\nend\nend\n";
     }
 
-    // t90 and the least output after it, up to the start of the related fall
+    // The peak from the trigger's start to the end, t90 as the first 90%
+    // crossing after that start, and where t90 comes before the clock's fall
+    // starts, the least output from t90 to that start.
     if (state.outcome == "pulse") {
-        if (!schedule.related_return)
-            throw RecheckError(fmt::format("{} {}: a pulse needs the related pin to return", deck.cell,
-                                           deck.constraint.name));
+        if (!schedule.fall)
+            throw RecheckError(fmt::format("{} {} '{}': a pulse needs a falling clock edge to end it", deck.cell,
+                                           deck.constraint.name, state.name));
         const auto high = spice_number(0.9 * vdd);
-        lines += fmt::format("let rk_tf = {}\n", window_time(schedule.edges.at(*schedule.related_return).start));
-        lines += fmt::format("meas tran rk_hv FIND v({}) AT=$&rk_from\n", output);
-        lines += fmt::format("meas tran rk_hx MAX v({}) FROM=$&rk_from TO=$&rk_tf\n", output);
+        lines += fmt::format("let rk_tf = {}\n", window_time(schedule.edges.at(*schedule.fall).start));
+        lines += fmt::format("meas tran rk_hv FIND v({}) AT=$&rk_ts\n", output);
+        lines += fmt::format("meas tran rk_hx MAX v({}) FROM=$&rk_ts TO=$&rk_at\n", output);
+        lines += "let rk_peak = rk_hx\n";
         lines += fmt::format("if rk_hv lt {}\nif rk_hx gt {}\n", high, high);
-        lines += fmt::format("meas tran rk_t90 WHEN v({})={} RISE=1 TD=$&rk_from\n", output, high);
-        lines += "let rk_gap = rk_tf - rk_t90\n";
+        lines += fmt::format("meas tran rk_t90 WHEN v({})={} RISE=1 TD=$&rk_ts\n", output, high);
+        lines += "let rk_gap = rk_tf - rk_t90\nif rk_gap gt 0\n";
+        lines += fmt::format("meas tran rk_lb FIND v({}) AT=$&rk_tf\n", output);
+        lines += "let rk_low = rk_lb\n";
         lines += fmt::format("if rk_gap gt {}\nlet rk_lo = rk_t90 + {}\n", spice_number(pulse_hold),
                              spice_number(pulse_hold));
         lines += fmt::format("meas tran rk_la FIND v({}) AT=$&rk_lo\n", output);
-        lines += fmt::format("meas tran rk_lb FIND v({}) AT=$&rk_tf\n", output);
-        lines += "let rk_low = rk_la\nif rk_lb lt rk_low\nlet rk_low = rk_lb\nend\n";
+        lines += "if rk_la lt rk_low\nlet rk_low = rk_la\nend\n";
         // A MIN over a window that holds no time step gives 0 without a word,
         // so the ends above are sampled on their own and the MIN runs only
-        // over windows of two steps or more.
+        // over windows of two steps or more. The first picosecond after t90
+        // is left to the samples, because the crossing itself can read a few
+        // microvolts under 90%.
         lines += fmt::format("if rk_gap gt {}\n", spice_number(pulse_hold + 2 * step));
         lines += fmt::format("meas tran rk_lc MIN v({}) FROM=$&rk_lo TO=$&rk_tf\n", output);
         lines += "if rk_lc lt rk_low\nlet rk_low = rk_lc\nend\nend\n";
-        lines += "end\nend\nend\n";
+        lines += "end\nend\nend\nend\n";
     }
     return lines;
 }
@@ -244,8 +259,8 @@ std::string probe_label(const GroupDeck& deck, const PlannedProbe& probe)
 {
     const auto& table = deck.tables.at(probe.table);
     const auto& point = table.points.at(probe.point).point;
-    auto label = fmt::format("{} {} {} {} point ({:.6g}, {:.6g} ns) state '{}'", deck.cell, deck.constraint.name,
-                             table.table, point.name, point.related, point.constrained, state_of(deck, probe).name);
+    auto label = fmt::format("{} {} {} {} point {} state '{}'", deck.cell, deck.constraint.name, table.table,
+                             point.name, point_text(point), state_of(deck, probe).name);
     if (probe.reference)
         return label + " reference";
     return label + fmt::format(" {} v {} 3 ps", column_name(probe.column), probe.sign > 0 ? "+" : "-");
@@ -386,11 +401,12 @@ std::vector<ProbeOutcome> read_group(const GroupDeck& deck, const JobResult& res
         outcome.reading.top = value("top");
         outcome.reading.bottom = value("bottom");
         outcome.reading.delay = present(value("delay"));
+        outcome.reading.peak = present(value("peak"));
         outcome.reading.gap = present(value("gap"));
         outcome.reading.low = present(value("low"));
         outcome.delay = value("p");
-        if (outcome.reading.gap && *outcome.reading.gap < 0.0)
-            throw RecheckError(fmt::format("{}: the output reached 90% after the related pin fell", label));
+        if (state.outcome == "pulse" && !outcome.reading.peak)
+            throw RecheckError(fmt::format("{}: no peak was measured", label));
 
         // the deck's placement against the schedule's
         if (probe.reference)

@@ -34,6 +34,36 @@ double crossing_time(const std::vector<std::pair<double, double>>& points)
     throw RecheckError("an input edge never crosses half its swing");
 }
 
+EdgeShape straight_edge(double ramp, bool rising)
+{
+    EdgeShape shape;
+    shape.points = {{0.0, rising ? 0.0 : 1.0}, {ramp, rising ? 1.0 : 0.0}};
+    shape.ramp = ramp;
+    shape.half = ramp / 2;
+    return shape;
+}
+
+// The runt rule holds for straight ramps only, so a driver waveform that
+// bends is refused rather than straightened.
+double straight_ramp(const Corner& corner, double slew, const std::string& where)
+{
+    const auto rising = edge_shape(corner, slew, true);
+    const auto falling = edge_shape(corner, slew, false);
+    for (const auto* shape : {&rising, &falling}) {
+        const bool rises = shape == &rising;
+        for (const auto& [time, share] : shape->points) {
+            const double expected = rises ? time / shape->ramp : 1.0 - time / shape->ramp;
+            if (std::fabs(share - expected) > 1e-6)
+                throw RecheckError(fmt::format("{}: the {} edge at slew {} ns is not a straight ramp", where,
+                                               rises ? "rising" : "falling", slew));
+        }
+    }
+    if (std::fabs(rising.ramp - falling.ramp) > 1e-9 * rising.ramp)
+        throw RecheckError(fmt::format("{}: rising and falling ramps at slew {} ns differ ({} and {} s)", where,
+                                       slew, rising.ramp, falling.ramp));
+    return rising.ramp;
+}
+
 }  // namespace
 
 Affine operator+(Affine a, Affine b) { return {a.constant + b.constant, a.per_delay + b.per_delay}; }
@@ -61,6 +91,46 @@ EdgeShape edge_shape(const Corner& corner, double slew, bool rising)
     return shape;
 }
 
+PulseEdges pulse_edges(double ramp, double width, bool opening_rises)
+{
+    if (!std::isfinite(width) || !(width > 0.0))
+        throw RecheckError(fmt::format("a pulse width of {} ps is not positive", width * 1e12));
+    if (!std::isfinite(ramp) || !(ramp >= 4 * time_grid))
+        throw RecheckError(fmt::format("a pulse ramp of {} s is shorter than four time grid steps", ramp));
+
+    PulseEdges pulse;
+    pulse.opening_start = -width - ramp / 2;
+    if (width - ramp >= 2 * time_grid) {
+        pulse.opening = straight_edge(ramp, opening_rises);
+        pulse.closing = straight_edge(ramp, !opening_rises);
+        pulse.closing_start = -ramp / 2;
+        return pulse;
+    }
+
+    // A top shorter than two grid steps could vanish in the deck's rounding,
+    // so a pulse within that of its ramp keeps its full edges and joins them.
+    pulse.joined = true;
+    if (width >= ramp) {
+        pulse.opening = straight_edge(ramp, opening_rises);
+        pulse.closing = straight_edge(ramp, !opening_rises);
+        pulse.closing_start = pulse.opening_start + ramp + time_grid;
+        return pulse;
+    }
+
+    // runt
+    const double rise = (ramp + width) / 2;
+    const double fall = rise - time_grid;
+    pulse.reach = 0.5 + width / (2 * ramp);
+    pulse.opening.points = {{0.0, opening_rises ? 0.0 : 1.0}, {rise, opening_rises ? 1.0 : 0.0}};
+    pulse.opening.ramp = rise;
+    pulse.opening.half = ramp / 2;
+    pulse.closing.points = {{0.0, opening_rises ? 1.0 : 0.0}, {fall, opening_rises ? 0.0 : 1.0}};
+    pulse.closing.ramp = fall;
+    pulse.closing.half = fall * width / (ramp + width);
+    pulse.closing_start = pulse.opening_start + rise + time_grid;
+    return pulse;
+}
+
 // ---------------------------------------------------------------------------
 // placement
 // ---------------------------------------------------------------------------
@@ -70,7 +140,7 @@ Schedule schedule_probe(const CellDescription& cell, const ConstraintDescription
 {
     const auto where = fmt::format("{} {} '{}'", cell.name, constraint.name, state.name);
     const bool setup = constraint.setup();
-    const bool related_rises = constraint.related_rises();
+    const bool related_rises = constraint.related_rises(state);
     const bool data_rises = state.data_rises();
     const Affine delay{0.0, 1.0};
 
@@ -93,10 +163,7 @@ Schedule schedule_probe(const CellDescription& cell, const ConstraintDescription
             throw RecheckError(fmt::format("{}: a hold prelude cannot move the constrained pin {}", where, edge.pin));
         if (!levels.count(edge.pin) || levels[edge.pin] == edge.to)
             throw RecheckError(fmt::format("{}: prelude edge of {} to {} leaves no level", where, edge.pin, edge.to));
-        const double slew = edge.pin == constraint.related_pin ? related_slew
-                            : edge.pin == constraint.pin       ? constrained_slew
-                                                               : cell.side_slew;
-        auto shape = edge_shape(corner, slew, edge.to == 1);
+        auto shape = edge_shape(corner, cell.side_slew, edge.to == 1);
         const double ramp = shape.ramp;
         schedule.edges.push_back({edge.pin, edge.to, std::move(shape), at, false});
         at = at + ramp + edge_gap + delay;
@@ -106,7 +173,43 @@ Schedule schedule_probe(const CellDescription& cell, const ConstraintDescription
         throw RecheckError(fmt::format("{}: the prelude does not return every input to its start level", where));
     schedule.window_start = state.prelude.empty() ? Affine{first_edge, 0.0} : at;
 
-    // window
+    // pulse width window
+    if (constraint.pulse_width()) {
+        if (related_slew != constrained_slew)
+            throw RecheckError(fmt::format("{}: a pulse width has one slew, not {} and {} ns", where, related_slew,
+                                           constrained_slew));
+        if (state.delay_from != "opening" && state.delay_from != "closing" && state.outcome != "stand")
+            throw RecheckError(fmt::format("{}: delay_from '{}' is not opening or closing", where, state.delay_from));
+        const auto& pin = constraint.pin;
+        const int level = schedule.initial.at(pin);
+        if (level != (data_rises ? 0 : 1))
+            throw RecheckError(fmt::format("{}: {} starts at {} before a {} pulse", where, pin, level,
+                                           data_rises ? "high" : "low"));
+        const double ramp = straight_ramp(corner, related_slew, where);
+        PulseEdges pulse;
+        try {
+            pulse = pulse_edges(ramp, offset, data_rises);
+        } catch (const RecheckError& error) {
+            throw RecheckError(fmt::format("{}: {}", where, error.what()));
+        }
+
+        const auto opening = schedule.edges.size();
+        schedule.edges.push_back({pin, 1 - level, pulse.opening, {pulse.opening_start, 0.0}, true, pulse.reach});
+        schedule.related = schedule.edges.size();
+        schedule.edges.push_back({pin, level, pulse.closing, {pulse.closing_start, 0.0}, true, 1.0, pulse.joined});
+        if (constraint.returns(state)) {
+            auto back = straight_edge(ramp, data_rises);
+            const Affine middle = Affine{ramp + edge_gap, 0.0} + delay;
+            schedule.related_return = schedule.edges.size();
+            schedule.edges.push_back({pin, 1 - level, back, middle - back.half, true});
+        }
+        schedule.trigger = state.delay_from == "opening" ? opening : schedule.related;
+        schedule.fall = data_rises ? std::optional<std::size_t>(schedule.related) : schedule.related_return;
+        schedule.judged_from = Affine{};
+        return schedule;
+    }
+
+    // setup and hold window
     const int data_old = state.start.at(constraint.pin);
     const int related_old = state.start.at(constraint.related_pin);
     const auto related = edge_shape(corner, related_slew, related_rises);
@@ -141,13 +244,15 @@ Schedule schedule_probe(const CellDescription& cell, const ConstraintDescription
 
     schedule.related = schedule.edges.size();
     schedule.edges.push_back({constraint.related_pin, 1 - related_old, related, {-related_half, 0.0}, true});
-    if (constraint.related_returns) {
+    if (constraint.returns(state)) {
         const auto returning = edge_shape(corner, related_slew, !related_rises);
         const Affine middle = Affine{related_ramp + edge_gap, 0.0} + delay;
         schedule.related_return = schedule.edges.size();
         schedule.edges.push_back({constraint.related_pin, related_old, returning, middle - returning.half, true});
     }
     schedule.trigger = state.delay_from == constraint.pin ? probed_index : schedule.related;
+    schedule.fall = schedule.related_return;
+    schedule.judged_from = schedule.edges[schedule.related].start;
     return schedule;
 }
 
@@ -155,7 +260,7 @@ double reference_offset(const ConstraintDescription& constraint, const Constrain
                         const Corner& corner, double related_slew, double constrained_slew)
 {
     const auto probed = edge_shape(corner, constrained_slew, state.data_rises());
-    const auto related = edge_shape(corner, related_slew, constraint.related_rises());
+    const auto related = edge_shape(corner, related_slew, constraint.related_rises(state));
     return std::max(reference_floor, probed.ramp + related.half + first_estimate + edge_gap);
 }
 
@@ -185,22 +290,37 @@ Placement place(const Schedule& schedule, double delay, double vdd)
 {
     Placement placement;
     placement.related = schedule.window_start.at(delay) + window_lead(schedule, delay);
-    for (const auto& edge : schedule.edges)
-        placement.starts.push_back(edge.window ? placement.related + edge.start.at(delay) : edge.start.at(delay));
+    for (std::size_t k = 0; k < schedule.edges.size(); ++k) {
+        const auto& edge = schedule.edges[k];
+        if (!edge.joined) {
+            placement.starts.push_back(edge.window ? placement.related + edge.start.at(delay) : edge.start.at(delay));
+            continue;
+        }
+        std::optional<std::size_t> previous;
+        for (std::size_t j = 0; j < k; ++j)
+            if (schedule.edges[j].pin == edge.pin)
+                previous = j;
+        if (!previous)
+            throw RecheckError(fmt::format("pin {}: a joined edge follows no edge", edge.pin));
+        placement.starts.push_back(placement.starts[*previous] + schedule.edges[*previous].shape.ramp + time_grid);
+    }
     placement.end = placement.related + window_last_end(schedule, delay) + delay + end_gap;
 
     placement.related_start = placement.starts.at(schedule.related);
     placement.trigger_start = placement.starts.at(schedule.trigger);
     placement.trigger = placement.trigger_start + schedule.edges.at(schedule.trigger).shape.half;
-    if (schedule.related_return)
-        placement.fall_start = placement.starts.at(*schedule.related_return);
+    if (schedule.fall)
+        placement.fall_start = placement.starts.at(*schedule.fall);
+    placement.judged_from = placement.related + schedule.judged_from.at(delay);
 
     for (const auto& [pin, level] : schedule.initial) {
         Pwl source(pin, level * vdd);
         for (std::size_t k = 0; k < schedule.edges.size(); ++k) {
             const auto& edge = schedule.edges[k];
-            if (edge.pin == pin)
-                source.add_edge(placement.starts[k], edge.shape.points, source.level(), edge.to * vdd);
+            if (edge.pin != pin)
+                continue;
+            const double from = source.level();
+            source.add_edge(placement.starts[k], edge.shape.points, from, from + edge.reach * (edge.to * vdd - from));
         }
         placement.sources.push_back(std::move(source));
     }
@@ -226,8 +346,11 @@ Verdict judge(const std::string& outcome, const Reading& reading, int old_level,
         verdict.pass_fail = std::fabs(reading.final - old_rail) <= settle_share * vdd && excursion < glitch_share * vdd;
         verdict.pushout = verdict.pass_fail && excursion < pushout_glitch * vdd;
     } else if (outcome == "pulse") {
-        const bool reached = reading.gap && *reading.gap > pulse_hold;
-        verdict.pass_fail = reached && reading.low && *reading.low >= pulse_share * vdd;
+        // a 90% crossing after the fall has started needs no hold
+        const double high = pulse_share * vdd;
+        const bool peaked = reading.peak && *reading.peak >= high;
+        const bool held = reading.gap && (*reading.gap <= 0.0 || (reading.low && *reading.low >= high));
+        verdict.pass_fail = peaked && held;
         verdict.pushout = verdict.pass_fail && in_time;
     } else {
         throw RecheckError(fmt::format("outcome '{}' is not follow, stand or pulse", outcome));

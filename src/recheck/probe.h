@@ -33,7 +33,7 @@ constexpr double first_edge      = 0.2e-9;    // T0
 constexpr double edge_gap        = 100e-12;
 constexpr double end_gap         = 500e-12;
 constexpr double sample_lead     = 1e-12;     // final sample before t_end
-constexpr double pulse_hold      = 1e-12;     // t90 to the start of the pulse's low
+constexpr double pulse_hold      = 1e-12;     // t90 to the start of the pulse's least-value window
 constexpr double output_load     = 5e-15;     // F on every output
 constexpr double margin          = 3e-12;     // the recheck's offset from a written value
 
@@ -65,12 +65,30 @@ struct EdgeShape {
 
 EdgeShape edge_shape(const Corner& corner, double slew, bool rising);
 
+// A pulse pin's opening and closing edge by the runt rule, starts from the
+// closing 50% crossing t_r. A pulse narrower than its ramp T keeps the ramp
+// rates and stops short of the far rail, at reach of the swing, and its
+// closing edge then starts one time grid step after the opening edge ends.
+struct PulseEdges {
+    EdgeShape opening;
+    EdgeShape closing;
+    double opening_start = 0.0;
+    double closing_start = 0.0;
+    double reach = 1.0;
+    bool joined = false;
+};
+
+// ramp: T; width: w between the 50% crossings, positive
+PulseEdges pulse_edges(double ramp, double width, bool opening_rises);
+
 struct ScheduledEdge {
     std::string pin;
     int to = 0;
     EdgeShape shape;
     Affine start;           // from t_r in the window, from time 0 in the prelude
     bool window = true;
+    double reach = 1.0;     // share of the way from the pin's level to `to`
+    bool joined = false;    // starts one grid step after the pin's previous edge ends
 };
 
 // A probe's stimulus with the placement delay left open, so that a deck can
@@ -80,13 +98,16 @@ struct Schedule {
     std::vector<ScheduledEdge> edges;
     std::map<std::string, int> initial;          // every input at time 0
     Affine window_start;                         // W0
-    std::size_t related = 0;
+    std::size_t related = 0;                     // the related edge, a pulse's closing edge
     std::size_t trigger = 0;                     // the delay_from edge
     std::optional<std::size_t> related_return;
+    std::optional<std::size_t> fall;             // the clock fall that ends a pulse's hold at 90%
+    Affine judged_from;                          // start of a standing output's window, from t_r
 };
 
 // offset: the constraint value in s, data before the related edge for setup
-// and after it for hold
+// and after it for hold, the width for a pulse. A pulse width takes the one
+// slew of its pin in both slew arguments.
 Schedule schedule_probe(const CellDescription& cell, const ConstraintDescription& constraint,
                         const ConstraintState& state, const Corner& corner, double related_slew,
                         double constrained_slew, double offset);
@@ -106,6 +127,7 @@ struct Placement {
     double trigger = 0.0;           // 50% of the delay_from edge
     double trigger_start = 0.0;
     std::optional<double> fall_start;
+    double judged_from = 0.0;
     double end = 0.0;               // t_end
     std::vector<double> starts;     // every edge
     std::vector<Pwl> sources;       // every input
@@ -119,11 +141,12 @@ Placement place(const Schedule& schedule, double delay, double vdd);
 // ---------------------------------------------------------------------------
 struct Reading {
     double final = 0.0;
-    double top = 0.0;               // extremes from the related edge start to the end
+    double top = 0.0;               // extremes from judged_from to the end
     double bottom = 0.0;
     std::optional<double> delay;    // s, where the output made its edge
-    std::optional<double> gap;      // t_fall_start - t90, where the output reached 90%
-    std::optional<double> low;      // least output from t90 + 1 ps to t_fall_start
+    std::optional<double> peak;     // pulse: most output from the trigger's start to the end
+    std::optional<double> gap;      // pulse: t_fall_start - t90, where the output reached 90%
+    std::optional<double> low;      // pulse: least output from t90 to t_fall_start, where gap > 0
 };
 
 struct Verdict {

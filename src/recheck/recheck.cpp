@@ -6,8 +6,10 @@
 #include <algorithm>
 #include <filesystem>
 #include <fstream>
+#include <map>
 
 #include <fmt/format.h>
+#include <fmt/ranges.h>
 
 #include "characterise/table.h"
 #include "corner/units.h"
@@ -22,35 +24,64 @@ namespace {
 
 using namespace recheck;
 
+struct PlannedTable {
+    std::string constraint;
+    TablePlan plan;
+    const WrittenTable* written = nullptr;
+};
+
 struct CellWork {
     const RecheckCell* cell = nullptr;
     WrittenCell written;
+    std::vector<PlannedTable> tables;
     std::vector<GroupDeck> decks;
 };
+
+constexpr std::size_t full_deck_points = 8;
 
 std::string picoseconds(double seconds) { return fmt::format("{:.3f}", seconds * 1e12); }
 
 std::string verdict_text(bool pass) { return pass ? "pass" : "fail"; }
 
+std::vector<CheckPoint> table_points(const WrittenTable& table, RecheckMode mode)
+{
+    const auto& related = table.pass_fail.index_1;
+    const auto& constrained = table.pass_fail.index_2;
+    const bool full = mode == RecheckMode::full;
+    if (!table.written && table.one_axis)
+        return full ? one_axis_left_out_full_points(related) : one_axis_left_out_check_points(related);
+    if (!table.written)
+        return full ? left_out_full_points(related, constrained) : left_out_check_points(related, constrained);
+    if (table.one_axis)
+        return full ? one_axis_full_points(related) : one_axis_check_points(related);
+    return full ? full_points(related, constrained) : check_points(related, constrained);
+}
+
+// a written table's value is interpolated, one left out is read on its grid
+double table_value(const WrittenTable& table, const Table& column, const CheckPoint& point)
+{
+    return table.written ? value_at(column, point) : grid_value(column, point);
+}
+
 std::vector<TablePlan> table_plans(const RecheckCell& cell, const ConstraintDescription& constraint,
-                                   const WrittenCell& written)
+                                   const WrittenCell& written, RecheckMode mode)
 {
     std::vector<TablePlan> plans;
     for (const auto& table : written.tables) {
-        if (table.constraint != constraint.name || !table.written)
+        if (table.constraint != constraint.name)
             continue;
         const auto where = fmt::format("{} {} {}", cell.description.name, constraint.name, table.table);
         TablePlan plan;
         plan.table = table.table;
         try {
-            for (const auto& point : check_points(table.pass_fail.index_1, table.pass_fail.index_2)) {
+            for (const auto& point : table_points(table, mode)) {
                 PointValue value;
                 value.point = point;
-                value.values[pass_fail_column] = bilinear(table.pass_fail, point.related, point.constrained);
-                value.values[pushout_column] = bilinear(table.pushout, point.related, point.constrained);
+                value.values[pass_fail_column] = table_value(table, table.pass_fail, point);
+                value.values[pushout_column] = table_value(table, table.pushout, point);
                 plan.points.push_back(value);
             }
-        } catch (const TableError& error) {
+        } catch (const RecheckError& error) {
             throw RecheckError(fmt::format("{}: {}", where, error.what()));
         }
         for (std::size_t s = 0; s < constraint.states.size(); ++s)
@@ -61,12 +92,29 @@ std::vector<TablePlan> table_plans(const RecheckCell& cell, const ConstraintDesc
     return plans;
 }
 
+// A full recheck splits each table into decks of a few points, so that the
+// workers share the probes; CI keeps one deck a constraint.
+std::vector<std::vector<TablePlan>> deck_plans(const std::vector<TablePlan>& plans, RecheckMode mode)
+{
+    if (mode == RecheckMode::ci)
+        return {plans};
+    std::vector<std::vector<TablePlan>> decks;
+    for (const auto& plan : plans)
+        for (std::size_t first = 0; first < plan.points.size(); first += full_deck_points) {
+            auto part = plan;
+            const auto last = std::min(plan.points.size(), first + full_deck_points);
+            part.points.assign(plan.points.begin() + first, plan.points.begin() + last);
+            decks.push_back({part});
+        }
+    return decks;
+}
+
 // ---------------------------------------------------------------------------
 // judging a group
 // ---------------------------------------------------------------------------
 struct GroupResult {
     std::string rows;               // report table rows
-    std::size_t misses = 0;
+    std::map<std::string, std::size_t> misses;   // by table
     std::vector<std::string> miss_lines;
 };
 
@@ -78,6 +126,7 @@ GroupResult judge_group(const GroupDeck& deck, const std::vector<ProbeOutcome>& 
         const auto& table = deck.tables[t];
         for (std::size_t p = 0; p < table.points.size(); ++p) {
             const auto& value = table.points[p];
+            const auto& point = value.point;
             for (const auto column : {pass_fail_column, pushout_column}) {
                 const double v = value.values[column] * time_unit;
                 std::vector<bool> plus;
@@ -106,12 +155,13 @@ GroupResult judge_group(const GroupDeck& deck, const std::vector<ProbeOutcome>& 
                                                        deck.constraint.name, table.table, states[s].name));
                     plus.push_back(*plus_pass);
                     minus.push_back(*minus_pass);
-                    rows.push_back(fmt::format("| {} | {} | {} | {:.6g} | {:.6g} | {} | {} | {} | {} | {} | {} |",
-                                               deck.constraint.name, table.table, value.point.name,
-                                               value.point.related, value.point.constrained, column_name(column),
-                                               picoseconds(v), states[s].name,
-                                               reference_delay ? picoseconds(*reference_delay) : std::string("-"),
-                                               verdict_text(*plus_pass), verdict_text(*minus_pass)));
+                    rows.push_back(fmt::format(
+                        "| {} | {} | {} | {:.6g} | {} | {} | {} | {} | {} | {} | {} |", deck.constraint.name,
+                        table.table, point.name, point.related,
+                        point.one_axis ? std::string("-") : fmt::format("{:.6g}", point.constrained),
+                        column_name(column), picoseconds(v), states[s].name,
+                        reference_delay ? picoseconds(*reference_delay) : std::string("-"), verdict_text(*plus_pass),
+                        verdict_text(*minus_pass)));
                 }
 
                 const bool held = holds(plus, minus);
@@ -119,10 +169,9 @@ GroupResult judge_group(const GroupDeck& deck, const std::vector<ProbeOutcome>& 
                     result.rows += row + fmt::format(" {} |\n", held ? "holds" : "miss");
                 if (held)
                     continue;
-                ++result.misses;
-                const auto name = fmt::format("{} {} {} {} {} point ({:.6g}, {:.6g} ns): v = {} ps", deck.cell,
-                                              deck.constraint.name, table.table, column_name(column),
-                                              value.point.name, value.point.related, value.point.constrained,
+                ++result.misses[table.table];
+                const auto name = fmt::format("{} {} {} {} {} point {}: v = {} ps", deck.cell, deck.constraint.name,
+                                              table.table, column_name(column), point.name, point_text(point),
                                               picoseconds(v));
                 std::string all_states;
                 for (std::size_t i = 0; i < table.states.size(); ++i) {
@@ -140,19 +189,31 @@ GroupResult judge_group(const GroupDeck& deck, const std::vector<ProbeOutcome>& 
     return result;
 }
 
-std::string report_head(const std::string& command, const std::string& commit)
+std::string report_head(const std::string& command, const std::string& commit, RecheckMode mode)
 {
-    return fmt::format(
-        "# Constraint recheck\n\n"
-        "Written by `{}` at commit {}.\n\n"
-        "Each written constraint table is probed at two points taken from its own indices: the grid point of "
-        "the first related and the last constrained slew, and the point at 30% of the last related and 70% of "
-        "the last constrained interval. There v is the table's bilinear value, read from the results for the "
-        "pass-fail column and from the Liberty for the pushout column. A column holds at a point when the probe "
-        "at v + 3 ps passes that column's criterion in every side state of the table and the probe at v - 3 ps "
-        "fails it in at least one. D_ref is the output delay of the reference probe where the outcome has an "
-        "output edge.\n",
-        command, commit);
+    const auto written = fmt::format("Written by `{}` at commit {}.\n\n", command, commit);
+    const std::string rule =
+        "There v is the table's value at the point. The pass-fail column is read from the results, and the pushout "
+        "column from the Liberty where the table is written and from the results where it was left out. A column "
+        "holds at a point when the probe at v + 3 ps passes that column's criterion in every side state of the "
+        "table and the probe at v - 3 ps fails it in at least one.";
+    if (mode == RecheckMode::full)
+        return "# Constraint recheck at every point\n\n" + written +
+               "Each written constraint table is probed at every grid point and at every refinement centre. The "
+               "centres of a two-axis table are the centres of the cells of its written grid, with the bilinear "
+               "value, and those of a one-axis table (min_pulse_width) are the midpoints of its intervals, with the "
+               "linear value. A table that the search left out of the library is probed at every grid point alone, "
+               "with its searched values, because its interpolation is what failed. " +
+               rule + "\n";
+    return "# Constraint recheck\n\n" + written +
+           "Each written constraint table is probed at two points taken from its own indices. A two-axis table is "
+           "probed at the grid point of the first related and the last constrained slew, and at the point at 30% "
+           "of the last related and 70% of the last constrained interval, with the bilinear value. A one-axis "
+           "table (min_pulse_width) is probed at its first index and at 30% of its last interval, with the linear "
+           "value. A table that the search left out of the library is probed at the same grid point, or at its "
+           "first index on one axis, with its searched values. It gets no point off the grid, because its "
+           "interpolation is what failed. " +
+           rule + " D_ref is the output delay of the reference probe where the outcome has an output edge.\n";
 }
 
 void write_report(const std::string& path, const std::string& text)
@@ -170,13 +231,31 @@ void write_report(const std::string& path, const std::string& text)
     fs::rename(temporary, path);
 }
 
+// "9 grid, 4 centre" in the order the names first appear
+std::string point_counts(const TablePlan& plan)
+{
+    std::vector<std::pair<std::string, std::size_t>> counts;
+    for (const auto& value : plan.points) {
+        auto found = std::find_if(counts.begin(), counts.end(),
+                                  [&](const auto& count) { return count.first == value.point.name; });
+        if (found == counts.end())
+            counts.push_back({value.point.name, 1});
+        else
+            ++found->second;
+    }
+    std::string text;
+    for (const auto& [name, count] : counts)
+        text += fmt::format("{}{} {}", text.empty() ? "" : ", ", count, name);
+    return text;
+}
+
 }  // namespace
 
 // ---------------------------------------------------------------------------
 // recheck_constraints
 // ---------------------------------------------------------------------------
 RecheckSummary recheck_constraints(const std::vector<RecheckCell>& cells, const Corner& corner, Runner& runner,
-                                   const std::string& command, const std::string& commit)
+                                   const std::string& command, const std::string& commit, RecheckMode mode)
 {
     if (cells.empty())
         throw RecheckError("no cells to recheck");
@@ -190,22 +269,35 @@ RecheckSummary recheck_constraints(const std::vector<RecheckCell>& cells, const 
         item.cell = &cell;
         item.written = load_written(cell.description, cell.liberty_path, cell.results_path);
         for (const auto& constraint : cell.description.constraints) {
-            const auto plans = table_plans(cell, constraint, item.written);
+            const auto plans = table_plans(cell, constraint, item.written, mode);
             if (plans.empty())
                 continue;
-            auto deck = group_deck(cell.description, constraint, plans, corner, cell.setting, cell.ports);
-            deck.job.cache = cell.cache;
-            jobs.push_back(deck.job);
-            item.decks.push_back(std::move(deck));
+            for (const auto& plan : plans)
+                item.tables.push_back({constraint.name, plan, nullptr});
+            const auto parts = deck_plans(plans, mode);
+            for (std::size_t part = 0; part < parts.size(); ++part) {
+                auto deck = group_deck(cell.description, constraint, parts[part], corner, cell.setting, cell.ports);
+                if (parts.size() > 1)
+                    deck.job.name += fmt::format(" {} part {} of {}", parts[part].front().table, part + 1,
+                                                 parts.size());
+                deck.job.cache = cell.cache;
+                jobs.push_back(deck.job);
+                item.decks.push_back(std::move(deck));
+            }
         }
         work.push_back(std::move(item));
     }
+    for (auto& item : work)
+        for (auto& table : item.tables)
+            for (const auto& written : item.written.tables)
+                if (written.constraint == table.constraint && written.table == table.plan.table)
+                    table.written = &written;
 
     const auto results = jobs.empty() ? std::vector<JobResult>{} : runner.run(jobs);
 
     // verdicts and report
     RecheckSummary summary;
-    summary.report = report_head(command, commit);
+    summary.report = report_head(command, commit, mode);
     std::size_t job = 0;
     std::size_t section = 0;
     for (const auto& item : work) {
@@ -213,22 +305,56 @@ RecheckSummary recheck_constraints(const std::vector<RecheckCell>& cells, const 
         summary.report += fmt::format("\n## {} {}\n\n", ++section, cell.description.name);
 
         std::string rows;
+        std::map<std::pair<std::string, std::string>, std::size_t> table_misses;
         for (const auto& deck : item.decks) {
             const auto outcomes = read_group(deck, results.at(job++), cell.setting.vdd);
             auto group = judge_group(deck, outcomes, time_unit);
             rows += group.rows;
-            summary.misses += group.misses;
+            for (const auto& [table, count] : group.misses) {
+                table_misses[{deck.constraint.name, table}] += count;
+                summary.misses += count;
+            }
             summary.miss_lines.insert(summary.miss_lines.end(), group.miss_lines.begin(), group.miss_lines.end());
-            summary.tables += deck.tables.size();
         }
-        if (rows.empty()) {
-            summary.report += "No constraint table of this cell is written.\n";
+
+        if (item.tables.empty()) {
+            summary.report += "The cell has no constraint table.\n";
         } else {
-            summary.report += "The probes of the written tables are given below.\n\n"
-                              "| Constraint | Table | Point | Related (ns) | Constrained (ns) | Column | v (ps) | "
-                              "State | D_ref (ps) | v + 3 ps | v - 3 ps | Result |\n"
-                              "|---|---|---|---|---|---|---|---|---|---|---|---|\n" +
-                              rows;
+            std::string counts;
+            for (const auto& [constraint, plan, written] : item.tables) {
+                if (!written)
+                    throw RecheckError(fmt::format("{} {} {}: the table is lost", cell.description.name,
+                                                   constraint, plan.table));
+                const auto& index = written->pass_fail;
+                const auto constrained =
+                    written->one_axis ? std::string("-") : fmt::format("{}", fmt::join(index.index_2, ", "));
+                const auto misses = table_misses[{constraint, plan.table}];
+                counts += fmt::format("| {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} |\n", constraint,
+                                      plan.table, written->written ? "written" : "left out",
+                                      fmt::join(index.index_1, ", "), constrained, point_counts(plan),
+                                      plan.points.size(), plan.states.size(), misses, cell.results_path,
+                                      written->written ? cell.liberty_path : cell.results_path);
+                summary.points += plan.points.size();
+                ++summary.tables;
+                if (!written->written) {
+                    summary.left_out_points += plan.points.size();
+                    summary.left_out_misses += misses;
+                    ++summary.left_out_tables;
+                }
+            }
+            summary.report += "The points checked in each constraint table are given below, with the table's own "
+                              "indices and the files that its values were read from. Each point is probed in both "
+                              "columns and every state.\n\n"
+                              "| Constraint | Table | Library | Related index (ns) | Constrained index (ns) | Points | "
+                              "Count | States | Misses | Pass-fail from | Pushout from |\n"
+                              "|---|---|---|---|---|---|---|---|---|---|---|\n" +
+                              counts;
+            if (mode == RecheckMode::ci)
+                summary.report += "\nThe probes of every table are given below.\n\n"
+                                  "| Constraint | Table | Point | Related (ns) | Constrained (ns) | Column | v (ps) | "
+                                  "State | D_ref (ps) | v + 3 ps | v - 3 ps | Result |\n"
+                                  "|---|---|---|---|---|---|---|---|---|---|---|---|\n" +
+                                  rows;
         }
 
         std::string left_out;
@@ -236,7 +362,8 @@ RecheckSummary recheck_constraints(const std::vector<RecheckCell>& cells, const 
             if (!table.written)
                 left_out += fmt::format("| {} | {} | {} |\n", table.constraint, table.table, table.reason);
         if (!left_out.empty())
-            summary.report += "\nThe tables below were left out by the search and were not rechecked.\n\n"
+            summary.report += "\nThe search left the tables below out of the library, for the reasons given. They "
+                              "were rechecked on their grid alone, with both columns read from the results.\n\n"
                               "| Constraint | Table | Reason |\n|---|---|---|\n" +
                               left_out;
 
@@ -250,10 +377,22 @@ RecheckSummary recheck_constraints(const std::vector<RecheckCell>& cells, const 
                               unchecked;
     }
 
-    summary.report += fmt::format("\n## {} Summary\n\n{} tables of {} cells were rechecked, with {} misses.\n",
-                                  ++section, summary.tables, cells.size(), summary.misses);
+    auto count = [](std::size_t number, const char* one, const char* many) {
+        return fmt::format("{} {}", number, number == 1 ? one : many);
+    };
+    summary.report += fmt::format(
+        "\n## {} Summary\n\n{} of {} were rechecked at {}, with {}. Of these, {} written to the library "
+        "{} rechecked at {}, with {}, and {} left out by the search at {}, with {}.\n",
+        ++section, count(summary.tables, "table", "tables"), count(cells.size(), "cell", "cells"),
+        count(summary.points, "point", "points"), count(summary.misses, "miss", "misses"),
+        count(summary.tables - summary.left_out_tables, "table", "tables"),
+        summary.tables - summary.left_out_tables == 1 ? "was" : "were",
+        count(summary.points - summary.left_out_points, "point", "points"),
+        count(summary.misses - summary.left_out_misses, "miss", "misses"),
+        count(summary.left_out_tables, "table", "tables"), count(summary.left_out_points, "point", "points"),
+        count(summary.left_out_misses, "miss", "misses"));
     if (!summary.miss_lines.empty()) {
-        summary.report += "\nThe misses are listed below.\n\n";
+        summary.report += "\nThe misses are listed below by table and point.\n\n";
         for (const auto& line : summary.miss_lines)
             summary.report += "- " + line + "\n";
     }
@@ -262,12 +401,12 @@ RecheckSummary recheck_constraints(const std::vector<RecheckCell>& cells, const 
 
 int run_recheck(const std::vector<RecheckCell>& cells, const Corner& corner, Runner& runner,
                 const std::string& command, const std::string& commit, const std::string& report_path,
-                std::ostream& out, std::ostream& err)
+                std::ostream& out, std::ostream& err, RecheckMode mode)
 {
     std::string report;
     int status = 1;
     try {
-        const auto summary = recheck_constraints(cells, corner, runner, command, commit);
+        const auto summary = recheck_constraints(cells, corner, runner, command, commit, mode);
         report = summary.report;
         for (const auto& line : summary.miss_lines)
             err << "miss: " << line << "\n";
@@ -275,7 +414,8 @@ int run_recheck(const std::vector<RecheckCell>& cells, const Corner& corner, Run
     } catch (const std::exception& error) {
         err << "constraint recheck: " << error.what() << "\n";
         // an old report must not outlive a failed run
-        report = report_head(command, commit) + fmt::format("\n## 1 Error\n\nThe recheck stopped: {}\n", error.what());
+        report = report_head(command, commit, mode) +
+                 fmt::format("\n## 1 Error\n\nThe recheck stopped: {}\n", error.what());
     }
     try {
         write_report(report_path, report);

@@ -22,13 +22,23 @@ struct RecheckCell {
     SimulationSetting setting;
     std::vector<std::string> ports;
     const RunCache* cache = nullptr;
-    std::string liberty_path;           // build/cells/CELL/tt.lib, the pushout values
-    std::string results_path;           // build/cells/CELL/tt.json, the pass-fail values
+    std::string liberty_path;           // build/cells/CELL/tt.lib, the written pushout values
+    std::string results_path;           // build/cells/CELL/tt.json, pass-fail, and pushout where left out
 };
 
+// CI: two points of every written table and one grid point of every table
+// left out; full: every grid point, and every refinement centre of a written table
+enum class RecheckMode { ci, full };
+
+// The totals count both kinds of table, and the left_out fields the tables
+// that the search left out of the library alone.
 struct RecheckSummary {
     std::size_t tables = 0;             // rechecked
+    std::size_t points = 0;             // table points rechecked
     std::size_t misses = 0;             // table points and columns that miss
+    std::size_t left_out_tables = 0;
+    std::size_t left_out_points = 0;
+    std::size_t left_out_misses = 0;
     std::vector<std::string> miss_lines;
     std::string report;                 // Markdown
 };
@@ -36,12 +46,13 @@ struct RecheckSummary {
 // Throws RecheckError on a missing or inconsistent input and RunError on a
 // failed deck; a miss is a result, not an error.
 RecheckSummary recheck_constraints(const std::vector<RecheckCell>& cells, const Corner& corner, Runner& runner,
-                                   const std::string& command, const std::string& commit);
+                                   const std::string& command, const std::string& commit,
+                                   RecheckMode mode = RecheckMode::ci);
 
 // Writes the report to report_path and `out`, every miss and any error to
 // `err`, and returns 0 only when every table holds
 int run_recheck(const std::vector<RecheckCell>& cells, const Corner& corner, Runner& runner,
                 const std::string& command, const std::string& commit, const std::string& report_path,
-                std::ostream& out, std::ostream& err);
+                std::ostream& out, std::ostream& err, RecheckMode mode = RecheckMode::ci);
 
 }  // namespace nodelle

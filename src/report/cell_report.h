@@ -3,9 +3,7 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
-#include <optional>
 #include <string>
-#include <vector>
 
 #include "characterise/cell.h"
 #include "liberty/liberty.h"
@@ -17,9 +15,5 @@ namespace nodelle {
 // kit's value, and pin capacitance
 std::string cell_report(const CellResult& result, const liberty::Group* kit, const std::string& command,
                         const std::string& commit);
-
-// The constraint tables of every cell, shortened for doc/reports/constraints.md
-std::string constraints_report(const std::vector<CellResult>& results, const liberty::Group* kit,
-                               const std::string& command, const std::string& commit);
 
 }  // namespace nodelle

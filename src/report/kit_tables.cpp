@@ -8,6 +8,7 @@
 
 #include <fmt/format.h>
 
+#include "corner/units.h"
 #include "liberty/constraint_table.h"
 
 namespace nodelle {
@@ -18,6 +19,59 @@ std::string text_of(const liberty::Group& group, const std::string& name)
 {
     const auto* attribute = group.find(name);
     return attribute && !attribute->values.empty() ? attribute->values.front().text : std::string();
+}
+
+const liberty::Group& find_template(const liberty::Group& library, const std::string& name, const std::string& where)
+{
+    const liberty::Group* found = nullptr;
+    for (const auto* candidate : library.groups("lu_table_template")) {
+        if (candidate->arg() != name)
+            continue;
+        if (found)
+            throw std::runtime_error(fmt::format("{}: template {} is defined twice", where, name));
+        found = candidate;
+    }
+    if (!found)
+        throw std::runtime_error(fmt::format("{}: unknown template '{}'", where, name));
+    return *found;
+}
+
+// one index line a table, one value an index entry
+Table pulse_table(const liberty::Group& library, const liberty::Group& table, const std::string& where)
+{
+    const auto& table_template = find_template(library, table.arg(), where);
+    if (text_of(table_template, "variable_1") != "related_pin_transition" || table_template.find("variable_2"))
+        throw std::runtime_error(fmt::format("{}: template {} does not index related_pin_transition alone", where,
+                                             table.arg()));
+    if (table.find("index_2"))
+        throw std::runtime_error(fmt::format("{}: a pulse width table has an index_2", where));
+
+    const auto* index = table.find("index_1");
+    if (!index)
+        index = table_template.find("index_1");
+    if (!index || index->values.size() != 1)
+        throw std::runtime_error(fmt::format("{}: no single index_1 in the table or its template", where));
+    const auto* values = table.find("values");
+    if (!values || values->values.size() != 1)
+        throw std::runtime_error(fmt::format("{}: a pulse width table needs one values line", where));
+
+    Table result;
+    result.index_1 = liberty::to_numbers(index->values.front(), where + " index_1");
+    const auto row = liberty::to_numbers(values->values.front(), where + " values");
+    if (row.size() != result.index_1.size())
+        throw std::runtime_error(fmt::format("{}: {} values for {} index_1 entries", where, row.size(),
+                                             result.index_1.size()));
+    for (double value : row)
+        result.values.push_back({value});
+    return result;
+}
+
+double header_number(const liberty::Group& library, const std::string& name)
+{
+    const auto* attribute = library.find(name);
+    if (!attribute || attribute->values.size() != 1)
+        throw std::runtime_error(fmt::format("kit library: no single {} in the header", name));
+    return liberty::to_number(attribute->values.front(), "kit library " + name);
 }
 
 }  // namespace
@@ -41,6 +95,8 @@ std::optional<Table> kit_constraint_table(const liberty::Group& library, const s
                     return std::nullopt;
                 if (tables.size() > 1)
                     throw std::runtime_error(where + ": two tables in one timing group");
+                if (timing_type == "min_pulse_width")
+                    return pulse_table(library, *tables.front(), where);
                 return liberty::constraint_table(library, *tables.front(), where);
             }
         }
@@ -59,10 +115,34 @@ std::optional<double> kit_value_at(const std::optional<Table>& table, double rel
         return std::nullopt;
     };
     const auto i = find(table->index_1, related);
+    if (!i)
+        return std::nullopt;
+    if (table->index_2.empty())
+        return table->values.at(*i).at(0);
     const auto j = find(table->index_2, constrained);
-    if (!i || !j)
+    if (!j)
         return std::nullopt;
     return table->values[*i][*j];
+}
+
+double kit_time_unit(const liberty::Group& library)
+{
+    const auto* attribute = library.find("time_unit");
+    if (!attribute || attribute->values.size() != 1)
+        throw std::runtime_error("kit library: no single time_unit in the header");
+    return unit_scale(attribute->values.front().text, "s");
+}
+
+double kit_ramp_time(const liberty::Group& library, double slew, bool rising)
+{
+    const std::string edge = rising ? "rise" : "fall";
+    const double lower = header_number(library, "slew_lower_threshold_pct_" + edge);
+    const double upper = header_number(library, "slew_upper_threshold_pct_" + edge);
+    const double derate = header_number(library, "slew_derate_from_library");
+    if (!(upper > lower) || !(derate > 0.0))
+        throw std::runtime_error(fmt::format("kit library: slew thresholds {}% to {}% with derate {} give no ramp",
+                                             lower, upper, derate));
+    return slew * derate / ((upper - lower) / 100.0);
 }
 
 }  // namespace nodelle

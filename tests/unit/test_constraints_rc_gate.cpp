@@ -99,6 +99,7 @@ PointResult search(const std::string& constraint_name, const std::string& table)
     auto setting = probe::setting();
     setting.netlist = cases + "/rc_gate.spice";
     setting.time_step = 0.1e-12;
+    setting.search_step = 0.1e-12;
     for (const auto& constraint : cell.constraints) {
         if (constraint.name != constraint_name)
             continue;

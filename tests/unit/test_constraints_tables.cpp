@@ -9,6 +9,8 @@
 #include <fmt/format.h>
 #include <gtest/gtest.h>
 
+#include "probe.h"
+
 #include "constraints/tables.h"
 
 using namespace nodelle;
@@ -56,6 +58,20 @@ ConstraintTable table_of(const std::string& timing_type, const std::string& pin,
     return table;
 }
 
+// The grid as the searched points that the sums are read from
+void list_points(ConstraintTable& table)
+{
+    for (std::size_t i = 0; i < table.related_index.size(); ++i)
+        for (std::size_t j = 0; j < table.constrained_index.size(); ++j) {
+            SearchedPoint point;
+            point.related = table.related_index[i];
+            point.constrained = table.constrained_index[j];
+            point.pass_fail = table.pass_fail[i][j];
+            point.pushout = table.pushout[i][j];
+            table.points.push_back(point);
+        }
+}
+
 // Setup and hold of D that sum to `sum` ps at (0.5, 1.5 ns) in `column` and
 // to at least 10 ps everywhere else, from a setup of 120.3 ps there
 std::vector<ConstraintTable> sums_of(double sum, bool pushout_column)
@@ -64,6 +80,8 @@ std::vector<ConstraintTable> sums_of(double sum, bool pushout_column)
     auto hold = table_of("hold_rising", "D", {{-0.04, -0.05}, {-0.06, -0.1103}});
     auto& cell = (pushout_column ? hold.pushout : hold.pass_fail)[1][1];
     cell.value = (pushout_column ? -0.1253 : -0.1203) + sum * 1e-3;
+    list_points(setup);
+    list_points(hold);
     return {setup, hold};
 }
 
@@ -95,92 +113,87 @@ std::string point_lines(std::size_t index, double pass_fail, double pushout)
                                index, pass_fail, pushout, pass_fail - step, pushout - step);
 }
 
-// Searched values of one state, in ps: the grid as [related][constrained],
-// then the check point
-struct StateValues {
-    std::string name;
-    std::vector<std::vector<double>> pass_fail;
-    std::vector<std::vector<double>> pushout;
-    double check_pass_fail = 0.0;
-    double check_pushout = 0.0;
-};
-
-// Grid corners that all differ, and the check point at 30% of the related
-// and 70% of the constrained interval
+// A 2 by 2 kit grid whose corners all differ, searched in one or more side
+// states from logs of the values that `value` gives in ps
 const std::vector<double> related_index = {0.01, 0.5};
 const std::vector<double> constrained_index = {0.05, 1.5};
 const std::vector<std::vector<double>> corner_pass_fail = {{10.0, 20.0}, {30.0, 50.0}};
-const std::vector<std::vector<double>> corner_pushout = {{15.0, 25.0}, {35.0, 55.0}};
-constexpr double u = 0.3;
-constexpr double v = 0.7;
 
-double bilinear_of(const std::vector<std::vector<double>>& grid)
+using Values = std::function<std::pair<double, double>(std::size_t state, const TablePoint& point)>;
+
+// The bilinear surface through the corners, pushout 5 ps later
+std::pair<double, double> plane(const TablePoint& point)
 {
-    return grid[0][0] * (1 - u) * (1 - v) + grid[1][0] * u * (1 - v) + grid[0][1] * (1 - u) * v + grid[1][1] * u * v;
+    const double u = (point.first - related_index[0]) / (related_index[1] - related_index[0]);
+    const double v = (point.second - constrained_index[0]) / (constrained_index[1] - constrained_index[0]);
+    const auto& g = corner_pass_fail;
+    const double pass_fail =
+        g[0][0] * (1 - u) * (1 - v) + g[1][0] * u * (1 - v) + g[0][1] * (1 - u) * v + g[1][1] * u * v;
+    return {pass_fail, pass_fail + 5.0};
 }
 
-StateValues exact_state(const std::string& name)
-{
-    return {name, corner_pass_fail, corner_pushout, bilinear_of(corner_pass_fail), bilinear_of(corner_pushout)};
-}
-
-// A plan of the 2 by 2 grid in a snake and its check point, one deck a state,
-// finished from logs of the given values
-struct Finished {
+struct Work {
     std::vector<ConstraintState> states;
-    TablePlan plan;
+    TableWork work;
 };
 
-void finish(Finished& finished, const std::vector<StateValues>& values)
+void start(Work& item, const std::vector<std::string>& names)
 {
-    auto& plan = finished.plan;
-    auto& table = plan.table;
+    auto& table = item.work.table;
     table.constraint = "follow";
     table.pin = "D";
     table.related_pin = "CLK";
     table.timing_type = "setup_rising";
     table.table = "rise_constraint";
     table.variables = {"related_pin_transition", "constrained_pin_transition"};
-    table.related_index = related_index;
-    table.constrained_index = constrained_index;
-
-    const std::vector<std::pair<std::size_t, std::size_t>> snake = {{0, 0}, {0, 1}, {1, 1}, {1, 0}};
-    for (const auto& [i, j] : snake)
-        plan.points.push_back({related_index[i], constrained_index[j], {}, first_half_width});
-    CheckPoint check;
-    check.related = related_index[0] + u * (related_index[1] - related_index[0]);
-    check.constrained = constrained_index[0] + v * (constrained_index[1] - constrained_index[0]);
-    table.checks = {check};
-    plan.points.push_back({check.related, check.constrained, {{0, 1.0}}, check_bound + step});
-
-    finished.states.clear();
-    for (const auto& state : values) {
-        ConstraintState description;
-        description.name = state.name;
-        description.table = "rise_constraint";
-        finished.states.push_back(description);
+    table.kit_related_index = related_index;
+    table.kit_constrained_index = constrained_index;
+    table.time_unit = 1e-9;
+    for (const auto& name : names) {
+        ConstraintState state;
+        state.name = name;
+        state.table = "rise_constraint";
+        item.states.push_back(state);
     }
+    for (const auto& state : item.states) {
+        item.work.states.push_back(&state);
+        table.states.push_back({state.name, 0, 0, 0.0, true});
+    }
+    item.work.found.resize(item.states.size());
+    item.work.refiner = std::make_unique<TableRefiner>(related_index, constrained_index, refine_bound / 1e-9);
+}
 
+// One round of searches, as the decks would echo them
+void round(Work& item, const Values& value)
+{
+    auto& work = item.work;
+    work.deck_points = work.refiner->needed();
+    work.decks.clear();
     std::vector<JobResult> results;
-    for (std::size_t k = 0; k < values.size(); ++k) {
-        const auto& state = values[k];
-        plan.states.push_back(&finished.states[k]);
+    for (std::size_t state = 0; state < item.states.size(); ++state) {
         SearchDeck deck;
         deck.cell = "judge_probe";
-        deck.where = fmt::format("follow rise_constraint '{}'", state.name);
-        deck.points = plan.points;
-        plan.decks.push_back(deck);
-
+        deck.where = fmt::format("follow rise_constraint '{}'", item.states[state].name);
         JobResult result;
         result.log = "Circuit: * nodelle constraint search\n";
-        for (std::size_t index = 0; index < snake.size(); ++index) {
-            const auto [i, j] = snake[index];
-            result.log += point_lines(index, state.pass_fail[i][j] * 1e-12, state.pushout[i][j] * 1e-12);
+        for (std::size_t index = 0; index < work.deck_points.size(); ++index) {
+            const auto& point = work.deck_points[index].first;
+            deck.points.push_back({point.first, point.second, {}, first_half_width, {}});
+            const auto [pass_fail, pushout] = value(state, point);
+            result.log += point_lines(index, pass_fail * 1e-12, pushout * 1e-12);
         }
-        result.log += point_lines(snake.size(), state.check_pass_fail * 1e-12, state.check_pushout * 1e-12);
+        work.decks.push_back(deck);
         results.push_back(result);
     }
-    finish_table(plan, results);
+    take_round(work, results);
+}
+
+void run(Work& item, const std::vector<std::string>& names, const Values& value)
+{
+    start(item, names);
+    for (int count = 0; count < 20 && !item.work.refiner->done(); ++count)
+        round(item, value);
+    finish_table(item.work);
 }
 
 }  // namespace
@@ -241,61 +254,286 @@ TEST(ConstraintSetupHoldSums, OtherPinIsNotCompared)
     EXPECT_EQ(error_of([&] { check_setup_hold_sums("judge_probe", tables); }), "no error");
 }
 
-TEST(ConstraintFinishTable, CheckPointWithinTheBoundIsWritten)
+TEST(ConstraintFinishTable, CentreWithinTheBoundIsWrittenOnTheKitGrid)
 {
-    for (const double miss : {2.49, 2.5})
+    for (const double miss : {1.49, 1.5})
         for (const bool pushout_column : {false, true}) {
-            auto values = exact_state("QF rises");
-            (pushout_column ? values.check_pushout : values.check_pass_fail) += miss;
-            Finished finished;
-            finish(finished, {values});
-            EXPECT_TRUE(finished.plan.table.written) << finished.plan.table.reason;
-            EXPECT_NEAR(finished.plan.table.worst_miss, miss, 1e-9);
+            Work item;
+            run(item, {"QF rises"}, [&](std::size_t, const TablePoint& point) {
+                auto values = plane(point);
+                if (point == TablePoint{0.255, 0.775})
+                    (pushout_column ? values.second : values.first) += miss;
+                return values;
+            });
+            const auto& table = item.work.table;
+            EXPECT_TRUE(table.written) << table.reason;
+            EXPECT_EQ(table.related_index, related_index);
+            EXPECT_EQ(table.rounds, 0);
+            EXPECT_NEAR(table.worst_miss, miss, 1e-6);
+            ASSERT_EQ(table.checks.size(), 1u);
+            EXPECT_EQ(table.points.size(), 5u);
         }
 }
 
-TEST(ConstraintFinishTable, CheckPointPastTheBoundIsLeftOutWithItsMiss)
+TEST(ConstraintFinishTable, CentrePastTheBoundRefinesItsCell)
 {
-    auto values = exact_state("QF rises");
-    values.check_pass_fail += 2.6;
-    Finished pass_fail;
-    finish(pass_fail, {values});
-    const auto& table = pass_fail.plan.table;
-    EXPECT_FALSE(table.written);
-    EXPECT_NE(table.reason.find("misses bilinear interpolation by 2.6 ps (pass-fail at related 0.157 ns, "
-                                "constrained 1.065 ns: searched 27.7 ps, bilinear 25.1 ps)"),
-              std::string::npos)
-        << table.reason;
+    // a bend along the related axis alone, 1.6 ps at the centre
+    Work item;
+    start(item, {"QF rises"});
+    auto bent = [](std::size_t, const TablePoint& point) {
+        auto values = plane(point);
+        const double u = (point.first - related_index[0]) / (related_index[1] - related_index[0]);
+        values.first += 6.4 * u * (1 - u);
+        values.second += 6.4 * u * (1 - u);
+        return values;
+    };
+    round(item, bent);
+    EXPECT_FALSE(item.work.refiner->done());
+    const auto edges = item.work.refiner->needed();
+    ASSERT_EQ(edges.size(), 4u);
+    for (const auto& [point, role] : edges)
+        EXPECT_EQ(role, PointRole::edge);
+    while (!item.work.refiner->done())
+        round(item, bent);
+    finish_table(item.work);
+    const auto& table = item.work.table;
+    EXPECT_TRUE(table.written) << table.reason;
+    EXPECT_EQ(table.related_index.size(), 3u);
+    EXPECT_EQ(table.constrained_index, constrained_index);
+    EXPECT_EQ(table.rounds, 1);
+    EXPECT_NEAR(table.related_index[1], 0.255, 1e-12);
+}
 
-    values = exact_state("QF rises");
-    values.check_pushout += 2.6;
-    Finished pushout;
-    finish(pushout, {values});
-    EXPECT_FALSE(pushout.plan.table.written);
-    EXPECT_NE(pushout.plan.table.reason.find("by 2.6 ps (pushout at related 0.157 ns"), std::string::npos)
-        << pushout.plan.table.reason;
+TEST(ConstraintFinishTable, TableThatNeverSettlesIsLeftOutWithItsMiss)
+{
+    // a kink at 0.3 ns that no split of 7 points meets within 1.5 ps
+    Work item;
+    run(item, {"QF rises"}, [](std::size_t, const TablePoint& point) {
+        auto values = plane(point);
+        const double kink = 400.0 * std::fabs(point.first - 0.3);
+        return std::pair<double, double>{values.first + kink, values.second + kink};
+    });
+    const auto& table = item.work.table;
+    EXPECT_FALSE(table.written);
+    EXPECT_GT(std::fabs(table.worst_miss), 1.5);
+    EXPECT_NE(table.reason.find("from the interpolated value"), std::string::npos) << table.reason;
+    EXPECT_LE(table.related_index.size(), refine_points);
 }
 
 TEST(ConstraintFinishTable, LargerStateIsWrittenInEitherOrder)
 {
     // the later state is 2 ps later at (0.5, 1.5 ns) in both columns
-    auto early = exact_state("QF rises early");
-    auto late = exact_state("QF rises late");
-    late.pass_fail[1][1] += 2.0;
-    late.pushout[1][1] += 2.0;
-
     for (const bool late_first : {false, true}) {
-        Finished finished;
-        finish(finished, late_first ? std::vector<StateValues>{late, early} : std::vector<StateValues>{early, late});
-        const auto& table = finished.plan.table;
+        Work item;
+        const std::vector<std::string> names = late_first ? std::vector<std::string>{"late", "early"}
+                                                          : std::vector<std::string>{"early", "late"};
+        run(item, names, [&](std::size_t state, const TablePoint& point) {
+            auto values = plane(point);
+            if (names[state] == "late" && point == TablePoint{0.5, 1.5}) {
+                values.first += 2.0;
+                values.second += 2.0;
+            }
+            return values;
+        });
+        const auto& table = item.work.table;
         ASSERT_EQ(table.states.size(), 2u);
         EXPECT_NEAR(table.pass_fail[1][1].value, 0.052, 1e-12);
-        EXPECT_EQ(table.pass_fail[1][1].state, "QF rises late");
+        EXPECT_EQ(table.pass_fail[1][1].state, "late");
         EXPECT_NEAR(table.pushout[1][1].value, 0.057, 1e-12);
-        EXPECT_EQ(table.pushout[1][1].state, "QF rises late");
+        EXPECT_EQ(table.pushout[1][1].state, "late");
         // the other corners tie, so the first state keeps them
-        EXPECT_EQ(table.pass_fail[0][1].state, late_first ? "QF rises late" : "QF rises early");
+        EXPECT_EQ(table.pass_fail[0][1].state, late_first ? "late" : "early");
         EXPECT_NEAR(table.pass_fail[0][1].value, 0.020, 1e-12);
         EXPECT_NEAR(table.pass_fail[1][0].value, 0.030, 1e-12);
+    }
+}
+
+// ---------------------------------------------------------------------------
+// committed tables and research points
+// ---------------------------------------------------------------------------
+namespace {
+
+CellDescription committed_cell()
+{
+    CellDescription cell;
+    cell.name = "judge_probe";
+    ConstraintDescription constraint;
+    constraint.name = "follow";
+    constraint.pin = "D";
+    constraint.related_pin = "CLK";
+    constraint.timing_type = "setup_rising";
+    ConstraintState early;
+    early.name = "early";
+    early.table = "rise_constraint";
+    ConstraintState late = early;
+    late.name = "late";
+    constraint.states = {early, late};
+    cell.constraints = {constraint};
+    return cell;
+}
+
+Corner ns_corner()
+{
+    Corner corner;
+    corner.time_unit = "1ns";
+    return corner;
+}
+
+}  // namespace
+
+TEST(ConstraintCommitted, TablesComeBackAsTheyWereWritten)
+{
+    const auto cell = committed_cell();
+    Work item;
+    run(item, {"early", "late"}, [](std::size_t state, const TablePoint& point) {
+        auto values = plane(point);
+        if (state == 1 && point == TablePoint{0.5, 1.5})
+            values = {values.first + 2.0, values.second + 2.0};
+        return values;
+    });
+    const auto json = committed_json(cell, {item.work.table}, "make cells", "abc1234");
+    const auto back = read_committed(cell, ns_corner(), json, "committed");
+    ASSERT_EQ(back.size(), 1u);
+    EXPECT_EQ(back[0].related_index, item.work.table.related_index);
+    EXPECT_EQ(back[0].values(true), item.work.table.values(true));
+    EXPECT_EQ(back[0].values(false), item.work.table.values(false));
+    EXPECT_EQ(back[0].pushout[1][1].state, "late");
+    EXPECT_EQ(back[0].written, item.work.table.written);
+    EXPECT_NE(json.at("generated").get<std::string>().find("abc1234"), std::string::npos);
+}
+
+TEST(ConstraintCommitted, MissingOrGarbledEntryFails)
+{
+    const auto cell = committed_cell();
+    Work item;
+    run(item, {"early", "late"}, [](std::size_t, const TablePoint& point) { return plane(point); });
+    const auto json = committed_json(cell, {item.work.table}, "make cells", "abc1234");
+
+    auto broken = json;
+    broken["groups"][0]["tables"][0].erase("pushout");
+    EXPECT_NE(error_of([&] { read_committed(cell, ns_corner(), broken, "committed"); }).find("'pushout' is missing"),
+              std::string::npos);
+    broken = json;
+    broken["groups"][0]["tables"][0]["pass_fail"][1][0] = "fast";
+    EXPECT_NE(error_of([&] { read_committed(cell, ns_corner(), broken, "committed"); }).find("not a number"),
+              std::string::npos);
+    broken = json;
+    broken["groups"][0]["tables"][0]["pushout"][1].erase(0);
+    EXPECT_NE(error_of([&] { read_committed(cell, ns_corner(), broken, "committed"); }).find("does not have"),
+              std::string::npos);
+    broken = json;
+    broken["cell"] = "nokit_cell";
+    EXPECT_NE(error_of([&] { read_committed(cell, ns_corner(), broken, "committed"); }).find("not judge_probe"),
+              std::string::npos);
+    broken = json;
+    broken["groups"][0]["tables"].clear();
+    EXPECT_NE(error_of([&] { read_committed(cell, ns_corner(), broken, "committed"); }).find("table is missing"),
+              std::string::npos);
+}
+
+TEST(ConstraintResearch, PointsParseAndGarbledOnesFail)
+{
+    const auto point = parse_research("clk_pulse/rise_constraint/0");
+    EXPECT_EQ(point.constraint, "clk_pulse");
+    EXPECT_EQ(point.table, "rise_constraint");
+    EXPECT_EQ(point.related, 0u);
+    EXPECT_EQ(parse_research("gate_setup/fall_constraint/1/2").constrained, 2u);
+    for (const auto* text : {"clk_pulse/rise_constraint", "clk_pulse/high/0", "clk_pulse/rise_constraint/x",
+                             "clk_pulse/rise_constraint/0/1/2", "/rise_constraint/0", "clk_pulse/rise_constraint/-1"})
+        EXPECT_THROW(parse_research(text), SearchError) << text;
+}
+
+TEST(ConstraintResearch, LargerStateReplacesTheCommittedPointInEitherOrder)
+{
+    const auto cell = committed_cell();
+    Work item;
+    run(item, {"early", "late"}, [](std::size_t, const TablePoint& point) { return plane(point); });
+    for (const bool late_larger : {false, true}) {
+        auto committed = item.work.table;
+        const Research research{"follow", "rise_constraint", 1, 0};
+        auto work = research_work(cell, committed, research);
+        ASSERT_EQ(work.states.size(), 2u);
+        PointResult small;
+        small.pass_fail = 31e-12;
+        small.pushout = 36e-12;
+        PointResult large;
+        large.pass_fail = 33e-12;
+        large.pushout = 38e-12;
+        work.found[0][{0.5, 0.05}] = late_larger ? small : large;
+        work.found[1][{0.5, 0.05}] = late_larger ? large : small;
+        apply_research(committed, research, work);
+        EXPECT_NEAR(committed.pass_fail[1][0].value, 0.033, 1e-12);
+        EXPECT_NEAR(committed.pushout[1][0].value, 0.038, 1e-12);
+        EXPECT_EQ(committed.pushout[1][0].state, late_larger ? "late" : "early");
+        // the other points keep their committed values
+        EXPECT_NEAR(committed.pass_fail[0][0].value, 0.010, 1e-12);
+    }
+    EXPECT_THROW(research_work(cell, item.work.table, {"follow", "rise_constraint", 2, 0}), SearchError);
+    EXPECT_THROW(research_work(cell, item.work.table, {"nokit", "rise_constraint", 0, 0}), SearchError);
+}
+
+// ---------------------------------------------------------------------------
+// decks of later rounds
+// ---------------------------------------------------------------------------
+// After a round on the kit grid, the edge midpoints of a missed cell are
+// searched at their own related and constrained slews, each from its state's
+// grid value there
+TEST(ConstraintNextDecks, EdgeRoundSearchesEachPointAtItsOwnSlews)
+{
+    const auto cell = load_description(probe::cases + "/rc_gate.toml");
+    const auto& constraint = cell.constraints.at(0);
+    Work item;
+    start(item, {"enable"});
+    item.work.constraint = &constraint;
+    item.work.states = {&constraint.states.at(0)};
+    auto bent = [](std::size_t, const TablePoint& point) {
+        auto values = plane(point);
+        const double u = (point.first - related_index[0]) / (related_index[1] - related_index[0]);
+        values.first += 6.4 * u * (1 - u);
+        values.second += 6.4 * u * (1 - u);
+        return values;
+    };
+    round(item, bent);
+
+    auto setting = probe::setting();
+    setting.netlist = probe::cases + "/rc_gate.spice";
+    const auto& decks = next_decks(item.work, cell, probe::corner(), setting, {"CLK", "D", "VGND", "VPWR", "Q"});
+    ASSERT_EQ(decks.size(), 1u);
+    const auto& points = decks[0].points;
+    ASSERT_EQ(points.size(), 4u);
+    ASSERT_EQ(item.work.deck_points.size(), 4u);
+    for (std::size_t k = 0; k < points.size(); ++k) {
+        const auto& [point, role] = item.work.deck_points[k];
+        EXPECT_EQ(role, PointRole::edge);
+        EXPECT_EQ(points[k].related, point.first);
+        EXPECT_EQ(points[k].constrained, point.second);
+        ASSERT_TRUE(points[k].prior);
+        EXPECT_NEAR(points[k].prior->first, plane(point).first * 1e-12, 1e-15);
+        EXPECT_TRUE(points[k].guess.empty());
+    }
+    // the two midpoints of the related axis lie at unequal slews
+    EXPECT_NE(points[0].related, points[0].constrained);
+}
+
+// A table whose refinement stops short of 1.5 ps is still written while every
+// centre lies within 2.5 ps, the class bound less the resolution
+TEST(ConstraintFinishTable, StoppedTableIsWrittenWithinTheWriteBoundOnly)
+{
+    for (const double miss : {2.5, 2.51, -2.5, -2.51}) {
+        Work item;
+        start(item, {"QF rises"});
+        item.work.refiner = std::make_unique<TableRefiner>(related_index, constrained_index, refine_bound / 1e-9, 0);
+        round(item, [&](std::size_t, const TablePoint& point) {
+            auto values = plane(point);
+            if (point == TablePoint{0.255, 0.775})
+                values.first += miss;
+            return values;
+        });
+        ASSERT_TRUE(item.work.refiner->done());
+        finish_table(item.work);
+        const auto& table = item.work.table;
+        EXPECT_FALSE(table.refined);
+        EXPECT_EQ(table.written, std::fabs(miss) <= 2.5) << miss << ": " << table.reason;
+        EXPECT_NEAR(table.worst_miss, miss, 1e-6);
     }
 }

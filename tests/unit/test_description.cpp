@@ -353,3 +353,100 @@ TEST(DescriptionConstraint, RelatedReturnsThatIsNotABooleanFails)
                                         "good.toml");
     EXPECT_FALSE(cell.constraints.at(0).related_returns);
 }
+
+// ---------------------------------------------------------------------------
+// pulse widths
+// ---------------------------------------------------------------------------
+namespace {
+
+const std::string good_pulse = R"(
+[[constraint]]
+name = "b_pulse"
+pin = "B"
+related_pin = "B"
+timing_type = "min_pulse_width"
+output = "Y"
+[[constraint.state]]
+name = "a changed to 1 while b high"
+table = "fall_constraint"
+start = { A = 1, B = 1, Y = 0 }
+prelude = [ { pin = "A", to = 0 }, { pin = "B", to = 0 }, { pin = "B", to = 1 }, { pin = "A", to = 1 } ]
+outcome = "pulse"
+delay_from = "closing"
+[[constraint.state]]
+name = "a held 1"
+table = "rise_constraint"
+start = { A = 1, B = 0, Y = 0 }
+outcome = "pulse"
+delay_from = "opening"
+)";
+
+std::string pulse(const std::vector<std::pair<std::string, std::string>>& edits = {})
+{
+    auto text = good_pulse;
+    for (const auto& [from, to] : edits) {
+        const auto at = text.find(from);
+        if (at == std::string::npos)
+            throw std::logic_error("the pulse has no '" + from + "'");
+        text.replace(at, from.size(), to);
+    }
+    return arc("{ A = 0, B = 1, Y = 0 }", good_events) + text;
+}
+
+}  // namespace
+
+TEST(DescriptionPulseWidth, ReadsAGoodPulseWidth)
+{
+    const auto cell = parse_description(pulse(), "good.toml");
+    ASSERT_EQ(cell.constraints.size(), 1u);
+    const auto& item = cell.constraints[0];
+    EXPECT_TRUE(item.pulse_width());
+    EXPECT_TRUE(item.setup());
+    ASSERT_EQ(item.states.size(), 2u);
+    // a low pulse closes on a rise and, timed from it, comes back down
+    EXPECT_TRUE(item.related_rises(item.states[0]));
+    EXPECT_TRUE(item.returns(item.states[0]));
+    EXPECT_FALSE(item.related_rises(item.states[1]));
+    EXPECT_FALSE(item.returns(item.states[1]));
+}
+
+TEST(DescriptionPulseWidth, OneTableAloneIsEnough)
+{
+    const auto cell = parse_description(
+        pulse({{"outcome = \"pulse\"\ndelay_from = \"opening\"", "outcome = \"stand\""},
+               {"name = \"a held 1\"\ntable = \"rise_constraint\"", "name = \"a held 1\"\ntable = \"fall_constraint\""},
+               {"start = { A = 1, B = 0, Y = 0 }", "start = { A = 1, B = 1, Y = 0 }"}}),
+        "good.toml");
+    EXPECT_EQ(cell.constraints.at(0).states.size(), 2u);
+}
+
+TEST(DescriptionPulseWidth, RelatedToAnotherPinFails)
+{
+    expect_constraint_error(pulse({{"related_pin = \"B\"", "related_pin = \"A\""}}),
+                            "a pulse width is related to its own pin", "b_pulse");
+}
+
+TEST(DescriptionPulseWidth, RelatedReturnsFails)
+{
+    expect_constraint_error(pulse({{"output = \"Y\"", "output = \"Y\"\nrelated_returns = true"}}),
+                            "takes no related_returns", "b_pulse");
+}
+
+TEST(DescriptionPulseWidth, DelayFromAPinFails)
+{
+    expect_constraint_error(pulse({{"delay_from = \"closing\"", "delay_from = \"B\""}}),
+                            "delay_from must be opening or closing", "b_pulse");
+}
+
+TEST(DescriptionPulseWidth, PulseAfterAFallingEdgeFails)
+{
+    // a high pulse timed from its closing edge would ask GCLK to rise as the clock falls
+    expect_constraint_error(pulse({{"delay_from = \"opening\"", "delay_from = \"closing\""}}),
+                            "a pulse needs a rising related pin that returns", "b_pulse");
+}
+
+TEST(DescriptionPulseWidth, PinOffThePulseBaseFails)
+{
+    expect_constraint_error(pulse({{"start = { A = 1, B = 0, Y = 0 }", "start = { A = 1, B = 1, Y = 0 }"}}),
+                            "B must start at 0 for a rise_constraint", "b_pulse");
+}

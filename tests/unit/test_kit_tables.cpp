@@ -102,3 +102,87 @@ TEST(KitTables, ValueOnTheGridOnly)
     EXPECT_FALSE(kit_value_at(table, 0.02, 0.01));
     EXPECT_FALSE(kit_value_at(std::nullopt, 0.01, 0.02));
 }
+
+// ---------------------------------------------------------------------------
+// pulse widths and the header
+// ---------------------------------------------------------------------------
+namespace {
+
+const liberty::Group& report_kit()
+{
+    static const auto library = liberty::parse_file(std::string(NODELLE_SOURCE_DIR) + "/tests/cases/report/kit.lib");
+    return library;
+}
+
+std::optional<Table> pulse(const std::string& cell, const std::string& pin, const std::string& table)
+{
+    return kit_constraint_table(report_kit(), cell, pin, pin, "min_pulse_width", table);
+}
+
+std::string pulse_error(const std::string& pin, const std::string& table)
+{
+    try {
+        pulse("broken_pulse", pin, table);
+    } catch (const std::runtime_error& error) {
+        return error.what();
+    }
+    return "(no error)";
+}
+
+}  // namespace
+
+TEST(KitTables, PulseWidthReadsOneAxis)
+{
+    const auto table = pulse("cell_a", "G", "fall_constraint");
+    ASSERT_TRUE(table);
+    EXPECT_EQ(table->index_1, (std::vector<double>{0.01, 0.5, 1.5}));
+    EXPECT_TRUE(table->index_2.empty());
+    EXPECT_EQ(table->values, (std::vector<std::vector<double>>{{0.1467159}, {0.8333333}, {2.5}}));
+}
+
+TEST(KitTables, PulseWidthWithoutTheHighPulseGivesNothing)
+{
+    EXPECT_FALSE(pulse("cell_a", "G", "rise_constraint"));
+    EXPECT_FALSE(pulse("cell_a", "D", "fall_constraint"));
+}
+
+TEST(KitTables, PulseValueOnTheSlewAlone)
+{
+    const auto table = pulse("cell_a", "G", "fall_constraint");
+    EXPECT_EQ(kit_value_at(table, 0.01, 0.0), 0.1467159);
+    EXPECT_EQ(kit_value_at(table, 1.5, 0.0), 2.5);
+    EXPECT_EQ(kit_value_at(table, 0.5, 0.7), 0.8333333);
+    EXPECT_FALSE(kit_value_at(table, 0.255, 0.0));
+    EXPECT_FALSE(kit_value_at(table, 2.0, 0.0));
+}
+
+TEST(KitTables, PulseWidthWithTwoAxisTemplateFails)
+{
+    EXPECT_NE(pulse_error("G", "fall_constraint").find("does not index related_pin_transition alone"),
+              std::string::npos);
+}
+
+TEST(KitTables, PulseWidthShortOfValuesFails)
+{
+    EXPECT_NE(pulse_error("G", "rise_constraint").find("2 values for 3 index_1 entries"), std::string::npos);
+}
+
+TEST(KitTables, PulseWidthWithTwoValueLinesFails)
+{
+    EXPECT_NE(pulse_error("H", "fall_constraint").find("one values line"), std::string::npos);
+}
+
+// 20% to 80% thresholds with derate 1: a 0.5 ns slew ramps rail to rail in
+// 0.5 / 0.6 = 0.8333 ns, and 1.5 ns in 2.5 ns
+TEST(KitTables, RampTimeFromTheHeader)
+{
+    EXPECT_NEAR(kit_ramp_time(report_kit(), 0.5, true), 0.833333333, 1e-9);
+    EXPECT_NEAR(kit_ramp_time(report_kit(), 1.5, false), 2.5, 1e-12);
+    EXPECT_DOUBLE_EQ(kit_time_unit(report_kit()), 1e-9);
+}
+
+TEST(KitTables, HeaderWithoutThresholdsOrUnitFails)
+{
+    EXPECT_THROW(kit_ramp_time(kit(), 0.5, true), std::runtime_error);
+    EXPECT_THROW(kit_time_unit(kit()), std::runtime_error);
+}

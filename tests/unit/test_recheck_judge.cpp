@@ -18,11 +18,15 @@ namespace {
 
 constexpr double vdd = 1.8;
 
-Reading settled(double final) { return {final, final, final, std::nullopt, std::nullopt, std::nullopt}; }
-
-Reading pulse(double gap, double low)
+Reading settled(double final)
 {
-    return {0.0, vdd, 0.0, 50e-12, gap, low};
+    return {final, final, final, std::nullopt, std::nullopt, std::nullopt, std::nullopt};
+}
+
+// a pulse that peaks at vdd; gap is t_fall_start - t90
+Reading pulse(double gap, std::optional<double> low)
+{
+    return {0.0, vdd, 0.0, 50e-12, vdd, gap, low};
 }
 
 using cases::rc_gate_deck;
@@ -36,8 +40,9 @@ std::string echo_log(const GroupDeck& deck, const std::function<void(std::size_t
         const auto& probe = deck.probes[k];
         const double delay = probe.measured_delay ? reference_delay : first_estimate;
         const auto placement = place(probe.schedule, delay, vdd);
-        auto line = fmt::format("point {} final=0 top=1.8 bottom=0 delay={:.6G} gap=6E-10 low=1.75 p={:.6G} tr={:.6G}",
-                                k, reference_delay, delay, placement.related);
+        auto line = fmt::format(
+            "point {} final=0 top=1.8 bottom=0 delay={:.6G} peak=1.8 gap=6E-10 low=1.75 p={:.6G} tr={:.6G}", k,
+            reference_delay, delay, placement.related);
         if (change)
             change(k, line);
         log += line + "\n";
@@ -125,16 +130,43 @@ TEST(RecheckJudge, DelayRatioAtOnePointOne)
     EXPECT_FALSE(judge("pulse", pulsed, 0, vdd, reference).pushout);
 }
 
-TEST(RecheckJudge, PulseHoldsNinetyPercentUntilTheRelatedFall)
+TEST(RecheckJudge, PulsePeakReachesNinetyPercent)
+{
+    // the peak alone decides where the crossing comes after the fall starts
+    Reading reading = pulse(-5e-12, std::nullopt);
+    reading.peak = 0.9001 * vdd;
+    EXPECT_TRUE(judge("pulse", reading, 0, vdd, 50e-12).pass_fail);
+    reading.peak = 0.8999 * vdd;
+    EXPECT_FALSE(judge("pulse", reading, 0, vdd, 50e-12).pass_fail);
+
+    // and where it comes before, with a hold at the rail
+    reading = pulse(10e-12, vdd);
+    reading.peak = 0.9001 * vdd;
+    EXPECT_TRUE(judge("pulse", reading, 0, vdd, 50e-12).pass_fail);
+    reading.peak = 0.8999 * vdd;
+    EXPECT_FALSE(judge("pulse", reading, 0, vdd, 50e-12).pass_fail);
+
+    // no peak measured
+    reading.peak.reset();
+    EXPECT_FALSE(judge("pulse", reading, 0, vdd, 50e-12).pass_fail);
+}
+
+TEST(RecheckJudge, PulseHoldsNinetyPercentFromTheCrossingToTheFallStart)
 {
     EXPECT_TRUE(judge("pulse", pulse(10e-12, 0.9 * vdd), 0, vdd, 50e-12).pass_fail);
-    // a dip below 90% before the related pin falls
+    // a dip just below 90% before the fall starts
     EXPECT_FALSE(judge("pulse", pulse(10e-12, 0.8999 * vdd), 0, vdd, 50e-12).pass_fail);
-    // t90 + 1 ps must come before the fall starts
-    EXPECT_TRUE(judge("pulse", pulse(1.001e-12, vdd), 0, vdd, 50e-12).pass_fail);
-    EXPECT_FALSE(judge("pulse", pulse(1e-12, vdd), 0, vdd, 50e-12).pass_fail);
-    // never reached 90%
-    const Reading runt{0.0, 1.6, 0.0, 50e-12, std::nullopt, std::nullopt};
+    EXPECT_FALSE(judge("pulse", pulse(1e-15, 0.8999 * vdd), 0, vdd, 50e-12).pass_fail);
+    // a crossing before the fall start with no hold measured
+    EXPECT_FALSE(judge("pulse", pulse(10e-12, std::nullopt), 0, vdd, 50e-12).pass_fail);
+    // a crossing at or after the fall start needs no hold
+    EXPECT_TRUE(judge("pulse", pulse(0.0, std::nullopt), 0, vdd, 50e-12).pass_fail);
+    EXPECT_TRUE(judge("pulse", pulse(-1e-15, 0.5 * vdd), 0, vdd, 50e-12).pass_fail);
+    EXPECT_TRUE(judge("pulse", pulse(-200e-12, std::nullopt), 0, vdd, 50e-12).pass_fail);
+    // never crossed 90%
+    Reading runt = pulse(0.0, std::nullopt);
+    runt.gap.reset();
+    runt.peak = 1.6;
     EXPECT_FALSE(judge("pulse", runt, 0, vdd, 50e-12).pass_fail);
     // a final value at the rail does not make a pulse
     EXPECT_FALSE(judge("pulse", settled(vdd), 0, vdd, 50e-12).pass_fail);

@@ -302,7 +302,7 @@ TEST(RecheckPlacement, PreludeEdgesComeFirstAndTheWindowFollows)
 
     const auto corner = probe::corner();
     const double delay = 60e-12;
-    const double ramp = 0.01e-9 / 0.6;           // CLK edges use the related slew
+    const double ramp = cell.side_slew * 1e-9 / 0.6;   // every prelude edge at the side slew
     const auto schedule = schedule_probe(cell, setup, setup.states[0], corner, 0.01, 0.5, 200e-12);
     const auto placement = place(schedule, delay, vdd);
     EXPECT_NEAR(placement.starts[0], first_edge, tolerance);

@@ -1,6 +1,7 @@
 // ---------------------------------------------------------------------------
 // test_recheck_rc_gate.cpp  recheck of a closed-form clock gate in ngspice
 // ---------------------------------------------------------------------------
+#include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <filesystem>
@@ -103,18 +104,14 @@ void write_text(const fs::path& path, const std::string& text)
     stream << text;
 }
 
-RecheckCell written_cell(const fs::path& folder, double shift)
+// Only the setup rise table has a closed form, so the description keeps that
+// table alone. A table left out leaves the Liberty and keeps its searched
+// values in the results.
+RecheckCell written_cell(const fs::path& folder, double shift, bool left_out = false)
 {
     const auto tables = written_tables(shift);
     fs::create_directories(folder);
-    write_text(folder / "tt.lib", fmt::format(R"(library ("rc_gate_test") {{
-    lu_table_template ("vio_3_3") {{
-        variable_1 : related_pin_transition ;
-        variable_2 : constrained_pin_transition ;
-        index_1 ("1, 2, 3") ;
-        index_2 ("1, 2, 3") ;
-    }}
-    cell ("rc_gate") {{
+    const auto timing = fmt::format(R"(
         pin ("D") {{
             direction : input ;
             timing () {{
@@ -126,39 +123,46 @@ RecheckCell written_cell(const fs::path& folder, double shift)
                     values ({}, {}, {}) ;
                 }}
             }}
-        }}
+        }})",
+                                    row(tables.pushout[0]), row(tables.pushout[1]), row(tables.pushout[2]));
+    write_text(folder / "tt.lib", fmt::format(R"(library ("rc_gate_test") {{
+    lu_table_template ("vio_3_3") {{
+        variable_1 : related_pin_transition ;
+        variable_2 : constrained_pin_transition ;
+        index_1 ("1, 2, 3") ;
+        index_2 ("1, 2, 3") ;
+    }}
+    cell ("rc_gate") {{{}
     }}
 }}
 )",
-                                              row(tables.pushout[0]), row(tables.pushout[1]),
-                                              row(tables.pushout[2])));
+                                              left_out ? "" : timing));
 
-    nlohmann::json left_out = {{"table", "fall_constraint"}, {"written", false}, {"reason", "not in this test"}};
     nlohmann::json results;
-    results["constraints"] = {
-        {{"name", "d_setup"},
-         {"pin", "D"},
-         {"related_pin", "CLK"},
-         {"timing_type", "setup_rising"},
-         {"tables",
-          {{{"table", "rise_constraint"},
-            {"written", true},
-            {"reason", ""},
-            {"related_index", {0.01, 0.5, 1.5}},
-            {"constrained_index", {0.01, 0.5, 1.5}},
-            {"pass_fail", tables.pass_fail},
-            {"pushout", tables.pushout}},
-           left_out}}},
-        {{"name", "d_hold"},
-         {"pin", "D"},
-         {"related_pin", "CLK"},
-         {"timing_type", "hold_rising"},
-         {"tables",
-          {{{"table", "rise_constraint"}, {"written", false}, {"reason", "not in this test"}}, left_out}}}};
+    results["constraints"] = {{{"name", "d_setup"},
+                               {"pin", "D"},
+                               {"related_pin", "CLK"},
+                               {"timing_type", "setup_rising"},
+                               {"tables",
+                                {{{"table", "rise_constraint"},
+                                  {"written", !left_out},
+                                  {"reason", left_out ? "misses the interpolated value" : ""},
+                                  {"related_index", {0.01, 0.5, 1.5}},
+                                  {"constrained_index", {0.01, 0.5, 1.5}},
+                                  {"pass_fail", tables.pass_fail},
+                                  {"pushout", tables.pushout}}}}}};
     write_text(folder / "tt.json", results.dump(2));
 
     RecheckCell cell;
     cell.description = load_description(cases + "/rc_gate.toml");
+    auto& constraints = cell.description.constraints;
+    constraints.erase(std::remove_if(constraints.begin(), constraints.end(),
+                                     [](const ConstraintDescription& constraint) { return constraint.name != "d_setup"; }),
+                      constraints.end());
+    auto& states = constraints.at(0).states;
+    states.erase(std::remove_if(states.begin(), states.end(),
+                                [](const ConstraintState& state) { return state.table != "rise_constraint"; }),
+                 states.end());
     cell.setting = probe::setting();
     cell.setting.netlist = cases + "/rc_gate.spice";
     cell.ports = {"CLK", "D", "VGND", "VPWR", "Q"};
@@ -192,7 +196,11 @@ TEST(RecheckRcGate, ClosedFormTableHoldsAndAShiftedOneMisses)
     std::cout << fmt::format("rc_gate recheck: 10 probes in {:.2f} s\n", seconds);
     EXPECT_EQ(summary.tables, 1u);
     EXPECT_EQ(summary.misses, 0u) << summary.report;
-    EXPECT_NE(summary.report.find("| d_setup | fall_constraint | not in this test |"), std::string::npos);
+    EXPECT_NE(summary.report.find(fmt::format("| d_setup | rise_constraint | written | 0.01, 0.5, 1.5 | 0.01, 0.5, 1.5 "
+                                              "| 1 grid, 1 off-grid | 2 | 1 | 0 | {} | {} |",
+                                              cell.results_path, cell.liberty_path)),
+              std::string::npos)
+        << summary.report;
     EXPECT_EQ(runner.simulated(), 1u);
 
     // unchanged inputs come from the cache
@@ -239,4 +247,46 @@ TEST(RecheckRcGate, MissingResultsFailTheRunAndReplaceTheReport)
     EXPECT_NE(err.str().find("cannot open " + cell.results_path), std::string::npos);
     EXPECT_NE(read_text(report.string()).find("The recheck stopped: cannot open"), std::string::npos);
     EXPECT_EQ(runner.simulated(), 0u);
+}
+
+// 5 probes: the closed-form table left out is probed at its grid point of the
+// first related and the last constrained slew alone, with both columns from
+// the results; 6 ps early, v + 3 ps fails in its only state
+TEST(RecheckRcGate, LeftOutTableIsProbedOnItsGridFromTheResults)
+{
+    const Folder folder;
+    Runner runner((folder.path / "runs").string(), 1, nullptr);
+    const auto grid = closed_form(0.01, 1.5);
+
+    const auto exact = written_cell(folder.path / "exact", 0.0, true);
+    const auto summary = recheck_constraints({exact}, probe::corner(), runner, "test", "none");
+    EXPECT_EQ(summary.misses, 0u) << summary.report;
+    EXPECT_EQ(summary.tables, 1u);
+    EXPECT_EQ(summary.left_out_tables, 1u);
+    EXPECT_EQ(summary.points, 1u);
+    EXPECT_EQ(summary.left_out_points, 1u);
+    EXPECT_NE(summary.report.find(fmt::format("| d_setup | rise_constraint | left out | 0.01, 0.5, 1.5 | 0.01, 0.5, 1.5 "
+                                              "| 1 grid | 1 | 1 | 0 | {} | {} |",
+                                              exact.results_path, exact.results_path)),
+              std::string::npos)
+        << summary.report;
+    EXPECT_NE(summary.report.find(fmt::format("| d_setup | rise_constraint | grid | 0.01 | 1.5 | pushout | {:.3f} |",
+                                              grid.pushout * 1e3)),
+              std::string::npos)
+        << summary.report;
+    EXPECT_NE(summary.report.find("| d_setup | rise_constraint | misses the interpolated value |"), std::string::npos)
+        << summary.report;
+
+    const auto early = written_cell(folder.path / "early", -0.006, true);
+    const auto missed = recheck_constraints({early}, probe::corner(), runner, "test", "none");
+    const std::vector<std::string> expected = {
+        fmt::format("rc_gate d_setup rise_constraint pass-fail grid point (0.01, 1.5 ns): v = {:.3f} ps, v + 3 ps "
+                    "fails in state 'enable'",
+                    (grid.pass_fail - 0.006) * 1e3),
+        fmt::format("rc_gate d_setup rise_constraint pushout grid point (0.01, 1.5 ns): v = {:.3f} ps, v + 3 ps fails "
+                    "in state 'enable'",
+                    (grid.pushout - 0.006) * 1e3)};
+    EXPECT_EQ(missed.miss_lines, expected) << missed.report;
+    EXPECT_EQ(missed.left_out_misses, 2u);
+    EXPECT_EQ(runner.simulated(), 2u);
 }

@@ -39,8 +39,8 @@ std::string liberty_text(const std::string& timing)
             direction : input ;
             timing () {{
                 related_pin : "CLK" ;
-                timing_type : min_pulse_width ;
-                fall_constraint ("vio_3_3") {{
+                timing_type : minimum_period ;
+                rise_constraint ("vio_3_3") {{
                     index_1 ("0.01, 0.5, 1.5") ;
                     values ("0.1, 0.8, 2.5") ;
                 }}
@@ -65,9 +65,17 @@ const std::string setup_rise = R"(
                 }
             })";
 
+// A table left out keeps its searched grid; every value differs, and the
+// pushout lies 5 ps on the safe side of the pass-fail value
 nlohmann::json left_out(const std::string& table)
 {
-    return {{"table", table}, {"written", false}, {"reason", "left out by the search"}};
+    return {{"table", table},
+            {"written", false},
+            {"reason", "left out by the search"},
+            {"related_index", {0.01, 0.5, 1.5}},
+            {"constrained_index", {0.02, 0.6, 0.9, 1.4}},
+            {"pass_fail", {{0.41, 0.42, 0.43, 0.44}, {0.51, 0.52, 0.53, 0.54}, {0.61, 0.62, 0.63, 0.64}}},
+            {"pushout", {{0.415, 0.425, 0.435, 0.445}, {0.515, 0.525, 0.535, 0.545}, {0.615, 0.625, 0.635, 0.645}}}};
 }
 
 nlohmann::json results_json()
@@ -191,9 +199,10 @@ TEST(RecheckTemplate, RelatedFirstReadsAsWritten)
     EXPECT_DOUBLE_EQ(table.pass_fail.values[2][0], 0.3);
     EXPECT_FALSE(written.tables[1].written);
     EXPECT_EQ(written.tables[1].reason, "left out by the search");
-    // the pulse width has no probe here and is listed
+    EXPECT_EQ(written.tables[1].pushout.values[0][3], 0.445);
+    // the minimum period has no probe and is listed
     ASSERT_EQ(written.unchecked.size(), 1u);
-    EXPECT_EQ(written.unchecked[0].timing_type, "min_pulse_width");
+    EXPECT_EQ(written.unchecked[0].timing_type, "minimum_period");
 }
 
 TEST(RecheckTemplate, UnknownTemplateOrOtherVariablesAreErrors)
@@ -246,6 +255,10 @@ TEST(RecheckWritten, GarbledNumbersAreErrors)
     results["constraints"][0]["tables"][0]["pass_fail"][1][1] = "0.21";
     EXPECT_NE(read_error(setup_rise, results).find("is not a finite number"), std::string::npos);
 
+    timing = setup_rise;
+    replace(timing, "values (", "values (\"1, 1, 1\", \"1, 1, 1\", \"1, 1, 1\") ;\n values (");
+    EXPECT_NE(read_error(timing, results_json()).find("values stands twice"), std::string::npos);
+
     results = results_json();
     results["constraints"][0]["tables"][0]["pass_fail"][1] = {0.2, 0.21};
     EXPECT_NE(read_error(setup_rise, results).find("one value a constrained slew"), std::string::npos);
@@ -287,4 +300,85 @@ TEST(RecheckWritten, MissingFilesAreErrors)
 {
     const auto cell = load_description(probe::cases + "/rc_gate.toml");
     EXPECT_THROW(load_written(cell, "/nonexistent/tt.lib", "/nonexistent/tt.json"), RecheckError);
+}
+
+// ---------------------------------------------------------------------------
+// tables left out by the search
+// ---------------------------------------------------------------------------
+namespace {
+
+// d_setup fall_constraint, left out
+nlohmann::json& left_out_entry(nlohmann::json& results) { return results["constraints"][0]["tables"][1]; }
+
+std::string left_out_error(const std::function<void(nlohmann::json&)>& change)
+{
+    auto results = results_json();
+    change(left_out_entry(results));
+    return read_error(setup_rise, results);
+}
+
+}  // namespace
+
+TEST(RecheckLeftOut, BothColumnsComeFromTheResults)
+{
+    const auto written = read(setup_rise, results_json());
+    const auto& table = written.tables[1];
+    EXPECT_EQ(table.constraint, "d_setup");
+    EXPECT_EQ(table.table, "fall_constraint");
+    EXPECT_FALSE(table.written);
+    EXPECT_FALSE(table.one_axis);
+    for (const auto* column : {&table.pass_fail, &table.pushout}) {
+        EXPECT_EQ(column->index_1, (std::vector<double>{0.01, 0.5, 1.5}));
+        EXPECT_EQ(column->index_2, (std::vector<double>{0.02, 0.6, 0.9, 1.4}));
+        ASSERT_EQ(column->values.size(), 3u);
+    }
+    EXPECT_EQ(table.pass_fail.values[1], (std::vector<double>{0.51, 0.52, 0.53, 0.54}));
+    EXPECT_EQ(table.pushout.values[2], (std::vector<double>{0.615, 0.625, 0.635, 0.645}));
+
+    // the CI point and its values, as the results hold them
+    const auto points = left_out_check_points(table.pass_fail.index_1, table.pass_fail.index_2);
+    ASSERT_EQ(points.size(), 1u);
+    EXPECT_DOUBLE_EQ(grid_value(table.pass_fail, points[0]), 0.44);
+    EXPECT_DOUBLE_EQ(grid_value(table.pushout, points[0]), 0.445);
+}
+
+TEST(RecheckLeftOut, MissingListIsAnError)
+{
+    for (const auto* key : {"related_index", "constrained_index", "pass_fail", "pushout"}) {
+        const auto error = left_out_error([&](nlohmann::json& entry) { entry.erase(key); });
+        EXPECT_NE(error.find(fmt::format("test.json constraint d_setup fall_constraint: no '{}'", key)),
+                  std::string::npos)
+            << key << ": " << error;
+    }
+}
+
+TEST(RecheckLeftOut, GarbledListIsAnError)
+{
+    EXPECT_NE(left_out_error([](nlohmann::json& entry) { entry["pushout"][1][2] = "0.535"; })
+                  .find("pushout: '\"0.535\"' is not a finite number"),
+              std::string::npos);
+    EXPECT_NE(left_out_error([](nlohmann::json& entry) { entry["pushout"][1][2] = nullptr; })
+                  .find("is not a finite number"),
+              std::string::npos);
+    EXPECT_NE(left_out_error([](nlohmann::json& entry) { entry["pass_fail"][0][0] = true; })
+                  .find("pass_fail: 'true' is not a finite number"),
+              std::string::npos);
+    EXPECT_NE(left_out_error([](nlohmann::json& entry) { entry["pushout"][2] = {0.615, 0.625, 0.635}; })
+                  .find("a pushout row needs one value a constrained slew"),
+              std::string::npos);
+    EXPECT_NE(left_out_error([](nlohmann::json& entry) { entry["pushout"][2] = nlohmann::json::array(); })
+                  .find("not a list of numbers"),
+              std::string::npos);
+    EXPECT_NE(left_out_error([](nlohmann::json& entry) { entry["pushout"].erase(2); })
+                  .find("pushout needs one row a related slew"),
+              std::string::npos);
+    EXPECT_NE(left_out_error([](nlohmann::json& entry) { entry["pass_fail"] = 0.44; })
+                  .find("pass_fail needs one row a related slew"),
+              std::string::npos);
+    EXPECT_NE(left_out_error([](nlohmann::json& entry) { entry["constrained_index"] = nlohmann::json::array(); })
+                  .find("constrained_index: not a list of numbers"),
+              std::string::npos);
+    EXPECT_NE(left_out_error([](nlohmann::json& entry) { entry["related_index"][1] = "0.5"; })
+                  .find("related_index: '\"0.5\"' is not a finite number"),
+              std::string::npos);
 }

@@ -1,0 +1,1020 @@
+// ---------------------------------------------------------------------------
+// constraints_report.cpp  constraint tables report from the run's results
+// ---------------------------------------------------------------------------
+#include "report/constraints_report.h"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <ostream>
+#include <regex>
+#include <sstream>
+
+#include <fmt/format.h>
+
+#include "constraints/refine.h"
+#include "constraints/search.h"
+#include "report/kit_tables.h"
+
+namespace fs = std::filesystem;
+
+namespace nodelle {
+
+using constraints::ConstraintTable;
+using constraints::Largest;
+
+namespace {
+
+// ---------------------------------------------------------------------------
+// results file
+// ---------------------------------------------------------------------------
+using Json = nlohmann::json;
+
+const Json& member(const Json& object, const char* name, const std::string& where)
+{
+    if (!object.is_object())
+        throw ReportError(fmt::format("{}: not an object", where));
+    const auto found = object.find(name);
+    if (found == object.end())
+        throw ReportError(fmt::format("{}: no \"{}\"", where, name));
+    return *found;
+}
+
+std::string text_member(const Json& object, const char* name, const std::string& where)
+{
+    const auto& value = member(object, name, where);
+    if (!value.is_string())
+        throw ReportError(fmt::format("{}: \"{}\" is not a string", where, name));
+    return value.get<std::string>();
+}
+
+double number_of(const Json& value, const std::string& where)
+{
+    if (!value.is_number() || !std::isfinite(value.get<double>()))
+        throw ReportError(fmt::format("{}: not a finite number", where));
+    return value.get<double>();
+}
+
+double number_member(const Json& object, const char* name, const std::string& where)
+{
+    return number_of(member(object, name, where), fmt::format("{} \"{}\"", where, name));
+}
+
+std::size_t count_member(const Json& object, const char* name, const std::string& where)
+{
+    const auto& value = member(object, name, where);
+    if (!value.is_number_integer() || value.get<long long>() < 0)
+        throw ReportError(fmt::format("{}: \"{}\" is not a count", where, name));
+    return value.get<std::size_t>();
+}
+
+bool flag_member(const Json& object, const char* name, const std::string& where)
+{
+    const auto& value = member(object, name, where);
+    if (!value.is_boolean())
+        throw ReportError(fmt::format("{}: \"{}\" is not true or false", where, name));
+    return value.get<bool>();
+}
+
+const Json& array_member(const Json& object, const char* name, const std::string& where)
+{
+    const auto& value = member(object, name, where);
+    if (!value.is_array())
+        throw ReportError(fmt::format("{}: \"{}\" is not a list", where, name));
+    return value;
+}
+
+// an index line: finite and increasing
+std::vector<double> index_member(const Json& object, const char* name, const std::string& where)
+{
+    std::vector<double> result;
+    for (const auto& item : array_member(object, name, where)) {
+        result.push_back(number_of(item, fmt::format("{} \"{}\"", where, name)));
+        if (result.size() > 1 && !(result.back() > result[result.size() - 2]))
+            throw ReportError(fmt::format("{}: \"{}\" does not increase", where, name));
+    }
+    return result;
+}
+
+// [related][constrained] values with their states; a one-axis table keeps
+// flat lists
+std::vector<std::vector<Largest>> grid_member(const Json& entry, const char* values_name, const char* states_name,
+                                              std::size_t rows, std::size_t columns, const std::string& where)
+{
+    const auto& values = array_member(entry, values_name, where);
+    const auto& states = array_member(entry, states_name, where);
+    if (values.size() != rows || states.size() != rows)
+        throw ReportError(fmt::format("{}: \"{}\" and \"{}\" need {} rows, one a related slew", where, values_name,
+                                      states_name, rows));
+    std::vector<std::vector<Largest>> grid;
+    for (std::size_t i = 0; i < rows; ++i) {
+        grid.emplace_back();
+        auto add = [&](const Json& value, const Json& state) {
+            if (!state.is_string() || state.get<std::string>().empty())
+                throw ReportError(fmt::format("{}: \"{}\" row {} holds a state that is not a name", where,
+                                              states_name, i));
+            grid.back().push_back({number_of(value, fmt::format("{} \"{}\" row {}", where, values_name, i)),
+                                   state.get<std::string>()});
+        };
+        if (columns == 0) {
+            add(values[i], states[i]);
+            continue;
+        }
+        if (!values[i].is_array() || !states[i].is_array() || values[i].size() != columns ||
+            states[i].size() != columns)
+            throw ReportError(fmt::format("{}: \"{}\" and \"{}\" row {} need {} entries, one a constrained slew",
+                                          where, values_name, states_name, i, columns));
+        for (std::size_t j = 0; j < columns; ++j)
+            add(values[i][j], states[i][j]);
+    }
+    return grid;
+}
+
+bool same_point(double a, double b) { return std::fabs(a - b) <= 1e-9 * std::max(1.0, std::fabs(a)); }
+
+ConstraintTable table_from_json(const Json& group, const Json& entry, double time_unit, const std::string& where)
+{
+    ConstraintTable table;
+    table.constraint = text_member(group, "name", where);
+    table.pin = text_member(group, "pin", where);
+    table.related_pin = text_member(group, "related_pin", where);
+    table.timing_type = text_member(group, "timing_type", where);
+    table.time_unit = time_unit;
+    table.table = text_member(entry, "table", where);
+    const auto at = fmt::format("{} {} {}", where, table.constraint, table.table);
+    if (table.table != "rise_constraint" && table.table != "fall_constraint")
+        throw ReportError(fmt::format("{}: \"table\" is not rise_constraint or fall_constraint", at));
+
+    table.written = flag_member(entry, "written", at);
+    table.reason = text_member(entry, "reason", at);
+    if (!table.written && table.reason.empty())
+        throw ReportError(fmt::format("{}: a table left out needs a reason", at));
+    for (const auto& item : array_member(entry, "variables", at)) {
+        if (!item.is_string())
+            throw ReportError(fmt::format("{}: \"variables\" holds a value that is not a name", at));
+        table.variables.push_back(item.get<std::string>());
+    }
+
+    // grids
+    table.kit_related_index = index_member(entry, "kit_related_index", at);
+    table.kit_constrained_index = index_member(entry, "kit_constrained_index", at);
+    table.related_index = index_member(entry, "related_index", at);
+    table.constrained_index = index_member(entry, "constrained_index", at);
+    const bool pulse = table.timing_type == "min_pulse_width";
+    if (table.related_index.empty() || table.kit_related_index.empty())
+        throw ReportError(fmt::format("{}: an empty related index", at));
+    if (pulse != table.constrained_index.empty() || pulse != table.kit_constrained_index.empty())
+        throw ReportError(fmt::format("{}: a {} table needs {} constrained index", at, table.timing_type,
+                                      pulse ? "an empty" : "a"));
+    const auto rows = table.related_index.size();
+    const auto columns = table.constrained_index.size();
+    table.pass_fail = grid_member(entry, "pass_fail", "pass_fail_state", rows, columns, at);
+    table.pushout = grid_member(entry, "pushout", "pushout_state", rows, columns, at);
+
+    const auto rounds = member(entry, "rounds", at);
+    if (!rounds.is_number_integer() || rounds.get<long long>() < 0)
+        throw ReportError(fmt::format("{}: \"rounds\" is not a count", at));
+    table.rounds = rounds.get<int>();
+    table.worst_miss = number_member(entry, "worst_miss_ps", at);
+    table.worst_where = text_member(entry, "worst_where", at);
+
+    // side states
+    for (const auto& item : array_member(entry, "states", at)) {
+        const auto state_at = at + " state";
+        constraints::StateRun run;
+        run.state = text_member(item, "name", state_at);
+        run.transients = count_member(item, "transients", state_at);
+        run.decks = count_member(item, "decks", state_at);
+        run.cpu_seconds = number_member(item, "cpu_seconds", state_at);
+        run.cached = flag_member(item, "cached", state_at);
+        if (run.state.empty())
+            throw ReportError(fmt::format("{}: a state without a name", at));
+        table.states.push_back(run);
+    }
+    if (table.states.empty())
+        throw ReportError(fmt::format("{}: no side state", at));
+    if (count_member(entry, "transients", at) != table.transients())
+        throw ReportError(fmt::format("{}: \"transients\" is not the sum over the states", at));
+    const double cpu = number_member(entry, "cpu_seconds", at);
+    if (std::fabs(cpu - table.cpu_seconds()) > 1e-6 * std::max(1.0, cpu))
+        throw ReportError(fmt::format("{}: \"cpu_seconds\" is not the sum over the states", at));
+
+    // every searched point
+    for (const auto& item : array_member(entry, "points", at)) {
+        const auto point_at = at + " point";
+        constraints::SearchedPoint point;
+        point.related = number_member(item, "related", point_at);
+        point.constrained = number_member(item, "constrained", point_at);
+        point.pass_fail = {number_member(item, "pass_fail", point_at), text_member(item, "pass_fail_state", point_at)};
+        point.pushout = {number_member(item, "pushout", point_at), text_member(item, "pushout_state", point_at)};
+        point.transients = count_member(item, "transients", point_at);
+        const auto& round = member(item, "round", point_at);
+        if (!round.is_number_integer())
+            throw ReportError(fmt::format("{}: \"round\" is not a whole number", point_at));
+        point.round = round.get<int>();
+        const auto role = text_member(item, "role", point_at);
+        if (role == "grid")
+            point.role = constraints::PointRole::grid;
+        else if (role == "centre")
+            point.role = constraints::PointRole::centre;
+        else if (role == "edge")
+            point.role = constraints::PointRole::edge;
+        else
+            throw ReportError(fmt::format("{}: unknown role '{}'", point_at, role));
+        table.points.push_back(point);
+    }
+    auto searched_at = [&](double related, double constrained) -> const constraints::SearchedPoint& {
+        for (const auto& point : table.points)
+            if (same_point(point.related, related) && same_point(point.constrained, constrained))
+                return point;
+        throw ReportError(fmt::format("{}: no searched point at {} ns, {} ns", at, related, constrained));
+    };
+    for (double related : table.related_index) {
+        table.transients_at.emplace_back();
+        if (pulse)
+            table.transients_at.back().push_back(searched_at(related, 0.0).transients);
+        for (double constrained : table.constrained_index)
+            table.transients_at.back().push_back(searched_at(related, constrained).transients);
+    }
+
+    // centres of the refined grid
+    for (const auto& item : array_member(entry, "checks", at)) {
+        const auto check_at = at + " centre";
+        constraints::CheckPoint check;
+        check.related = number_member(item, "related", check_at);
+        check.constrained = number_member(item, "constrained", check_at);
+        check.pass_fail = {number_member(item, "pass_fail", check_at), text_member(item, "pass_fail_state", check_at)};
+        check.pushout = {number_member(item, "pushout", check_at), text_member(item, "pushout_state", check_at)};
+        check.interpolated_pass_fail = number_member(item, "interpolated_pass_fail", check_at);
+        check.interpolated_pushout = number_member(item, "interpolated_pushout", check_at);
+        check.transients = searched_at(check.related, check.constrained).transients;
+        table.checks.push_back(check);
+    }
+    return table;
+}
+
+std::string read_file(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw ReportError(fmt::format("cannot read {}", path));
+    std::stringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+// "`make cells` at commit X" from the banner of the Liberty beside a results file
+std::string run_of(const std::string& results_path)
+{
+    const auto liberty = fs::path(results_path).replace_extension(".lib");
+    std::ifstream file(liberty);
+    std::string line;
+    if (!file || !std::getline(file, line))
+        return "";
+    static const std::regex banner(R"(^/\* Generated by (`[^`]+`) at commit (\S+)\. .*)");
+    std::smatch match;
+    if (!std::regex_match(line, match, banner))
+        return "";
+    return fmt::format("{} at commit {}", match[1].str(), match[2].str());
+}
+
+// ---------------------------------------------------------------------------
+// figures
+// ---------------------------------------------------------------------------
+std::string ps(double picoseconds)
+{
+    auto text = fmt::format("{:.1f}", picoseconds);
+    return text == "-0.0" ? "0.0" : text;
+}
+
+double in_ps(const ConstraintTable& table, double value) { return value * table.time_unit * 1e12; }
+
+std::string axis_text(const std::vector<double>& axis)
+{
+    std::string text;
+    for (double value : axis)
+        text += fmt::format("{}{}", text.empty() ? "" : ", ", value);
+    return text;
+}
+
+// "a", "a and b", "a, b and c"
+std::string listed(const std::vector<std::string>& items)
+{
+    std::string text;
+    for (std::size_t k = 0; k < items.size(); ++k)
+        text += (k == 0 ? "" : k + 1 == items.size() ? " and " : ", ") + items[k];
+    return text;
+}
+
+std::string plural(std::size_t count, const std::string& word)
+{
+    return fmt::format("{} {}{}", count, word, count == 1 ? "" : "s");
+}
+
+struct Point {
+    double related = 0.0;
+    double constrained = 0.0;                // 0 on a one-axis table
+    Largest pass_fail;
+    Largest pushout;
+    std::size_t transients = 0;
+};
+
+std::vector<Point> grid_of(const ConstraintTable& table)
+{
+    const auto rows = table.related_index.size();
+    const auto columns = table.one_axis() ? 1 : table.constrained_index.size();
+    auto fits = [&](const auto& grid) {
+        if (grid.size() != rows)
+            return false;
+        for (const auto& row : grid)
+            if (row.size() != columns)
+                return false;
+        return true;
+    };
+    if (!rows || !fits(table.pass_fail) || !fits(table.pushout) || !fits(table.transients_at))
+        throw ReportError(fmt::format("{} {}: the values do not fit the {} by {} grid", table.constraint, table.table,
+                                      rows, columns));
+    std::vector<Point> points;
+    for (std::size_t i = 0; i < rows; ++i)
+        for (std::size_t j = 0; j < columns; ++j)
+            points.push_back({table.related_index[i], table.one_axis() ? 0.0 : table.constrained_index[j],
+                              table.pass_fail[i][j], table.pushout[i][j], table.transients_at[i][j]});
+    return points;
+}
+
+std::string where(const ConstraintTable& table, double related, double constrained)
+{
+    if (table.one_axis())
+        return fmt::format("slew {} ns", related);
+    return fmt::format("related {} ns, constrained {} ns", related, constrained);
+}
+
+std::string grid_size(const ConstraintTable& table)
+{
+    if (table.one_axis())
+        return fmt::format("{}", table.related_index.size());
+    return fmt::format("{} x {}", table.related_index.size(), table.constrained_index.size());
+}
+
+std::string set_by(const Largest& pass_fail, const Largest& pushout)
+{
+    if (pass_fail.state == pushout.state)
+        return pushout.state;
+    return fmt::format("{} (pass-fail: {})", pushout.state, pass_fail.state);
+}
+
+std::string table_title(const ConstraintTable& table)
+{
+    if (table.timing_type == "min_pulse_width")
+        return fmt::format("{} {} ({} of {}, {} pulse)", table.constraint, table.table, table.timing_type, table.pin,
+                           table.table == "rise_constraint" ? "high" : "low");
+    return fmt::format("{} {} ({} of {} against {})", table.constraint, table.table, table.timing_type, table.pin,
+                       table.related_pin);
+}
+
+double per_point(const ConstraintTable& table)
+{
+    const auto count = table.points.size() * table.states.size();
+    return count ? double(table.transients()) / double(count) : 0.0;
+}
+
+std::size_t decks_of(const ConstraintTable& table)
+{
+    std::size_t count = 0;
+    for (const auto& state : table.states)
+        count += state.decks;
+    return count;
+}
+
+std::size_t cached_states(const ConstraintTable& table)
+{
+    return std::count_if(table.states.begin(), table.states.end(), [](const auto& state) { return state.cached; });
+}
+
+// The kit's table and its unit, where a kit was read
+struct KitTable {
+    std::optional<Table> table;
+    double unit = 1e-9;                      // s
+};
+
+KitTable kit_table(const liberty::Group* kit, const std::string& cell, const ConstraintTable& table)
+{
+    KitTable result;
+    if (!kit)
+        return result;
+    result.unit = kit_time_unit(*kit);
+    result.table = kit_constraint_table(*kit, cell, table.pin, table.related_pin, table.timing_type, table.table);
+    return result;
+}
+
+std::optional<double> kit_ps(const KitTable& kit, double related, double constrained)
+{
+    const auto value = kit_value_at(kit.table, related, constrained);
+    if (!value)
+        return std::nullopt;
+    return *value * kit.unit * 1e12;
+}
+
+// ---------------------------------------------------------------------------
+// findings
+// ---------------------------------------------------------------------------
+std::vector<std::string> difference_findings(const ConstraintTable& table)
+{
+    const auto points = grid_of(table);
+    std::size_t most = 0;
+    std::size_t below = 0;
+    std::size_t lowest = 0;
+    for (std::size_t k = 0; k < points.size(); ++k) {
+        const double difference = in_ps(table, points[k].pushout.value - points[k].pass_fail.value);
+        const double largest = in_ps(table, points[most].pushout.value - points[most].pass_fail.value);
+        if (std::fabs(difference) > std::fabs(largest))
+            most = k;
+        if (difference < -same_ps) {
+            if (!below || difference < in_ps(table, points[lowest].pushout.value - points[lowest].pass_fail.value))
+                lowest = k;
+            ++below;
+        }
+    }
+
+    std::vector<std::string> sentences;
+    const auto& point = points[most];
+    const double difference = in_ps(table, point.pushout.value - point.pass_fail.value);
+    if (std::fabs(difference) < same_ps) {
+        sentences.push_back(fmt::format("Pushout and pass-fail agree within {} ps at every one of the {} grid "
+                                        "points.",
+                                        same_ps, points.size()));
+    } else {
+        const auto states =
+            point.pass_fail.state == point.pushout.state
+                ? fmt::format("'{}' sets both", point.pushout.state)
+                : fmt::format("'{}' sets pushout and '{}' pass-fail", point.pushout.state, point.pass_fail.state);
+        sentences.push_back(fmt::format("Pushout and pass-fail differ most at {}, where pushout is {} ps {} "
+                                        "pass-fail ({} and {} ps) and {}.",
+                                        where(table, point.related, point.constrained), ps(std::fabs(difference)),
+                                        difference > 0 ? "above" : "below", ps(in_ps(table, point.pushout.value)),
+                                        ps(in_ps(table, point.pass_fail.value)), states));
+    }
+    if (below) {
+        const auto& low = points[lowest];
+        sentences.push_back(fmt::format("Pushout lies below pass-fail at {} of the {} grid points, by up to {} ps "
+                                        "at {}.",
+                                        below, points.size(),
+                                        ps(in_ps(table, low.pass_fail.value - low.pushout.value)),
+                                        where(table, low.related, low.constrained)));
+    }
+    return sentences;
+}
+
+std::string missing_kit_sentence(const ConstraintTable& table)
+{
+    if (table.timing_type == "min_pulse_width")
+        return fmt::format("The kit has no {} table ({} pulse) for min_pulse_width of {}, so no value is compared.",
+                           table.table, table.table == "rise_constraint" ? "high" : "low", table.pin);
+    return fmt::format("The kit has no {} table for {} of {} against {}, so no value is compared.", table.table,
+                       table.timing_type, table.pin, table.related_pin);
+}
+
+std::string kit_finding(const ConstraintTable& table, const liberty::Group* kit, const KitTable& kit_values)
+{
+    if (!kit)
+        return "No kit library was read, so no value is compared with the kit.";
+    if (!kit_values.table)
+        return missing_kit_sentence(table);
+
+    // kit minus simulated pushout at every grid point on the kit's grid
+    std::size_t compared = 0, larger = 0, smaller = 0;
+    double most_larger = 0.0, most_smaller = 0.0;
+    std::string at_larger, at_smaller;
+    for (const auto& point : grid_of(table)) {
+        const auto kit_value = kit_ps(kit_values, point.related, point.constrained);
+        if (!kit_value)
+            continue;
+        ++compared;
+        const double difference = *kit_value - in_ps(table, point.pushout.value);
+        if (difference > same_ps) {
+            if (!larger++ || difference > most_larger) {
+                most_larger = difference;
+                at_larger = where(table, point.related, point.constrained);
+            }
+        } else if (difference < -same_ps) {
+            if (!smaller++ || -difference > most_smaller) {
+                most_smaller = -difference;
+                at_smaller = where(table, point.related, point.constrained);
+            }
+        }
+    }
+    if (!compared)
+        return "No grid point lies on the kit's grid, so no value is compared.";
+
+    auto text = larger ? fmt::format("The kit is larger (more pessimistic) than the simulated pushout at {} of the {} "
+                                     "kit grid points, by up to {} ps at {}",
+                                     larger, compared, ps(most_larger), at_larger)
+                       : fmt::format("The kit is larger (more pessimistic) than the simulated pushout at none of the "
+                                     "{} kit grid points",
+                                     compared);
+    text += smaller ? fmt::format(", and smaller at {}, by up to {} ps at {}", smaller, ps(most_smaller), at_smaller)
+                    : std::string(", and smaller at none");
+    const auto equal = compared - larger - smaller;
+    if (equal)
+        text += fmt::format(", and equal within {} ps at {}", same_ps, equal);
+    return text + ".";
+}
+
+// Setup and hold of the same edge at the grid points that both tables hold
+std::optional<std::string> sum_finding(const ConstraintTable& setup, const std::vector<ConstraintTable>& cell_tables)
+{
+    if (setup.timing_type.rfind("setup_", 0) != 0)
+        return std::nullopt;
+    const auto edge = setup.timing_type.substr(setup.timing_type.find('_'));
+    const ConstraintTable* hold = nullptr;
+    for (const auto& table : cell_tables)
+        if (table.timing_type == "hold" + edge && table.pin == setup.pin && table.related_pin == setup.related_pin &&
+            table.table == setup.table)
+            hold = &table;
+    if (!hold)
+        return std::nullopt;
+
+    struct Range {
+        double least = 0.0;
+        double most = 0.0;
+        std::string at_most;
+    };
+    Range pass_fail, pushout;
+    std::size_t count = 0;
+    const auto hold_points = grid_of(*hold);
+    for (const auto& one : grid_of(setup)) {
+        for (const auto& other : hold_points) {
+            if (!same_point(one.related, other.related) || !same_point(one.constrained, other.constrained))
+                continue;
+            const auto at = where(setup, one.related, one.constrained);
+            auto take = [&](Range& range, double sum) {
+                if (!count || sum < range.least)
+                    range.least = sum;
+                if (!count || sum > range.most) {
+                    range.most = sum;
+                    range.at_most = at;
+                }
+            };
+            take(pass_fail, in_ps(setup, one.pass_fail.value) + in_ps(*hold, other.pass_fail.value));
+            take(pushout, in_ps(setup, one.pushout.value) + in_ps(*hold, other.pushout.value));
+            ++count;
+        }
+    }
+    if (!count)
+        return fmt::format("Setup and hold of the same edge ({}) share no grid point, so their sum is not formed.",
+                           hold->constraint);
+    return fmt::format("Setup plus hold of the same edge ({}), at the {} grid points of both tables, lies between {} "
+                       "and {} ps under pass-fail (largest at {}) and between {} and {} ps under pushout (largest at "
+                       "{}).",
+                       hold->constraint, count, ps(pass_fail.least), ps(pass_fail.most), pass_fail.at_most,
+                       ps(pushout.least), ps(pushout.most), pushout.at_most);
+}
+
+std::optional<std::string> state_finding(const ConstraintTable& table)
+{
+    if (table.states.size() < 2)
+        return std::nullopt;
+    const auto points = grid_of(table);
+    std::vector<std::string> parts;
+    for (const auto& state : table.states) {
+        const auto count = std::count_if(points.begin(), points.end(),
+                                         [&](const Point& point) { return point.pushout.state == state.state; });
+        const auto times = count ? std::to_string(count) : std::string("none");
+        parts.push_back(parts.empty() ? fmt::format("'{}' at {} of the {} grid points", state.state, times,
+                                                    points.size())
+                                      : fmt::format("'{}' at {}", state.state, times));
+    }
+    return "The pushout is set by " + listed(parts) + ".";
+}
+
+// The grid points where the kit writes the rail-to-rail ramp of the slew
+std::optional<std::string> ramp_sentence(const ConstraintTable& table, const liberty::Group* kit,
+                                         const KitTable& kit_values)
+{
+    if (table.timing_type != "min_pulse_width" || !kit || !kit_values.table)
+        return std::nullopt;
+    const bool rising = table.table == "rise_constraint";
+    std::vector<std::string> slews, ramps, found;
+    bool all_found = true;
+    for (std::size_t k = 0; k < kit_values.table->index_1.size(); ++k) {
+        const double slew = kit_values.table->index_1[k];
+        const double ramp = kit_ramp_time(*kit, slew, rising) * kit_values.unit * 1e12;
+        if (std::fabs(kit_values.table->values[k].at(0) * kit_values.unit * 1e12 - ramp) > same_ps)
+            continue;
+        slews.push_back(fmt::format("{}", slew));
+        ramps.push_back(ps(ramp));
+        bool here = false;
+        for (const auto& point : grid_of(table))
+            if (same_point(point.related, slew)) {
+                found.push_back(ps(in_ps(table, point.pushout.value)));
+                here = true;
+            }
+        all_found = all_found && here;
+    }
+    if (slews.empty())
+        return std::nullopt;
+    const double divisor = 1.0 / kit_ramp_time(*kit, 1.0, rising);
+    auto text = fmt::format("The kit writes exactly the rail-to-rail ramp time (slew / {:.4g}) at {} ns ({} ps), a "
+                            "full-swing floor rather than a limit of the cell",
+                            divisor, listed(slews), listed(ramps));
+    if (all_found)
+        text += fmt::format(", where the search finds {} ps", listed(found));
+    return text + ".";
+}
+
+// ---------------------------------------------------------------------------
+// tables
+// ---------------------------------------------------------------------------
+std::string summary_text(const ConstraintTable& table)
+{
+    std::string text;
+    if (table.written)
+        text = table.worst_where.empty()
+                   ? fmt::format("Written, with the largest centre error {:+.1f} ps.", table.worst_miss)
+                   : fmt::format("Written, with the largest centre error {:+.1f} ps ({}).", table.worst_miss,
+                                 table.worst_where);
+    else
+        text = "Left out: " + table.reason + ".";
+
+    std::vector<std::string> names;
+    for (const auto& state : table.states)
+        names.push_back("'" + state.state + "'");
+    const auto cached = cached_states(table);
+    text += fmt::format(" Searched in {} at {} in {} ({}), {} ({:.1f} a point and state), {} and {:.0f} CPU s{}.",
+                        plural(std::size_t(table.rounds), "round"), plural(table.points.size(), "point"),
+                        plural(table.states.size(), "side state"), listed(names), plural(table.transients(),
+                        "transient"), per_point(table), plural(decks_of(table), "model load"), table.cpu_seconds(),
+                        cached ? fmt::format(", where the run cache served every deck of {} and its CPU time counts "
+                                             "zero",
+                                             plural(cached, "state"))
+                               : "");
+
+    if (table.one_axis())
+        text += fmt::format(" The refined grid has {} ({} ns), from the kit's {}.",
+                            plural(table.related_index.size(), "slew"), axis_text(table.related_index),
+                            table.kit_related_index.size());
+    else
+        text += fmt::format(" The refined grid has {} ({} ns) and {} ({} ns), from the kit's {} by {}.",
+                            plural(table.related_index.size(), "related slew"), axis_text(table.related_index),
+                            plural(table.constrained_index.size(), "constrained slew"),
+                            axis_text(table.constrained_index), table.kit_related_index.size(),
+                            table.kit_constrained_index.size());
+    return text + "\n";
+}
+
+std::string grid_text(const ConstraintTable& table, const KitTable& kit_values, bool detail)
+{
+    std::string text = "\nThe grid points are given below. The difference is pushout minus pass-fail, and the kit's "
+                       "value is shown where the point lies on the kit's grid.\n\n";
+    text += table.one_axis() ? "| Slew (ns) |" : "| Related (ns) | Constrained (ns) |";
+    text += " Pass-fail (ps) | Pushout (ps) | Difference (ps) | Set by | Kit (ps) |";
+    text += detail ? " Transients |\n" : "\n";
+    text += table.one_axis() ? "|---|" : "|---|---|";
+    text += "---|---|---|---|---|";
+    text += detail ? "---|\n" : "\n";
+    for (const auto& point : grid_of(table)) {
+        const auto kit_value = kit_ps(kit_values, point.related, point.constrained);
+        text += table.one_axis() ? fmt::format("| {} |", point.related)
+                                 : fmt::format("| {} | {} |", point.related, point.constrained);
+        text += fmt::format(" {} | {} | {} | {} | {} |", ps(in_ps(table, point.pass_fail.value)),
+                            ps(in_ps(table, point.pushout.value)),
+                            ps(in_ps(table, point.pushout.value - point.pass_fail.value)),
+                            set_by(point.pass_fail, point.pushout), kit_value ? ps(*kit_value) : "-");
+        text += detail ? fmt::format(" {} |\n", point.transients) : "\n";
+    }
+    return text;
+}
+
+std::string centre_text(const ConstraintTable& table, bool detail)
+{
+    if (table.checks.empty())
+        return "\nThe refined grid has no centre.\n";
+    std::string text = fmt::format("\nThe centres of the refined grid are given below, each searched and held "
+                                   "against the {} value of the grid.\n\n",
+                                   table.one_axis() ? "linear" : "bilinear");
+    text += table.one_axis() ? "| Slew (ns) |" : "| Related (ns) | Constrained (ns) |";
+    text += " Pass-fail (ps) | Interpolated (ps) | Pushout (ps) | Interpolated (ps) | Set by |";
+    text += detail ? " Transients |\n" : "\n";
+    text += table.one_axis() ? "|---|" : "|---|---|";
+    text += "---|---|---|---|---|";
+    text += detail ? "---|\n" : "\n";
+    for (const auto& check : table.checks) {
+        text += table.one_axis() ? fmt::format("| {:.4g} |", check.related)
+                                 : fmt::format("| {:.4g} | {:.4g} |", check.related, check.constrained);
+        text += fmt::format(" {} | {} | {} | {} | {} |", ps(in_ps(table, check.pass_fail.value)),
+                            ps(in_ps(table, check.interpolated_pass_fail)), ps(in_ps(table, check.pushout.value)),
+                            ps(in_ps(table, check.interpolated_pushout)), set_by(check.pass_fail, check.pushout));
+        text += detail ? fmt::format(" {} |\n", check.transients) : "\n";
+    }
+    return text;
+}
+
+std::string detail_text(const ConstraintTable& table)
+{
+    std::string text = "\nThe side states are given below. A deck that the run cache served counts zero CPU "
+                       "time.\n\n| State | Transients | Model loads | CPU s | Every deck from the cache |\n"
+                       "|---|---|---|---|---|\n";
+    for (const auto& state : table.states)
+        text += fmt::format("| {} | {} | {} | {:.1f} | {} |\n", state.state, state.transients, state.decks,
+                            state.cpu_seconds, state.cached ? "yes" : "no");
+
+    text += "\nEvery searched point is given below by round, each the largest over the states.\n\n| Round | Role |";
+    text += table.one_axis() ? " Slew (ns) |" : " Related (ns) | Constrained (ns) |";
+    text += " Pass-fail (ps) | Pushout (ps) | Set by | Transients |\n|---|---|";
+    text += table.one_axis() ? "---|" : "---|---|";
+    text += "---|---|---|---|\n";
+    for (const auto& point : table.points) {
+        const char* role = point.role == constraints::PointRole::grid     ? "grid"
+                           : point.role == constraints::PointRole::centre ? "centre"
+                                                                          : "edge";
+        text += fmt::format("| {} | {} |", point.round, role);
+        text += table.one_axis() ? fmt::format(" {:.4g} |", point.related)
+                                 : fmt::format(" {:.4g} | {:.4g} |", point.related, point.constrained);
+        text += fmt::format(" {} | {} | {} | {} |\n", ps(in_ps(table, point.pass_fail.value)),
+                            ps(in_ps(table, point.pushout.value)), set_by(point.pass_fail, point.pushout),
+                            point.transients);
+    }
+    return text;
+}
+
+// ---------------------------------------------------------------------------
+// report
+// ---------------------------------------------------------------------------
+std::string criteria_text()
+{
+    using namespace constraints;
+    return fmt::format(
+        "Setup, hold and minimum pulse width were searched under two criteria, and each value is the largest over "
+        "the table's side states. Pass-fail accepts a probe whose output ends within {:.0f}% of its new rail, or "
+        "stands at its old rail with an excursion below {:.0f}% of the swing, and where GCLK must pulse, one whose "
+        "GCLK reaches {:.0f}% of VDD and stays there until the falling CLK edge. Pushout also holds the output "
+        "edge's delay to {:.2f} times its reference delay, or a standing output's excursion below {:.0f}% of the "
+        "swing, and is the value written to the library. A grid cell whose centre lies more than {} ps from the "
+        "interpolated value is split, up to {} points an axis and {} rounds, and a table is written only where "
+        "every centre of its refined grid lies within {} ps. The kit's value at the same point is read for "
+        "comparison and written nowhere.\n",
+        100.0 * final_share, 100.0 * glitch_pass_fail, 100.0 * pulse_share, pushout_ratio, 100.0 * glitch_pushout,
+        refine_bound * 1e12, refine_points, refine_rounds, write_bound * 1e12);
+}
+
+std::string run_text(const std::vector<CellConstraints>& cells)
+{
+    bool same = !cells.empty();
+    for (const auto& cell : cells)
+        same = same && !cell.run.empty() && cell.run == cells.front().run;
+    if (same)
+        return fmt::format("the results of {} ({})", cells.front().run, plural(cells.size(), "results file"));
+    std::vector<std::string> parts;
+    for (const auto& cell : cells)
+        parts.push_back(cell.run.empty()
+                            ? fmt::format("{}, whose run is not known because the Liberty beside it has no banner",
+                                          cell.source)
+                            : fmt::format("{} from {}", cell.source, cell.run));
+    return "the results files " + listed(parts);
+}
+
+std::string overview_text(const std::vector<CellConstraints>& cells)
+{
+    std::string text = "The tables of every cell are given below. The grid is the refined grid's related by "
+                       "constrained slews, or its slews for a pulse width, and the transients count every state and "
+                       "round.\n\n| Cell | Table | Written | Grid | Rounds | Worst centre error (ps) | Transients | "
+                       "Transients a point and state | CPU s |\n|---|---|---|---|---|---|---|---|---|\n";
+    std::size_t cached = 0;
+    for (const auto& cell : cells)
+        for (const auto& table : cell.tables) {
+            text += fmt::format("| {} | {} {} | {} | {} | {} | {:+.1f} | {} | {:.1f} | {:.0f} |\n", cell.cell,
+                                table.constraint, table.table,
+                                table.written ? "yes"
+                                              : fmt::format("left out, misses by {:.1f} ps",
+                                                            std::fabs(table.worst_miss)),
+                                grid_size(table), table.rounds, table.worst_miss, table.transients(),
+                                per_point(table), table.cpu_seconds());
+            cached += cached_states(table);
+        }
+    if (cached)
+        text += fmt::format("\nThe run cache served every deck of {}, whose CPU time counts zero.\n",
+                            plural(cached, "side state"));
+    return text;
+}
+
+// A recheck report's headings one level down, numbered under this section
+std::string nested(const std::string& body, int section)
+{
+    static const std::regex heading(R"(^(#+) (?:(\d+(?:\.\d+)*) )?(.*)$)");
+    std::istringstream lines(body);
+    std::string line, text;
+    bool fenced = false;
+    while (std::getline(lines, line)) {
+        if (line.rfind("```", 0) == 0)
+            fenced = !fenced;
+        std::smatch match;
+        if (!fenced && std::regex_match(line, match, heading))
+            line = match[2].matched
+                       ? fmt::format("#{} {}.{} {}", match[1].str(), section, match[2].str(), match[3].str())
+                       : fmt::format("#{} {}", match[1].str(), match[3].str());
+        text += line + "\n";
+    }
+    return text;
+}
+
+std::string recheck_text(const RecheckText& recheck, int section)
+{
+    auto text = fmt::format("\n## {} {}\n\n", section, recheck.title);
+    if (!recheck.body)
+        return text + fmt::format("The {} (`{}`) was not run for this report: {} does not exist.\n",
+                                  fmt::format("{}{}", char(std::tolower(recheck.title[0])), recheck.title.substr(1)),
+                                  recheck.target, recheck.path);
+    return text + fmt::format("The report of `{}` ({}) is given below as it was found, without its title line.\n\n",
+                              recheck.target, recheck.path) +
+           nested(*recheck.body, section);
+}
+
+void write_text(const std::string& path, const std::string& text)
+{
+    const auto parent = fs::path(path).parent_path();
+    if (!parent.empty())
+        fs::create_directories(parent);
+    const auto temporary = path + ".tmp";
+    {
+        std::ofstream file(temporary);
+        file << text;
+        if (!file)
+            throw ReportError(fmt::format("cannot write {}", temporary));
+    }
+    fs::rename(temporary, path);
+}
+
+std::string head_text(const std::string& command, const std::string& commit)
+{
+    return fmt::format("# Constraint tables\n\n<!-- Generated by `{}` at commit {}; copied here by `make commit-lib`. "
+                       "-->\n\n",
+                       command, commit);
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// reading
+// ---------------------------------------------------------------------------
+CellConstraints read_cell_constraints(const nlohmann::json& json, const std::string& source, double time_unit)
+{
+    CellConstraints result;
+    result.source = source;
+    result.cell = text_member(json, "cell", source);
+    if (result.cell.empty())
+        throw ReportError(fmt::format("{}: \"cell\" is empty", source));
+    for (const auto& group : array_member(json, "constraints", source)) {
+        const auto& tables = array_member(group, "tables", source + " constraint");
+        if (tables.empty())
+            throw ReportError(fmt::format("{}: constraint {} holds no table", source,
+                                          text_member(group, "name", source + " constraint")));
+        for (const auto& entry : tables)
+            result.tables.push_back(table_from_json(group, entry, time_unit, source));
+    }
+    return result;
+}
+
+CellConstraints load_cell_constraints(const std::string& path, double time_unit)
+{
+    nlohmann::json json;
+    try {
+        json = nlohmann::json::parse(read_file(path));
+    } catch (const nlohmann::json::exception& error) {
+        throw ReportError(fmt::format("{}: {}", path, error.what()));
+    }
+    auto result = read_cell_constraints(json, path, time_unit);
+    result.run = run_of(path);
+    return result;
+}
+
+std::optional<std::string> recheck_body(const std::string& path)
+{
+    if (!fs::exists(path))
+        return std::nullopt;
+    std::istringstream lines(read_file(path));
+    std::string line;
+    while (std::getline(lines, line) && line.find_first_not_of(" \t\r") == std::string::npos) {
+    }
+    if (line.rfind("#", 0) != 0)
+        throw ReportError(fmt::format("{}: the first line is not a title", path));
+    std::string body;
+    while (std::getline(lines, line))
+        if (!body.empty() || line.find_first_not_of(" \t\r") != std::string::npos)
+            body += line + "\n";
+    if (body.empty())
+        throw ReportError(fmt::format("{}: nothing below the title line", path));
+    return body;
+}
+
+// ---------------------------------------------------------------------------
+// rendering
+// ---------------------------------------------------------------------------
+std::vector<std::string> constraint_findings(const std::string& cell, const ConstraintTable& table,
+                                             const std::vector<ConstraintTable>& cell_tables,
+                                             const liberty::Group* kit)
+{
+    const auto kit_values = kit_table(kit, cell, table);
+    auto findings = difference_findings(table);
+    findings.push_back(kit_finding(table, kit, kit_values));
+    if (const auto sum = sum_finding(table, cell_tables))
+        findings.push_back(*sum);
+    if (const auto states = state_finding(table))
+        findings.push_back(*states);
+    return findings;
+}
+
+std::string constraint_table_text(const std::string& cell, const ConstraintTable& table,
+                                  const std::vector<ConstraintTable>& cell_tables, const liberty::Group* kit,
+                                  const std::string& heading, bool detail)
+{
+    const auto kit_values = kit_table(kit, cell, table);
+    auto text = fmt::format("\n{} {}\n\n", heading, table_title(table));
+    text += summary_text(table);
+    text += grid_text(table, kit_values, detail);
+    if (const auto ramp = ramp_sentence(table, kit, kit_values))
+        text += "\n" + *ramp + "\n";
+    text += centre_text(table, detail);
+    if (detail)
+        text += detail_text(table);
+    text += "\nThe numbers above give the findings below.\n\n";
+    for (const auto& finding : constraint_findings(cell, table, cell_tables, kit))
+        text += "- " + finding + "\n";
+    return text;
+}
+
+std::string constraints_report(const std::vector<CellConstraints>& cells, const liberty::Group& kit,
+                               const std::vector<RecheckText>& rechecks, const std::string& command,
+                               const std::string& commit)
+{
+    auto text = head_text(command, commit);
+    text += fmt::format("Written by `{}` at commit {} from {}. ", command, commit, run_text(cells));
+    text += criteria_text();
+
+    int section = 0;
+    text += fmt::format("\n## {} Overview\n\n", ++section);
+    text += overview_text(cells);
+    for (const auto& cell : cells) {
+        text += fmt::format("\n## {} {}\n", ++section, cell.cell);
+        if (cell.tables.empty()) {
+            text += "\nThe results hold no constraint table for this cell.\n";
+            continue;
+        }
+        int subsection = 0;
+        for (const auto& table : cell.tables)
+            text += constraint_table_text(cell.cell, table, cell.tables, &kit,
+                                          fmt::format("### {}.{}", section, ++subsection), false);
+    }
+    for (const auto& recheck : rechecks)
+        text += recheck_text(recheck, ++section);
+    return text;
+}
+
+int run_constraints_report(const ConstraintsReportOptions& options, std::ostream& out, std::ostream& err)
+{
+    int status = 0;
+    std::string text;
+    try {
+        for (const auto& name : options.allow_missing)
+            if (name != "check" && name != "check-full")
+                throw ReportError(fmt::format("--allow-missing-check takes check or check-full, not '{}'", name));
+        if (options.results.empty())
+            throw ReportError("no results file");
+
+        const auto kit = liberty::parse_file(options.kit_liberty);
+        const double time_unit = kit_time_unit(kit);
+        std::vector<CellConstraints> cells;
+        for (const auto& path : options.results)
+            cells.push_back(load_cell_constraints(path, time_unit));
+
+        std::vector<RecheckText> rechecks = {{"Recheck in CI", "make check", options.check, std::nullopt},
+                                             {"Full recheck", "make check-full", options.check_full, std::nullopt}};
+        const std::vector<std::string> names = {"check", "check-full"};
+        for (std::size_t k = 0; k < rechecks.size(); ++k) {
+            rechecks[k].body = recheck_body(rechecks[k].path);
+            const bool allowed =
+                std::find(options.allow_missing.begin(), options.allow_missing.end(), names[k]) !=
+                options.allow_missing.end();
+            if (!rechecks[k].body && !allowed) {
+                err << fmt::format("constraints report: {} does not exist, so `{}` was not run for it\n",
+                                   rechecks[k].path, rechecks[k].target);
+                status = 1;
+            }
+        }
+        text = constraints_report(cells, kit, rechecks, options.command, options.commit);
+    } catch (const std::exception& error) {
+        // an old report must not outlive a failed run
+        err << "constraints report: " << error.what() << "\n";
+        text = head_text(options.command, options.commit) +
+               fmt::format("Written by `{}` at commit {}. The report stopped: {}\n", options.command, options.commit,
+                           error.what());
+        status = 1;
+    }
+    write_text(options.out, text);
+    out << fmt::format("wrote {}\n", options.out);
+    return status;
+}
+
+}  // namespace nodelle

@@ -1,0 +1,89 @@
+// ---------------------------------------------------------------------------
+// constraints_report.h  constraint tables report from the run's results
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <iosfwd>
+#include <optional>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include <nlohmann/json.hpp>
+
+#include "constraints/tables.h"
+#include "liberty/liberty.h"
+
+namespace nodelle {
+
+class ReportError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+// Differences below half the printed digit count as equal
+constexpr double same_ps = 0.05;
+
+// One cell's constraint tables as its results file holds them
+struct CellConstraints {
+    std::string cell;
+    std::string source;                      // the results file
+    std::string run;                         // "`make cells` at commit X", empty where unknown
+    std::vector<constraints::ConstraintTable> tables;
+};
+
+// A results file's "constraints", with values in the given time unit (s). A
+// missing, mistyped or misshapen entry is an error that names the file and
+// the table.
+CellConstraints read_cell_constraints(const nlohmann::json& json, const std::string& source, double time_unit);
+
+// The same from build/cells/CELL/tt.json; the run is named from the banner of
+// the tt.lib beside it, where there is one
+CellConstraints load_cell_constraints(const std::string& path, double time_unit);
+
+// A recheck report, named in the report whether or not it exists
+struct RecheckText {
+    std::string title;                       // section title
+    std::string target;                      // the make target that writes it
+    std::string path;
+    std::optional<std::string> body;         // below its title line, nothing where the file is missing
+};
+
+// The text of a recheck report below its title line, or nothing where the
+// file does not exist. A file without a title line or body is an error.
+std::optional<std::string> recheck_body(const std::string& path);
+
+// One table in Markdown: summary, grid points with both criteria and the kit's
+// value, centres, the pulse width's ramp comparison and the findings. `detail`
+// adds transients a point, the side states and every searched point.
+std::string constraint_table_text(const std::string& cell, const constraints::ConstraintTable& table,
+                                  const std::vector<constraints::ConstraintTable>& cell_tables,
+                                  const liberty::Group* kit, const std::string& heading, bool detail);
+
+// One generated sentence a finding
+std::vector<std::string> constraint_findings(const std::string& cell, const constraints::ConstraintTable& table,
+                                             const std::vector<constraints::ConstraintTable>& cell_tables,
+                                             const liberty::Group* kit);
+
+// doc/reports/constraints.md
+std::string constraints_report(const std::vector<CellConstraints>& cells, const liberty::Group& kit,
+                               const std::vector<RecheckText>& rechecks, const std::string& command,
+                               const std::string& commit);
+
+struct ConstraintsReportOptions {
+    std::string kit_liberty;
+    std::string check;                       // build/checks/constraints.md
+    std::string check_full;                  // build/checks/constraints-full.md
+    std::vector<std::string> allow_missing;  // "check", "check-full"
+    std::string command = "make constraints-report";
+    std::string commit = "unknown";
+    std::string out;
+    std::vector<std::string> results;        // build/cells/CELL/tt.json
+};
+
+// Writes the report and returns the exit status: 1 where a recheck report
+// that may not be missing is missing, or where an input fails to read, in
+// which case the report holds the error in place of the tables
+int run_constraints_report(const ConstraintsReportOptions& options, std::ostream& out, std::ostream& err);
+
+}  // namespace nodelle

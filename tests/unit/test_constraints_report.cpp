@@ -1,0 +1,559 @@
+// ---------------------------------------------------------------------------
+// test_constraints_report.cpp  constraints report from results files
+// ---------------------------------------------------------------------------
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <sstream>
+
+#include <gtest/gtest.h>
+
+#include "liberty/liberty.h"
+#include "report/cell_report.h"
+#include "report/constraints_report.h"
+
+using namespace nodelle;
+namespace fs = std::filesystem;
+
+namespace {
+
+const std::string cases = std::string(NODELLE_SOURCE_DIR) + "/tests/cases/report";
+const std::string results_path = cases + "/cell_a/tt.json";
+
+const liberty::Group& kit()
+{
+    static const auto library = liberty::parse_file(cases + "/kit.lib");
+    return library;
+}
+
+const CellConstraints& cell_a()
+{
+    static const auto cell = load_cell_constraints(results_path, 1e-9);
+    return cell;
+}
+
+const std::string& report()
+{
+    static const auto text = constraints_report(
+        {cell_a()}, kit(),
+        {{"Recheck in CI", "make check", cases + "/check.md", recheck_body(cases + "/check.md")},
+         {"Full recheck", "make check-full", "build/checks/constraints-full.md", std::nullopt}},
+        "make constraints-report", "abc1234");
+    return text;
+}
+
+const constraints::ConstraintTable& table_of(const std::string& constraint, const std::string& table)
+{
+    for (const auto& item : cell_a().tables)
+        if (item.constraint == constraint && item.table == table)
+            return item;
+    throw std::runtime_error("no table " + constraint + " " + table);
+}
+
+std::string section_of(const std::string& constraint, const std::string& table)
+{
+    return constraint_table_text("cell_a", table_of(constraint, table), cell_a().tables, &kit(), "###", false);
+}
+
+bool has(const std::vector<std::string>& items, const std::string& text)
+{
+    return std::find(items.begin(), items.end(), text) != items.end();
+}
+
+// A 2 by 2 setup table on the kit's grid of cell_a D, one state
+constraints::ConstraintTable two_axis(const std::vector<std::vector<double>>& pass_fail,
+                                      const std::vector<std::vector<double>>& pushout)
+{
+    constraints::ConstraintTable table;
+    table.constraint = "d_setup";
+    table.pin = "D";
+    table.related_pin = "G";
+    table.timing_type = "setup_rising";
+    table.table = "rise_constraint";
+    table.related_index = table.kit_related_index = {0.01, 0.5};
+    table.constrained_index = table.kit_constrained_index = {0.01, 0.5};
+    for (std::size_t i = 0; i < 2; ++i) {
+        table.pass_fail.emplace_back();
+        table.pushout.emplace_back();
+        table.transients_at.push_back({10, 10});
+        for (std::size_t j = 0; j < 2; ++j) {
+            table.pass_fail.back().push_back({pass_fail[i][j], "S"});
+            table.pushout.back().push_back({pushout[i][j], "S"});
+        }
+    }
+    table.states.push_back({"S", 40, 1, 1.0, false});
+    table.written = true;
+    return table;
+}
+
+std::vector<std::string> findings_of(const constraints::ConstraintTable& table)
+{
+    return constraint_findings("cell_a", table, {table}, &kit());
+}
+
+// The results file with one change, read back
+void read_changed(const std::function<void(nlohmann::json&)>& change)
+{
+    std::ifstream file(results_path);
+    auto json = nlohmann::json::parse(file);
+    change(json);
+    read_cell_constraints(json, "changed tt.json", 1e-9);
+}
+
+std::string error_of(const std::function<void(nlohmann::json&)>& change)
+{
+    try {
+        read_changed(change);
+    } catch (const ReportError& error) {
+        return error.what();
+    }
+    return "(no error)";
+}
+
+nlohmann::json& setup_entry(nlohmann::json& json) { return json["constraints"][0]["tables"][0]; }
+nlohmann::json& low_pulse_entry(nlohmann::json& json) { return json["constraints"][2]["tables"][1]; }
+
+std::string temporary_folder(const std::string& name)
+{
+    const auto folder = fs::path(testing::TempDir()) / ("nodelle_constraints_report_" + name);
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    return folder.string();
+}
+
+std::string file_text(const std::string& path)
+{
+    std::ifstream file(path);
+    std::stringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+ConstraintsReportOptions options_in(const std::string& folder)
+{
+    ConstraintsReportOptions options;
+    options.kit_liberty = cases + "/kit.lib";
+    options.check = cases + "/check.md";
+    options.check_full = folder + "/constraints-full.md";
+    options.commit = "abc1234";
+    options.out = folder + "/constraints.md";
+    options.results = {results_path};
+    return options;
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// reading
+// ---------------------------------------------------------------------------
+TEST(ConstraintsReport, ReadsEveryTableOfTheResults)
+{
+    const auto& cell = cell_a();
+    EXPECT_EQ(cell.cell, "cell_a");
+    EXPECT_EQ(cell.run, "`make cells` at commit 0123abc");
+    ASSERT_EQ(cell.tables.size(), 4u);
+
+    const auto& setup = table_of("d_setup", "rise_constraint");
+    EXPECT_EQ(setup.related_index, (std::vector<double>{0.01, 0.255, 0.5}));
+    EXPECT_EQ(setup.pushout[1][1].value, 0.152);
+    EXPECT_EQ(setup.pass_fail[2][1].state, "D rises late");
+    EXPECT_EQ(setup.transients_at[1][0], 20u);
+    EXPECT_EQ(setup.checks.at(1).transients, 22u);
+
+    const auto& low = table_of("g_pulse", "fall_constraint");
+    EXPECT_TRUE(low.one_axis());
+    EXPECT_EQ(low.pushout.size(), 4u);
+    EXPECT_EQ(low.pushout[3][0].value, 0.4305);
+    EXPECT_EQ(low.pushout[1][0].state, "D changed to 0 while closed");
+}
+
+TEST(ConstraintsReport, RunIsUnknownWithoutTheLibertyBanner)
+{
+    const auto folder = temporary_folder("banner");
+    fs::copy_file(results_path, folder + "/tt.json");
+    EXPECT_EQ(load_cell_constraints(folder + "/tt.json", 1e-9).run, "");
+    std::ofstream(folder + "/tt.lib") << "library (x) {\n}\n";
+    EXPECT_EQ(load_cell_constraints(folder + "/tt.json", 1e-9).run, "");
+}
+
+TEST(ConstraintsReport, MissingOrUnreadableResultsFail)
+{
+    EXPECT_THROW(load_cell_constraints(cases + "/no_such/tt.json", 1e-9), ReportError);
+    EXPECT_THROW(load_cell_constraints(cases + "/garbled.json", 1e-9), ReportError);
+}
+
+TEST(ConstraintsReport, MissingEntryFails)
+{
+    EXPECT_NE(error_of([](auto& json) { json.erase("cell"); }).find("no \"cell\""), std::string::npos);
+    EXPECT_NE(error_of([](auto& json) { setup_entry(json).erase("pushout"); }).find("no \"pushout\""),
+              std::string::npos);
+    EXPECT_NE(error_of([](auto& json) { setup_entry(json).erase("checks"); }).find("no \"checks\""),
+              std::string::npos);
+    EXPECT_NE(error_of([](auto& json) { json["constraints"][1].erase("timing_type"); }).find("no \"timing_type\""),
+              std::string::npos);
+    EXPECT_NE(error_of([](auto& json) { setup_entry(json)["states"][0].erase("cached"); }).find("no \"cached\""),
+              std::string::npos);
+
+    // a grid point that no search found
+    EXPECT_NE(error_of([](auto& json) { setup_entry(json)["points"].erase(5); }).find("no searched point"),
+              std::string::npos);
+    EXPECT_NE(error_of([](auto& json) { json["constraints"][2]["tables"] = nlohmann::json::array(); })
+                  .find("holds no table"),
+              std::string::npos);
+}
+
+TEST(ConstraintsReport, GarbledEntryFails)
+{
+    EXPECT_NE(error_of([](auto& json) { setup_entry(json)["pushout"][1].erase(1); }).find("need 2 entries"),
+              std::string::npos);
+    EXPECT_NE(error_of([](auto& json) { setup_entry(json)["pass_fail"].erase(0); }).find("need 3 rows"),
+              std::string::npos);
+    EXPECT_NE(error_of([](auto& json) { setup_entry(json)["pushout_state"][0][0] = 3; }).find("not a name"),
+              std::string::npos);
+    EXPECT_NE(error_of([](auto& json) { setup_entry(json)["pushout"][0][0] = nullptr; })
+                  .find("not a finite number"),
+              std::string::npos);
+    EXPECT_NE(error_of([](auto& json) { setup_entry(json)["written"] = "yes"; }).find("not true or false"),
+              std::string::npos);
+    EXPECT_NE(error_of([](auto& json) { json["constraints"][1]["tables"][0]["reason"] = ""; }).find("needs a reason"),
+              std::string::npos);
+    EXPECT_NE(error_of([](auto& json) { setup_entry(json)["transients"] = 191; }).find("sum over the states"),
+              std::string::npos);
+    EXPECT_NE(error_of([](auto& json) { setup_entry(json)["states"][1]["transients"] = -90; }).find("not a count"),
+              std::string::npos);
+    EXPECT_NE(error_of([](auto& json) { setup_entry(json)["points"][0]["role"] = "corner"; }).find("unknown role"),
+              std::string::npos);
+    EXPECT_NE(error_of([](auto& json) { setup_entry(json)["related_index"] = {0.01, 0.5, 0.255}; })
+                  .find("does not increase"),
+              std::string::npos);
+    EXPECT_NE(error_of([](auto& json) { setup_entry(json)["table"] = "setup_constraint"; })
+                  .find("not rise_constraint or fall_constraint"),
+              std::string::npos);
+
+    // a pulse width is one axis, with flat lists
+    EXPECT_NE(error_of([](auto& json) { low_pulse_entry(json)["constrained_index"] = {0.01, 0.5}; })
+                  .find("needs an empty constrained index"),
+              std::string::npos);
+    EXPECT_NE(error_of([](auto& json) { low_pulse_entry(json)["pushout"][0] = nlohmann::json::array({0.131}); })
+                  .find("not a finite number"),
+              std::string::npos);
+    EXPECT_NE(error_of([](auto& json) { setup_entry(json)["constrained_index"] = nlohmann::json::array(); })
+                  .find("needs a constrained index"),
+              std::string::npos);
+}
+
+// ---------------------------------------------------------------------------
+// tables
+// ---------------------------------------------------------------------------
+TEST(ConstraintsReport, TwoAxisRefinedTableRendersValuesAndStates)
+{
+    const auto text = section_of("d_setup", "rise_constraint");
+
+    // kit grid points carry the kit's value, refined ones a dash
+    EXPECT_NE(text.find("| 0.01 | 0.01 | 100.0 | 108.0 | 8.0 | D rises early | 120.0 |\n"), std::string::npos);
+    EXPECT_NE(text.find("| 0.255 | 0.5 | 140.0 | 152.0 | 12.0 | D rises early (pass-fail: D rises late) | - |\n"),
+              std::string::npos);
+    EXPECT_NE(text.find("| 0.5 | 0.5 | 125.0 | 130.0 | 5.0 | D rises early (pass-fail: D rises late) | 110.0 |\n"),
+              std::string::npos);
+    EXPECT_NE(text.find("The refined grid has 3 related slews (0.01, 0.255, 0.5 ns) and 2 constrained slews "
+                        "(0.01, 0.5 ns), from the kit's 2 by 2."),
+              std::string::npos);
+
+    // centres with searched and bilinear values
+    EXPECT_NE(text.find("| 0.3775 | 0.255 | 108.0 |"), std::string::npos);
+    EXPECT_NE(text.find("| 118.5 | 117.6 | D rises late (pass-fail: D rises early) |\n"), std::string::npos);
+    EXPECT_NE(text.find("Written, with the largest centre error +1.2 ps"), std::string::npos);
+}
+
+TEST(ConstraintsReport, OneAxisTableRendersValuesAndStates)
+{
+    const auto text = section_of("g_pulse", "fall_constraint");
+    EXPECT_NE(text.find("### g_pulse fall_constraint (min_pulse_width of G, low pulse)"), std::string::npos);
+    EXPECT_NE(text.find("| Slew (ns) | Pass-fail (ps) | Pushout (ps) |"), std::string::npos);
+    EXPECT_NE(text.find("| 1.5 | 410.0 | 430.5 | 20.5 | D changed to 1 while closed | 2500.0 |\n"),
+              std::string::npos);
+    EXPECT_NE(text.find("| 0.255 | 180.0 | 187.0 | 7.0 | D changed to 0 while closed | - |\n"), std::string::npos);
+    EXPECT_NE(text.find("| 0.3775 | 205.2 | 205.0 | 215.0 | 215.5 | D changed to 1 while closed (pass-fail: D "
+                        "changed to 0 while closed) |\n"),
+              std::string::npos);
+    EXPECT_NE(text.find("The refined grid has 4 slews (0.01, 0.255, 0.5, 1.5 ns), from the kit's 3."),
+              std::string::npos);
+
+    // the kit's ramp time, where it writes one
+    EXPECT_NE(text.find("The kit writes exactly the rail-to-rail ramp time (slew / 0.6) at 0.5 and 1.5 ns (833.3 "
+                        "and 2500.0 ps), a full-swing floor rather than a limit of the cell, where the search finds "
+                        "244.0 and 430.5 ps."),
+              std::string::npos);
+    EXPECT_NE(text.find("- The kit is larger (more pessimistic) than the simulated pushout at 3 of the 3 kit grid "
+                        "points, by up to 2069.5 ps at slew 1.5 ns, and smaller at none."),
+              std::string::npos);
+    EXPECT_NE(text.find("- The pushout is set by 'D changed to 1 while closed' at 3 of the 4 grid points and 'D "
+                        "changed to 0 while closed' at 1."),
+              std::string::npos);
+}
+
+TEST(ConstraintsReport, HighPulseWithoutKitTableSaysSo)
+{
+    const auto text = section_of("g_pulse", "rise_constraint");
+    EXPECT_NE(text.find("| 0.5 | 140.0 | 150.0 | 10.0 | D held 1 | - |\n"), std::string::npos);
+    EXPECT_NE(text.find("The kit has no rise_constraint table (high pulse) for min_pulse_width of G, so no value is "
+                        "compared."),
+              std::string::npos);
+    EXPECT_EQ(text.find("ramp time"), std::string::npos);
+    EXPECT_NE(text.find("Left out: misses the interpolated value by 3.2 ps"), std::string::npos);
+}
+
+TEST(ConstraintsReport, DetailAddsTransientsStatesAndPoints)
+{
+    const auto& setup = table_of("d_setup", "rise_constraint");
+    const auto text = constraint_table_text("cell_a", setup, cell_a().tables, &kit(), "###", true);
+    EXPECT_NE(text.find("| 0.255 | 0.5 | 140.0 | 152.0 | 12.0 | D rises early (pass-fail: D rises late) | - | 22 |\n"),
+              std::string::npos);
+    EXPECT_NE(text.find("| D rises late | 90 | 3 | 11.0 | yes |\n"), std::string::npos);
+    EXPECT_NE(text.find("| 1 | edge | 0.255 | 0.01 | 90.0 | 99.5 | D rises early | 20 |\n"), std::string::npos);
+    EXPECT_EQ(section_of("d_setup", "rise_constraint").find("| 1 | edge |"), std::string::npos);
+}
+
+TEST(ConstraintsReport, CellReportCarriesEveryTableInDetail)
+{
+    CellResult result;
+    result.description.name = "cell_a";
+    result.constraints = cell_a().tables;
+    const auto text = cell_report(result, &kit(), "make cells", "0123abc");
+    EXPECT_NE(text.find("### g_pulse fall_constraint (min_pulse_width of G, low pulse)"), std::string::npos);
+    EXPECT_NE(text.find("| 1.5 | 410.0 | 430.5 | 20.5 | D changed to 1 while closed | 2500.0 | 13 |\n"),
+              std::string::npos);
+    EXPECT_NE(text.find("| 1 | centre | 0.1325 | 150.5 | 158.2 | D changed to 1 while closed | 8 |\n"),
+              std::string::npos);
+    EXPECT_NE(text.find("searched to 0.5 ps under both criteria"), std::string::npos);
+}
+
+TEST(ConstraintsReport, WithoutKitSaysNothingIsCompared)
+{
+    const auto& setup = table_of("d_setup", "rise_constraint");
+    EXPECT_TRUE(has(constraint_findings("cell_a", setup, cell_a().tables, nullptr),
+                    "No kit library was read, so no value is compared with the kit."));
+}
+
+// ---------------------------------------------------------------------------
+// findings
+// ---------------------------------------------------------------------------
+TEST(ConstraintsReport, FindingsOfTheCaseTables)
+{
+    const auto setup = constraint_findings("cell_a", table_of("d_setup", "rise_constraint"), cell_a().tables, &kit());
+    EXPECT_TRUE(has(setup, "Pushout and pass-fail differ most at related 0.255 ns, constrained 0.5 ns, where pushout "
+                           "is 12.0 ps above pass-fail (152.0 and 140.0 ps) and 'D rises early' sets pushout and 'D "
+                           "rises late' pass-fail."));
+    EXPECT_TRUE(has(setup, "The kit is larger (more pessimistic) than the simulated pushout at 2 of the 4 kit grid "
+                           "points, by up to 12.0 ps at related 0.01 ns, constrained 0.01 ns, and smaller at 2, by up "
+                           "to 20.0 ps at related 0.5 ns, constrained 0.5 ns."));
+
+    // the hold kit table's template is constrained first
+    const auto hold = constraint_findings("cell_a", table_of("d_hold", "rise_constraint"), cell_a().tables, &kit());
+    EXPECT_TRUE(has(hold, "The kit is larger (more pessimistic) than the simulated pushout at 2 of the 4 kit grid "
+                          "points, by up to 8.5 ps at related 0.5 ns, constrained 0.01 ns, and smaller at 2, by up to "
+                          "11.0 ps at related 0.01 ns, constrained 0.5 ns."));
+    EXPECT_TRUE(has(hold, "Pushout and pass-fail differ most at related 0.5 ns, constrained 0.01 ns, where pushout is "
+                          "0.5 ps above pass-fail (-78.5 and -79.0 ps) and 'Q holds 0 as D rises' sets both."));
+    EXPECT_EQ(hold.size(), 2u);
+}
+
+// Setup plus hold under pushout at related 0.5 ns, constrained 0.01 ns, by
+// hand: setup 0.089 ns and hold -0.0785 ns sum to 10.5 ps, the largest of
+// 108.0 - 98.0 = 10.0, 156.3 - 149.0 = 7.3, 10.5 and 130.0 - 120.0 = 10.0.
+// Under pass-fail: 2.0, 1.0, 1.0 and 125.0 - 120.0 = 5.0.
+TEST(ConstraintsReport, SetupPlusHoldMatchesHandCalculation)
+{
+    const auto setup = constraint_findings("cell_a", table_of("d_setup", "rise_constraint"), cell_a().tables, &kit());
+    EXPECT_TRUE(has(setup, "Setup plus hold of the same edge (d_hold), at the 4 grid points of both tables, lies "
+                           "between 1.0 and 5.0 ps under pass-fail (largest at related 0.5 ns, constrained 0.5 ns) "
+                           "and between 7.3 and 10.5 ps under pushout (largest at related 0.5 ns, constrained 0.01 "
+                           "ns)."));
+}
+
+TEST(ConstraintsReport, LargestDifferenceInBothOrders)
+{
+    const std::vector<std::vector<double>> flat = {{0.100, 0.100}, {0.100, 0.100}};
+    EXPECT_TRUE(has(findings_of(two_axis(flat, {{0.110, 0.100}, {0.100, 0.105}})),
+                    "Pushout and pass-fail differ most at related 0.01 ns, constrained 0.01 ns, where pushout is "
+                    "10.0 ps above pass-fail (110.0 and 100.0 ps) and 'S' sets both."));
+    EXPECT_TRUE(has(findings_of(two_axis(flat, {{0.105, 0.100}, {0.100, 0.110}})),
+                    "Pushout and pass-fail differ most at related 0.5 ns, constrained 0.5 ns, where pushout is "
+                    "10.0 ps above pass-fail (110.0 and 100.0 ps) and 'S' sets both."));
+
+    // pushout below pass-fail is named, and counted
+    const auto below = findings_of(two_axis(flat, {{0.103, 0.100}, {0.100, 0.092}}));
+    EXPECT_TRUE(has(below, "Pushout and pass-fail differ most at related 0.5 ns, constrained 0.5 ns, where pushout "
+                           "is 8.0 ps below pass-fail (92.0 and 100.0 ps) and 'S' sets both."));
+    EXPECT_TRUE(has(below, "Pushout lies below pass-fail at 1 of the 4 grid points, by up to 8.0 ps at related 0.5 "
+                           "ns, constrained 0.5 ns."));
+    EXPECT_TRUE(has(findings_of(two_axis(flat, flat)),
+                    "Pushout and pass-fail agree within 0.05 ps at every one of the 4 grid points."));
+}
+
+TEST(ConstraintsReport, KitComparisonInBothOrders)
+{
+    // kit 120, 150 at related 0.01 ns and 95, 110 at 0.5 ns
+    const std::vector<std::vector<double>> flat = {{0.050, 0.050}, {0.050, 0.050}};
+    EXPECT_TRUE(has(findings_of(two_axis(flat, {{0.108, 0.160}, {0.089, 0.1125}})),
+                    "The kit is larger (more pessimistic) than the simulated pushout at 2 of the 4 kit grid points, "
+                    "by up to 12.0 ps at related 0.01 ns, constrained 0.01 ns, and smaller at 2, by up to 10.0 ps at "
+                    "related 0.01 ns, constrained 0.5 ns."));
+    EXPECT_TRUE(has(findings_of(two_axis(flat, {{0.114, 0.1525}, {0.083, 0.120}})),
+                    "The kit is larger (more pessimistic) than the simulated pushout at 2 of the 4 kit grid points, "
+                    "by up to 12.0 ps at related 0.5 ns, constrained 0.01 ns, and smaller at 2, by up to 10.0 ps at "
+                    "related 0.5 ns, constrained 0.5 ns."));
+    EXPECT_TRUE(has(findings_of(two_axis(flat, {{0.100, 0.100}, {0.090, 0.100}})),
+                    "The kit is larger (more pessimistic) than the simulated pushout at 4 of the 4 kit grid points, "
+                    "by up to 50.0 ps at related 0.01 ns, constrained 0.5 ns, and smaller at none."));
+    EXPECT_TRUE(has(findings_of(two_axis(flat, {{0.120, 0.1595}, {0.100, 0.115}})),
+                    "The kit is larger (more pessimistic) than the simulated pushout at none of the 4 kit grid "
+                    "points, and smaller at 3, by up to 9.5 ps at related 0.01 ns, constrained 0.5 ns, and equal "
+                    "within 0.05 ps at 1."));
+}
+
+// Differences below half the printed digit, 0.05 ps, count as equal
+TEST(ConstraintsReport, EqualJustBelowHalfTheDigit)
+{
+    const std::vector<std::vector<double>> flat = {{0.100, 0.100}, {0.100, 0.100}};
+    EXPECT_TRUE(has(findings_of(two_axis(flat, {{0.10004, 0.100}, {0.100, 0.100}})),
+                    "Pushout and pass-fail agree within 0.05 ps at every one of the 4 grid points."));
+    EXPECT_TRUE(has(findings_of(two_axis(flat, {{0.10006, 0.100}, {0.100, 0.100}})),
+                    "Pushout and pass-fail differ most at related 0.01 ns, constrained 0.01 ns, where pushout is "
+                    "0.1 ps above pass-fail (100.1 and 100.0 ps) and 'S' sets both."));
+
+    // kit 120 ps at related 0.01 ns, constrained 0.01 ns
+    EXPECT_TRUE(has(findings_of(two_axis(flat, {{0.11996, 0.1}, {0.09, 0.1}})),
+                    "The kit is larger (more pessimistic) than the simulated pushout at 3 of the 4 kit grid points, "
+                    "by up to 50.0 ps at related 0.01 ns, constrained 0.5 ns, and smaller at none, and equal within "
+                    "0.05 ps at 1."));
+    EXPECT_TRUE(has(findings_of(two_axis(flat, {{0.11994, 0.1}, {0.09, 0.1}})),
+                    "The kit is larger (more pessimistic) than the simulated pushout at 4 of the 4 kit grid points, "
+                    "by up to 50.0 ps at related 0.01 ns, constrained 0.5 ns, and smaller at none."));
+}
+
+TEST(ConstraintsReport, RampTimeJustPastHalfTheDigitIsNotTheRamp)
+{
+    auto text = file_text(cases + "/kit.lib");
+    const std::string values = "values (\"0.1467159, 0.8333333, 2.5\")";
+    ASSERT_NE(text.find(values), std::string::npos);
+    text.replace(text.find(values), values.size(), "values (\"0.1467159, 0.8333933, 2.50004\")");
+    const auto shifted = liberty::parse(text, "shifted kit.lib");
+    const auto section = constraint_table_text("cell_a", table_of("g_pulse", "fall_constraint"), cell_a().tables,
+                                               &shifted, "###", false);
+    EXPECT_NE(section.find("The kit writes exactly the rail-to-rail ramp time (slew / 0.6) at 1.5 ns (2500.0 ps), a "
+                           "full-swing floor rather than a limit of the cell, where the search finds 430.5 ps."),
+              std::string::npos);
+}
+
+TEST(ConstraintsReport, StatesCountedInTheirOwnOrder)
+{
+    auto table = two_axis({{0.1, 0.1}, {0.1, 0.1}}, {{0.1, 0.1}, {0.1, 0.1}});
+    table.states.push_back({"T", 40, 1, 1.0, false});
+    table.pushout[1][0].state = "T";
+    EXPECT_TRUE(has(findings_of(table), "The pushout is set by 'S' at 3 of the 4 grid points and 'T' at 1."));
+    table.pushout[0][0].state = table.pushout[0][1].state = table.pushout[1][1].state = "T";
+    EXPECT_TRUE(has(findings_of(table), "The pushout is set by 'S' at none of the 4 grid points and 'T' at 4."));
+}
+
+// ---------------------------------------------------------------------------
+// report
+// ---------------------------------------------------------------------------
+TEST(ConstraintsReport, HeadNamesReportAndRun)
+{
+    EXPECT_EQ(report().rfind("# Constraint tables\n\n<!-- Generated by `make constraints-report` at commit abc1234", 0),
+              0u);
+    EXPECT_NE(report().find("Written by `make constraints-report` at commit abc1234 from the results of `make cells` "
+                            "at commit 0123abc (1 results file)."),
+              std::string::npos);
+    EXPECT_NE(report().find("Pushout also holds the output edge's delay to 1.10 times its reference delay"),
+              std::string::npos);
+}
+
+// 190 transients over 9 searched points in 2 states is 10.6 a point and
+// state; the CPU time is 12.5 + 11.0 = 23.5 s
+TEST(ConstraintsReport, OverviewMatchesHandCalculation)
+{
+    const auto& text = report();
+    EXPECT_NE(text.find("| cell_a | d_setup rise_constraint | yes | 3 x 2 | 2 | +1.2 | 190 | 10.6 | 24 |\n"),
+              std::string::npos);
+    EXPECT_NE(text.find("| cell_a | d_hold rise_constraint | left out, misses by 4.0 ps | 2 x 2 | 3 | -4.0 | 50 | "
+                        "10.0 | 7 |\n"),
+              std::string::npos);
+    EXPECT_NE(text.find("| cell_a | g_pulse fall_constraint | yes | 4 | 2 | -0.8 | 160 | 11.4 | 40 |\n"),
+              std::string::npos);
+    EXPECT_NE(text.find("The run cache served every deck of 1 side state, whose CPU time counts zero."),
+              std::string::npos);
+    EXPECT_NE(text.find("### 2.3 g_pulse rise_constraint"), std::string::npos);
+}
+
+TEST(ConstraintsReport, RecheckBodiesNestUnderTheirSections)
+{
+    const auto& text = report();
+    EXPECT_NE(text.find("## 3 Recheck in CI\n"), std::string::npos);
+    EXPECT_NE(text.find("Written by `make check` at commit 0123abc."), std::string::npos);
+    EXPECT_NE(text.find("### 3.1 cell_a\n"), std::string::npos);
+    EXPECT_NE(text.find("### 3.2 Summary\n"), std::string::npos);
+    EXPECT_EQ(text.find("# Constraint recheck"), std::string::npos);
+    EXPECT_NE(text.find("## 4 Full recheck\n\nThe full recheck (`make check-full`) was not run for this report: "
+                        "build/checks/constraints-full.md does not exist.\n"),
+              std::string::npos);
+}
+
+TEST(ConstraintsReport, RecheckReportWithoutTitleOrBodyFails)
+{
+    EXPECT_FALSE(recheck_body(cases + "/no_such.md"));
+    EXPECT_THROW(recheck_body(cases + "/untitled.md"), ReportError);
+    EXPECT_THROW(recheck_body(cases + "/empty_body.md"), ReportError);
+}
+
+TEST(ConstraintsReport, MissingCheckReportFailsWithoutTheFlag)
+{
+    const auto folder = temporary_folder("missing");
+    const auto options = options_in(folder);
+    std::ostringstream out, err;
+    EXPECT_EQ(run_constraints_report(options, out, err), 1);
+    EXPECT_NE(err.str().find("constraints-full.md does not exist"), std::string::npos);
+    EXPECT_NE(file_text(options.out).find("The full recheck (`make check-full`) was not run for this report"),
+              std::string::npos);
+
+    // the flag for the other report does not cover it
+    auto other = options;
+    other.allow_missing = {"check"};
+    EXPECT_EQ(run_constraints_report(other, out, err), 1);
+}
+
+TEST(ConstraintsReport, MissingCheckReportIsSaidPlainlyWithTheFlag)
+{
+    const auto folder = temporary_folder("allowed");
+    auto options = options_in(folder);
+    options.allow_missing = {"check-full"};
+    std::ostringstream out, err;
+    EXPECT_EQ(run_constraints_report(options, out, err), 0) << err.str();
+    const auto text = file_text(options.out);
+    EXPECT_NE(text.find("## 4 Full recheck\n\nThe full recheck (`make check-full`) was not run for this report: " +
+                        options.check_full + " does not exist.\n"),
+              std::string::npos);
+    EXPECT_NE(text.find("### 3.2 Summary"), std::string::npos);
+
+    // the CI recheck stays required
+    options.check = folder + "/constraints.md.missing";
+    EXPECT_EQ(run_constraints_report(options, out, err), 1);
+    EXPECT_NE(file_text(options.out).find("The recheck in CI (`make check`) was not run for this report"),
+              std::string::npos);
+}
+
+TEST(ConstraintsReport, GarbledResultsReplaceTheReportWithTheError)
+{
+    const auto folder = temporary_folder("garbled");
+    auto options = options_in(folder);
+    options.allow_missing = {"check-full"};
+    std::ofstream(options.out) << "an old report\n";
+    options.results.push_back(cases + "/garbled.json");
+    std::ostringstream out, err;
+    EXPECT_EQ(run_constraints_report(options, out, err), 1);
+    const auto text = file_text(options.out);
+    EXPECT_EQ(text.find("an old report"), std::string::npos);
+    EXPECT_NE(text.find("The report stopped: "), std::string::npos);
+    EXPECT_NE(text.find("garbled.json"), std::string::npos);
+}

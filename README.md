@@ -15,12 +15,14 @@ The other targets are given below.
 
 | Target | What it does |
 |---|---|
-| `make check` | own checks on the library that `make` wrote: pin capacitance by a second method, and every written setup and hold table rechecked at +3 and -3 ps; it fails if there is no library |
+| `make check` | own checks on the library that `make` wrote: pin capacitance by a second method, and every written constraint table rechecked at +3 and -3 ps at two points; it fails if there is no library |
+| `make check-full` | the constraint recheck at every grid point and every refinement centre of every written table, too long for CI |
+| `make constraints-report` | build/reports/constraints.md from the per-cell results, the kit's values and both recheck reports |
 | `make signoff` | `signoff run signoff/nodelle.toml`, the project's sign-off |
-| `make commit-lib` | copies the per-cell libraries to lib/tt/ and the constraints report to doc/reports/ for commit |
+| `make commit-lib` | copies the per-cell libraries and constraint results to lib/tt/ and the constraints report to doc/reports/ for commit |
 | `make clean` | removes build/ |
 
-CI runs .ci/run, which calls `make test`, `make` and `make check`, prints signoff/pending and runs `signoff run signoff/nodelle.toml` whole.
+CI runs .ci/run, which calls `make test`, `make` and `make check` on the CI sample given in Section 7, prints signoff/pending and runs `signoff run signoff/nodelle.toml` whole.
 
 ## 2 Tools
 
@@ -44,11 +46,12 @@ The flow is one C++ program, `nodelle`, driven by make. Its stages are listed be
 |---|---|---|---|
 | Corner | `nodelle corner` | kit tt Liberty header and index lines, kit LEF | build/corner/tt.json |
 | Netlists | `nodelle netlist`, `signoff extract` | kit SPICE, kit layout | build/netlists/, build/extracted/ |
-| Characterisation | `nodelle characterise` | cells/*.toml, decks/*.sp, corner, netlists, kit Liberty (report only) | build/cells/CELL/tt.lib, tt.json, report.md, build/reports/constraints.md |
+| Characterisation | `nodelle characterise` | cells/*.toml, decks/*.sp, corner, netlists, kit Liberty (report only), committed constraint results of the CI sample | build/cells/CELL/tt.lib, tt.json, constraints.json, report.md |
 | Merge | `nodelle merge` | per-cell libraries | build/lib/tt/nodelle_tt_025C_1v80.lib |
 | Open items | `nodelle pending` | signoff/pending, per-cell results | nothing; fails on a missing or stale row |
 | Capacitance check | `nodelle check-capacitance` | per-cell libraries | build/checks/capacitance.md |
-| Constraint recheck | `nodelle check-constraints` | per-cell libraries and results | build/checks/constraints.md |
+| Constraint recheck | `nodelle check-constraints` | per-cell libraries and results | build/checks/constraints.md, and with `--full` build/checks/constraints-full.md |
+| Constraints report | `nodelle constraints-report` | per-cell results, kit Liberty, both recheck reports | build/reports/constraints.md |
 
 Decks are generated from the templates in decks/. A sweep is one deck that loads the models once and walks its points with `alter`, `tran` and `meas` in a `.control` loop. Workers run one ngspice each in their own folder (build/runs/wNN), started with `-n` so that no `.spiceinit` is read, and print a line to stderr as each deck ends. Results are cached in build/cache under the SHA-256 of the deck text, the netlist, the ngspice version line and the content of every model file that the deck loads, found by following the model library's `.lib` section and its includes.
 
@@ -58,26 +61,36 @@ The cells built so far are listed below. The other four cells of the study and t
 
 | Cell | Netlist | Delay arcs | Constraint arcs | Liberty groups |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__dlxtn_2 | kit SPICE, plain | D to Q (combinational, positive_unate, when !GATE_N), GATE_N to Q (falling_edge) | D against GATE_N, setup_rising and hold_rising | latch, pg_pin |
-| sky130_fd_sc_hd__dlclkp_2 | Magic extraction, C only | CLK to GCLK (combinational, positive_unate, latch holding 1) | GATE against CLK, setup_rising and hold_rising | clock_gating_integrated_cell latch_posedge, clock_gate pin attributes, internal node M0, statetable, pg_pin |
+| sky130_fd_sc_hd__dlxtn_2 | kit SPICE, plain | D to Q (combinational, positive_unate, when !GATE_N), GATE_N to Q (falling_edge) | D against GATE_N, setup_rising and hold_rising; min_pulse_width of GATE_N low | latch, pg_pin |
+| sky130_fd_sc_hd__dlclkp_2 | Magic extraction, C only | CLK to GCLK (combinational, positive_unate, latch holding 1) | GATE against CLK, setup_rising and hold_rising; min_pulse_width of CLK high and low | clock_gating_integrated_cell latch_posedge, clock_gate pin attributes, internal node M0, statetable, pg_pin |
 
 Each input carries rise_capacitance, fall_capacitance and their mean as capacitance, by charge over swing, and max_transition from the last slew index of the written tables that index it. Each output carries max_capacitance and max_transition from the last indices of its written delay tables.
 
-## 5 Setup and hold
+## 5 Constraints
 
-Each constraint table is searched on the kit's 3 by 3 grid of related and constrained slews, in the order that the kit's template gives, with 5 fF on the output. One deck (decks/constraint.sp, with one block of decks/constraint_point.sp a point) holds the whole search of a table in one side state, so a table costs one model load a state. Its `.control` block places the edges of each probe, runs it, judges it and picks the next offset, and echoes every probe. The judges follow the correct outcome of the event, as the table below gives.
+### 5.1 Search
+
+Each constraint table is searched in every side state that it must serve, with 5 fF on the output. One deck (decks/constraint.sp, with one block of decks/constraint_point.sp a point) holds the search of the points of one round of a table in one side state, so a round costs one model load a state. Its `.control` block places the edges of each probe, runs it, judges it and picks the next offset, and echoes every probe. The judges follow the correct outcome of the event, as the table below gives.
 
 | Outcome | Example | Pass-fail | Pushout |
 |---|---|---|---|
-| follow | dlxtn_2 D setup | output ends within 10% of its new rail | and its edge's delay is at most 1.10 times the reference delay |
-| stand | dlxtn_2 D hold, dlclkp_2 GATE fall setup | output ends within 10% of its old rail, glitch below 50% of the swing | and glitch below 10% of the swing |
-| pulse | dlclkp_2 GATE rise setup | GCLK reaches 90% of VDD and stays there until CLK starts to fall | and its delay is at most 1.10 times the reference delay |
+| follow | dlxtn_2 D setup, GATE_N low pulse | output ends within 10% of its new rail | and its edge's delay is at most 1.10 times the reference delay |
+| stand | dlxtn_2 D hold, dlclkp_2 GATE fall setup, CLK low pulse with GATE changed to 0 | output ends within 10% of its old rail, glitch below 50% of the swing | and glitch below 10% of the swing |
+| pulse | dlclkp_2 GATE rise setup, CLK high pulse, CLK low pulse with GATE changed to 1 | GCLK's peak reaches 90% of VDD, and where it does so before the clock starts to fall it stays there until then | and its delay is at most 1.10 times the reference delay |
 
-Every point starts with a reference probe with the data edge far on the safe side, which gives the reference delay and must pass. The pass-fail boundary is then bisected to 0.5 ps from a bracket of 50 ps either side of the neighbouring grid point's value (3 ps either side of the bilinear value at a point between the grid points), and the pushout boundary is found from there by a bracketed secant (Illinois) to 0.5 ps. The unsearched data edge keeps the reference delay plus 100 ps clear of the related and probed edges. Edge times lie on a 2^-50 s grid and the transient step is 2^-40 s, because breakpoints at whole picoseconds with a 1 ps step ended runs with "timestep too small". The C++ side reads every probe and fails on a status other than clean, an outcome that is not monotonic in the offset, a bracket wider than 0.5 ps, or a count past its limit (widening steps plus ceil(log2(width / 0.5 ps)) plus 4).
+Every point starts with a reference probe with the data edge (or a pulse of at least 2 ns) far on the safe side, which gives the reference delay and must pass. The pass-fail boundary is then bisected to 0.5 ps from a bracket around the neighbouring point's value, or around the state's interpolated value from the last whole grid, and the pushout boundary is found from there by a bracketed secant (Illinois) to 0.5 ps. The unsearched data edge keeps the reference delay plus 100 ps clear of the related and probed edges. Edge times lie on a 2^-50 s grid and the largest transient step is 2^-38 s (4 ps), a power of two, because breakpoints at whole picoseconds with a 1 ps step ended runs with "timestep too small". The C++ side reads every probe and fails on a status other than clean, an outcome that is not monotonic in the offset, a bracket wider than 0.5 ps, or a count past its limit (widening steps plus ceil(log2(width / 0.5 ps)) plus 4).
 
-Each value written is the largest over the table's side states. Every grid cell's centre, and the point at 30% of the last related and 70% of the last constrained interval, is searched too, and a table is written only where each of them lies within 2.5 ps (the 3 ps class bound less the resolution) of the grid's bilinear value. A table that misses is left out and stands in signoff/pending as model:CELL/CONSTRAINT/TABLE. Setup and hold of one edge are one boundary seen from both sides, so their sum at every point must not be below -0.5 ps, and a smaller sum is an error that names the point. build/cells/CELL/report.md and doc/reports/constraints.md give both criteria, the state, the transients and the kit's value at every point.
+A minimum pulse width is searched like a setup whose probed edge opens the pulse and whose related edge closes it, at the pin's own slew. A pulse narrower than its rail-to-rail ramp is probed as a runt with the same ramp rates whose 50% crossings stay w apart. Where GCLK must stand low after a CLK low pulse, it is judged from the closing edge's 50% crossing. Liberty's rise_constraint is the high pulse and fall_constraint the low pulse. The kit's values at 0.5 and 1.5 ns are exactly the ramp time, a full-swing floor, and are set beside the searched functional minimum in the report.
 
-`make check` rechecks each written table with code of its own (src/recheck/, which includes nothing from src/constraints/). At the grid point of the first related and the last constrained slew, and at the off-grid point above, it runs each column's value v at v + 3 ps, which must pass in every state, and at v - 3 ps, which must fail in at least one.
+### 5.2 Refinement and writing
+
+Each table starts from the kit's index lines, in the order that the kit's template gives. The centre of every grid cell is searched and compared with bilinear interpolation of its corners (linear on a pulse width's one axis). Where either column misses a centre by more than 1.5 ps, the cell's four edge midpoints are searched, and each axis whose linear value misses along an edge gains the interval's midpoint, both axes where neither edge alone misses. An axis stops at 7 points. When more intervals miss than it has room for, those whose missed cells add up to the largest error are split first. Refinement runs for at most three rounds, and a table with every axis full stops at once. Each value is the largest over the table's side states.
+
+A table is written once every centre of its final grid lies within 2.5 ps (the 3 ps class bound less the resolution) of its interpolated value, so that the recheck at +3 and -3 ps can hold it. A table that misses is left out and stands in signoff/pending as model:CELL/CONSTRAINT/TABLE with its measured miss. Setup and hold of one edge are one boundary seen from both sides, so their sum at every point that both searched must not be below -0.5 ps, and a smaller sum is an error that names the point.
+
+### 5.3 Recheck and reports
+
+`make check` rechecks the constraint tables with code of its own (src/recheck/, which includes nothing from src/constraints/). A written two-axis table is checked at the grid point of the first related and the last constrained slew and at the off-grid point at 30% of the last related and 70% of the last constrained interval; a one-axis table at its first index and at 30% of its last interval. A table left out is checked at the grid point of the first related and the last constrained slew (a one-axis table at its first index), from its searched values in tt.json, and at no point off the grid. Each column's value v is run at v + 3 ps, which must pass in every state, and at v - 3 ps, which must fail in at least one. `make check-full` does the same at every grid point and every centre of a written table, and at every grid point of a table left out. build/cells/CELL/report.md and doc/reports/constraints.md give both criteria, the state, the refined grid, the transients, the kit's value at every kit grid point and both rechecks.
 
 ## 6 Planted faults
 
@@ -87,7 +100,13 @@ The sign-off plants each fault below in a copy of the project, builds it and exp
 |---|---|---|
 | latch_d_to_q_from_gate_n | every output edge timed from the last clock-pin edge, so dlxtn_2 D to Q is timed from GATE_N | sign-off arcs check |
 | capacitance_partial_swing | pin charge divided by the 20% to 80% swing, so capacitances are written 1/0.6 too large | `make check` |
+| constraint_axes_swapped | the writer puts each setup and hold value at the other axis's slews | `make check`, on a value |
+| pulse_width_fifty_percent | a pulse width's GCLK judged by a 50% crossing instead of 90% of VDD; the build searches dlclkp_2's CLK high pulse again at its first slew | `make check`, on that value |
 
-## 7 Open items
+## 7 CI sample
+
+CI on two cores passed 40 minutes with both cells rebuilt whole, so by the rule fixed in advance .ci/run rebuilds dlxtn_2 whole and dlclkp_2's delay tables and capacitances, and reads dlclkp_2's constraint tables from lib/tt/sky130_fd_sc_hd__dlclkp_2.constraints.json (`COMMITTED_CONSTRAINTS=sky130_fd_sc_hd__dlclkp_2`). The recheck in `make check` still covers them. `make` with no such setting rebuilds everything, and `make commit-lib` writes the committed copies. `RESEARCH=CELL/CONSTRAINT/TABLE/I[/J]` searches one grid point of a committed table again and puts its values in the library, which the pulse-width fault's build uses.
+
+## 8 Open items
 
 signoff/pending lists every part of the specification that is not built yet and every arc left out of the library, one row each with its reason. It must be empty before a release is cut. doc/design_review.rst holds the design review as a table.

@@ -1,0 +1,2 @@
+# Constraint recheck
+
