@@ -196,10 +196,10 @@ void TableRefiner::check_centres()
                 if (std::fabs(error) > std::fabs(worst_error_)) {
                     worst_error_ = error;
                     worst_where_ = one_axis()
-                                       ? fmt::format("{} at {:.4g} ns: searched {:.4f}, linear {:.4f}", column,
-                                                     centre.point.first, searched, interpolated)
+                                       ? fmt::format("{} at {:.4g} ns: searched {:.4f} ns, linear {:.4f} ns",
+                                                     column, centre.point.first, searched, interpolated)
                                        : fmt::format("{} at related {:.4g} ns, constrained {:.4g} ns: searched "
-                                                     "{:.4f}, bilinear {:.4f}",
+                                                     "{:.4f} ns, bilinear {:.4f} ns",
                                                      column, centre.point.first, centre.point.second, searched,
                                                      interpolated);
                 }

@@ -132,6 +132,16 @@ std::pair<double, double> plane(const TablePoint& point)
     return {pass_fail, pass_fail + 5.0};
 }
 
+// A bend along the related axis alone, 1.6 ps at the centre of the kit grid
+std::pair<double, double> bent(std::size_t, const TablePoint& point)
+{
+    auto values = plane(point);
+    const double u = (point.first - related_index[0]) / (related_index[1] - related_index[0]);
+    values.first += 6.4 * u * (1 - u);
+    values.second += 6.4 * u * (1 - u);
+    return values;
+}
+
 struct Work {
     std::vector<ConstraintState> states;
     TableWork work;
@@ -277,16 +287,8 @@ TEST(ConstraintFinishTable, CentreWithinTheBoundIsWrittenOnTheKitGrid)
 
 TEST(ConstraintFinishTable, CentrePastTheBoundRefinesItsCell)
 {
-    // a bend along the related axis alone, 1.6 ps at the centre
     Work item;
     start(item, {"QF rises"});
-    auto bent = [](std::size_t, const TablePoint& point) {
-        auto values = plane(point);
-        const double u = (point.first - related_index[0]) / (related_index[1] - related_index[0]);
-        values.first += 6.4 * u * (1 - u);
-        values.second += 6.4 * u * (1 - u);
-        return values;
-    };
     round(item, bent);
     EXPECT_FALSE(item.work.refiner->done());
     const auto edges = item.work.refiner->needed();
@@ -486,13 +488,6 @@ TEST(ConstraintNextDecks, EdgeRoundSearchesEachPointAtItsOwnSlews)
     start(item, {"enable"});
     item.work.constraint = &constraint;
     item.work.states = {&constraint.states.at(0)};
-    auto bent = [](std::size_t, const TablePoint& point) {
-        auto values = plane(point);
-        const double u = (point.first - related_index[0]) / (related_index[1] - related_index[0]);
-        values.first += 6.4 * u * (1 - u);
-        values.second += 6.4 * u * (1 - u);
-        return values;
-    };
     round(item, bent);
 
     auto setting = probe::setting();
