@@ -89,8 +89,8 @@ Two reviews of the plan came before the code. The first gave the twelve findings
    * - S3
      - Both CI recheck points have equal related and constrained slews, so swapped axes pass, and the off-grid point at 1.0 ns becomes a grid point once refinement splits the last interval.
      - medium
-     - The CI points come from the written indices, read in the template's variable order: the grid point of the first related and the last constrained slew, and the point at 30% and 70% of the two last intervals. The writer names each template by its first variable, so two orders never share one. The planted axis swap waits for a written table.
-     - unit tests RecheckPoints.*, RecheckTemplate.*, WriterConstraint.* and KitTables.*; plan:fault:constraint_axes
+     - The CI points come from the written indices, read in the template's variable order: the grid point of the first related and the last constrained slew, and the point at 30% and 70% of the two last intervals. The writer names each template by its first variable, so two orders never share one. The planted fault constraint_axes_swapped writes each value at the other axis's slews, and the recheck misses on dlxtn_2 D fall hold at both points.
+     - unit tests RecheckPoints.*, RecheckTemplate.*, WriterConstraint.* and KitTables.*; the sign-off fault constraint_axes_swapped
    * - S4
      - A pin capacitance written 1.67 times too large (charge over the whole ramp divided by the 20% to 80% swing) would pass every check that the plan lists, and the device fits had no second check either.
      - medium
@@ -114,7 +114,7 @@ Two reviews of the plan came before the code. The first gave the twelve findings
    * - Q4
      - The budget's search counts were too low (a warm-started point needs about 20 probes).
      - medium
-     - Measured on whole tables instead. Refined tables reach 103 to 128 searched points in 5 to 7 decks a state, at 9 to 15 transients a point and state, and the search runs with a largest step of 4 ps, which matched 1 ps within 0.05 ps at the three points tried and made probes 2.6 times faster. CI passed 40 minutes with both cells rebuilt whole, so dlclkp_2's constraint tables are read from lib/tt/ and rechecked (Section 13.3).
+     - Measured on whole tables instead. Refined setup and hold tables reach 103 to 125 searched points in 5 to 7 decks a state, at 9.2 to 15.0 transients a point and state and 286 to 519 CPU s a table. The search runs with a largest step of 4 ps, which matched 1 ps within 0.05 ps at the three points tried and made probes 2.6 times faster, and check-full then held every point at 1 ps. With both cells whole, make lib alone needs 68.3 CPU minutes, more than 40 minutes on two cores, so CI reads dlclkp_2's constraint tables from lib/tt/ and rechecks them (Nodelle Architecture, Section 13.3).
      - the make lib run of Section 3
    * - Q5
      - The two CI recheck points are defined on two axes, so the one-axis min_pulse_width tables had none.
@@ -209,6 +209,14 @@ The runs below give the figures that the findings rest on. Times are wall times.
      - SIGNOFF PASS: rebuilt 2 of 2, liberty 10 of 10 (its note lists setup and hold of D and GATE as left out), reference 2 of 2, logic 2 of 2, arcs 28 of 28, faults 2 of 2
    * - ``nodelle check-constraints`` in a scratch copy whose gate between grid points was lifted to 1 ns, so that all 8 tables were written; not committed
      - the independent recheck held all 16 grid-point columns (v at the search's own value) and 13 of 16 off-grid columns, and missed the 3 where the search had put the bilinear value 2.7 to 3.4 ps off (dlxtn_2 D rise setup, both columns, and D rise hold, pushout); its reference delays equalled the search's to 0.001 ps (276.246, 489.539 and 134.264 ps)
+   * - one search deck of each of dlxtn_2 D fall setup, dlclkp_2 GATE rise setup and dlclkp_2 GATE fall hold, cut to its first point and run at a largest step of 1 and 4 ps (the first also at 8 ps), on the working tree before commit 4fa1c83; not committed
+     - at 4 ps every value lay within 0.05 ps of its value at 1 ps (for example 147.502 against 147.498 ps), and a dlclkp_2 probe took 0.37 s against 0.96 s; at 8 ps the dlxtn_2 value moved by 0.31 ps. The model load alone took 12.5 s
+   * - ``make lib`` on 8 cores with an empty run cache, at commit 4fa1c83
+     - 12 min 42 s (68.3 CPU minutes), 67 decks. The 11 constraint tables took 3622 CPU s (dlxtn_2 1477, dlclkp_2 2146): 103 to 125 searched points and 286 to 519 CPU s a setup or hold table, 13 points and 44 to 191 CPU s a pulse width, 9.2 to 15.1 transients a point and state, 3 to 7 model loads a state. Refinement ended on 7 by 7 grids (7 points for a pulse width); dlxtn_2 D fall hold was written (1.8 ps), and the other 10 tables missed by 2.9 to 8.3 ps (R5, Q4)
+   * - ``make check-full`` on 8 cores with an empty run cache, at commit 4fa1c83
+     - 6 min 41 s (44.7 CPU minutes) at a 1 ps step: 449 points, 85 of the written table (49 grid points and 36 centres) and 364 grid points of the 10 tables left out, both columns and every state, with 0 misses
+   * - the faults constraint_axes_swapped and pulse_width_fifty_percent, each applied to a scratch copy of the working tree that became commit 4fa1c83, with its run cache, built as signoff/nodelle.toml gives and checked with ``make check``; not committed
+     - the swapped axes put -129.688 ps at dlxtn_2 D fall hold (0.01, 1.5 ns), where -393 ps was searched, and -377.870 ps at the off-grid point (1.15, 1.35 ns); v - 3 ps passed in every state at both. The 50% rule found 104.688 ps (pass-fail) and 105.000 ps (pushout) for the dlclkp_2 CLK high pulse at 0.01 ns, where the committed value is 131.3 ps; v + 3 ps failed in state 'GATE held 1' in both columns
 
 The transients of each delay table, summed over its side states, are given below from the same ``make lib`` run. The kit grid count holds the 49 grid points and 36 centres of each state.
 

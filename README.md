@@ -105,7 +105,7 @@ The sign-off plants each fault below in a copy of the project, builds it and exp
 
 ## 7 CI sample
 
-CI on two cores passed 40 minutes with both cells rebuilt whole, so by the rule fixed in advance .ci/run rebuilds dlxtn_2 whole and dlclkp_2's delay tables and capacitances, and reads dlclkp_2's constraint tables from lib/tt/sky130_fd_sc_hd__dlclkp_2.constraints.json (`COMMITTED_CONSTRAINTS=sky130_fd_sc_hd__dlclkp_2`). The recheck in `make check` still covers them. `make` with no such setting rebuilds everything, and `make commit-lib` writes the committed copies. `RESEARCH=CELL/CONSTRAINT/TABLE/I[/J]` searches one grid point of a committed table again and puts its values in the library, which the pulse-width fault's build uses.
+With both cells rebuilt whole, `make lib` alone took 68.3 CPU minutes at commit 4fa1c83 (12 min 42 s on 8 cores, empty run cache), so on two cores CI would pass 40 minutes before its build, tests, checks and sign-off. By the rule fixed in advance, .ci/run therefore rebuilds dlxtn_2 whole and dlclkp_2's delay tables and capacitances, and reads dlclkp_2's constraint tables from lib/tt/sky130_fd_sc_hd__dlclkp_2.constraints.json (`COMMITTED_CONSTRAINTS=sky130_fd_sc_hd__dlclkp_2`). The recheck in `make check` still covers them. `make` with no such setting rebuilds everything, and `make commit-lib` writes the committed copies. `RESEARCH=CELL/CONSTRAINT/TABLE/I[/J]` searches one grid point of a committed table again and puts its values in the library, which the pulse-width fault's build uses.
 
 ## 8 Open items
 
