@@ -327,9 +327,9 @@ RecheckSummary recheck_constraints(const std::vector<RecheckCell>& cells, const 
                                                    constraint, plan.table));
                 const auto& index = written->pass_fail;
                 const auto constrained =
-                    written->one_axis ? std::string("-") : fmt::format("{}", fmt::join(index.index_2, ", "));
+                    written->one_axis ? std::string("-") : fmt::format("{:.10g}", fmt::join(index.index_2, ", "));
                 const auto misses = table_misses[{constraint, plan.table}];
-                counts += fmt::format("| {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} |\n", constraint,
+                counts += fmt::format("| {} | {} | {} | {:.10g} | {} | {} | {} | {} | {} | {} | {} |\n", constraint,
                                       plan.table, written->written ? "written" : "left out",
                                       fmt::join(index.index_1, ", "), constrained, point_counts(plan),
                                       plan.points.size(), plan.states.size(), misses, cell.results_path,

@@ -32,7 +32,7 @@ bool same_index(const std::vector<double>& a, const std::vector<double>& b)
 
 std::string list_text(const std::vector<double>& values)
 {
-    return fmt::format("{}", fmt::join(values, ", "));
+    return fmt::format("{:.10g}", fmt::join(values, ", "));
 }
 
 // ---------------------------------------------------------------------------

@@ -296,7 +296,7 @@ std::string axis_text(const std::vector<double>& axis)
 {
     std::string text;
     for (double value : axis)
-        text += fmt::format("{}{}", text.empty() ? "" : ", ", value);
+        text += fmt::format("{}{:.6g}", text.empty() ? "" : ", ", value);
     return text;
 }
 
@@ -604,7 +604,7 @@ std::optional<std::string> ramp_sentence(const ConstraintTable& table, const lib
         const double ramp = kit_ramp_time(*kit, slew, rising) * kit_values.unit * 1e12;
         if (std::fabs(kit_values.table->values[k].at(0) * kit_values.unit * 1e12 - ramp) > same_ps)
             continue;
-        slews.push_back(fmt::format("{}", slew));
+        slews.push_back(fmt::format("{:.6g}", slew));
         ramps.push_back(ps(ramp));
         bool here = false;
         for (const auto& point : grid_of(table))
@@ -677,8 +677,8 @@ std::string grid_text(const ConstraintTable& table, const KitTable& kit_values, 
     text += detail ? "---|\n" : "\n";
     for (const auto& point : grid_of(table)) {
         const auto kit_value = kit_ps(kit_values, point.related, point.constrained);
-        text += table.one_axis() ? fmt::format("| {} |", point.related)
-                                 : fmt::format("| {} | {} |", point.related, point.constrained);
+        text += table.one_axis() ? fmt::format("| {:.6g} |", point.related)
+                                 : fmt::format("| {:.6g} | {:.6g} |", point.related, point.constrained);
         text += fmt::format(" {} | {} | {} | {} | {} |", ps(in_ps(table, point.pass_fail.value)),
                             ps(in_ps(table, point.pushout.value)),
                             ps(in_ps(table, point.pushout.value - point.pass_fail.value)),
@@ -785,17 +785,21 @@ std::string overview_text(const std::vector<CellConstraints>& cells)
     std::size_t cached = 0;
     for (const auto& cell : cells)
         for (const auto& table : cell.tables) {
-            text += fmt::format("| {} | {} {} | {} | {} | {} | {:+.1f} | {} | {:.1f} | {:.0f} |\n", cell.cell,
+            // a table whose every deck came from the cache has no CPU time of this run
+            const bool all_cached = !table.states.empty() && cached_states(table) == table.states.size();
+            text += fmt::format("| {} | {} {} | {} | {} | {} | {:+.1f} | {} | {:.1f} | {} |\n", cell.cell,
                                 table.constraint, table.table,
                                 table.written ? "yes"
                                               : fmt::format("left out, misses by {:.1f} ps",
                                                             std::fabs(table.worst_miss)),
                                 grid_size(table), table.rounds, table.worst_miss, table.transients(),
-                                per_point(table), table.cpu_seconds());
+                                per_point(table),
+                                all_cached ? std::string("cached") : fmt::format("{:.0f}", table.cpu_seconds()));
             cached += cached_states(table);
         }
     if (cached)
-        text += fmt::format("\nThe run cache served every deck of {}, whose CPU time counts zero.\n",
+        text += fmt::format("\nThe run cache served every deck of {}, whose CPU time counts zero; a table "
+                            "served whole is marked cached.\n",
                             plural(cached, "side state"));
     return text;
 }

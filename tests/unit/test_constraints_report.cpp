@@ -482,9 +482,28 @@ TEST(ConstraintsReport, OverviewMatchesHandCalculation)
               std::string::npos);
     EXPECT_NE(text.find("| cell_a | g_pulse fall_constraint | yes | 4 | 2 | -0.8 | 160 | 11.4 | 40 |\n"),
               std::string::npos);
-    EXPECT_NE(text.find("The run cache served every deck of 1 side state, whose CPU time counts zero."),
+    EXPECT_NE(text.find("The run cache served every deck of 1 side state, whose CPU time counts zero; a table "
+                        "served whole is marked cached."),
               std::string::npos);
     EXPECT_NE(text.find("### 2.3 g_pulse rise_constraint"), std::string::npos);
+}
+
+// A table whose every state came from the run cache has no CPU time of the
+// run, and the overview says so rather than giving 0
+TEST(ConstraintsReport, TableServedWholeByTheCacheIsMarkedCached)
+{
+    auto cell = cell_a();
+    for (auto& table : cell.tables)
+        if (table.constraint == "d_hold")
+            for (auto& state : table.states)
+                state.cached = true;
+    const auto text = constraints_report({cell}, kit(), {}, "make constraints-report", "abc1234");
+    EXPECT_NE(text.find("| cell_a | d_hold rise_constraint | left out, misses by 4.0 ps | 2 x 2 | 3 | -4.0 | 50 | "
+                        "10.0 | cached |\n"),
+              std::string::npos);
+    // d_setup keeps one state simulated, so its CPU time stands
+    EXPECT_NE(text.find("| cell_a | d_setup rise_constraint | yes | 3 x 2 | 2 | +1.2 | 190 | 10.6 | 24 |\n"),
+              std::string::npos);
 }
 
 TEST(ConstraintsReport, RecheckBodiesNestUnderTheirSections)
