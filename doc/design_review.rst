@@ -85,7 +85,7 @@ Two reviews of the plan came before the code. The first gave the twelve findings
      - A narrow CLK pulse on dlclkp_2 can lift GCLK past 50% without reaching a full clock level, so the final-rail rule and the delay measure both accept a runt clock.
      - high
      - Where GCLK must pulse (GATE rise setup, GATE fall hold, the CLK low pulse that enables and the CLK high pulse), its peak after the trigger edge starts must reach 90% of VDD, and where it crosses 90% before the clock starts to fall it must stay there until then. A pulse narrower than its ramp is probed as a runt with the same ramp rates and its 50% crossings w apart. The search and the recheck each hold this rule in their own code, and the planted fault pulse_width_fifty_percent judges the pulse widths by a 50% crossing instead.
-     - unit tests ConstraintPulse.HighRuntPassesOnceItsTopReachesNinetyPercent, ConstraintPulse.HighRuntJustPastTheNinetyPercentRule, ConstraintJudge.PulseFlipsAtNineTenthsOfTheSwing, RecheckPulseJudge.* and RecheckPulseRcGate.*; the sign-off fault pulse_width_fifty_percent
+     - unit tests ConstraintPulse.* (the runt at 0.8 T against its closed form, just past the 90% rule, both low-pulse states against theirs, and a search whose bracket never flips), ConstraintFinishTable.WiderPulseOfTwoStatesIsWrittenInEitherOrder, ConstraintJudge.PulseFlipsAtNineTenthsOfTheSwing, RecheckPulseJudge.* and RecheckPulseRcGate.*; the sign-off fault pulse_width_fifty_percent
    * - S3
      - Both CI recheck points have equal related and constrained slews, so swapped axes pass, and the off-grid point at 1.0 ns becomes a grid point once refinement splits the last interval.
      - medium

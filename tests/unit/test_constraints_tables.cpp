@@ -532,3 +532,37 @@ TEST(ConstraintFinishTable, StoppedTableIsWrittenWithinTheWriteBoundOnly)
         EXPECT_NEAR(table.worst_miss, miss, 1e-6);
     }
 }
+
+// A pulse width is one axis; the wider of two states' pulses is written at each
+// slew and names its state, whichever state comes first
+TEST(ConstraintFinishTable, WiderPulseOfTwoStatesIsWrittenInEitherOrder)
+{
+    for (const bool late_first : {false, true}) {
+        const std::vector<std::string> names = late_first ? std::vector<std::string>{"D to 0", "D to 1"}
+                                                          : std::vector<std::string>{"D to 1", "D to 0"};
+        Work item;
+        start(item, names);
+        auto& table = item.work.table;
+        table.timing_type = "min_pulse_width";
+        table.table = "fall_constraint";
+        table.variables = {"related_pin_transition"};
+        table.kit_constrained_index.clear();
+        item.work.refiner = std::make_unique<TableRefiner>(related_index, std::vector<double>{}, refine_bound / 1e-9);
+        for (int count = 0; count < 20 && !item.work.refiner->done(); ++count)
+            round(item, [&](std::size_t state, const TablePoint& point) {
+                // linear in slew, 'D to 0' 3 ps wider at the last slew only
+                double width = 150.0 + 100.0 * point.first;
+                if (names[state] == "D to 0" && point.first == 0.5)
+                    width += 3.0;
+                return std::pair<double, double>{width, width + 2.0};
+            });
+        finish_table(item.work);
+        ASSERT_TRUE(table.one_axis());
+        EXPECT_NEAR(table.pass_fail.back().at(0).value, 0.203, 1e-12);
+        EXPECT_EQ(table.pass_fail.back().at(0).state, "D to 0");
+        EXPECT_NEAR(table.pushout.back().at(0).value, 0.205, 1e-12);
+        EXPECT_EQ(table.pushout.back().at(0).state, "D to 0");
+        // the first slew ties, so the first state keeps it
+        EXPECT_EQ(table.pushout.front().at(0).state, names.front());
+    }
+}
