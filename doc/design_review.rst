@@ -5,7 +5,7 @@ Design review
 1 Findings and their coverage
 =============================
 
-Two reviews of the plan came before the code. The first gave the twelve findings R1 to R12 of the Nodelle design review (Section 1, Findings). The second gave four cases, S1 to S4, found by reading the plan and the specification with nothing simulated, and S1 and S2 were then probed in ngspice (Section 4). The constraint review gave Q1 to Q5 (Nodelle design review, Section 2, the constraint review). B1 to B8 were found while the constraint search was built, by trial runs and by the unit tests. The table below gives each failing case, its severity, the fix or the reason for none, and the test, run or open item that covers it. A row whose part is not built yet names its key in signoff/pending, which CI prints.
+Two reviews of the plan came before the code. The first gave the twelve findings R1 to R12 of the Nodelle design review (Section 1, Findings). The second gave four cases, S1 to S4, found by reading the plan and the specification with nothing simulated, and S1 and S2 were then probed in ngspice (Section 4). The constraint review gave Q1 to Q5 (Nodelle design review, Section 2, the constraint review). B1 to B11 were found while the constraint search, its refinement and its recheck were built, by trial runs, by the unit tests and by reading the code. The table below gives each failing case, its severity, the fix or the reason for none, and the test, run or open item that covers it. A row whose part is not built yet names its key in signoff/pending, which CI prints.
 
 .. list-table::
    :header-rows: 1
@@ -217,8 +217,10 @@ The runs below give the figures that the findings rest on. Times are wall times.
      - 6 min 41 s (44.7 CPU minutes) at a 1 ps step: 449 points, 85 of the written table (49 grid points and 36 centres) and 364 grid points of the 10 tables left out, both columns and every state, with 0 misses
    * - the faults constraint_axes_swapped and pulse_width_fifty_percent, each applied to a scratch copy of the working tree that became commit 4fa1c83, with its run cache, built as signoff/nodelle.toml gives and checked with ``make check``; not committed
      - the swapped axes put -129.688 ps at dlxtn_2 D fall hold (0.01, 1.5 ns), where -393 ps was searched, and -377.870 ps at the off-grid point (1.15, 1.35 ns); v - 3 ps passed in every state at both. The 50% rule found 104.688 ps (pass-fail) and 105.000 ps (pushout) for the dlclkp_2 CLK high pulse at 0.01 ns, where the committed value is 131.3 ps; v + 3 ps failed in state 'GATE held 1' in both columns
+   * - ``bash .ci/run`` under ``taskset -c 0,1`` with an empty HOME, in a clean clone of commit d3c9d8d, on the CI sample (dlclkp_2's constraint tables read from lib/tt/)
+     - 33 min 13 s in all (60.3 CPU minutes), with a cold compiler cache; 416 unit tests passed; 38 decks simulated on 2 workers; make check rechecked 12 points of 11 tables with 0 misses; the four fault copies took 145 s; SIGNOFF PASS (rebuilt 2 of 2, liberty 10 of 10, reference 2 of 2 with kit medians 1.73% extracted and 17.74% plain, arcs 29 of 29, logic 2 of 2, faults 4 of 4)
 
-The transients of each delay table, summed over its side states, are given below from the same ``make lib`` run. The kit grid count holds the 49 grid points and 36 centres of each state.
+The transients of each delay table, summed over its side states, are given below from the ``make lib`` run at commit f0f4dcf. The kit grid count holds the 49 grid points and 36 centres of each state.
 
 .. list-table::
    :header-rows: 1

@@ -487,7 +487,7 @@ TEST(ConstraintNextDecks, EdgeRoundSearchesEachPointAtItsOwnSlews)
     Work item;
     start(item, {"enable"});
     item.work.constraint = &constraint;
-    item.work.states = {&constraint.states.at(0)};
+    item.work.states.assign(1, &constraint.states.at(0));
     round(item, bent);
 
     auto setting = probe::setting();
