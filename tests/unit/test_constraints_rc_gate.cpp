@@ -107,7 +107,7 @@ PointResult search(const std::string& constraint_name, const std::string& table)
             if (state.table != table)
                 continue;
             const auto deck = make_search_deck(cell, constraint, state, probe::corner(), setting,
-                                               {"CLK", "D", "VGND", "VPWR", "Q"}, {{slew, slew, {}, first_half_width}});
+                                               {"CLK", "D", "VGND", "VPWR", "Q"}, {{slew, slew, {}, first_half_width, {}}});
             const Folder folder;
             Runner runner((folder.path / "runs").string(), 1, nullptr);
             const auto results = runner.run({deck.job});
