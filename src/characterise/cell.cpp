@@ -174,18 +174,8 @@ std::vector<CellResult> characterise(const std::vector<CellSetup>& cells, const 
                 throw DescriptionError(fmt::format("{}: no committed table {} {} to search again",
                                                    setup.description.name, point.constraint, point.table));
             auto work = constraints::research_work(setup.description, *committed, point);
-            const auto& [related, constrained] = work.deck_points.front().first;
-            const auto column = committed->one_axis() ? 0 : point.constrained;
-            constraints::SearchPoint search{related, committed->one_axis() ? related : constrained, {},
-                                            constraints::refine_half_width, {}};
-            search.prior = std::pair<double, double>{
-                committed->pass_fail.at(point.related).at(column).value * committed->time_unit,
-                committed->pushout.at(point.related).at(column).value * committed->time_unit};
-            for (const auto* state : work.states) {
-                work.decks.push_back(constraints::make_search_deck(setup.description, *work.constraint, *state, corner,
-                                                                   setup.setting, setup.ports, {search}));
-                work.decks.back().job.arc += " research";
-            }
+            constraints::research_decks(work, setup.description, *committed, point, corner, setup.setting,
+                                        setup.ports);
             research[c].push_back(std::move(work));
             research_points[c].push_back(point);
         }
@@ -287,11 +277,11 @@ std::vector<CellResult> characterise(const std::vector<CellSetup>& cells, const 
             for (std::size_t c = 0; c < cells.size(); ++c) {
                 for (std::size_t k = 0; k < research[c].size(); ++k) {
                     auto& work = research[c][k];
-                    for (std::size_t state = 0; state < work.decks.size(); ++state) {
-                        const auto found = constraints::read_search_log(work.decks[state], lead_results[next++].log);
-                        work.found[state][work.deck_points.front().first] = found.at(0);
-                    }
-                    results[c].model_loads += work.decks.size();
+                    const auto count = work.decks.size();
+                    constraints::take_research(work, {lead_results.begin() + static_cast<long>(next),
+                                                      lead_results.begin() + static_cast<long>(next + count)});
+                    next += count;
+                    results[c].model_loads += count;
                     for (auto& table : results[c].constraints)
                         if (table.constraint == research_points[c][k].constraint &&
                             table.table == research_points[c][k].table)

@@ -729,6 +729,32 @@ TableWork research_work(const CellDescription& cell, const ConstraintTable& comm
     return work;
 }
 
+std::vector<SearchDeck>& research_decks(TableWork& work, const CellDescription& cell, const ConstraintTable& committed,
+                                        const Research& research, const Corner& corner,
+                                        const SimulationSetting& setting, const std::vector<std::string>& ports)
+{
+    const auto& [related, constrained] = work.deck_points.at(0).first;
+    const auto column = committed.one_axis() ? 0 : research.constrained;
+    SearchPoint point{related, committed.one_axis() ? related : constrained, {}, refine_half_width, {}};
+    point.prior = std::pair<double, double>{committed.pass_fail.at(research.related).at(column).value * committed.time_unit,
+                                            committed.pushout.at(research.related).at(column).value * committed.time_unit};
+    work.decks.clear();
+    for (const auto* state : work.states) {
+        work.decks.push_back(make_search_deck(cell, *work.constraint, *state, corner, setting, ports, {point}));
+        work.decks.back().job.arc += " research";
+    }
+    return work.decks;
+}
+
+void take_research(TableWork& work, const std::vector<JobResult>& results)
+{
+    if (results.size() != work.decks.size())
+        throw SearchError(fmt::format("{} {}: {} research searches run for {} states", work.table.constraint,
+                                      work.table.table, results.size(), work.decks.size()));
+    for (std::size_t state = 0; state < work.decks.size(); ++state)
+        work.found.at(state)[work.deck_points.at(0).first] = read_search_log(work.decks[state], results[state].log).at(0);
+}
+
 void apply_research(ConstraintTable& committed, const Research& research, const TableWork& work)
 {
     const auto column = committed.one_axis() ? 0 : research.constrained;

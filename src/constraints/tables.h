@@ -167,8 +167,16 @@ struct Research {
 // Research points as CONSTRAINT/TABLE/I or CONSTRAINT/TABLE/I/J
 Research parse_research(const std::string& text);
 
-// One deck a state for a research point, warm-started from the committed value
+// The states and the point of a research point, without decks
 TableWork research_work(const CellDescription& cell, const ConstraintTable& committed, const Research& research);
+
+// One deck a state for a research point, warm-started from the committed value
+std::vector<SearchDeck>& research_decks(TableWork& work, const CellDescription& cell, const ConstraintTable& committed,
+                                        const Research& research, const Corner& corner,
+                                        const SimulationSetting& setting, const std::vector<std::string>& ports);
+
+// Reads the research decks' searches into the work, a result a state
+void take_research(TableWork& work, const std::vector<JobResult>& results);
 
 // The research point's largest values written into the committed table
 void apply_research(ConstraintTable& committed, const Research& research, const TableWork& work);

@@ -261,10 +261,7 @@ std::vector<CheckPoint> full_points(const std::vector<double>& related_index,
 {
     check_axis(related_index, "related");
     check_axis(constrained_index, "constrained");
-    std::vector<CheckPoint> points;
-    for (const double related : related_index)
-        for (const double constrained : constrained_index)
-            points.push_back({"grid", related, constrained});
+    auto points = left_out_full_points(related_index, constrained_index);
     for (std::size_t i = 0; i + 1 < related_index.size(); ++i)
         for (std::size_t j = 0; j + 1 < constrained_index.size(); ++j)
             points.push_back({"centre", 0.5 * (related_index[i] + related_index[i + 1]),
@@ -275,9 +272,7 @@ std::vector<CheckPoint> full_points(const std::vector<double>& related_index,
 std::vector<CheckPoint> one_axis_full_points(const std::vector<double>& index)
 {
     check_axis(index, "pulse width");
-    std::vector<CheckPoint> points;
-    for (const double slew : index)
-        points.push_back({"grid", slew, slew, true});
+    auto points = one_axis_left_out_full_points(index);
     for (std::size_t k = 0; k + 1 < index.size(); ++k) {
         const double middle = 0.5 * (index[k] + index[k + 1]);
         points.push_back({"centre", middle, middle, true});

@@ -566,3 +566,31 @@ TEST(ConstraintFinishTable, WiderPulseOfTwoStatesIsWrittenInEitherOrder)
         EXPECT_EQ(table.pushout.front().at(0).state, names.front());
     }
 }
+
+// The research decks' logs land at the research point in each state, and a
+// result count that does not match the states fails
+TEST(ConstraintResearch, SearchesAreReadAtTheResearchPoint)
+{
+    const auto cell = committed_cell();
+    Work item;
+    run(item, {"early", "late"}, [](std::size_t, const TablePoint& point) { return plane(point); });
+    const Research research{"follow", "rise_constraint", 1, 0};
+    auto work = research_work(cell, item.work.table, research);
+    std::vector<JobResult> results;
+    for (std::size_t state = 0; state < work.states.size(); ++state) {
+        SearchDeck deck;
+        deck.cell = "judge_probe";
+        deck.where = "follow rise_constraint research";
+        deck.points = {{0.5, 0.05, {}, refine_half_width, {}}};
+        work.decks.push_back(deck);
+        JobResult result;
+        result.log = point_lines(0, (31.0 + state) * 1e-12, (36.0 + state) * 1e-12);
+        results.push_back(result);
+    }
+    EXPECT_THROW(take_research(work, {results.front()}), SearchError);
+    take_research(work, results);
+    EXPECT_NEAR(work.found.at(1).at({0.5, 0.05}).pass_fail, 32e-12, 1e-15);
+    apply_research(item.work.table, research, work);
+    EXPECT_NEAR(item.work.table.pushout[1][0].value, 0.037, 1e-9);
+    EXPECT_EQ(item.work.table.pushout[1][0].state, "late");
+}
