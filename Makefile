@@ -15,9 +15,11 @@ KIT_SPICE := $(KIT)/spice/sky130_fd_sc_hd.spice
 MODELS    := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 
 # cells
-PLAIN_CELLS     := sky130_fd_sc_hd__dlxtn_2
-EXTRACTED_CELLS := sky130_fd_sc_hd__dlclkp_2
-CELLS           := $(PLAIN_CELLS) $(EXTRACTED_CELLS)
+PLAIN_CELLS     := sky130_fd_sc_hd__dlxtn_2 sky130_fd_sc_hd__sdlclkp_4
+EXTRACTED_CELLS := sky130_fd_sc_hd__dlclkp_2 sky130_fd_sc_hd__sdfxtp_1
+# longest first, so that their decks lead each round
+CELLS           := sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__sdlclkp_4 sky130_fd_sc_hd__dlclkp_2 \
+                   sky130_fd_sc_hd__dlxtn_2
 DESCRIPTIONS    := $(foreach cell,$(CELLS),cells/$(cell).toml)
 LIBRARY         := nodelle_tt_025C_1v80
 
@@ -66,16 +68,28 @@ netlists: nodelle
 	done
 	signoff extract signoff/nodelle.toml $(EXTRACTED_CELLS)
 
-# The CI sample: cells named in COMMITTED_CONSTRAINTS take their
-# constraint tables from lib/tt/CELL.constraints.json, and RESEARCH names grid
-# points of them to search again (CELL/CONSTRAINT/TABLE/I[/J]).
+# The CI sample: cells named in COMMITTED_CELLS are read whole from
+# lib/tt/CELL.results.json, cells in COMMITTED_CONSTRAINTS take only their
+# constraint tables from it, and RESEARCH names grid points of committed
+# tables to search again (CELL/CONSTRAINT/TABLE/I[/J]).
+COMMITTED_CELLS       ?=
 COMMITTED_CONSTRAINTS ?=
 RESEARCH              ?=
+
+# CI's sample (architecture, Section 13.3): dlxtn_2 whole, dlclkp_2's delay
+# tables and capacitances, and the rest from lib/tt/
+ifeq ($(SAMPLE),ci)
+COMMITTED_CELLS       := sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__sdlclkp_4
+COMMITTED_CONSTRAINTS := sky130_fd_sc_hd__dlclkp_2
+else ifneq ($(SAMPLE),)
+$(error SAMPLE must be ci or empty, not '$(SAMPLE)')
+endif
 
 cells: corner netlists
 	$(NODELLE) characterise --corner $(BUILD)/corner/tt.json --models $(MODELS) --section tt \
 	    --workers $(JOBS) --command "make cells" --commit $(COMMIT) --kit-liberty $(KIT_LIB) \
-	    $(foreach cell,$(COMMITTED_CONSTRAINTS),--committed-constraints $(cell)=lib/tt/$(cell).constraints.json) \
+	    $(foreach cell,$(COMMITTED_CELLS),--committed $(cell)=lib/tt/$(cell).results.json) \
+	    $(foreach cell,$(COMMITTED_CONSTRAINTS),--committed-constraints $(cell)=lib/tt/$(cell).results.json) \
 	    $(foreach point,$(RESEARCH),--research $(point)) $(DESCRIPTIONS)
 
 lib: cells
@@ -85,10 +99,13 @@ lib: cells
 
 # committed copies that [[rebuilt]] holds to the ones CI builds, and the constraints report
 commit-lib: lib constraints-report
+	@if [ -n "$(strip $(COMMITTED_CELLS)$(COMMITTED_CONSTRAINTS)$(RESEARCH))" ]; then \
+	    echo "commit-lib: the committed copies come from a full run, with no committed cell or research point"; \
+	    exit 1; fi
 	@mkdir -p lib/tt
 	for cell in $(CELLS); do \
 	    cp $(BUILD)/cells/$$cell/tt.lib lib/tt/$$cell.lib && \
-	    cp $(BUILD)/cells/$$cell/constraints.json lib/tt/$$cell.constraints.json || exit 1; \
+	    cp $(BUILD)/cells/$$cell/results.json lib/tt/$$cell.results.json || exit 1; \
 	done
 	cp $(BUILD)/reports/constraints.md doc/reports/constraints.md
 

@@ -95,6 +95,7 @@ struct CharacteriseOptions {
     std::string commit = "unknown";
     std::string kit_liberty;                  // read for comparison in reports only
     std::vector<std::string> committed;       // CELL=PATH, constraint tables read rather than searched
+    std::vector<std::string> committed_cells; // CELL=PATH, the whole cell read rather than simulated
     std::vector<std::string> research;        // CELL/CONSTRAINT/TABLE/I[/J] of a committed table
     unsigned workers = 0;
 };
@@ -164,27 +165,34 @@ int run_characterise(const CharacteriseOptions& options)
     const auto& corner = inputs.corner;
     auto& runner = inputs.runner;
 
-    // the CI sample's committed constraint tables, and points of them searched again
-    for (const auto& item : options.committed) {
+    // the CI sample's committed results, and points of them searched again
+    auto read_committed = [&](const std::string& item, const std::string& option, bool whole) {
         const auto equals = item.find('=');
         if (equals == std::string::npos)
-            throw std::runtime_error(fmt::format("--committed-constraints '{}' is not CELL=PATH", item));
+            throw std::runtime_error(fmt::format("{} '{}' is not CELL=PATH", option, item));
         const auto cell = item.substr(0, equals);
         const auto path = item.substr(equals + 1);
         bool found = false;
         for (auto& setup : inputs.setups) {
             if (setup.description.name != cell)
                 continue;
+            if (setup.committed_constraints)
+                throw std::runtime_error(fmt::format("{} is committed twice", cell));
             try {
                 setup.committed_constraints = nlohmann::json::parse(read_text(path));
             } catch (const nlohmann::json::exception& error) {
                 throw std::runtime_error(fmt::format("{}: {}", path, error.what()));
             }
+            setup.committed_cell = whole;
             found = true;
         }
         if (!found)
-            throw std::runtime_error(fmt::format("--committed-constraints names {}, which is not characterised", cell));
-    }
+            throw std::runtime_error(fmt::format("{} names {}, which is not characterised", option, cell));
+    };
+    for (const auto& item : options.committed)
+        read_committed(item, "--committed-constraints", false);
+    for (const auto& item : options.committed_cells)
+        read_committed(item, "--committed", true);
     for (const auto& item : options.research) {
         const auto slash = item.find('/');
         bool found = false;
@@ -215,11 +223,7 @@ int run_characterise(const CharacteriseOptions& options)
         write_file(folder + "/" + corner.name + ".lib",
                    generated_banner(options.command, options.commit) + liberty::print(library));
         write_file(folder + "/" + corner.name + ".json", to_json(result).dump(2) + "\n");
-        write_file(folder + "/constraints.json",
-                   constraints::committed_json(result.description, result.constraints, options.command,
-                                               options.commit)
-                           .dump(1) +
-                       "\n");
+        write_file(folder + "/results.json", committed_json(result, options.command, options.commit).dump(1) + "\n");
         write_file(folder + "/report.md", report);
         std::cout << report << "\n";
     }
@@ -394,6 +398,10 @@ int main(int argc, char** argv)
     characterise_command
         ->add_option("--committed-constraints", options.committed,
                      "CELL=PATH: read the cell's constraint tables instead of searching them")
+        ->allow_extra_args(false);
+    characterise_command
+        ->add_option("--committed", options.committed_cells,
+                     "CELL=PATH: read the whole cell from its committed results instead of simulating it")
         ->allow_extra_args(false);
     characterise_command
         ->add_option("--research", options.research, "CELL/CONSTRAINT/TABLE/I[/J]: search a committed grid point again")

@@ -3,8 +3,10 @@
 // ---------------------------------------------------------------------------
 #include "characterise/cell.h"
 
+#include <algorithm>
 #include <iostream>
 #include <memory>
+#include <type_traits>
 
 #include <fmt/format.h>
 
@@ -130,6 +132,10 @@ std::vector<CellResult> characterise(const std::vector<CellSetup>& cells, const 
             throw DescriptionError(fmt::format("the corner file has no cell {}", description.name));
         results[c].description = description;
         results[c].area = found->second.area;
+        if (cells[c].committed_cell) {
+            read_committed_cell(*cells[c].committed_constraints, results[c], description.name + " committed results");
+            continue;
+        }
         for (std::size_t a = 0; a < description.arcs.size(); ++a) {
             const auto& arc = description.arcs[a];
             const auto& kit_arc = find_kit_arc(found->second, arc.pin, arc.related_pin, arc.timing_type, arc.when);
@@ -182,11 +188,16 @@ std::vector<CellResult> characterise(const std::vector<CellSetup>& cells, const 
     }
 
     std::vector<CapacitanceSweep> capacitance_sweeps;
-    for (const auto& setup : cells) {
+    std::vector<std::size_t> measured_cells;
+    for (std::size_t c = 0; c < cells.size(); ++c) {
+        const auto& setup = cells[c];
+        if (setup.committed_cell)
+            continue;
         capacitance_sweeps.push_back(make_capacitance_sweep(setup.description, corner, setup.setting, setup.ports));
         capacitance_sweeps.back().job.cache = setup.cache;
         capacitance_sweeps.back().job.cell = setup.description.name;
         capacitance_sweeps.back().job.arc = "pin capacitance";
+        measured_cells.push_back(c);
     }
 
     // refinement rounds, every arc, table and state in one batch; the
@@ -288,8 +299,9 @@ std::vector<CellResult> characterise(const std::vector<CellSetup>& cells, const 
                             constraints::apply_research(table, research_points[c][k], work);
                 }
             }
-            for (std::size_t c = 0; c < cells.size(); ++c) {
-                results[c].capacitance = read_capacitance_sweep(capacitance_sweeps[c], lead_results[next + c], corner,
+            for (std::size_t k = 0; k < measured_cells.size(); ++k) {
+                const auto c = measured_cells[k];
+                results[c].capacitance = read_capacitance_sweep(capacitance_sweeps[k], lead_results[next + k], corner,
                                                                 cells[c].setting.vdd);
                 results[c].model_loads += 1;
             }
@@ -358,6 +370,172 @@ std::vector<CellResult> characterise(const std::vector<CellSetup>& cells, const 
 
 namespace nodelle {
 
+namespace {
+
+nlohmann::json arc_json(const ArcResult& arc)
+{
+    nlohmann::json item;
+    item["name"] = arc.arc.name;
+    item["pin"] = arc.arc.pin;
+    item["related_pin"] = arc.arc.related_pin;
+    item["timing_type"] = arc.arc.timing_type;
+    item["passed"] = arc.passed;
+    item["rounds"] = arc.rounds;
+    item["sweeps"] = arc.sweeps;
+    item["kit_grid_transients"] = arc.kit_grid_transients;
+    item["transients"] = arc.transients;
+    item["worst_error"] = arc.worst_error;
+    item["worst_where"] = arc.worst_where;
+    item["index_1"] = arc.index_1;
+    item["index_2"] = arc.index_2;
+    for (const auto& [name, table] : arc.tables)
+        item["tables"][name] = table.values;
+    for (const auto& [name, state] : arc.slowest_state)
+        item["slowest_state"][name] = state;
+    for (const auto& [name, count] : arc.slowest_count)
+        item["slowest_count"][name] = count;
+    return item;
+}
+
+const nlohmann::json& member(const nlohmann::json& object, const std::string& key, const std::string& where)
+{
+    if (!object.is_object() || !object.contains(key))
+        throw DescriptionError(fmt::format("{}: '{}' is missing", where, key));
+    return object.at(key);
+}
+
+// exactly these keys, so that a stray entry is not passed over
+void only_keys(const nlohmann::json& object, std::size_t count, const std::string& where)
+{
+    if (!object.is_object() || object.size() != count)
+        throw DescriptionError(fmt::format("{}: {} entries, where {} belong", where,
+                                           object.is_object() ? object.size() : 0, count));
+}
+
+template <typename T>
+T value_of(const nlohmann::json& object, const std::string& key, const std::string& where)
+{
+    const auto& value = member(object, key, where);
+    if constexpr (std::is_same_v<T, std::size_t>) {
+        if (!value.is_number_unsigned())
+            throw DescriptionError(fmt::format("{}: '{}' has the wrong type (not a count)", where, key));
+    }
+    try {
+        return value.get<T>();
+    } catch (const nlohmann::json::exception& error) {
+        throw DescriptionError(fmt::format("{}: '{}' has the wrong type ({})", where, key, error.what()));
+    }
+}
+
+bool rising(const std::vector<double>& index)
+{
+    for (std::size_t k = 1; k < index.size(); ++k)
+        if (!(index[k] > index[k - 1]))
+            return false;
+    return !index.empty();
+}
+
+}  // namespace
+
+nlohmann::json committed_json(const CellResult& result, const std::string& command, const std::string& commit)
+{
+    auto json = constraints::committed_json(result.description, result.constraints, command, commit);
+    json["arcs"] = nlohmann::json::array();
+    for (const auto& arc : result.arcs)
+        json["arcs"].push_back(arc_json(arc));
+    json["capacitance"] = nlohmann::json::object();
+    for (const auto& [pin, capacitance] : result.capacitance)
+        json["capacitance"][pin] = {{"rise", capacitance.rise}, {"fall", capacitance.fall}};
+    return json;
+}
+
+void read_committed_cell(const nlohmann::json& committed, CellResult& result, const std::string& where)
+{
+    const auto& cell = result.description;
+    if (value_of<std::string>(committed, "cell", where) != cell.name)
+        throw DescriptionError(fmt::format("{}: the file holds {}, not {}", where, committed.at("cell").dump(),
+                                           cell.name));
+
+    // delay arcs
+    const auto& arcs = member(committed, "arcs", where);
+    if (!arcs.is_array())
+        throw DescriptionError(fmt::format("{}: 'arcs' is not a list", where));
+    for (const auto& arc : cell.arcs) {
+        const nlohmann::json* found = nullptr;
+        for (const auto& item : arcs)
+            if (item.is_object() && item.value("name", "") == arc.name) {
+                if (found)
+                    throw DescriptionError(fmt::format("{}: arc {} stands twice", where, arc.name));
+                found = &item;
+            }
+        const auto arc_where = fmt::format("{} arc {}", where, arc.name);
+        if (!found)
+            throw DescriptionError(fmt::format("{}: missing", arc_where));
+        const auto& item = *found;
+        if (value_of<std::string>(item, "pin", arc_where) != arc.pin ||
+            value_of<std::string>(item, "related_pin", arc_where) != arc.related_pin ||
+            value_of<std::string>(item, "timing_type", arc_where) != arc.timing_type)
+            throw DescriptionError(fmt::format("{}: pin, related_pin or timing_type differ from the description",
+                                               arc_where));
+
+        ArcResult read;
+        read.arc = arc;
+        read.passed = value_of<bool>(item, "passed", arc_where);
+        read.rounds = value_of<int>(item, "rounds", arc_where);
+        read.sweeps = value_of<std::size_t>(item, "sweeps", arc_where);
+        read.kit_grid_transients = value_of<std::size_t>(item, "kit_grid_transients", arc_where);
+        read.transients = value_of<std::size_t>(item, "transients", arc_where);
+        read.worst_error = value_of<double>(item, "worst_error", arc_where);
+        read.worst_where = value_of<std::string>(item, "worst_where", arc_where);
+        read.index_1 = value_of<std::vector<double>>(item, "index_1", arc_where);
+        read.index_2 = value_of<std::vector<double>>(item, "index_2", arc_where);
+        if (!rising(read.index_1) || !rising(read.index_2))
+            throw DescriptionError(fmt::format("{}: an index is empty or does not rise", arc_where));
+        const auto& tables = member(item, "tables", arc_where);
+        for (const auto& name : delay_tables) {
+            Table table{read.index_1, read.index_2, value_of<std::vector<std::vector<double>>>(tables, name, arc_where)};
+            bool shaped = table.values.size() == read.index_1.size();
+            for (const auto& row : table.values)
+                shaped = shaped && row.size() == read.index_2.size();
+            if (!shaped)
+                throw DescriptionError(fmt::format("{}: {} is not {} by {}", arc_where, name, read.index_1.size(),
+                                                   read.index_2.size()));
+            read.tables[name] = table;
+        }
+        only_keys(tables, delay_tables.size(), arc_where + " tables");
+        const auto& states = member(item, "slowest_state", arc_where);
+        const auto& counts = member(item, "slowest_count", arc_where);
+        for (const auto& name : delay_tables) {
+            read.slowest_state[name] = value_of<std::string>(states, name, arc_where + " slowest_state");
+            read.slowest_count[name] = value_of<std::size_t>(counts, name, arc_where + " slowest_count");
+            if (std::none_of(arc.states.begin(), arc.states.end(),
+                             [&](const SideState& state) { return state.name == read.slowest_state[name]; }))
+                throw DescriptionError(fmt::format("{}: the slowest state of {}, '{}', is not a state of the arc",
+                                                   arc_where, name, read.slowest_state[name]));
+        }
+        only_keys(states, delay_tables.size(), arc_where + " slowest_state");
+        only_keys(counts, delay_tables.size(), arc_where + " slowest_count");
+        result.arcs.push_back(read);
+    }
+    if (arcs.size() != cell.arcs.size())
+        throw DescriptionError(fmt::format("{}: {} arcs, where the description has {}", where, arcs.size(),
+                                           cell.arcs.size()));
+
+    // pin capacitances
+    const auto& capacitance = member(committed, "capacitance", where);
+    for (const auto& input : cell.inputs()) {
+        const auto pin_where = fmt::format("{} capacitance {}", where, input);
+        const auto& pin = member(capacitance, input, where + " capacitance");
+        result.capacitance[input] = {value_of<double>(pin, "rise", pin_where), value_of<double>(pin, "fall", pin_where)};
+        only_keys(pin, 2, pin_where);
+        if (!(result.capacitance[input].rise > 0.0) || !(result.capacitance[input].fall > 0.0))
+            throw DescriptionError(fmt::format("{}: not positive", pin_where));
+    }
+    if (capacitance.size() != cell.inputs().size())
+        throw DescriptionError(fmt::format("{}: {} pins, where the description has {} inputs", where,
+                                           capacitance.size(), cell.inputs().size()));
+}
+
 nlohmann::json to_json(const CellResult& result)
 {
     nlohmann::json json;
@@ -367,27 +545,8 @@ nlohmann::json to_json(const CellResult& result)
     for (const auto& [pin, capacitance] : result.capacitance)
         json["capacitance"][pin] = {{"rise", capacitance.rise}, {"fall", capacitance.fall}};
     json["arcs"] = nlohmann::json::array();
-    for (const auto& arc : result.arcs) {
-        nlohmann::json item;
-        item["name"] = arc.arc.name;
-        item["pin"] = arc.arc.pin;
-        item["related_pin"] = arc.arc.related_pin;
-        item["timing_type"] = arc.arc.timing_type;
-        item["passed"] = arc.passed;
-        item["rounds"] = arc.rounds;
-        item["sweeps"] = arc.sweeps;
-        item["kit_grid_transients"] = arc.kit_grid_transients;
-        item["transients"] = arc.transients;
-        item["worst_error"] = arc.worst_error;
-        item["worst_where"] = arc.worst_where;
-        item["index_1"] = arc.index_1;
-        item["index_2"] = arc.index_2;
-        for (const auto& [name, table] : arc.tables)
-            item["tables"][name] = table.values;
-        for (const auto& [name, state] : arc.slowest_state)
-            item["slowest_state"][name] = state;
-        json["arcs"].push_back(item);
-    }
+    for (const auto& arc : result.arcs)
+        json["arcs"].push_back(arc_json(arc));
 
     // constraint tables, grouped by timing group
     json["constraints"] = nlohmann::json::array();

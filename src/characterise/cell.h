@@ -55,6 +55,10 @@ struct CellSetup {
     // (the CI sample), and grid points of them searched again
     std::optional<nlohmann::json> committed_constraints;
     std::vector<constraints::Research> research;
+    // a cell read whole from its committed results: delay tables,
+    // capacitances and constraint tables, with nothing simulated but the
+    // research points
+    bool committed_cell = false;
 };
 
 // Characterises every cell, sharing the runner's workers among all sweeps
@@ -62,5 +66,14 @@ std::vector<CellResult> characterise(const std::vector<CellSetup>& cells, const 
                                      Runner& runner, const RefineLimits& limits);
 
 nlohmann::json to_json(const CellResult& result);
+
+// The committed form of a cell (lib/tt/CELL.results.json): its constraint
+// tables as constraints::committed_json gives them, its delay arcs and its
+// pin capacitances
+nlohmann::json committed_json(const CellResult& result, const std::string& command, const std::string& commit);
+
+// Delay arcs and capacitances of a committed cell, each checked against the
+// description; a missing or misshapen entry is an error that names it
+void read_committed_cell(const nlohmann::json& committed, CellResult& result, const std::string& where);
 
 }  // namespace nodelle

@@ -22,6 +22,13 @@ constexpr double sample_lead = 1e-12;        // s, settle sample before the next
 
 double threshold(double percent, double vdd) { return percent / 100.0 * vdd; }
 
+// -1 where the state leaves the output unknown until its first edge
+int start_level(const SideState& state, const std::string& output)
+{
+    const auto found = state.start.find(output);
+    return found == state.start.end() ? -1 : found->second;
+}
+
 std::string direction(bool rising) { return rising ? "RISE" : "FALL"; }
 
 }  // namespace
@@ -43,7 +50,7 @@ StatePlan plan_state(const CellDescription& cell, const ArcDescription& arc, con
     const double load = point.load * farads_per_load_unit(corner);
     const double time_unit = seconds_per_time_unit(corner);
     double time = first_edge;
-    int output = state.start.at(arc.pin);
+    int output = start_level(state, arc.pin);
     for (const auto& event : state.events) {
         const double slew = event.pin == arc.related_pin ? point.slew : cell.side_slew;
         const bool rising = event.to == 1;
@@ -84,7 +91,7 @@ DelaySweep make_delay_sweep(const CellDescription& cell, const ArcDescription& a
     sweep.points = points;
 
     // measured edges
-    int level = state.start.at(arc.pin);
+    int level = start_level(state, arc.pin);
     for (std::size_t k = 0; k < state.events.size(); ++k) {
         const auto& event = state.events[k];
         if (event.measure)
@@ -141,14 +148,15 @@ DelaySweep make_delay_sweep(const CellDescription& cell, const ArcDescription& a
 
         // output level before each edge and at the end
         std::vector<SettleSample> samples;
-        int output = state.start.at(arc.pin);
+        int output = start_level(state, arc.pin);
         for (std::size_t k = 0; k <= state.events.size(); ++k) {
             const double at = k < state.events.size() ? plan.event_times[k] - sample_lead : plan.stop - sample_lead;
             const auto name = fmt::format("v{}", k);
             lines += fmt::format("meas tran {} FIND v({}) AT={}\n", name, arc.pin, spice_number(at));
-            samples.push_back({name, output * vdd,
-                               k == 0 ? std::string("start")
-                                      : fmt::format("{} to {}", state.events[k - 1].pin, state.events[k - 1].to)});
+            if (output >= 0)
+                samples.push_back({name, output * vdd,
+                                   k == 0 ? std::string("start")
+                                          : fmt::format("{} to {}", state.events[k - 1].pin, state.events[k - 1].to)});
             if (k < state.events.size())
                 output = state.events[k].output;
         }

@@ -70,6 +70,14 @@ std::map<std::string, int> level_map(const toml::table& table, const std::string
     return result;
 }
 
+// "IQ,IQ_N": two names, neither empty
+bool two_names(const std::string& joined)
+{
+    const auto comma = joined.find(',');
+    return comma != std::string::npos && comma > 0 && comma + 1 < joined.size() &&
+           joined.find(',', comma + 1) == std::string::npos;
+}
+
 void check_keys(const toml::table& table, const std::set<std::string>& allowed, const std::string& where)
 {
     for (const auto& [key, node] : table) {
@@ -111,8 +119,11 @@ void check_state(const CellDescription& cell, const ArcDescription& arc, const S
     for (const auto& input : cell.inputs())
         if (!state.start.count(input))
             throw DescriptionError(fmt::format("{}: start has no level for input {}", where, input));
-    if (!state.start.count(arc.pin))
+    if (!state.start.count(arc.pin) && !cell.ff)
         throw DescriptionError(fmt::format("{}: start has no level for output {}", where, arc.pin));
+    if (!state.start.count(arc.pin) && state.events.front().measure)
+        throw DescriptionError(fmt::format("{}: the first edge sets {}, which starts unknown, and cannot be measured",
+                                           where, arc.pin));
     for (const auto& [pin, level] : state.start) {
         (void)level;
         const auto& description = cell.pin(pin);
@@ -129,6 +140,8 @@ void check_state(const CellDescription& cell, const ArcDescription& arc, const S
         if (levels[event.pin] == event.to)
             throw DescriptionError(fmt::format("{}: {} is already at {}", event_where, event.pin, event.to));
         if (event.measure) {
+            if (!levels.count(arc.pin))
+                throw DescriptionError(fmt::format("{}: {} is unknown before a measured edge", event_where, arc.pin));
             if (event.pin != arc.related_pin)
                 throw DescriptionError(fmt::format("{}: a measured edge must be on {}", event_where,
                                                    arc.related_pin));
@@ -318,7 +331,7 @@ CellDescription parse_description(const std::string& text, const std::string& fi
     }
 
     check_keys(root, {"name", "netlist", "side_slew", "capacitance_slew", "pin", "pg_pin", "cell_attributes",
-                      "latch", "statetable", "arc", "constraint", "capacitance"}, file_name);
+                      "latch", "statetable", "ff", "test_cell", "arc", "constraint", "capacitance"}, file_name);
 
     CellDescription cell;
     cell.name = need_string(root, "name", file_name);
@@ -367,8 +380,7 @@ CellDescription parse_description(const std::string& text, const std::string& fi
     if (auto latch = root["latch"].as_table()) {
         check_keys(*latch, {"variables", "data_in", "enable"}, file_name + " latch");
         cell.latch = string_map(*latch, file_name + " latch");
-        if (cell.latch->size() != 3 || std::count(cell.latch->at("variables").begin(),
-                                                  cell.latch->at("variables").end(), ',') != 1)
+        if (cell.latch->size() != 3 || !two_names(cell.latch->at("variables")))
             throw DescriptionError(fmt::format("{} latch: needs two variables, data_in and enable", file_name));
     }
     if (auto statetable = root["statetable"].as_table()) {
@@ -377,6 +389,39 @@ CellDescription parse_description(const std::string& text, const std::string& fi
         if (cell.statetable->size() != 3)
             throw DescriptionError(fmt::format("{} statetable: needs inputs, state and table", file_name));
     }
+
+    if (auto ff = root["ff"].as_table()) {
+        check_keys(*ff, {"variables", "clocked_on", "next_state"}, file_name + " ff");
+        cell.ff = string_map(*ff, file_name + " ff");
+        if (cell.ff->size() != 3 || !two_names(cell.ff->at("variables")))
+            throw DescriptionError(fmt::format("{} ff: needs two variables, clocked_on and next_state", file_name));
+        if (cell.pin(cell.ff->at("clocked_on")).direction != "input")
+            throw DescriptionError(fmt::format("{} ff: clocked_on {} is not an input", file_name,
+                                               cell.ff->at("clocked_on")));
+    }
+    if (auto test_cell = root["test_cell"].as_table()) {
+        const auto where = file_name + " test_cell";
+        check_keys(*test_cell, {"next_state", "signal_type"}, where);
+        if (!cell.ff)
+            throw DescriptionError(fmt::format("{}: a test cell needs the cell's ff", where));
+        cell.test_cell = std::map<std::string, std::string>{{"next_state", need_string(*test_cell, "next_state", where)}};
+        auto types = (*test_cell)["signal_type"].as_table();
+        if (!types)
+            throw DescriptionError(fmt::format("{}: 'signal_type' is missing", where));
+        cell.signal_types = string_map(*types, where + " signal_type");
+        for (const auto& [pin, type] : cell.signal_types) {
+            const bool output = type == "test_scan_out";
+            if (type != "test_scan_in" && type != "test_scan_enable" && !output)
+                throw DescriptionError(fmt::format("{}: signal_type '{}' of {} is not a scan type", where, type, pin));
+            const auto found = std::find_if(cell.pins.begin(), cell.pins.end(),
+                                            [&](const PinDescription& item) { return item.name == pin; });
+            if (found == cell.pins.end() || found->direction != (output ? "output" : "input"))
+                throw DescriptionError(fmt::format("{}: {} is not an {} of the cell, as {} needs", where, pin,
+                                                   output ? "output" : "input", type));
+        }
+    }
+    if (cell.latch && cell.ff)
+        throw DescriptionError(fmt::format("{}: a cell is a latch or a flip-flop, not both", file_name));
 
     // arcs and their side states
     for (const auto& node : need_array(root, "arc", file_name)) {
@@ -428,7 +473,7 @@ CellDescription parse_description(const std::string& text, const std::string& fi
             }
             check_state(cell, arc, state, state_where);
 
-            int level = state.start.at(arc.pin);
+            int level = state.start.count(arc.pin) ? state.start.at(arc.pin) : -1;
             for (const auto& event : state.events) {
                 if (event.measure) {
                     measures_rise |= event.output == 1 && level == 0;

@@ -42,9 +42,11 @@ struct Event {
     bool measure = false;
 };
 
+// A flip-flop's output is unknown at the operating point, so its start may
+// leave the output out; the first edge then sets it and is not measured.
 struct SideState {
     std::string name;
-    std::map<std::string, int> start;   // every input, and the output's level
+    std::map<std::string, int> start;   // every input, and the output's level where known
     std::vector<Event> events;
 };
 
@@ -123,6 +125,9 @@ struct CellDescription {
     std::map<std::string, std::string> cell_attributes;   // e.g. clock_gating_integrated_cell
     std::optional<std::map<std::string, std::string>> latch;   // variables, data_in, enable
     std::optional<std::map<std::string, std::string>> statetable;  // inputs, state, table
+    std::optional<std::map<std::string, std::string>> ff;          // variables, clocked_on, next_state
+    std::optional<std::map<std::string, std::string>> test_cell;   // next_state of the ff without scan
+    std::map<std::string, std::string> signal_types;               // test_cell pins: test_scan_in and the like
     std::vector<ArcDescription> arcs;
     std::vector<ConstraintDescription> constraints;
     std::vector<CapacitanceDescription> capacitances;

@@ -168,6 +168,15 @@ std::string power_pin(const CellDescription& cell, const std::string& type)
     throw std::runtime_error(fmt::format("{} has no {} pin", cell.name, type));
 }
 
+void add_ff(Group& parent, const std::map<std::string, std::string>& ff, const std::string& next_state)
+{
+    const auto& variables = ff.at("variables");
+    const auto comma = variables.find(',');
+    auto& group = parent.add_group("ff", {quoted(variables.substr(0, comma)), quoted(variables.substr(comma + 1))});
+    group.add_simple("clocked_on", ff.at("clocked_on"), true);
+    group.add_simple("next_state", next_state, true);
+}
+
 }  // namespace
 
 liberty::Group cell_library(const Corner& corner, const CellResult& result, const std::string& library_name)
@@ -219,6 +228,8 @@ liberty::Group cell_library(const Corner& corner, const CellResult& result, cons
         group_latch.add_simple("data_in", latch.at("data_in"), true);
         group_latch.add_simple("enable", latch.at("enable"), true);
     }
+    if (cell.ff)
+        add_ff(group, *cell.ff, cell.ff->at("next_state"));
 
     const auto power = power_pin(cell, "primary_power");
     const auto ground = power_pin(cell, "primary_ground");
@@ -315,6 +326,23 @@ liberty::Group cell_library(const Corner& corner, const CellResult& result, cons
         const auto& table = *cell.statetable;
         auto& statetable = group.add_group("statetable", {quoted(table.at("inputs")), quoted(table.at("state"))});
         statetable.add_simple("table", table.at("table"), true);
+    }
+
+    // the cell without its scan path
+    if (cell.test_cell) {
+        auto& test_cell = group.add_group("test_cell", {});
+        add_ff(test_cell, *cell.ff, cell.test_cell->at("next_state"));
+        for (const auto& pin : cell.pins) {
+            if (pin.direction == "internal")
+                continue;
+            auto& test_pin = test_cell.add_group("pin", {quoted(pin.name)});
+            test_pin.add_simple("direction", pin.direction);
+            if (!pin.function.empty())
+                test_pin.add_simple("function", pin.function, true);
+            const auto type = cell.signal_types.find(pin.name);
+            if (type != cell.signal_types.end())
+                test_pin.add_simple("signal_type", type->second, true);
+        }
     }
     return library;
 }

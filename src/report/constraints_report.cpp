@@ -626,6 +626,173 @@ std::optional<std::string> ramp_sentence(const ConstraintTable& table, const lib
 }
 
 // ---------------------------------------------------------------------------
+// scan enable setup against the other setups
+// ---------------------------------------------------------------------------
+struct RisingSetup {
+    std::string constraint;
+    std::string pin;
+    std::string related_pin;
+    const ConstraintTable* rise = nullptr;
+    const ConstraintTable* fall = nullptr;
+    KitTable kit_rise;
+    KitTable kit_fall;
+};
+
+std::vector<RisingSetup> rising_setups(const std::string& cell, const std::vector<ConstraintTable>& tables)
+{
+    std::vector<RisingSetup> setups;
+    for (const auto& table : tables) {
+        if (table.timing_type != "setup_rising")
+            continue;
+        auto found = std::find_if(setups.begin(), setups.end(),
+                                  [&](const RisingSetup& setup) { return setup.constraint == table.constraint; });
+        if (found == setups.end()) {
+            RisingSetup setup;
+            setup.constraint = table.constraint;
+            setup.pin = table.pin;
+            setup.related_pin = table.related_pin;
+            setups.push_back(setup);
+            found = std::prev(setups.end());
+        }
+        const auto at = fmt::format("{} {} {}", cell, table.constraint, table.table);
+        if (found->pin != table.pin || found->related_pin != table.related_pin)
+            throw ReportError(fmt::format("{}: pins {} against {} differ from the constraint's other table", at,
+                                          table.pin, table.related_pin));
+        if (table.table != "rise_constraint" && table.table != "fall_constraint")
+            throw ReportError(fmt::format("{}: not rise_constraint or fall_constraint", at));
+        auto& slot = table.table == "rise_constraint" ? found->rise : found->fall;
+        if (slot)
+            throw ReportError(fmt::format("{}: the table appears twice", at));
+        slot = &table;
+    }
+    return setups;
+}
+
+// Both tables of a compared constraint, and the kit's
+void take_kit(const std::string& cell, RisingSetup& setup, const liberty::Group& kit)
+{
+    if (!setup.rise || !setup.fall)
+        throw ReportError(fmt::format("{} {} {}: no such table in the results, so SCE setup cannot be compared", cell,
+                                      setup.constraint, setup.rise ? "fall_constraint" : "rise_constraint"));
+    setup.kit_rise = kit_table(&kit, cell, *setup.rise);
+    setup.kit_fall = kit_table(&kit, cell, *setup.fall);
+    if (!setup.kit_rise.table || !setup.kit_fall.table) {
+        const auto& name = setup.kit_rise.table ? setup.fall->table : setup.rise->table;
+        throw ReportError(fmt::format("{} {} {}: the kit has no {} table for setup_rising of {} against {}", cell,
+                                      setup.constraint, name, name, setup.pin, setup.related_pin));
+    }
+}
+
+// A table's pushout at a kit grid point, which every refined grid keeps
+double pushout_ps(const std::string& cell, const ConstraintTable& table, double related, double constrained)
+{
+    const auto at = fmt::format("{} {} {}", cell, table.constraint, table.table);
+    if (table.one_axis())
+        throw ReportError(fmt::format("{}: a setup table needs a constrained index", at));
+    auto index_of = [&](const std::vector<double>& axis, double value) {
+        for (std::size_t k = 0; k < axis.size(); ++k)
+            if (same_point(axis[k], value))
+                return k;
+        throw ReportError(fmt::format("{}: the kit grid point at related {} ns, constrained {} ns is not on the "
+                                      "table's grid",
+                                      at, related, constrained));
+    };
+    const auto i = index_of(table.related_index, related);
+    const auto j = index_of(table.constrained_index, constrained);
+    if (i >= table.pushout.size() || j >= table.pushout[i].size())
+        throw ReportError(fmt::format("{}: the pushout values do not fit the grid", at));
+    return in_ps(table, table.pushout[i][j].value);
+}
+
+double kit_point_ps(const std::string& cell, const RisingSetup& setup, const KitTable& kit_values,
+                    const ConstraintTable& table, double related, double constrained)
+{
+    const auto value = kit_ps(kit_values, related, constrained);
+    if (!value)
+        throw ReportError(fmt::format("{} {} {}: the kit grid point at related {} ns, constrained {} ns is not on "
+                                      "the kit table's grid",
+                                      cell, setup.constraint, table.table, related, constrained));
+    return *value;
+}
+
+// The value Liberty's checks bind: the larger of rise and fall
+double bound_ps(const std::string& cell, const RisingSetup& setup, bool in_kit, double related, double constrained)
+{
+    if (in_kit)
+        return std::max(kit_point_ps(cell, setup, setup.kit_rise, *setup.rise, related, constrained),
+                        kit_point_ps(cell, setup, setup.kit_fall, *setup.fall, related, constrained));
+    return std::max(pushout_ps(cell, *setup.rise, related, constrained),
+                    pushout_ps(cell, *setup.fall, related, constrained));
+}
+
+// SCE setup minus another setup over the kit grid points
+struct Spread {
+    double least = 0.0;
+    double greatest = 0.0;
+    double middle = 0.0;
+};
+
+Spread spread_of(const std::string& cell, const RisingSetup& scan, const RisingSetup& other, bool in_kit)
+{
+    const auto& related = scan.rise->kit_related_index;
+    const auto& constrained = scan.rise->kit_constrained_index;
+    Spread spread;
+    for (std::size_t i = 0; i < related.size(); ++i)
+        for (std::size_t j = 0; j < constrained.size(); ++j) {
+            const double difference = bound_ps(cell, scan, in_kit, related[i], constrained[j]) -
+                                      bound_ps(cell, other, in_kit, related[i], constrained[j]);
+            const bool first = i == 0 && j == 0;
+            if (first || difference < spread.least)
+                spread.least = difference;
+            if (first || difference > spread.greatest)
+                spread.greatest = difference;
+            if (i == (related.size() - 1) / 2 && j == (constrained.size() - 1) / 2)
+                spread.middle = difference;
+        }
+    return spread;
+}
+
+// "12.0 to 48.3 ps above D setup (30.1 ps ...)", with below and a range
+// through zero in their own words
+std::string spread_text(const Spread& spread, const std::string& other, const std::string& middle_words)
+{
+    const bool above = spread.least >= -same_ps;
+    const bool below = spread.greatest <= same_ps;
+    if (above && below)
+        return fmt::format("level with {} setup within {} ps", other, same_ps);
+
+    std::string range;
+    if (above)
+        range = ps(spread.least) == ps(spread.greatest)
+                    ? fmt::format("{} ps above", ps(spread.greatest))
+                    : fmt::format("{} to {} ps above", ps(spread.least), ps(spread.greatest));
+    else if (below)
+        range = ps(spread.least) == ps(spread.greatest)
+                    ? fmt::format("{} ps below", ps(-spread.least))
+                    : fmt::format("{} to {} ps below", ps(-spread.greatest), ps(-spread.least));
+    else
+        range = fmt::format("between {} ps below and {} ps above", ps(-spread.least), ps(spread.greatest));
+
+    // the middle point's sense is said only where the range does not give it
+    std::string sense;
+    if (!above && !below && spread.middle > same_ps)
+        sense = " above";
+    else if (!above && !below && spread.middle < -same_ps)
+        sense = " below";
+    return fmt::format("{} {} setup ({} ps{}{})", range, other, ps(std::fabs(spread.middle)), sense, middle_words);
+}
+
+std::string compared_text(const std::string& cell, const RisingSetup& scan, const std::vector<RisingSetup>& others,
+                          bool in_kit)
+{
+    std::vector<std::string> parts;
+    for (const auto& other : others)
+        parts.push_back(spread_text(spread_of(cell, scan, other, in_kit), other.pin,
+                                    parts.empty() && !in_kit ? " at the middle point" : ""));
+    return listed(parts);
+}
+
+// ---------------------------------------------------------------------------
 // tables
 // ---------------------------------------------------------------------------
 std::string summary_text(const ConstraintTable& table)
@@ -930,6 +1097,74 @@ std::vector<std::string> constraint_findings(const std::string& cell, const Cons
     return findings;
 }
 
+std::optional<std::string> scan_enable_setup_finding(const std::string& cell, const std::vector<ConstraintTable>& tables,
+                                                     const liberty::Group& kit)
+{
+    auto setups = rising_setups(cell, tables);
+    const auto scan = std::find_if(setups.begin(), setups.end(), [](const auto& setup) { return setup.pin == "SCE"; });
+    if (scan == setups.end())
+        return std::nullopt;
+    for (auto other = std::next(scan); other != setups.end(); ++other)
+        if (other->pin == "SCE")
+            throw ReportError(fmt::format("{}: {} and {} are both setup_rising of SCE", cell, scan->constraint,
+                                          other->constraint));
+    take_kit(cell, *scan, kit);
+    const auto& related = scan->rise->kit_related_index;
+    const auto& constrained = scan->rise->kit_constrained_index;
+    if (related.empty() || constrained.empty())
+        throw ReportError(fmt::format("{} {} {}: no kit grid", cell, scan->constraint, scan->rise->table));
+
+    // other setups of the same clock
+    std::vector<RisingSetup> others;
+    std::vector<std::string> elsewhere;
+    for (auto& setup : setups) {
+        if (setup.pin == "SCE")
+            continue;
+        if (setup.related_pin != scan->related_pin) {
+            elsewhere.push_back(fmt::format("{} setup (against {})", setup.pin, setup.related_pin));
+            continue;
+        }
+        for (const auto& other : others)
+            if (other.pin == setup.pin)
+                throw ReportError(fmt::format("{}: {} and {} are both setup_rising of {} against {}", cell,
+                                              other.constraint, setup.constraint, setup.pin, setup.related_pin));
+        take_kit(cell, setup, kit);
+        others.push_back(setup);
+    }
+    if (others.empty())
+        return fmt::format("SCE setup is the cell's only setup_rising constraint against {}, so it is compared with "
+                           "no other.",
+                           scan->related_pin);
+
+    auto text = fmt::format("SCE setup is compared with the cell's other setups against {} at the {} kit grid points, "
+                            "each value the larger of the rise and fall tables there (pushout in the simulated cell), "
+                            "and the middle point is related {} ns, constrained {} ns. In the simulated cell it lies "
+                            "{}. In the kit it lies {}.",
+                            scan->related_pin, related.size() * constrained.size(), related[(related.size() - 1) / 2],
+                            constrained[(constrained.size() - 1) / 2], compared_text(cell, *scan, others, false),
+                            compared_text(cell, *scan, others, true));
+
+    // tables left out of the library still hold their searched values
+    std::vector<const ConstraintTable*> compared = {scan->rise, scan->fall};
+    for (const auto& setup : others)
+        compared.insert(compared.end(), {setup.rise, setup.fall});
+    std::vector<std::string> left_out;
+    for (const auto* table : compared)
+        if (!table->written)
+            left_out.push_back(table->constraint + " " + table->table);
+    if (left_out.size() == 1)
+        text += fmt::format(" The simulated values of {} are its searched values, as the table is left out of the "
+                            "library.",
+                            left_out.front());
+    else if (!left_out.empty())
+        text += fmt::format(" The simulated values of {} are their searched values, as these tables are left out of "
+                            "the library.",
+                            listed(left_out));
+    if (!elsewhere.empty())
+        text += fmt::format(" {} {} not compared.", listed(elsewhere), elsewhere.size() == 1 ? "is" : "are");
+    return text;
+}
+
 std::string constraint_table_text(const std::string& cell, const ConstraintTable& table,
                                   const std::vector<ConstraintTable>& cell_tables, const liberty::Group* kit,
                                   const std::string& heading, bool detail)
@@ -966,6 +1201,8 @@ std::string constraints_report(const std::vector<CellConstraints>& cells, const 
             text += "\nThe results hold no constraint table for this cell.\n";
             continue;
         }
+        if (const auto scan = scan_enable_setup_finding(cell.cell, cell.tables, kit))
+            text += "\n" + *scan + "\n";
         int subsection = 0;
         for (const auto& table : cell.tables)
             text += constraint_table_text(cell.cell, table, cell.tables, &kit,

@@ -65,6 +65,15 @@ std::vector<std::string> constraint_findings(const std::string& cell, const cons
                                              const std::vector<constraints::ConstraintTable>& cell_tables,
                                              const liberty::Group* kit);
 
+// SCE setup against the cell's other setup_rising constraints of the same
+// clock at the kit grid points, each side the larger of its rise and fall
+// tables, in the simulated pushout and in the kit. Nothing where the cell has
+// no setup_rising on SCE. A missing table, kit table or grid point is an error
+// that names the cell, constraint and table.
+std::optional<std::string> scan_enable_setup_finding(const std::string& cell,
+                                                     const std::vector<constraints::ConstraintTable>& tables,
+                                                     const liberty::Group& kit);
+
 // doc/reports/constraints.md
 std::string constraints_report(const std::vector<CellConstraints>& cells, const liberty::Group& kit,
                                const std::vector<RecheckText>& rechecks, const std::string& command,

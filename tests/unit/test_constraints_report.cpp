@@ -141,6 +141,157 @@ ConstraintsReportOptions options_in(const std::string& folder)
     return options;
 }
 
+
+// ---------------------------------------------------------------------------
+// scan cell fixture
+// ---------------------------------------------------------------------------
+using Grid = std::vector<std::vector<double>>;     // ps, [related][constrained] on the kit grid
+
+const std::vector<double> scan_kit_index = {0.01, 0.5, 1.5};
+
+// A setup table against CLK refined to a 4 by 3 grid from the kit's 3 by 3.
+// The refined row at related 0.255 ns holds 999 ps, which no kit grid point
+// reads, and pass-fail is half of pushout.
+constraints::ConstraintTable scan_table(const std::string& constraint, const std::string& pin,
+                                        const std::string& name, const Grid& pushout)
+{
+    constraints::ConstraintTable table;
+    table.constraint = constraint;
+    table.pin = pin;
+    table.related_pin = "CLK";
+    table.timing_type = constraint.find("hold") == std::string::npos ? "setup_rising" : "hold_rising";
+    table.table = name;
+    table.kit_related_index = table.kit_constrained_index = table.constrained_index = scan_kit_index;
+    table.related_index = {0.01, 0.255, 0.5, 1.5};
+    const Grid rows = {pushout[0], {999.0, 999.0, 999.0}, pushout[1], pushout[2]};
+    for (const auto& row : rows) {
+        table.pass_fail.emplace_back();
+        table.pushout.emplace_back();
+        table.transients_at.push_back({10, 10, 10});
+        for (double value : row) {
+            table.pass_fail.back().push_back({value * 0.5e-3, "S"});
+            table.pushout.back().push_back({value * 1e-3, "S"});
+        }
+    }
+    table.states.push_back({"S", 120, 1, 1.0, false});
+    table.written = true;
+    return table;
+}
+
+Grid shifted(const Grid& grid, double by)
+{
+    auto result = grid;
+    for (auto& row : result)
+        for (auto& value : row)
+            value += by;
+    return result;
+}
+
+// Simulated pushout, every corner different. At the middle point fall is the
+// larger for SCE and D and rise for SCD; at related 0.01 ns, constrained 0.5 ns
+// it is the other way round for SCE and D.
+const Grid sce_rise = {{100, 140, 200}, {130, 170, 230}, {180, 220, 290}};
+const Grid sce_fall = {{110, 130, 190}, {125, 175.4, 225}, {170, 230, 280}};
+const Grid scd_rise = {{80, 100, 150}, {90, 139.9, 170}, {120, 160, 220}};
+const Grid scd_fall = {{70, 110, 140}, {95, 130, 180}, {115, 170, 210}};
+const Grid d_rise = {{20, 75, 130}, {80, 120, 190}, {110, 195, 270}};
+const Grid d_fall = {{15, 80, 125}, {70, 130.2, 185}, {125, 190, 260}};
+
+// In description order, with a hold table that the finding must not read
+std::vector<constraints::ConstraintTable> scan_tables(const Grid& d_rise_ps = d_rise, const Grid& d_fall_ps = d_fall)
+{
+    return {scan_table("d_setup", "D", "rise_constraint", d_rise_ps),
+            scan_table("d_setup", "D", "fall_constraint", d_fall_ps),
+            scan_table("d_hold", "D", "rise_constraint", {{-900, -900, -900}, {-900, -900, -900}, {-900, -900, -900}}),
+            scan_table("scd_setup", "SCD", "rise_constraint", scd_rise),
+            scan_table("scd_setup", "SCD", "fall_constraint", scd_fall),
+            scan_table("sce_setup", "SCE", "rise_constraint", sce_rise),
+            scan_table("sce_setup", "SCE", "fall_constraint", sce_fall)};
+}
+
+struct KitSetup {
+    std::string pin;
+    Grid rise;                                     // empty where the kit has no table
+    Grid fall;
+};
+
+// The kit's values, ps. SCE minus D crosses zero.
+const std::vector<KitSetup> scan_kit_setups = {
+    {"D", {{135, 235, 410}, {160, 278, 425}, {195, 275, 455}}, {{130, 240, 400}, {165, 270, 430}, {190, 280, 450}}},
+    {"SCD", {{120, 220, 370}, {140, 250, 400}, {170, 270, 420}}, {{125, 215, 360}, {135, 255, 395}, {175, 265, 415}}},
+    {"SCE", {{150, 250, 400}, {170, 280, 420}, {200, 300, 450}}, {{160, 240, 390}, {160, 290, 430}, {210, 290, 440}}},
+};
+
+std::string kit_values_text(const Grid& grid)
+{
+    std::ostringstream text;
+    text << "values (";
+    for (std::size_t i = 0; i < grid.size(); ++i) {
+        text << (i ? ", \\\n                            \"" : "\"");
+        for (std::size_t j = 0; j < grid[i].size(); ++j)
+            text << (j ? ", " : "") << grid[i][j] * 1e-3;
+        text << "\"";
+    }
+    text << ") ;\n";
+    return text.str();
+}
+
+std::string scan_kit_text(const std::vector<KitSetup>& setups)
+{
+    std::string text = "library (scan_kit) {\n    time_unit : \"1ns\" ;\n"
+                       "    lu_table_template (vio_3_3) {\n"
+                       "        variable_1 : \"related_pin_transition\" ;\n"
+                       "        variable_2 : \"constrained_pin_transition\" ;\n"
+                       "        index_1 (\"1, 2, 3\") ;\n        index_2 (\"1, 2, 3\") ;\n    }\n"
+                       "    cell (cell_s) {\n";
+    for (const auto& setup : setups) {
+        text += "        pin (" + setup.pin + ") {\n            direction : input ;\n            timing () {\n"
+                "                related_pin : \"CLK\" ;\n                timing_type : setup_rising ;\n";
+        for (const auto& [name, grid] : {std::pair{"rise_constraint", &setup.rise}, {"fall_constraint", &setup.fall}}) {
+            if (grid->empty())
+                continue;
+            text += std::string("                ") + name + " (vio_3_3) {\n"
+                    "                    index_1 (\"0.01, 0.5, 1.5\") ;\n"
+                    "                    index_2 (\"0.01, 0.5, 1.5\") ;\n                    " +
+                    kit_values_text(*grid) + "                }\n";
+        }
+        text += "            }\n        }\n";
+    }
+    return text + "    }\n}\n";
+}
+
+const liberty::Group& scan_kit()
+{
+    static const auto library = liberty::parse(scan_kit_text(scan_kit_setups), "scan kit");
+    return library;
+}
+
+std::string scan_finding(const std::vector<constraints::ConstraintTable>& tables,
+                         const liberty::Group& kit = scan_kit())
+{
+    const auto finding = scan_enable_setup_finding("cell_s", tables, kit);
+    return finding ? *finding : "(no finding)";
+}
+
+std::string scan_error(const std::vector<constraints::ConstraintTable>& tables,
+                       const liberty::Group& kit = scan_kit())
+{
+    try {
+        scan_enable_setup_finding("cell_s", tables, kit);
+    } catch (const ReportError& error) {
+        return error.what();
+    }
+    return "(no error)";
+}
+
+std::vector<constraints::ConstraintTable> without(std::vector<constraints::ConstraintTable> tables,
+                                                  const std::string& constraint, const std::string& table)
+{
+    tables.erase(std::remove_if(tables.begin(), tables.end(),
+                                [&](const auto& item) { return item.constraint == constraint && item.table == table; }),
+                 tables.end());
+    return tables;
+}
 }  // namespace
 
 // ---------------------------------------------------------------------------
@@ -454,6 +605,166 @@ TEST(ConstraintsReport, StatesCountedInTheirOwnOrder)
     EXPECT_TRUE(has(findings_of(table), "The pushout is set by 'S' at 3 of the 4 grid points and 'T' at 1."));
     table.pushout[0][0].state = table.pushout[0][1].state = table.pushout[1][1].state = "T";
     EXPECT_TRUE(has(findings_of(table), "The pushout is set by 'S' at none of the 4 grid points and 'T' at 4."));
+}
+
+// ---------------------------------------------------------------------------
+// scan enable setup
+// ---------------------------------------------------------------------------
+const std::string scan_opening =
+    "SCE setup is compared with the cell's other setups against CLK at the 9 kit grid points, each value the larger "
+    "of the rise and fall tables there (pushout in the simulated cell), and the middle point is related 0.5 ns, "
+    "constrained 0.5 ns. ";
+
+// At related 0.5 ns, constrained 0.5 ns, by hand: SCE max(170.0, 175.4) =
+// 175.4, D max(120.0, 130.2) = 130.2 and SCD max(139.9, 130.0) = 139.9, so
+// SCE lies 45.2 ps above D and 35.5 ps above SCD. In the kit SCE max(280,
+// 290) = 290, D max(278, 270) = 278 and SCD max(250, 255) = 255 give 12.0 and
+// 35.0 ps. Over the grid SCE minus D runs from 90 (first point) down to 20
+// (last), SCE minus SCD from 30 (first) up to 70 (last), and in the kit SCE
+// minus D from -10 to 25.
+TEST(ConstraintsReport, ScanEnableSetupMatchesHandCalculation)
+{
+    EXPECT_EQ(scan_finding(scan_tables()),
+              scan_opening + "In the simulated cell it lies 20.0 to 90.0 ps above D setup (45.2 ps at the middle "
+                             "point) and 30.0 to 70.0 ps above SCD setup (35.5 ps). In the kit it lies between 10.0 ps "
+                             "below and 25.0 ps above D setup (12.0 ps above) and 30.0 to 35.0 ps above SCD setup "
+                             "(35.0 ps).");
+}
+
+// Taking rise alone would give 50.0 and 30.1 ps at the middle point, fall
+// alone 45.2 and 45.4 ps, so the larger of the two is taken in either order
+TEST(ConstraintsReport, ScanEnableSetupTakesTheLargerOfRiseAndFallInBothOrders)
+{
+    auto swapped = scan_tables();
+    for (auto& table : swapped)
+        table.table = table.table == "rise_constraint" ? "fall_constraint" : "rise_constraint";
+    auto swapped_kit = scan_kit_setups;
+    for (auto& setup : swapped_kit)
+        std::swap(setup.rise, setup.fall);
+    const auto kit = liberty::parse(scan_kit_text(swapped_kit), "swapped scan kit");
+    EXPECT_EQ(scan_finding(swapped, kit), scan_finding(scan_tables()));
+    EXPECT_NE(scan_finding(scan_tables()).find("(45.2 ps at the middle point)"), std::string::npos);
+}
+
+TEST(ConstraintsReport, ScanEnableSetupBelowAnotherSetup)
+{
+    const auto text = scan_finding(scan_tables(shifted(d_rise, 500.0), shifted(d_fall, 500.0)));
+    EXPECT_NE(text.find("In the simulated cell it lies 410.0 to 480.0 ps below D setup (454.8 ps at the middle "
+                        "point) and 30.0 to 70.0 ps above SCD setup (35.5 ps)."),
+              std::string::npos)
+        << text;
+}
+
+// Differences within 0.05 ps of zero take no side
+TEST(ConstraintsReport, ScanEnableSetupLevelJustInsideHalfTheDigit)
+{
+    // D as SCE, but for SCE minus D at the first point
+    auto level = [](double corner) {
+        auto rise = sce_rise, fall = sce_fall;
+        rise[0][0] = fall[0][0] = 110.0 - corner;
+        return scan_finding(scan_tables(rise, fall));
+    };
+    EXPECT_NE(level(0.04).find("it lies level with D setup within 0.05 ps and"), std::string::npos) << level(0.04);
+    EXPECT_NE(level(-0.04).find("it lies level with D setup within 0.05 ps and"), std::string::npos);
+    EXPECT_NE(level(0.06).find("it lies 0.0 to 0.1 ps above D setup (0.0 ps at the middle point)"),
+              std::string::npos)
+        << level(0.06);
+    EXPECT_NE(level(-0.06).find("it lies 0.0 to 0.1 ps below D setup (0.0 ps at the middle point)"),
+              std::string::npos);
+
+    // a range through zero once a side passes the half digit
+    auto d_with = [](double corner) {
+        auto rise = d_rise, fall = d_fall;
+        rise[0][0] = fall[0][0] = 110.0 + corner;
+        return scan_finding(scan_tables(rise, fall));
+    };
+    EXPECT_NE(d_with(0.04).find("it lies 0.0 to 70.0 ps above D setup (45.2 ps at the middle point)"),
+              std::string::npos)
+        << d_with(0.04);
+    EXPECT_NE(d_with(0.06).find("it lies between 0.1 ps below and 70.0 ps above D setup (45.2 ps above at the "
+                                "middle point)"),
+              std::string::npos)
+        << d_with(0.06);
+}
+
+TEST(ConstraintsReport, ScanEnableSetupNamesTablesLeftOut)
+{
+    auto tables = scan_tables();
+    tables[0].written = false;
+    tables[6].written = false;
+    const auto text = scan_finding(tables);
+    EXPECT_EQ(text, scan_finding(scan_tables()) +
+                        " The simulated values of sce_setup fall_constraint and d_setup rise_constraint are their "
+                        "searched values, as these tables are left out of the library.");
+    tables[0].written = true;
+    EXPECT_NE(scan_finding(tables).find(" The simulated values of sce_setup fall_constraint are its searched values, "
+                                        "as the table is left out of the library."),
+              std::string::npos);
+}
+
+TEST(ConstraintsReport, ScanEnableSetupOnlyWhereSceHasSetup)
+{
+    EXPECT_FALSE(scan_enable_setup_finding("cell_a", cell_a().tables, kit()));
+    auto tables = without(without(scan_tables(), "sce_setup", "rise_constraint"), "sce_setup", "fall_constraint");
+    EXPECT_FALSE(scan_enable_setup_finding("cell_s", tables, scan_kit()));
+    EXPECT_EQ(report().find("SCE setup"), std::string::npos);
+}
+
+TEST(ConstraintsReport, ScanEnableSetupWithAMissingTableFails)
+{
+    EXPECT_NE(scan_error(without(scan_tables(), "sce_setup", "fall_constraint"))
+                  .find("cell_s sce_setup fall_constraint: no such table"),
+              std::string::npos);
+    EXPECT_NE(scan_error(without(scan_tables(), "scd_setup", "rise_constraint"))
+                  .find("cell_s scd_setup rise_constraint: no such table"),
+              std::string::npos);
+}
+
+TEST(ConstraintsReport, ScanEnableSetupWithAMissingKitTableFails)
+{
+    auto setups = scan_kit_setups;
+    setups[0].fall.clear();
+    const auto kit = liberty::parse(scan_kit_text(setups), "scan kit without D fall");
+    EXPECT_NE(scan_error(scan_tables(), kit)
+                  .find("cell_s d_setup fall_constraint: the kit has no fall_constraint table for setup_rising of D "
+                        "against CLK"),
+              std::string::npos);
+    setups.erase(setups.begin() + 2);
+    const auto no_sce = liberty::parse(scan_kit_text(setups), "scan kit without SCE");
+    EXPECT_NE(scan_error(scan_tables(), no_sce).find("cell_s sce_setup rise_constraint: the kit has no"),
+              std::string::npos);
+}
+
+TEST(ConstraintsReport, ScanEnableSetupOffAGridFails)
+{
+    auto tables = scan_tables();
+    tables[3].related_index[2] = 0.6;
+    EXPECT_NE(scan_error(tables).find("cell_s scd_setup rise_constraint: the kit grid point at related 0.5 ns, "
+                                      "constrained 0.01 ns is not on the table's grid"),
+              std::string::npos);
+
+    auto text = scan_kit_text(scan_kit_setups);
+    const std::string index = "index_2 (\"0.01, 0.5, 1.5\")";
+    const auto last = text.rfind(index);
+    text.replace(last, index.size(), "index_2 (\"0.01, 0.4, 1.5\")");
+    const auto kit = liberty::parse(text, "scan kit off the grid");
+    EXPECT_NE(scan_error(scan_tables(), kit).find("cell_s sce_setup fall_constraint: the kit grid point at related "
+                                                  "0.01 ns, constrained 0.5 ns is not on the kit table's grid"),
+              std::string::npos);
+}
+
+TEST(ConstraintsReport, ScanEnableSetupStandsOnceAtTheTopOfItsCell)
+{
+    CellConstraints cell;
+    cell.cell = "cell_s";
+    cell.source = "cell_s tt.json";
+    cell.tables = scan_tables();
+    const auto text = constraints_report({cell}, scan_kit(), {}, "make constraints-report", "abc1234");
+    const auto finding = scan_finding(scan_tables());
+    const auto at = text.find("## 2 cell_s\n\n" + finding + "\n\n### 2.1 d_setup rise_constraint");
+    EXPECT_NE(at, std::string::npos) << text.substr(0, 3000);
+    EXPECT_EQ(text.find(scan_opening, at + finding.size()), std::string::npos);
+    EXPECT_EQ(text.find(scan_opening), at + std::string("## 2 cell_s\n\n").size());
 }
 
 // ---------------------------------------------------------------------------

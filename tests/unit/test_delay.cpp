@@ -1,6 +1,8 @@
 // ---------------------------------------------------------------------------
 // test_delay.cpp  delay sweep decks and their reading
 // ---------------------------------------------------------------------------
+#include <algorithm>
+
 #include <gtest/gtest.h>
 
 #include "probe.h"
@@ -113,4 +115,82 @@ TEST(DelaySweep, MissingValueOrPointFails)
     EXPECT_THROW(read_delay_sweep(sweep, result, corner, 1.8), MeasureError);
     result.points.clear();
     EXPECT_THROW(read_delay_sweep(sweep, result, corner, 1.8), MeasureError);
+}
+
+// ---------------------------------------------------------------------------
+// flip-flop states with the output unknown at start
+// ---------------------------------------------------------------------------
+namespace {
+
+const std::vector<std::string> flop_ports = {"CLK", "D", "SE", "SI", "VGND", "VPWR", "Q"};
+
+DelaySweep flop_sweep(std::size_t state, const std::vector<SweepPoint>& points)
+{
+    const auto cell = load_description(cases + "/scan_flop.toml");
+    const auto& arc = cell.arcs[0];
+    return make_delay_sweep(cell, arc, arc.states.at(state), probe::corner(), probe::setting(), flop_ports, points);
+}
+
+std::vector<std::string> sample_names(const std::vector<SettleSample>& samples)
+{
+    std::vector<std::string> names;
+    for (const auto& sample : samples)
+        names.push_back(sample.name);
+    return names;
+}
+
+}  // namespace
+
+TEST(DelaySweepFlop, UnknownStartSkipsTheFirstSettleSampleOnly)
+{
+    // seven events: v0 before the first edge, v7 at the end
+    const auto sweep = flop_sweep(0, {{0.1, 0.01, 1.0}, {0.5, 0.1, 1.0}});
+    ASSERT_EQ(sweep.settle.size(), 2u);
+    for (const auto& samples : sweep.settle) {
+        EXPECT_EQ(sample_names(samples), (std::vector<std::string>{"v1", "v2", "v3", "v4", "v5", "v6", "v7"}));
+        EXPECT_DOUBLE_EQ(samples.at(0).volts, 1.8);
+        EXPECT_EQ(samples.at(0).after, "CLK to 1");
+        EXPECT_DOUBLE_EQ(samples.at(3).volts, 0.0);
+    }
+
+    // the deck still measures and echoes v0
+    EXPECT_NE(sweep.job.deck.find("meas tran v0 FIND v(Q)"), std::string::npos);
+    EXPECT_NE(std::find(sweep.job.measures.begin(), sweep.job.measures.end(), "v0"), sweep.job.measures.end());
+
+    // the edges are taken from the level that the first edge set
+    ASSERT_EQ(sweep.edges.size(), 2u);
+    EXPECT_EQ(sweep.edges[0].event, 3u);
+    EXPECT_FALSE(sweep.edges[0].output_rises);
+    EXPECT_EQ(sweep.edges[1].event, 6u);
+    EXPECT_TRUE(sweep.edges[1].output_rises);
+}
+
+TEST(DelaySweepFlop, KnownStartKeepsTheFirstSettleSample)
+{
+    const auto sweep = flop_sweep(1, {{0.1, 0.01, 1.0}});
+    ASSERT_EQ(sweep.settle.size(), 1u);
+    const auto& samples = sweep.settle[0];
+    EXPECT_EQ(sample_names(samples), (std::vector<std::string>{"v0", "v1", "v2", "v3", "v4", "v5"}));
+    EXPECT_DOUBLE_EQ(samples.at(0).volts, 0.0);
+    EXPECT_EQ(samples.at(0).after, "start");
+}
+
+TEST(DelaySweepFlop, OutputAtMidRailBeforeTheFirstEdgeIsNotJudged)
+{
+    const auto corner = probe::corner();
+    const auto sweep = flop_sweep(0, {{0.1, 0.01, 1.0}, {0.1, 0.02, 1.0}});
+    JobResult result;
+    const PointValues settled = {{"d4", 1.1e-10}, {"s4", 5e-11}, {"d7", 1.2e-10}, {"s7", 6e-11},
+                                 {"v0", 0.9},     {"v1", 1.8},   {"v2", 1.8},     {"v3", 1.8},
+                                 {"v4", 0.0},     {"v5", 0.0},   {"v6", 0.0},     {"v7", 1.8}};
+    auto unsettled = settled;
+    unsettled["v1"] = 1.75;   // 50 mV short of the rail after the first edge, past the 36 mV limit
+    result.points = {settled, unsettled};
+
+    const auto outcomes = read_delay_sweep(sweep, result, corner, 1.8);
+    EXPECT_TRUE(outcomes[0].settled) << outcomes[0].unsettled;
+    EXPECT_NEAR(outcomes[0].values.at("cell_fall"), 0.11, 1e-12);
+    EXPECT_NEAR(outcomes[0].values.at("cell_rise"), 0.12, 1e-12);
+    EXPECT_FALSE(outcomes[1].settled);
+    EXPECT_NE(outcomes[1].unsettled.find("CLK to 1"), std::string::npos) << outcomes[1].unsettled;
 }

@@ -1,6 +1,10 @@
 // ---------------------------------------------------------------------------
 // test_description.cpp  cell description reading and its checks
 // ---------------------------------------------------------------------------
+#include <fstream>
+#include <map>
+#include <sstream>
+
 #include <gtest/gtest.h>
 
 #include "characterise/description.h"
@@ -449,4 +453,142 @@ TEST(DescriptionPulseWidth, PinOffThePulseBaseFails)
 {
     expect_constraint_error(pulse({{"start = { A = 1, B = 0, Y = 0 }", "start = { A = 1, B = 1, Y = 0 }"}}),
                             "B must start at 0 for a rise_constraint", "b_pulse");
+}
+
+// ---------------------------------------------------------------------------
+// flip-flops and test cells
+// ---------------------------------------------------------------------------
+namespace {
+
+const std::string scan_flop_path = std::string(NODELLE_SOURCE_DIR) + "/tests/cases/cells/scan_flop.toml";
+
+// the made-up scan flop with each edit applied once
+std::string scan_flop(const std::vector<std::pair<std::string, std::string>>& edits = {})
+{
+    std::ifstream file(scan_flop_path);
+    if (!file)
+        throw std::logic_error("cannot read " + scan_flop_path);
+    std::stringstream stream;
+    stream << file.rdbuf();
+    auto text = stream.str();
+    for (const auto& [from, to] : edits) {
+        const auto at = text.find(from);
+        if (at == std::string::npos)
+            throw std::logic_error("the scan flop has no '" + from + "'");
+        text.replace(at, from.size(), to);
+    }
+    return text;
+}
+
+void expect_error(const std::string& text, const std::string& what)
+{
+    try {
+        parse_description(text, "bad.toml");
+        ADD_FAILURE() << "no error, expected '" << what << "'";
+    } catch (const DescriptionError& error) {
+        EXPECT_NE(std::string(error.what()).find(what), std::string::npos) << error.what();
+    }
+}
+
+const std::string ff_block = R"toml([ff]
+variables  = ["IQ", "IQ_N"]
+clocked_on = "CLK"
+next_state = "(D&!SE) | (SI&SE)"
+)toml";
+
+}  // namespace
+
+TEST(DescriptionFlop, ReadsFfAndTestCell)
+{
+    const auto cell = parse_description(scan_flop(), "good.toml");
+    ASSERT_TRUE(cell.ff.has_value());
+    EXPECT_EQ(*cell.ff, (std::map<std::string, std::string>{{"variables", "IQ,IQ_N"},
+                                                             {"clocked_on", "CLK"},
+                                                             {"next_state", "(D&!SE) | (SI&SE)"}}));
+    ASSERT_TRUE(cell.test_cell.has_value());
+    EXPECT_EQ(*cell.test_cell, (std::map<std::string, std::string>{{"next_state", "D"}}));
+    EXPECT_EQ(cell.signal_types, (std::map<std::string, std::string>{
+                                     {"Q", "test_scan_out"}, {"SE", "test_scan_enable"}, {"SI", "test_scan_in"}}));
+    EXPECT_FALSE(cell.latch.has_value());
+}
+
+TEST(DescriptionFlop, UnknownKeyInFfFails)
+{
+    expect_error(scan_flop({{"clocked_on = \"CLK\"", "clocked_on = \"CLK\"\nclear      = \"SE\""}}),
+                 "bad.toml ff: unknown key 'clear'");
+}
+
+TEST(DescriptionFlop, FfWithoutClockedOnFails)
+{
+    expect_error(scan_flop({{"clocked_on = \"CLK\"\n", ""}}), "needs two variables, clocked_on and next_state");
+}
+
+TEST(DescriptionFlop, FfWithOneOrThreeVariablesFails)
+{
+    expect_error(scan_flop({{"[\"IQ\", \"IQ_N\"]", "[\"IQ\"]"}}), "needs two variables");
+    expect_error(scan_flop({{"[\"IQ\", \"IQ_N\"]", "[\"IQ\", \"IQ_N\", \"IQ_X\"]"}}), "needs two variables");
+}
+
+TEST(DescriptionFlop, TestCellWithoutFfFails)
+{
+    expect_error(scan_flop({{ff_block, ""}}), "a test cell needs the cell's ff");
+}
+
+TEST(DescriptionFlop, UnknownSignalTypeFails)
+{
+    expect_error(scan_flop({{"SE = \"test_scan_enable\"", "SE = \"scan_enable\""}}),
+                 "signal_type 'scan_enable' of SE is not a scan type");
+}
+
+TEST(DescriptionFlop, SignalTypeOnAMissingPinFails)
+{
+    expect_error(scan_flop({{"SI = \"test_scan_in\"", "SX = \"test_scan_in\""}}),
+                 "test_cell: SX is not an input of the cell");
+}
+
+TEST(DescriptionFlop, SignalTypeAgainstThePinDirectionFails)
+{
+    expect_error(scan_flop({{"Q = \"test_scan_out\"", "Q = \"test_scan_in\""}}), "Q is not an input");
+    expect_error(scan_flop({{"SI = \"test_scan_in\"", "SI = \"test_scan_out\""}}), "SI is not an output");
+}
+
+TEST(DescriptionFlop, EmptyVariableFails)
+{
+    expect_error(scan_flop({{"[\"IQ\", \"IQ_N\"]", "[\"IQ\", \"\"]"}}), "needs two variables");
+}
+
+TEST(DescriptionFlop, ClockedOnOtherThanAnInputFails)
+{
+    expect_error(scan_flop({{"clocked_on = \"CLK\"", "clocked_on = \"CLKX\""}}), "has no pin CLKX");
+    expect_error(scan_flop({{"clocked_on = \"CLK\"", "clocked_on = \"Q\""}}), "clocked_on Q is not an input");
+}
+
+TEST(DescriptionFlop, LatchAndFfTogetherFail)
+{
+    expect_error(scan_flop() + "\n[latch]\nvariables = [\"IQ\", \"IQ_N\"]\ndata_in = \"D\"\nenable = \"CLK\"\n",
+                 "a latch or a flip-flop, not both");
+}
+
+TEST(DescriptionFlop, FfStateMayLeaveTheOutputUnknown)
+{
+    const auto cell = parse_description(scan_flop(), "good.toml");
+    ASSERT_EQ(cell.arcs.at(0).states.size(), 2u);
+    EXPECT_EQ(cell.arcs[0].states[0].start.count("Q"), 0u);
+    EXPECT_EQ(cell.arcs[0].states[1].start.at("Q"), 0);
+}
+
+TEST(DescriptionFlop, FirstEdgeFromAnUnknownOutputCannotBeMeasured)
+{
+    expect_error(scan_flop({{"{ pin = \"CLK\", to = 1, Q = 1 },", "{ pin = \"CLK\", to = 1, Q = 1, measure = true },"}}),
+                 "state 'D selected, Q unknown': the first edge sets Q, which starts unknown");
+}
+
+TEST(DescriptionFlop, StateWithoutTheOutputFailsOutsideAFlop)
+{
+    expect_error(arc("{ A = 0, B = 1 }", good_events), "start has no level for output Y");
+
+    // the scan flop itself, once its ff and test cell are taken out
+    const auto test_cell = "[test_cell]\nnext_state  = \"D\"\n"
+                           "signal_type = { SI = \"test_scan_in\", SE = \"test_scan_enable\", Q = \"test_scan_out\" }\n";
+    expect_error(scan_flop({{ff_block, ""}, {test_cell, ""}}), "start has no level for output Q");
 }

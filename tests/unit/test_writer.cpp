@@ -364,3 +364,107 @@ TEST(WriterLimits, OutputTakesTheLastLoadAndSlewOfItsPassedArcs)
         EXPECT_EQ(text_of(written_pin(without, "Q"), "max_capacitance"), "0.3") << first;
     }
 }
+
+// ---------------------------------------------------------------------------
+// flip-flops and test cells
+// ---------------------------------------------------------------------------
+namespace {
+
+// the made-up scan flop with its delay arc passed, printed and read back
+std::string scan_flop_text(const CellDescription& description)
+{
+    CellResult result;
+    result.description = description;
+    result.area = 20.0192;
+    result.arcs = {arc_result(result.description.arcs[0], true)};
+    result.capacitance = {{"CLK", {0.0018, 0.0017}},
+                          {"D", {0.0016, 0.0015}},
+                          {"SI", {0.0017, 0.0016}},
+                          {"SE", {0.0034, 0.0032}}};
+    const auto corner = writer_corner(result.description.name,
+                                      {{"Q", "CLK", "rising_edge", "non_unate", "",
+                                        {{"cell_rise", {"del_1_7_7", {}, {}}}}}});
+    return liberty::print(cell_library(corner, result, "probe"));
+}
+
+const std::string scan_flop_path = std::string(NODELLE_SOURCE_DIR) + "/tests/cases/cells/scan_flop.toml";
+
+}  // namespace
+
+TEST(WriterFlop, FfGroupCarriesClockAndNextState)
+{
+    const auto text = scan_flop_text(load_description(scan_flop_path));
+    const auto library = liberty::parse(text, "written.lib");
+    const auto* cell = library.groups("cell").at(0);
+
+    const auto flops = cell->groups("ff");
+    ASSERT_EQ(flops.size(), 1u);
+    ASSERT_EQ(flops[0]->args.size(), 2u);
+    EXPECT_EQ(flops[0]->args[0].text, "IQ");
+    EXPECT_EQ(flops[0]->args[1].text, "IQ_N");
+    EXPECT_EQ(text_of(*flops[0], "clocked_on"), "CLK");
+    EXPECT_EQ(text_of(*flops[0], "next_state"), "(D&!SE) | (SI&SE)");
+    EXPECT_TRUE(cell->groups("latch").empty());
+    EXPECT_EQ(text_of(written_pin(library, "Q"), "function"), "IQ");
+    EXPECT_EQ(written_pin(library, "Q").groups("timing").size(), 1u);
+}
+
+TEST(WriterFlop, TestCellHoldsTheFfWithoutScanAndTheSignalTypes)
+{
+    // an internal pin stays out of the test cell
+    auto description = load_description(scan_flop_path);
+    PinDescription internal;
+    internal.name = "M0";
+    internal.direction = "internal";
+    internal.internal_node = "M0";
+    description.pins.push_back(internal);
+
+    const auto text = scan_flop_text(description);
+    const auto library = liberty::parse(text, "written.lib");
+    const auto* cell = library.groups("cell").at(0);
+    const auto test_cells = cell->groups("test_cell");
+    ASSERT_EQ(test_cells.size(), 1u);
+    const auto& test_cell = *test_cells[0];
+
+    const auto flops = test_cell.groups("ff");
+    ASSERT_EQ(flops.size(), 1u);
+    EXPECT_EQ(flops[0]->arg(0), "IQ");
+    EXPECT_EQ(flops[0]->arg(1), "IQ_N");
+    EXPECT_EQ(text_of(*flops[0], "clocked_on"), "CLK");
+    EXPECT_EQ(text_of(*flops[0], "next_state"), "D");
+
+    std::map<std::string, const liberty::Group*> pins;
+    for (const auto* pin : test_cell.groups("pin"))
+        pins[pin->arg()] = pin;
+    ASSERT_EQ(pins.size(), 5u);
+    EXPECT_EQ(pins.count("M0"), 0u);
+    EXPECT_EQ(text_of(*pins.at("SI"), "signal_type"), "test_scan_in");
+    EXPECT_EQ(text_of(*pins.at("SE"), "signal_type"), "test_scan_enable");
+    EXPECT_EQ(text_of(*pins.at("Q"), "signal_type"), "test_scan_out");
+    EXPECT_EQ(text_of(*pins.at("D"), "signal_type"), "(absent)");
+    EXPECT_EQ(text_of(*pins.at("CLK"), "signal_type"), "(absent)");
+    EXPECT_EQ(text_of(*pins.at("Q"), "direction"), "output");
+    EXPECT_EQ(text_of(*pins.at("SI"), "direction"), "input");
+    EXPECT_EQ(text_of(*pins.at("Q"), "function"), "IQ");
+    EXPECT_EQ(text_of(*pins.at("D"), "function"), "(absent)");
+
+    // the test cell's pins carry no timing or capacitance
+    for (const auto& [name, pin] : pins) {
+        EXPECT_TRUE(pin->groups("timing").empty()) << name;
+        EXPECT_EQ(pin->find("capacitance"), nullptr) << name;
+    }
+
+    // the cell itself keeps the internal pin
+    EXPECT_EQ(text_of(written_pin(library, "M0"), "internal_node"), "M0");
+
+    // the printed text reads back to the same groups
+    EXPECT_TRUE(liberty::same_content(library, liberty::parse(liberty::print(library), "again.lib")));
+}
+
+TEST(WriterFlop, CellWithoutFfHasNoFfOrTestCell)
+{
+    const auto library = latch_library(latch_result());
+    const auto* cell = library.groups("cell").at(0);
+    EXPECT_TRUE(cell->groups("ff").empty());
+    EXPECT_TRUE(cell->groups("test_cell").empty());
+}
