@@ -5,7 +5,7 @@ Design review
 1 Findings and their coverage
 =============================
 
-Two reviews of the plan came before the code. The first gave the twelve findings R1 to R12 of the Nodelle design review (Section 1, Findings). The second gave four cases, S1 to S4, found by reading the plan and the specification with nothing simulated, and S1 and S2 were then probed in ngspice (Section 4). The constraint review gave Q1 to Q5 (Nodelle design review, Section 2, the constraint review). B1 to B11 were found while the constraint search, its refinement and its recheck were built, by trial runs, by the unit tests and by reading the code. The table below gives each failing case, its severity, the fix or the reason for none, and the test, run or open item that covers it. A row whose part is not built yet names its key in signoff/pending, which CI prints.
+Two reviews of the plan came before the code. The first gave the twelve findings R1 to R12 of the Nodelle design review (Section 1, Findings). The second gave four cases, S1 to S4, found by reading the plan and the specification with nothing simulated, and S1 and S2 were then probed in ngspice (Section 4). The constraint review gave Q1 to Q5 (Nodelle design review, Section 2, the constraint review). B1 to B11 were found while the constraint search, its refinement and its recheck were built, and B12 to B14 while the scan cells were described, by trial runs, by the unit tests and by reading the code. The table below gives each failing case, its severity, the fix or the reason for none, and the test, run or open item that covers it. A row whose part is not built yet names its key in signoff/pending, which CI prints.
 
 .. list-table::
    :header-rows: 1
@@ -49,8 +49,8 @@ Two reviews of the plan came before the code. The first gave the twelve findings
    * - R7
      - The SCE fault never ran in CI because sdfxtp_1 comes from lib/tt/.
      - high
-     - The fault's build re-runs sdfxtp_1 SCE setup at the middle point, and the recheck shares no code with the search. Not built yet.
-     - plan:fault:sce_toggles_scd
+     - The fault sce_toggles_scd makes an SCE setup probe hold SCE at 1 and move SCD. Its build reads sdfxtp_1 from lib/tt/ and searches SCE rise setup again at the grid point of the first related and the last constrained slew, rather than the middle point, because that grid point is the one that the CI recheck visits in every table. The recheck, which shares no code with the search, must then fail on the value found there.
+     - the [[fault]] sce_toggles_scd of signoff/nodelle.toml, run by the sign-off in CI; the fault trial of Section 3
    * - R8
      - Plain cells lie near the 25% median bound (plain dlclkp_2 was 20 to 29% faster than the kit).
      - high/medium
@@ -79,8 +79,8 @@ Two reviews of the plan came before the code. The first gave the twelve findings
    * - S1
      - sdfxtp_1 SCE setup differs between the states D=0, SCD=1 and D=1, SCD=0, so a search in one state can write the smaller value, and its recheck passes.
      - high
-     - Every state is searched at every point and the largest is written with the state that set it. The recheck asks v + 3 ps to pass in every state and v - 3 ps to fail in at least one. dlxtn_2 and dlclkp_2 have one state an edge; the select-pin states come with sdfxtp_1.
-     - unit tests ConstraintLargest.*, ConstraintFinishTable.LargerStateIsWrittenInEitherOrder and RecheckRule.TwoStatesOfUnequalBoundariesInBothOrders; plan:constraints:side_states; probe in Section 4
+     - Every state is searched at every point and the largest is written with the state that set it. The recheck asks v + 3 ps to pass in every state and v - 3 ps to fail in at least one. sdfxtp_1's SCE tables carry both states (D and SCD at opposite levels, both ways round), and its SCD tables both levels of D (B13).
+     - unit tests ConstraintLargest.*, ConstraintFinishTable.LargerStateIsWrittenInEitherOrder and RecheckRule.TwoStatesOfUnequalBoundariesInBothOrders; the make lib run of Section 3, whose per-point states are in the constraints report; the CI recheck of both states at two points of every SCE table; probe in Section 4
    * - S2
      - A narrow CLK pulse on dlclkp_2 can lift GCLK past 50% without reaching a full clock level, so the final-rail rule and the delay measure both accept a runt clock.
      - high
@@ -176,6 +176,21 @@ Two reviews of the plan came before the code. The first gave the twelve findings
      - medium
      - A repeat is an error.
      - unit test ConstraintTableRead.RepeatedIndexOrValuesFails
+   * - B12
+     - A flip-flop's stored level is not set by its inputs. A trial deck of sdfxtp_1 with CLK, D, SCD and SCE at 0 put Q at 1.8 V at the operating point, so a delay state that starts there would judge its first settle sample against a guess.
+     - medium
+     - A cell with an ff group may leave the output out of a delay state's start. The state's first rising clock edge then stores the start value, unmeasured, and the sample before it is not judged. Each constraint state of a flop sets Q by a clock cycle in its prelude.
+     - unit tests DescriptionFlop.FfStateMayLeaveTheOutputUnknown, DescriptionFlop.FirstEdgeFromAnUnknownOutputCannotBeMeasured, DelaySweepFlop.UnknownStartSkipsTheFirstSettleSampleOnly and DelaySweepFlop.OutputAtMidRailBeforeTheFirstEdgeIsNotJudged; the trial and make lib runs of Section 3
+   * - B13
+     - The input that the scan mux does not select is a side state of its own. In the trial of Section 3, sdfxtp_1 SCD rise setup with D at 0 needed up to 12.9 ps more (pass-fail) than with D at 1 at the 13 first-round points, so a search with one level of D would write the smaller value.
+     - high
+     - SCD tables are searched with D at both levels. D tables keep SCD at D's old level, because in the same trial SCD's level moved D setup (rise and fall) and D rise hold by no more than the 0.5 ps resolution at any of their 13 points.
+     - the trial and make lib runs of Section 3; D fall hold with SCD at its other level was not searched in the trial
+   * - B14
+     - The reader of a committed cell took stray tables and keys, a negative count (which wrapped round), a slowest state that the arc does not have and a falling index, and the description took an empty ff or latch variable, a clocked_on that is no input and a signal_type against its pin's direction. Found by a probe program run against the reader while its tests were written.
+     - medium
+     - Each is an error that names the entry.
+     - unit tests CommittedCell.StrayEntryFails, CommittedCell.CountOtherThanAWholeNumberFails, CommittedCell.SlowestStateOutsideTheArcFails, CommittedCell.IndexThatDoesNotRiseFails, DescriptionFlop.EmptyVariableFails, DescriptionFlop.ClockedOnOtherThanAnInputFails and DescriptionFlop.SignalTypeAgainstThePinDirectionFails
 
 2 Delay tables
 ==============
@@ -219,6 +234,10 @@ The runs below give the figures that the findings rest on. Times are wall times.
      - the swapped axes put -129.688 ps at dlxtn_2 D fall hold (0.01, 1.5 ns), where -393 ps was searched, and -377.870 ps at the off-grid point (1.15, 1.35 ns); v - 3 ps passed in every state at both. The 50% rule found 104.688 ps (pass-fail) and 105.000 ps (pushout) for the dlclkp_2 CLK high pulse at 0.01 ns, where the committed value is 131.3 ps; v + 3 ps failed in state 'GATE held 1' in both columns
    * - ``bash .ci/run`` under ``taskset -c 0,1`` with an empty HOME, in a clean clone of commit d3c9d8d, on the CI sample (dlclkp_2's constraint tables read from lib/tt/)
      - 33 min 13 s in all (60.3 CPU minutes), with a cold compiler cache; 416 unit tests passed; 38 decks simulated on 2 workers; make check rechecked 12 points of 11 tables with 0 misses; the four fault copies took 145 s; SIGNOFF PASS (rebuilt 2 of 2, liberty 10 of 10, reference 2 of 2 with kit medians 1.73% extracted and 17.74% plain, arcs 29 of 29, logic 2 of 2, faults 4 of 4)
+   * - one deck of sdfxtp_1 with CLK, D, SCD and SCE held at 0 and its operating point printed, run in a scratch folder; not committed
+     - Q at 1.8 V, a stored 1 with D at 0 (B12)
+   * - two runs of ``nodelle characterise`` on sdfxtp_1 and sdlclkp_4 in a scratch copy of the working tree before commit ac5aadb, with refinement cut to one round; the first searched D's tables with SCD at both levels and was stopped after its first six decks, the second searched SCD rise setup with D at both levels and was stopped once its first round had been read; not committed
+     - the first round of all 43 decks of the second run ran without an error; a sdfxtp_1 probe took about 1 s at the 4 ps step, and a first-round point 11 to 21 probes. SCD's level moved D setup (rise and fall) and D rise hold by at most 0.4 ps at all 13 points of each. D at 0 needed up to 12.9 ps more SCD rise setup than D at 1 under pass-fail (357.8 against 344.9 ps at related 0.01 ns and constrained 1.5 ns) and up to 8.4 ps more under pushout (B13)
 
 The transients of each delay table, summed over its side states, are given below from the ``make lib`` run at commit f0f4dcf. The kit grid count holds the 49 grid points and 36 centres of each state.
 

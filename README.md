@@ -19,7 +19,7 @@ The other targets are given below.
 | `make check-full` | the constraint recheck at every grid point and every refinement centre of every written table, too long for CI |
 | `make constraints-report` | build/reports/constraints.md from the per-cell results, the kit's values and both recheck reports |
 | `make signoff` | `signoff run signoff/nodelle.toml`, the project's sign-off |
-| `make commit-lib` | copies the per-cell libraries and constraint results to lib/tt/ and the constraints report to doc/reports/ for commit |
+| `make commit-lib` | copies the per-cell libraries and results to lib/tt/ and the constraints report to doc/reports/ for commit, after a full run |
 | `make clean` | removes build/ |
 
 CI runs .ci/run, which calls `make test`, `make` and `make check` on the CI sample given in Section 7, prints signoff/pending and runs `signoff run signoff/nodelle.toml` whole.
@@ -32,7 +32,7 @@ The flow needs the tools below. The Debian packages are installed by scripts/ins
 |---|---|
 | ngspice 45 | every simulation, one thread a run |
 | sky130A at `$PDK_ROOT` | models (libs.tech/combined), kit SPICE, kit Liberty header and index lines, kit LEF |
-| `signoff` | the project's sign-off, and `signoff extract` for the C-only extraction of dlclkp_2 (by Magic) |
+| `signoff` | the project's sign-off, and `signoff extract` for the C-only extraction of dlclkp_2 and sdfxtp_1 (by Magic) |
 | g++, cmake, make, ccache | building `nodelle` (C++17, -O2) |
 | toml++, nlohmann-json, fmt, CLI11, GoogleTest | libraries of `nodelle` and its tests |
 
@@ -46,7 +46,7 @@ The flow is one C++ program, `nodelle`, driven by make. Its stages are listed be
 |---|---|---|---|
 | Corner | `nodelle corner` | kit tt Liberty header and index lines, kit LEF | build/corner/tt.json |
 | Netlists | `nodelle netlist`, `signoff extract` | kit SPICE, kit layout | build/netlists/, build/extracted/ |
-| Characterisation | `nodelle characterise` | cells/*.toml, decks/*.sp, corner, netlists, kit Liberty (report only), committed constraint results of the CI sample | build/cells/CELL/tt.lib, tt.json, constraints.json, report.md |
+| Characterisation | `nodelle characterise` | cells/*.toml, decks/*.sp, corner, netlists, kit Liberty (report only), committed results of the CI sample | build/cells/CELL/tt.lib, tt.json, results.json, report.md |
 | Merge | `nodelle merge` | per-cell libraries | build/lib/tt/nodelle_tt_025C_1v80.lib |
 | Open items | `nodelle pending` | signoff/pending, per-cell results | nothing; fails on a missing or stale row |
 | Capacitance check | `nodelle check-capacitance` | per-cell libraries | build/checks/capacitance.md |
@@ -57,12 +57,28 @@ Decks are generated from the templates in decks/. A sweep is one deck that loads
 
 ## 4 Cells and arcs
 
-The cells built so far are listed below. The other four cells of the study and the study itself stand in signoff/pending.
+The cells built so far are listed below. The other two cells of the study and the study itself stand in signoff/pending.
 
 | Cell | Netlist | Delay arcs | Constraint arcs | Liberty groups |
 |---|---|---|---|---|
 | sky130_fd_sc_hd__dlxtn_2 | kit SPICE, plain | D to Q (combinational, positive_unate, when !GATE_N), GATE_N to Q (falling_edge) | D against GATE_N, setup_rising and hold_rising; min_pulse_width of GATE_N low | latch, pg_pin |
 | sky130_fd_sc_hd__dlclkp_2 | Magic extraction, C only | CLK to GCLK (combinational, positive_unate, latch holding 1) | GATE against CLK, setup_rising and hold_rising; min_pulse_width of CLK high and low | clock_gating_integrated_cell latch_posedge, clock_gate pin attributes, internal node M0, statetable, pg_pin |
+| sky130_fd_sc_hd__sdfxtp_1 | Magic extraction, C only | CLK to Q (rising_edge, non_unate, slowest of four scan-mux states) | D, SCD and SCE against CLK, setup_rising and hold_rising; min_pulse_width of CLK high and low | ff with next_state, test_cell with signal_type, pg_pin |
+| sky130_fd_sc_hd__sdlclkp_4 | kit SPICE, plain | CLK to GCLK (combinational, positive_unate, latch holding 1 through GATE, SCE or both) | GATE and SCE against CLK, setup_rising and hold_rising; min_pulse_width of CLK high and low | clock_gating_integrated_cell latch_posedge_precontrol, clock_gate pin attributes including clock_gate_test_pin, internal node M0, statetable, pg_pin |
+
+A flip-flop's stored level is not set by its inputs at the operating point, so each CLK to Q state of sdfxtp_1 stores its start value with an unmeasured first clock edge, and each of its constraint states clocks the start value into Q in a prelude. The side states of the scan cells are given below. Every state of a table is searched at every point, and the largest value is written with the state that set it.
+
+| Cell | Constraint | States |
+|---|---|---|
+| sdfxtp_1 | D setup and hold | SCE at 0, SCD at D's old level |
+| sdfxtp_1 | SCD setup and hold | SCE at 1, D at 0 and at 1 |
+| sdfxtp_1 | SCE setup and hold | D and SCD at opposite levels, both ways round, so that Q must take the newly selected input |
+| sdfxtp_1 | CLK high and low pulse | D changed to 1 and to 0 before the pulse, SCE at 0 |
+| sdlclkp_4 | GATE setup and hold | SCE at 0 |
+| sdlclkp_4 | SCE setup and hold | GATE at 0 |
+| sdlclkp_4 | CLK high and low pulse | as dlclkp_2, with SCE at 0 |
+
+SCD's level moved D setup and hold by no more than the 0.5 ps resolution in a trial, where D's level moved SCD rise setup by up to 13 ps, so only the SCD tables carry both levels of the other input (design review, B13).
 
 Each input carries rise_capacitance, fall_capacitance and their mean as capacitance, by charge over swing, and max_transition from the last slew index of the written tables that index it. Each output carries max_capacitance and max_transition from the last indices of its written delay tables.
 
@@ -74,7 +90,7 @@ Each constraint table is searched in every side state that it must serve, with 5
 
 | Outcome | Example | Pass-fail | Pushout |
 |---|---|---|---|
-| follow | dlxtn_2 D setup, GATE_N low pulse | output ends within 10% of its new rail | and its edge's delay is at most 1.10 times the reference delay |
+| follow | dlxtn_2 D setup, GATE_N low pulse, every sdfxtp_1 setup, hold and pulse | output ends within 10% of its new rail | and its edge's delay is at most 1.10 times the reference delay |
 | stand | dlxtn_2 D hold, dlclkp_2 GATE fall setup, CLK low pulse with GATE changed to 0 | output ends within 10% of its old rail, glitch below 50% of the swing | and glitch below 10% of the swing |
 | pulse | dlclkp_2 GATE rise setup, CLK high pulse, CLK low pulse with GATE changed to 1 | GCLK's peak reaches 90% of VDD, and where it does so before the clock starts to fall it stays there until then | and its delay is at most 1.10 times the reference delay |
 
@@ -102,10 +118,20 @@ The sign-off plants each fault below in a copy of the project, builds it and exp
 | capacitance_partial_swing | pin charge divided by the 20% to 80% swing, so capacitances are written 1/0.6 too large | `make check` |
 | constraint_axes_swapped | the writer puts each setup and hold value at the other axis's slews | `make check`, on a value |
 | pulse_width_fifty_percent | a pulse width's GCLK judged by a 50% crossing instead of 90% of VDD; the build searches dlclkp_2's CLK high pulse again at its first slew | `make check`, on that value |
+| sce_toggles_scd | an SCE setup probe holds SCE at 1 and moves SCD instead; the build searches sdfxtp_1's SCE rise setup again at the grid point of the first related and the last constrained slew | `make check`, on that value |
 
 ## 7 CI sample
 
-With both cells rebuilt whole, `make lib` alone took 68.3 CPU minutes at commit 4fa1c83 (12 min 42 s on 8 cores, empty run cache), so on two cores CI would pass 40 minutes before its build, tests, checks and sign-off. By the rule fixed in advance, .ci/run therefore rebuilds dlxtn_2 whole and dlclkp_2's delay tables and capacitances, and reads dlclkp_2's constraint tables from lib/tt/sky130_fd_sc_hd__dlclkp_2.constraints.json (`COMMITTED_CONSTRAINTS=sky130_fd_sc_hd__dlclkp_2`). The recheck in `make check` still covers them. `make` with no such setting rebuilds everything, and `make commit-lib` writes the committed copies. `RESEARCH=CELL/CONSTRAINT/TABLE/I[/J]` searches one grid point of a committed table again and puts its values in the library, which the pulse-width fault's build uses.
+CI cannot rebuild every cell on two cores, so `make SAMPLE=ci` rebuilds a fixed sample and reads the rest from lib/tt/ (architecture, Section 13.3). The sample is given below.
+
+| Cell | In CI |
+|---|---|
+| sky130_fd_sc_hd__dlxtn_2 | rebuilt whole |
+| sky130_fd_sc_hd__dlclkp_2 | delay tables and capacitances rebuilt, constraint tables read from lib/tt/sky130_fd_sc_hd__dlclkp_2.results.json |
+| sky130_fd_sc_hd__sdfxtp_1 | read whole from lib/tt/sky130_fd_sc_hd__sdfxtp_1.results.json, extracted again |
+| sky130_fd_sc_hd__sdlclkp_4 | read whole from lib/tt/sky130_fd_sc_hd__sdlclkp_4.results.json |
+
+dlclkp_2's constraint tables left the rebuilt sample by the rule fixed in advance, once CI with both first cells rebuilt whole would have passed 40 minutes on two cores (`make lib` alone took 68.3 CPU minutes at commit 4fa1c83). A cell read from lib/tt/ is written to build/cells/ from its committed results by the same writer, and `make check` rechecks the constraint tables of every cell, committed ones included. The sign-off holds each rebuilt cell to its committed copy (`[[rebuilt]]`). `make` with no SAMPLE rebuilds everything, and `make commit-lib` then writes the committed copies. `RESEARCH=CELL/CONSTRAINT/TABLE/I[/J]` searches one grid point of a committed table again and puts its values in the library, which the builds of the pulse-width and SCE faults use.
 
 ## 8 Open items
 
