@@ -238,6 +238,12 @@ The runs below give the figures that the findings rest on. Times are wall times.
      - Q at 1.8 V, a stored 1 with D at 0 (B12)
    * - two runs of ``nodelle characterise`` on sdfxtp_1 and sdlclkp_4 in a scratch copy of the working tree before commit ac5aadb, with refinement cut to one round; the first searched D's tables with SCD at both levels and was stopped after its first six decks, the second searched SCD rise setup with D at both levels and was stopped once its first round had been read; not committed
      - the first round of all 43 decks of the second run ran without an error; a sdfxtp_1 probe took about 1 s at the 4 ps step, and a first-round point 11 to 21 probes. SCD's level moved D setup (rise and fall) and D rise hold by at most 0.4 ps at all 13 points of each. D at 0 needed up to 12.9 ps more SCD rise setup than D at 1 under pass-fail (357.8 against 344.9 ps at related 0.01 ns and constrained 1.5 ns) and up to 8.4 ps more under pushout (B13)
+   * - ``make lib`` on 8 cores with an empty run cache, at commit ac5aadb, all four cells
+     - 1 h 17 min 25 s (572.3 CPU minutes: 33655 s user, 681 s system), 275 decks. The 35 constraint tables took 29208 CPU s (sdfxtp_1 19898, sdlclkp_4 5227, dlclkp_2 2424, dlxtn_2 1659) and 51889 transients over 4016 point and state pairs, 12.9 a pair (sdfxtp_1 13.7, sdlclkp_4 11.9); a sdfxtp_1 table took 328 to 3109 transients. Every setup and hold table ended on 7 by 7 and every pulse width on 7 points. Written: sdfxtp_1 SCD fall setup (-2.2 ps), sdlclkp_4 GATE rise hold (-2.4 ps) and dlxtn_2 D fall hold (+1.8 ps); the other 32 missed by 2.6 to 10.6 ps. dlxtn_2 and dlclkp_2 came out equal to their copies of commit 4fa1c83 but for the banner (R5, Q4, B13)
+   * - ``make check`` on that library, run by ``make commit-lib``
+     - 35 tables of 4 cells rechecked at 38 points, both columns and every state, with 0 misses; pin capacitance by RC delay between -5.6% and -18.6% of charge over swing (sdfxtp_1 CLK the furthest, bound 20%)
+   * - ``signoff run signoff/nodelle.toml`` on the library of that run, in the working tree of commit 59d8cec (documents not yet committed)
+     - SIGNOFF PASS: rebuilt 2 of 2, liberty 16 of 16, reference 2 of 2, arcs 54 of 54, logic 4 of 4, faults 5 of 5 in 240 s. Kit median 2.64% over 420 entries for the extracted pair (sdfxtp_1 furthest, 4.54%) and 13.58% over 824 entries for the plain pair (dlxtn_2 furthest, 17.7%); by cell, from the delay and slew rows of its reference.tt.csv, dlclkp_2 1.73% and sdlclkp_4 11.64%. In the fault sce_toggles_scd the patched search put 742.969 ps (pass-fail) and 761.819 ps (pushout) at sdfxtp_1 SCE rise setup (0.01, 1.5 ns), which is SCD's fall setup there (742.969 and 761.847 ps committed), where the committed SCE value is 366.406 and 416.477 ps; v - 3 ps passed in both states, so ``make check`` missed on both columns (R7)
 
 The transients of each delay table, summed over its side states, are given below from the ``make lib`` run at commit f0f4dcf. The kit grid count holds the 49 grid points and 36 centres of each state.
 

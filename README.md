@@ -131,7 +131,7 @@ CI cannot rebuild every cell on two cores, so `make SAMPLE=ci` rebuilds a fixed 
 | sky130_fd_sc_hd__sdfxtp_1 | read whole from lib/tt/sky130_fd_sc_hd__sdfxtp_1.results.json, extracted again |
 | sky130_fd_sc_hd__sdlclkp_4 | read whole from lib/tt/sky130_fd_sc_hd__sdlclkp_4.results.json |
 
-dlclkp_2's constraint tables left the rebuilt sample by the rule fixed in advance, once CI with both first cells rebuilt whole would have passed 40 minutes on two cores (`make lib` alone took 68.3 CPU minutes at commit 4fa1c83). A cell read from lib/tt/ is written to build/cells/ from its committed results by the same writer, and `make check` rechecks the constraint tables of every cell, committed ones included. The sign-off holds each rebuilt cell to its committed copy (`[[rebuilt]]`). `make` with no SAMPLE rebuilds everything, and `make commit-lib` then writes the committed copies. `RESEARCH=CELL/CONSTRAINT/TABLE/I[/J]` searches one grid point of a committed table again and puts its values in the library, which the builds of the pulse-width and SCE faults use.
+The full run of the four cells (`make lib` with an empty run cache) took 1 h 17 min on 8 cores and 572 CPU minutes at commit ac5aadb, of which the constraint tables of sdfxtp_1 took 332 CPU minutes. dlclkp_2's constraint tables left the rebuilt sample by the rule fixed in advance, once CI with both first cells rebuilt whole would have passed 40 minutes on two cores (`make lib` alone took 68.3 CPU minutes at commit 4fa1c83). A cell read from lib/tt/ is written to build/cells/ from its committed results by the same writer, and `make check` rechecks the constraint tables of every cell, committed ones included. The sign-off holds each rebuilt cell to its committed copy (`[[rebuilt]]`). `make` with no SAMPLE rebuilds everything, and `make commit-lib` then writes the committed copies. `RESEARCH=CELL/CONSTRAINT/TABLE/I[/J]` searches one grid point of a committed table again and puts its values in the library, which the builds of the pulse-width and SCE faults use.
 
 ## 8 Open items
 
