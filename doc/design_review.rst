@@ -5,7 +5,7 @@ Design review
 1 Findings and their coverage
 =============================
 
-Two reviews of the plan came before the code. The first gave the twelve findings R1 to R12 of the Nodelle design review (Section 1, Findings). The second gave four cases, S1 to S4, found by reading the plan and the specification with nothing simulated, and S1 and S2 were then probed in ngspice (Section 4). The constraint review gave Q1 to Q5 (Nodelle design review, Section 2, the constraint review). B1 to B11 were found while the constraint search, its refinement and its recheck were built, and B12 to B14 while the scan cells were described, by trial runs, by the unit tests and by reading the code. The table below gives each failing case, its severity, the fix or the reason for none, and the test, run or open item that covers it. A row whose part is not built yet names its key in signoff/pending, which CI prints.
+Two reviews of the plan came before the code. The first gave the twelve findings R1 to R12 of the Nodelle design review (Section 1, Findings). The second gave four cases, S1 to S4, found by reading the plan and the specification with nothing simulated, and S1 and S2 were then probed in ngspice (Section 4). The constraint review gave Q1 to Q5 (Nodelle design review, Section 2, the constraint review). B1 to B11 were found while the constraint search, its refinement and its recheck were built, and B12 to B15 while the scan cells were described, by trial runs, by the unit tests and by reading the code. The table below gives each failing case, its severity, the fix or the reason for none, and the test, run or open item that covers it. A row whose part is not built yet names its key in signoff/pending, which CI prints.
 
 .. list-table::
    :header-rows: 1
@@ -191,6 +191,11 @@ Two reviews of the plan came before the code. The first gave the twelve findings
      - medium
      - Each is an error that names the entry.
      - unit tests CommittedCell.StrayEntryFails, CommittedCell.CountOtherThanAWholeNumberFails, CommittedCell.SlowestStateOutsideTheArcFails, CommittedCell.IndexThatDoesNotRiseFails, DescriptionFlop.EmptyVariableFails, DescriptionFlop.ClockedOnOtherThanAnInputFails and DescriptionFlop.SignalTypeAgainstThePinDirectionFails
+   * - B15
+     - The report's kit reader stopped at the first timing group that matched pin, related pin and timing type, so a table in a second such group was read as missing, and a table in two groups was not refused. No kit cell of the study has two such groups. Found by reading the reader while the scan-enable finding was written.
+     - low
+     - Every matching group is read. The table is taken from the one group that holds it, and two groups holding it are an error.
+     - unit tests KitTables.TableInTheSecondOfTwoTimingGroupsIsRead and KitTables.TableInTwoTimingGroupsFails
 
 2 Delay tables
 ==============
@@ -244,6 +249,8 @@ The runs below give the figures that the findings rest on. Times are wall times.
      - 35 tables of 4 cells rechecked at 38 points, both columns and every state, with 0 misses; pin capacitance by RC delay between -5.6% and -18.6% of charge over swing (sdfxtp_1 CLK the furthest, bound 20%)
    * - ``signoff run signoff/nodelle.toml`` on the library of that run, in the working tree of commit 59d8cec (documents not yet committed)
      - SIGNOFF PASS: rebuilt 2 of 2, liberty 16 of 16, reference 2 of 2, arcs 54 of 54, logic 4 of 4, faults 5 of 5 in 240 s. Kit median 2.64% over 420 entries for the extracted pair (sdfxtp_1 furthest, 4.54%) and 13.58% over 824 entries for the plain pair (dlxtn_2 furthest, 17.7%); by cell, from the delay and slew rows of its reference.tt.csv, dlclkp_2 1.73% and sdlclkp_4 11.64%. In the fault sce_toggles_scd the patched search put 742.969 ps (pass-fail) and 761.819 ps (pushout) at sdfxtp_1 SCE rise setup (0.01, 1.5 ns), which is SCD's fall setup there (742.969 and 761.847 ps committed), where the committed SCE value is 366.406 and 416.477 ps; v - 3 ps passed in both states, so ``make check`` missed on both columns (R7)
+   * - ``bash .ci/run`` under ``taskset -c 0,1`` with an empty HOME, in a clean clone of commit 0225004, on the CI sample (sdfxtp_1 and sdlclkp_4 read whole from lib/tt/, dlclkp_2's constraint tables read)
+     - 40 min 51 s in all (74.3 CPU minutes), with a cold compiler cache, while ``make check-full`` ran on the other six cores for its first 27 minutes; 463 unit tests passed; 38 decks simulated on 2 workers; make check rechecked 38 points of 35 tables of 4 cells with 0 misses; the five fault copies took 367 s; SIGNOFF PASS (rebuilt 2 of 2, liberty 16 of 16, reference 2 of 2 with kit medians 2.64% extracted and 13.58% plain, logic 4 of 4, arcs 54 of 54, faults 5 of 5)
 
 The transients of each delay table, summed over its side states, are given below from the ``make lib`` run at commit f0f4dcf. The kit grid count holds the 49 grid points and 36 centres of each state.
 

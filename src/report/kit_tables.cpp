@@ -83,6 +83,9 @@ std::optional<Table> kit_constraint_table(const liberty::Group& library, const s
     for (const auto* cell_group : library.groups("cell")) {
         if (cell_group->arg() != cell)
             continue;
+        // every matching timing group, so that a second one holding the table is not passed over
+        const auto where = fmt::format("kit {} {} {} {}", cell, pin, timing_type, table);
+        const liberty::Group* found = nullptr;
         for (const auto* pin_group : cell_group->groups("pin")) {
             if (pin_group->arg() != pin)
                 continue;
@@ -90,16 +93,20 @@ std::optional<Table> kit_constraint_table(const liberty::Group& library, const s
                 if (text_of(*timing, "related_pin") != related_pin || text_of(*timing, "timing_type") != timing_type)
                     continue;
                 const auto tables = timing->groups(table);
-                const auto where = fmt::format("kit {} {} {} {}", cell, pin, timing_type, table);
-                if (tables.empty())
-                    return std::nullopt;
                 if (tables.size() > 1)
                     throw std::runtime_error(where + ": two tables in one timing group");
-                if (timing_type == "min_pulse_width")
-                    return pulse_table(library, *tables.front(), where);
-                return liberty::constraint_table(library, *tables.front(), where);
+                if (tables.empty())
+                    continue;
+                if (found)
+                    throw std::runtime_error(where + ": two timing groups hold the table");
+                found = tables.front();
             }
         }
+        if (!found)
+            return std::nullopt;
+        if (timing_type == "min_pulse_width")
+            return pulse_table(library, *found, where);
+        return liberty::constraint_table(library, *found, where);
     }
     return std::nullopt;
 }

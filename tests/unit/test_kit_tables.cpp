@@ -86,6 +86,19 @@ TEST(KitTables, TwoTablesOfOneKindFail)
     EXPECT_NE(error_of("broken_a", "hold_falling"), "(no error)");
 }
 
+TEST(KitTables, TableInTheSecondOfTwoTimingGroupsIsRead)
+{
+    const auto table = read("split_a", "setup_rising");
+    ASSERT_TRUE(table);
+    EXPECT_DOUBLE_EQ(table->values[2][1], 0.35);
+    EXPECT_DOUBLE_EQ(read("split_a", "setup_rising", "fall_constraint")->values[0][2], 0.73);
+}
+
+TEST(KitTables, TableInTwoTimingGroupsFails)
+{
+    EXPECT_NE(error_of("split_a", "hold_rising").find("two timing groups hold the table"), std::string::npos);
+}
+
 TEST(KitTables, ValueOnTheGridOnly)
 {
     const auto table = read("latch_a", "hold_rising");
