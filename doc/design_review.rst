@@ -251,6 +251,8 @@ The runs below give the figures that the findings rest on. Times are wall times.
      - SIGNOFF PASS: rebuilt 2 of 2, liberty 16 of 16, reference 2 of 2, arcs 54 of 54, logic 4 of 4, faults 5 of 5 in 240 s. Kit median 2.64% over 420 entries for the extracted pair (sdfxtp_1 furthest, 4.54%) and 13.58% over 824 entries for the plain pair (dlxtn_2 furthest, 17.7%); by cell, from the delay and slew rows of its reference.tt.csv, dlclkp_2 1.73% and sdlclkp_4 11.64%. In the fault sce_toggles_scd the patched search put 742.969 ps (pass-fail) and 761.819 ps (pushout) at sdfxtp_1 SCE rise setup (0.01, 1.5 ns), which is SCD's fall setup there (742.969 and 761.847 ps committed), where the committed SCE value is 366.406 and 416.477 ps; v - 3 ps passed in both states, so ``make check`` missed on both columns (R7)
    * - ``bash .ci/run`` under ``taskset -c 0,1`` with an empty HOME, in a clean clone of commit 0225004, on the CI sample (sdfxtp_1 and sdlclkp_4 read whole from lib/tt/, dlclkp_2's constraint tables read)
      - 40 min 51 s in all (74.3 CPU minutes), with a cold compiler cache, while ``make check-full`` ran on the other six cores for its first 27 minutes; 463 unit tests passed; 38 decks simulated on 2 workers; make check rechecked 38 points of 35 tables of 4 cells with 0 misses; the five fault copies took 367 s; SIGNOFF PASS (rebuilt 2 of 2, liberty 16 of 16, reference 2 of 2 with kit medians 2.64% extracted and 13.58% plain, logic 4 of 4, arcs 54 of 54, faults 5 of 5)
+   * - the full recheck of sdfxtp_1 and sdlclkp_4 on the library of commit ac5aadb, on 6 cores beside CI: a run of ``make check-full`` stopped after 45 of its decks, then ``nodelle check-constraints --full`` on the two cells, which took those 45 from the run cache; not committed
+     - 1080 points of 24 tables, both columns and every state, at a 1 ps step, with 0 misses: 170 points of the 2 written tables (49 grid points and 36 centres each) and 910 grid points of the 22 tables left out. The second run took 49 min 42 s wall, 16 min of it paused while CI ran, and 194 CPU minutes. dlxtn_2 and dlclkp_2 were not rechecked again, because their tables equal those that check-full held at commit 4fa1c83
 
 The transients of each delay table, summed over its side states, are given below from the ``make lib`` run at commit f0f4dcf. The kit grid count holds the 49 grid points and 36 centres of each state.
 
