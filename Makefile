@@ -69,18 +69,28 @@ netlists: nodelle
 	signoff extract signoff/nodelle.toml $(EXTRACTED_CELLS)
 
 # The CI sample: cells named in COMMITTED_CELLS are read whole from
-# lib/tt/CELL.results.json, cells in COMMITTED_CONSTRAINTS take only their
-# constraint tables from it, and RESEARCH names grid points of committed
-# tables to search again (CELL/CONSTRAINT/TABLE/I[/J]).
+# lib/tt/CELL.results.json, and cells in COMMITTED_CONSTRAINTS take only
+# their constraint tables from it. Grid points of committed tables
+# (CELL/CONSTRAINT/TABLE/I[/J], an index may be 'last') are searched again
+# in every state and history: RESEARCH writes their values into the
+# library, and SEARCH_AGAIN holds them within 1 ps of the committed ones.
 COMMITTED_CELLS       ?=
 COMMITTED_CONSTRAINTS ?=
 RESEARCH              ?=
+SEARCH_AGAIN          ?=
 
-# CI's sample (architecture, Section 13.3): dlxtn_2 whole, dlclkp_2's delay
-# tables and capacitances, and the rest from lib/tt/
+# CI's sample (architecture, Section 13.3): the delay tables and
+# capacitances of dlxtn_2 and dlclkp_2, every constraint table from lib/tt/,
+# and five points searched again. A planted fault's build sets SEARCH_AGAIN
+# empty, so that only its own check judges it.
 ifeq ($(SAMPLE),ci)
 COMMITTED_CELLS       := sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__sdlclkp_4
-COMMITTED_CONSTRAINTS := sky130_fd_sc_hd__dlclkp_2
+COMMITTED_CONSTRAINTS := sky130_fd_sc_hd__dlxtn_2 sky130_fd_sc_hd__dlclkp_2
+SEARCH_AGAIN          := sky130_fd_sc_hd__dlxtn_2/d_setup/rise_constraint/0/last \
+                         sky130_fd_sc_hd__dlxtn_2/d_hold/fall_constraint/0/last \
+                         sky130_fd_sc_hd__dlxtn_2/gate_n_low/fall_constraint/0 \
+                         sky130_fd_sc_hd__dlclkp_2/gate_setup/rise_constraint/0/last \
+                         sky130_fd_sc_hd__dlclkp_2/clk_pulse/rise_constraint/0
 else ifneq ($(SAMPLE),)
 $(error SAMPLE must be ci or empty, not '$(SAMPLE)')
 endif
@@ -90,20 +100,23 @@ cells: corner netlists
 	    --workers $(JOBS) --command "make cells" --commit $(COMMIT) --kit-liberty $(KIT_LIB) \
 	    $(foreach cell,$(COMMITTED_CELLS),--committed $(cell)=lib/tt/$(cell).results.json) \
 	    $(foreach cell,$(COMMITTED_CONSTRAINTS),--committed-constraints $(cell)=lib/tt/$(cell).results.json) \
-	    $(foreach point,$(RESEARCH),--research $(point)) $(DESCRIPTIONS)
+	    $(foreach point,$(RESEARCH),--research $(point)) \
+	    $(foreach point,$(SEARCH_AGAIN),--search-again $(point)) $(DESCRIPTIONS)
 
 lib: cells
 	$(NODELLE) merge --name $(LIBRARY) --out $(BUILD)/lib/tt/$(LIBRARY).lib \
 	    --command "make lib" --commit $(COMMIT) $(foreach cell,$(CELLS),$(BUILD)/cells/$(cell)/tt.lib)
 	$(NODELLE) pending --list signoff/pending $(foreach cell,$(CELLS),$(BUILD)/cells/$(cell)/tt.json)
 
-# committed copies that [[rebuilt]] holds to the ones CI builds, and the constraints report
+# Committed copies that [[rebuilt]] holds to the ones CI builds, and the
+# constraints report. A run that reads cells whole from lib/tt/ commits the
+# others only.
 commit-lib: lib constraints-report
-	@if [ -n "$(strip $(COMMITTED_CELLS)$(COMMITTED_CONSTRAINTS)$(RESEARCH))" ]; then \
-	    echo "commit-lib: the committed copies come from a full run, with no committed cell or research point"; \
+	@if [ -n "$(strip $(COMMITTED_CONSTRAINTS)$(RESEARCH)$(SEARCH_AGAIN))" ]; then \
+	    echo "commit-lib: the committed copies come from searched tables, with no research point"; \
 	    exit 1; fi
 	@mkdir -p lib/tt
-	for cell in $(CELLS); do \
+	for cell in $(filter-out $(COMMITTED_CELLS),$(CELLS)); do \
 	    cp $(BUILD)/cells/$$cell/tt.lib lib/tt/$$cell.lib && \
 	    cp $(BUILD)/cells/$$cell/results.json lib/tt/$$cell.results.json || exit 1; \
 	done

@@ -5,7 +5,7 @@ Design review
 1 Findings and their coverage
 =============================
 
-Two reviews of the plan came before the code. The first gave the twelve findings R1 to R12 of the Nodelle design review (Section 1, Findings). The second gave four cases, S1 to S4, found by reading the plan and the specification with nothing simulated, and S1 and S2 were then probed in ngspice (Section 4). The constraint review gave Q1 to Q5 (Nodelle design review, Section 2, the constraint review). B1 to B11 were found while the constraint search, its refinement and its recheck were built, and B12 to B15 while the scan cells were described, by trial runs, by the unit tests and by reading the code. The table below gives each failing case, its severity, the fix or the reason for none, and the test, run or open item that covers it. A row whose part is not built yet names its key in signoff/pending, which CI prints.
+Two reviews of the plan came before the code. The first gave the twelve findings R1 to R12 of the Nodelle design review (Section 1, Findings). The second gave four cases, S1 to S4, found by reading the plan and the specification with nothing simulated, and S1 and S2 were then probed in ngspice (Section 4). The constraint review gave Q1 to Q5 (Nodelle design review, Section 2, the constraint review). B1 to B11 were found while the constraint search, its refinement and its recheck were built, B12 to B15 while the scan cells were described, and B16 while the history of the old value was built, by trial runs, by the unit tests and by reading the code. The history and refinement review gave T1 to T8 (Nodelle design review, Section 3); T2 and T3 are covered here, and the others come with the refiner and the launcher. The table below gives each failing case, its severity, the fix or the reason for none, and the test, run or open item that covers it. A row whose part is not built yet names its key in signoff/pending, which CI prints.
 
 .. list-table::
    :header-rows: 1
@@ -196,6 +196,21 @@ Two reviews of the plan came before the code. The first gave the twelve findings
      - low
      - Every matching group is read. The table is taken from the one group that holds it, and two groups holding it are an error.
      - unit tests KitTables.TableInTheSecondOfTwoTimingGroupsIsRead and KitTables.TableInTwoTimingGroupsFails
+   * - T2
+     - The held history cannot set the stored value where the constrained pin gates capture (edfxtp_1 with DE low recirculates), and on sdfxtp_1 SCE fall hold the two histories would start from different stored values and be judged by different rows of the criteria table.
+     - high
+     - The stored value is part of the state and the same in both histories. Every setup and hold probe measures the output, and the storage nodes that the state names, where the earlier of the related and probed ramps starts, and a level more than 10% of VDD off the state's is an error that names the state and history, in the search and in the recheck alike. A state whose prelude cannot set its stored value sets it by an initial condition on those nodes (initial_condition), and has no prelude. dlclkp_2 names its latch output a_643_307. The scan cells stay in the one history in which their committed tables were searched until those tables are searched again, and no cell uses an initial condition yet.
+     - unit tests ConstraintSearchLog.OutputAtTheWrongLevelBeforeTheSearchedEdgeFails, RecheckHistory.* (a state whose declared start level is wrong, run in ngspice, and the .ic lines), DescriptionConstraint.StoredLevelsAndTheirInitialCondition, ConstraintLayout.HeldHistoryStartsAtTheOldLevelWithNoEdgeBefore and ConstraintLayout.ChangedHistoryEndsTheOldValueBeforeTheEarlierRamp; the make lib run of Section 3; plan:constraints:history:scan_cells
+   * - T3
+     - Liberty carries only pushout, so a CI that reads every constraint table from lib/tt/ had no pass-fail value to recheck at v + 3 and v - 3 ps.
+     - medium
+     - Each committed results file carries both columns with the state and history of every value and each history's own values, and the reader refuses a file without any of them, naming the file and key. The recheck reads pass-fail from the results that the characteriser writes from it.
+     - unit tests ConstraintCommitted.MissingOrGarbledEntryFails, ConstraintCommitted.TablesComeBackAsTheyWereWritten, ConstraintHistories.LargerHistoryIsWrittenAndEachIsKept and ConstraintLargest.LargerHistoryWinsInEitherOrderAndIsNamed; make check in CI
+   * - B16
+     - In the changed history of dlclkp_2 GATE rise setup at 0.01/0.01 ns, the latch output a_643_307 stood at 0.99 V where the probe began, because its keeper let it settle more slowly than the reference delay (CLK to GCLK, 135 ps) plus 100 ps after GATE fell. The first full run stopped on the start-level check.
+     - high
+     - The old-value edge keeps P + 100 ps from the earlier ramp with P no less than the first estimate of 0.6 ns, in the search and in the recheck. With it the same search gave 54.7 ps pass-fail with every start level right.
+     - unit tests ConstraintLayout.ChangedHistoryEndsTheOldValueBeforeTheEarlierRamp, RecheckHistory.ChangedSetupSetsTheOldValueBeforeAnEarlierProbedEdge and RecheckPlacement.ChangedOldValueEdgeEndsBeforeTheRelatedAndTheProbedEdgeStart; the make lib run of Section 3
 
 2 Delay tables
 ==============

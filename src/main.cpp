@@ -96,7 +96,8 @@ struct CharacteriseOptions {
     std::string kit_liberty;                  // read for comparison in reports only
     std::vector<std::string> committed;       // CELL=PATH, constraint tables read rather than searched
     std::vector<std::string> committed_cells; // CELL=PATH, the whole cell read rather than simulated
-    std::vector<std::string> research;        // CELL/CONSTRAINT/TABLE/I[/J] of a committed table
+    std::vector<std::string> research;        // CELL/CONSTRAINT/TABLE/I[/J] of a committed table, written
+    std::vector<std::string> search_again;    // the same, held to the committed values
     unsigned workers = 0;
 };
 
@@ -183,6 +184,7 @@ int run_characterise(const CharacteriseOptions& options)
             } catch (const nlohmann::json::exception& error) {
                 throw std::runtime_error(fmt::format("{}: {}", path, error.what()));
             }
+            setup.committed_path = path;
             setup.committed_cell = whole;
             found = true;
         }
@@ -193,18 +195,23 @@ int run_characterise(const CharacteriseOptions& options)
         read_committed(item, "--committed-constraints", false);
     for (const auto& item : options.committed_cells)
         read_committed(item, "--committed", true);
-    for (const auto& item : options.research) {
+    auto add_research = [&](const std::string& item, const std::string& option, bool compare) {
         const auto slash = item.find('/');
         bool found = false;
         for (auto& setup : inputs.setups) {
             if (slash == std::string::npos || setup.description.name != item.substr(0, slash))
                 continue;
             setup.research.push_back(constraints::parse_research(item.substr(slash + 1)));
+            setup.research.back().compare = compare;
             found = true;
         }
         if (!found)
-            throw std::runtime_error(fmt::format("--research '{}' names no characterised cell", item));
-    }
+            throw std::runtime_error(fmt::format("{} '{}' names no characterised cell", option, item));
+    };
+    for (const auto& item : options.research)
+        add_research(item, "--research", false);
+    for (const auto& item : options.search_again)
+        add_research(item, "--search-again", true);
 
     RefineLimits limits;
     limits.bound.absolute = 1e-12 / 1e-9;   // 1 ps in the library's ns
@@ -404,7 +411,12 @@ int main(int argc, char** argv)
                      "CELL=PATH: read the whole cell from its committed results instead of simulating it")
         ->allow_extra_args(false);
     characterise_command
-        ->add_option("--research", options.research, "CELL/CONSTRAINT/TABLE/I[/J]: search a committed grid point again")
+        ->add_option("--research", options.research,
+                     "CELL/CONSTRAINT/TABLE/I[/J]: search a committed grid point again and write its values")
+        ->allow_extra_args(false);
+    characterise_command
+        ->add_option("--search-again", options.search_again,
+                     "CELL/CONSTRAINT/TABLE/I[/J]: search a committed grid point again, within 1 ps of its values")
         ->allow_extra_args(false);
 
     CharacteriseOptions check_options;

@@ -133,7 +133,7 @@ std::vector<CellResult> characterise(const std::vector<CellSetup>& cells, const 
         results[c].description = description;
         results[c].area = found->second.area;
         if (cells[c].committed_cell) {
-            read_committed_cell(*cells[c].committed_constraints, results[c], description.name + " committed results");
+            read_committed_cell(*cells[c].committed_constraints, results[c], cells[c].committed_path);
             continue;
         }
         for (std::size_t a = 0; a < description.arcs.size(); ++a) {
@@ -168,7 +168,7 @@ std::vector<CellResult> characterise(const std::vector<CellSetup>& cells, const 
         }
         tables.emplace_back();
         results[c].constraints = constraints::read_committed(setup.description, corner, *setup.committed_constraints,
-                                                             setup.description.name + " committed constraints");
+                                                             setup.committed_path);
 
         // each research point, one deck a state, warm-started from the committed value
         for (const auto& point : setup.research) {
@@ -179,11 +179,12 @@ std::vector<CellResult> characterise(const std::vector<CellSetup>& cells, const 
             if (!committed)
                 throw DescriptionError(fmt::format("{}: no committed table {} {} to search again",
                                                    setup.description.name, point.constraint, point.table));
-            auto work = constraints::research_work(setup.description, *committed, point);
-            constraints::research_decks(work, setup.description, *committed, point, corner, setup.setting,
+            const auto resolved = constraints::resolve_research(point, *committed);
+            auto work = constraints::research_work(setup.description, *committed, resolved);
+            constraints::research_decks(work, setup.description, *committed, resolved, corner, setup.setting,
                                         setup.ports);
             research[c].push_back(std::move(work));
-            research_points[c].push_back(point);
+            research_points[c].push_back(resolved);
         }
     }
 
@@ -296,7 +297,9 @@ std::vector<CellResult> characterise(const std::vector<CellSetup>& cells, const 
                     for (auto& table : results[c].constraints)
                         if (table.constraint == research_points[c][k].constraint &&
                             table.table == research_points[c][k].table)
-                            constraints::apply_research(table, research_points[c][k], work);
+                            std::cout << fmt::format("nodelle: {} {}\n", cells[c].description.name,
+                                                     constraints::apply_research(table, research_points[c][k], work))
+                                      << std::flush;
                 }
             }
             for (std::size_t k = 0; k < measured_cells.size(); ++k) {

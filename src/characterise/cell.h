@@ -54,6 +54,7 @@ struct CellSetup {
     // constraint tables read from the committed copy rather than searched
     // (the CI sample), and grid points of them searched again
     std::optional<nlohmann::json> committed_constraints;
+    std::string committed_path;        // the file they were read from, for messages
     std::vector<constraints::Research> research;
     // a cell read whole from its committed results: delay tables,
     // capacitances and constraint tables, with nothing simulated but the

@@ -4,6 +4,7 @@
 #include "characterise/description.h"
 
 #include <algorithm>
+#include <cmath>
 #include <fstream>
 #include <set>
 #include <sstream>
@@ -204,6 +205,20 @@ void check_constraint_state(const CellDescription& cell, const ConstraintDescrip
             throw DescriptionError(fmt::format("{}: a pulse starts with {} low", where, constraint.output));
     }
 
+    // storage nodes are checked before the searched edge of a setup or hold
+    for (const auto& [node, level] : state.stored) {
+        (void)level;
+        if (node.empty() || node.find_first_of(" \t#().=") != std::string::npos)
+            throw DescriptionError(fmt::format("{}: stored node '{}' is not a plain netlist node name", where, node));
+        for (const auto& pin : cell.pins)
+            if (pin.name == node && pin.direction != "internal")
+                throw DescriptionError(fmt::format("{}: stored names {}, which is a pin", where, node));
+    }
+    if (!state.stored.empty() && constraint.pulse_width())
+        throw DescriptionError(fmt::format("{}: a pulse width's state takes no stored levels", where));
+    if (state.initial_condition && (state.stored.empty() || !state.prelude.empty()))
+        throw DescriptionError(fmt::format("{}: an initial condition needs stored levels and no prelude", where));
+
     auto levels = state.start;
     for (std::size_t i = 0; i < state.prelude.size(); ++i) {
         const auto& edge = state.prelude[i];
@@ -226,7 +241,10 @@ ConstraintDescription parse_constraint(const CellDescription& cell, const toml::
     ConstraintDescription constraint;
     constraint.name = need_string(table, "name", file_name + " constraint");
     const auto where = fmt::format("{} constraint {}", file_name, constraint.name);
-    check_keys(table, {"name", "pin", "related_pin", "timing_type", "output", "related_returns", "state"}, where);
+    check_keys(table,
+               {"name", "pin", "related_pin", "timing_type", "output", "related_returns", "return_after", "histories",
+                "state"},
+               where);
     constraint.pin = need_string(table, "pin", where);
     constraint.related_pin = need_string(table, "related_pin", where);
     constraint.timing_type = need_string(table, "timing_type", where);
@@ -265,6 +283,38 @@ ConstraintDescription parse_constraint(const CellDescription& cell, const toml::
     if (cell.pin(constraint.output).direction != "output")
         throw DescriptionError(fmt::format("{}: {} is not an output", where, constraint.output));
 
+    // the related pin's high (or low) phase before it returns
+    if (table.contains("return_after")) {
+        auto value = table["return_after"].value<double>();
+        if (!value || !std::isfinite(*value) || *value <= 0.0)
+            throw DescriptionError(fmt::format("{}: 'return_after' must be a positive number of ns", where));
+        if (!constraint.related_returns)
+            throw DescriptionError(fmt::format("{}: 'return_after' needs related_returns = true", where));
+        constraint.return_after = *value;
+    }
+
+    // the histories of the old value, both unless the description narrows them
+    if (constraint.pulse_width()) {
+        if (table.contains("histories"))
+            throw DescriptionError(fmt::format("{}: a pulse width has no old value, so no histories", where));
+        constraint.histories = {history_none};
+    } else if (table.contains("histories")) {
+        auto array = table["histories"].as_array();
+        if (!array || array->empty())
+            throw DescriptionError(fmt::format("{}: 'histories' must list held, changed or both", where));
+        for (const auto& node : *array) {
+            auto name = node.value<std::string>();
+            if (!name || (*name != history_held && *name != history_changed))
+                throw DescriptionError(fmt::format("{}: 'histories' must list held, changed or both", where));
+            if (std::find(constraint.histories.begin(), constraint.histories.end(), *name) !=
+                constraint.histories.end())
+                throw DescriptionError(fmt::format("{}: history {} stands twice", where, *name));
+            constraint.histories.push_back(*name);
+        }
+    } else {
+        constraint.histories = {history_held, history_changed};
+    }
+
     bool rise = false;
     bool fall = false;
     for (const auto& node : need_array(table, "state", where)) {
@@ -272,7 +322,9 @@ ConstraintDescription parse_constraint(const CellDescription& cell, const toml::
         ConstraintState state;
         state.name = need_string(state_table, "name", where + " state");
         const auto state_where = fmt::format("{} state '{}'", where, state.name);
-        check_keys(state_table, {"name", "table", "start", "prelude", "outcome", "delay_from"}, state_where);
+        check_keys(state_table,
+                   {"name", "table", "start", "prelude", "outcome", "delay_from", "stored", "initial_condition"},
+                   state_where);
         state.table = need_string(state_table, "table", state_where);
         state.outcome = need_string(state_table, "outcome", state_where);
         state.delay_from = get_string(state_table, "delay_from");
@@ -287,6 +339,16 @@ ConstraintDescription parse_constraint(const CellDescription& cell, const toml::
                 state.prelude.push_back({need_string(edge_table, "pin", state_where + " prelude"),
                                          need_level(edge_table["to"], state_where + " prelude 'to'")});
             }
+        }
+        if (auto stored = state_table["stored"].as_table())
+            state.stored = level_map(*stored, state_where + " stored");
+        else if (state_table.contains("stored"))
+            throw DescriptionError(fmt::format("{}: 'stored' must be a table of node levels", state_where));
+        if (state_table.contains("initial_condition")) {
+            auto value = state_table["initial_condition"].value<bool>();
+            if (!value || !state_table["initial_condition"].is_boolean())
+                throw DescriptionError(fmt::format("{}: 'initial_condition' must be true or false", state_where));
+            state.initial_condition = *value;
         }
         check_constraint_state(cell, constraint, state, state_where);
         for (const auto& other : constraint.states)

@@ -75,6 +75,12 @@ struct PreludeEdge {
 // A pulse width's probed edge is the pulse's opening edge and its related
 // edge the closing one. There the output's start level is the level once the
 // opening edge has acted, and delay_from names the edge, opening or closing.
+//
+// `stored` gives the level of storage nodes of the netlist (inside Xdut)
+// just before the searched edge. Every setup and hold probe measures them
+// there, with the output, and a wrong level is an error. Where a prelude
+// cannot set them without moving the constrained pin, `initial_condition`
+// sets them by .ic in every history, and the state then has no prelude.
 struct ConstraintState {
     std::string name;
     std::string table;                  // rise_constraint or fall_constraint
@@ -82,9 +88,19 @@ struct ConstraintState {
     std::vector<PreludeEdge> prelude;
     std::string outcome;
     std::string delay_from;             // pin or pulse edge that times the output edge (follow, pulse)
+    std::map<std::string, int> stored;  // storage node and its level before the searched edge
+    bool initial_condition = false;     // stored levels set by .ic
 
     bool data_rises() const { return table == "rise_constraint"; }
 };
+
+// The old value of a setup or hold's constrained pin comes from the
+// operating point (held) or from an edge shortly before the window
+// (changed). A pulse width has no old value to search, and its one history
+// is none.
+constexpr const char* history_held = "held";
+constexpr const char* history_changed = "changed";
+constexpr const char* history_none = "none";
 
 struct ConstraintDescription {
     std::string name;
@@ -93,6 +109,9 @@ struct ConstraintDescription {
     std::string timing_type;            // setup_rising, hold_rising, setup_falling, hold_falling
     std::string output;
     bool related_returns = false;       // the related pin goes back once the output has answered
+    double return_after = 0.0;          // ns from the end of the related ramp to the start of its return;
+                                        // 0 places the return P + 100 ps after the ramp
+    std::vector<std::string> histories; // held and changed, or none for a pulse width
     std::vector<ConstraintState> states;
 
     bool pulse_width() const { return timing_type == "min_pulse_width"; }

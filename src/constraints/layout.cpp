@@ -40,7 +40,8 @@ EdgeShape edge_shape(const Corner& corner, double slew, bool rising)
 
 double Term::at(double offset_value, double placement_value) const
 {
-    return constant + offset * offset_value + placement * placement_value;
+    const double used = settled ? std::max(placement_value, delay_estimate) : placement_value;
+    return constant + offset * offset_value + placement * used;
 }
 
 double PlacedEdge::at(double offset_value, double placement_value) const
@@ -54,16 +55,22 @@ double PlacedEdge::at(double offset_value, double placement_value) const
 
 ProbeLayout make_layout(const CellDescription& cell, const ConstraintDescription& constraint,
                         const ConstraintState& state, const Corner& corner, double related_slew,
-                        double constrained_slew)
+                        double constrained_slew, const std::string& history)
 {
     ProbeLayout layout;
     const bool setup = constraint.setup();
     const bool data_rises = state.data_rises();
     const bool related_rises = constraint.related_rises(state);
 
+    if (constraint.pulse_width() ? history != history_none
+                                 : history != history_held && history != history_changed)
+        throw DescriptionError(fmt::format("{} {} '{}': history '{}' does not fit a {}", cell.name, constraint.name,
+                                           state.name, history, constraint.timing_type));
+    const bool changed = history == history_changed;
+
     for (const auto& input : cell.inputs())
         layout.initial[input] = state.start.at(input);
-    if (!setup)
+    if (changed)
         layout.initial[constraint.pin] = data_rises ? 1 : 0;
 
     // prelude, from time 0
@@ -89,12 +96,11 @@ ProbeLayout make_layout(const CellDescription& cell, const ConstraintDescription
     layout.reference_offset =
         std::max(minimum_reference, probed.ramp + related.half + delay_estimate + edge_gap);
 
-    // The unsearched data edge lies P + the data ramps + 100 ps from the
-    // related 50% and the probed 50%, and also keeps P + 100 ps clear of the
-    // related edge's own ramp: a setup's return edge starts that long after
-    // the related edge ends, and a hold's old-value edge ends that long
-    // before the related edge starts, so that the output has answered the old
-    // value before a slow related edge begins to close the cell.
+    // The unsearched data edges keep P + 100 ps clear of the related and the
+    // probed ramps: a setup's return edge starts that long after both end,
+    // and the changed history's old-value edge ends that long before both
+    // start, so that the output has answered the old value before a slow
+    // related edge begins to close the cell.
     const auto& pin = constraint.pin;
     const double sign = setup ? -1.0 : 1.0;   // the probed 50% is t_r + sign * o
 
@@ -119,35 +125,45 @@ ProbeLayout make_layout(const CellDescription& cell, const ConstraintDescription
             layout.edges.push_back(
                 {pin, !related_rises, {{related.ramp + edge_gap, 0.0, 1.0}}, false, back, true});
         }
+        layout.old_value = layout.edges.size();
         return layout;
     }
 
     layout.related_edge = layout.edges.size();
     layout.edges.push_back({constraint.related_pin, related_rises, {{}}, false, related, true});
-    if (setup) {
-        layout.probed_edge = layout.edges.size();
-        layout.edges.push_back({pin, data_rises, {{0.0, sign, 0.0}}, false, probed, true});
+
+    // The old value's edge, changed history only. P is at least the first
+    // estimate here, because a latch that takes the old value behind a weak
+    // keeper can settle later than the reference delay: dlclkp_2's latch
+    // node was still at 55% of VDD 235 ps after GATE fell.
+    if (changed) {
+        const double after = edge_gap + undo.ramp - undo.half;
+        layout.old_value = layout.edges.size();
+        layout.edges.push_back({pin, !data_rises,
+                                {{-probed.half - after, sign, -1.0, true}, {-related.half - after, 0.0, -1.0, true}},
+                                true, undo, true});
+    }
+    layout.probed_edge = layout.edges.size();
+    layout.edges.push_back({pin, data_rises, {{0.0, sign, 0.0}}, false, probed, true});
+    if (setup)
         layout.edges.push_back({pin, !data_rises,
                                 {{probed.ramp + edge_gap, 0.0, 1.0},
                                  {probed.ramp - probed.half + edge_gap + undo.half, sign, 1.0},
                                  {related.ramp - related.half + edge_gap + undo.half, 0.0, 1.0}},
                                 false, undo, true});
-    } else {
-        const double after = edge_gap + undo.ramp - undo.half;
-        layout.edges.push_back({pin, !data_rises,
-                                {{-probed.half - after, 0.0, -1.0},
-                                 {-probed.half - after, sign, -1.0},
-                                 {-related.half - after, 0.0, -1.0}},
-                                true, undo, true});
-        layout.probed_edge = layout.edges.size();
-        layout.edges.push_back({pin, data_rises, {{0.0, sign, 0.0}}, false, probed, true});
-    }
+
+    // A clock gate's CLK stays high for a set time, so that a late but full
+    // GCLK pulse is not cut by the falling clock and judged a failure.
     layout.related_return = layout.edges.size();
     if (constraint.returns(state)) {
         const auto back = edge_shape(corner, related_slew, !related_rises);
-        layout.edges.push_back({constraint.related_pin, !related_rises, {{related.ramp + edge_gap, 0.0, 1.0}},
-                                false, back, true});
+        const Term start = constraint.return_after > 0.0
+                               ? Term{related.ramp - related.half + constraint.return_after * 1e-9 + back.half, 0.0, 0.0}
+                               : Term{related.ramp + edge_gap, 0.0, 1.0};
+        layout.edges.push_back({constraint.related_pin, !related_rises, {start}, false, back, true});
     }
+    if (!changed)
+        layout.old_value = layout.edges.size();
     return layout;
 }
 

@@ -30,6 +30,7 @@ struct Term {
     double constant = 0.0;
     double offset = 0.0;
     double placement = 0.0;
+    bool settled = false;      // P no less than delay_estimate
 
     double at(double offset_value, double placement_value) const;
 };
@@ -74,12 +75,17 @@ struct ProbeLayout {
     std::size_t related_edge = 0;            // index into edges
     std::size_t probed_edge = 0;
     std::size_t related_return = 0;          // index, or edges.size() when the related pin stays
+    std::size_t old_value = 0;               // index of the edge that sets the old value, or edges.size()
     bool pulse = false;                      // the probed edge opens a pulse that the related edge closes
 };
 
+// history is held, changed or none (a pulse width). In the changed history
+// the constrained pin starts at its new level and an edge sets the old one,
+// its ramp ending P + 100 ps before the earlier of the related and probed
+// ramps.
 ProbeLayout make_layout(const CellDescription& cell, const ConstraintDescription& constraint,
                         const ConstraintState& state, const Corner& corner, double related_slew,
-                        double constrained_slew);
+                        double constrained_slew, const std::string& history);
 
 // Absolute times of one probe, for tests and reports
 struct ProbeTimes {

@@ -38,7 +38,7 @@ std::string term_text(const Term& term)
             text += fmt::format(" + {} * {}", number(factor), name);
     };
     add(term.offset, "s_off");
-    add(term.placement, "s_pl");
+    add(term.placement, term.settled ? "s_pls" : "s_pl");
     return "(" + text + ")";
 }
 
@@ -72,12 +72,17 @@ struct Judge {
     bool trigger_rises = false;
     std::size_t trigger_edge = 0;     // index into the layout's edges
     double time_step = 1e-12;
+    std::vector<std::pair<std::string, int>> start_levels;   // vector and level before the searched edge
 };
 
 // Stimulus, transient, measurements and verdicts of one probe at `off`
 std::string probe_text(const ProbeLayout& layout, const Judge& judge, bool reference)
 {
     std::string text;
+
+    // P for the edges that must have settled, no less than the first estimate
+    text += fmt::format("let s_pls = s_pl\nif s_pls lt {}\n  let s_pls = {}\nend\n", number(delay_estimate),
+                        number(delay_estimate));
 
     // edge times, each on the time grid
     auto grid = [](const std::string& value) {
@@ -179,6 +184,19 @@ std::string probe_text(const ProbeLayout& layout, const Judge& judge, bool refer
     text += fmt::format("meas tran s_mext {} v({}) FROM=$&s_rs TO=$&s_tm\n", judge.old_level ? "MIN" : "MAX",
                         judge.output);
     text += "let s_fin = s_mfin\n";
+
+    // the output and the stored nodes before the earlier of the searched edges
+    text += "let s_pre = 1\n";
+    if (!judge.start_levels.empty()) {
+        text += fmt::format("let s_t0 = s_e{}\nif s_e{} lt s_t0\n  let s_t0 = s_e{}\nend\n", layout.probed_edge,
+                            layout.related_edge, layout.related_edge);
+        for (std::size_t k = 0; k < judge.start_levels.size(); ++k) {
+            const auto& [vector, level] = judge.start_levels[k];
+            text += fmt::format("meas tran s_mlv{} FIND v({}) AT=$&s_t0\n", k, vector);
+            text += fmt::format("if abs(s_mlv{} - {}) gt {}\n  let s_pre = 0\nend\n", k, number(level * judge.vdd),
+                                number(final_share * judge.vdd));
+        }
+    }
     text += fmt::format("let s_exc = abs(s_mext - {})\n", number(old_rail));
     text += "let s_d = -1\nlet s_met = 0\n";
 
@@ -237,7 +255,7 @@ std::string probe_text(const ProbeLayout& layout, const Judge& judge, bool refer
 std::string probe_echo(std::size_t point)
 {
     return fmt::format("echo \"probe {} $&s_k off=$&s_off fin=$&s_fin exc=$&s_exc dly=$&s_d "
-                       "pf=$&s_pf po=$&s_po ph=$&s_ph\"\n"
+                       "pf=$&s_pf po=$&s_po pre=$&s_pre ph=$&s_ph\"\n"
                        "destroy $curplot\n",
                        point);
 }
@@ -315,11 +333,19 @@ std::string declarations(const std::string& body)
 // ---------------------------------------------------------------------------
 namespace {
 
+// A stored node inside the cell, as ngspice names it in a flattened deck
+std::string stored_vector(const std::string& node) { return "xdut." + node; }
+
 Judge make_judge(const ConstraintDescription& constraint, const ConstraintState& state,
                  const SimulationSetting& setting)
 {
     Judge judge;
     judge.output = constraint.output;
+    if (!constraint.pulse_width()) {
+        judge.start_levels.emplace_back(constraint.output, state.start.at(constraint.output));
+        for (const auto& [node, level] : state.stored)
+            judge.start_levels.emplace_back(stored_vector(node), level);
+    }
     judge.outcome = state.outcome;
     judge.vdd = setting.vdd;
     judge.old_level = state.start.at(constraint.output);
@@ -343,9 +369,10 @@ std::size_t trigger_edge(const ConstraintDescription& constraint, const Constrai
     return state.delay_from == constraint.pin ? layout.probed_edge : layout.related_edge;
 }
 
-std::string render_deck(const CellDescription& cell, const ConstraintDescription& constraint, const Corner& corner,
-                        const SimulationSetting& setting, const std::vector<std::string>& ports,
-                        const ProbeLayout& layout, const std::string& title, const std::string& body)
+std::string render_deck(const CellDescription& cell, const ConstraintDescription& constraint,
+                        const ConstraintState& state, const Corner& corner, const SimulationSetting& setting,
+                        const std::vector<std::string>& ports, const ProbeLayout& layout, const std::string& title,
+                        const std::string& body)
 {
     // sources at their initial levels, reshaped per probe
     std::string sources;
@@ -360,13 +387,22 @@ std::string render_deck(const CellDescription& cell, const ConstraintDescription
     for (const auto& [pin, length] : lengths)
         vectors += fmt::format("let s_w{} = vector({})\n", pin, length + 2);
     std::set<std::string> kept = {constraint.output, constraint.pin, constraint.related_pin};
+    if (!constraint.pulse_width())
+        for (const auto& [node, level] : state.stored)
+            kept.insert(stored_vector(node));
     std::string save = "save";
     for (const auto& name : kept)
         save += " " + name;
 
+    // stored levels that no prelude can set
+    std::string loads = output_loads(cell, probe_load);
+    if (state.initial_condition)
+        for (const auto& [node, level] : state.stored)
+            loads += fmt::format(".ic v({})={}\n", stored_vector(node), number(level * setting.vdd));
+
     auto fields = deck_fields(cell, corner, setting, ports, title);
     fields["sources"] = sources;
-    fields["loads"] = output_loads(cell, probe_load);
+    fields["loads"] = loads;
     fields["search"] = declarations(body) + vectors + save + "\n" + body;
     return render(read_text(setting.decks + "/constraint.sp"), fields, "constraint.sp");
 }
@@ -374,15 +410,18 @@ std::string render_deck(const CellDescription& cell, const ConstraintDescription
 }  // namespace
 
 SearchDeck make_search_deck(const CellDescription& cell, const ConstraintDescription& constraint,
-                            const ConstraintState& state, const Corner& corner, const SimulationSetting& setting,
-                            const std::vector<std::string>& ports, const std::vector<SearchPoint>& points)
+                            const ConstraintState& state, const std::string& history, const Corner& corner,
+                            const SimulationSetting& setting, const std::vector<std::string>& ports,
+                            const std::vector<SearchPoint>& points)
 {
     if (points.empty())
         throw SearchError(fmt::format("{} {} {}: a search needs at least one point", cell.name, constraint.name,
                                       state.table));
     SearchDeck deck;
     deck.cell = cell.name;
-    deck.where = fmt::format("{} {} '{}'", constraint.name, state.table, state.name);
+    deck.where = history == history_none
+                     ? fmt::format("{} {} '{}'", constraint.name, state.table, state.name)
+                     : fmt::format("{} {} '{}' ({})", constraint.name, state.table, state.name, history);
     deck.points = points;
 
     auto judge = make_judge(constraint, state, setting);
@@ -394,7 +433,7 @@ SearchDeck make_search_deck(const CellDescription& cell, const ConstraintDescrip
             if (earlier >= index)
                 throw SearchError(fmt::format("{} {}: point {} guesses from point {}, which comes later", cell.name,
                                               deck.where, index, earlier));
-        auto layout = make_layout(cell, constraint, state, corner, point.related, point.constrained);
+        auto layout = make_layout(cell, constraint, state, corner, point.related, point.constrained, history);
         judge.trigger_edge = trigger_edge(constraint, state, layout);
         body += point_text(point_template, index, point, layout, judge);
         deck.layouts.push_back(std::move(layout));
@@ -404,7 +443,7 @@ SearchDeck make_search_deck(const CellDescription& cell, const ConstraintDescrip
     deck.job.name = title;
     deck.job.cell = cell.name;
     deck.job.arc = deck.where;
-    deck.job.deck = render_deck(cell, constraint, corner, setting, ports, deck.layouts.front(), title, body);
+    deck.job.deck = render_deck(cell, constraint, state, corner, setting, ports, deck.layouts.front(), title, body);
 
     // the runner caches a log only once its probes read cleanly
     SearchDeck header;
@@ -416,18 +455,20 @@ SearchDeck make_search_deck(const CellDescription& cell, const ConstraintDescrip
 }
 
 std::string single_probe_deck(const CellDescription& cell, const ConstraintDescription& constraint,
-                              const ConstraintState& state, const Corner& corner, const SimulationSetting& setting,
-                              const std::vector<std::string>& ports, double related, double constrained,
-                              double offset, double placement, double reference)
+                              const ConstraintState& state, const std::string& history, const Corner& corner,
+                              const SimulationSetting& setting, const std::vector<std::string>& ports,
+                              double related, double constrained, double offset, double placement, double reference)
 {
     auto judge = make_judge(constraint, state, setting);
-    const auto layout = make_layout(cell, constraint, state, corner, related, constrained);
+    const auto layout = make_layout(cell, constraint, state, corner, related, constrained, history);
     judge.trigger_edge = trigger_edge(constraint, state, layout);
     const auto body = fmt::format("let s_k = 0\nlet s_ph = 1\nlet s_off = {}\nlet s_pl = {}\nlet s_ref = {}\n",
                                   number(offset), number(placement), number(reference)) +
                       probe_text(layout, judge, false) + probe_echo(0);
-    return render_deck(cell, constraint, corner, setting, ports, layout,
-                       fmt::format("nodelle single probe {} {} '{}'", cell.name, constraint.name, state.name), body);
+    return render_deck(cell, constraint, state, corner, setting, ports, layout,
+                       fmt::format("nodelle single probe {} {} '{}' ({})", cell.name, constraint.name, state.name,
+                                   history),
+                       body);
 }
 
 // ---------------------------------------------------------------------------
@@ -524,7 +565,7 @@ std::size_t index_of(std::istringstream& stream, std::size_t points, const std::
 
 Probe probe_of(std::istringstream& stream, const std::string& line)
 {
-    const auto fields = fields_of(stream, line, {"off", "fin", "exc", "dly", "pf", "po", "ph"});
+    const auto fields = fields_of(stream, line, {"off", "fin", "exc", "dly", "pf", "po", "pre", "ph"});
     Probe probe;
     probe.offset = value_of(fields, "off", line);
     probe.final = value_of(fields, "fin", line);
@@ -532,6 +573,7 @@ Probe probe_of(std::istringstream& stream, const std::string& line)
     probe.delay = value_of(fields, "dly", line);
     probe.pass_fail = flag_of(fields, "pf", line);
     probe.pushout = flag_of(fields, "po", line);
+    probe.start_level = flag_of(fields, "pre", line);
     probe.phase = whole_of(fields, "ph", line);
     return probe;
 }
@@ -630,6 +672,11 @@ std::vector<PointResult> read_search_log(const SearchDeck& deck, const std::stri
         auto& result = results[index];
         if (result.probes.empty())
             throw SearchError(fmt::format("{}: no probe was printed", where(index)));
+        for (const auto& probe : result.probes)
+            if (!probe.start_level)
+                throw SearchError(fmt::format("{}: the output or a stored node is not at the state's level before "
+                                              "the searched edge (probe at {:.2f} ps)",
+                                              where(index), probe.offset * 1e12));
         const auto& reference = result.probes.front();
         if (summary.status == 3 || !reference.pass_fail || !reference.pushout)
             throw SearchError(fmt::format("{}: the reference probe at {:.1f} ps fails (final {} V, excursion {} V)",

@@ -57,8 +57,9 @@ struct SearchDeck {
 };
 
 SearchDeck make_search_deck(const CellDescription& cell, const ConstraintDescription& constraint,
-                            const ConstraintState& state, const Corner& corner, const SimulationSetting& setting,
-                            const std::vector<std::string>& ports, const std::vector<SearchPoint>& points);
+                            const ConstraintState& state, const std::string& history, const Corner& corner,
+                            const SimulationSetting& setting, const std::vector<std::string>& ports,
+                            const std::vector<SearchPoint>& points);
 
 // One echoed probe
 struct Probe {
@@ -68,6 +69,7 @@ struct Probe {
     double delay = -1.0;
     bool pass_fail = false;
     bool pushout = false;
+    bool start_level = true;                 // output and stored nodes at their levels before the searched edge
     int phase = 0;                           // 0 reference, 1 pass-fail, 2 pushout
 };
 
@@ -89,7 +91,8 @@ int count_limit(int widening, double width);
 // One probe at a set offset, placement delay and reference delay, echoed as
 // probe 0 0, so that tests can hold the deck's judge to each threshold
 std::string single_probe_deck(const CellDescription& cell, const ConstraintDescription& constraint,
-                              const ConstraintState& state, const Corner& corner, const SimulationSetting& setting,
+                              const ConstraintState& state, const std::string& history, const Corner& corner,
+                              const SimulationSetting& setting,
                               const std::vector<std::string>& ports, double related, double constrained,
                               double offset, double placement, double reference);
 

@@ -10,6 +10,7 @@
 #include <tuple>
 
 #include <fmt/format.h>
+#include <fmt/ranges.h>
 
 #include "characterise/table.h"
 #include "corner/units.h"
@@ -28,18 +29,31 @@ const LuTemplate& find_template(const Corner& corner, const std::string& name)
 
 }  // namespace
 
-Largest largest_over_states(const std::vector<std::pair<std::string, double>>& values)
+Largest largest_over_states(const std::vector<Candidate>& values)
 {
     if (values.empty())
         throw SearchError("no side state to pick the largest from");
     std::size_t best = 0;
     for (std::size_t k = 0; k < values.size(); ++k) {
-        if (!std::isfinite(values[k].second))
-            throw SearchError(fmt::format("state '{}' has no finite value", values[k].first));
-        if (values[k].second > values[best].second)
+        if (!std::isfinite(values[k].value))
+            throw SearchError(fmt::format("state '{}' ({}) has no finite value", values[k].state, values[k].history));
+        if (values[k].value > values[best].value)
             best = k;
     }
-    return {values[best].second, values[best].first};
+    return {values[best].value, values[best].state, values[best].history};
+}
+
+std::map<std::string, double> largest_by_history(const std::vector<Candidate>& values)
+{
+    std::map<std::string, double> result;
+    for (const auto& item : values) {
+        if (!std::isfinite(item.value))
+            throw SearchError(fmt::format("state '{}' ({}) has no finite value", item.state, item.history));
+        auto [place, fresh] = result.emplace(item.history, item.value);
+        if (!fresh)
+            place->second = std::max(place->second, item.value);
+    }
+    return result;
 }
 
 std::size_t ConstraintTable::transients() const
@@ -87,7 +101,10 @@ std::vector<TableWork> plan_tables(const CellDescription& cell, const Corner& co
             work.constraint = &constraint;
             for (const auto& state : constraint.states)
                 if (state.table == name)
-                    work.states.push_back(&state);
+                    for (const auto& history : constraint.histories) {
+                        work.states.push_back(&state);
+                        work.histories.push_back(history);
+                    }
             if (work.states.empty()) {
                 if (constraint.pulse_width())
                     continue;
@@ -101,8 +118,9 @@ std::vector<TableWork> plan_tables(const CellDescription& cell, const Corner& co
             table.timing_type = constraint.timing_type;
             table.table = name;
             table.time_unit = seconds_per_time_unit(corner);
-            for (const auto* state : work.states)
-                table.states.push_back({state->name, 0, 0, 0.0, true});
+            table.histories = constraint.histories;
+            for (std::size_t k = 0; k < work.states.size(); ++k)
+                table.states.push_back({work.states[k]->name, work.histories[k], 0, 0, 0.0, true});
 
             // the kit's index lines, in the order that its template gives; a
             // pulse width's one line indexes the pin's own slew and serves both pulses
@@ -248,8 +266,8 @@ std::vector<SearchDeck>& next_decks(TableWork& work, const CellDescription& cell
                 points.push_back(item);
             }
         }
-        work.decks.push_back(
-            make_search_deck(cell, *work.constraint, *work.states[state], corner, setting, ports, points));
+        work.decks.push_back(make_search_deck(cell, *work.constraint, *work.states[state], work.histories[state],
+                                              corner, setting, ports, points));
         work.decks.back().job.arc = fmt::format("{} round {}", work.decks.back().job.arc, work.refiner->rounds());
     }
     return work.decks;
@@ -283,17 +301,20 @@ void take_round(TableWork& work, const std::vector<JobResult>& results)
         searched.constrained = point.second;
         searched.round = work.refiner->rounds();
         searched.role = role;
-        std::vector<std::pair<std::string, double>> pass_fail;
-        std::vector<std::pair<std::string, double>> pushout;
+        std::vector<Candidate> pass_fail;
+        std::vector<Candidate> pushout;
         for (std::size_t state = 0; state < per_state.size(); ++state) {
             const auto& result = per_state[state].at(index);
             work.found[state][point] = result;
-            pass_fail.emplace_back(work.states[state]->name, result.pass_fail / unit);
-            pushout.emplace_back(work.states[state]->name, result.pushout / unit);
+            pass_fail.push_back({work.states[state]->name, work.histories[state], result.pass_fail / unit});
+            pushout.push_back({work.states[state]->name, work.histories[state], result.pushout / unit});
             searched.transients += result.probes.size();
         }
         searched.pass_fail = largest_over_states(pass_fail);
         searched.pushout = largest_over_states(pushout);
+        const auto pass_fail_by = largest_by_history(pass_fail);
+        for (const auto& [history, value] : largest_by_history(pushout))
+            searched.by_history[history] = {pass_fail_by.at(history), value};
         table.points.push_back(searched);
         work.refiner->supply(point, {searched.pass_fail.value, searched.pushout.value});
     }
@@ -335,15 +356,29 @@ void finish_table(TableWork& work)
     table.rounds = refiner.rounds();
     table.pass_fail.clear();
     table.pushout.clear();
+    table.history_pass_fail.clear();
+    table.history_pushout.clear();
     table.transients_at.clear();
     for (double x : table.related_index) {
         table.pass_fail.emplace_back();
         table.pushout.emplace_back();
+        for (const auto& history : table.histories) {
+            table.history_pass_fail[history].emplace_back();
+            table.history_pushout[history].emplace_back();
+        }
         table.transients_at.emplace_back();
         auto add = [&](double y) {
             const auto& item = searched_at({x, y});
             table.pass_fail.back().push_back(item.pass_fail);
             table.pushout.back().push_back(item.pushout);
+            for (const auto& history : table.histories) {
+                const auto found = item.by_history.find(history);
+                if (found == item.by_history.end())
+                    throw SearchError(fmt::format("{} {}: no {} value at {} ns, {} ns", table.constraint, table.table,
+                                                  history, x, y));
+                table.history_pass_fail[history].back().push_back(found->second.first);
+                table.history_pushout[history].back().push_back(found->second.second);
+            }
             table.transients_at.back().push_back(item.transients);
         };
         if (table.one_axis())
@@ -393,26 +428,29 @@ void check_setup_hold_sums(const std::string& cell, const std::vector<Constraint
                 edge(hold.timing_type) != edge(setup.timing_type))
                 continue;
 
-            // every point that both tables searched, in any round
-            std::vector<std::tuple<double, double, Largest, Largest, Largest, Largest>> pairs;
-            for (const auto& one : setup.points)
-                for (const auto& other : hold.points)
-                    if (one.related == other.related && one.constrained == other.constrained)
-                        pairs.emplace_back(one.related, one.constrained, one.pass_fail, other.pass_fail, one.pushout,
-                                           other.pushout);
-
-            for (const auto& [related, constrained, setup_pf, hold_pf, setup_po, hold_po] : pairs) {
-                for (const auto& [column, first, second] :
-                     {std::tuple<const char*, Largest, Largest>{"pass-fail", setup_pf, hold_pf},
-                      {"pushout", setup_po, hold_po}}) {
-                    const double sum = (first.value + second.value) * setup.time_unit;
-                    if (sum < -resolution - rounding)
-                        throw SearchError(fmt::format(
-                            "{} {} {} {}: setup {:.2f} ps ('{}') and hold {:.2f} ps ('{}') sum to {:.2f} ps at "
-                            "related {} ns, constrained {} ns, below minus the {} ps resolution",
-                            cell, setup.pin, setup.table, column, first.value * setup.time_unit * 1e12, first.state,
-                            second.value * setup.time_unit * 1e12, second.state, sum * 1e12, related, constrained,
-                            resolution * 1e12));
+            // every point that both tables searched in one history, in any round
+            for (const auto& one : setup.points) {
+                for (const auto& other : hold.points) {
+                    if (one.related != other.related || one.constrained != other.constrained)
+                        continue;
+                    for (const auto& [history, setup_values] : one.by_history) {
+                        const auto hold_values = other.by_history.find(history);
+                        if (hold_values == other.by_history.end())
+                            continue;
+                        for (const auto& [column, first, second] :
+                             {std::tuple<const char*, double, double>{"pass-fail", setup_values.first,
+                                                                      hold_values->second.first},
+                              {"pushout", setup_values.second, hold_values->second.second}}) {
+                            const double sum = (first + second) * setup.time_unit;
+                            if (sum < -resolution - rounding)
+                                throw SearchError(fmt::format(
+                                    "{} {} {} {} ({}): setup {:.2f} ps and hold {:.2f} ps sum to {:.2f} ps at "
+                                    "related {} ns, constrained {} ns, below minus the {} ps resolution",
+                                    cell, setup.pin, setup.table, column, history, first * setup.time_unit * 1e12,
+                                    second * setup.time_unit * 1e12, sum * 1e12, one.related, one.constrained,
+                                    resolution * 1e12));
+                        }
+                    }
                 }
             }
         }
@@ -422,6 +460,28 @@ void check_setup_hold_sums(const std::string& cell, const std::vector<Constraint
 // ---------------------------------------------------------------------------
 // json
 // ---------------------------------------------------------------------------
+namespace {
+
+// each history's largest values, flat on one axis
+nlohmann::json history_json(const ConstraintTable& table)
+{
+    auto flat = [&](const std::vector<std::vector<double>>& grid) {
+        if (!table.one_axis())
+            return nlohmann::json(grid);
+        nlohmann::json result = nlohmann::json::array();
+        for (const auto& row : grid)
+            result.push_back(row.at(0));
+        return result;
+    };
+    nlohmann::json json = nlohmann::json::object();
+    for (const auto& history : table.histories)
+        json[history] = {{"pass_fail", flat(table.history_pass_fail.at(history))},
+                         {"pushout", flat(table.history_pushout.at(history))}};
+    return json;
+}
+
+}  // namespace
+
 nlohmann::json to_json(const ConstraintTable& table)
 {
     // a one-axis table keeps one value a point
@@ -434,16 +494,16 @@ nlohmann::json to_json(const ConstraintTable& table)
             flat.push_back(row.at(0));
         return flat;
     };
-    auto states = [&](const std::vector<std::vector<Largest>>& grid) {
+    auto states = [&](const std::vector<std::vector<Largest>>& grid, std::string Largest::*name) {
         nlohmann::json result = nlohmann::json::array();
         for (const auto& row : grid) {
             if (table.one_axis()) {
-                result.push_back(row.at(0).state);
+                result.push_back(row.at(0).*name);
                 continue;
             }
             result.push_back(nlohmann::json::array());
             for (const auto& item : row)
-                result.back().push_back(item.state);
+                result.back().push_back(item.*name);
         }
         return result;
     };
@@ -454,6 +514,7 @@ nlohmann::json to_json(const ConstraintTable& table)
     nlohmann::json json;
     json["table"] = table.table;
     json["written"] = table.written;
+    json["committed"] = table.committed;
     json["reason"] = table.reason;
     json["variables"] = table.variables;
     json["kit_related_index"] = table.kit_related_index;
@@ -462,8 +523,12 @@ nlohmann::json to_json(const ConstraintTable& table)
     json["constrained_index"] = table.constrained_index;
     json["pass_fail"] = column(false);
     json["pushout"] = column(true);
-    json["pass_fail_state"] = states(table.pass_fail);
-    json["pushout_state"] = states(table.pushout);
+    json["pass_fail_state"] = states(table.pass_fail, &Largest::state);
+    json["pushout_state"] = states(table.pushout, &Largest::state);
+    json["pass_fail_history"] = states(table.pass_fail, &Largest::history);
+    json["pushout_history"] = states(table.pushout, &Largest::history);
+    json["histories"] = table.histories;
+    json["history_values"] = history_json(table);
     json["rounds"] = table.rounds;
     json["worst_miss_ps"] = table.worst_miss;
     json["refined"] = table.refined;
@@ -476,8 +541,10 @@ nlohmann::json to_json(const ConstraintTable& table)
                                   {"constrained", check.constrained},
                                   {"pass_fail", check.pass_fail.value},
                                   {"pass_fail_state", check.pass_fail.state},
+                                  {"pass_fail_history", check.pass_fail.history},
                                   {"pushout", check.pushout.value},
                                   {"pushout_state", check.pushout.state},
+                                  {"pushout_history", check.pushout.history},
                                   {"interpolated_pass_fail", check.interpolated_pass_fail},
                                   {"interpolated_pushout", check.interpolated_pushout}});
     json["points"] = nlohmann::json::array();
@@ -488,12 +555,15 @@ nlohmann::json to_json(const ConstraintTable& table)
                                   {"role", role_name(point.role)},
                                   {"pass_fail", point.pass_fail.value},
                                   {"pass_fail_state", point.pass_fail.state},
+                                  {"pass_fail_history", point.pass_fail.history},
                                   {"pushout", point.pushout.value},
                                   {"pushout_state", point.pushout.state},
+                                  {"pushout_history", point.pushout.history},
                                   {"transients", point.transients}});
     json["states"] = nlohmann::json::array();
     for (const auto& run : table.states)
         json["states"].push_back({{"name", run.state},
+                                  {"history", run.history},
                                   {"transients", run.transients},
                                   {"decks", run.decks},
                                   {"cpu_seconds", run.cpu_seconds},
@@ -506,17 +576,22 @@ nlohmann::json to_json(const ConstraintTable& table)
 // ---------------------------------------------------------------------------
 namespace {
 
-nlohmann::json grid_json(const std::vector<std::vector<Largest>>& grid, bool one_axis, bool states)
+// values (no name) or the state or history of each, flat on one axis
+nlohmann::json grid_json(const std::vector<std::vector<Largest>>& grid, bool one_axis,
+                         std::string Largest::*name = nullptr)
 {
+    auto item_json = [&](const Largest& item) {
+        return name ? nlohmann::json(item.*name) : nlohmann::json(item.value);
+    };
     nlohmann::json result = nlohmann::json::array();
     for (const auto& row : grid) {
         if (one_axis) {
-            result.push_back(states ? nlohmann::json(row.at(0).state) : nlohmann::json(row.at(0).value));
+            result.push_back(item_json(row.at(0)));
             continue;
         }
         result.push_back(nlohmann::json::array());
         for (const auto& item : row)
-            result.back().push_back(states ? nlohmann::json(item.state) : nlohmann::json(item.value));
+            result.back().push_back(item_json(item));
     }
     return result;
 }
@@ -542,24 +617,50 @@ std::vector<double> numbers(const nlohmann::json& value, const std::string& wher
 }
 
 std::vector<std::vector<Largest>> grid_of(const nlohmann::json& values, const nlohmann::json& states,
+                                          const nlohmann::json& histories, const std::vector<std::string>& allowed,
                                           std::size_t rows, std::size_t columns, const std::string& where)
 {
     const bool one_axis = columns == 0;
-    if (!values.is_array() || !states.is_array() || values.size() != rows || states.size() != rows)
+    if (!values.is_array() || !states.is_array() || !histories.is_array() || values.size() != rows ||
+        states.size() != rows || histories.size() != rows)
         throw SearchError(fmt::format("{}: the grid does not have {} rows", where, rows));
     std::vector<std::vector<Largest>> grid;
     for (std::size_t i = 0; i < rows; ++i) {
         grid.emplace_back();
         const auto row = one_axis ? nlohmann::json::array({values[i]}) : values[i];
         const auto names = one_axis ? nlohmann::json::array({states[i]}) : states[i];
-        if (!row.is_array() || !names.is_array() || row.size() != (one_axis ? 1 : columns) ||
-            names.size() != row.size())
+        const auto kinds = one_axis ? nlohmann::json::array({histories[i]}) : histories[i];
+        if (!row.is_array() || !names.is_array() || !kinds.is_array() || row.size() != (one_axis ? 1 : columns) ||
+            names.size() != row.size() || kinds.size() != row.size())
             throw SearchError(fmt::format("{}: row {} does not have {} values", where, i, columns));
         for (std::size_t j = 0; j < row.size(); ++j) {
-            if (!row[j].is_number() || !std::isfinite(row[j].get<double>()) || !names[j].is_string())
-                throw SearchError(fmt::format("{}: row {} holds a value that is not a number and a state", where, i));
-            grid.back().push_back({row[j].get<double>(), names[j].get<std::string>()});
+            if (!row[j].is_number() || !std::isfinite(row[j].get<double>()) || !names[j].is_string() ||
+                !kinds[j].is_string())
+                throw SearchError(fmt::format("{}: row {} holds a value that is not a number, a state and a history",
+                                              where, i));
+            const auto history = kinds[j].get<std::string>();
+            if (std::find(allowed.begin(), allowed.end(), history) == allowed.end())
+                throw SearchError(fmt::format("{}: row {} names history '{}', which the table was not searched in",
+                                              where, i, history));
+            grid.back().push_back({row[j].get<double>(), names[j].get<std::string>(), history});
         }
+    }
+    return grid;
+}
+
+// one history's values, rows by columns (one column on one axis)
+std::vector<std::vector<double>> values_of(const nlohmann::json& values, std::size_t rows, std::size_t columns,
+                                           const std::string& where)
+{
+    const bool one_axis = columns == 0;
+    if (!values.is_array() || values.size() != rows)
+        throw SearchError(fmt::format("{}: the grid does not have {} rows", where, rows));
+    std::vector<std::vector<double>> grid;
+    for (std::size_t i = 0; i < rows; ++i) {
+        const auto row = one_axis ? nlohmann::json::array({values[i]}) : values[i];
+        if (!row.is_array() || row.size() != (one_axis ? 1 : columns))
+            throw SearchError(fmt::format("{}: row {} does not have {} values", where, i, columns));
+        grid.push_back(numbers(row, fmt::format("{} row {}", where, i)));
     }
     return grid;
 }
@@ -590,10 +691,15 @@ nlohmann::json committed_json(const CellDescription& cell, const std::vector<Con
                                        {"kit_constrained_index", table.kit_constrained_index},
                                        {"related_index", table.related_index},
                                        {"constrained_index", table.constrained_index},
-                                       {"pass_fail", grid_json(table.pass_fail, table.one_axis(), false)},
-                                       {"pushout", grid_json(table.pushout, table.one_axis(), false)},
-                                       {"pass_fail_state", grid_json(table.pass_fail, table.one_axis(), true)},
-                                       {"pushout_state", grid_json(table.pushout, table.one_axis(), true)},
+                                       {"pass_fail", grid_json(table.pass_fail, table.one_axis())},
+                                       {"pushout", grid_json(table.pushout, table.one_axis())},
+                                       {"pass_fail_state", grid_json(table.pass_fail, table.one_axis(), &Largest::state)},
+                                       {"pushout_state", grid_json(table.pushout, table.one_axis(), &Largest::state)},
+                                       {"pass_fail_history",
+                                        grid_json(table.pass_fail, table.one_axis(), &Largest::history)},
+                                       {"pushout_history", grid_json(table.pushout, table.one_axis(), &Largest::history)},
+                                       {"histories", table.histories},
+                                       {"history_values", history_json(table)},
                                        {"rounds", table.rounds},
                                        {"worst_miss_ps", table.worst_miss},
                                        {"refined", table.refined},
@@ -665,10 +771,38 @@ std::vector<ConstraintTable> read_committed(const CellDescription& cell, const C
                                               constraint.timing_type));
             const auto rows = table.related_index.size();
             const auto columns = table.constrained_index.size();
+
+            // histories, which must be the description's
+            const auto& histories = need(*entry, "histories", table_where);
+            if (!histories.is_array())
+                throw SearchError(fmt::format("{}: 'histories' is not a list", table_where));
+            for (const auto& history : histories) {
+                if (!history.is_string())
+                    throw SearchError(fmt::format("{}: 'histories' holds a name that is not text", table_where));
+                table.histories.push_back(history.get<std::string>());
+            }
+            if (table.histories != constraint.histories)
+                throw SearchError(fmt::format("{}: 'histories' is [{}], the description's [{}]", table_where,
+                                              fmt::join(table.histories, ", "), fmt::join(constraint.histories, ", ")));
             table.pass_fail = grid_of(need(*entry, "pass_fail", table_where),
-                                      need(*entry, "pass_fail_state", table_where), rows, columns, table_where);
+                                      need(*entry, "pass_fail_state", table_where),
+                                      need(*entry, "pass_fail_history", table_where), table.histories, rows, columns,
+                                      table_where);
             table.pushout = grid_of(need(*entry, "pushout", table_where), need(*entry, "pushout_state", table_where),
-                                    rows, columns, table_where);
+                                    need(*entry, "pushout_history", table_where), table.histories, rows, columns,
+                                    table_where);
+            const auto& by_history = need(*entry, "history_values", table_where);
+            if (!by_history.is_object() || by_history.size() != table.histories.size())
+                throw SearchError(fmt::format("{}: 'history_values' must hold each of [{}] and nothing else",
+                                              table_where, fmt::join(table.histories, ", ")));
+            for (const auto& history : table.histories) {
+                const auto history_where = fmt::format("{} history_values {}", table_where, history);
+                const auto& values = need(by_history, history, table_where + " history_values");
+                table.history_pass_fail[history] =
+                    values_of(need(values, "pass_fail", history_where), rows, columns, history_where + " pass_fail");
+                table.history_pushout[history] =
+                    values_of(need(values, "pushout", history_where), rows, columns, history_where + " pushout");
+            }
             table.rounds = need(*entry, "rounds", table_where).get<int>();
             table.worst_miss = need(*entry, "worst_miss_ps", table_where).get<double>();
             table.refined = need(*entry, "refined", table_where).get<bool>();
@@ -680,6 +814,12 @@ std::vector<ConstraintTable> read_committed(const CellDescription& cell, const C
     }
     return tables;
 }
+
+namespace {
+
+constexpr std::size_t last_index = static_cast<std::size_t>(-1);
+
+}  // namespace
 
 Research parse_research(const std::string& text)
 {
@@ -693,6 +833,8 @@ Research parse_research(const std::string& text)
         start = slash + 1;
     }
     auto index = [&](const std::string& part) {
+        if (part == "last")
+            return last_index;
         if (part.empty() || part.size() > 2 || !std::all_of(part.begin(), part.end(), ::isdigit))
             throw SearchError(fmt::format("research point '{}': '{}' is not a grid index", text, part));
         return static_cast<std::size_t>(std::stoul(part));
@@ -706,6 +848,20 @@ Research parse_research(const std::string& text)
     return research;
 }
 
+Research resolve_research(const Research& research, const ConstraintTable& committed)
+{
+    auto resolved = research;
+    if (resolved.related == last_index)
+        resolved.related = committed.related_index.size() - 1;
+    if (resolved.constrained == last_index) {
+        if (committed.one_axis())
+            throw SearchError(fmt::format("{} {}: a pulse width has no constrained index", research.constraint,
+                                          research.table));
+        resolved.constrained = committed.constrained_index.size() - 1;
+    }
+    return resolved;
+}
+
 TableWork research_work(const CellDescription& cell, const ConstraintTable& committed, const Research& research)
 {
     TableWork work;
@@ -716,7 +872,10 @@ TableWork research_work(const CellDescription& cell, const ConstraintTable& comm
         throw SearchError(fmt::format("{}: research point of unknown constraint {}", cell.name, research.constraint));
     for (const auto& state : work.constraint->states)
         if (state.table == research.table)
-            work.states.push_back(&state);
+            for (const auto& history : committed.histories) {
+                work.states.push_back(&state);
+                work.histories.push_back(history);
+            }
     if (research.related >= committed.related_index.size() ||
         (committed.one_axis() ? research.constrained != 0 : research.constrained >= committed.constrained_index.size()))
         throw SearchError(fmt::format("{} {} {}: research point {}/{} lies off the written grid", cell.name,
@@ -739,9 +898,10 @@ std::vector<SearchDeck>& research_decks(TableWork& work, const CellDescription& 
     point.prior = std::pair<double, double>{committed.pass_fail.at(research.related).at(column).value * committed.time_unit,
                                             committed.pushout.at(research.related).at(column).value * committed.time_unit};
     work.decks.clear();
-    for (const auto* state : work.states) {
-        work.decks.push_back(make_search_deck(cell, *work.constraint, *state, corner, setting, ports, {point}));
-        work.decks.back().job.arc += " research";
+    for (std::size_t k = 0; k < work.states.size(); ++k) {
+        work.decks.push_back(make_search_deck(cell, *work.constraint, *work.states[k], work.histories[k], corner,
+                                              setting, ports, {point}));
+        work.decks.back().job.arc += research.compare ? " searched again" : " research";
     }
     return work.decks;
 }
@@ -755,18 +915,50 @@ void take_research(TableWork& work, const std::vector<JobResult>& results)
         work.found.at(state)[work.deck_points.at(0).first] = read_search_log(work.decks[state], results[state].log).at(0);
 }
 
-void apply_research(ConstraintTable& committed, const Research& research, const TableWork& work)
+std::string apply_research(ConstraintTable& committed, const Research& research, const TableWork& work)
 {
     const auto column = committed.one_axis() ? 0 : research.constrained;
-    std::vector<std::pair<std::string, double>> pass_fail;
-    std::vector<std::pair<std::string, double>> pushout;
+    std::vector<Candidate> pass_fail;
+    std::vector<Candidate> pushout;
     for (std::size_t state = 0; state < work.states.size(); ++state) {
         const auto& result = work.found.at(state).begin()->second;
-        pass_fail.emplace_back(work.states[state]->name, result.pass_fail / committed.time_unit);
-        pushout.emplace_back(work.states[state]->name, result.pushout / committed.time_unit);
+        pass_fail.push_back({work.states[state]->name, work.histories[state], result.pass_fail / committed.time_unit});
+        pushout.push_back({work.states[state]->name, work.histories[state], result.pushout / committed.time_unit});
     }
-    committed.pass_fail.at(research.related).at(column) = largest_over_states(pass_fail);
-    committed.pushout.at(research.related).at(column) = largest_over_states(pushout);
+    const auto found_pass_fail = largest_over_states(pass_fail);
+    const auto found_pushout = largest_over_states(pushout);
+    auto& old_pass_fail = committed.pass_fail.at(research.related).at(column);
+    auto& old_pushout = committed.pushout.at(research.related).at(column);
+
+    const double related = committed.related_index.at(research.related);
+    const auto where = committed.one_axis()
+                           ? fmt::format("{} {} at {} ns", research.constraint, research.table, related)
+                           : fmt::format("{} {} at related {} ns, constrained {} ns", research.constraint,
+                                         research.table, related, committed.constrained_index.at(column));
+    auto ps = [&](double value) { return value * committed.time_unit * 1e12; };
+    const auto line = fmt::format("{}: pass-fail {:.2f} ps ('{}', {}) against {:.2f} ps committed, pushout {:.2f} ps "
+                                  "('{}', {}) against {:.2f} ps",
+                                  where, ps(found_pass_fail.value), found_pass_fail.state, found_pass_fail.history,
+                                  ps(old_pass_fail.value), ps(found_pushout.value), found_pushout.state,
+                                  found_pushout.history, ps(old_pushout.value));
+    if (!research.compare) {
+        old_pass_fail = found_pass_fail;
+        old_pushout = found_pushout;
+        for (const auto& [history, value] : largest_by_history(pass_fail))
+            committed.history_pass_fail.at(history).at(research.related).at(column) = value;
+        for (const auto& [history, value] : largest_by_history(pushout))
+            committed.history_pushout.at(history).at(research.related).at(column) = value;
+        return "searched again and written: " + line;
+    }
+
+    // the CI sample's search again, held to the committed values
+    for (const auto& [found, old] : {std::pair<double, double>{found_pass_fail.value, old_pass_fail.value},
+                                     {found_pushout.value, old_pushout.value}})
+        if (std::fabs(found - old) * committed.time_unit > again_bound + rounding)
+            throw SearchError(fmt::format("searched again {} ps from the committed value, past {} ps: {}",
+                                          fmt::format("{:.2f}", std::fabs(ps(found - old))), again_bound * 1e12,
+                                          line));
+    return "searched again within " + fmt::format("{}", again_bound * 1e12) + " ps: " + line;
 }
 
 }  // namespace nodelle::constraints

@@ -20,14 +20,25 @@
 
 namespace nodelle::constraints {
 
-// A searched value at one point, largest over the states
+// A searched value at one point, largest over the states and histories
 struct Largest {
     double value = 0.0;                      // ns
     std::string state;
+    std::string history;                     // held, changed, or none on a pulse width
 };
 
-// The larger of several states' values; the first wins a tie
-Largest largest_over_states(const std::vector<std::pair<std::string, double>>& values);
+// One state's value in one history
+struct Candidate {
+    std::string state;
+    std::string history;
+    double value = 0.0;
+};
+
+// The largest of several states' values; the first wins a tie
+Largest largest_over_states(const std::vector<Candidate>& values);
+
+// The largest value of each history
+std::map<std::string, double> largest_by_history(const std::vector<Candidate>& values);
 
 // A centre of the final grid, searched and held against the grid's
 // bilinear (one axis: linear) value
@@ -47,6 +58,7 @@ struct SearchedPoint {
     double constrained = 0.0;
     Largest pass_fail;
     Largest pushout;
+    std::map<std::string, std::pair<double, double>> by_history;   // pass-fail and pushout, ns
     std::size_t transients = 0;              // every state
     int round = 0;                           // the grid it was searched for
     PointRole role = PointRole::grid;
@@ -54,6 +66,7 @@ struct SearchedPoint {
 
 struct StateRun {
     std::string state;
+    std::string history;
     std::size_t transients = 0;
     std::size_t decks = 0;                   // model loads
     double cpu_seconds = 0.0;
@@ -73,6 +86,10 @@ struct ConstraintTable {
     std::vector<double> constrained_index;   // empty on a one-axis table (a pulse width)
     std::vector<std::vector<Largest>> pass_fail;   // [related][constrained], one column on one axis
     std::vector<std::vector<Largest>> pushout;
+    std::vector<std::string> histories;      // searched, in the description's order
+    // the largest over states within each history, per grid point
+    std::map<std::string, std::vector<std::vector<double>>> history_pass_fail;
+    std::map<std::string, std::vector<std::vector<double>>> history_pushout;
     std::vector<std::vector<std::size_t>> transients_at;   // every state, per grid point
     std::vector<CheckPoint> checks;          // centres of the refined grid
     std::vector<SearchedPoint> points;
@@ -109,7 +126,8 @@ constexpr double rounding = 1e-18;           // s
 struct TableWork {
     ConstraintTable table;
     const ConstraintDescription* constraint = nullptr;
-    std::vector<const ConstraintState*> states;
+    std::vector<const ConstraintState*> states;   // one a state and history
+    std::vector<std::string> histories;           // beside states
     std::unique_ptr<TableRefiner> refiner;
     std::vector<std::map<TablePoint, PointResult>> found;    // per state, in s
     std::vector<double> known_related;       // the last grid searched whole
@@ -155,17 +173,25 @@ nlohmann::json committed_json(const CellDescription& cell, const std::vector<Con
 std::vector<ConstraintTable> read_committed(const CellDescription& cell, const Corner& corner,
                                             const nlohmann::json& committed, const std::string& where);
 
-// A grid point of a committed table searched again in every state, its
-// values replacing the committed ones there
+// A grid point of a committed table searched again in every state and
+// history. Its values either replace the committed ones there (a planted
+// fault's build), or must land within again_bound of them (the CI sample).
 struct Research {
     std::string constraint;
     std::string table;
     std::size_t related = 0;                 // index into the written grid
     std::size_t constrained = 0;
+    bool compare = false;                    // hold to the committed values, keep them
 };
 
-// Research points as CONSTRAINT/TABLE/I or CONSTRAINT/TABLE/I/J
+constexpr double again_bound = 1e-12;        // s, twice the search resolution
+
+// Research points as CONSTRAINT/TABLE/I or CONSTRAINT/TABLE/I/J, where an
+// index may be 'last'
 Research parse_research(const std::string& text);
+
+// The point with 'last' replaced by the committed grid's last index
+Research resolve_research(const Research& research, const ConstraintTable& committed);
 
 // The states and the point of a research point, without decks
 TableWork research_work(const CellDescription& cell, const ConstraintTable& committed, const Research& research);
@@ -178,7 +204,9 @@ std::vector<SearchDeck>& research_decks(TableWork& work, const CellDescription& 
 // Reads the research decks' searches into the work, a result a state
 void take_research(TableWork& work, const std::vector<JobResult>& results);
 
-// The research point's largest values written into the committed table
-void apply_research(ConstraintTable& committed, const Research& research, const TableWork& work);
+// The research point's largest values written into the committed table, or
+// held to it within again_bound, which throws a SearchError past the bound
+// and otherwise returns a line for the log
+std::string apply_research(ConstraintTable& committed, const Research& research, const TableWork& work);
 
 }  // namespace nodelle::constraints

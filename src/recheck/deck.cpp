@@ -3,8 +3,10 @@
 // ---------------------------------------------------------------------------
 #include "recheck/deck.h"
 
+#include <algorithm>
 #include <cmath>
 #include <set>
+#include <tuple>
 
 #include <fmt/format.h>
 
@@ -19,19 +21,31 @@ namespace {
 
 constexpr double sentinel = -1.0;
 
+std::string picoseconds(double seconds) { return fmt::format("{:.3f}", seconds * 1e12); }
+
+std::string verdict_text(bool pass) { return pass ? "pass" : "fail"; }
+
 // Deck vectors are declared before the first tran so that they outlive its
 // plot, and carry a prefix that no node of a cell can have.
 const std::vector<std::string> scalars = {
     "rk_p",  "rk_lead", "rk_x",  "rk_tr", "rk_last", "rk_tend",  "rk_at",  "rk_from",
     "rk_ts", "rk_tt",   "rk_tf", "rk_lo", "rk_gap",  "rk_delay", "rk_low", "rk_dref", "rk_peak",
+    "rk_ck", "rk_start", "rk_ps",
 };
 
 // echoed name and the deck vector behind it
 const std::vector<std::pair<std::string, std::string>> echoes = {
     {"final", "rk_final"}, {"top", "rk_top"}, {"bottom", "rk_bottom"}, {"delay", "rk_delay"},
     {"peak", "rk_peak"},   {"gap", "rk_gap"}, {"low", "rk_low"},       {"p", "rk_p"},
-    {"tr", "rk_tr"},
+    {"tr", "rk_tr"},       {"start", "rk_start"},
 };
+
+// ngspice names a node inside the DUT instance Xdut this way
+const std::string dut_prefix = "xdut.";
+
+std::string stored_name(std::size_t slot) { return fmt::format("stored{}", slot); }
+
+std::string stored_vector(std::size_t slot) { return fmt::format("rk_stored{}", slot); }
 
 std::string pin_vector(const std::string& pin, std::size_t size)
 {
@@ -51,12 +65,15 @@ std::string affine_text(const Affine& value, const std::string& base)
     };
     if (base.empty() || value.constant != 0.0)
         term(value.constant, "");
-    if (value.per_delay == 1.0)
-        text += " + rk_p";
-    else if (value.per_delay == -1.0)
-        text += " - rk_p";
-    else if (value.per_delay != 0.0)
-        term(value.per_delay, " * rk_p");
+    for (const auto& [factor, name] : {std::pair<double, std::string>{value.per_delay, "rk_p"},
+                                       {value.per_settled, "rk_ps"}}) {
+        if (factor == 1.0)
+            text += " + " + name;
+        else if (factor == -1.0)
+            text += " - " + name;
+        else if (factor != 0.0)
+            term(factor, " * " + name);
+    }
     return text;
 }
 
@@ -83,6 +100,15 @@ const ConstraintState& state_of(const GroupDeck& deck, const PlannedProbe& probe
     return deck.constraint.states.at(probe.state);
 }
 
+// the most stored nodes of any state in the deck
+std::size_t stored_slots(const GroupDeck& deck)
+{
+    std::size_t slots = 0;
+    for (const auto& probe : deck.probes)
+        slots = std::max(slots, state_of(deck, probe).stored.size());
+    return slots;
+}
+
 // ---------------------------------------------------------------------------
 // probe lines
 // ---------------------------------------------------------------------------
@@ -92,6 +118,8 @@ std::string placement_lines(const PlannedProbe& probe, const Placement& fixed)
     std::string lines;
     lines += probe.measured_delay ? std::string("let rk_p = rk_dref\n")
                                   : fmt::format("let rk_p = {}\n", spice_number(first_estimate));
+    lines += fmt::format("let rk_ps = rk_p\nif rk_ps lt {}\n  let rk_ps = {}\nend\n", spice_number(first_estimate),
+                         spice_number(first_estimate));
 
     std::vector<std::string> leads;
     std::vector<std::string> ends;
@@ -148,6 +176,21 @@ std::string measure_lines(const GroupDeck& deck, const PlannedProbe& probe, doub
     const auto output = deck.constraint.output;
     const int old_level = state.start.at(output);
     std::string lines;
+
+    // start levels where the earlier of the probed and related ramps starts
+    lines += fmt::format("let rk_start = {}\n", sentinel);
+    for (std::size_t slot = 0; slot < stored_slots(deck); ++slot)
+        lines += fmt::format("let {} = {}\n", stored_vector(slot), sentinel);
+    if (schedule.level_check) {
+        lines += fmt::format("let rk_ck = {}\n", window_time(*schedule.level_check));
+        lines += fmt::format("meas tran rk_sv FIND v({}) AT=$&rk_ck\nlet rk_start = rk_sv\n", output);
+        std::size_t slot = 0;
+        for (const auto& [node, level] : state.stored) {
+            (void)level;
+            lines += fmt::format("meas tran rk_sn FIND v({}{}) AT=$&rk_ck\nlet {} = rk_sn\n", dut_prefix, node,
+                                 stored_vector(slot++));
+        }
+    }
 
     lines += fmt::format("let rk_at = rk_tend - {}\n", spice_number(sample_lead));
     lines += fmt::format("let rk_from = {}\n", window_time(schedule.judged_from));
@@ -208,12 +251,51 @@ std::string measure_lines(const GroupDeck& deck, const PlannedProbe& probe, doub
     return lines;
 }
 
-std::string echo_line(std::size_t index)
+std::string echo_line(std::size_t index, std::size_t slots)
 {
     std::string line = fmt::format("echo \"point {}", index);
     for (const auto& [name, vector] : echoes)
         line += fmt::format(" {}=$&{}", name, vector);
+    for (std::size_t slot = 0; slot < slots; ++slot)
+        line += fmt::format(" {}=$&{}", stored_name(slot), stored_vector(slot));
     return line + "\"\n";
+}
+
+// .ic lines for the storage nodes of a state that sets them so
+std::string initial_lines(const ConstraintState& state, double vdd)
+{
+    if (!state.initial_condition)
+        return "";
+    std::string lines = "\n* stored levels\n";
+    for (const auto& [node, level] : state.stored)
+        lines += fmt::format(".ic v({}{})={}\n", dut_prefix, node, spice_number(level * vdd));
+    return lines;
+}
+
+// An output or a stored node that is not at its level before the searched
+// edge leaves the probe judged against the wrong row of the criteria, so it
+// stops the recheck.
+void check_start_levels(const GroupDeck& deck, const PlannedProbe& probe, const PointValues& values,
+                        const std::string& label, double vdd)
+{
+    const auto& state = state_of(deck, probe);
+    auto value = [&](const std::string& name) {
+        const auto found = values.find(name);
+        if (found == values.end())
+            throw RecheckError(fmt::format("{}: no {} echoed", label, name));
+        return found->second;
+    };
+    auto check = [&](const std::string& node, double volts, int level) {
+        if (!at_start_level(volts, level, vdd))
+            throw RecheckError(fmt::format("{}: {} is at {:.4g} V before the searched edge, not within 10% of VDD "
+                                           "of its start level {}",
+                                           label, node, volts, level));
+    };
+    const auto& output = deck.constraint.output;
+    check(output, value("start"), state.start.at(output));
+    std::size_t slot = 0;
+    for (const auto& [node, level] : state.stored)
+        check(dut_prefix + node, value(stored_name(slot++)), level);
 }
 
 std::optional<double> present(double value)
@@ -259,8 +341,8 @@ std::string probe_label(const GroupDeck& deck, const PlannedProbe& probe)
 {
     const auto& table = deck.tables.at(probe.table);
     const auto& point = table.points.at(probe.point).point;
-    auto label = fmt::format("{} {} {} {} point {} state '{}'", deck.cell, deck.constraint.name, table.table,
-                             point.name, point_text(point), state_of(deck, probe).name);
+    auto label = fmt::format("{} {} {} {} point {} state {}", deck.cell, deck.constraint.name, table.table,
+                             point.name, point_text(point), state_label(state_of(deck, probe).name, probe.history));
     if (probe.reference)
         return label + " reference";
     return label + fmt::format(" {} v {} 3 ps", column_name(probe.column), probe.sign > 0 ? "+" : "-");
@@ -269,6 +351,31 @@ std::string probe_label(const GroupDeck& deck, const PlannedProbe& probe)
 // ---------------------------------------------------------------------------
 // group_deck
 // ---------------------------------------------------------------------------
+std::vector<std::vector<TablePlan>> initial_condition_groups(const ConstraintDescription& constraint,
+                                                             const std::vector<TablePlan>& plans)
+{
+    std::vector<std::map<std::string, int>> keys;
+    std::vector<std::vector<TablePlan>> groups;
+    for (const auto& plan : plans)
+        for (const auto s : plan.states) {
+            const auto& state = constraint.states.at(s);
+            const auto key = state.initial_condition ? state.stored : std::map<std::string, int>{};
+            auto found = std::find(keys.begin(), keys.end(), key);
+            if (found == keys.end()) {
+                keys.push_back(key);
+                groups.emplace_back();
+                found = keys.end() - 1;
+            }
+            auto& group = groups[static_cast<std::size_t>(found - keys.begin())];
+            if (group.empty() || group.back().table != plan.table) {
+                group.push_back(plan);
+                group.back().states.clear();
+            }
+            group.back().states.push_back(s);
+        }
+    return groups;
+}
+
 GroupDeck group_deck(const CellDescription& cell, const ConstraintDescription& constraint,
                      const std::vector<TablePlan>& tables, const Corner& corner, const SimulationSetting& setting,
                      const std::vector<std::string>& ports)
@@ -284,6 +391,9 @@ GroupDeck group_deck(const CellDescription& cell, const ConstraintDescription& c
         if (tables[t].states.empty())
             throw RecheckError(fmt::format("{} {} {}: no state probes this table", cell.name, constraint.name,
                                            tables[t].table));
+        if (tables[t].histories.empty())
+            throw RecheckError(fmt::format("{} {} {}: no history to probe the table in", cell.name, constraint.name,
+                                           tables[t].table));
         for (std::size_t p = 0; p < tables[t].points.size(); ++p) {
             const auto& value = tables[t].points[p];
             for (const auto s : tables[t].states) {
@@ -292,30 +402,46 @@ GroupDeck group_deck(const CellDescription& cell, const ConstraintDescription& c
                     throw RecheckError(fmt::format("{} {}: state '{}' probes {}, not {}", cell.name, constraint.name,
                                                    state.name, state.table, tables[t].table));
                 const bool measured = state.outcome == "follow" || state.outcome == "pulse";
-                auto add = [&](bool reference, std::size_t column, int sign, double offset) {
-                    PlannedProbe probe;
-                    probe.table = t;
-                    probe.point = p;
-                    probe.state = s;
-                    probe.reference = reference;
-                    probe.column = column;
-                    probe.sign = sign;
-                    probe.offset = offset;
-                    probe.measured_delay = measured && !reference;
-                    probe.schedule = schedule_probe(cell, constraint, state, corner, value.point.related,
-                                                    value.point.constrained, offset);
-                    deck.probes.push_back(std::move(probe));
-                };
-                add(true, pass_fail_column, 0,
-                    reference_offset(constraint, state, corner, value.point.related, value.point.constrained));
-                for (const auto column : {pass_fail_column, pushout_column})
-                    for (const int sign : {1, -1})
-                        add(false, column, sign, value.values[column] * time_unit + sign * margin);
+                for (const auto& history : tables[t].histories) {
+                    auto add = [&](bool reference, std::size_t column, int sign, double offset) {
+                        PlannedProbe probe;
+                        probe.table = t;
+                        probe.point = p;
+                        probe.state = s;
+                        probe.history = history;
+                        probe.reference = reference;
+                        probe.column = column;
+                        probe.sign = sign;
+                        probe.offset = offset;
+                        probe.measured_delay = measured && !reference;
+                        probe.schedule = schedule_probe(cell, constraint, state, history, corner, value.point.related,
+                                                        value.point.constrained, offset);
+                        deck.probes.push_back(std::move(probe));
+                    };
+                    add(true, pass_fail_column, 0,
+                        reference_offset(constraint, state, corner, value.point.related, value.point.constrained));
+                    for (const auto column : {pass_fail_column, pushout_column})
+                        for (const int sign : {1, -1})
+                            add(false, column, sign, value.values[column] * time_unit + sign * margin);
+                }
             }
         }
     }
     if (deck.probes.empty())
         throw RecheckError(fmt::format("{} {}: nothing to recheck", cell.name, constraint.name));
+
+    // one initial condition a deck
+    std::string initial;
+    for (std::size_t k = 0; k < deck.probes.size(); ++k) {
+        const auto& state = state_of(deck, deck.probes[k]);
+        const auto lines = initial_lines(state, setting.vdd);
+        if (k > 0 && lines != initial)
+            throw RecheckError(fmt::format("{} {}: state '{}' and '{}' set different initial conditions, so they "
+                                           "need decks of their own",
+                                           cell.name, constraint.name, state_of(deck, deck.probes.front()).name,
+                                           state.name));
+        initial = lines;
+    }
 
     // Placed at E before the run, so that a stimulus that cannot be built
     // stops here rather than in ngspice.
@@ -339,6 +465,9 @@ GroupDeck group_deck(const CellDescription& cell, const ConstraintDescription& c
                                        2 * source.points().size()));
     for (const auto& line : vectors)
         control += line;
+    const auto slots = stored_slots(deck);
+    for (std::size_t slot = 0; slot < slots; ++slot)
+        control += fmt::format("let {} = 0\n", stored_vector(slot));
 
     // probes
     // $& prints six digits, so the stop time reaches tran off the grid,
@@ -350,7 +479,7 @@ GroupDeck group_deck(const CellDescription& cell, const ConstraintDescription& c
         control += placement_lines(probe, fixed[k]);
         control += fmt::format("tran {:.17g} $&rk_tend\n", step);
         control += measure_lines(deck, probe, setting.vdd, step);
-        control += echo_line(k);
+        control += echo_line(k, slots);
         if (probe.reference && state_of(deck, probe).outcome != "stand")
             control += fmt::format("let rk_dref = rk_delay\nif rk_dref le 0\nlet rk_dref = {}\nend\n",
                                    spice_number(first_estimate));
@@ -364,13 +493,15 @@ GroupDeck group_deck(const CellDescription& cell, const ConstraintDescription& c
     const auto title = fmt::format("nodelle constraint recheck {} {}", cell.name, constraint.name);
     auto fields = deck_fields(cell, corner, setting, ports, title);
     fields["sources"] = sources;
-    fields["loads"] = output_loads(cell, output_load);
+    fields["loads"] = output_loads(cell, output_load) + initial;
     fields["probes"] = control;
     deck.job.name = title;
     deck.job.cell = cell.name;
     deck.job.arc = constraint.name;
     deck.job.deck = render(read_text(setting.decks + "/recheck.sp"), fields, "recheck.sp");
     deck.job.measures = echoed_names();
+    for (std::size_t slot = 0; slot < slots; ++slot)
+        deck.job.measures.push_back(stored_name(slot));
     deck.job.points = deck.probes.size();
     return deck;
 }
@@ -423,6 +554,8 @@ std::vector<ProbeOutcome> read_group(const GroupDeck& deck, const JobResult& res
         if (!near(value("tr"), placement.related, 1e-5))
             throw RecheckError(fmt::format("{}: the deck placed the related edge at {} s, the schedule at {} s", label,
                                            value("tr"), placement.related));
+        if (probe.schedule.level_check)
+            check_start_levels(deck, probe, result.points[k], label, vdd);
 
         const int old_level = state.start.at(deck.constraint.output);
         if (probe.reference) {
@@ -456,6 +589,141 @@ std::vector<ProbeOutcome> read_group_log(const GroupDeck& deck, const std::strin
         throw RecheckError(fmt::format("{}: {}", deck.job.name, error.what()));
     }
     return read_group(deck, result, vdd);
+}
+
+// ---------------------------------------------------------------------------
+// judging
+// ---------------------------------------------------------------------------
+namespace {
+
+// One state and history at one point: v + 3 and v - 3 ps by column
+struct Side {
+    std::size_t state = 0;
+    std::string history;
+    std::size_t order = 0;             // place of the history in the description
+    std::string label;
+    std::optional<bool> plus[2];
+    std::optional<bool> minus[2];
+    std::optional<double> reference_delay;
+};
+
+// One table point of a constraint, gathered over every deck that probes it
+struct PointCheck {
+    const GroupDeck* deck = nullptr;
+    std::string table;
+    PointValue value;
+    std::vector<Side> sides;
+};
+
+using PointKey = std::tuple<std::string, std::string, std::string, double, double>;
+
+}  // namespace
+
+GroupResult judge_decks(const std::vector<GroupDeck>& decks, const std::vector<std::vector<ProbeOutcome>>& outcomes,
+                        double time_unit)
+{
+    if (outcomes.size() != decks.size())
+        throw RecheckError(fmt::format("{} outcome lists for {} decks", outcomes.size(), decks.size()));
+
+    // every probe to its point and side
+    std::vector<PointCheck> checks;
+    std::map<PointKey, std::size_t> places;
+    for (std::size_t d = 0; d < decks.size(); ++d) {
+        const auto& deck = decks[d];
+        if (outcomes[d].size() != deck.probes.size())
+            throw RecheckError(fmt::format("{}: {} outcomes for {} probes", deck.job.name, outcomes[d].size(),
+                                           deck.probes.size()));
+        for (std::size_t k = 0; k < deck.probes.size(); ++k) {
+            const auto& probe = deck.probes[k];
+            const auto& table = deck.tables.at(probe.table);
+            const auto& value = table.points.at(probe.point);
+            const PointKey key{deck.constraint.name, table.table, value.point.name, value.point.related,
+                               value.point.constrained};
+            auto place = places.find(key);
+            if (place == places.end()) {
+                place = places.emplace(key, checks.size()).first;
+                PointCheck added;
+                added.deck = &deck;
+                added.table = table.table;
+                added.value = value;
+                checks.push_back(added);
+            }
+            auto& check = checks[place->second];
+            auto side = std::find_if(check.sides.begin(), check.sides.end(), [&](const Side& side) {
+                return side.state == probe.state && side.history == probe.history;
+            });
+            if (side == check.sides.end()) {
+                const auto& histories = deck.constraint.histories;
+                Side added;
+                added.state = probe.state;
+                added.history = probe.history;
+                added.order = static_cast<std::size_t>(std::find(histories.begin(), histories.end(), probe.history) -
+                                                       histories.begin());
+                added.label = state_label(deck.constraint.states.at(probe.state).name, probe.history);
+                check.sides.push_back(added);
+                side = check.sides.end() - 1;
+            }
+            const auto& verdict = outcomes[d][k].verdict;
+            if (probe.reference) {
+                side->reference_delay = outcomes[d][k].reference_delay;
+                continue;
+            }
+            const bool pass = probe.column == pass_fail_column ? verdict.pass_fail : verdict.pushout;
+            (probe.sign > 0 ? side->plus : side->minus)[probe.column] = pass;
+        }
+    }
+
+    // every column of every point over its states and histories
+    GroupResult result;
+    for (auto& check : checks) {
+        const auto& deck = *check.deck;
+        const auto& point = check.value.point;
+        std::sort(check.sides.begin(), check.sides.end(), [](const Side& a, const Side& b) {
+            return std::tie(a.state, a.order, a.history) < std::tie(b.state, b.order, b.history);
+        });
+        for (const auto column : {pass_fail_column, pushout_column}) {
+            const double v = check.value.values[column] * time_unit;
+            std::vector<bool> plus;
+            std::vector<bool> minus;
+            std::vector<std::string> rows;
+            for (const auto& side : check.sides) {
+                if (!side.plus[column] || !side.minus[column])
+                    throw RecheckError(fmt::format("{} {} {} state {}: a probe is missing", deck.cell,
+                                                   deck.constraint.name, check.table, side.label));
+                plus.push_back(*side.plus[column]);
+                minus.push_back(*side.minus[column]);
+                rows.push_back(fmt::format(
+                    "| {} | {} | {} | {:.6g} | {} | {} | {} | {} | {} | {} | {} |", deck.constraint.name, check.table,
+                    point.name, point.related,
+                    point.one_axis ? std::string("-") : fmt::format("{:.6g}", point.constrained), column_name(column),
+                    picoseconds(v), side.label,
+                    side.reference_delay ? picoseconds(*side.reference_delay) : std::string("-"),
+                    verdict_text(*side.plus[column]), verdict_text(*side.minus[column])));
+            }
+
+            const bool held = holds(plus, minus);
+            for (const auto& row : rows)
+                result.rows += row + fmt::format(" {} |\n", held ? "holds" : "miss");
+            if (held)
+                continue;
+            ++result.misses[{deck.constraint.name, check.table}];
+            const auto name = fmt::format("{} {} {} {} {} point {}: v = {} ps", deck.cell, deck.constraint.name,
+                                          check.table, column_name(column), point.name, point_text(point),
+                                          picoseconds(v));
+            std::string every_side;
+            for (std::size_t i = 0; i < check.sides.size(); ++i) {
+                if (!plus[i])
+                    result.miss_lines.push_back(
+                        fmt::format("{}, v + 3 ps fails in state {}", name, check.sides[i].label));
+                every_side += fmt::format("{}{}", i ? ", " : "", check.sides[i].label);
+            }
+            if (std::all_of(minus.begin(), minus.end(), [](bool pass) { return pass; }))
+                result.miss_lines.push_back(fmt::format("{}, v - 3 ps passes in every state{} ({})", name,
+                                                        deck.constraint.pulse_width() ? "" : " and history",
+                                                        every_side));
+        }
+    }
+    return result;
 }
 
 }  // namespace nodelle::recheck

@@ -3,6 +3,8 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
+#include <cstddef>
+#include <map>
 #include <optional>
 #include <string>
 #include <vector>
@@ -31,12 +33,14 @@ struct TablePlan {
     std::string table;
     std::vector<PointValue> points;
     std::vector<std::size_t> states;   // the constraint's states of this table
+    std::vector<std::string> histories;   // held, changed, or none on a pulse width
 };
 
 struct PlannedProbe {
     std::size_t table = 0;             // into GroupDeck::tables
     std::size_t point = 0;
     std::size_t state = 0;             // into the constraint's states
+    std::string history;
     bool reference = false;
     std::size_t column = 0;
     int sign = 0;                      // v + 3 ps or v - 3 ps
@@ -57,15 +61,22 @@ struct GroupDeck {
 // than the time grid
 double transient_step(double time_step);
 
-// The names that every probe echoes
+// The names that every probe echoes; a deck adds one a stored node
 const std::vector<std::string>& echoed_names();
 
-// One deck, so one model load, for every table, point, state and probe of a
-// constraint. Probes come in the order table, point, state, then the
-// reference and v + 3, v - 3 ps of each column.
+// One deck, so one model load, for every table, point, state, history and
+// probe of a constraint. Probes come in the order table, point, state,
+// history, then the reference and v + 3, v - 3 ps of each column. The states
+// of one deck must share their initial condition, because an .ic line holds
+// for every transient of the deck.
 GroupDeck group_deck(const CellDescription& cell, const ConstraintDescription& constraint,
                      const std::vector<TablePlan>& tables, const Corner& corner, const SimulationSetting& setting,
                      const std::vector<std::string>& ports);
+
+// The tables split into groups whose states share one initial condition,
+// each for a deck of its own, in the order the states first appear
+std::vector<std::vector<TablePlan>> initial_condition_groups(const ConstraintDescription& constraint,
+                                                             const std::vector<TablePlan>& plans);
 
 struct ProbeOutcome {
     Reading reading;
@@ -77,8 +88,22 @@ struct ProbeOutcome {
 std::string probe_label(const GroupDeck& deck, const PlannedProbe& probe);
 
 // A reference probe that fails either criterion, a placement that the deck
-// and the schedule disagree on, or an unreadable echo is an error.
+// and the schedule disagree on, an output or stored node off its start level
+// before the searched edge, or an unreadable echo is an error.
 std::vector<ProbeOutcome> read_group(const GroupDeck& deck, const JobResult& result, double vdd);
 std::vector<ProbeOutcome> read_group_log(const GroupDeck& deck, const std::string& log, double vdd);
+
+// Report rows, misses by constraint and table, and a line a miss
+struct GroupResult {
+    std::string rows;
+    std::map<std::pair<std::string, std::string>, std::size_t> misses;
+    std::vector<std::string> miss_lines;
+};
+
+// The verdicts of every table point that the decks probe, each judged over
+// all its states and histories, whichever decks they ran in; outcomes holds
+// one list a deck, and time_unit is s per table unit.
+GroupResult judge_decks(const std::vector<GroupDeck>& decks, const std::vector<std::vector<ProbeOutcome>>& outcomes,
+                        double time_unit);
 
 }  // namespace nodelle::recheck

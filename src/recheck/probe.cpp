@@ -20,6 +20,7 @@ constexpr double glitch_share   = 0.50;
 constexpr double pushout_glitch = 0.10;
 constexpr double pulse_share    = 0.90;
 constexpr double delay_ratio    = 1.10;
+constexpr double start_share    = 0.10;   // a level read before the searched edge
 
 double crossing_time(const std::vector<std::pair<double, double>>& points)
 {
@@ -66,10 +67,16 @@ double straight_ramp(const Corner& corner, double slew, const std::string& where
 
 }  // namespace
 
-Affine operator+(Affine a, Affine b) { return {a.constant + b.constant, a.per_delay + b.per_delay}; }
-Affine operator-(Affine a, Affine b) { return {a.constant - b.constant, a.per_delay - b.per_delay}; }
-Affine operator+(Affine a, double b) { return {a.constant + b, a.per_delay}; }
-Affine operator-(Affine a, double b) { return {a.constant - b, a.per_delay}; }
+Affine operator+(Affine a, Affine b)
+{
+    return {a.constant + b.constant, a.per_delay + b.per_delay, a.per_settled + b.per_settled};
+}
+Affine operator-(Affine a, Affine b)
+{
+    return {a.constant - b.constant, a.per_delay - b.per_delay, a.per_settled - b.per_settled};
+}
+Affine operator+(Affine a, double b) { return {a.constant + b, a.per_delay, a.per_settled}; }
+Affine operator-(Affine a, double b) { return {a.constant - b, a.per_delay, a.per_settled}; }
 
 EdgeShape edge_shape(const Corner& corner, double slew, bool rising)
 {
@@ -134,15 +141,26 @@ PulseEdges pulse_edges(double ramp, double width, bool opening_rises)
 // ---------------------------------------------------------------------------
 // placement
 // ---------------------------------------------------------------------------
-Schedule schedule_probe(const CellDescription& cell, const ConstraintDescription& constraint,
-                        const ConstraintState& state, const Corner& corner, double related_slew,
-                        double constrained_slew, double offset)
+std::string state_label(const std::string& state, const std::string& history)
 {
-    const auto where = fmt::format("{} {} '{}'", cell.name, constraint.name, state.name);
+    if (history == history_none)
+        return fmt::format("'{}'", state);
+    return fmt::format("'{}' ({})", state, history);
+}
+
+Schedule schedule_probe(const CellDescription& cell, const ConstraintDescription& constraint,
+                        const ConstraintState& state, const std::string& history, const Corner& corner,
+                        double related_slew, double constrained_slew, double offset)
+{
+    const auto where = fmt::format("{} {} {}", cell.name, constraint.name, state_label(state.name, history));
     const bool setup = constraint.setup();
     const bool related_rises = constraint.related_rises(state);
     const bool data_rises = state.data_rises();
     const Affine delay{0.0, 1.0};
+
+    if (constraint.pulse_width() ? history != history_none : history != history_held && history != history_changed)
+        throw RecheckError(fmt::format("{}: history '{}' does not fit a {}", where, history, constraint.timing_type));
+    const bool changed = history == history_changed;
 
     Schedule schedule;
     for (const auto& input : cell.inputs()) {
@@ -151,16 +169,16 @@ Schedule schedule_probe(const CellDescription& cell, const ConstraintDescription
             throw RecheckError(fmt::format("{}: no start level for {}", where, input));
         schedule.initial[input] = level->second;
     }
-    // a hold probe starts with the constrained pin at its new level
-    if (!setup)
+    // the changed history starts the constrained pin at its new level
+    if (changed)
         schedule.initial[constraint.pin] = 1 - schedule.initial[constraint.pin];
 
     // prelude
     auto levels = schedule.initial;
     Affine at{first_edge, 0.0};
     for (const auto& edge : state.prelude) {
-        if (!setup && edge.pin == constraint.pin)
-            throw RecheckError(fmt::format("{}: a hold prelude cannot move the constrained pin {}", where, edge.pin));
+        if (!constraint.pulse_width() && edge.pin == constraint.pin)
+            throw RecheckError(fmt::format("{}: a prelude cannot move the constrained pin {}", where, edge.pin));
         if (!levels.count(edge.pin) || levels[edge.pin] == edge.to)
             throw RecheckError(fmt::format("{}: prelude edge of {} to {} leaves no level", where, edge.pin, edge.to));
         auto shape = edge_shape(corner, cell.side_slew, edge.to == 1);
@@ -180,6 +198,8 @@ Schedule schedule_probe(const CellDescription& cell, const ConstraintDescription
                                            constrained_slew));
         if (state.delay_from != "opening" && state.delay_from != "closing" && state.outcome != "stand")
             throw RecheckError(fmt::format("{}: delay_from '{}' is not opening or closing", where, state.delay_from));
+        if (constraint.return_after > 0.0)
+            throw RecheckError(fmt::format("{}: a pulse width takes no return_after", where));
         const auto& pin = constraint.pin;
         const int level = schedule.initial.at(pin);
         if (level != (data_rises ? 0 : 1))
@@ -220,39 +240,52 @@ Schedule schedule_probe(const CellDescription& cell, const ConstraintDescription
     const double probed_ramp = probed.ramp;
     const double probed_half = probed.half;
 
-    // The unsearched data edge is kept P + 100 ps clear of the related and the
-    // probed edge, because a hold's old-value edge placed from the related 50%
-    // alone had not reached Q on dlxtn_2 when a 1.5 ns related edge began, and
-    // the excursion measured from that start saw Q still moving. A setup's
-    // return edge gets the same guard after the related edge.
-    std::size_t probed_index = 0;
+    const double probed_start = setup ? -offset - probed_half : offset - probed_half;
+    const double related_start = -related_half;
+    const double earlier_start = std::min(probed_start, related_start);
+
+    // The old-value edge ends P + 100 ps before the related and the probed
+    // edge start, because an old-value edge placed from the related 50% alone
+    // had not reached Q on dlxtn_2 when a 1.5 ns related edge began, and the
+    // excursion measured from that start saw Q still moving. P is at least
+    // the first estimate here: dlclkp_2's latch node, behind its keeper, was
+    // still at 55% of VDD 235 ps after GATE fell.
+    if (changed) {
+        schedule.old_value = schedule.edges.size();
+        const double end = earlier_start - edge_gap;
+        schedule.edges.push_back(
+            {constraint.pin, data_old, back, Affine{end - back.ramp, 0.0} - Affine{0.0, 0.0, 1.0}, true});
+    }
+    const std::size_t probed_index = schedule.edges.size();
+    schedule.edges.push_back({constraint.pin, 1 - data_old, probed, {probed_start, 0.0}, true});
+
+    // a setup's return edge keeps the same guard after the related and the probed edge
     if (setup) {
-        probed_index = schedule.edges.size();
-        schedule.edges.push_back({constraint.pin, 1 - data_old, probed, {-offset - probed_half, 0.0}, true});
         const double clear = edge_gap + back.half;
         const double middle = std::max({probed_ramp + edge_gap, -offset + (probed_ramp - probed_half) + clear,
                                         (related_ramp - related_half) + clear});
         schedule.edges.push_back({constraint.pin, data_old, back, Affine{middle - back.half, 0.0} + delay, true});
-    } else {
-        const double clear = edge_gap + (back.ramp - back.half);
-        const double middle = std::min({-(clear + probed_half), offset - (clear + probed_half),
-                                        -related_half - clear});
-        schedule.edges.push_back({constraint.pin, data_old, back, Affine{middle - back.half, 0.0} - delay, true});
-        probed_index = schedule.edges.size();
-        schedule.edges.push_back({constraint.pin, 1 - data_old, probed, {offset - probed_half, 0.0}, true});
     }
 
     schedule.related = schedule.edges.size();
-    schedule.edges.push_back({constraint.related_pin, 1 - related_old, related, {-related_half, 0.0}, true});
+    schedule.edges.push_back({constraint.related_pin, 1 - related_old, related, {related_start, 0.0}, true});
+
+    // The related pin returns P + 100 ps after its ramp, or return_after
+    // after the ramp ends where the description sets it. A clock gate's CLK
+    // stays high 2 ns, so that a late but full GCLK pulse is not cut short.
     if (constraint.returns(state)) {
         const auto returning = edge_shape(corner, related_slew, !related_rises);
-        const Affine middle = Affine{related_ramp + edge_gap, 0.0} + delay;
+        const Affine start =
+            constraint.return_after > 0.0
+                ? Affine{related_start + related_ramp + constraint.return_after * return_unit, 0.0}
+                : Affine{related_ramp + edge_gap - returning.half, 0.0} + delay;
         schedule.related_return = schedule.edges.size();
-        schedule.edges.push_back({constraint.related_pin, related_old, returning, middle - returning.half, true});
+        schedule.edges.push_back({constraint.related_pin, related_old, returning, start, true});
     }
     schedule.trigger = state.delay_from == constraint.pin ? probed_index : schedule.related;
     schedule.fall = schedule.related_return;
     schedule.judged_from = schedule.edges[schedule.related].start;
+    schedule.level_check = Affine{earlier_start, 0.0};
     return schedule;
 }
 
@@ -312,6 +345,8 @@ Placement place(const Schedule& schedule, double delay, double vdd)
     if (schedule.fall)
         placement.fall_start = placement.starts.at(*schedule.fall);
     placement.judged_from = placement.related + schedule.judged_from.at(delay);
+    if (schedule.level_check)
+        placement.level_check = placement.related + schedule.level_check->at(delay);
 
     for (const auto& [pin, level] : schedule.initial) {
         Pwl source(pin, level * vdd);
@@ -358,10 +393,15 @@ Verdict judge(const std::string& outcome, const Reading& reading, int old_level,
     return verdict;
 }
 
+bool at_start_level(double volts, int level, double vdd)
+{
+    return std::fabs(volts - level * vdd) <= start_share * vdd;
+}
+
 bool holds(const std::vector<bool>& plus_passes, const std::vector<bool>& minus_passes)
 {
     if (plus_passes.empty() || plus_passes.size() != minus_passes.size())
-        throw RecheckError(fmt::format("{} states at v + 3 ps against {} at v - 3 ps", plus_passes.size(),
+        throw RecheckError(fmt::format("{} states and histories at v + 3 ps against {} at v - 3 ps", plus_passes.size(),
                                        minus_passes.size()));
     const bool plus = std::all_of(plus_passes.begin(), plus_passes.end(), [](bool pass) { return pass; });
     const bool minus = std::any_of(minus_passes.begin(), minus_passes.end(), [](bool pass) { return !pass; });

@@ -36,6 +36,7 @@ constexpr double sample_lead     = 1e-12;     // final sample before t_end
 constexpr double pulse_hold      = 1e-12;     // t90 to the start of the pulse's least-value window
 constexpr double output_load     = 5e-15;     // F on every output
 constexpr double margin          = 3e-12;     // the recheck's offset from a written value
+constexpr double return_unit     = 1e-9;      // return_after is given in ns
 
 // Every PWL time and the deck's stop time are rounded to this grid, and the
 // tran step is a power of two, so that whole steps add up to a breakpoint
@@ -47,8 +48,12 @@ constexpr double time_grid       = 0x1p-50;
 struct Affine {
     double constant = 0.0;
     double per_delay = 0.0;
+    double per_settled = 0.0;   // times P, no less than the first estimate
 
-    double at(double delay) const { return constant + per_delay * delay; }
+    double at(double delay) const
+    {
+        return constant + per_delay * delay + per_settled * (delay < first_estimate ? first_estimate : delay);
+    }
 };
 
 Affine operator+(Affine a, Affine b);
@@ -102,15 +107,21 @@ struct Schedule {
     std::size_t trigger = 0;                     // the delay_from edge
     std::optional<std::size_t> related_return;
     std::optional<std::size_t> fall;             // the clock fall that ends a pulse's hold at 90%
+    std::optional<std::size_t> old_value;        // the edge that sets the old value (changed history)
     Affine judged_from;                          // start of a standing output's window, from t_r
+    std::optional<Affine> level_check;           // where the start levels are read, from t_r (setup, hold)
 };
+
+// "'STATE' (HISTORY)", or "'STATE'" for a pulse width, whose one history is none
+std::string state_label(const std::string& state, const std::string& history);
 
 // offset: the constraint value in s, data before the related edge for setup
 // and after it for hold, the width for a pulse. A pulse width takes the one
-// slew of its pin in both slew arguments.
+// slew of its pin in both slew arguments. history: held or changed for setup
+// and hold, none for a pulse width.
 Schedule schedule_probe(const CellDescription& cell, const ConstraintDescription& constraint,
-                        const ConstraintState& state, const Corner& corner, double related_slew,
-                        double constrained_slew, double offset);
+                        const ConstraintState& state, const std::string& history, const Corner& corner,
+                        double related_slew, double constrained_slew, double offset);
 
 // A: the reference probe's offset
 double reference_offset(const ConstraintDescription& constraint, const ConstraintState& state,
@@ -128,6 +139,7 @@ struct Placement {
     double trigger_start = 0.0;
     std::optional<double> fall_start;
     double judged_from = 0.0;
+    std::optional<double> level_check;
     double end = 0.0;               // t_end
     std::vector<double> starts;     // every edge
     std::vector<Pwl> sources;       // every input
@@ -154,12 +166,16 @@ struct Verdict {
     bool pushout = false;
 };
 
+// A level read before the searched edge against its expected rail, 0 or 1
+bool at_start_level(double volts, int level, double vdd);
+
 // old_level: the output's start level; reference_delay: D_ref (follow, pulse)
 Verdict judge(const std::string& outcome, const Reading& reading, int old_level, double vdd,
               std::optional<double> reference_delay);
 
-// One column at one point: v + 3 ps must pass in every state and v - 3 ps
-// fail in at least one. Each list holds one pass flag a state.
+// One column at one point: v + 3 ps must pass in every state and history,
+// and v - 3 ps fail in at least one. Each list holds one pass flag a state
+// and history.
 bool holds(const std::vector<bool>& plus_passes, const std::vector<bool>& minus_passes);
 
 }  // namespace recheck

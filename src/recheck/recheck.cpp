@@ -39,10 +39,6 @@ struct CellWork {
 
 constexpr std::size_t full_deck_points = 8;
 
-std::string picoseconds(double seconds) { return fmt::format("{:.3f}", seconds * 1e12); }
-
-std::string verdict_text(bool pass) { return pass ? "pass" : "fail"; }
-
 std::vector<CheckPoint> table_points(const WrittenTable& table, RecheckMode mode)
 {
     const auto& related = table.pass_fail.index_1;
@@ -87,106 +83,31 @@ std::vector<TablePlan> table_plans(const RecheckCell& cell, const ConstraintDesc
         for (std::size_t s = 0; s < constraint.states.size(); ++s)
             if (constraint.states[s].table == table.table)
                 plan.states.push_back(s);
+        plan.histories = table.histories;
         plans.push_back(plan);
     }
     return plans;
 }
 
 // A full recheck splits each table into decks of a few points, so that the
-// workers share the probes; CI keeps one deck a constraint.
-std::vector<std::vector<TablePlan>> deck_plans(const std::vector<TablePlan>& plans, RecheckMode mode)
+// workers share the probes; CI keeps one deck a constraint and initial
+// condition.
+std::vector<std::vector<TablePlan>> deck_plans(const ConstraintDescription& constraint,
+                                               const std::vector<TablePlan>& plans, RecheckMode mode)
 {
+    const auto groups = initial_condition_groups(constraint, plans);
     if (mode == RecheckMode::ci)
-        return {plans};
+        return groups;
     std::vector<std::vector<TablePlan>> decks;
-    for (const auto& plan : plans)
-        for (std::size_t first = 0; first < plan.points.size(); first += full_deck_points) {
-            auto part = plan;
-            const auto last = std::min(plan.points.size(), first + full_deck_points);
-            part.points.assign(plan.points.begin() + first, plan.points.begin() + last);
-            decks.push_back({part});
-        }
-    return decks;
-}
-
-// ---------------------------------------------------------------------------
-// judging a group
-// ---------------------------------------------------------------------------
-struct GroupResult {
-    std::string rows;               // report table rows
-    std::map<std::string, std::size_t> misses;   // by table
-    std::vector<std::string> miss_lines;
-};
-
-GroupResult judge_group(const GroupDeck& deck, const std::vector<ProbeOutcome>& outcomes, double time_unit)
-{
-    GroupResult result;
-    const auto& states = deck.constraint.states;
-    for (std::size_t t = 0; t < deck.tables.size(); ++t) {
-        const auto& table = deck.tables[t];
-        for (std::size_t p = 0; p < table.points.size(); ++p) {
-            const auto& value = table.points[p];
-            const auto& point = value.point;
-            for (const auto column : {pass_fail_column, pushout_column}) {
-                const double v = value.values[column] * time_unit;
-                std::vector<bool> plus;
-                std::vector<bool> minus;
-                std::vector<std::string> rows;
-                for (const auto s : table.states) {
-                    std::optional<bool> plus_pass;
-                    std::optional<bool> minus_pass;
-                    std::optional<double> reference_delay;
-                    for (std::size_t k = 0; k < deck.probes.size(); ++k) {
-                        const auto& probe = deck.probes[k];
-                        if (probe.table != t || probe.point != p || probe.state != s)
-                            continue;
-                        if (probe.reference) {
-                            reference_delay = outcomes[k].reference_delay;
-                            continue;
-                        }
-                        if (probe.column != column)
-                            continue;
-                        const bool pass = column == pass_fail_column ? outcomes[k].verdict.pass_fail
-                                                                     : outcomes[k].verdict.pushout;
-                        (probe.sign > 0 ? plus_pass : minus_pass) = pass;
-                    }
-                    if (!plus_pass || !minus_pass)
-                        throw RecheckError(fmt::format("{} {} {} state '{}': a probe is missing", deck.cell,
-                                                       deck.constraint.name, table.table, states[s].name));
-                    plus.push_back(*plus_pass);
-                    minus.push_back(*minus_pass);
-                    rows.push_back(fmt::format(
-                        "| {} | {} | {} | {:.6g} | {} | {} | {} | {} | {} | {} | {} |", deck.constraint.name,
-                        table.table, point.name, point.related,
-                        point.one_axis ? std::string("-") : fmt::format("{:.6g}", point.constrained),
-                        column_name(column), picoseconds(v), states[s].name,
-                        reference_delay ? picoseconds(*reference_delay) : std::string("-"), verdict_text(*plus_pass),
-                        verdict_text(*minus_pass)));
-                }
-
-                const bool held = holds(plus, minus);
-                for (const auto& row : rows)
-                    result.rows += row + fmt::format(" {} |\n", held ? "holds" : "miss");
-                if (held)
-                    continue;
-                ++result.misses[table.table];
-                const auto name = fmt::format("{} {} {} {} {} point {}: v = {} ps", deck.cell, deck.constraint.name,
-                                              table.table, column_name(column), point.name, point_text(point),
-                                              picoseconds(v));
-                std::string all_states;
-                for (std::size_t i = 0; i < table.states.size(); ++i) {
-                    if (!plus[i])
-                        result.miss_lines.push_back(fmt::format("{}, v + 3 ps fails in state '{}'", name,
-                                                                states[table.states[i]].name));
-                    all_states += fmt::format("{}'{}'", i ? ", " : "", states[table.states[i]].name);
-                }
-                if (std::all_of(minus.begin(), minus.end(), [](bool pass) { return pass; }))
-                    result.miss_lines.push_back(
-                        fmt::format("{}, v - 3 ps passes in every state ({})", name, all_states));
+    for (const auto& group : groups)
+        for (const auto& plan : group)
+            for (std::size_t first = 0; first < plan.points.size(); first += full_deck_points) {
+                auto part = plan;
+                const auto last = std::min(plan.points.size(), first + full_deck_points);
+                part.points.assign(plan.points.begin() + first, plan.points.begin() + last);
+                decks.push_back({part});
             }
-        }
-    }
-    return result;
+    return decks;
 }
 
 std::string report_head(const std::string& command, const std::string& commit, RecheckMode mode)
@@ -195,8 +116,13 @@ std::string report_head(const std::string& command, const std::string& commit, R
     const std::string rule =
         "There v is the table's value at the point. The pass-fail column is read from the results, and the pushout "
         "column from the Liberty where the table is written and from the results where it was left out. A column "
-        "holds at a point when the probe at v + 3 ps passes that column's criterion in every side state of the "
-        "table and the probe at v - 3 ps fails it in at least one.";
+        "holds at a point when the probe at v + 3 ps passes that column's criterion in every side state and "
+        "history of the table and the probe at v - 3 ps fails it in at least one. A setup or hold is probed in "
+        "each history that its table was searched in, with the constrained pin's old value held from the "
+        "operating point (held) or set by an edge that ends P + 100 ps before the probe's first ramp, with P no "
+        "less than 0.6 ns (changed). "
+        "Every setup and hold probe reads the output and the state's storage nodes where that first ramp starts, "
+        "and a level further than 10% of VDD from its rail stops the recheck with an error.";
     if (mode == RecheckMode::full)
         return "# Constraint recheck at every point\n\n" + written +
                "Each written constraint table is probed at every grid point and at every refinement centre. The "
@@ -274,7 +200,7 @@ RecheckSummary recheck_constraints(const std::vector<RecheckCell>& cells, const 
                 continue;
             for (const auto& plan : plans)
                 item.tables.push_back({constraint.name, plan, nullptr});
-            const auto parts = deck_plans(plans, mode);
+            const auto parts = deck_plans(constraint, plans, mode);
             for (std::size_t part = 0; part < parts.size(); ++part) {
                 auto deck = group_deck(cell.description, constraint, parts[part], corner, cell.setting, cell.ports);
                 if (parts.size() > 1)
@@ -304,18 +230,15 @@ RecheckSummary recheck_constraints(const std::vector<RecheckCell>& cells, const 
         const auto& cell = *item.cell;
         summary.report += fmt::format("\n## {} {}\n\n", ++section, cell.description.name);
 
-        std::string rows;
-        std::map<std::pair<std::string, std::string>, std::size_t> table_misses;
-        for (const auto& deck : item.decks) {
-            const auto outcomes = read_group(deck, results.at(job++), cell.setting.vdd);
-            auto group = judge_group(deck, outcomes, time_unit);
-            rows += group.rows;
-            for (const auto& [table, count] : group.misses) {
-                table_misses[{deck.constraint.name, table}] += count;
-                summary.misses += count;
-            }
-            summary.miss_lines.insert(summary.miss_lines.end(), group.miss_lines.begin(), group.miss_lines.end());
-        }
+        std::vector<std::vector<ProbeOutcome>> outcomes;
+        for (const auto& deck : item.decks)
+            outcomes.push_back(read_group(deck, results.at(job++), cell.setting.vdd));
+        auto judged = judge_decks(item.decks, outcomes, time_unit);
+        const auto& rows = judged.rows;
+        auto& table_misses = judged.misses;
+        for (const auto& [table, count] : table_misses)
+            summary.misses += count;
+        summary.miss_lines.insert(summary.miss_lines.end(), judged.miss_lines.begin(), judged.miss_lines.end());
 
         if (item.tables.empty()) {
             summary.report += "The cell has no constraint table.\n";
@@ -329,10 +252,11 @@ RecheckSummary recheck_constraints(const std::vector<RecheckCell>& cells, const 
                 const auto constrained =
                     written->one_axis ? std::string("-") : fmt::format("{:.10g}", fmt::join(index.index_2, ", "));
                 const auto misses = table_misses[{constraint, plan.table}];
-                counts += fmt::format("| {} | {} | {} | {:.10g} | {} | {} | {} | {} | {} | {} | {} |\n", constraint,
-                                      plan.table, written->written ? "written" : "left out",
+                counts += fmt::format("| {} | {} | {} | {:.10g} | {} | {} | {} | {} | {} | {} | {} | {} |\n",
+                                      constraint, plan.table, written->written ? "written" : "left out",
                                       fmt::join(index.index_1, ", "), constrained, point_counts(plan),
-                                      plan.points.size(), plan.states.size(), misses, cell.results_path,
+                                      plan.points.size(), plan.states.size(), fmt::join(plan.histories, ", "),
+                                      misses, cell.results_path,
                                       written->written ? cell.liberty_path : cell.results_path);
                 summary.points += plan.points.size();
                 ++summary.tables;
@@ -344,10 +268,10 @@ RecheckSummary recheck_constraints(const std::vector<RecheckCell>& cells, const 
             }
             summary.report += "The points checked in each constraint table are given below, with the table's own "
                               "indices and the files that its values were read from. Each point is probed in both "
-                              "columns and every state.\n\n"
+                              "columns and every state and history.\n\n"
                               "| Constraint | Table | Library | Related index (ns) | Constrained index (ns) | Points | "
-                              "Count | States | Misses | Pass-fail from | Pushout from |\n"
-                              "|---|---|---|---|---|---|---|---|---|---|---|\n" +
+                              "Count | States | Histories | Misses | Pass-fail from | Pushout from |\n"
+                              "|---|---|---|---|---|---|---|---|---|---|---|---|\n" +
                               counts;
             if (mode == RecheckMode::ci)
                 summary.report += "\nThe probes of every table are given below.\n\n"

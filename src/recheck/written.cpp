@@ -128,6 +128,7 @@ std::vector<double> number_list(const nlohmann::json& value, const std::string& 
 struct ResultTable {
     bool written = false;
     std::string reason;
+    std::vector<std::string> histories;
     std::vector<double> related_index;
     std::vector<double> constrained_index;
     std::vector<std::vector<double>> pass_fail;
@@ -162,8 +163,37 @@ std::vector<std::vector<double>> result_column(const nlohmann::json& entry, cons
     return rows;
 }
 
-ResultTable result_table(const nlohmann::json& entry, bool one_axis, const std::string& where)
+// The histories that a table was searched in, each one the description allows
+std::vector<std::string> history_list(const nlohmann::json& entry, const ConstraintDescription& constraint,
+                                      const std::string& where)
 {
+    const auto& list = member(entry, "histories", where);
+    const auto allowed = fmt::format("{}", fmt::join(constraint.histories, ", "));
+    if (!list.is_array() || list.empty())
+        throw RecheckError(fmt::format("{}: 'histories' is not a list of histories ({})", where, allowed));
+    std::vector<std::string> histories;
+    for (const auto& item : list) {
+        if (!item.is_string())
+            throw RecheckError(fmt::format("{}: 'histories' holds {}, which is not a history name", where,
+                                           item.dump()));
+        const auto name = item.get<std::string>();
+        if (name != history_held && name != history_changed && name != history_none)
+            throw RecheckError(fmt::format("{}: 'histories' names '{}', which is not held, changed or none", where,
+                                           name));
+        if (std::find(constraint.histories.begin(), constraint.histories.end(), name) == constraint.histories.end())
+            throw RecheckError(fmt::format("{}: 'histories' names {}, which the description of {} does not allow ({})",
+                                           where, name, constraint.name, allowed));
+        if (std::find(histories.begin(), histories.end(), name) != histories.end())
+            throw RecheckError(fmt::format("{}: 'histories' names {} twice", where, name));
+        histories.push_back(name);
+    }
+    return histories;
+}
+
+ResultTable result_table(const nlohmann::json& entry, const ConstraintDescription& constraint,
+                         const std::string& where)
+{
+    const bool one_axis = constraint.pulse_width();
     ResultTable table;
     const auto& written = member(entry, "written", where);
     if (!written.is_boolean())
@@ -174,6 +204,7 @@ ResultTable result_table(const nlohmann::json& entry, bool one_axis, const std::
         if (table.reason.empty())
             throw RecheckError(fmt::format("{}: a table left out needs a reason", where));
     }
+    table.histories = history_list(entry, constraint, where);
     table.related_index = number_list(member(entry, "related_index", where), where + " related_index");
 
     // a pulse width: no constrained index
@@ -481,7 +512,7 @@ WrittenCell read_written(const CellDescription& cell, const liberty::Group& libr
                     throw RecheckError(fmt::format("{}: no state of the description has this table", table_where));
                 if (!results_tables
                          .emplace(std::make_pair(name, table),
-                                  result_table(table_entry, described->pulse_width(), table_where))
+                                  result_table(table_entry, *described, table_where))
                          .second)
                     throw RecheckError(fmt::format("{}: listed twice", table_where));
             }
@@ -530,6 +561,7 @@ WrittenCell read_written(const CellDescription& cell, const liberty::Group& libr
             table.one_axis = constraint.pulse_width();
             table.written = result->second.written;
             table.reason = result->second.reason;
+            table.histories = result->second.histories;
             if (!table.written) {
                 if (group != liberty_groups.end())
                     throw RecheckError(fmt::format("{}: {} carries it but {} marks it left out", table_where,

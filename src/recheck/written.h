@@ -22,6 +22,7 @@ struct WrittenTable {
     bool one_axis = false;
     bool written = false;
     std::string reason;              // why a table was left out
+    std::vector<std::string> histories;   // searched in: held, changed, or none on a pulse width
     Table pass_fail;                 // from the results
     Table pushout;                   // from the Liberty, or from the results where left out
 };

@@ -3,6 +3,8 @@
 // ---------------------------------------------------------------------------
 #include "report/cell_report.h"
 
+#include <vector>
+
 #include <fmt/format.h>
 
 #include "report/constraints_report.h"
@@ -32,10 +34,21 @@ std::string cell_report(const CellResult& result, const liberty::Group* kit, con
 
     // constraint tables
     if (!result.constraints.empty()) {
-        text += fmt::format("\n## Constraint tables\n\nEach value is the largest over the table's side states, "
-                            "searched to {} ps under both criteria. The pushout value is written. The kit's value is "
-                            "read for comparison only.\n",
+        text += fmt::format("\n## Constraint tables\n\nEach value is the largest over the table's side states and "
+                            "histories of the old value, searched to {} ps under both criteria, and names the state "
+                            "and history that set it. The pushout value is written. The kit's value is read for "
+                            "comparison only.\n",
                             constraints::resolution * 1e12);
+
+        // spread of the tables searched in this run
+        std::vector<constraints::ConstraintTable> searched;
+        for (const auto& table : result.constraints)
+            if (!table.committed)
+                searched.push_back(table);
+        if (!searched.empty())
+            text += history_spread_summary(searched);
+        if (!searched.empty() && searched.size() < result.constraints.size())
+            text += "\nThe tables read from the committed results are not in the table above.\n";
         for (const auto& table : result.constraints) {
             if (!table.committed) {
                 text += constraint_table_text(result.description.name, table, result.constraints, kit, "###", true);

@@ -11,8 +11,9 @@
 namespace nodelle {
 
 // build/cells/CELL/report.md: delay tables, constraint tables point by point
-// with both criteria, the state that set each value, the transients and the
-// kit's value, and pin capacitance
+// with both criteria, the state and history that set each value, the spread
+// between the histories, the transients and the kit's value, and pin
+// capacitance
 std::string cell_report(const CellResult& result, const liberty::Group* kit, const std::string& command,
                         const std::string& commit);
 

@@ -99,41 +99,142 @@ std::vector<double> index_member(const Json& object, const char* name, const std
     return result;
 }
 
-// [related][constrained] values with their states; a one-axis table keeps
-// flat lists
-std::vector<std::vector<Largest>> grid_member(const Json& entry, const char* values_name, const char* states_name,
-                                              std::size_t rows, std::size_t columns, const std::string& where)
+// Every entry of a [related][constrained] grid, or of a flat list on a
+// one-axis table, each read by read(item, where)
+template <typename Read>
+auto grid_member(const Json& object, const char* name, std::size_t rows, std::size_t columns,
+                 const std::string& where, Read read)
 {
-    const auto& values = array_member(entry, values_name, where);
-    const auto& states = array_member(entry, states_name, where);
-    if (values.size() != rows || states.size() != rows)
-        throw ReportError(fmt::format("{}: \"{}\" and \"{}\" need {} rows, one a related slew", where, values_name,
-                                      states_name, rows));
-    std::vector<std::vector<Largest>> grid;
+    using Item = decltype(read(Json(), std::string()));
+    const auto& list = array_member(object, name, where);
+    if (list.size() != rows)
+        throw ReportError(fmt::format("{}: \"{}\" needs {} rows, one a related slew", where, name, rows));
+    std::vector<std::vector<Item>> grid(rows);
     for (std::size_t i = 0; i < rows; ++i) {
-        grid.emplace_back();
-        auto add = [&](const Json& value, const Json& state) {
-            if (!state.is_string() || state.get<std::string>().empty())
-                throw ReportError(fmt::format("{}: \"{}\" row {} holds a state that is not a name", where,
-                                              states_name, i));
-            grid.back().push_back({number_of(value, fmt::format("{} \"{}\" row {}", where, values_name, i)),
-                                   state.get<std::string>()});
-        };
+        const auto row_at = fmt::format("{} \"{}\" row {}", where, name, i);
         if (columns == 0) {
-            add(values[i], states[i]);
+            grid[i].push_back(read(list[i], row_at));
             continue;
         }
-        if (!values[i].is_array() || !states[i].is_array() || values[i].size() != columns ||
-            states[i].size() != columns)
-            throw ReportError(fmt::format("{}: \"{}\" and \"{}\" row {} need {} entries, one a constrained slew",
-                                          where, values_name, states_name, i, columns));
-        for (std::size_t j = 0; j < columns; ++j)
-            add(values[i][j], states[i][j]);
+        if (!list[i].is_array() || list[i].size() != columns)
+            throw ReportError(fmt::format("{}: \"{}\" row {} needs {} entries, one a constrained slew", where, name,
+                                          i, columns));
+        for (const auto& item : list[i])
+            grid[i].push_back(read(item, row_at));
     }
     return grid;
 }
 
 bool same_point(double a, double b) { return std::fabs(a - b) <= 1e-9 * std::max(1.0, std::fabs(a)); }
+
+std::string state_of(const Json& value, const std::string& where)
+{
+    if (!value.is_string() || value.get<std::string>().empty())
+        throw ReportError(fmt::format("{}: holds a state that is not a name", where));
+    return value.get<std::string>();
+}
+
+// ---------------------------------------------------------------------------
+// histories of the old value
+// ---------------------------------------------------------------------------
+bool listed_in(const std::vector<std::string>& names, const std::string& name)
+{
+    return std::find(names.begin(), names.end(), name) != names.end();
+}
+
+std::vector<std::string> history_names(const Json& entry, bool pulse, const std::string& where)
+{
+    std::vector<std::string> names;
+    for (const auto& item : array_member(entry, "histories", where)) {
+        if (!item.is_string())
+            throw ReportError(fmt::format("{}: \"histories\" holds a value that is not a name", where));
+        const auto name = item.get<std::string>();
+        const bool searched = pulse ? name == history_none : name == history_held || name == history_changed;
+        if (!searched)
+            throw ReportError(fmt::format("{}: \"histories\" holds '{}', which a {} table does not search", where,
+                                          name, pulse ? "pulse width" : "setup or hold"));
+        if (listed_in(names, name))
+            throw ReportError(fmt::format("{}: \"histories\" names '{}' twice", where, name));
+        names.push_back(name);
+    }
+    if (names.empty())
+        throw ReportError(fmt::format("{}: \"histories\" is empty", where));
+    return names;
+}
+
+std::string history_of(const Json& value, const std::vector<std::string>& histories, const std::string& where)
+{
+    if (!value.is_string() || !listed_in(histories, value.get<std::string>()))
+        throw ReportError(fmt::format("{}: holds {}, which \"histories\" does not list", where, value.dump()));
+    return value.get<std::string>();
+}
+
+std::string history_member(const Json& object, const char* name, const std::vector<std::string>& histories,
+                           const std::string& where)
+{
+    return history_of(member(object, name, where), histories, fmt::format("{} \"{}\"", where, name));
+}
+
+// Values with the state and history that set each
+std::vector<std::vector<Largest>> largest_member(const Json& entry, const char* name,
+                                                 const std::vector<std::string>& histories, std::size_t rows,
+                                                 std::size_t columns, const std::string& where)
+{
+    const auto values = grid_member(entry, name, rows, columns, where, number_of);
+    const auto states = grid_member(entry, (std::string(name) + "_state").c_str(), rows, columns, where, state_of);
+    const auto set_by = grid_member(entry, (std::string(name) + "_history").c_str(), rows, columns, where,
+                                    [&](const Json& value, const std::string& at) {
+                                        return history_of(value, histories, at);
+                                    });
+    std::vector<std::vector<Largest>> grid(rows);
+    for (std::size_t i = 0; i < rows; ++i)
+        for (std::size_t j = 0; j < values[i].size(); ++j)
+            grid[i].push_back({values[i][j], states[i][j], set_by[i][j]});
+    return grid;
+}
+
+// Each history's largest values. The written value must be the one of the
+// history that it names, and no history may lie above it.
+void read_history_values(const Json& entry, ConstraintTable& table, const std::string& where)
+{
+    const auto rows = table.related_index.size();
+    const auto columns = table.constrained_index.size();
+    const auto values_at = where + " \"history_values\"";
+    const auto& values = member(entry, "history_values", where);
+    if (!values.is_object())
+        throw ReportError(fmt::format("{}: not an object", values_at));
+    for (const auto& item : values.items())
+        if (!listed_in(table.histories, item.key()))
+            throw ReportError(fmt::format("{}: holds '{}', which \"histories\" does not list", values_at,
+                                          item.key()));
+    for (const auto& history : table.histories) {
+        const auto& item = member(values, history.c_str(), values_at);
+        const auto history_at = fmt::format("{} \"{}\"", values_at, history);
+        table.history_pass_fail[history] = grid_member(item, "pass_fail", rows, columns, history_at, number_of);
+        table.history_pushout[history] = grid_member(item, "pushout", rows, columns, history_at, number_of);
+    }
+
+    auto check = [&](const std::vector<std::vector<Largest>>& written,
+                     const std::map<std::string, std::vector<std::vector<double>>>& by_history, const char* name) {
+        for (std::size_t i = 0; i < rows; ++i)
+            for (std::size_t j = 0; j < written[i].size(); ++j) {
+                const auto& value = written[i][j];
+                const auto point = columns ? fmt::format("related {} ns, constrained {} ns", table.related_index[i],
+                                                         table.constrained_index[j])
+                                           : fmt::format("slew {} ns", table.related_index[i]);
+                if (!same_point(by_history.at(value.history)[i][j], value.value))
+                    throw ReportError(fmt::format("{}: \"{}\" at {} is not the '{}' value that \"{}_history\" "
+                                                  "names",
+                                                  values_at, name, point, value.history, name));
+                for (const auto& [history, grid] : by_history)
+                    if (grid[i][j] > value.value && !same_point(grid[i][j], value.value))
+                        throw ReportError(fmt::format("{}: '{}' \"{}\" at {} lies above the written value",
+                                                      values_at, history, name, point));
+            }
+    };
+    check(table.pass_fail, table.history_pass_fail, "pass_fail");
+    check(table.pushout, table.history_pushout, "pushout");
+}
 
 ConstraintTable table_from_json(const Json& group, const Json& entry, double time_unit, const std::string& where)
 {
@@ -149,6 +250,7 @@ ConstraintTable table_from_json(const Json& group, const Json& entry, double tim
         throw ReportError(fmt::format("{}: \"table\" is not rise_constraint or fall_constraint", at));
 
     table.written = flag_member(entry, "written", at);
+    table.committed = flag_member(entry, "committed", at);
     table.reason = text_member(entry, "reason", at);
     if (!table.written && table.reason.empty())
         throw ReportError(fmt::format("{}: a table left out needs a reason", at));
@@ -171,8 +273,10 @@ ConstraintTable table_from_json(const Json& group, const Json& entry, double tim
                                       pulse ? "an empty" : "a"));
     const auto rows = table.related_index.size();
     const auto columns = table.constrained_index.size();
-    table.pass_fail = grid_member(entry, "pass_fail", "pass_fail_state", rows, columns, at);
-    table.pushout = grid_member(entry, "pushout", "pushout_state", rows, columns, at);
+    table.histories = history_names(entry, pulse, at);
+    table.pass_fail = largest_member(entry, "pass_fail", table.histories, rows, columns, at);
+    table.pushout = largest_member(entry, "pushout", table.histories, rows, columns, at);
+    read_history_values(entry, table, at);
 
     const auto rounds = member(entry, "rounds", at);
     if (!rounds.is_number_integer() || rounds.get<long long>() < 0)
@@ -181,11 +285,20 @@ ConstraintTable table_from_json(const Json& group, const Json& entry, double tim
     table.worst_miss = number_member(entry, "worst_miss_ps", at);
     table.worst_where = text_member(entry, "worst_where", at);
 
+    // A committed table was not searched in this run, so it may hold no runs.
+    if (table.committed)
+        for (const char* name : {"states", "points", "checks"})
+            if (!array_member(entry, name, at).empty())
+                throw ReportError(fmt::format("{}: a table read from the committed results holds \"{}\", which only "
+                                              "a search in this run writes",
+                                              at, name));
+
     // side states
     for (const auto& item : array_member(entry, "states", at)) {
         const auto state_at = at + " state";
         constraints::StateRun run;
         run.state = text_member(item, "name", state_at);
+        run.history = history_member(item, "history", table.histories, state_at);
         run.transients = count_member(item, "transients", state_at);
         run.decks = count_member(item, "decks", state_at);
         run.cpu_seconds = number_member(item, "cpu_seconds", state_at);
@@ -194,8 +307,14 @@ ConstraintTable table_from_json(const Json& group, const Json& entry, double tim
             throw ReportError(fmt::format("{}: a state without a name", at));
         table.states.push_back(run);
     }
-    if (table.states.empty())
-        throw ReportError(fmt::format("{}: no side state", at));
+    if (!table.committed) {
+        if (table.states.empty())
+            throw ReportError(fmt::format("{}: no side state", at));
+        for (const auto& history : table.histories)
+            if (std::none_of(table.states.begin(), table.states.end(),
+                             [&](const auto& run) { return run.history == history; }))
+                throw ReportError(fmt::format("{}: \"states\" holds no run in the '{}' history", at, history));
+    }
     if (count_member(entry, "transients", at) != table.transients())
         throw ReportError(fmt::format("{}: \"transients\" is not the sum over the states", at));
     const double cpu = number_member(entry, "cpu_seconds", at);
@@ -208,8 +327,10 @@ ConstraintTable table_from_json(const Json& group, const Json& entry, double tim
         constraints::SearchedPoint point;
         point.related = number_member(item, "related", point_at);
         point.constrained = number_member(item, "constrained", point_at);
-        point.pass_fail = {number_member(item, "pass_fail", point_at), text_member(item, "pass_fail_state", point_at)};
-        point.pushout = {number_member(item, "pushout", point_at), text_member(item, "pushout_state", point_at)};
+        point.pass_fail = {number_member(item, "pass_fail", point_at), text_member(item, "pass_fail_state", point_at),
+                           history_member(item, "pass_fail_history", table.histories, point_at)};
+        point.pushout = {number_member(item, "pushout", point_at), text_member(item, "pushout_state", point_at),
+                         history_member(item, "pushout_history", table.histories, point_at)};
         point.transients = count_member(item, "transients", point_at);
         const auto& round = member(item, "round", point_at);
         if (!round.is_number_integer())
@@ -232,13 +353,16 @@ ConstraintTable table_from_json(const Json& group, const Json& entry, double tim
                 return point;
         throw ReportError(fmt::format("{}: no searched point at {} ns, {} ns", at, related, constrained));
     };
-    for (double related : table.related_index) {
-        table.transients_at.emplace_back();
-        if (pulse)
-            table.transients_at.back().push_back(searched_at(related, 0.0).transients);
-        for (double constrained : table.constrained_index)
-            table.transients_at.back().push_back(searched_at(related, constrained).transients);
-    }
+    if (table.committed)
+        table.transients_at.assign(rows, std::vector<std::size_t>(pulse ? 1 : columns, 0));
+    else
+        for (double related : table.related_index) {
+            table.transients_at.emplace_back();
+            if (pulse)
+                table.transients_at.back().push_back(searched_at(related, 0.0).transients);
+            for (double constrained : table.constrained_index)
+                table.transients_at.back().push_back(searched_at(related, constrained).transients);
+        }
 
     // centres of the refined grid
     for (const auto& item : array_member(entry, "checks", at)) {
@@ -246,8 +370,10 @@ ConstraintTable table_from_json(const Json& group, const Json& entry, double tim
         constraints::CheckPoint check;
         check.related = number_member(item, "related", check_at);
         check.constrained = number_member(item, "constrained", check_at);
-        check.pass_fail = {number_member(item, "pass_fail", check_at), text_member(item, "pass_fail_state", check_at)};
-        check.pushout = {number_member(item, "pushout", check_at), text_member(item, "pushout_state", check_at)};
+        check.pass_fail = {number_member(item, "pass_fail", check_at), text_member(item, "pass_fail_state", check_at),
+                           history_member(item, "pass_fail_history", table.histories, check_at)};
+        check.pushout = {number_member(item, "pushout", check_at), text_member(item, "pushout_state", check_at),
+                         history_member(item, "pushout_history", table.histories, check_at)};
         check.interpolated_pass_fail = number_member(item, "interpolated_pass_fail", check_at);
         check.interpolated_pushout = number_member(item, "interpolated_pushout", check_at);
         check.transients = searched_at(check.related, check.constrained).transients;
@@ -359,11 +485,33 @@ std::string grid_size(const ConstraintTable& table)
     return fmt::format("{} x {}", table.related_index.size(), table.constrained_index.size());
 }
 
+// "S (held)", or the state alone on a table without an old value
+std::string named(const std::string& state, const std::string& history)
+{
+    if (history.empty())
+        throw ReportError(fmt::format("state '{}' names no history", state));
+    return history == history_none ? state : fmt::format("{} ({})", state, history);
+}
+
+std::string named(const Largest& value) { return named(value.state, value.history); }
+
+std::string quoted(const std::string& state, const std::string& history)
+{
+    return named("'" + state + "'", history);
+}
+
+std::string quoted(const Largest& value) { return quoted(value.state, value.history); }
+
+bool same_run(const Largest& one, const Largest& other)
+{
+    return one.state == other.state && one.history == other.history;
+}
+
 std::string set_by(const Largest& pass_fail, const Largest& pushout)
 {
-    if (pass_fail.state == pushout.state)
-        return pushout.state;
-    return fmt::format("{} (pass-fail: {})", pushout.state, pass_fail.state);
+    if (same_run(pass_fail, pushout))
+        return named(pushout);
+    return fmt::format("{}, pass-fail {}", named(pushout), named(pass_fail));
 }
 
 std::string table_title(const ConstraintTable& table)
@@ -448,9 +596,9 @@ std::vector<std::string> difference_findings(const ConstraintTable& table)
                                         same_ps, points.size()));
     } else {
         const auto states =
-            point.pass_fail.state == point.pushout.state
-                ? fmt::format("'{}' sets both", point.pushout.state)
-                : fmt::format("'{}' sets pushout and '{}' pass-fail", point.pushout.state, point.pass_fail.state);
+            same_run(point.pass_fail, point.pushout)
+                ? fmt::format("{} sets both", quoted(point.pushout))
+                : fmt::format("{} sets pushout and {} pass-fail", quoted(point.pushout), quoted(point.pass_fail));
         sentences.push_back(fmt::format("Pushout and pass-fail differ most at {}, where pushout is {} ps {} "
                                         "pass-fail ({} and {} ps) and {}.",
                                         where(table, point.related, point.constrained), ps(std::fabs(difference)),
@@ -575,19 +723,123 @@ std::optional<std::string> sum_finding(const ConstraintTable& setup, const std::
 
 std::optional<std::string> state_finding(const ConstraintTable& table)
 {
-    if (table.states.size() < 2)
-        return std::nullopt;
     const auto points = grid_of(table);
+
+    // A committed table holds no runs, so its states are the ones that set a value.
+    std::vector<Largest> runs;
+    for (const auto& state : table.states)
+        runs.push_back({0.0, state.state, state.history});
+    if (table.committed)
+        for (const auto& point : points)
+            if (std::none_of(runs.begin(), runs.end(),
+                             [&](const Largest& run) { return same_run(run, point.pushout); }))
+                runs.push_back(point.pushout);
+    if (runs.size() < 2)
+        return std::nullopt;
+
     std::vector<std::string> parts;
-    for (const auto& state : table.states) {
+    for (const auto& run : runs) {
         const auto count = std::count_if(points.begin(), points.end(),
-                                         [&](const Point& point) { return point.pushout.state == state.state; });
+                                         [&](const Point& point) { return same_run(point.pushout, run); });
         const auto times = count ? std::to_string(count) : std::string("none");
-        parts.push_back(parts.empty() ? fmt::format("'{}' at {} of the {} grid points", state.state, times,
-                                                    points.size())
-                                      : fmt::format("'{}' at {}", state.state, times));
+        const auto name = quoted(run);
+        parts.push_back(parts.empty() ? fmt::format("{} at {} of the {} grid points", name, times, points.size())
+                                      : fmt::format("{} at {}", name, times));
     }
     return "The pushout is set by " + listed(parts) + ".";
+}
+
+// ---------------------------------------------------------------------------
+// history of the old value
+// ---------------------------------------------------------------------------
+bool has_old_value(const ConstraintTable& table) { return table.timing_type != "min_pulse_width"; }
+
+// The one history of a table searched in one, nothing for one searched in both
+std::optional<std::string> single_history(const ConstraintTable& table)
+{
+    const auto& names = table.histories;
+    if (names.size() == 1 && (names[0] == history_held || names[0] == history_changed))
+        return names[0];
+    if (names.size() == 2 && listed_in(names, history_held) && listed_in(names, history_changed))
+        return std::nullopt;
+    if (names.empty())
+        throw ReportError(fmt::format("{} {}: no history of the old value", table.constraint, table.table));
+    std::vector<std::string> quoted_names;
+    for (const auto& name : names)
+        quoted_names.push_back("'" + name + "'");
+    throw ReportError(fmt::format("{} {}: searched in the histories {}, which are neither held, changed nor both",
+                                  table.constraint, table.table, listed(quoted_names)));
+}
+
+double held_ps(const HistorySpread& point, bool pushout)
+{
+    return pushout ? point.held_pushout : point.held_pass_fail;
+}
+
+double changed_ps(const HistorySpread& point, bool pushout)
+{
+    return pushout ? point.changed_pushout : point.changed_pass_fail;
+}
+
+double spread_ps(const HistorySpread& point, bool pushout) { return held_ps(point, pushout) - changed_ps(point, pushout); }
+
+// The kit grid point where the histories lie furthest apart; the first wins a tie
+const HistorySpread& widest(const std::vector<HistorySpread>& spreads, bool pushout)
+{
+    std::size_t best = 0;
+    for (std::size_t k = 1; k < spreads.size(); ++k)
+        if (std::fabs(spread_ps(spreads[k], pushout)) > std::fabs(spread_ps(spreads[best], pushout)))
+            best = k;
+    return spreads.at(best);
+}
+
+const char* larger_history(double spread)
+{
+    if (std::fabs(spread) < same_ps)
+        return "equal";
+    return spread > 0.0 ? history_held : history_changed;
+}
+
+std::string moved_text(const ConstraintTable& table, const HistorySpread& point, bool pushout)
+{
+    const char* column = pushout ? "pushout" : "pass-fail";
+    const double spread = spread_ps(point, pushout);
+    if (std::fabs(spread) < same_ps)
+        return fmt::format("{} by less than {} ps", column, same_ps);
+    return fmt::format("{} by up to {} ps at {} (held {} ps, changed {} ps, {} larger)", column, ps(std::fabs(spread)),
+                       where(table, point.related, point.constrained), ps(held_ps(point, pushout)),
+                       ps(changed_ps(point, pushout)), larger_history(spread));
+}
+
+std::optional<std::string> history_finding(const ConstraintTable& table)
+{
+    if (!has_old_value(table))
+        return std::nullopt;
+    if (const auto only = single_history(table))
+        return fmt::format("The table is searched in the {} history of the old value only, so there is no spread.",
+                           *only);
+    const auto spreads = history_spreads(table);
+    return fmt::format("Over the {} kit grid points, the history of the old value moves {} and {}.", spreads.size(),
+                       moved_text(table, widest(spreads, false), false), moved_text(table, widest(spreads, true), true));
+}
+
+std::string history_text(const ConstraintTable& table)
+{
+    if (!has_old_value(table) || single_history(table))
+        return "";
+    std::string text = "\nThe held and changed histories of the old value at the kit grid points are given below, "
+                       "each value the largest over the states of its history. The spread is held minus changed.\n\n"
+                       "| Related (ns) | Constrained (ns) | Pass-fail held (ps) | Pass-fail changed (ps) | Spread (ps) | "
+                       "Larger | Pushout held (ps) | Pushout changed (ps) | Spread (ps) | Larger |\n"
+                       "|---|---|---|---|---|---|---|---|---|---|\n";
+    for (const auto& point : history_spreads(table)) {
+        text += fmt::format("| {:.6g} | {:.6g} |", point.related, point.constrained);
+        for (const bool pushout : {false, true})
+            text += fmt::format(" {} | {} | {} | {} |", ps(held_ps(point, pushout)), ps(changed_ps(point, pushout)),
+                                ps(spread_ps(point, pushout)), larger_history(spread_ps(point, pushout)));
+        text += "\n";
+    }
+    return text;
 }
 
 // The grid points where the kit writes the rail-to-rail ramp of the slew
@@ -683,12 +935,10 @@ void take_kit(const std::string& cell, RisingSetup& setup, const liberty::Group&
     }
 }
 
-// A table's pushout at a kit grid point, which every refined grid keeps
-double pushout_ps(const std::string& cell, const ConstraintTable& table, double related, double constrained)
+// The grid indices of a kit grid point, which every refined grid keeps
+std::pair<std::size_t, std::size_t> kit_point_index(const ConstraintTable& table, double related, double constrained,
+                                                    const std::string& at)
 {
-    const auto at = fmt::format("{} {} {}", cell, table.constraint, table.table);
-    if (table.one_axis())
-        throw ReportError(fmt::format("{}: a setup table needs a constrained index", at));
     auto index_of = [&](const std::vector<double>& axis, double value) {
         for (std::size_t k = 0; k < axis.size(); ++k)
             if (same_point(axis[k], value))
@@ -697,8 +947,16 @@ double pushout_ps(const std::string& cell, const ConstraintTable& table, double 
                                       "table's grid",
                                       at, related, constrained));
     };
-    const auto i = index_of(table.related_index, related);
-    const auto j = index_of(table.constrained_index, constrained);
+    return {index_of(table.related_index, related), index_of(table.constrained_index, constrained)};
+}
+
+// A table's pushout at a kit grid point
+double pushout_ps(const std::string& cell, const ConstraintTable& table, double related, double constrained)
+{
+    const auto at = fmt::format("{} {} {}", cell, table.constraint, table.table);
+    if (table.one_axis())
+        throw ReportError(fmt::format("{}: a setup table needs a constrained index", at));
+    const auto [i, j] = kit_point_index(table, related, constrained, at);
     if (i >= table.pushout.size() || j >= table.pushout[i].size())
         throw ReportError(fmt::format("{}: the pushout values do not fit the grid", at));
     return in_ps(table, table.pushout[i][j].value);
@@ -795,29 +1053,41 @@ std::string compared_text(const std::string& cell, const RisingSetup& scan, cons
 // ---------------------------------------------------------------------------
 // tables
 // ---------------------------------------------------------------------------
+std::string searched_text(const ConstraintTable& table)
+{
+    std::vector<std::string> names;
+    for (const auto& state : table.states)
+        names.push_back(quoted(state.state, state.history));
+    const auto cached = cached_states(table);
+    return fmt::format(" Searched in {} at {} in {} ({}), {} ({:.1f} a point and state), {} and {:.0f} CPU s{}.",
+                       plural(std::size_t(table.rounds), "round"), plural(table.points.size(), "point"),
+                       plural(table.states.size(), "side state"), listed(names), plural(table.transients(),
+                       "transient"), per_point(table), plural(decks_of(table), "model load"), table.cpu_seconds(),
+                       cached ? fmt::format(", where the run cache served every deck of {} and its CPU time counts "
+                                            "zero",
+                                            plural(cached, "state"))
+                              : "");
+}
+
 std::string summary_text(const ConstraintTable& table)
 {
+    const auto search = table.committed ? std::string(" in the committed search") : std::string();
     std::string text;
     if (table.written)
         text = table.worst_where.empty()
-                   ? fmt::format("Written, with the largest centre error {:+.1f} ps.", table.worst_miss)
-                   : fmt::format("Written, with the largest centre error {:+.1f} ps ({}).", table.worst_miss,
-                                 table.worst_where);
+                   ? fmt::format("Written, with the largest centre error {:+.1f} ps{}.", table.worst_miss, search)
+                   : fmt::format("Written, with the largest centre error {:+.1f} ps ({}){}.", table.worst_miss,
+                                 table.worst_where, search);
     else
         text = "Left out: " + table.reason + ".";
 
-    std::vector<std::string> names;
-    for (const auto& state : table.states)
-        names.push_back("'" + state.state + "'");
-    const auto cached = cached_states(table);
-    text += fmt::format(" Searched in {} at {} in {} ({}), {} ({:.1f} a point and state), {} and {:.0f} CPU s{}.",
-                        plural(std::size_t(table.rounds), "round"), plural(table.points.size(), "point"),
-                        plural(table.states.size(), "side state"), listed(names), plural(table.transients(),
-                        "transient"), per_point(table), plural(decks_of(table), "model load"), table.cpu_seconds(),
-                        cached ? fmt::format(", where the run cache served every deck of {} and its CPU time counts "
-                                             "zero",
-                                             plural(cached, "state"))
-                               : "");
+    if (table.committed)
+        text += fmt::format(" The values were read from the committed results and not searched in this run, so no "
+                            "transients, CPU time, side states or centres are given for the table. The committed "
+                            "search took {}.",
+                            plural(std::size_t(table.rounds), "round"));
+    else
+        text += searched_text(table);
 
     if (table.one_axis())
         text += fmt::format(" The refined grid has {} ({} ns), from the kit's {}.",
@@ -885,8 +1155,8 @@ std::string detail_text(const ConstraintTable& table)
                        "time.\n\n| State | Transients | Model loads | CPU s | Every deck from the cache |\n"
                        "|---|---|---|---|---|\n";
     for (const auto& state : table.states)
-        text += fmt::format("| {} | {} | {} | {:.1f} | {} |\n", state.state, state.transients, state.decks,
-                            state.cpu_seconds, state.cached ? "yes" : "no");
+        text += fmt::format("| {} | {} | {} | {:.1f} | {} |\n", named(state.state, state.history), state.transients,
+                            state.decks, state.cpu_seconds, state.cached ? "yes" : "no");
 
     text += "\nEvery searched point is given below by round, each the largest over the states.\n\n| Round | Role |";
     text += table.one_axis() ? " Slew (ns) |" : " Related (ns) | Constrained (ns) |";
@@ -915,7 +1185,9 @@ std::string criteria_text()
     using namespace constraints;
     return fmt::format(
         "Setup, hold and minimum pulse width were searched under two criteria, and each value is the largest over "
-        "the table's side states. Pass-fail accepts a probe whose output ends within {:.0f}% of its new rail, or "
+        "the table's side states. Setup and hold tables are searched with the old value of the constrained pin held "
+        "from the operating point (held), set by an edge shortly before the window (changed), or both, and each "
+        "value names the state and history that set it. Pass-fail accepts a probe whose output ends within {:.0f}% of its new rail, or "
         "stands at its old rail with an excursion below {:.0f}% of the swing, and where GCLK must pulse, one whose "
         "GCLK reaches {:.0f}% of VDD and stays there until the falling CLK edge. Pushout also holds the output "
         "edge's delay to {:.2f} times its reference delay, or a standing output's excursion below {:.0f}% of the "
@@ -950,25 +1222,55 @@ std::string overview_text(const std::vector<CellConstraints>& cells)
                        "round.\n\n| Cell | Table | Written | Grid | Rounds | Worst centre error (ps) | Transients | "
                        "Transients a point and state | CPU s |\n|---|---|---|---|---|---|---|---|---|\n";
     std::size_t cached = 0;
+    std::size_t committed = 0;
     for (const auto& cell : cells)
         for (const auto& table : cell.tables) {
             // a table whose every deck came from the cache has no CPU time of this run
             const bool all_cached = !table.states.empty() && cached_states(table) == table.states.size();
-            text += fmt::format("| {} | {} {} | {} | {} | {} | {:+.1f} | {} | {:.1f} | {} |\n", cell.cell,
+            const auto cpu = table.committed ? std::string("committed")
+                             : all_cached    ? std::string("cached")
+                                             : fmt::format("{:.0f}", table.cpu_seconds());
+            text += fmt::format("| {} | {} {} | {} | {} | {} | {:+.1f} | {} | {} | {} |\n", cell.cell,
                                 table.constraint, table.table,
                                 table.written ? "yes"
                                               : fmt::format("left out, misses by {:.1f} ps",
                                                             std::fabs(table.worst_miss)),
-                                grid_size(table), table.rounds, table.worst_miss, table.transients(),
-                                per_point(table),
-                                all_cached ? std::string("cached") : fmt::format("{:.0f}", table.cpu_seconds()));
+                                grid_size(table), table.rounds, table.worst_miss,
+                                table.committed ? std::string("-") : std::to_string(table.transients()),
+                                table.committed ? std::string("-") : fmt::format("{:.1f}", per_point(table)), cpu);
             cached += cached_states(table);
+            committed += table.committed ? 1 : 0;
         }
     if (cached)
         text += fmt::format("\nThe run cache served every deck of {}, whose CPU time counts zero; a table "
                             "served whole is marked cached.\n",
                             plural(cached, "side state"));
+    if (committed)
+        text += fmt::format("\n{} read from the committed results and not searched in this run {} marked "
+                            "committed, with a dash for the transients. The rounds and worst centre error of such a "
+                            "table are those of the committed search. Any point that the run searched again is named "
+                            "in the run's log.\n",
+                            committed == 1 ? std::string("The table") : fmt::format("The {} tables", committed),
+                            committed == 1 ? "is" : "are");
     return text;
+}
+
+// The cell's tables read from the committed results, said once for the cell
+std::string committed_cell_text(const std::vector<ConstraintTable>& tables)
+{
+    std::vector<std::string> names;
+    for (const auto& table : tables)
+        if (table.committed)
+            names.push_back(table.constraint + " " + table.table);
+    if (names.empty())
+        return "";
+    const auto which = names.size() == tables.size() ? std::string("Every table of this cell was")
+                       : names.size() == 1            ? fmt::format("The table {} was", names.front())
+                                                      : fmt::format("The tables {} were", listed(names));
+    return fmt::format("\n{} read from the committed results and not searched in this run, so no transients, CPU "
+                       "time, side states or centres are given for {}. The values, the state and history that set "
+                       "each value and the comparison with the kit are given from the committed grid.\n",
+                       which, names.size() == 1 ? "it" : "them");
 }
 
 // A recheck report's headings one level down, numbered under this section
@@ -1094,7 +1396,75 @@ std::vector<std::string> constraint_findings(const std::string& cell, const Cons
         findings.push_back(*sum);
     if (const auto states = state_finding(table))
         findings.push_back(*states);
+    if (const auto history = history_finding(table))
+        findings.push_back(*history);
     return findings;
+}
+
+std::vector<HistorySpread> history_spreads(const ConstraintTable& table)
+{
+    const auto at = fmt::format("{} {}", table.constraint, table.table);
+    if (!has_old_value(table) || single_history(table))
+        throw ReportError(fmt::format("{}: not searched in both the held and changed histories", at));
+    using Values = std::vector<std::vector<double>>;
+    auto values_of = [&](const std::map<std::string, Values>& by_history, const char* history,
+                         const char* column) -> const Values& {
+        const auto found = by_history.find(history);
+        if (found == by_history.end())
+            throw ReportError(fmt::format("{}: no {} values in the {} history", at, column, history));
+        return found->second;
+    };
+    const auto& held_pass_fail = values_of(table.history_pass_fail, history_held, "pass-fail");
+    const auto& changed_pass_fail = values_of(table.history_pass_fail, history_changed, "pass-fail");
+    const auto& held_pushout = values_of(table.history_pushout, history_held, "pushout");
+    const auto& changed_pushout = values_of(table.history_pushout, history_changed, "pushout");
+
+    std::vector<HistorySpread> spreads;
+    for (double related : table.kit_related_index)
+        for (double constrained : table.kit_constrained_index) {
+            const auto index = kit_point_index(table, related, constrained, at);
+            const auto i = index.first;
+            const auto j = index.second;
+            auto value_at = [&](const Values& values, const char* column, const char* history) {
+                if (i >= values.size() || j >= values[i].size())
+                    throw ReportError(fmt::format("{}: the {} values of the {} history do not fit the grid", at,
+                                                  column, history));
+                return in_ps(table, values[i][j]);
+            };
+            spreads.push_back({related, constrained, value_at(held_pass_fail, "pass-fail", history_held),
+                               value_at(changed_pass_fail, "pass-fail", history_changed),
+                               value_at(held_pushout, "pushout", history_held),
+                               value_at(changed_pushout, "pushout", history_changed)});
+        }
+    if (spreads.empty())
+        throw ReportError(fmt::format("{}: no kit grid point", at));
+    return spreads;
+}
+
+std::string history_spread_summary(const std::vector<ConstraintTable>& tables)
+{
+    std::vector<const ConstraintTable*> compared;
+    for (const auto& table : tables)
+        if (has_old_value(table))
+            compared.push_back(&table);
+    if (compared.empty())
+        return "\nThe cell has no setup or hold table, so no history of the old value is compared.\n";
+
+    std::string text = "\nThe largest spread between the held and changed histories of the old value over the kit "
+                       "grid points of each setup and hold table is given below. The spread is held minus changed, "
+                       "so a positive spread means that the held history sets the larger value.\n\n"
+                       "| Table | Histories | Pass-fail spread (ps) | Pushout spread (ps) |\n|---|---|---|---|\n";
+    for (const auto* table : compared) {
+        if (const auto only = single_history(*table)) {
+            text += fmt::format("| {} {} | {} only | no spread | no spread |\n", table->constraint, table->table,
+                                *only);
+            continue;
+        }
+        const auto spreads = history_spreads(*table);
+        text += fmt::format("| {} {} | held and changed | {} | {} |\n", table->constraint, table->table,
+                            ps(spread_ps(widest(spreads, false), false)), ps(spread_ps(widest(spreads, true), true)));
+    }
+    return text;
 }
 
 std::optional<std::string> scan_enable_setup_finding(const std::string& cell, const std::vector<ConstraintTable>& tables,
@@ -1149,9 +1519,13 @@ std::optional<std::string> scan_enable_setup_finding(const std::string& cell, co
     for (const auto& setup : others)
         compared.insert(compared.end(), {setup.rise, setup.fall});
     std::vector<std::string> left_out;
-    for (const auto* table : compared)
+    std::vector<std::string> committed;
+    for (const auto* table : compared) {
         if (!table->written)
             left_out.push_back(table->constraint + " " + table->table);
+        if (table->committed)
+            committed.push_back(table->constraint + " " + table->table);
+    }
     if (left_out.size() == 1)
         text += fmt::format(" The simulated values of {} are its searched values, as the table is left out of the "
                             "library.",
@@ -1160,6 +1534,13 @@ std::optional<std::string> scan_enable_setup_finding(const std::string& cell, co
         text += fmt::format(" The simulated values of {} are their searched values, as these tables are left out of "
                             "the library.",
                             listed(left_out));
+    if (committed.size() == compared.size())
+        text += " The simulated values of every compared table were read from the committed results and not "
+                "searched in this run.";
+    else if (!committed.empty())
+        text += fmt::format(" The simulated values of {} were read from the committed results and not searched in "
+                            "this run.",
+                            listed(committed));
     if (!elsewhere.empty())
         text += fmt::format(" {} {} not compared.", listed(elsewhere), elsewhere.size() == 1 ? "is" : "are");
     return text;
@@ -1172,11 +1553,16 @@ std::string constraint_table_text(const std::string& cell, const ConstraintTable
     const auto kit_values = kit_table(kit, cell, table);
     auto text = fmt::format("\n{} {}\n\n", heading, table_title(table));
     text += summary_text(table);
-    text += grid_text(table, kit_values, detail);
+
+    // a committed table has no runs of its own
+    const bool searched = !table.committed;
+    text += grid_text(table, kit_values, detail && searched);
     if (const auto ramp = ramp_sentence(table, kit, kit_values))
         text += "\n" + *ramp + "\n";
-    text += centre_text(table, detail);
-    if (detail)
+    if (searched)
+        text += centre_text(table, detail);
+    text += history_text(table);
+    if (detail && searched)
         text += detail_text(table);
     text += "\nThe numbers above give the findings below.\n\n";
     for (const auto& finding : constraint_findings(cell, table, cell_tables, kit))
@@ -1201,8 +1587,10 @@ std::string constraints_report(const std::vector<CellConstraints>& cells, const 
             text += "\nThe results hold no constraint table for this cell.\n";
             continue;
         }
+        text += committed_cell_text(cell.tables);
         if (const auto scan = scan_enable_setup_finding(cell.cell, cell.tables, kit))
             text += "\n" + *scan + "\n";
+        text += history_spread_summary(cell.tables);
         int subsection = 0;
         for (const auto& table : cell.tables)
             text += constraint_table_text(cell.cell, table, cell.tables, &kit,

@@ -33,8 +33,9 @@ struct CellConstraints {
 };
 
 // A results file's "constraints", with values in the given time unit (s). A
-// missing, mistyped or misshapen entry is an error that names the file and
-// the table.
+// table read from the committed results ("committed" true) holds no side
+// states, searched points or centres. A missing, mistyped or misshapen entry
+// is an error that names the file and the table.
 CellConstraints read_cell_constraints(const nlohmann::json& json, const std::string& source, double time_unit);
 
 // The same from build/cells/CELL/tt.json; the run is named from the banner of
@@ -53,9 +54,31 @@ struct RecheckText {
 // file does not exist. A file without a title line or body is an error.
 std::optional<std::string> recheck_body(const std::string& path);
 
+// Both histories of the old value at one kit grid point, ps
+struct HistorySpread {
+    double related = 0.0;                    // ns
+    double constrained = 0.0;                // ns
+    double held_pass_fail = 0.0;
+    double changed_pass_fail = 0.0;
+    double held_pushout = 0.0;
+    double changed_pushout = 0.0;
+};
+
+// The held and changed values of a setup or hold table at every kit grid
+// point, which the refined grid keeps. A table not searched in both
+// histories, a kit grid point off the grid or a history's missing values is
+// an error that names the table.
+std::vector<HistorySpread> history_spreads(const constraints::ConstraintTable& table);
+
+// The largest held minus changed of each setup and hold table over its kit
+// grid points, in Markdown with its lead sentence
+std::string history_spread_summary(const std::vector<constraints::ConstraintTable>& tables);
+
 // One table in Markdown: summary, grid points with both criteria and the kit's
-// value, centres, the pulse width's ramp comparison and the findings. `detail`
-// adds transients a point, the side states and every searched point.
+// value, centres, the pulse width's ramp comparison, both histories at the kit
+// grid points and the findings. `detail`
+// adds transients a point, the side states and every searched point. A table
+// read from the committed results gives its grid and findings only.
 std::string constraint_table_text(const std::string& cell, const constraints::ConstraintTable& table,
                                   const std::vector<constraints::ConstraintTable>& cell_tables,
                                   const liberty::Group* kit, const std::string& heading, bool detail);

@@ -5,6 +5,7 @@
 
 #include <string>
 
+#include "characterise/description.h"
 #include "corner/corner.h"
 #include "spice/deck.h"
 
@@ -38,6 +39,15 @@ inline SimulationSetting setting()
     setting.vdd = 1.8;
     setting.temperature = 25.0;
     return setting;
+}
+
+// The history that the closed forms of the probe cells assume: a setup's
+// old value from the operating point, a hold's from an edge
+inline std::string closed_form_history(const ConstraintDescription& constraint)
+{
+    if (constraint.pulse_width())
+        return history_none;
+    return constraint.setup() ? history_held : history_changed;
 }
 
 }  // namespace nodelle::probe

@@ -10,7 +10,7 @@
 namespace nodelle::recheck::cases {
 
 // rc_gate's setup rise table at two points, built without ngspice
-inline GroupDeck rc_gate_deck(double time_step = 1e-12)
+inline GroupDeck rc_gate_deck(double time_step = 1e-12, const std::vector<std::string>& histories = {history_held})
 {
     const auto cell = load_description(probe::cases + "/rc_gate.toml");
     const auto& constraint = cell.constraints.at(0);
@@ -18,6 +18,7 @@ inline GroupDeck rc_gate_deck(double time_step = 1e-12)
     plan.table = "rise_constraint";
     plan.points = {{{"grid", 0.01, 1.5}, {0.95, 0.95}}, {{"off-grid", 0.8, 1.2}, {0.75, 1.135}}};
     plan.states.push_back(0);
+    plan.histories = histories;
     auto setting = probe::setting();
     setting.netlist = probe::cases + "/rc_gate.spice";
     setting.time_step = time_step;

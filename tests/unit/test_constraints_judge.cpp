@@ -83,7 +83,8 @@ std::vector<Probe> run_cases(const std::vector<Case>& cases_to_run)
 
         Job job;
         job.name = item.name;
-        job.deck = single_probe_deck(judge_probe(), tested, state, probe::corner(), setting,
+        job.deck = single_probe_deck(judge_probe(), tested, state, probe::closed_form_history(tested), probe::corner(),
+                                     setting,
                                      {"CLK", "D", "VGND", "VPWR", "QF", "QS", "QP"}, 0.05, 0.05, 0.5e-9,
                                      item.placement, item.reference);
         job.accept = [](const std::string& log) { read_single_probe(log); };

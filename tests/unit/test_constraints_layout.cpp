@@ -35,15 +35,6 @@ double middle_of(const ProbeLayout& layout, const ProbeTimes& times, std::size_t
     return times.starts[edge] + layout.edges[edge].shape.half;
 }
 
-// the constrained pin's edge that is not the probed one
-std::size_t unsearched_edge(const ProbeLayout& layout, const std::string& pin)
-{
-    for (std::size_t k = 0; k < layout.edges.size(); ++k)
-        if (layout.edges[k].pin == pin && k != layout.probed_edge)
-            return k;
-    throw std::runtime_error("the layout has no second edge of " + pin);
-}
-
 // Every rule of one placed probe
 void expect_placed(const ConstraintDescription& constraint, const ProbeLayout& layout, double offset,
                    double placement, const std::string& where)
@@ -74,16 +65,25 @@ void expect_placed(const ConstraintDescription& constraint, const ProbeLayout& l
     const double sign = constraint.setup() ? -1.0 : 1.0;
     EXPECT_NEAR(middle_of(layout, times, probed), times.related + sign * offset, tolerance) << where;
 
-    // the unsearched data edge keeps P + 100 ps clear of both
-    const auto other = unsearched_edge(layout, constraint.pin);
+    // the unsearched data edges keep P + 100 ps clear of both: a setup's
+    // return after them, the changed history's old value before them
     const double gap = placement + edge_gap;
-    if (constraint.setup()) {
-        EXPECT_GE(times.starts[other], end_of(layout, times, related) + gap - tolerance) << where;
-        EXPECT_GE(times.starts[other], end_of(layout, times, probed) + gap - tolerance) << where;
-    } else {
-        EXPECT_LE(end_of(layout, times, other), times.starts[related] - gap + tolerance) << where;
-        EXPECT_LE(end_of(layout, times, other), times.starts[probed] - gap + tolerance) << where;
+    std::size_t unsearched = 0;
+    for (std::size_t other = 0; other < layout.edges.size(); ++other) {
+        if (layout.edges[other].pin != constraint.pin || other == probed)
+            continue;
+        ++unsearched;
+        if (other == layout.old_value) {
+            EXPECT_LE(end_of(layout, times, other), times.starts[related] - gap + tolerance) << where;
+            EXPECT_LE(end_of(layout, times, other), times.starts[probed] - gap + tolerance) << where;
+        } else {
+            EXPECT_TRUE(constraint.setup()) << where;
+            EXPECT_GE(times.starts[other], end_of(layout, times, related) + gap - tolerance) << where;
+            EXPECT_GE(times.starts[other], end_of(layout, times, probed) + gap - tolerance) << where;
+        }
     }
+    const bool changed = layout.old_value < layout.edges.size();
+    EXPECT_EQ(unsearched, (constraint.setup() ? 1u : 0u) + (changed ? 1u : 0u)) << where;
 
     // the related return and the end
     ASSERT_LT(layout.related_return, layout.edges.size()) << where;
@@ -106,14 +106,18 @@ TEST(ConstraintLayout, EdgesKeepTheirGapsFromMinusToPlusThreeNanoseconds)
         for (const auto& state : constraint.states)
             for (const auto& [related, constrained] :
                  std::vector<std::pair<double, double>>{{0.01, 0.01}, {0.01, 1.5}, {1.5, 0.01}, {1.5, 1.5}}) {
-                const auto layout = make_layout(rc_gate(), constraint, state, corner, related, constrained);
-                for (int step = -12; step <= 12; ++step)
-                    for (const double placement : {50e-12, 600e-12}) {
-                        const double offset = step * 250e-12;
-                        expect_placed(constraint, layout, offset, placement,
-                                      fmt::format("{} '{}' at {}/{} ns, offset {} ps, P {} ps", constraint.name,
-                                                  state.name, related, constrained, offset * 1e12, placement * 1e12));
-                    }
+                for (const auto& history : constraint.histories) {
+                    const auto layout =
+                        make_layout(rc_gate(), constraint, state, corner, related, constrained, history);
+                    for (int step = -12; step <= 12; ++step)
+                        for (const double placement : {50e-12, 600e-12}) {
+                            const double offset = step * 250e-12;
+                            expect_placed(constraint, layout, offset, placement,
+                                          fmt::format("{} '{}' ({}) at {}/{} ns, offset {} ps, P {} ps",
+                                                      constraint.name, state.name, history, related, constrained,
+                                                      offset * 1e12, placement * 1e12));
+                        }
+                }
             }
 }
 
@@ -148,7 +152,7 @@ TEST(ConstraintLayout, PreludeThatMovesTheConstrainedPinThrows)
     auto state = constraint.states.at(0);
     state.prelude = {{"D", 1}, {"D", 0}};
     try {
-        make_layout(rc_gate(), constraint, state, probe::corner(), 0.05, 0.05);
+        make_layout(rc_gate(), constraint, state, probe::corner(), 0.05, 0.05, history_held);
         FAIL() << "a prelude on D was laid out";
     } catch (const DescriptionError& error) {
         EXPECT_NE(std::string(error.what()).find("may not move the constrained pin"), std::string::npos)
@@ -163,7 +167,7 @@ TEST(ConstraintLayout, PreludeEdgesComeFirstAndTheWindowFollowsThem)
     const auto& constraint = rc_gate().constraints.at(0);
     auto state = constraint.states.at(0);
     state.prelude = {{"CLK", 1}, {"CLK", 0}};
-    const auto layout = make_layout(rc_gate(), constraint, state, probe::corner(), 0.05, 0.05);
+    const auto layout = make_layout(rc_gate(), constraint, state, probe::corner(), 0.05, 0.05, history_held);
     const double side = rc_gate().side_slew * 1e-9 / 0.6;
     for (const double placement : {50e-12, 600e-12}) {
         const auto times = place(layout, 100e-12, placement);
@@ -173,5 +177,65 @@ TEST(ConstraintLayout, PreludeEdgesComeFirstAndTheWindowFollowsThem)
         for (std::size_t k = 2; k < layout.edges.size(); ++k)
             window = std::min(window, times.starts[k]);
         EXPECT_NEAR(window, times.starts[1] + side + placement + edge_gap, tolerance);
+    }
+}
+
+// The old value's edge in the changed history ends P + 100 ps before the
+// earlier of the related and probed ramps, with P at least the first estimate
+TEST(ConstraintLayout, ChangedHistoryEndsTheOldValueBeforeTheEarlierRamp)
+{
+    for (const auto& constraint : rc_gate().constraints) {
+        if (constraint.pulse_width())
+            continue;
+        const auto& state = constraint.states.front();
+        const auto layout = make_layout(rc_gate(), constraint, state, probe::corner(), 0.05, 1.5, history_changed);
+        ASSERT_LT(layout.old_value, layout.edges.size()) << constraint.name;
+        EXPECT_EQ(layout.initial.at(constraint.pin), state.data_rises() ? 1 : 0) << constraint.name;
+        for (const double offset : {-400e-12, 300e-12, 2e-9}) {
+            for (const double placement : {200e-12, 700e-12}) {
+                const auto times = place(layout, offset, placement);
+                const double earlier = std::min(times.starts[layout.related_edge], times.starts[layout.probed_edge]);
+                EXPECT_NEAR(end_of(layout, times, layout.old_value),
+                            earlier - std::max(placement, delay_estimate) - edge_gap, tolerance)
+                    << constraint.name << " at " << offset * 1e12 << " ps, P " << placement * 1e12 << " ps";
+            }
+        }
+    }
+}
+
+TEST(ConstraintLayout, HeldHistoryStartsAtTheOldLevelWithNoEdgeBefore)
+{
+    for (const auto& constraint : rc_gate().constraints) {
+        if (constraint.pulse_width())
+            continue;
+        const auto& state = constraint.states.front();
+        const auto layout = make_layout(rc_gate(), constraint, state, probe::corner(), 0.05, 1.5, history_held);
+        EXPECT_EQ(layout.old_value, layout.edges.size()) << constraint.name;
+        EXPECT_EQ(layout.initial.at(constraint.pin), state.start.at(constraint.pin)) << constraint.name;
+    }
+}
+
+TEST(ConstraintLayout, HistoryThatDoesNotFitTheTableThrows)
+{
+    const auto& setup = rc_gate().constraints.at(0);
+    EXPECT_THROW(make_layout(rc_gate(), setup, setup.states.at(0), probe::corner(), 0.05, 0.05, history_none),
+                 DescriptionError);
+    EXPECT_THROW(make_layout(rc_gate(), setup, setup.states.at(0), probe::corner(), 0.05, 0.05, "nokit"),
+                 DescriptionError);
+}
+
+// CLK stays high 2 ns after its ramp ends, whatever P is
+TEST(ConstraintLayout, ReturnAfterHoldsTheRelatedPinForItsTime)
+{
+    auto constraint = rc_gate().constraints.at(0);
+    constraint.related_returns = true;
+    constraint.return_after = 2.0;
+    const auto layout =
+        make_layout(rc_gate(), constraint, constraint.states.at(0), probe::corner(), 0.05, 0.05, history_held);
+    ASSERT_LT(layout.related_return, layout.edges.size());
+    for (const double placement : {50e-12, 600e-12}) {
+        const auto times = place(layout, 100e-12, placement);
+        EXPECT_NEAR(times.fall_start, end_of(layout, times, layout.related_edge) + 2e-9, tolerance)
+            << "P " << placement * 1e12 << " ps";
     }
 }

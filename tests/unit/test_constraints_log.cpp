@@ -22,6 +22,7 @@ struct Echo {
     bool pass_fail = false;
     bool pushout = false;
     int phase = 1;
+    bool start_level = true;
 };
 
 // The lines of one point: its probes in order and the summary, whose counts
@@ -44,9 +45,9 @@ struct PointLog {
         int second = 0;
         for (std::size_t k = 0; k < probes.size(); ++k) {
             const auto& probe = probes[k];
-            lines += fmt::format("probe {} {} off={:.6g} fin={} exc=1.8 dly={} pf={} po={} ph={}\n", index, k,
+            lines += fmt::format("probe {} {} off={:.6g} fin={} exc=1.8 dly={} pf={} po={} pre={} ph={}\n", index, k,
                                  probe.offset, probe.pass_fail ? 1.8 : 0.0, probe.pass_fail ? "5e-11" : "-1",
-                                 int(probe.pass_fail), int(probe.pushout), probe.phase);
+                                 int(probe.pass_fail), int(probe.pushout), int(probe.start_level), probe.phase);
             first += probe.phase == 1;
             second += probe.phase == 2;
         }
@@ -185,8 +186,21 @@ TEST(ConstraintSearchLog, NonNumericValueFails)
 
 TEST(ConstraintSearchLog, VerdictOtherThanZeroOrOneFails)
 {
-    expect_failure(log_of(good_second(), "pf=1 po=0 ph=1", "pf=2 po=0 ph=1"), "'pf' must be 0 or 1");
-    expect_failure(log_of(good_second(), "pf=1 po=0 ph=1", "pf=1 po=0.5 ph=1"), "'po' must be 0 or 1");
+    expect_failure(log_of(good_second(), "pf=1 po=0 pre=1 ph=1", "pf=2 po=0 pre=1 ph=1"), "'pf' must be 0 or 1");
+    expect_failure(log_of(good_second(), "pf=1 po=0 pre=1 ph=1", "pf=1 po=0.5 pre=1 ph=1"), "'po' must be 0 or 1");
+    expect_failure(log_of(good_second(), "pf=1 po=0 pre=1 ph=1", "pf=1 po=0 pre=0.5 ph=1"), "'pre' must be 0 or 1");
+}
+
+// a wrong start level in any probe, the reference or a search probe, fails
+TEST(ConstraintSearchLog, OutputAtTheWrongLevelBeforeTheSearchedEdgeFails)
+{
+    for (const std::size_t probe : {0u, 2u, 4u}) {
+        auto point = good_second();
+        point.probes.at(probe).start_level = false;
+        expect_failure(log_of(point), "not at the state's level before the searched edge");
+    }
+    auto missing = good_second();
+    expect_failure(log_of(missing, "pf=1 po=0 pre=1 ph=1", "pf=1 po=0 ph=1"), "entry 'pre' is missing");
 }
 
 TEST(ConstraintSearchLog, PassBelowAFailureFailsInEachCriterion)

@@ -68,7 +68,7 @@ const ConstraintState& state_of(const ConstraintDescription& constraint, const s
 PointResult search(const CellDescription& cell, const std::string& state_name)
 {
     const auto& constraint = cell.constraints.at(0);
-    const auto deck = make_search_deck(cell, constraint, state_of(constraint, state_name), probe::corner(),
+    const auto deck = make_search_deck(cell, constraint, state_of(constraint, state_name), history_none, probe::corner(),
                                        rc_setting(), ports, {{slew, slew, {}, first_half_width, {}}});
     const Folder folder;
     Runner runner((folder.path / "runs").string(), 1, nullptr);
@@ -104,7 +104,8 @@ TEST(ConstraintPulse, HighRuntJustPastTheNinetyPercentRule)
     for (const double width : {0.8 * ramp - 1e-12, 0.8 * ramp + 1e-12}) {
         Job job;
         job.name = fmt::format("high pulse of {:.3f} ps", width * 1e12);
-        job.deck = single_probe_deck(cell, constraint, state, probe::corner(), rc_setting(), ports, slew, slew, width,
+        job.deck = single_probe_deck(cell, constraint, state, history_none, probe::corner(), rc_setting(), ports, slew,
+                                     slew, width,
                                      50e-12, 50e-12);
         job.accept = [](const std::string& log) { read_single_probe(log); };
         jobs.push_back(job);

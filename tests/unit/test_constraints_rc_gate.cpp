@@ -13,6 +13,7 @@
 #include <gtest/gtest.h>
 
 #include "probe.h"
+#include "rc_charge.h"
 
 #include "constraints/search.h"
 
@@ -24,45 +25,26 @@ namespace {
 
 using probe::cases;
 
-constexpr double tau = 10001 * 10e-15;       // 10 kohm and the 1 ohm switch into 10 fF
 constexpr double line_delay = 50e-12;        // CLK to c2
 constexpr double hold_delay = 150e-12;       // CLK to c3, after which n holds
 constexpr double slew = 0.05;                // ns, both pins
 constexpr double ramp = slew * 1e-9 / 0.6;   // s, rail to rail
 
-// n / vdd for a ramp into the RC, u after the ramp starts
-double charge(double u)
-{
-    if (u <= 0.0)
-        return 0.0;
-    if (u <= ramp)
-        return (u - tau * (1.0 - std::exp(-u / tau))) / ramp;
-    return 1.0 - tau / ramp * std::expm1(ramp / tau) * std::exp(-u / tau);
-}
+double charge(double u) { return probe::charge(u, ramp); }
 
-// u at which charge(u) reaches share
-double solve(double share)
-{
-    double low = 0.0;
-    double high = ramp + 40.0 * tau;
-    for (int step = 0; step < 200; ++step) {
-        const double middle = 0.5 * (low + high);
-        (charge(middle) < share ? low : high) = middle;
-    }
-    return 0.5 * (low + high);
-}
+double solve(double share) { return probe::solve(share, ramp); }
 
 // Setup of D rising: n must reach 0.9 vdd by t_r + 150 ps, where it starts
 // to hold, and D's ramp starts o + T/2 before t_r
 double setup_boundary() { return solve(0.9) - ramp / 2 - hold_delay; }
 
 // Hold of D falling: D rose on the old-value edge, whose 50% lies P + 100 ps
-// + T before t_r, and falls from t_r + o - T/2. n is the difference of the
-// two ramp responses and must be at least 0.9 vdd at t_r + 150 ps. With P
-// about 50 ps the rise has reached only 0.978 vdd there, which moves the
-// boundary 5.5 ps later than for n starting at vdd.
+// + T before t_r with P no less than the first estimate, and falls from t_r
+// + o - T/2. n is the difference of the two ramp responses and must be at
+// least 0.9 vdd at t_r + 150 ps.
 double hold_boundary(double placement)
 {
+    placement = std::max(placement, delay_estimate);
     const double risen = charge(hold_delay + placement + 100e-12 + 1.5 * ramp);
     return hold_delay + ramp / 2 - solve(risen - 0.9);
 }
@@ -106,7 +88,8 @@ PointResult search(const std::string& constraint_name, const std::string& table)
         for (const auto& state : constraint.states) {
             if (state.table != table)
                 continue;
-            const auto deck = make_search_deck(cell, constraint, state, probe::corner(), setting,
+            const auto deck = make_search_deck(cell, constraint, state, probe::closed_form_history(constraint),
+                                               probe::corner(), setting,
                                                {"CLK", "D", "VGND", "VPWR", "Q"}, {{slew, slew, {}, first_half_width, {}}});
             const Folder folder;
             Runner runner((folder.path / "runs").string(), 1, nullptr);

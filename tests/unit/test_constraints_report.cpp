@@ -60,7 +60,8 @@ bool has(const std::vector<std::string>& items, const std::string& text)
     return std::find(items.begin(), items.end(), text) != items.end();
 }
 
-// A 2 by 2 setup table on the kit's grid of cell_a D, one state
+// A 2 by 2 setup table on the kit's grid of cell_a D, one state in the held
+// history
 constraints::ConstraintTable two_axis(const std::vector<std::vector<double>>& pass_fail,
                                       const std::vector<std::vector<double>>& pushout)
 {
@@ -77,12 +78,38 @@ constraints::ConstraintTable two_axis(const std::vector<std::vector<double>>& pa
         table.pushout.emplace_back();
         table.transients_at.push_back({10, 10});
         for (std::size_t j = 0; j < 2; ++j) {
-            table.pass_fail.back().push_back({pass_fail[i][j], "S"});
-            table.pushout.back().push_back({pushout[i][j], "S"});
+            table.pass_fail.back().push_back({pass_fail[i][j], "S", "held"});
+            table.pushout.back().push_back({pushout[i][j], "S", "held"});
         }
     }
-    table.states.push_back({"S", 40, 1, 1.0, false});
+    table.histories = {"held"};
+    table.history_pass_fail["held"] = pass_fail;
+    table.history_pushout["held"] = pushout;
+    table.states.push_back({"S", "held", 40, 1, 1.0, false});
     table.written = true;
+    return table;
+}
+
+// The same table searched in both histories, pushout 5 ps above pass-fail in
+// each, and each written value the larger history's
+constraints::ConstraintTable both_histories(const std::vector<std::vector<double>>& held,
+                                            const std::vector<std::vector<double>>& changed)
+{
+    auto table = two_axis(held, held);
+    table.histories = {"held", "changed"};
+    table.states.push_back({"S", "changed", 40, 1, 1.0, false});
+    for (const auto& [history, grid] : {std::pair{"held", &held}, {"changed", &changed}}) {
+        table.history_pass_fail[history] = table.history_pushout[history] = *grid;
+        for (auto& row : table.history_pushout[history])
+            for (auto& value : row)
+                value += 0.005;
+    }
+    for (std::size_t i = 0; i < 2; ++i)
+        for (std::size_t j = 0; j < 2; ++j) {
+            const bool held_larger = held[i][j] >= changed[i][j];
+            table.pass_fail[i][j] = {std::max(held[i][j], changed[i][j]), "S", held_larger ? "held" : "changed"};
+            table.pushout[i][j] = {table.pass_fail[i][j].value + 0.005, "S", table.pass_fail[i][j].history};
+        }
     return table;
 }
 
@@ -112,6 +139,25 @@ std::string error_of(const std::function<void(nlohmann::json&)>& change)
 
 nlohmann::json& setup_entry(nlohmann::json& json) { return json["constraints"][0]["tables"][0]; }
 nlohmann::json& low_pulse_entry(nlohmann::json& json) { return json["constraints"][2]["tables"][1]; }
+
+// The d_setup rise table as a run that read it from the committed results
+// writes it: no runs, no points, no centres
+void without_runs(nlohmann::json& json, bool committed)
+{
+    auto& entry = setup_entry(json);
+    entry["committed"] = committed;
+    entry["states"] = entry["points"] = entry["checks"] = nlohmann::json::array();
+    entry["transients"] = 0;
+    entry["cpu_seconds"] = 0.0;
+}
+
+CellConstraints committed_cell()
+{
+    std::ifstream file(results_path);
+    auto json = nlohmann::json::parse(file);
+    without_runs(json, true);
+    return read_cell_constraints(json, "committed tt.json", 1e-9);
+}
 
 std::string temporary_folder(const std::string& name)
 {
@@ -151,7 +197,8 @@ const std::vector<double> scan_kit_index = {0.01, 0.5, 1.5};
 
 // A setup table against CLK refined to a 4 by 3 grid from the kit's 3 by 3.
 // The refined row at related 0.255 ns holds 999 ps, which no kit grid point
-// reads, and pass-fail is half of pushout.
+// reads, and pass-fail is half of pushout. Setups are searched in the held
+// history only and holds in the changed, as the scan cells are.
 constraints::ConstraintTable scan_table(const std::string& constraint, const std::string& pin,
                                         const std::string& name, const Grid& pushout)
 {
@@ -160,6 +207,7 @@ constraints::ConstraintTable scan_table(const std::string& constraint, const std
     table.pin = pin;
     table.related_pin = "CLK";
     table.timing_type = constraint.find("hold") == std::string::npos ? "setup_rising" : "hold_rising";
+    const std::string history = table.timing_type == "setup_rising" ? "held" : "changed";
     table.table = name;
     table.kit_related_index = table.kit_constrained_index = table.constrained_index = scan_kit_index;
     table.related_index = {0.01, 0.255, 0.5, 1.5};
@@ -169,11 +217,20 @@ constraints::ConstraintTable scan_table(const std::string& constraint, const std
         table.pushout.emplace_back();
         table.transients_at.push_back({10, 10, 10});
         for (double value : row) {
-            table.pass_fail.back().push_back({value * 0.5e-3, "S"});
-            table.pushout.back().push_back({value * 1e-3, "S"});
+            table.pass_fail.back().push_back({value * 0.5e-3, "S", history});
+            table.pushout.back().push_back({value * 1e-3, "S", history});
         }
     }
-    table.states.push_back({"S", 120, 1, 1.0, false});
+    table.histories = {history};
+    for (const auto& row : table.pass_fail) {
+        table.history_pass_fail[history].emplace_back();
+        table.history_pushout[history].emplace_back();
+        for (const auto& value : row) {
+            table.history_pass_fail[history].back().push_back(value.value);
+            table.history_pushout[history].back().push_back(2.0 * value.value);
+        }
+    }
+    table.states.push_back({"S", history, 120, 1, 1.0, false});
     table.written = true;
     return table;
 }
@@ -308,6 +365,14 @@ TEST(ConstraintsReport, ReadsEveryTableOfTheResults)
     EXPECT_EQ(setup.related_index, (std::vector<double>{0.01, 0.255, 0.5}));
     EXPECT_EQ(setup.pushout[1][1].value, 0.152);
     EXPECT_EQ(setup.pass_fail[2][1].state, "D rises late");
+    EXPECT_EQ(setup.histories, (std::vector<std::string>{"held", "changed"}));
+    EXPECT_EQ(setup.pass_fail[2][1].history, "changed");
+    EXPECT_EQ(setup.pushout[0][0].history, "changed");
+    EXPECT_EQ(setup.history_pass_fail.at("held")[1][0], 0.0762);
+    EXPECT_EQ(setup.history_pushout.at("changed")[0][1], 0.1512);
+    EXPECT_EQ(setup.states.at(1).history, "changed");
+    EXPECT_EQ(setup.points.at(6).pushout.history, "changed");
+    EXPECT_EQ(setup.checks.at(0).pass_fail.history, "changed");
     EXPECT_EQ(setup.transients_at[1][0], 20u);
     EXPECT_EQ(setup.checks.at(1).transients, 22u);
 
@@ -316,6 +381,8 @@ TEST(ConstraintsReport, ReadsEveryTableOfTheResults)
     EXPECT_EQ(low.pushout.size(), 4u);
     EXPECT_EQ(low.pushout[3][0].value, 0.4305);
     EXPECT_EQ(low.pushout[1][0].state, "D changed to 0 while closed");
+    EXPECT_EQ(low.histories, (std::vector<std::string>{"none"}));
+    EXPECT_EQ(low.history_pushout.at("none")[3][0], 0.4305);
 }
 
 TEST(ConstraintsReport, RunIsUnknownWithoutTheLibertyBanner)
@@ -355,9 +422,9 @@ TEST(ConstraintsReport, MissingEntryFails)
 
 TEST(ConstraintsReport, GarbledEntryFails)
 {
-    EXPECT_NE(error_of([](auto& json) { setup_entry(json)["pushout"][1].erase(1); }).find("need 2 entries"),
+    EXPECT_NE(error_of([](auto& json) { setup_entry(json)["pushout"][1].erase(1); }).find("needs 2 entries"),
               std::string::npos);
-    EXPECT_NE(error_of([](auto& json) { setup_entry(json)["pass_fail"].erase(0); }).find("need 3 rows"),
+    EXPECT_NE(error_of([](auto& json) { setup_entry(json)["pass_fail"].erase(0); }).find("needs 3 rows"),
               std::string::npos);
     EXPECT_NE(error_of([](auto& json) { setup_entry(json)["pushout_state"][0][0] = 3; }).find("not a name"),
               std::string::npos);
@@ -394,6 +461,95 @@ TEST(ConstraintsReport, GarbledEntryFails)
 }
 
 // ---------------------------------------------------------------------------
+// tables read from the committed results
+// ---------------------------------------------------------------------------
+TEST(ConstraintsReport, CommittedTableIsGivenFromItsGridAlone)
+{
+    const auto cell = committed_cell();
+    const auto& table = cell.tables.at(0);
+    ASSERT_TRUE(table.committed);
+    const auto text = constraint_table_text("cell_a", table, cell.tables, &kit(), "###", true);
+    EXPECT_NE(text.find("Written, with the largest centre error +1.2 ps (pushout at related 0.1325 ns, constrained "
+                        "0.255 ns: searched 0.1301, bilinear 0.1290) in the committed search. The values were read "
+                        "from the committed results and not searched in this run, so no transients, CPU time, side "
+                        "states or centres are given for the table. The committed search took 2 rounds."),
+              std::string::npos);
+    EXPECT_NE(text.find("| 0.01 | 0.01 | 100.0 | 108.0 | 8.0 | D rises early (changed), pass-fail D rises early "
+                        "(held) | 120.0 |\n"),
+              std::string::npos);
+    EXPECT_NE(text.find("The held and changed histories of the old value at the kit grid points"), std::string::npos);
+    EXPECT_NE(text.find("- The kit is larger (more pessimistic) than the simulated pushout"), std::string::npos);
+    EXPECT_EQ(text.find("Searched in"), std::string::npos);
+    EXPECT_EQ(text.find("The centres of the refined grid"), std::string::npos);
+    EXPECT_EQ(text.find("The side states are given below"), std::string::npos);
+}
+
+TEST(ConstraintsReport, CommittedTableIsNamedInTheOverviewAndItsCell)
+{
+    const auto text = constraints_report({committed_cell()}, kit(), {}, "make constraints-report", "abc1234");
+    EXPECT_NE(text.find("| cell_a | d_setup rise_constraint | yes | 3 x 2 | 2 | +1.2 | - | - | committed |\n"),
+              std::string::npos);
+    EXPECT_NE(text.find("The table read from the committed results and not searched in this run is marked "
+                        "committed, with a dash for the transients."),
+              std::string::npos);
+    EXPECT_NE(text.find("## 2 cell_a\n\nThe table d_setup rise_constraint was read from the committed results and "
+                        "not searched in this run, so no transients, CPU time, side states or centres are given for "
+                        "it."),
+              std::string::npos);
+    EXPECT_NE(text.find("| d_setup rise_constraint | held and changed | -4.7 | 5.1 |\n"), std::string::npos);
+}
+
+// The committed table names its states from the grid, each once, in the
+// order they first set a value
+TEST(ConstraintsReport, CommittedTableCountsTheStatesOnItsGrid)
+{
+    const auto cell = committed_cell();
+    const auto findings = constraint_findings("cell_a", cell.tables.at(0), cell.tables, &kit());
+    EXPECT_TRUE(has(findings, "The pushout is set by 'D rises early' (changed) at 3 of the 6 grid points and 'D "
+                              "rises early' (held) at 3."));
+}
+
+TEST(ConstraintsReport, TableWithoutStateRunsFailsUnlessCommitted)
+{
+    EXPECT_NE(error_of([](auto& json) { without_runs(json, false); }).find("d_setup rise_constraint: no side state"),
+              std::string::npos);
+    EXPECT_EQ(error_of([](auto& json) { without_runs(json, true); }), "(no error)");
+}
+
+TEST(ConstraintsReport, MissingOrGarbledCommittedFlagFailsNamingFileAndKey)
+{
+    EXPECT_EQ(error_of([](auto& json) { setup_entry(json).erase("committed"); }),
+              "changed tt.json d_setup rise_constraint: no \"committed\"");
+    EXPECT_EQ(error_of([](auto& json) { setup_entry(json)["committed"] = "yes"; }),
+              "changed tt.json d_setup rise_constraint: \"committed\" is not true or false");
+    EXPECT_EQ(error_of([](auto& json) { setup_entry(json)["committed"] = 1; }),
+              "changed tt.json d_setup rise_constraint: \"committed\" is not true or false");
+}
+
+TEST(ConstraintsReport, CommittedTableHoldingRunsFails)
+{
+    for (const char* name : {"states", "points", "checks"})
+        EXPECT_NE(error_of([&](auto& json) {
+                      const auto searched = setup_entry(json)[name];
+                      without_runs(json, true);
+                      setup_entry(json)[name] = searched;
+                  }).find(std::string("committed results holds \"") + name + "\""),
+                  std::string::npos)
+            << name;
+}
+
+TEST(ConstraintsReport, CellReportGivesACommittedTableWithoutRuns)
+{
+    CellResult result;
+    result.description.name = "cell_a";
+    result.constraints = committed_cell().tables;
+    const auto text = cell_report(result, &kit(), "make cells", "0123abc");
+    EXPECT_NE(text.find("### d_setup rise_constraint\n\nRead from the committed results and not searched in this "
+                        "run"),
+              std::string::npos);
+}
+
+// ---------------------------------------------------------------------------
 // tables
 // ---------------------------------------------------------------------------
 TEST(ConstraintsReport, TwoAxisRefinedTableRendersValuesAndStates)
@@ -401,18 +557,21 @@ TEST(ConstraintsReport, TwoAxisRefinedTableRendersValuesAndStates)
     const auto text = section_of("d_setup", "rise_constraint");
 
     // kit grid points carry the kit's value, refined ones a dash
-    EXPECT_NE(text.find("| 0.01 | 0.01 | 100.0 | 108.0 | 8.0 | D rises early | 120.0 |\n"), std::string::npos);
-    EXPECT_NE(text.find("| 0.255 | 0.5 | 140.0 | 152.0 | 12.0 | D rises early (pass-fail: D rises late) | - |\n"),
+    EXPECT_NE(text.find("| 0.01 | 0.01 | 100.0 | 108.0 | 8.0 | D rises early (changed), pass-fail D rises early "
+                        "(held) | 120.0 |\n"),
               std::string::npos);
-    EXPECT_NE(text.find("| 0.5 | 0.5 | 125.0 | 130.0 | 5.0 | D rises early (pass-fail: D rises late) | 110.0 |\n"),
+    EXPECT_NE(text.find("| 0.255 | 0.5 | 140.0 | 152.0 | 12.0 | D rises early (changed), pass-fail D rises late "
+                        "(held) | - |\n"),
               std::string::npos);
+    EXPECT_NE(text.find("| 0.5 | 0.01 | 80.0 | 89.0 | 9.0 | D rises early (held) | 95.0 |\n"), std::string::npos);
     EXPECT_NE(text.find("The refined grid has 3 related slews (0.01, 0.255, 0.5 ns) and 2 constrained slews "
                         "(0.01, 0.5 ns), from the kit's 2 by 2."),
               std::string::npos);
 
     // centres with searched and bilinear values
     EXPECT_NE(text.find("| 0.3775 | 0.255 | 108.0 |"), std::string::npos);
-    EXPECT_NE(text.find("| 118.5 | 117.6 | D rises late (pass-fail: D rises early) |\n"), std::string::npos);
+    EXPECT_NE(text.find("| 118.5 | 117.6 | D rises late (changed), pass-fail D rises early (held) |\n"),
+              std::string::npos);
     EXPECT_NE(text.find("Written, with the largest centre error +1.2 ps"), std::string::npos);
 }
 
@@ -424,8 +583,8 @@ TEST(ConstraintsReport, OneAxisTableRendersValuesAndStates)
     EXPECT_NE(text.find("| 1.5 | 410.0 | 430.5 | 20.5 | D changed to 1 while closed | 2500.0 |\n"),
               std::string::npos);
     EXPECT_NE(text.find("| 0.255 | 180.0 | 187.0 | 7.0 | D changed to 0 while closed | - |\n"), std::string::npos);
-    EXPECT_NE(text.find("| 0.3775 | 205.2 | 205.0 | 215.0 | 215.5 | D changed to 1 while closed (pass-fail: D "
-                        "changed to 0 while closed) |\n"),
+    EXPECT_NE(text.find("| 0.3775 | 205.2 | 205.0 | 215.0 | 215.5 | D changed to 1 while closed, pass-fail D "
+                        "changed to 0 while closed |\n"),
               std::string::npos);
     EXPECT_NE(text.find("The refined grid has 4 slews (0.01, 0.255, 0.5, 1.5 ns), from the kit's 3."),
               std::string::npos);
@@ -458,10 +617,13 @@ TEST(ConstraintsReport, DetailAddsTransientsStatesAndPoints)
 {
     const auto& setup = table_of("d_setup", "rise_constraint");
     const auto text = constraint_table_text("cell_a", setup, cell_a().tables, &kit(), "###", true);
-    EXPECT_NE(text.find("| 0.255 | 0.5 | 140.0 | 152.0 | 12.0 | D rises early (pass-fail: D rises late) | - | 22 |\n"),
+    EXPECT_NE(text.find("| 0.255 | 0.5 | 140.0 | 152.0 | 12.0 | D rises early (changed), pass-fail D rises late "
+                        "(held) | - | 22 |\n"),
               std::string::npos);
-    EXPECT_NE(text.find("| D rises late | 90 | 3 | 11.0 | yes |\n"), std::string::npos);
-    EXPECT_NE(text.find("| 1 | edge | 0.255 | 0.01 | 90.0 | 99.5 | D rises early | 20 |\n"), std::string::npos);
+    EXPECT_NE(text.find("| D rises late (changed) | 44 | 1 | 5.5 | yes |\n"), std::string::npos);
+    EXPECT_NE(text.find("| 1 | edge | 0.255 | 0.01 | 90.0 | 99.5 | D rises early (held), pass-fail D rises early "
+                        "(changed) | 20 |\n"),
+              std::string::npos);
     EXPECT_EQ(section_of("d_setup", "rise_constraint").find("| 1 | edge |"), std::string::npos);
 }
 
@@ -477,6 +639,39 @@ TEST(ConstraintsReport, CellReportCarriesEveryTableInDetail)
     EXPECT_NE(text.find("| 1 | centre | 0.1325 | 150.5 | 158.2 | D changed to 1 while closed | 8 |\n"),
               std::string::npos);
     EXPECT_NE(text.find("searched to 0.5 ps under both criteria"), std::string::npos);
+    EXPECT_NE(text.find("| D rises late (changed) | 44 | 1 | 5.5 | yes |\n"), std::string::npos);
+    EXPECT_NE(text.find("| d_setup rise_constraint | held and changed | -4.7 | 5.1 |\n"), std::string::npos);
+    EXPECT_NE(text.find("| d_hold rise_constraint | changed only | no spread | no spread |\n"), std::string::npos);
+}
+
+TEST(ConstraintsReport, CellReportLeavesCommittedTablesOutOfTheSpread)
+{
+    CellResult result;
+    result.description.name = "cell_a";
+    result.constraints = cell_a().tables;
+    result.constraints[1].committed = true;
+    const auto text = cell_report(result, &kit(), "make cells", "0123abc");
+    EXPECT_NE(text.find("| d_setup rise_constraint | held and changed | -4.7 | 5.1 |\n\nThe tables read from the "
+                        "committed results are not in the table above.\n"),
+              std::string::npos);
+    EXPECT_EQ(text.find("| d_hold rise_constraint | changed only |"), std::string::npos);
+}
+
+TEST(ConstraintsReport, CellReportOfATableWithoutHistoriesFails)
+{
+    CellResult result;
+    result.description.name = "cell_a";
+    result.constraints = cell_a().tables;
+    result.constraints[0].histories.clear();
+    try {
+        cell_report(result, &kit(), "make cells", "0123abc");
+        ADD_FAILURE() << "no error";
+    } catch (const ReportError& error) {
+        EXPECT_EQ(std::string(error.what()), "d_setup rise_constraint: no history of the old value");
+    }
+    result.constraints[0] = cell_a().tables[0];
+    result.constraints[0].pushout[1][1].history.clear();
+    EXPECT_THROW(cell_report(result, &kit(), "make cells", "0123abc"), ReportError);
 }
 
 TEST(ConstraintsReport, WithoutKitSaysNothingIsCompared)
@@ -493,8 +688,8 @@ TEST(ConstraintsReport, FindingsOfTheCaseTables)
 {
     const auto setup = constraint_findings("cell_a", table_of("d_setup", "rise_constraint"), cell_a().tables, &kit());
     EXPECT_TRUE(has(setup, "Pushout and pass-fail differ most at related 0.255 ns, constrained 0.5 ns, where pushout "
-                           "is 12.0 ps above pass-fail (152.0 and 140.0 ps) and 'D rises early' sets pushout and 'D "
-                           "rises late' pass-fail."));
+                           "is 12.0 ps above pass-fail (152.0 and 140.0 ps) and 'D rises early' (changed) sets "
+                           "pushout and 'D rises late' (held) pass-fail."));
     EXPECT_TRUE(has(setup, "The kit is larger (more pessimistic) than the simulated pushout at 2 of the 4 kit grid "
                            "points, by up to 12.0 ps at related 0.01 ns, constrained 0.01 ns, and smaller at 2, by up "
                            "to 20.0 ps at related 0.5 ns, constrained 0.5 ns."));
@@ -505,8 +700,9 @@ TEST(ConstraintsReport, FindingsOfTheCaseTables)
                           "points, by up to 8.5 ps at related 0.5 ns, constrained 0.01 ns, and smaller at 2, by up to "
                           "11.0 ps at related 0.01 ns, constrained 0.5 ns."));
     EXPECT_TRUE(has(hold, "Pushout and pass-fail differ most at related 0.5 ns, constrained 0.01 ns, where pushout is "
-                          "0.5 ps above pass-fail (-78.5 and -79.0 ps) and 'Q holds 0 as D rises' sets both."));
-    EXPECT_EQ(hold.size(), 2u);
+                          "0.5 ps above pass-fail (-78.5 and -79.0 ps) and 'Q holds 0 as D rises' (changed) sets "
+                          "both."));
+    EXPECT_EQ(hold.size(), 3u);
 }
 
 // Setup plus hold under pushout at related 0.5 ns, constrained 0.01 ns, by
@@ -527,15 +723,15 @@ TEST(ConstraintsReport, LargestDifferenceInBothOrders)
     const std::vector<std::vector<double>> flat = {{0.100, 0.100}, {0.100, 0.100}};
     EXPECT_TRUE(has(findings_of(two_axis(flat, {{0.110, 0.100}, {0.100, 0.105}})),
                     "Pushout and pass-fail differ most at related 0.01 ns, constrained 0.01 ns, where pushout is "
-                    "10.0 ps above pass-fail (110.0 and 100.0 ps) and 'S' sets both."));
+                    "10.0 ps above pass-fail (110.0 and 100.0 ps) and 'S' (held) sets both."));
     EXPECT_TRUE(has(findings_of(two_axis(flat, {{0.105, 0.100}, {0.100, 0.110}})),
                     "Pushout and pass-fail differ most at related 0.5 ns, constrained 0.5 ns, where pushout is "
-                    "10.0 ps above pass-fail (110.0 and 100.0 ps) and 'S' sets both."));
+                    "10.0 ps above pass-fail (110.0 and 100.0 ps) and 'S' (held) sets both."));
 
     // pushout below pass-fail is named, and counted
     const auto below = findings_of(two_axis(flat, {{0.103, 0.100}, {0.100, 0.092}}));
     EXPECT_TRUE(has(below, "Pushout and pass-fail differ most at related 0.5 ns, constrained 0.5 ns, where pushout "
-                           "is 8.0 ps below pass-fail (92.0 and 100.0 ps) and 'S' sets both."));
+                           "is 8.0 ps below pass-fail (92.0 and 100.0 ps) and 'S' (held) sets both."));
     EXPECT_TRUE(has(below, "Pushout lies below pass-fail at 1 of the 4 grid points, by up to 8.0 ps at related 0.5 "
                            "ns, constrained 0.5 ns."));
     EXPECT_TRUE(has(findings_of(two_axis(flat, flat)),
@@ -571,7 +767,7 @@ TEST(ConstraintsReport, EqualJustBelowHalfTheDigit)
                     "Pushout and pass-fail agree within 0.05 ps at every one of the 4 grid points."));
     EXPECT_TRUE(has(findings_of(two_axis(flat, {{0.10006, 0.100}, {0.100, 0.100}})),
                     "Pushout and pass-fail differ most at related 0.01 ns, constrained 0.01 ns, where pushout is "
-                    "0.1 ps above pass-fail (100.1 and 100.0 ps) and 'S' sets both."));
+                    "0.1 ps above pass-fail (100.1 and 100.0 ps) and 'S' (held) sets both."));
 
     // kit 120 ps at related 0.01 ns, constrained 0.01 ns
     EXPECT_TRUE(has(findings_of(two_axis(flat, {{0.11996, 0.1}, {0.09, 0.1}})),
@@ -600,11 +796,194 @@ TEST(ConstraintsReport, RampTimeJustPastHalfTheDigitIsNotTheRamp)
 TEST(ConstraintsReport, StatesCountedInTheirOwnOrder)
 {
     auto table = two_axis({{0.1, 0.1}, {0.1, 0.1}}, {{0.1, 0.1}, {0.1, 0.1}});
-    table.states.push_back({"T", 40, 1, 1.0, false});
+    table.states.push_back({"T", "held", 40, 1, 1.0, false});
     table.pushout[1][0].state = "T";
-    EXPECT_TRUE(has(findings_of(table), "The pushout is set by 'S' at 3 of the 4 grid points and 'T' at 1."));
+    EXPECT_TRUE(has(findings_of(table),
+                    "The pushout is set by 'S' (held) at 3 of the 4 grid points and 'T' (held) at 1."));
     table.pushout[0][0].state = table.pushout[0][1].state = table.pushout[1][1].state = "T";
-    EXPECT_TRUE(has(findings_of(table), "The pushout is set by 'S' at none of the 4 grid points and 'T' at 4."));
+    EXPECT_TRUE(has(findings_of(table),
+                    "The pushout is set by 'S' (held) at none of the 4 grid points and 'T' (held) at 4."));
+}
+
+// ---------------------------------------------------------------------------
+// history of the old value
+// ---------------------------------------------------------------------------
+// cell_a D setup at its four kit grid points, ps, held then changed:
+// pass-fail 100.0 and 95.8, 145.3 and 150.0, 80.0 and 76.7, 121.2 and 125.0;
+// pushout 103.5 and 108.0, 156.3 and 151.2, 89.0 and 86.2, 125.1 and 130.0.
+// The refined row at related 0.255 ns spreads 13.8 ps under pass-fail, which
+// no kit grid point reads.
+TEST(ConstraintsReport, HistorySpreadOfTheCaseSetupAtItsKitPoints)
+{
+    const auto text = section_of("d_setup", "rise_constraint");
+    EXPECT_NE(text.find("| 0.01 | 0.01 | 100.0 | 95.8 | 4.2 | held | 103.5 | 108.0 | -4.5 | changed |\n"),
+              std::string::npos);
+    EXPECT_NE(text.find("| 0.5 | 0.5 | 121.2 | 125.0 | -3.8 | changed | 125.1 | 130.0 | -4.9 | changed |\n"),
+              std::string::npos);
+    EXPECT_EQ(text.find("| 0.255 | 0.01 | 76.2 |"), std::string::npos);
+    EXPECT_TRUE(has(constraint_findings("cell_a", table_of("d_setup", "rise_constraint"), cell_a().tables, &kit()),
+                    "Over the 4 kit grid points, the history of the old value moves pass-fail by up to 4.7 ps at "
+                    "related 0.01 ns, constrained 0.5 ns (held 145.3 ps, changed 150.0 ps, changed larger) and "
+                    "pushout by up to 5.1 ps at related 0.01 ns, constrained 0.5 ns (held 156.3 ps, changed 151.2 "
+                    "ps, held larger)."));
+    EXPECT_NE(report().find("| d_setup rise_constraint | held and changed | -4.7 | 5.1 |\n"), std::string::npos);
+}
+
+// Held 4.2 ps above changed at the first point and 4.7 ps below it at the
+// last, then the same with the histories or the corners swapped
+TEST(ConstraintsReport, LargestHistorySpreadInBothOrders)
+{
+    const std::vector<std::vector<double>> first = {{0.1000, 0.1}, {0.1, 0.1000}};
+    const std::vector<std::vector<double>> second = {{0.0958, 0.1}, {0.1, 0.1047}};
+    auto moved = [](const constraints::ConstraintTable& table) { return findings_of(table).back(); };
+    EXPECT_EQ(moved(both_histories(first, second)),
+              "Over the 4 kit grid points, the history of the old value moves pass-fail by up to 4.7 ps at related "
+              "0.5 ns, constrained 0.5 ns (held 100.0 ps, changed 104.7 ps, changed larger) and pushout by up to 4.7 "
+              "ps at related 0.5 ns, constrained 0.5 ns (held 105.0 ps, changed 109.7 ps, changed larger).");
+    EXPECT_NE(moved(both_histories(second, first)).find("pass-fail by up to 4.7 ps at related 0.5 ns, constrained "
+                                                        "0.5 ns (held 104.7 ps, changed 100.0 ps, held larger)"),
+              std::string::npos);
+
+    const std::vector<std::vector<double>> swapped = {{0.1047, 0.1}, {0.1, 0.0958}};
+    EXPECT_NE(moved(both_histories(first, swapped)).find("pass-fail by up to 4.7 ps at related 0.01 ns, constrained "
+                                                         "0.01 ns (held 100.0 ps, changed 104.7 ps, changed larger)"),
+              std::string::npos);
+
+    const auto spreads = history_spreads(both_histories(first, second));
+    ASSERT_EQ(spreads.size(), 4u);
+    EXPECT_NEAR(spreads[0].held_pass_fail - spreads[0].changed_pass_fail, 4.2, 1e-9);
+    EXPECT_NEAR(spreads[3].held_pushout - spreads[3].changed_pushout, -4.7, 1e-9);
+}
+
+// A constrained slew added by refinement, where the histories lie 100 ps
+// apart, is no kit grid point
+TEST(ConstraintsReport, HistorySpreadReadsTheKitGridPointsOnly)
+{
+    auto table = both_histories({{0.1, 0.1}, {0.1, 0.1}}, {{0.0958, 0.1}, {0.1, 0.1}});
+    table.constrained_index = {0.01, 0.255, 0.5};
+    auto widen = [](auto& grid, auto middle) {
+        for (auto& row : grid)
+            row.insert(row.begin() + 1, middle);
+    };
+    for (auto* values : {&table.history_pass_fail, &table.history_pushout}) {
+        widen((*values)["held"], 0.2);
+        widen((*values)["changed"], 0.1);
+    }
+    widen(table.pass_fail, constraints::Largest{0.2, "S", "held"});
+    widen(table.pushout, constraints::Largest{0.2, "S", "held"});
+    widen(table.transients_at, std::size_t(10));
+
+    EXPECT_EQ(history_spreads(table).size(), 4u);
+    EXPECT_NE(findings_of(table).back().find("pass-fail by up to 4.2 ps at related 0.01 ns, constrained 0.01 ns"),
+              std::string::npos)
+        << findings_of(table).back();
+}
+
+// Spreads below half the printed digit, 0.05 ps, take no side
+TEST(ConstraintsReport, HistorySpreadEqualJustBelowHalfTheDigit)
+{
+    const std::vector<std::vector<double>> flat = {{0.1, 0.1}, {0.1, 0.1}};
+    auto section = [&](double first) {
+        auto held = flat;
+        held[0][0] = first;
+        const auto table = both_histories(held, flat);
+        return constraint_table_text("cell_a", table, {table}, &kit(), "###", false);
+    };
+    EXPECT_NE(section(0.10004).find("| 0.01 | 0.01 | 100.0 | 100.0 | 0.0 | equal |"), std::string::npos);
+    EXPECT_NE(section(0.10004).find("moves pass-fail by less than 0.05 ps and pushout by less than 0.05 ps."),
+              std::string::npos);
+    EXPECT_NE(section(0.10006).find("| 0.01 | 0.01 | 100.1 | 100.0 | 0.1 | held |"), std::string::npos);
+    EXPECT_NE(section(0.10006).find("moves pass-fail by up to 0.1 ps at related 0.01 ns, constrained 0.01 ns (held "
+                                    "100.1 ps, changed 100.0 ps, held larger)"),
+              std::string::npos);
+}
+
+TEST(ConstraintsReport, OneHistoryTableSaysSoWithoutASpread)
+{
+    const auto hold = constraint_findings("cell_a", table_of("d_hold", "rise_constraint"), cell_a().tables, &kit());
+    EXPECT_TRUE(has(hold, "The table is searched in the changed history of the old value only, so there is no "
+                          "spread."));
+    EXPECT_EQ(section_of("d_hold", "rise_constraint").find("Pass-fail held (ps)"), std::string::npos);
+    EXPECT_NE(report().find("| d_hold rise_constraint | changed only | no spread | no spread |\n"),
+              std::string::npos);
+    EXPECT_THROW(history_spreads(table_of("d_hold", "rise_constraint")), ReportError);
+}
+
+TEST(ConstraintsReport, PulseWidthNamesItsStateAloneAndHasNoSpread)
+{
+    const auto text = section_of("g_pulse", "rise_constraint");
+    EXPECT_EQ(text.find("(none)"), std::string::npos);
+    EXPECT_EQ(text.find("history of the old value"), std::string::npos);
+    EXPECT_EQ(report().find("\n| g_pulse "), std::string::npos);
+}
+
+TEST(ConstraintsReport, KitPointOffTheGridFailsTheSpread)
+{
+    auto table = both_histories({{0.1, 0.1}, {0.1, 0.1}}, {{0.1, 0.1}, {0.1, 0.1}});
+    table.related_index[1] = 0.6;
+    try {
+        history_spreads(table);
+        ADD_FAILURE() << "no error";
+    } catch (const ReportError& error) {
+        EXPECT_NE(std::string(error.what()).find("d_setup rise_constraint: the kit grid point at related 0.5 ns, "
+                                                 "constrained 0.01 ns is not on the table's grid"),
+                  std::string::npos)
+            << error.what();
+    }
+    table.related_index[1] = 0.5;
+    table.history_pushout.erase("changed");
+    EXPECT_THROW(history_spreads(table), ReportError);
+}
+
+TEST(ConstraintsReport, MissingHistoryEntryFailsNamingFileAndKey)
+{
+    EXPECT_EQ(error_of([](auto& json) { setup_entry(json).erase("histories"); }),
+              "changed tt.json d_setup rise_constraint: no \"histories\"");
+    EXPECT_EQ(error_of([](auto& json) { setup_entry(json).erase("pass_fail_history"); }),
+              "changed tt.json d_setup rise_constraint: no \"pass_fail_history\"");
+    EXPECT_EQ(error_of([](auto& json) { setup_entry(json)["history_values"].erase("changed"); }),
+              "changed tt.json d_setup rise_constraint \"history_values\": no \"changed\"");
+    EXPECT_EQ(error_of([](auto& json) { setup_entry(json)["points"][2].erase("pushout_history"); }),
+              "changed tt.json d_setup rise_constraint point: no \"pushout_history\"");
+    EXPECT_EQ(error_of([](auto& json) { setup_entry(json)["states"][3].erase("history"); }),
+              "changed tt.json d_setup rise_constraint state: no \"history\"");
+}
+
+TEST(ConstraintsReport, GarbledHistoryEntryFails)
+{
+    EXPECT_NE(error_of([](auto& json) { json["constraints"][1]["tables"][0]["pushout_history"][1][0] = "held"; })
+                  .find("\"pushout_history\" row 1: holds \"held\", which \"histories\" does not list"),
+              std::string::npos);
+    EXPECT_NE(error_of([](auto& json) { low_pulse_entry(json)["histories"] = nlohmann::json::array({"held"}); })
+                  .find("\"histories\" holds 'held', which a pulse width table does not search"),
+              std::string::npos);
+    EXPECT_NE(error_of([](auto& json) { setup_entry(json)["histories"] = nlohmann::json::array({"held", "held"}); })
+                  .find("names 'held' twice"),
+              std::string::npos);
+    EXPECT_NE(error_of([](auto& json) { setup_entry(json)["histories"] = nlohmann::json::array(); })
+                  .find("\"histories\" is empty"),
+              std::string::npos);
+    EXPECT_NE(error_of([](auto& json) { setup_entry(json)["history_values"]["none"] = nlohmann::json::object(); })
+                  .find("holds 'none', which \"histories\" does not list"),
+              std::string::npos);
+    EXPECT_NE(error_of([](auto& json) { setup_entry(json)["history_values"]["held"]["pushout"][2].erase(0); })
+                  .find("\"history_values\" \"held\": \"pushout\" row 2 needs 2 entries"),
+              std::string::npos);
+
+    // the written value is its history's own, and the largest
+    EXPECT_NE(error_of([](auto& json) { setup_entry(json)["pushout_history"][0][0] = "held"; })
+                  .find("\"pushout\" at related 0.01 ns, constrained 0.01 ns is not the 'held' value"),
+              std::string::npos);
+    EXPECT_NE(error_of([](auto& json) { setup_entry(json)["history_values"]["changed"]["pass_fail"][0][0] = 0.1001; })
+                  .find("'changed' \"pass_fail\" at related 0.01 ns, constrained 0.01 ns lies above the written "
+                        "value"),
+              std::string::npos);
+    EXPECT_NE(error_of([](auto& json) {
+                  setup_entry(json)["states"][1]["history"] = "held";
+                  setup_entry(json)["states"][3]["history"] = "held";
+              })
+                  .find("\"states\" holds no run in the 'changed' history"),
+              std::string::npos);
 }
 
 // ---------------------------------------------------------------------------
@@ -702,6 +1081,21 @@ TEST(ConstraintsReport, ScanEnableSetupNamesTablesLeftOut)
               std::string::npos);
 }
 
+TEST(ConstraintsReport, ScanEnableSetupNamesTablesReadFromTheCommittedResults)
+{
+    auto tables = scan_tables();
+    tables[1].committed = tables[5].committed = true;
+    EXPECT_EQ(scan_finding(tables), scan_finding(scan_tables()) +
+                                        " The simulated values of sce_setup rise_constraint and d_setup "
+                                        "fall_constraint were read from the committed results and not searched in "
+                                        "this run.");
+    for (auto& table : tables)
+        table.committed = true;
+    EXPECT_EQ(scan_finding(tables), scan_finding(scan_tables()) +
+                                        " The simulated values of every compared table were read from the committed "
+                                        "results and not searched in this run.");
+}
+
 TEST(ConstraintsReport, ScanEnableSetupOnlyWhereSceHasSetup)
 {
     EXPECT_FALSE(scan_enable_setup_finding("cell_a", cell_a().tables, kit()));
@@ -761,7 +1155,7 @@ TEST(ConstraintsReport, ScanEnableSetupStandsOnceAtTheTopOfItsCell)
     cell.tables = scan_tables();
     const auto text = constraints_report({cell}, scan_kit(), {}, "make constraints-report", "abc1234");
     const auto finding = scan_finding(scan_tables());
-    const auto at = text.find("## 2 cell_s\n\n" + finding + "\n\n### 2.1 d_setup rise_constraint");
+    const auto at = text.find("## 2 cell_s\n\n" + finding + "\n\nThe largest spread between the held");
     EXPECT_NE(at, std::string::npos) << text.substr(0, 3000);
     EXPECT_EQ(text.find(scan_opening, at + finding.size()), std::string::npos);
     EXPECT_EQ(text.find(scan_opening), at + std::string("## 2 cell_s\n\n").size());
@@ -781,19 +1175,20 @@ TEST(ConstraintsReport, HeadNamesReportAndRun)
               std::string::npos);
 }
 
-// 190 transients over 9 searched points in 2 states is 10.6 a point and
-// state; the CPU time is 12.5 + 11.0 = 23.5 s
+// 190 transients over 9 searched points in 4 states (2 states in 2
+// histories) is 5.3 a point and state; the CPU time is 6.5 + 6.0 + 5.5 + 5.5
+// = 23.5 s
 TEST(ConstraintsReport, OverviewMatchesHandCalculation)
 {
     const auto& text = report();
-    EXPECT_NE(text.find("| cell_a | d_setup rise_constraint | yes | 3 x 2 | 2 | +1.2 | 190 | 10.6 | 24 |\n"),
+    EXPECT_NE(text.find("| cell_a | d_setup rise_constraint | yes | 3 x 2 | 2 | +1.2 | 190 | 5.3 | 24 |\n"),
               std::string::npos);
     EXPECT_NE(text.find("| cell_a | d_hold rise_constraint | left out, misses by 4.0 ps | 2 x 2 | 3 | -4.0 | 50 | "
                         "10.0 | 7 |\n"),
               std::string::npos);
     EXPECT_NE(text.find("| cell_a | g_pulse fall_constraint | yes | 4 | 2 | -0.8 | 160 | 11.4 | 40 |\n"),
               std::string::npos);
-    EXPECT_NE(text.find("The run cache served every deck of 1 side state, whose CPU time counts zero; a table "
+    EXPECT_NE(text.find("The run cache served every deck of 2 side states, whose CPU time counts zero; a table "
                         "served whole is marked cached."),
               std::string::npos);
     EXPECT_NE(text.find("### 2.3 g_pulse rise_constraint"), std::string::npos);
@@ -813,7 +1208,7 @@ TEST(ConstraintsReport, TableServedWholeByTheCacheIsMarkedCached)
                         "10.0 | cached |\n"),
               std::string::npos);
     // d_setup keeps one state simulated, so its CPU time stands
-    EXPECT_NE(text.find("| cell_a | d_setup rise_constraint | yes | 3 x 2 | 2 | +1.2 | 190 | 10.6 | 24 |\n"),
+    EXPECT_NE(text.find("| cell_a | d_setup rise_constraint | yes | 3 x 2 | 2 | +1.2 | 190 | 5.3 | 24 |\n"),
               std::string::npos);
 }
 

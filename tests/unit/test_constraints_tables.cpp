@@ -1,6 +1,7 @@
 // ---------------------------------------------------------------------------
 // test_constraints_tables.cpp  largest state, setup-hold sums, table checks
 // ---------------------------------------------------------------------------
+#include <algorithm>
 #include <cmath>
 #include <functional>
 #include <string>
@@ -51,8 +52,8 @@ ConstraintTable table_of(const std::string& timing_type, const std::string& pin,
         table.pass_fail.emplace_back();
         table.pushout.emplace_back();
         for (const double value : row) {
-            table.pass_fail.back().push_back({value, "only"});
-            table.pushout.back().push_back({value + 0.005, "only"});
+            table.pass_fail.back().push_back({value, "only", history_held});
+            table.pushout.back().push_back({value + 0.005, "only", history_held});
         }
     }
     return table;
@@ -68,6 +69,7 @@ void list_points(ConstraintTable& table)
             point.constrained = table.constrained_index[j];
             point.pass_fail = table.pass_fail[i][j];
             point.pushout = table.pushout[i][j];
+            point.by_history[history_held] = {point.pass_fail.value, point.pushout.value};
             table.points.push_back(point);
         }
 }
@@ -106,7 +108,7 @@ std::string point_lines(std::size_t index, double pass_fail, double pushout)
                                       {pushout - step, pushout - step >= pass_fail, false, 2}};
     std::string lines;
     for (std::size_t k = 0; k < probes.size(); ++k)
-        lines += fmt::format("probe {} {} off={:.6g} fin=1.8 exc=1.8 dly=5e-11 pf={} po={} ph={}\n", index, k,
+        lines += fmt::format("probe {} {} off={:.6g} fin=1.8 exc=1.8 dly=5e-11 pf={} po={} pre=1 ph={}\n", index, k,
                              probes[k].offset, int(probes[k].pass_fail), int(probes[k].pushout), probes[k].phase);
     return lines + fmt::format("search {} st=0 pf={:.6g} po={:.6g} lo={:.6g} plo={:.6g} ref=5e-11 n1=2 n2=2 wid1=0 "
                                "wid2=0 w1=1e-10 w2=1e-10\n",
@@ -147,7 +149,8 @@ struct Work {
     TableWork work;
 };
 
-void start(Work& item, const std::vector<std::string>& names)
+void start(Work& item, const std::vector<std::string>& names,
+           const std::vector<std::string>& histories = {history_held})
 {
     auto& table = item.work.table;
     table.constraint = "follow";
@@ -165,11 +168,14 @@ void start(Work& item, const std::vector<std::string>& names)
         state.table = "rise_constraint";
         item.states.push_back(state);
     }
-    for (const auto& state : item.states) {
-        item.work.states.push_back(&state);
-        table.states.push_back({state.name, 0, 0, 0.0, true});
-    }
-    item.work.found.resize(item.states.size());
+    table.histories = histories;
+    for (const auto& state : item.states)
+        for (const auto& history : histories) {
+            item.work.states.push_back(&state);
+            item.work.histories.push_back(history);
+            table.states.push_back({state.name, history, 0, 0, 0.0, true});
+        }
+    item.work.found.resize(item.work.states.size());
     item.work.refiner = std::make_unique<TableRefiner>(related_index, constrained_index, refine_bound / 1e-9);
 }
 
@@ -180,10 +186,10 @@ void round(Work& item, const Values& value)
     work.deck_points = work.refiner->needed();
     work.decks.clear();
     std::vector<JobResult> results;
-    for (std::size_t state = 0; state < item.states.size(); ++state) {
+    for (std::size_t state = 0; state < work.states.size(); ++state) {
         SearchDeck deck;
         deck.cell = "judge_probe";
-        deck.where = fmt::format("follow rise_constraint '{}'", item.states[state].name);
+        deck.where = fmt::format("follow rise_constraint '{}' ({})", work.states[state]->name, work.histories[state]);
         JobResult result;
         result.log = "Circuit: * nodelle constraint search\n";
         for (std::size_t index = 0; index < work.deck_points.size(); ++index) {
@@ -198,9 +204,10 @@ void round(Work& item, const Values& value)
     take_round(work, results);
 }
 
-void run(Work& item, const std::vector<std::string>& names, const Values& value)
+void run(Work& item, const std::vector<std::string>& names, const Values& value,
+         const std::vector<std::string>& histories = {history_held})
 {
-    start(item, names);
+    start(item, names, histories);
     for (int count = 0; count < 20 && !item.work.refiner->done(); ++count)
         round(item, value);
     finish_table(item.work);
@@ -213,29 +220,56 @@ void run(Work& item, const std::vector<std::string>& names, const Values& value)
 // ---------------------------------------------------------------------------
 TEST(ConstraintLargest, LargerStateWinsInEitherOrder)
 {
-    const auto first = largest_over_states({{"low", 0.010}, {"high", 0.012}});
+    const auto first = largest_over_states({{"low", "held", 0.010}, {"high", "held", 0.012}});
     EXPECT_EQ(first.value, 0.012);
     EXPECT_EQ(first.state, "high");
-    const auto second = largest_over_states({{"high", 0.012}, {"low", 0.010}});
+    const auto second = largest_over_states({{"high", "held", 0.012}, {"low", "held", 0.010}});
     EXPECT_EQ(second.value, 0.012);
     EXPECT_EQ(second.state, "high");
-    const auto negative = largest_over_states({{"far", -0.3}, {"near", -0.1}});
+    const auto negative = largest_over_states({{"far", "held", -0.3}, {"near", "held", -0.1}});
     EXPECT_EQ(negative.state, "near");
+}
+
+TEST(ConstraintLargest, LargerHistoryWinsInEitherOrderAndIsNamed)
+{
+    const auto first = largest_over_states({{"one", "held", -0.1720}, {"one", "changed", -0.1680}});
+    EXPECT_EQ(first.value, -0.1680);
+    EXPECT_EQ(first.history, "changed");
+    const auto second = largest_over_states({{"one", "changed", 0.1684}, {"one", "held", 0.1723}});
+    EXPECT_EQ(second.value, 0.1723);
+    EXPECT_EQ(second.history, "held");
+    EXPECT_EQ(second.state, "one");
+}
+
+TEST(ConstraintLargest, EachHistoryKeepsItsOwnLargestState)
+{
+    for (const bool reversed : {false, true}) {
+        std::vector<Candidate> values = {{"rise", "held", 0.30}, {"fall", "held", 0.32}, {"rise", "changed", 0.29},
+                                         {"fall", "changed", 0.28}};
+        if (reversed)
+            std::reverse(values.begin(), values.end());
+        const auto by_history = largest_by_history(values);
+        ASSERT_EQ(by_history.size(), 2u);
+        EXPECT_EQ(by_history.at("held"), 0.32);
+        EXPECT_EQ(by_history.at("changed"), 0.29);
+    }
 }
 
 TEST(ConstraintLargest, TieKeepsTheFirstState)
 {
-    EXPECT_EQ(largest_over_states({{"one", 0.02}, {"two", 0.02}}).state, "one");
-    EXPECT_EQ(largest_over_states({{"two", 0.02}, {"one", 0.02}}).state, "two");
+    EXPECT_EQ(largest_over_states({{"one", "held", 0.02}, {"two", "held", 0.02}}).state, "one");
+    EXPECT_EQ(largest_over_states({{"two", "held", 0.02}, {"one", "held", 0.02}}).state, "two");
 }
 
 TEST(ConstraintLargest, NanOrNoStateThrows)
 {
-    EXPECT_NE(error_of([] { largest_over_states({{"one", 0.02}, {"two", NAN}}); }).find("state 'two'"),
+    EXPECT_NE(error_of([] { largest_over_states({{"one", "held", 0.02}, {"two", "changed", NAN}}); })
+                  .find("state 'two' (changed)"),
               std::string::npos);
-    EXPECT_NE(error_of([] { largest_over_states({{"one", NAN}, {"two", 0.02}}); }).find("state 'one'"),
+    EXPECT_NE(error_of([] { largest_over_states({{"one", "held", NAN}, {"two", "held", 0.02}}); }).find("state 'one'"),
               std::string::npos);
     EXPECT_NE(error_of([] { largest_over_states({}); }), "no error");
+    EXPECT_NE(error_of([] { largest_by_history({{"one", "held", NAN}}); }), "no error");
 }
 
 TEST(ConstraintSetupHoldSums, SumAtMinusTheResolutionPassesInEachColumn)
@@ -370,6 +404,7 @@ CellDescription committed_cell()
     ConstraintState late = early;
     late.name = "late";
     constraint.states = {early, late};
+    constraint.histories = {history_held};
     cell.constraints = {constraint};
     return cell;
 }
@@ -423,6 +458,28 @@ TEST(ConstraintCommitted, MissingOrGarbledEntryFails)
     broken["groups"][0]["tables"][0]["pushout"][1].erase(0);
     EXPECT_NE(error_of([&] { read_committed(cell, ns_corner(), broken, "committed"); }).find("does not have"),
               std::string::npos);
+    for (const auto* key : {"pass_fail", "pass_fail_history", "pushout_history", "histories", "history_values"}) {
+        broken = json;
+        broken["groups"][0]["tables"][0].erase(key);
+        const auto message = error_of([&] { read_committed(cell, ns_corner(), broken, "committed"); });
+        EXPECT_NE(message.find(fmt::format("committed follow rise_constraint: '{}' is missing", key)),
+                  std::string::npos)
+            << message;
+    }
+    broken = json;
+    broken["groups"][0]["tables"][0]["pushout_history"][1][1] = "changed";
+    EXPECT_NE(error_of([&] { read_committed(cell, ns_corner(), broken, "committed"); })
+                  .find("names history 'changed', which the table was not searched in"),
+              std::string::npos);
+    broken = json;
+    broken["groups"][0]["tables"][0]["histories"] = {"held", "changed"};
+    EXPECT_NE(error_of([&] { read_committed(cell, ns_corner(), broken, "committed"); }).find("the description's [held]"),
+              std::string::npos);
+    broken = json;
+    broken["groups"][0]["tables"][0]["history_values"]["held"].erase("pushout");
+    EXPECT_NE(error_of([&] { read_committed(cell, ns_corner(), broken, "committed"); })
+                  .find("history_values held: 'pushout' is missing"),
+              std::string::npos);
     broken = json;
     broken["cell"] = "nokit_cell";
     EXPECT_NE(error_of([&] { read_committed(cell, ns_corner(), broken, "committed"); }).find("not judge_probe"),
@@ -431,6 +488,34 @@ TEST(ConstraintCommitted, MissingOrGarbledEntryFails)
     broken["groups"][0]["tables"].clear();
     EXPECT_NE(error_of([&] { read_committed(cell, ns_corner(), broken, "committed"); }).find("table is missing"),
               std::string::npos);
+}
+
+// Each history keeps its own largest state, the larger history is written
+// with its name, and both reach the results in either order
+TEST(ConstraintHistories, LargerHistoryIsWrittenAndEachIsKept)
+{
+    for (const bool changed_larger : {false, true}) {
+        Work item;
+        run(item, {"one"}, [&](std::size_t state, const TablePoint& point) {
+            auto values = plane(point);
+            const bool changed = state == 1;
+            const double shift = changed == changed_larger ? 4.0 : 0.0;
+            return std::pair<double, double>{values.first + shift, values.second + shift};
+        }, {history_held, history_changed});
+        const auto& table = item.work.table;
+        const auto larger = changed_larger ? history_changed : history_held;
+        const auto smaller = changed_larger ? history_held : history_changed;
+        EXPECT_EQ(table.pass_fail[1][1].history, larger);
+        EXPECT_NEAR(table.pass_fail[1][1].value, 0.054, 1e-12);
+        EXPECT_NEAR(table.history_pass_fail.at(smaller)[1][1], 0.050, 1e-12);
+        EXPECT_NEAR(table.history_pushout.at(larger)[0][0], 0.019, 1e-12);
+
+        const auto json = to_json(table);
+        EXPECT_EQ(json.at("histories"), nlohmann::json({history_held, history_changed}));
+        EXPECT_EQ(json.at("pushout_history")[0][1], larger);
+        EXPECT_NEAR(json.at("history_values").at(smaller).at("pass_fail")[1][1].get<double>(), 0.050, 1e-12);
+        EXPECT_EQ(json.at("states")[1].at("history"), history_changed);
+    }
 }
 
 TEST(ConstraintResearch, PointsParseAndGarbledOnesFail)
@@ -471,6 +556,8 @@ TEST(ConstraintResearch, LargerStateReplacesTheCommittedPointInEitherOrder)
         EXPECT_NEAR(committed.pass_fail[0][0].value, 0.010, 1e-12);
     }
     EXPECT_THROW(research_work(cell, item.work.table, {"follow", "rise_constraint", 2, 0}), SearchError);
+    EXPECT_EQ(resolve_research(parse_research("follow/rise_constraint/last/last"), item.work.table).related, 1u);
+    EXPECT_EQ(resolve_research(parse_research("follow/rise_constraint/0/last"), item.work.table).constrained, 1u);
     EXPECT_THROW(research_work(cell, item.work.table, {"nokit", "rise_constraint", 0, 0}), SearchError);
 }
 
@@ -593,4 +680,44 @@ TEST(ConstraintResearch, SearchesAreReadAtTheResearchPoint)
     apply_research(item.work.table, research, work);
     EXPECT_NEAR(item.work.table.pushout[1][0].value, 0.037, 1e-9);
     EXPECT_EQ(item.work.table.pushout[1][0].state, "late");
+}
+
+// The CI sample's search again keeps the committed values and fails once
+// either column lands more than 1 ps away, above or below
+TEST(ConstraintResearch, SearchAgainJustPastOnePicosecondFailsInEachColumn)
+{
+    const auto cell = committed_cell();
+    Work item;
+    run(item, {"early", "late"}, [](std::size_t, const TablePoint& point) { return plane(point); });
+    // committed at (0.5, 0.05 ns): pass-fail 30 ps, pushout 35 ps
+    for (const bool pushout_column : {false, true})
+        for (const double shift : {0.99, 1.01, -0.99, -1.01}) {
+            auto committed = item.work.table;
+            Research research{"follow", "rise_constraint", 1, 0};
+            research.compare = true;
+            auto work = research_work(cell, committed, research);
+            PointResult result;
+            result.pass_fail = (30.0 + (pushout_column ? 0.0 : shift)) * 1e-12;
+            result.pushout = (35.0 + (pushout_column ? shift : 0.0)) * 1e-12;
+            PointResult lower;
+            lower.pass_fail = 20e-12;
+            lower.pushout = 25e-12;
+            work.found[0][{0.5, 0.05}] = lower;
+            work.found[1][{0.5, 0.05}] = result;
+            const auto where = fmt::format("{} {:+} ps", pushout_column ? "pushout" : "pass-fail", shift);
+            std::string message = "no error";
+            try {
+                apply_research(committed, research, work);
+            } catch (const SearchError& error) {
+                message = error.what();
+            }
+            if (std::fabs(shift) > 1.0)
+                EXPECT_NE(message.find(fmt::format("searched again {:.2f} ps from the committed value", std::fabs(shift))),
+                          std::string::npos)
+                    << where << ": " << message;
+            else
+                EXPECT_EQ(message, "no error") << where;
+            EXPECT_NEAR(committed.pass_fail[1][0].value, 0.030, 1e-12) << where;
+            EXPECT_NEAR(committed.pushout[1][0].value, 0.035, 1e-12) << where;
+        }
 }

@@ -358,6 +358,59 @@ TEST(DescriptionConstraint, RelatedReturnsThatIsNotABooleanFails)
     EXPECT_FALSE(cell.constraints.at(0).related_returns);
 }
 
+TEST(DescriptionConstraint, HistoriesAreBothUnlessNarrowed)
+{
+    EXPECT_EQ(parse_description(constraint(), "good.toml").constraints.at(0).histories,
+              (std::vector<std::string>{history_held, history_changed}));
+    const auto held = parse_description(constraint({{"related_returns = true", "related_returns = true\nhistories = [\"held\"]"}}),
+                                        "good.toml");
+    EXPECT_EQ(held.constraints.at(0).histories, std::vector<std::string>{history_held});
+    for (const auto* value : {"[]", "[\"none\"]", "[\"held\", \"held\"]", "\"held\"", "[\"nokit\"]"})
+        expect_constraint_error(constraint({{"related_returns = true",
+                                             std::string("related_returns = true\nhistories = ") + value}}),
+                                "histor");
+}
+
+TEST(DescriptionConstraint, ReturnAfterNeedsARelatedReturnAndAPositiveTime)
+{
+    const auto cell =
+        parse_description(constraint({{"related_returns = true", "related_returns = true\nreturn_after = 2.0"}}),
+                          "good.toml");
+    EXPECT_EQ(cell.constraints.at(0).return_after, 2.0);
+    for (const auto* value : {"0.0", "-1.0", "\"2 ns\""})
+        expect_constraint_error(constraint({{"related_returns = true",
+                                             std::string("related_returns = true\nreturn_after = ") + value}}),
+                                "return_after");
+    expect_constraint_error(constraint({{"related_returns = true", "related_returns = false\nreturn_after = 2.0"},
+                                        {"outcome = \"pulse\"", "outcome = \"follow\""}}),
+                            "needs related_returns");
+}
+
+TEST(DescriptionConstraint, StoredLevelsAndTheirInitialCondition)
+{
+    const auto cell = parse_description(
+        constraint({{"delay_from = \"A\"", "delay_from = \"A\"\nstored = { n1 = 1, n2 = 0 }\ninitial_condition = true"}}),
+        "good.toml");
+    const auto& state = cell.constraints.at(0).states.at(1);
+    EXPECT_EQ(state.stored, (std::map<std::string, int>{{"n1", 1}, {"n2", 0}}));
+    EXPECT_TRUE(state.initial_condition);
+
+    // a node of another form, a pin, a level other than 0 or 1, or an
+    // initial condition beside a prelude or without stored levels
+    expect_constraint_error(constraint({{"delay_from = \"A\"", "delay_from = \"A\"\nstored = { \"a_1#\" = 1 }"}}),
+                            "not a plain netlist node name");
+    expect_constraint_error(constraint({{"delay_from = \"A\"", "delay_from = \"A\"\nstored = { Y = 1 }"}}),
+                            "which is a pin");
+    expect_constraint_error(constraint({{"delay_from = \"A\"", "delay_from = \"A\"\nstored = { n1 = 2 }"}}), "n1");
+    expect_constraint_error(constraint({{"delay_from = \"B\"", "delay_from = \"B\"\nstored = { n1 = 1 }\n"
+                                                                 "initial_condition = true"}}),
+                            "an initial condition needs stored levels and no prelude");
+    expect_constraint_error(constraint({{"delay_from = \"A\"", "delay_from = \"A\"\ninitial_condition = true"}}),
+                            "an initial condition needs stored levels and no prelude");
+    expect_constraint_error(constraint({{"delay_from = \"A\"", "delay_from = \"A\"\ninitial_condition = 1"}}),
+                            "'initial_condition' must be true or false");
+}
+
 // ---------------------------------------------------------------------------
 // pulse widths
 // ---------------------------------------------------------------------------
@@ -428,6 +481,15 @@ TEST(DescriptionPulseWidth, RelatedToAnotherPinFails)
 {
     expect_constraint_error(pulse({{"related_pin = \"B\"", "related_pin = \"A\""}}),
                             "a pulse width is related to its own pin", "b_pulse");
+}
+
+TEST(DescriptionPulseWidth, HistoriesOrStoredLevelsFail)
+{
+    EXPECT_EQ(parse_description(pulse(), "good.toml").constraints.at(0).histories,
+              std::vector<std::string>{history_none});
+    expect_constraint_error(pulse({{"timing_type = \"min_pulse_width\"",
+                                    "timing_type = \"min_pulse_width\"\nhistories = [\"held\"]"}}),
+                            "a pulse width has no old value", "b_pulse");
 }
 
 TEST(DescriptionPulseWidth, RelatedReturnsFails)

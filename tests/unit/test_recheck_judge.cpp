@@ -41,8 +41,8 @@ std::string echo_log(const GroupDeck& deck, const std::function<void(std::size_t
         const double delay = probe.measured_delay ? reference_delay : first_estimate;
         const auto placement = place(probe.schedule, delay, vdd);
         auto line = fmt::format(
-            "point {} final=0 top=1.8 bottom=0 delay={:.6G} peak=1.8 gap=6E-10 low=1.75 p={:.6G} tr={:.6G}", k,
-            reference_delay, delay, placement.related);
+            "point {} final=0 top=1.8 bottom=0 delay={:.6G} peak=1.8 gap=6E-10 low=1.75 p={:.6G} tr={:.6G} start=0",
+            k, reference_delay, delay, placement.related);
         if (change)
             change(k, line);
         log += line + "\n";
@@ -242,6 +242,6 @@ TEST(RecheckEcho, DeckPlacementOrFailedReferenceFails)
               std::string::npos);
     // a reference probe that never pulses
     EXPECT_NE(read_error(deck, 5, [](std::string& line) { line.replace(line.find("gap=6E-10"), 9, "gap=-1"); })
-                  .find("off-grid point (0.8, 1.2 ns) state 'enable' reference: the reference probe"),
+                  .find("off-grid point (0.8, 1.2 ns) state 'enable' (held) reference: the reference probe"),
               std::string::npos);
 }

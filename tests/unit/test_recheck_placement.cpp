@@ -90,20 +90,21 @@ std::optional<std::size_t> taken(const std::vector<double>& bounds, double value
 
 TEST(RecheckPlacement, NoEdgesOfOnePinOverlapFromMinusToPlusThreeNanoseconds)
 {
+    const std::vector<std::pair<double, double>> slews = {{0.01, 0.01}, {0.01, 1.5}, {1.5, 0.01}, {1.5, 1.5}};
     for (const auto& corner : {probe::corner(), shaped_corner()})
         for (const auto& constraint : rc_gate().constraints)
             for (const auto& state : constraint.states)
-                for (const double related : {0.01, 1.5})
-                    for (const double constrained : {0.01, 1.5})
+                for (const auto& history : constraint.histories)
+                    for (const auto& [related, constrained] : slews)
                         for (int step = -60; step <= 60; ++step) {
                             const double offset = step * 50e-12;
-                            const auto schedule =
-                                schedule_probe(rc_gate(), constraint, state, corner, related, constrained, offset);
+                            const auto schedule = schedule_probe(rc_gate(), constraint, state, history, corner,
+                                                                 related, constrained, offset);
                             for (const double delay : {first_estimate, 20e-12, 1.5e-9}) {
                                 const auto where = fmt::format(
-                                    "{} corner, {} '{}' at {}/{} ns, offset {} s, P {} s",
+                                    "{} corner, {} '{}' ({}) at {}/{} ns, offset {} s, P {} s",
                                     corner.driver_waveform ? "shaped" : "straight", constraint.name, state.name,
-                                    related, constrained, offset, delay);
+                                    history, related, constrained, offset, delay);
                                 Placement placement;
                                 ASSERT_NO_THROW(placement = place(schedule, delay, vdd)) << where;
                                 expect_apart(schedule, placement, where);
@@ -115,7 +116,7 @@ TEST(RecheckPlacement, NoEdgesOfOnePinOverlapFromMinusToPlusThreeNanoseconds)
                         }
 }
 
-TEST(RecheckPlacement, HoldOldValueEdgeComesBeforeTheEarlierEdge)
+TEST(RecheckPlacement, ChangedHoldOldValueEdgeComesBeforeTheEarlierEdge)
 {
     const auto corner = probe::corner();
     const auto& hold = rc_gate().constraints.at(1);
@@ -123,29 +124,21 @@ TEST(RecheckPlacement, HoldOldValueEdgeComesBeforeTheEarlierEdge)
     // -518 ps at 0.01/1.5 ns is the kit's far negative dlclkp_2 GATE fall hold
     for (const double offset : {-3e-9, -518e-12, -1e-12, 0.0, 40e-12, 3e-9})
         for (const auto& state : hold.states) {
-            const auto schedule = schedule_probe(rc_gate(), hold, state, corner, 0.01, 1.5, offset);
+            const auto schedule = schedule_probe(rc_gate(), hold, state, history_changed, corner, 0.01, 1.5, offset);
             const double delay = 50e-12;
             const auto placement = place(schedule, delay, vdd);
             // edges on D: the old-value edge, then the probed one
-            std::vector<std::size_t> data;
-            for (std::size_t k = 0; k < schedule.edges.size(); ++k)
-                if (schedule.edges[k].pin == "D")
-                    data.push_back(k);
+            const auto data = data_edges(schedule, "D");
             ASSERT_EQ(data.size(), 2u);
-            const auto& old_edge = schedule.edges[data[0]];
-            const auto& probed = schedule.edges[data[1]];
-            EXPECT_EQ(old_edge.to, state.start.at("D"));
-            EXPECT_EQ(probed.to, 1 - state.start.at("D"));
+            ASSERT_EQ(schedule.old_value, data[0]);
+            EXPECT_EQ(schedule.initial.at("D"), 1 - state.start.at("D"));
+            EXPECT_EQ(schedule.edges[data[0]].to, state.start.at("D"));
+            EXPECT_EQ(schedule.edges[data[1]].to, 1 - state.start.at("D"));
 
             const double related = middle(schedule, placement, schedule.related);
-            const double data_middle = middle(schedule, placement, data[1]);
-            EXPECT_NEAR(data_middle - related, offset, 1e-15);
-            const double earlier = std::min(related, data_middle);
-            const double old_middle = middle(schedule, placement, data[0]);
-            EXPECT_LT(old_middle, earlier);
-            EXPECT_NEAR(old_middle + (old_edge.shape.ramp - old_edge.shape.half) + delay + edge_gap + probed.shape.half,
-                        earlier, 1e-15);
-            EXPECT_LT(placement.starts[data[0]] + old_edge.shape.ramp, placement.starts[data[1]]);
+            EXPECT_NEAR(middle(schedule, placement, data[1]) - related, offset, 1e-15);
+            const double earlier = std::min(placement.starts[data[1]], placement.starts[schedule.related]);
+            EXPECT_NEAR(end(schedule, placement, data[0]) + std::max(delay, first_estimate) + edge_gap, earlier, 1e-15);
         }
 }
 
@@ -158,7 +151,8 @@ TEST(RecheckPlacement, SetupReturnEdgesAndEndFollowTheRamps)
         for (const double offset : {-400e-12, 300e-12}) {
             const auto where = fmt::format("{}/{} ns, offset {} s", related_slew, constrained_slew, offset);
             const auto schedule =
-                schedule_probe(rc_gate(), setup, setup.states[0], corner, related_slew, constrained_slew, offset);
+                schedule_probe(rc_gate(), setup, setup.states[0], history_held, corner, related_slew,
+                               constrained_slew, offset);
             const double delay = 70e-12;
             const auto placement = place(schedule, delay, vdd);
             const double related_ramp = related_slew * 1e-9 / 0.6;
@@ -198,8 +192,8 @@ TEST(RecheckPlacement, SetupReturnStartsAfterTheRelatedAndTheProbedEdgeEnd)
                 for (const double constrained_slew : {0.01, 1.5})
                     for (int step = -60; step <= 60; ++step) {
                         const double offset = step * 50e-12;
-                        const auto schedule = schedule_probe(rc_gate(), setup, state, corner, related_slew,
-                                                             constrained_slew, offset);
+                        const auto schedule = schedule_probe(rc_gate(), setup, state, history_held, corner,
+                                                             related_slew, constrained_slew, offset);
                         const auto data = data_edges(schedule, "D");
                         ASSERT_EQ(data.size(), 2u);
                         const auto& probed = schedule.edges[data[0]];
@@ -236,55 +230,42 @@ TEST(RecheckPlacement, SetupReturnStartsAfterTheRelatedAndTheProbedEdgeEnd)
         EXPECT_GT(counts[k], 0) << "bound " << k << " is never the one taken";
 }
 
-// The old-value edge's 50% is the smallest of t_r - (P + 100 ps + R_old -
-// h_old + h_d) and the 50% of an edge that ends P + 100 ps before the probed
-// or the related edge starts. Every bound must be the one taken somewhere.
-TEST(RecheckPlacement, HoldOldValueEdgeEndsBeforeTheRelatedAndTheProbedEdgeStart)
+// In the changed history the old-value edge of a setup or a hold ends P +
+// 100 ps before the probed or the related edge starts, whichever is
+// earlier, with P no less than the first estimate. Both must be the one
+// taken somewhere in the sweep.
+TEST(RecheckPlacement, ChangedOldValueEdgeEndsBeforeTheRelatedAndTheProbedEdgeStart)
 {
-    const auto& hold = rc_gate().constraints.at(1);
-    ASSERT_EQ(hold.timing_type, "hold_rising");
-    std::vector<int> counts(3, 0);
-    for (const auto& corner : {probe::corner(), shaped_corner()})
-        for (const auto& state : hold.states)
-            for (const double related_slew : {0.01, 1.5})
-                for (const double constrained_slew : {0.01, 1.5})
-                    for (int step = -60; step <= 60; ++step) {
-                        const double offset = step * 50e-12;
-                        const auto schedule = schedule_probe(rc_gate(), hold, state, corner, related_slew,
-                                                             constrained_slew, offset);
-                        const auto data = data_edges(schedule, "D");
-                        ASSERT_EQ(data.size(), 2u);
-                        const auto& old_edge = schedule.edges[data[0]];
-                        const auto& probed = schedule.edges[data[1]];
-                        EXPECT_EQ(old_edge.to, state.start.at("D"));
-                        EXPECT_EQ(probed.to, 1 - state.start.at("D"));
+    std::vector<int> counts(2, 0);
+    for (const auto& constraint : rc_gate().constraints)
+        for (const auto& corner : {probe::corner(), shaped_corner()})
+            for (const auto& state : constraint.states)
+                for (const double related_slew : {0.01, 1.5})
+                    for (const double constrained_slew : {0.01, 1.5})
+                        for (int step = -60; step <= 60; step += 3) {
+                            const double offset = step * 50e-12;
+                            const auto schedule = schedule_probe(rc_gate(), constraint, state, history_changed,
+                                                                 corner, related_slew, constrained_slew, offset);
+                            const auto data = data_edges(schedule, "D");
+                            ASSERT_EQ(data.size(), constraint.setup() ? 3u : 2u);
+                            ASSERT_EQ(schedule.old_value, data[0]);
+                            EXPECT_EQ(schedule.edges[data[0]].to, state.start.at("D"));
 
-                        for (const double delay : {first_estimate, 20e-12, 1.5e-9}) {
-                            const auto where = fmt::format("{} corner, '{}' at {}/{} ns, offset {} s, P {} s",
-                                                           corner.driver_waveform ? "shaped" : "straight",
-                                                           state.name, related_slew, constrained_slew, offset,
-                                                           delay);
-                            const auto placement = place(schedule, delay, vdd);
-                            const double related = middle(schedule, placement, schedule.related);
-                            EXPECT_NEAR(middle(schedule, placement, data[1]), related + offset, 1e-15) << where;
-
-                            const double gap = delay + edge_gap;
-                            const double finish = end(schedule, placement, data[0]);
-                            EXPECT_GE(placement.starts[data[1]] - finish, gap - 1e-15) << where;
-                            EXPECT_GE(placement.starts[schedule.related] - finish, gap - 1e-15) << where;
-
-                            const double tail = old_edge.shape.ramp - old_edge.shape.half;
-                            const std::vector<double> bounds = {
-                                related - (gap + tail + probed.shape.half),
-                                placement.starts[data[1]] - gap - tail,
-                                placement.starts[schedule.related] - gap - tail,
-                            };
-                            const double old_middle = middle(schedule, placement, data[0]);
-                            EXPECT_NEAR(old_middle, *std::min_element(bounds.begin(), bounds.end()), 1e-15) << where;
-                            if (const auto bound = taken(bounds, old_middle))
-                                ++counts[*bound];
+                            for (const double delay : {first_estimate, 20e-12}) {
+                                const auto where =
+                                    fmt::format("{} '{}' at {}/{} ns, offset {} s, P {} s", constraint.name,
+                                                state.name, related_slew, constrained_slew, offset, delay);
+                                const auto placement = place(schedule, delay, vdd);
+                                const std::vector<double> bounds = {
+                                    placement.starts[data[1]] - std::max(delay, first_estimate) - edge_gap,
+                                    placement.starts[schedule.related] - std::max(delay, first_estimate) - edge_gap,
+                                };
+                                const double finish = end(schedule, placement, data[0]);
+                                EXPECT_NEAR(finish, *std::min_element(bounds.begin(), bounds.end()), 1e-15) << where;
+                                if (const auto bound = taken(bounds, finish))
+                                    ++counts[*bound];
+                            }
                         }
-                    }
     for (std::size_t k = 0; k < counts.size(); ++k)
         EXPECT_GT(counts[k], 0) << "bound " << k << " is never the one taken";
 }
@@ -303,7 +284,7 @@ TEST(RecheckPlacement, PreludeEdgesComeFirstAndTheWindowFollows)
     const auto corner = probe::corner();
     const double delay = 60e-12;
     const double ramp = cell.side_slew * 1e-9 / 0.6;   // every prelude edge at the side slew
-    const auto schedule = schedule_probe(cell, setup, setup.states[0], corner, 0.01, 0.5, 200e-12);
+    const auto schedule = schedule_probe(cell, setup, setup.states[0], history_held, corner, 0.01, 0.5, 200e-12);
     const auto placement = place(schedule, delay, vdd);
     EXPECT_NEAR(placement.starts[0], first_edge, tolerance);
     EXPECT_NEAR(placement.starts[1], first_edge + ramp + delay + edge_gap, tolerance);
@@ -324,16 +305,30 @@ TEST(RecheckPlacement, ReferenceOffsetIsTwoNanosecondsOrTheRamps)
     EXPECT_NEAR(reference_offset(setup, setup.states[0], corner, 1.5, 1.5), 4.45e-9, 1e-18);
 }
 
-TEST(RecheckPlacement, HoldPreludeOnTheConstrainedPinIsRefused)
+TEST(RecheckPlacement, PreludeOnTheConstrainedPinIsRefusedInEveryHistory)
 {
     auto text = read_text(probe::cases + "/rc_gate.toml");
-    const std::string marker = "name    = \"Q stays low as D rises\"\n";
-    const auto at = text.find(marker);
-    ASSERT_NE(at, std::string::npos);
-    text.insert(at + marker.size(), "prelude = [ { pin = \"D\", to = 1 }, { pin = \"D\", to = 0 } ]\n");
+    for (const std::string marker : {"name       = \"enable\"\n", "name    = \"Q stays low as D rises\"\n"}) {
+        const auto at = text.find(marker);
+        ASSERT_NE(at, std::string::npos);
+        text.insert(at + marker.size(), "prelude = [ { pin = \"D\", to = 1 }, { pin = \"D\", to = 0 } ]\n");
+    }
     const auto cell = parse_description(text, "rc_gate.toml");
-    const auto& hold = cell.constraints.at(1);
-    EXPECT_THROW(schedule_probe(cell, hold, hold.states[0], probe::corner(), 0.01, 0.5, 0.0), RecheckError);
+    for (const auto& constraint : cell.constraints)
+        for (const auto& history : {history_held, history_changed})
+            EXPECT_THROW(
+                schedule_probe(cell, constraint, constraint.states[0], history, probe::corner(), 0.01, 0.5, 0.0),
+                RecheckError)
+                << constraint.name << " " << history;
+}
+
+TEST(RecheckPlacement, HistoryThatDoesNotFitTheTimingTypeIsRefused)
+{
+    const auto& setup = rc_gate().constraints.at(0);
+    for (const auto* history : {history_none, "settled", ""})
+        EXPECT_THROW(schedule_probe(rc_gate(), setup, setup.states[0], history, probe::corner(), 0.01, 0.5, 0.0),
+                     RecheckError)
+            << history;
 }
 
 TEST(RecheckPlacement, EdgePointsCloserThanTwoGridStepsAreRefused)

@@ -52,7 +52,8 @@ struct Probed {
 Probed probe_pulse(const ConstraintState& state, double slew, double width, double delay = 50e-12)
 {
     Probed probed;
-    probed.schedule = schedule_probe(pulse_cell(), clk_pulse(), state, probe::corner(), slew, slew, width);
+    probed.schedule =
+        schedule_probe(pulse_cell(), clk_pulse(), state, history_none, probe::corner(), slew, slew, width);
     probed.placement = place(probed.schedule, delay, vdd);
     const double opening = probed.placement.starts.at(probed.schedule.related - 1);
     for (const auto& source : probed.placement.sources)
@@ -169,17 +170,19 @@ TEST(RecheckPulseStimulus, WidthMustBePositive)
 {
     const auto corner = probe::corner();
     for (const double width : {0.0, -1e-12, -2e-9, std::numeric_limits<double>::quiet_NaN()}) {
-        EXPECT_THROW(schedule_probe(pulse_cell(), clk_pulse(), high_pulse(), corner, 0.3, 0.3, width), RecheckError)
+        EXPECT_THROW(schedule_probe(pulse_cell(), clk_pulse(), high_pulse(), history_none, corner, 0.3, 0.3, width),
+                     RecheckError)
             << width;
         EXPECT_THROW(pulse_edges(ramp_of(0.3), width, true), RecheckError) << width;
     }
-    EXPECT_NO_THROW(schedule_probe(pulse_cell(), clk_pulse(), high_pulse(), corner, 0.3, 0.3, 1e-15));
+    EXPECT_NO_THROW(schedule_probe(pulse_cell(), clk_pulse(), high_pulse(), history_none, corner, 0.3, 0.3, 1e-15));
 }
 
 TEST(RecheckPulseStimulus, OneSlewAndStraightRampsOnly)
 {
-    EXPECT_THROW(schedule_probe(pulse_cell(), clk_pulse(), high_pulse(), probe::corner(), 0.1, 0.3, 100e-12),
-                 RecheckError);
+    EXPECT_THROW(
+        schedule_probe(pulse_cell(), clk_pulse(), high_pulse(), history_none, probe::corner(), 0.1, 0.3, 100e-12),
+        RecheckError);
 
     // a driver waveform whose 50% lies at a fifth of the ramp
     auto corner = probe::corner();
@@ -190,12 +193,14 @@ TEST(RecheckPulseStimulus, OneSlewAndStraightRampsOnly)
     waveform.voltages = {0.0, 0.5, 1.0};
     waveform.times = {{0.0, 0.004, 0.02}, {0.0, 0.6, 3.0}};
     corner.driver_waveform = waveform;
-    EXPECT_THROW(schedule_probe(pulse_cell(), clk_pulse(), high_pulse(), corner, 0.3, 0.3, 100e-12), RecheckError);
+    EXPECT_THROW(schedule_probe(pulse_cell(), clk_pulse(), high_pulse(), history_none, corner, 0.3, 0.3, 100e-12),
+                 RecheckError);
 
     // a straight one of three points, as the kit writes it, is taken
     waveform.times = {{0.0, 0.01 / 1.2, 0.01 / 0.6}, {0.0, 1.5 / 1.2, 1.5 / 0.6}};
     corner.driver_waveform = waveform;
-    const auto schedule = schedule_probe(pulse_cell(), clk_pulse(), high_pulse(), corner, 0.3, 0.3, 100e-12);
+    const auto schedule =
+        schedule_probe(pulse_cell(), clk_pulse(), high_pulse(), history_none, corner, 0.3, 0.3, 100e-12);
     EXPECT_NEAR(schedule.edges[schedule.related].shape.points.back().first, (ramp_of(0.3) + 100e-12) / 2 - time_grid,
                 1e-18);
 }
@@ -241,7 +246,8 @@ TEST(RecheckPulsePlacement, TriggerFallAndJudgedWindow)
     // setup and hold stay judged from the related edge's start
     const auto rc_gate = load_description(probe::cases + "/rc_gate.toml");
     const auto& setup = rc_gate.constraints.at(0);
-    const auto schedule = schedule_probe(rc_gate, setup, setup.states.at(1), probe::corner(), 0.5, 0.1, 50e-12);
+    const auto schedule =
+        schedule_probe(rc_gate, setup, setup.states.at(1), history_held, probe::corner(), 0.5, 0.1, 50e-12);
     const auto placement = place(schedule, delay, vdd);
     EXPECT_NEAR(placement.judged_from, placement.related_start, 1e-18);
 }
@@ -370,10 +376,12 @@ TEST(RecheckPulseDeck, JoinedEdgeStandAndFallLines)
     rise.table = "rise_constraint";
     rise.points = {{{"grid", 0.3, 0.3, true}, {0.2, 0.2}}};
     rise.states = {2};
+    rise.histories = {history_none};
     TablePlan fall;
     fall.table = "fall_constraint";
     fall.points = {{{"grid", 0.1, 0.1, true}, {0.1, 0.1}}};
     fall.states = {0, 1};
+    fall.histories = {history_none};
     auto setting = probe::setting();
     setting.netlist = probe::cases + "/rc_gate.spice";
     const auto deck = group_deck(pulse_cell(), clk_pulse(), {rise, fall}, probe::corner(), setting,

@@ -82,6 +82,7 @@ std::vector<std::vector<PointValues>> run_cases(const std::vector<Case>& cases_t
         plan.table = "rise_constraint";
         plan.points = {{{"grid", 0.05, 0.05}, {0.5, 0.5}}};
         plan.states.push_back(0);
+        plan.histories = {history_changed};
         auto deck = group_deck(cell, *pulse, {plan}, probe::corner(), setting,
                                {"CLK", "D", "VGND", "VPWR", "QF", "QS", "QP"});
         deck.job.name += fmt::format(" case {}", k);
@@ -140,6 +141,7 @@ TEST(RecheckPulseJudge, RuntCrossingAfterTheFallStartNeedsOnlyItsPeak)
     plan.table = "rise_constraint";
     plan.points = {{{"off-grid", slew, slew, true}, {width * 1e9, width * 1e9}}};
     plan.states.push_back(2);
+    plan.histories = {history_none};
     auto setting = probe::setting();
     setting.netlist = cases + "/rc_gate.spice";
     const auto deck = group_deck(cell, cell.constraints.at(0), {plan}, probe::corner(), setting,

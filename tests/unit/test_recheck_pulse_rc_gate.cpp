@@ -230,6 +230,7 @@ RecheckCell written_cell(const fs::path& folder, const Written& tables)
         return nlohmann::json{{"table", name},
                               {"written", !values.left_out},
                               {"reason", values.left_out ? "misses the interpolated value" : ""},
+                              {"histories", {history_none}},
                               {"related_index", slews},
                               {"constrained_index", nlohmann::json::array()},
                               {"pass_fail", values.pass_fail},
@@ -329,7 +330,7 @@ TEST(RecheckPulseRcGate, ClosedFormTablesHoldAtTheCheckPoints)
     EXPECT_EQ(summary.misses, 0u) << summary.report;
     EXPECT_EQ(runner.simulated(), 1u);
     EXPECT_NE(summary.report.find("| clk_pulse | rise_constraint | written | 0.01, 0.1, 0.3 | - | 1 grid, 1 off-grid | 2 "
-                                  "| 1 | 0 |"),
+                                  "| 1 | none | 0 |"),
               std::string::npos)
         << summary.report;
     EXPECT_NE(summary.report.find("| clk_pulse | fall_constraint | off-grid | 0.16 | - | pushout |"), std::string::npos)
@@ -382,12 +383,12 @@ TEST(RecheckPulseRcGate, FullRecheckListsEveryPointAndEachMiss)
     EXPECT_EQ(text.rfind("# Constraint recheck at every point\n\nWritten by `make check-full` at commit abc1234.", 0),
               0u);
     EXPECT_NE(text.find(fmt::format("| clk_pulse | rise_constraint | written | 0.01, 0.1, 0.3 | - | 3 grid, 2 centre "
-                                    "| 5 | 1 | 0 | {} | {} |",
+                                    "| 5 | 1 | none | 0 | {} | {} |",
                                     cell.results_path, cell.liberty_path)),
               std::string::npos)
         << text;
-    EXPECT_NE(text.find(fmt::format("| clk_pulse | fall_constraint | left out | 0.01, 0.1, 0.3 | - | 3 grid | 3 | 2 | 0 "
-                                    "| {} | {} |",
+    EXPECT_NE(text.find(fmt::format("| clk_pulse | fall_constraint | left out | 0.01, 0.1, 0.3 | - | 3 grid | 3 | 2 "
+                                    "| none | 0 | {} | {} |",
                                     cell.results_path, cell.results_path)),
               std::string::npos)
         << text;
@@ -409,7 +410,8 @@ TEST(RecheckPulseRcGate, FullRecheckListsEveryPointAndEachMiss)
               1);
     EXPECT_EQ(runner.simulated(), simulated + 1);
     const auto missed = read_text(report.string());
-    EXPECT_NE(missed.find("| clk_pulse | rise_constraint | written | 0.01, 0.1, 0.3 | - | 3 grid, 2 centre | 5 | 1 | 4 |"),
+    EXPECT_NE(missed.find("| clk_pulse | rise_constraint | written | 0.01, 0.1, 0.3 | - | 3 grid, 2 centre | 5 | 1 "
+                          "| none | 4 |"),
               std::string::npos)
         << missed;
     for (const auto* column : {"pass-fail", "pushout"}) {
@@ -453,17 +455,18 @@ TEST(RecheckPulseRcGate, LeftOutTablesAreProbedAtTheirFirstIndex)
     EXPECT_EQ(runner.simulated(), 1u);
 
     const auto text = read_text(report.string());
-    EXPECT_NE(text.find(fmt::format("| clk_pulse | fall_constraint | left out | 0.01, 0.1, 0.3 | - | 1 grid | 1 | 2 | 2 "
-                                    "| {} | {} |",
+    EXPECT_NE(text.find(fmt::format("| clk_pulse | fall_constraint | left out | 0.01, 0.1, 0.3 | - | 1 grid | 1 | 2 "
+                                    "| none | 2 | {} | {} |",
                                     cell.results_path, cell.results_path)),
               std::string::npos)
         << text;
-    EXPECT_NE(text.find(fmt::format("| clk_pulse | rise_constraint | left out | 0.01, 0.1, 0.3 | - | 1 grid | 1 | 1 | 0 "
-                                    "| {} | {} |",
+    EXPECT_NE(text.find(fmt::format("| clk_pulse | rise_constraint | left out | 0.01, 0.1, 0.3 | - | 1 grid | 1 | 1 "
+                                    "| none | 0 | {} | {} |",
                                     cell.results_path, cell.results_path)),
               std::string::npos)
         << text;
-    EXPECT_NE(text.find(fmt::format("| clk_pulse | rise_constraint | grid | 0.01 | - | pass-fail | {:.3f} | D held 1 |",
+    EXPECT_NE(text.find(fmt::format("| clk_pulse | rise_constraint | grid | 0.01 | - | pass-fail | {:.3f} "
+                                    "| 'D held 1' |",
                                     rise.pass_fail[0] * 1e3)),
               std::string::npos)
         << text;

@@ -194,7 +194,7 @@ TEST(RecheckPulseWritten, MissingResultsEntryFails)
     EXPECT_NE(read_error(liberty_case(), results).find("clk_pulse fall_constraint: test.json does not list it"),
               std::string::npos);
 
-    for (const auto* key : {"pass_fail", "related_index", "constrained_index", "written"}) {
+    for (const auto* key : {"pass_fail", "related_index", "constrained_index", "written", "histories"}) {
         results = results_case();
         rise_entry(results).erase(key);
         EXPECT_NE(read_error(liberty_case(), results).find(fmt::format("no '{}'", key)), std::string::npos) << key;
@@ -223,6 +223,9 @@ TEST(RecheckPulseWritten, GarbledResultsEntryFails)
                   .find("constrained_index must be empty"),
               std::string::npos);
     EXPECT_NE(garbled([](nlohmann::json& entry) { entry["written"] = "yes"; }).find("'written' is not true or false"),
+              std::string::npos);
+    EXPECT_NE(garbled([](nlohmann::json& entry) { entry["histories"] = {history_held}; })
+                  .find("'histories' names held, which the description of clk_pulse does not allow (none)"),
               std::string::npos);
     EXPECT_NE(garbled([](nlohmann::json& entry) { entry["related_index"] = {0.01, 0.1, 0.5}; })
                   .find("indices differ"),
@@ -298,6 +301,7 @@ TEST(RecheckPulseWritten, DoubledOrUndescribedLibertyTableFails)
         return nlohmann::json{{"table", table},
                               {"written", false},
                               {"reason", "not in this test"},
+                              {"histories", {history_held, history_changed}},
                               {"related_index", {0.01, 0.5}},
                               {"constrained_index", {0.01, 0.5}},
                               {"pass_fail", {{0.1, 0.2}, {0.3, 0.4}}},

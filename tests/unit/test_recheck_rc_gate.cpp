@@ -15,6 +15,7 @@
 #include <gtest/gtest.h>
 
 #include "probe.h"
+#include "rc_charge.h"
 
 #include "recheck/recheck.h"
 
@@ -25,29 +26,11 @@ namespace {
 
 using probe::cases;
 
-constexpr double tau = 10001 * 10e-15;       // 10 kohm and the 1 ohm switch into 10 fF
 constexpr double line_delay = 50e-12;        // CLK to c2, so D_ref
 constexpr double hold_delay = 150e-12;       // CLK to c3, after which n holds
 
-// n / vdd for a ramp of rail-to-rail time ramp into the RC, u after the ramp starts
-double charge(double u, double ramp)
-{
-    if (u <= ramp)
-        return (u - tau * (1.0 - std::exp(-u / tau))) / ramp;
-    return 1.0 - tau / ramp * std::expm1(ramp / tau) * std::exp(-u / tau);
-}
-
-// u at which n reaches share * vdd
-double solve(double share, double ramp)
-{
-    double low = 0.0;
-    double high = ramp + 40.0 * tau;
-    for (int step = 0; step < 200; ++step) {
-        const double middle = 0.5 * (low + high);
-        (charge(middle, ramp) < share ? low : high) = middle;
-    }
-    return 0.5 * (low + high);
-}
+using probe::charge;
+using probe::solve;
 
 // Setup of D rising against CLK, in ns, from straight ramps of slew / 0.6.
 // Pass-fail: n reaches 0.9 vdd by t_r + 150 ps, where it starts to hold, and
@@ -107,7 +90,8 @@ void write_text(const fs::path& path, const std::string& text)
 // Only the setup rise table has a closed form, so the description keeps that
 // table alone. A table left out leaves the Liberty and keeps its searched
 // values in the results.
-RecheckCell written_cell(const fs::path& folder, double shift, bool left_out = false)
+RecheckCell written_cell(const fs::path& folder, double shift, bool left_out = false,
+                         const std::vector<std::string>& histories = {history_held, history_changed})
 {
     const auto tables = written_tables(shift);
     fs::create_directories(folder);
@@ -147,6 +131,7 @@ RecheckCell written_cell(const fs::path& folder, double shift, bool left_out = f
                                 {{{"table", "rise_constraint"},
                                   {"written", !left_out},
                                   {"reason", left_out ? "misses the interpolated value" : ""},
+                                  {"histories", histories},
                                   {"related_index", {0.01, 0.5, 1.5}},
                                   {"constrained_index", {0.01, 0.5, 1.5}},
                                   {"pass_fail", tables.pass_fail},
@@ -179,8 +164,10 @@ struct Folder {
 
 }  // namespace
 
-// 10 probes a run: two points of one table in one state, a reference and
-// v + 3, v - 3 ps in both columns
+// 20 probes a run: two points of one table in one state and both
+// histories, a reference and v + 3, v - 3 ps in both columns. The changed
+// history's D edge before the probe has decayed from n long before the 1.2
+// and 1.5 ns data ramps end, so the held closed form holds in both.
 TEST(RecheckRcGate, ClosedFormTableHoldsAndAShiftedOneMisses)
 {
     const Folder folder;
@@ -193,11 +180,11 @@ TEST(RecheckRcGate, ClosedFormTableHoldsAndAShiftedOneMisses)
     const auto start = std::chrono::steady_clock::now();
     const auto summary = recheck_constraints({cell}, corner, runner, "test", "none");
     const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-    std::cout << fmt::format("rc_gate recheck: 10 probes in {:.2f} s\n", seconds);
+    std::cout << fmt::format("rc_gate recheck: 20 probes in {:.2f} s\n", seconds);
     EXPECT_EQ(summary.tables, 1u);
     EXPECT_EQ(summary.misses, 0u) << summary.report;
     EXPECT_NE(summary.report.find(fmt::format("| d_setup | rise_constraint | written | 0.01, 0.5, 1.5 | 0.01, 0.5, 1.5 "
-                                              "| 1 grid, 1 off-grid | 2 | 1 | 0 | {} | {} |",
+                                              "| 1 grid, 1 off-grid | 2 | 1 | held, changed | 0 | {} | {} |",
                                               cell.results_path, cell.liberty_path)),
               std::string::npos)
         << summary.report;
@@ -209,7 +196,7 @@ TEST(RecheckRcGate, ClosedFormTableHoldsAndAShiftedOneMisses)
     EXPECT_EQ(runner.cached(), 1u);
     EXPECT_EQ(again.misses, 0u);
 
-    // 10 ps late: v - 3 ps passes in the only state, in both columns at both points
+    // 10 ps late: v - 3 ps passes in the only state and both histories, in both columns at both points
     auto shifted = written_cell(folder.path / "shifted", 0.010);
     shifted.cache = &cache;
     const auto missed = recheck_constraints({shifted}, corner, runner, "test", "none");
@@ -217,7 +204,7 @@ TEST(RecheckRcGate, ClosedFormTableHoldsAndAShiftedOneMisses)
     const auto grid = closed_form(0.01, 1.5);
     const auto expected = fmt::format(
         "rc_gate d_setup rise_constraint pass-fail grid point (0.01, 1.5 ns): v = {:.3f} ps, v - 3 ps passes in "
-        "every state ('enable')",
+        "every state and history ('enable' (held), 'enable' (changed))",
         (grid.pass_fail + 0.010) * 1e3);
     ASSERT_FALSE(missed.miss_lines.empty());
     EXPECT_EQ(missed.miss_lines.front(), expected);
@@ -250,15 +237,16 @@ TEST(RecheckRcGate, MissingResultsFailTheRunAndReplaceTheReport)
 }
 
 // 5 probes: the closed-form table left out is probed at its grid point of the
-// first related and the last constrained slew alone, with both columns from
-// the results; 6 ps early, v + 3 ps fails in its only state
+// first related and the last constrained slew alone, in the held history
+// alone, with both columns from the results; 6 ps early, v + 3 ps fails in
+// its only state
 TEST(RecheckRcGate, LeftOutTableIsProbedOnItsGridFromTheResults)
 {
     const Folder folder;
     Runner runner((folder.path / "runs").string(), 1, nullptr);
     const auto grid = closed_form(0.01, 1.5);
 
-    const auto exact = written_cell(folder.path / "exact", 0.0, true);
+    const auto exact = written_cell(folder.path / "exact", 0.0, true, {history_held});
     const auto summary = recheck_constraints({exact}, probe::corner(), runner, "test", "none");
     EXPECT_EQ(summary.misses, 0u) << summary.report;
     EXPECT_EQ(summary.tables, 1u);
@@ -266,7 +254,7 @@ TEST(RecheckRcGate, LeftOutTableIsProbedOnItsGridFromTheResults)
     EXPECT_EQ(summary.points, 1u);
     EXPECT_EQ(summary.left_out_points, 1u);
     EXPECT_NE(summary.report.find(fmt::format("| d_setup | rise_constraint | left out | 0.01, 0.5, 1.5 | 0.01, 0.5, 1.5 "
-                                              "| 1 grid | 1 | 1 | 0 | {} | {} |",
+                                              "| 1 grid | 1 | 1 | held | 0 | {} | {} |",
                                               exact.results_path, exact.results_path)),
               std::string::npos)
         << summary.report;
@@ -277,14 +265,14 @@ TEST(RecheckRcGate, LeftOutTableIsProbedOnItsGridFromTheResults)
     EXPECT_NE(summary.report.find("| d_setup | rise_constraint | misses the interpolated value |"), std::string::npos)
         << summary.report;
 
-    const auto early = written_cell(folder.path / "early", -0.006, true);
+    const auto early = written_cell(folder.path / "early", -0.006, true, {history_held});
     const auto missed = recheck_constraints({early}, probe::corner(), runner, "test", "none");
     const std::vector<std::string> expected = {
         fmt::format("rc_gate d_setup rise_constraint pass-fail grid point (0.01, 1.5 ns): v = {:.3f} ps, v + 3 ps "
-                    "fails in state 'enable'",
+                    "fails in state 'enable' (held)",
                     (grid.pass_fail - 0.006) * 1e3),
         fmt::format("rc_gate d_setup rise_constraint pushout grid point (0.01, 1.5 ns): v = {:.3f} ps, v + 3 ps fails "
-                    "in state 'enable'",
+                    "in state 'enable' (held)",
                     (grid.pushout - 0.006) * 1e3)};
     EXPECT_EQ(missed.miss_lines, expected) << missed.report;
     EXPECT_EQ(missed.left_out_misses, 2u);

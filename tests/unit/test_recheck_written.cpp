@@ -72,6 +72,7 @@ nlohmann::json left_out(const std::string& table)
     return {{"table", table},
             {"written", false},
             {"reason", "left out by the search"},
+            {"histories", {history_held, history_changed}},
             {"related_index", {0.01, 0.5, 1.5}},
             {"constrained_index", {0.02, 0.6, 0.9, 1.4}},
             {"pass_fail", {{0.41, 0.42, 0.43, 0.44}, {0.51, 0.52, 0.53, 0.54}, {0.61, 0.62, 0.63, 0.64}}},
@@ -83,6 +84,7 @@ nlohmann::json results_json()
     nlohmann::json written = {{"table", "rise_constraint"},
                               {"written", true},
                               {"reason", ""},
+                              {"histories", {history_held, history_changed}},
                               {"related_index", {0.01, 0.5, 1.5}},
                               {"constrained_index", {0.02, 0.6, 1.4}},
                               {"pass_fail", {{0.1, 0.11, 0.12}, {0.2, 0.21, 0.22}, {0.3, 0.31, 0.32}}},
@@ -381,4 +383,78 @@ TEST(RecheckLeftOut, GarbledListIsAnError)
     EXPECT_NE(left_out_error([](nlohmann::json& entry) { entry["related_index"][1] = "0.5"; })
                   .find("related_index: '\"0.5\"' is not a finite number"),
               std::string::npos);
+}
+
+// ---------------------------------------------------------------------------
+// histories
+// ---------------------------------------------------------------------------
+namespace {
+
+// d_setup rise_constraint, written
+nlohmann::json& written_entry(nlohmann::json& results) { return results["constraints"][0]["tables"][0]; }
+
+std::string history_error(const std::function<void(nlohmann::json&)>& change,
+                          const CellDescription& cell = load_description(probe::cases + "/rc_gate.toml"))
+{
+    auto results = results_json();
+    change(written_entry(results));
+    try {
+        read_written(cell, liberty::parse(liberty_text(setup_rise), "test.lib"), results, "test.lib", "test.json");
+    } catch (const RecheckError& error) {
+        return error.what();
+    }
+    return "no error";
+}
+
+}  // namespace
+
+TEST(RecheckWrittenHistory, HistoriesAreReadForEveryTable)
+{
+    auto results = results_json();
+    written_entry(results)["histories"] = {history_changed};
+    const auto written = read(setup_rise, results);
+    ASSERT_EQ(written.tables.size(), 4u);
+    EXPECT_EQ(written.tables[0].histories, (std::vector<std::string>{history_changed}));
+    for (std::size_t k = 1; k < 4; ++k)
+        EXPECT_EQ(written.tables[k].histories, (std::vector<std::string>{history_held, history_changed})) << k;
+}
+
+TEST(RecheckWrittenHistory, MissingGarbledOrUnknownHistoriesFailWithFileAndKey)
+{
+    const std::string where = "test.json constraint d_setup rise_constraint: ";
+    EXPECT_EQ(history_error([](nlohmann::json& entry) { entry.erase("histories"); }), where + "no 'histories'");
+    for (const auto& garbled : {nlohmann::json("held"), nlohmann::json::array(), nlohmann::json::object()})
+        EXPECT_EQ(history_error([&](nlohmann::json& entry) { entry["histories"] = garbled; }),
+                  where + "'histories' is not a list of histories (held, changed)")
+            << garbled.dump();
+    EXPECT_EQ(history_error([](nlohmann::json& entry) { entry["histories"] = {history_held, 1}; }),
+              where + "'histories' holds 1, which is not a history name");
+    EXPECT_EQ(history_error([](nlohmann::json& entry) { entry["histories"] = {"settled"}; }),
+              where + "'histories' names 'settled', which is not held, changed or none");
+    EXPECT_EQ(history_error([](nlohmann::json& entry) { entry["histories"] = {history_held, history_held}; }),
+              where + "'histories' names held twice");
+
+    // a table left out is read the same way
+    auto results = results_json();
+    results["constraints"][1]["tables"][1].erase("histories");
+    EXPECT_NE(read_error(setup_rise, results).find("test.json constraint d_hold fall_constraint: no 'histories'"),
+              std::string::npos);
+}
+
+TEST(RecheckWrittenHistory, HistoryTheDescriptionDoesNotAllowFails)
+{
+    EXPECT_EQ(history_error([](nlohmann::json& entry) { entry["histories"] = {history_none}; }),
+              "test.json constraint d_setup rise_constraint: 'histories' names none, which the description of "
+              "d_setup does not allow (held, changed)");
+
+    auto text = read_text(probe::cases + "/rc_gate.toml");
+    const std::string marker = "name            = \"d_setup\"\n";
+    text.insert(text.find(marker) + marker.size(), "histories       = [\"held\"]\n");
+    const auto narrowed = parse_description(text, "rc_gate.toml");
+    EXPECT_EQ(history_error([](nlohmann::json&) {}, narrowed),
+              "test.json constraint d_setup rise_constraint: 'histories' names changed, which the description of "
+              "d_setup does not allow (held)");
+    EXPECT_EQ(history_error([](nlohmann::json& entry) { entry["histories"] = {history_held}; }, narrowed),
+              "test.json constraint d_setup fall_constraint: 'histories' names changed, which the description of "
+              "d_setup does not allow (held)");
 }

@@ -166,8 +166,8 @@ constraints::ConstraintTable latch_table(const std::string& constraint, const st
         result.pushout.emplace_back();
         result.pass_fail.emplace_back();
         for (int j = 1; j <= 3; ++j) {
-            result.pushout.back().push_back({0.1 * i + 0.01 * j, "state"});
-            result.pass_fail.back().push_back({-0.1 * i - 0.01 * j, "state"});
+            result.pushout.back().push_back({0.1 * i + 0.01 * j, "state", "held"});
+            result.pass_fail.back().push_back({-0.1 * i - 0.01 * j, "state", "held"});
         }
     }
     result.written = written;

@@ -66,7 +66,7 @@ The cells built so far are listed below. The other two cells of the study and th
 | sky130_fd_sc_hd__sdfxtp_1 | Magic extraction, C only | CLK to Q (rising_edge, non_unate, slowest of four scan-mux states) | D, SCD and SCE against CLK, setup_rising and hold_rising; min_pulse_width of CLK high and low | ff with next_state, test_cell with signal_type, pg_pin |
 | sky130_fd_sc_hd__sdlclkp_4 | kit SPICE, plain | CLK to GCLK (combinational, positive_unate, latch holding 1 through GATE, SCE or both) | GATE and SCE against CLK, setup_rising and hold_rising; min_pulse_width of CLK high and low | clock_gating_integrated_cell latch_posedge_precontrol, clock_gate pin attributes including clock_gate_test_pin, internal node M0, statetable, pg_pin |
 
-A flip-flop's stored level is not set by its inputs at the operating point, so each CLK to Q state of sdfxtp_1 stores its start value with an unmeasured first clock edge, and each of its constraint states clocks the start value into Q in a prelude. The side states of the scan cells are given below. Every state of a table is searched at every point, and the largest value is written with the state that set it.
+A flip-flop's stored level is not set by its inputs at the operating point, so each CLK to Q state of sdfxtp_1 stores its start value with an unmeasured first clock edge, and each of its constraint states clocks the start value into Q in a prelude. The side states of the scan cells are given below. Every state of a table is searched at every point in every history of the old value (Section 5.1), and the largest value is written with the state and history that set it.
 
 | Cell | Constraint | States |
 |---|---|---|
@@ -94,6 +94,17 @@ Each constraint table is searched in every side state that it must serve, with 5
 | stand | dlxtn_2 D hold, dlclkp_2 GATE fall setup, CLK low pulse with GATE changed to 0 | output ends within 10% of its old rail, glitch below 50% of the swing | and glitch below 10% of the swing |
 | pulse | dlclkp_2 GATE rise setup, CLK high pulse, CLK low pulse with GATE changed to 1 | GCLK's peak reaches 90% of VDD, and where it does so before the clock starts to fall it stays there until then | and its delay is at most 1.10 times the reference delay |
 
+The old value of the constrained pin has a history, which is a side state of every setup and hold search. In the held history the pin stands at its old level from the operating point. In the changed history it starts at its new level, and an edge sets the old level, its ramp ending P + 100 ps before the earlier of the related and probed ramps, where P is the reference delay but no less than 0.6 ns. The floor is there because dlclkp_2's latch node, behind its keeper, was still at 55% of VDD 235 ps after GATE fell (design review, B16). The stored value is the same in both histories. Every setup and hold probe measures the output, and the storage nodes that the state names (dlclkp_2's latch output a_643_307), where the earlier of the related and probed ramps starts, and a level more than 10% of VDD from the state's is an error that names the state and history. Where a prelude cannot set a stored value without moving the constrained pin, the state sets it by an initial condition on those nodes instead (`initial_condition = true`); no cell built so far needs one. The table below gives the histories that each cell is searched in.
+
+| Cell | Histories | Related high phase in clock-gate setup and hold |
+|---|---|---|
+| dlxtn_2 | held and changed | none |
+| dlclkp_2 | held and changed | CLK stays high 2 ns after its rising ramp ends |
+| sdfxtp_1 | setups held, holds changed | none |
+| sdlclkp_4 | setups held, holds changed | CLK falls P + 100 ps after its rising ramp, as when its tables were searched |
+
+The scan cells keep the one history in which their committed tables were searched until those tables are searched again, and signoff/pending lists this. With CLK falling P + 100 ps after its rise, a late but full GCLK pulse is cut by the fall and judged a failure, so pass-fail becomes a second delay limit. With the 2 ns high phase pass-fail asks whether GCLK pulses at all, and pushout whether it comes late. The pulse-width searches are the only probes whose clock high or low time is searched.
+
 Every point starts with a reference probe with the data edge (or a pulse of at least 2 ns) far on the safe side, which gives the reference delay and must pass. The pass-fail boundary is then bisected to 0.5 ps from a bracket around the neighbouring point's value, or around the state's interpolated value from the last whole grid, and the pushout boundary is found from there by a bracketed secant (Illinois) to 0.5 ps. The unsearched data edge keeps the reference delay plus 100 ps clear of the related and probed edges. Edge times lie on a 2^-50 s grid and the largest transient step is 2^-38 s (4 ps), a power of two, because breakpoints at whole picoseconds with a 1 ps step ended runs with "timestep too small". The C++ side reads every probe and fails on a status other than clean, an outcome that is not monotonic in the offset, a bracket wider than 0.5 ps, or a count past its limit (widening steps plus ceil(log2(width / 0.5 ps)) plus 4).
 
 A minimum pulse width is searched like a setup whose probed edge opens the pulse and whose related edge closes it, at the pin's own slew. A pulse narrower than its rail-to-rail ramp is probed as a runt with the same ramp rates whose 50% crossings stay w apart. Where GCLK must stand low after a CLK low pulse, it is judged from the closing edge's 50% crossing. Liberty's rise_constraint is the high pulse and fall_constraint the low pulse. The kit's values at 0.5 and 1.5 ns are exactly the ramp time, a full-swing floor, and are set beside the searched functional minimum in the report.
@@ -106,7 +117,7 @@ A table is written once every centre of its final grid lies within 2.5 ps (the 3
 
 ### 5.3 Recheck and reports
 
-`make check` rechecks the constraint tables with code of its own (src/recheck/, which includes nothing from src/constraints/). A written two-axis table is checked at the grid point of the first related and the last constrained slew and at the off-grid point at 30% of the last related and 70% of the last constrained interval; a one-axis table at its first index and at 30% of its last interval. A table left out is checked at the grid point of the first related and the last constrained slew (a one-axis table at its first index), from its searched values in tt.json, and at no point off the grid. Each column's value v is run at v + 3 ps, which must pass in every state, and at v - 3 ps, which must fail in at least one. `make check-full` does the same at every grid point and every centre of a written table, and at every grid point of a table left out. build/cells/CELL/report.md and doc/reports/constraints.md give both criteria, the state, the refined grid, the transients, the kit's value at every kit grid point and both rechecks.
+`make check` rechecks the constraint tables with code of its own (src/recheck/, which includes nothing from src/constraints/). A written two-axis table is checked at the grid point of the first related and the last constrained slew and at the off-grid point at 30% of the last related and 70% of the last constrained interval; a one-axis table at its first index and at 30% of its last interval. A table left out is checked at the grid point of the first related and the last constrained slew (a one-axis table at its first index), from its searched values in tt.json, and at no point off the grid. Each column's value v is run at v + 3 ps, which must pass in every state and history, and at v - 3 ps, which must fail in at least one. The recheck takes the histories of each table from tt.json and builds each history's stimulus with its own code. `make check-full` does the same at every grid point and every centre of a written table, and at every grid point of a table left out. build/cells/CELL/report.md and doc/reports/constraints.md give both criteria, the state and history that set each value, the refined grid, the transients, the kit's value at every kit grid point and both rechecks. For every table searched in both histories they give the spread between the histories (held less changed) at every kit grid point as a finding.
 
 ## 6 Planted faults
 
@@ -122,16 +133,27 @@ The sign-off plants each fault below in a copy of the project, builds it and exp
 
 ## 7 CI sample
 
-CI cannot rebuild every cell on two cores, so `make SAMPLE=ci` rebuilds a fixed sample and reads the rest from lib/tt/ (architecture, Section 13.3). The sample is given below.
+CI cannot rebuild every cell on two cores, so `make SAMPLE=ci` rebuilds a fixed sample and reads the rest from lib/tt/ (architecture, Section 13.3). Every constraint table of every cell is read from lib/tt/CELL.results.json, which carries both criteria with the state and history of every value. The sample is given below.
 
 | Cell | In CI |
 |---|---|
-| sky130_fd_sc_hd__dlxtn_2 | rebuilt whole |
-| sky130_fd_sc_hd__dlclkp_2 | delay tables and capacitances rebuilt, constraint tables read from lib/tt/sky130_fd_sc_hd__dlclkp_2.results.json |
-| sky130_fd_sc_hd__sdfxtp_1 | read whole from lib/tt/sky130_fd_sc_hd__sdfxtp_1.results.json, extracted again |
-| sky130_fd_sc_hd__sdlclkp_4 | read whole from lib/tt/sky130_fd_sc_hd__sdlclkp_4.results.json |
+| sky130_fd_sc_hd__dlxtn_2 | delay tables and capacitances rebuilt, constraint tables read |
+| sky130_fd_sc_hd__dlclkp_2 | delay tables and capacitances rebuilt, constraint tables read, extracted again |
+| sky130_fd_sc_hd__sdfxtp_1 | read whole, extracted again |
+| sky130_fd_sc_hd__sdlclkp_4 | read whole |
 
-The full run of the four cells (`make lib` with an empty run cache) took 1 h 17 min on 8 cores and 572 CPU minutes at commit ac5aadb, of which the constraint tables of sdfxtp_1 took 332 CPU minutes. dlclkp_2's constraint tables left the rebuilt sample by the rule fixed in advance, once CI with both first cells rebuilt whole would have passed 40 minutes on two cores (`make lib` alone took 68.3 CPU minutes at commit 4fa1c83). A cell read from lib/tt/ is written to build/cells/ from its committed results by the same writer, and `make check` rechecks the constraint tables of every cell, committed ones included. The sign-off holds each rebuilt cell to its committed copy (`[[rebuilt]]`). `make` with no SAMPLE rebuilds everything, and `make commit-lib` then writes the committed copies. `RESEARCH=CELL/CONSTRAINT/TABLE/I[/J]` searches one grid point of a committed table again and puts its values in the library, which the builds of the pulse-width and SCE faults use.
+So that the search itself runs in every CI build, the points below are searched again in every state and history (`SEARCH_AGAIN`), and each must land within 1 ps, twice the resolution, of its committed value in both columns. A point that lands further away fails the build and names both values.
+
+| Cell | Table | Point |
+|---|---|---|
+| dlxtn_2 | D rise setup, D fall hold | first related, last constrained slew |
+| dlxtn_2 | GATE_N low pulse | first slew |
+| dlclkp_2 | GATE rise setup | first related, last constrained slew |
+| dlclkp_2 | CLK high pulse | first slew |
+
+The recheck (`make check`) then covers two points of every constraint table of every cell in both criteria and every state and history. A cell read from lib/tt/ is written to build/cells/ from its committed results by the same writer. The sign-off holds each rebuilt cell to its committed copy (`[[rebuilt]]`). `make` with no SAMPLE rebuilds everything, and `make commit-lib` then writes the committed copies of the cells that it searched. `RESEARCH=CELL/CONSTRAINT/TABLE/I[/J]` searches one grid point of a committed table again and puts its values in the library, which the builds of the pulse-width and SCE faults use. The fault builds leave `SEARCH_AGAIN` empty, so that each is judged by its own check alone.
+
+The committed tables of sdfxtp_1 and sdlclkp_4 come from the run of the four cells at commit ac5aadb (1 h 17 min on 8 cores, 572 CPU minutes), searched before histories were. scripts/name-history added to their results files the history of each value, held for a setup and changed for a hold as those probes placed the old value, and changed no value.
 
 ## 8 Open items
 
