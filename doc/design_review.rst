@@ -200,7 +200,7 @@ Two reviews of the plan came before the code. The first gave the twelve findings
      - The held history cannot set the stored value where the constrained pin gates capture (edfxtp_1 with DE low recirculates), and on sdfxtp_1 SCE fall hold the two histories would start from different stored values and be judged by different rows of the criteria table.
      - high
      - The stored value is part of the state and the same in both histories. Every setup and hold probe measures the output, and the storage nodes that the state names, where the earlier of the related and probed ramps starts, and a level more than 10% of VDD off the state's is an error that names the state and history, in the search and in the recheck alike. A state whose prelude cannot set its stored value sets it by an initial condition on those nodes (initial_condition), and has no prelude. dlclkp_2 names its latch output a_643_307. The scan cells stay in the one history in which their committed tables were searched until those tables are searched again, and no cell uses an initial condition yet.
-     - unit tests ConstraintSearchLog.OutputAtTheWrongLevelBeforeTheSearchedEdgeFails, RecheckHistory.* (a state whose declared start level is wrong, run in ngspice, and the .ic lines), DescriptionConstraint.StoredLevelsAndTheirInitialCondition, ConstraintLayout.HeldHistoryStartsAtTheOldLevelWithNoEdgeBefore and ConstraintLayout.ChangedHistoryEndsTheOldValueBeforeTheEarlierRamp; the make lib run of Section 3; plan:constraints:history:scan_cells
+     - unit tests ConstraintSearchLog.OutputAtTheWrongLevelBeforeTheSearchedEdgeFails, ConstraintSearchRcGate.WrongLevelBeforeTheSearchedEdgeFailsNamingTheState (ngspice, a wrong output and a wrong stored node in both histories), RecheckHistory.* (a state whose declared start level is wrong, run in ngspice, and the .ic lines), DescriptionConstraint.StoredLevelsAndTheirInitialCondition, ConstraintLayout.HeldHistoryStartsAtTheOldLevelWithNoEdgeBefore and ConstraintLayout.ChangedHistoryEndsTheOldValueBeforeTheEarlierRamp; the make lib run of Section 3; plan:constraints:history:scan_cells
    * - T3
      - Liberty carries only pushout, so a CI that reads every constraint table from lib/tt/ had no pass-fail value to recheck at v + 3 and v - 3 ps.
      - medium
@@ -268,6 +268,16 @@ The runs below give the figures that the findings rest on. Times are wall times.
      - 40 min 51 s in all (74.3 CPU minutes), with a cold compiler cache, while ``make check-full`` ran on the other six cores for its first 27 minutes; 463 unit tests passed; 38 decks simulated on 2 workers; make check rechecked 38 points of 35 tables of 4 cells with 0 misses; the five fault copies took 367 s; SIGNOFF PASS (rebuilt 2 of 2, liberty 16 of 16, reference 2 of 2 with kit medians 2.64% extracted and 13.58% plain, logic 4 of 4, arcs 54 of 54, faults 5 of 5)
    * - the full recheck of sdfxtp_1 and sdlclkp_4 on the library of commit ac5aadb, on 6 cores beside CI: a run of ``make check-full`` stopped after 45 of its decks, then ``nodelle check-constraints --full`` on the two cells, which took those 45 from the run cache; not committed
      - 1080 points of 24 tables, both columns and every state, at a 1 ps step, with 0 misses: 170 points of the 2 written tables (49 grid points and 36 centres each) and 910 grid points of the 22 tables left out. The second run took 49 min 42 s wall, 16 min of it paused while CI ran, and 194 CPU minutes. dlxtn_2 and dlclkp_2 were not rechecked again, because their tables equal those that check-full held at commit 4fa1c83
+   * - one search deck a point of dlxtn_2 D rise setup and D rise hold and dlclkp_2 GATE rise setup at (0.01, 1.5 ns), in each history, on the working tree before commit 1a2b4a4; not committed
+     - dlxtn_2 D rise hold -171.88 ps held and -167.97 ps changed, D rise setup 172.27 ps held and 168.36 ps changed (pass-fail); dlclkp_2 GATE rise setup with CLK high 2 ns 228.91 ps held and 225.78 ps changed (pass-fail), 323.61 and 324.45 ps (pushout)
+   * - the first ``make lib`` of dlxtn_2 and dlclkp_2 with both histories, before the placement floor of B16, on the working tree before commit 1a2b4a4
+     - stopped after 6 min 30 s on the start-level check at dlclkp_2 GATE rise setup 'enable' (changed), at (0.01, 0.01 ns); the deck printed the latch node a_643_307 at 0.993 V where the probe began
+   * - ``make lib`` on 6 workers with an empty run cache, at commit 1a2b4a4, dlxtn_2 and dlclkp_2 searched and sdfxtp_1 and sdlclkp_4 read whole
+     - 28 min 51 s (148.6 CPU minutes: 8695 s user, 221 s system), 109 decks. The constraint tables of dlxtn_2 took 2968 CPU s and those of dlclkp_2 5391 CPU s. Of the 11 tables only dlxtn_2 D fall hold is written (1.8 ps), and the misses of the others are those of signoff/pending. ``make commit-lib`` then served all 109 decks from the cache
+   * - ``make check`` on that library, run by ``make commit-lib``
+     - 35 tables of 4 cells rechecked at 38 points, both columns and every state and history, with 0 misses
+   * - the GATE rise setup and GATE fall hold searches of dlclkp_2 at the 9 kit grid points with CLK falling P + 100 ps after its rise, in each history, in a scratch folder on the working tree of commit 1a2b4a4; not committed
+     - at (0.01, 1.5 ns) GATE rise setup pass-fail is 243.36 ps held and 241.41 ps changed, against 228.91 and 225.78 ps with CLK high 2 ns; GATE fall hold pass-fail is -542.97 ps held and -535.55 ps changed
 
 The transients of each delay table, summed over its side states, are given below from the ``make lib`` run at commit f0f4dcf. The kit grid count holds the 49 grid points and 36 centres of each state.
 

@@ -128,3 +128,47 @@ TEST(ConstraintSearchRcGate, HoldFallLiesWithinTheResolutionAboveItsClosedForm)
     EXPECT_GE(result.pass_fail, boundary);
     EXPECT_LE(result.pass_fail, boundary + resolution);
 }
+
+// The enable node n stands at D's level while CLK is low, and Q at 0. A
+// state that declares either at the other level fails at its first probe,
+// in both histories, and one that declares them right is searched.
+TEST(ConstraintSearchRcGate, WrongLevelBeforeTheSearchedEdgeFailsNamingTheState)
+{
+    const auto cell = load_description(cases + "/rc_gate.toml");
+    auto setting = probe::setting();
+    setting.netlist = cases + "/rc_gate.spice";
+    const auto& constraint = cell.constraints.at(0);
+    const auto& disable = constraint.states.at(1);
+    ASSERT_EQ(disable.name, "disable");
+
+    auto run = [&](const ConstraintState& state, const std::string& history) {
+        const auto deck = make_search_deck(cell, constraint, state, history, probe::corner(), setting,
+                                           {"CLK", "D", "VGND", "VPWR", "Q"}, {{slew, slew, {}, first_half_width, {}}});
+        const Folder folder;
+        Runner runner((folder.path / "runs").string(), 1, nullptr);
+        try {
+            const auto results = runner.run({deck.job});
+            read_search_log(deck, results.at(0).log);
+        } catch (const std::exception& error) {
+            return std::string(error.what());
+        }
+        return std::string("no error");
+    };
+
+    auto right = disable;
+    right.stored = {{"n", 1}};
+    EXPECT_EQ(run(right, history_held), "no error");
+
+    auto wrong_node = disable;
+    wrong_node.stored = {{"n", 0}};
+    auto wrong_output = disable;
+    wrong_output.start["Q"] = 1;
+    for (const auto* state : {&wrong_node, &wrong_output})
+        for (const auto& history : {history_held, history_changed}) {
+            const auto message = run(*state, history);
+            EXPECT_NE(message.find(fmt::format("d_setup fall_constraint 'disable' ({})", history)), std::string::npos)
+                << message;
+            EXPECT_NE(message.find("not at the state's level before the searched edge"), std::string::npos)
+                << message;
+        }
+}
