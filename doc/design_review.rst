@@ -276,6 +276,8 @@ The runs below give the figures that the findings rest on. Times are wall times.
      - 28 min 51 s (148.6 CPU minutes: 8695 s user, 221 s system), 109 decks. The constraint tables of dlxtn_2 took 2968 CPU s and those of dlclkp_2 5391 CPU s. Of the 11 tables only dlxtn_2 D fall hold is written (1.8 ps), and the misses of the others are those of signoff/pending. ``make commit-lib`` then served all 109 decks from the cache
    * - ``make check`` on that library, run by ``make commit-lib``
      - 35 tables of 4 cells rechecked at 38 points, both columns and every state and history, with 0 misses
+   * - ``nodelle check-constraints --full`` (the command of ``make check-full``) on dlxtn_2 and dlclkp_2 alone, on 6 workers, on the library of commit 1a2b4a4
+     - 14 min 6 s (80.0 CPU minutes), 63 decks at a 1 ps step: 449 points of 11 tables, both columns and every state and history, with 0 misses (85 points of the written table, 364 grid points of the 10 left out). sdfxtp_1 and sdlclkp_4 were not rechecked in full again
    * - the GATE rise setup and GATE fall hold searches of dlclkp_2 at the 9 kit grid points with CLK falling P + 100 ps after its rise, in each history, in a scratch folder on the working tree of commit 1a2b4a4; not committed
      - at (0.01, 1.5 ns) GATE rise setup pass-fail is 243.36 ps held and 241.41 ps changed, against 228.91 and 225.78 ps with CLK high 2 ns; GATE fall hold pass-fail is -542.97 ps held and -535.55 ps changed
 
