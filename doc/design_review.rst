@@ -280,6 +280,10 @@ The runs below give the figures that the findings rest on. Times are wall times.
      - 14 min 6 s (80.0 CPU minutes), 63 decks at a 1 ps step: 449 points of 11 tables, both columns and every state and history, with 0 misses (85 points of the written table, 364 grid points of the 10 left out). sdfxtp_1 and sdlclkp_4 were not rechecked in full again
    * - the GATE rise setup and GATE fall hold searches of dlclkp_2 at the 9 kit grid points with CLK falling P + 100 ps after its rise, in each history, in a scratch folder on the working tree of commit 1a2b4a4; not committed
      - at (0.01, 1.5 ns) GATE rise setup pass-fail is 243.36 ps held and 241.41 ps changed, against 228.91 and 225.78 ps with CLK high 2 ns; GATE fall hold pass-fail is -542.97 ps held and -535.55 ps changed
+   * - ``bash .ci/run`` under ``taskset -c 0,1`` with an empty HOME, in a clean clone of commit 68d01b4, on the CI sample (every constraint table read from lib/tt/, five points searched again)
+     - 21 min 27 s in all (39.4 CPU minutes), with a cold compiler cache: make test 349 s (516 unit tests passed), make SAMPLE=ci 292 s (each of the five points within 1 ps of its committed value in both columns, the largest difference 0.30 ps of pushout at dlxtn_2 D rise setup), make check 376 s (38 points of 35 tables in every state and history, 0 misses), signoff run 270 s of which the five fault copies took 255 s; SIGNOFF PASS
+   * - ``make lib`` on 8 cores with an empty run cache, in a clean clone of commit 68d01b4, dlxtn_2 and dlclkp_2 searched and sdfxtp_1 and sdlclkp_4 read whole
+     - 22 min 57 s (150.8 CPU minutes: 8824 s user, 222 s system), 109 decks, so wall time is 1.22 times CPU over 8 cores. The constraint tables of dlxtn_2 took 2936 CPU s and those of dlclkp_2 5523 CPU s. Both results files equal the committed ones apart from the line that names the commit
 
 The transients of each delay table, summed over its side states, are given below from the ``make lib`` run at commit f0f4dcf. The kit grid count holds the 49 grid points and 36 centres of each state.
 
