@@ -41,6 +41,13 @@ inline SimulationSetting setting()
     return setting;
 }
 
+// The ideal clock gate of tests/cases/cells, read once
+inline const CellDescription& rc_gate()
+{
+    static const auto cell = load_description(cases + "/rc_gate.toml");
+    return cell;
+}
+
 // The history that the closed forms of the probe cells assume: a setup's
 // old value from the operating point, a hold's from an edge
 inline std::string closed_form_history(const ConstraintDescription& constraint)

@@ -19,11 +19,7 @@ namespace {
 
 constexpr double tolerance = 1e-18;          // s
 
-const CellDescription& rc_gate()
-{
-    static const auto cell = load_description(probe::cases + "/rc_gate.toml");
-    return cell;
-}
+using probe::rc_gate;
 
 double end_of(const ProbeLayout& layout, const ProbeTimes& times, std::size_t edge)
 {

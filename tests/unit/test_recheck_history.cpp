@@ -25,11 +25,7 @@ namespace {
 constexpr double vdd = 1.8;
 constexpr double delay = 70e-12;
 
-const CellDescription& rc_gate()
-{
-    static const auto cell = load_description(probe::cases + "/rc_gate.toml");
-    return cell;
-}
+using probe::rc_gate;
 
 const ConstraintDescription& setup() { return rc_gate().constraints.at(0); }
 const ConstraintDescription& hold() { return rc_gate().constraints.at(1); }

@@ -20,11 +20,7 @@ namespace {
 constexpr double vdd = 1.8;
 constexpr double tolerance = 1e-16;
 
-const CellDescription& rc_gate()
-{
-    static const auto cell = load_description(probe::cases + "/rc_gate.toml");
-    return cell;
-}
+using probe::rc_gate;
 
 // Every pair of edges on one pin, in time order, must leave a gap
 void expect_apart(const Schedule& schedule, const Placement& placement, const std::string& where)
