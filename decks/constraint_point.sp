@@ -52,6 +52,12 @@ let s_pstep = s_gap + {{pushout_step}}
 if s_hi ge {{reference_offset}}
   let s_hi = {{reference_offset}}
 end
+let s_same = 0
+{{known}}
+if s_hik and s_lok
+  let s_w1 = s_hi - s_lo
+  let s_lim1 = ceil(ln(s_w1 / {{resolution}}) / ln(2) - 1e-9) + 4
+end
 let s_ph = 1
 if s_st ne 0
   let s_ph = 3
@@ -76,6 +82,10 @@ while s_ph lt 3
       end
     end
     if s_phk
+      if s_w2 eq 0
+        let s_w2 = s_phi - s_plo
+        let s_lim2 = s_wid2 + ceil(ln(s_w2 / {{resolution}}) / ln(2) - 1e-9) + 4
+      end
       if (s_phi - s_plo) le {{resolution}}
         let s_ph = 3
       end
@@ -87,7 +97,8 @@ while s_ph lt 3
   if s_go
 
     * next offset: widen the side that has not flipped, bisect pass-fail,
-    * then an Illinois secant on pushout kept off the bracket's ends
+    * then a secant on pushout kept off the bracket's ends, which bisects
+    * once the secant has kept one end twice
     if s_ph eq 1
       if s_hik eq 0
         let s_off = s_hi
@@ -106,17 +117,21 @@ while s_ph lt 3
       else
         let s_ww = s_phi - s_plo
         let s_off = (s_plo + s_phi) / 2
-        if s_plv
-          let s_off = s_plo + s_ww * s_plm / (s_plm - s_phm)
-          let s_edge = {{secant_margin}}
-          if s_edge gt (0.1 * s_ww)
-            let s_edge = 0.1 * s_ww
-          end
-          if s_off lt (s_plo + s_edge)
-            let s_off = s_plo + s_edge
-          end
-          if s_off gt (s_phi - s_edge)
-            let s_off = s_phi - s_edge
+        if s_same ge 2
+          let s_same = 0
+        else
+          if s_plv
+            let s_off = s_plo + s_ww * s_plm / (s_plm - s_phm)
+            let s_edge = {{secant_margin}}
+            if s_edge gt (0.1 * s_ww)
+              let s_edge = 0.1 * s_ww
+            end
+            if s_off lt (s_plo + s_edge)
+              let s_off = s_plo + s_edge
+            end
+            if s_off gt (s_phi - s_edge)
+              let s_off = s_phi - s_edge
+            end
           end
         end
       end
@@ -198,12 +213,16 @@ while s_ph lt 3
       let s_n2 = s_n2 + 1
       if s_po
         if s_side gt 0
-          let s_plm = s_plm / 2
+          let s_same = s_same + 1
+        else
+          let s_same = 1
         end
         let s_side = 1
       else
         if s_side lt 0
-          let s_phm = s_phm / 2
+          let s_same = s_same + 1
+        else
+          let s_same = 1
         end
         let s_side = -1
       end

@@ -213,9 +213,9 @@ int run_characterise(const CharacteriseOptions& options)
     for (const auto& item : options.search_again)
         add_research(item, "--search-again", true);
 
-    RefineLimits limits;
-    limits.bound.absolute = 1e-12 / 1e-9;   // 1 ps in the library's ns
-    const auto results = characterise(inputs.setups, corner, runner, limits);
+    DelayRefinement refinement;
+    refinement.bound.absolute = 1e-12 / 1e-9;   // 1 ps in the library's ns
+    const auto results = characterise(inputs.setups, corner, runner, refinement);
 
     std::optional<liberty::Group> kit;
     if (!options.kit_liberty.empty())

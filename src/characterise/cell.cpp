@@ -4,6 +4,7 @@
 #include "characterise/cell.h"
 
 #include <algorithm>
+#include <cmath>
 #include <iostream>
 #include <memory>
 #include <type_traits>
@@ -21,7 +22,7 @@ const std::vector<std::string> delay_tables = {"cell_rise", "cell_fall", "rise_t
 struct ArcWork {
     std::size_t cell = 0;
     std::size_t arc = 0;
-    std::unique_ptr<ArcRefiner> refiner;
+    std::unique_ptr<GridRefiner> refiner;
     // per point, per state, the measured values
     std::map<GridPoint, std::vector<std::map<std::string, double>>> states;
     ArcResult result;
@@ -35,10 +36,10 @@ struct Pending {
 };
 
 // Worst over the states that measured each table, and which state that was
-PointTables combine(const std::vector<std::map<std::string, double>>& per_state,
+PointValues combine(const std::vector<std::map<std::string, double>>& per_state,
                     std::map<std::string, std::size_t>* chosen)
 {
-    PointTables combined;
+    PointValues combined;
     for (const auto& name : delay_tables) {
         std::vector<double> values;
         std::vector<std::size_t> owners;
@@ -116,10 +117,49 @@ std::vector<JobResult> run_sweeps(std::vector<Pending>& pending, std::vector<Arc
     return lead_results;
 }
 
+// The grid points and the checks of the present phase that have no values yet
+std::vector<GridPoint> delay_points(const GridRefiner& refiner)
+{
+    auto points = refiner.unknown();
+    for (const auto& [point, role] : refiner.pending())
+        if (!refiner.known(point) && std::find(points.begin(), points.end(), point) == points.end())
+            points.push_back(point);
+    return points;
+}
+
+void judge_delays(GridRefiner& refiner, const MissBound& bound)
+{
+    if (!refiner.unknown().empty())
+        return;
+    for (const auto& [point, role] : refiner.pending())
+        refiner.judge(point, delay_verdict(point, refiner.at(point), refiner.estimate(point), bound));
+}
+
 }  // namespace
 
+CheckVerdict delay_verdict(const GridPoint& point, const PointValues& simulated, const PointValues& estimate,
+                           const MissBound& bound)
+{
+    CheckVerdict verdict;
+    verdict.passed = true;
+    for (const auto& [name, value] : estimate) {
+        auto found = simulated.find(name);
+        if (found == simulated.end() || !std::isfinite(found->second))
+            throw TableError(fmt::format("the point at {}, {} has no simulated {}", point.first, point.second, name));
+        const double error = miss_error(found->second, value);
+        if (misses(found->second, value, bound))
+            verdict.passed = false;
+        if (error > verdict.error || verdict.detail.empty()) {
+            verdict.error = error;
+            verdict.detail = fmt::format("{} at ({:.6g}, {:.6g}): simulated {:.6g}, interpolated {:.6g}", name,
+                                         point.first, point.second, found->second, value);
+        }
+    }
+    return verdict;
+}
+
 std::vector<CellResult> characterise(const std::vector<CellSetup>& cells, const Corner& corner, Runner& runner,
-                                     const RefineLimits& limits)
+                                     const DelayRefinement& refinement)
 {
     std::vector<CellResult> results(cells.size());
     std::vector<ArcWork> work;
@@ -146,8 +186,8 @@ std::vector<CellResult> characterise(const std::vector<CellSetup>& cells, const 
             ArcWork item;
             item.cell = c;
             item.arc = a;
-            item.refiner = std::make_unique<ArcRefiner>(table->second.index_1, table->second.index_2,
-                                                        delay_tables, limits);
+            item.refiner = std::make_unique<GridRefiner>(table->second.index_1, table->second.index_2,
+                                                         delay_tables, refinement.limits);
             item.result.arc = arc;
             work.push_back(std::move(item));
         }
@@ -208,10 +248,10 @@ std::vector<CellResult> characterise(const std::vector<CellSetup>& cells, const 
         std::vector<Job> lead;
         for (std::size_t c = 0; c < cells.size(); ++c) {
             for (auto& table : tables[c]) {
-                for (auto& deck : constraints::next_decks(table, cells[c].description, corner, cells[c].setting,
-                                                          cells[c].ports)) {
-                    deck.job.cache = cells[c].cache;
-                    lead.push_back(deck.job);
+                constraints::next_decks(table, cells[c].description, corner, cells[c].setting, cells[c].ports);
+                for (auto job : table.jobs()) {
+                    job.cache = cells[c].cache;
+                    lead.push_back(job);
                 }
             }
         }
@@ -231,7 +271,7 @@ std::vector<CellResult> characterise(const std::vector<CellSetup>& cells, const 
             auto& item = work[w];
             if (item.refiner->done())
                 continue;
-            const auto points = item.refiner->needed();
+            const auto points = delay_points(*item.refiner);
             if (points.empty())
                 continue;
             const auto& setup = cells[item.cell];
@@ -252,6 +292,7 @@ std::vector<CellResult> characterise(const std::vector<CellSetup>& cells, const 
             bool all_done = true;
             for (auto& item : work) {
                 if (!item.refiner->done()) {
+                    judge_delays(*item.refiner, refinement.bound);
                     item.refiner->advance();
                     all_done = false;
                 }
@@ -265,23 +306,27 @@ std::vector<CellResult> characterise(const std::vector<CellSetup>& cells, const 
         std::size_t next = 0;
         for (std::size_t c = 0; c < cells.size(); ++c) {
             for (auto& table : tables[c]) {
-                const auto count = table.decks.size();
+                const auto count = table.decks.size() + table.check_decks.size();
                 if (count == 0)
                     continue;
                 std::vector<JobResult> own(lead_results.begin() + static_cast<long>(next),
                                            lead_results.begin() + static_cast<long>(next + count));
                 next += count;
+                const char* step = table.kind == constraints::DeckKind::search  ? "searched"
+                                   : table.kind == constraints::DeckKind::check ? "checked"
+                                                                                : "searched for its miss";
+                const auto points = table.deck_points.size();
                 constraints::take_round(table, own);
                 results[c].model_loads += count;
                 const auto& refiner = *table.refiner;
-                std::cout << fmt::format("nodelle: {} {} {}: {} by {} grid after {} round{}, worst centre {:+.2f} ps, "
-                                         "{}\n",
-                                         cells[c].description.name, table.table.constraint, table.table.table,
-                                         refiner.related().size(), std::max<std::size_t>(refiner.constrained().size(), 1),
-                                         refiner.rounds(), refiner.rounds() == 1 ? "" : "s",
-                                         refiner.worst_error() * table.table.time_unit * 1e12,
-                                         refiner.done() ? (refiner.passed() ? "done" : "stopped " + refiner.stop_reason())
-                                                        : fmt::format("{} points next", refiner.needed().size()))
+                std::cout << fmt::format("nodelle: {} {} {}: {} {} point{}, {} by {} grid after {} round{}, {}\n",
+                                         cells[c].description.name, table.table.constraint, table.table.table, step,
+                                         points, points == 1 ? "" : "s", refiner.index_1().size(),
+                                         std::max<std::size_t>(refiner.index_2().size(), 1), refiner.rounds(),
+                                         refiner.rounds() == 1 ? "" : "s",
+                                         refiner.done() ? (refiner.passed() ? "every centre passes"
+                                                                            : "stopped because " + refiner.stop_reason())
+                                                        : "going on")
                           << std::flush;
             }
         }
@@ -312,12 +357,13 @@ std::vector<CellResult> characterise(const std::vector<CellSetup>& cells, const 
         for (auto& item : work) {
             if (item.refiner->done())
                 continue;
-            for (const auto& point : item.refiner->needed()) {
+            for (const auto& point : delay_points(*item.refiner)) {
                 const auto& per_state = item.states.at(point);
                 item.refiner->supply(point, combine(per_state, nullptr));
             }
             if (first_batch)
                 item.result.kit_grid_transients = item.result.transients;
+            judge_delays(*item.refiner, refinement.bound);
             item.refiner->advance();
         }
         first_batch = false;
@@ -339,10 +385,16 @@ std::vector<CellResult> characterise(const std::vector<CellSetup>& cells, const 
         const auto& refiner = *item.refiner;
         result.passed = refiner.passed();
         result.rounds = refiner.rounds();
-        result.worst_error = refiner.worst_error();
-        result.worst_where = refiner.worst_where();
+        if (const auto* worst = refiner.worst()) {
+            result.worst_error = worst->error;
+            result.worst_where = worst->detail;
+        }
+        if (!refiner.passed())
+            result.worst_where += fmt::format("; refinement stopped because {}", refiner.stop_reason());
         result.index_1 = refiner.index_1();
         result.index_2 = refiner.index_2();
+        for (const auto& [point, per_state] : item.states)
+            result.points[point] = combine(per_state, nullptr);
         for (const auto& name : delay_tables)
             result.tables[name] = refiner.table(name);
 
@@ -548,8 +600,15 @@ nlohmann::json to_json(const CellResult& result)
     for (const auto& [pin, capacitance] : result.capacitance)
         json["capacitance"][pin] = {{"rise", capacitance.rise}, {"fall", capacitance.fall}};
     json["arcs"] = nlohmann::json::array();
-    for (const auto& arc : result.arcs)
+    for (const auto& arc : result.arcs) {
         json["arcs"].push_back(arc_json(arc));
+
+        // every simulated point, so that a refinement can be replayed
+        auto& points = json["arcs"].back()["points"];
+        points = nlohmann::json::array();
+        for (const auto& [point, values] : arc.points)
+            points.push_back({{"index_1", point.first}, {"index_2", point.second}, {"values", values}});
+    }
 
     // constraint tables, grouped by timing group
     json["constraints"] = nlohmann::json::array();

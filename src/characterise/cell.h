@@ -12,7 +12,7 @@
 
 #include "characterise/capacitance.h"
 #include "characterise/description.h"
-#include "characterise/refine.h"
+#include "characterise/grid_refiner.h"
 #include "characterise/table.h"
 #include "constraints/tables.h"
 #include "corner/corner.h"
@@ -35,7 +35,20 @@ struct ArcResult {
     bool passed = false;
     double worst_error = 0.0;                          // worst centre error of the last round, relative
     std::string worst_where;
+    std::map<GridPoint, PointValues> points;           // every point simulated, slowest over the states
 };
+
+// The grid limits of delay tables and the bound that their centres and edge
+// midpoints are checked against
+struct DelayRefinement {
+    GridLimits limits = delay_limits;
+    MissBound bound;                                   // in the library's units
+};
+
+// A centre or edge midpoint of a delay table fails where any table misses
+// its interpolated value; the error is the largest relative miss
+CheckVerdict delay_verdict(const GridPoint& point, const PointValues& simulated, const PointValues& estimate,
+                           const MissBound& bound);
 
 struct CellResult {
     CellDescription description;
@@ -64,7 +77,7 @@ struct CellSetup {
 
 // Characterises every cell, sharing the runner's workers among all sweeps
 std::vector<CellResult> characterise(const std::vector<CellSetup>& cells, const Corner& corner,
-                                     Runner& runner, const RefineLimits& limits);
+                                     Runner& runner, const DelayRefinement& refinement);
 
 nlohmann::json to_json(const CellResult& result);
 

@@ -254,10 +254,31 @@ std::string probe_text(const ProbeLayout& layout, const Judge& judge, bool refer
 
 std::string probe_echo(std::size_t point)
 {
-    return fmt::format("echo \"probe {} $&s_k off=$&s_off fin=$&s_fin exc=$&s_exc dly=$&s_d "
+    return fmt::format("echo \"probe {} $&s_k off=$&s_off fin=$&s_fin exc=$&s_exc dly=$&s_d met=$&s_met "
                        "pf=$&s_pf po=$&s_po pre=$&s_pre ph=$&s_ph\"\n"
                        "destroy $curplot\n",
                        point);
+}
+
+// Known bracket ends, set before the search loop
+std::string known_text(const SearchPoint& point)
+{
+    if (point.known.empty())
+        return "* no probe known before the deck";
+    if (!point.prior)
+        throw SearchError("known probes need a guess known before the deck");
+    const auto start =
+        start_bracket(point.prior->first, point.prior->second - point.prior->first, point.half_width, point.known);
+    std::string text = "* ends known from the probes of a check\n";
+    text += fmt::format("let s_lo = {}\nlet s_hi = {}\nlet s_lok = {}\nlet s_hik = {}\n", number(start.low),
+                        number(start.high), int(start.low_known), int(start.high_known));
+    if (start.push_low_known)
+        text += fmt::format("let s_plo = {}\nlet s_plk = 1\nlet s_plm = {}\nlet s_plv = {}\n", number(start.push_low),
+                            number(start.push_low_margin), int(start.push_low_passes));
+    if (start.push_high_known)
+        text += fmt::format("let s_phi = {}\nlet s_phk = 1\nlet s_phm = {}\n", number(start.push_high),
+                            number(start.push_high_margin));
+    return text;
 }
 
 // The bracketed search of one point, from decks/constraint_point.sp
@@ -294,6 +315,7 @@ std::string point_text(const std::string& point_template, std::size_t index, con
         {"guess", guess},
         {"gap", gap},
         {"half_width", number(point.half_width)},
+        {"known", known_text(point)},
         {"step", number(2.0 * point.half_width)},
         {"pushout_step",
          number(point.guess.empty() && !point.prior ? point.half_width : 0.2 * point.half_width)},
@@ -471,6 +493,127 @@ std::string single_probe_deck(const CellDescription& cell, const ConstraintDescr
                        body);
 }
 
+CheckDeck make_check_deck(const CellDescription& cell, const ConstraintDescription& constraint,
+                          const ConstraintState& state, const std::string& history, const Corner& corner,
+                          const SimulationSetting& setting, const std::vector<std::string>& ports,
+                          const std::vector<CheckSpec>& points)
+{
+    if (points.empty())
+        throw SearchError(fmt::format("{} {} {}: a check needs at least one point", cell.name, constraint.name,
+                                      state.table));
+    CheckDeck deck;
+    deck.cell = cell.name;
+    deck.where = history == history_none
+                     ? fmt::format("{} {} '{}'", constraint.name, state.table, state.name)
+                     : fmt::format("{} {} '{}' ({})", constraint.name, state.table, state.name, history);
+    deck.points = points;
+
+    auto judge = make_judge(constraint, state, setting);
+    const auto point_template = read_text(setting.decks + "/constraint_check.sp");
+    std::string body;
+    std::optional<ProbeLayout> first;
+    for (std::size_t index = 0; index < points.size(); ++index) {
+        const auto& point = points[index];
+        const auto layout = make_layout(cell, constraint, state, corner, point.related, point.constrained, history);
+        judge.trigger_edge = trigger_edge(constraint, state, layout);
+        std::string probes;
+        for (const double offset : {point.pass_fail - check_margin, point.pass_fail + check_margin,
+                                    point.pushout - check_margin, point.pushout + check_margin})
+            probes += fmt::format("let s_off = {}\n", number(offset)) + probe_text(layout, judge, false) +
+                      "let s_k = s_k + 1\n" + probe_echo(index);
+        const std::map<std::string, std::string> fields = {
+            {"point", std::to_string(index)},
+            {"related", number(point.related)},
+            {"constrained", number(point.constrained)},
+            {"reference_offset", number(layout.reference_offset)},
+            {"estimate", number(delay_estimate)},
+            {"reference_probe", probe_text(layout, judge, true)},
+            {"echo", probe_echo(index)},
+            {"placement", judge.outcome == "stand" ? "* a standing output keeps the first estimate as P"
+                                                   : "let s_pl = s_ref"},
+            {"pass_fail", number(point.pass_fail)},
+            {"pushout", number(point.pushout)},
+            {"margin", number(check_margin)},
+            {"probes", probes},
+        };
+        body += render(point_template, fields, "constraint_check.sp");
+        if (!first)
+            first = layout;
+    }
+
+    const auto title = fmt::format("nodelle constraint check {} {}", cell.name, deck.where);
+    deck.job.name = title;
+    deck.job.cell = cell.name;
+    deck.job.arc = deck.where + " check";
+    deck.job.deck = render_deck(cell, constraint, state, corner, setting, ports, *first, title, body);
+
+    CheckDeck header;
+    header.cell = deck.cell;
+    header.where = deck.where;
+    header.points = deck.points;
+    deck.job.accept = [header](const std::string& log) { read_check_log(header, log); };
+    return deck;
+}
+
+StartBracket start_bracket(double guess, double gap, double half_width, const std::vector<Probe>& known)
+{
+    if (!(half_width > 0.0) || !std::isfinite(guess) || !std::isfinite(gap))
+        throw SearchError("a start bracket needs a finite guess and a positive half width");
+    StartBracket start;
+    start.low = guess - half_width;
+    start.high = guess + half_width;
+
+    // the lowest pass and highest failure of each criterion
+    const Probe* pass = nullptr;
+    const Probe* fail = nullptr;
+    const Probe* push_pass = nullptr;
+    const Probe* push_fail = nullptr;
+    for (const auto& probe : known) {
+        if (!std::isfinite(probe.offset))
+            throw SearchError("a known probe has no finite offset");
+        if (probe.pushout && !probe.pass_fail)
+            throw SearchError(fmt::format("a known probe at {:.2f} ps passes pushout but not pass-fail",
+                                          probe.offset * 1e12));
+        auto& side = probe.pass_fail ? pass : fail;
+        if (!side || (probe.pass_fail ? probe.offset < side->offset : probe.offset > side->offset))
+            side = &probe;
+        auto& push_side = probe.pushout ? push_pass : push_fail;
+        if (!push_side || (probe.pushout ? probe.offset < push_side->offset : probe.offset > push_side->offset))
+            push_side = &probe;
+    }
+    if ((pass && fail && fail->offset >= pass->offset) ||
+        (push_pass && push_fail && push_fail->offset >= push_pass->offset))
+        throw SearchError("the known probes are not monotonic in the offset");
+
+    // ends inside the window replace it
+    if (pass && pass->offset <= start.high) {
+        start.high = pass->offset;
+        start.high_known = true;
+    }
+    if (fail && fail->offset >= start.low) {
+        start.low = fail->offset;
+        start.low_known = true;
+    }
+    if (start.high_known && !start.low_known && start.low >= start.high)
+        start.low = start.high - 2.0 * half_width;
+    if (start.low_known && !start.high_known && start.high <= start.low)
+        start.high = start.low + 2.0 * half_width;
+
+    const double push_guess = guess + gap;
+    if (push_pass && push_pass->offset <= push_guess + half_width) {
+        start.push_high = push_pass->offset;
+        start.push_high_known = true;
+        start.push_high_margin = push_pass->margin;
+    }
+    if (push_fail && push_fail->offset >= push_guess - half_width) {
+        start.push_low = push_fail->offset;
+        start.push_low_known = true;
+        start.push_low_margin = push_fail->margin;
+        start.push_low_passes = push_fail->pass_fail;
+    }
+    return start;
+}
+
 // ---------------------------------------------------------------------------
 // log
 // ---------------------------------------------------------------------------
@@ -565,12 +708,13 @@ std::size_t index_of(std::istringstream& stream, std::size_t points, const std::
 
 Probe probe_of(std::istringstream& stream, const std::string& line)
 {
-    const auto fields = fields_of(stream, line, {"off", "fin", "exc", "dly", "pf", "po", "pre", "ph"});
+    const auto fields = fields_of(stream, line, {"off", "fin", "exc", "dly", "met", "pf", "po", "pre", "ph"});
     Probe probe;
     probe.offset = value_of(fields, "off", line);
     probe.final = value_of(fields, "fin", line);
     probe.excursion = value_of(fields, "exc", line);
     probe.delay = value_of(fields, "dly", line);
+    probe.margin = value_of(fields, "met", line);
     probe.pass_fail = flag_of(fields, "pf", line);
     probe.pushout = flag_of(fields, "po", line);
     probe.start_level = flag_of(fields, "pre", line);
@@ -707,12 +851,15 @@ std::vector<PointResult> read_search_log(const SearchDeck& deck, const std::stri
             throw SearchError(fmt::format("{}: {} pass-fail and {} pushout probes against limits of {} and {}",
                                           where(index), first, second, first_limit, second_limit));
 
-        for (const auto& probe : result.probes)
+        // probes known before the deck take part in both brackets
+        auto judged = result.probes;
+        judged.insert(judged.end(), deck.points[index].known.begin(), deck.points[index].known.end());
+        for (const auto& probe : judged)
             if (probe.pushout && !probe.pass_fail)
                 throw SearchError(fmt::format("{}: pushout passes at {:.2f} ps where pass-fail does not",
                                               where(index), probe.offset * 1e12));
-        const auto pass_fail = bracket(result.probes, &Probe::pass_fail, (where(index) + " pass-fail").c_str());
-        const auto pushout = bracket(result.probes, &Probe::pushout, (where(index) + " pushout").c_str());
+        const auto pass_fail = bracket(judged, &Probe::pass_fail, (where(index) + " pass-fail").c_str());
+        const auto pushout = bracket(judged, &Probe::pushout, (where(index) + " pushout").c_str());
         if (std::fabs(pass_fail.first - summary.pass_fail) > echo_tolerance ||
             std::fabs(pushout.first - summary.pushout) > echo_tolerance)
             throw SearchError(fmt::format("{}: the summary's {:.2f} and {:.2f} ps differ from the probes' {:.2f} and "
@@ -722,6 +869,84 @@ std::vector<PointResult> read_search_log(const SearchDeck& deck, const std::stri
         result.pass_fail = pass_fail.first;
         result.pushout = pushout.first;
         result.reference = summary.reference;
+    }
+    return results;
+}
+
+std::vector<CheckedPoint> read_check_log(const CheckDeck& deck, const std::string& log)
+{
+    const auto count = deck.points.size();
+    std::vector<CheckedPoint> results(count);
+    std::vector<std::vector<Probe>> echoed(count);
+    std::vector<bool> closed(count, false);
+    auto where = [&](std::size_t index) {
+        return fmt::format("{} {} check at related {} ns, constrained {} ns", deck.cell, deck.where,
+                           deck.points[index].related, deck.points[index].constrained);
+    };
+
+    std::istringstream lines(log);
+    std::string line;
+    while (std::getline(lines, line)) {
+        if (!line.empty() && line.back() == '\r')
+            line.pop_back();
+        const bool probe_line = line.rfind("probe ", 0) == 0;
+        const bool summary_line = line.rfind("checked ", 0) == 0;
+        if (!probe_line && !summary_line)
+            continue;
+        std::istringstream stream(line.substr(probe_line ? 6 : 8));
+        const auto index = index_of(stream, count, line);
+        try {
+            if (closed[index])
+                throw SearchError(fmt::format("a line after the point's summary: {}", line));
+            if (summary_line) {
+                const auto fields = fields_of(stream, line, {"ref"});
+                results[index].reference = value_of(fields, "ref", line);
+                closed[index] = true;
+                continue;
+            }
+            std::string number_text;
+            stream >> number_text;
+            if (number_text != std::to_string(echoed[index].size()))
+                throw SearchError(fmt::format("probe {} out of order in line: {}", number_text, line));
+            const auto probe = probe_of(stream, line);
+            if (probe.phase != (echoed[index].empty() ? 0 : 4))
+                throw SearchError(fmt::format("phase {} out of order in line: {}", probe.phase, line));
+            echoed[index].push_back(probe);
+        } catch (const SearchError& error) {
+            throw SearchError(fmt::format("{}: {}", where(index), error.what()));
+        }
+    }
+
+    for (std::size_t index = 0; index < count; ++index) {
+        const auto& point = deck.points[index];
+        const auto& probes = echoed[index];
+        if (!closed[index])
+            throw SearchError(fmt::format("{}: the check printed no summary", where(index)));
+        if (probes.size() != 5)
+            throw SearchError(fmt::format("{}: {} probes printed, where a reference and four belong", where(index),
+                                          probes.size()));
+        for (const auto& probe : probes)
+            if (!probe.start_level)
+                throw SearchError(fmt::format("{}: the output or a stored node is not at the state's level before "
+                                              "the searched edge (probe at {:.2f} ps)",
+                                              where(index), probe.offset * 1e12));
+        if (!probes[0].pass_fail || !probes[0].pushout)
+            throw SearchError(fmt::format("{}: the reference probe at {:.1f} ps fails (final {} V, excursion {} V)",
+                                          where(index), probes[0].offset * 1e12, probes[0].final,
+                                          probes[0].excursion));
+        const std::vector<double> offsets = {point.pass_fail - check_margin, point.pass_fail + check_margin,
+                                             point.pushout - check_margin, point.pushout + check_margin};
+        for (std::size_t k = 0; k < offsets.size(); ++k) {
+            const auto& probe = probes[k + 1];
+            if (std::fabs(probe.offset - offsets[k]) > echo_tolerance)
+                throw SearchError(fmt::format("{}: probe {} ran at {:.2f} ps, not at {:.2f} ps", where(index), k + 1,
+                                              probe.offset * 1e12, offsets[k] * 1e12));
+            if (probe.pushout && !probe.pass_fail)
+                throw SearchError(fmt::format("{}: pushout passes at {:.2f} ps where pass-fail does not",
+                                              where(index), probe.offset * 1e12));
+        }
+        results[index].reference_probe = probes[0];
+        results[index].probes.assign(probes.begin() + 1, probes.end());
     }
     return results;
 }

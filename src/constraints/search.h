@@ -31,22 +31,57 @@ constexpr double pushout_ratio = 1.10;       // edge delay over its reference
 
 constexpr double resolution = 0.5e-12;       // s, both criteria
 constexpr double first_half_width = 50e-12;  // s, the warm-started bracket
-constexpr double centre_half_width = 10e-12; // s, around a grid cell's bilinear value
-constexpr double refine_half_width = 10e-12; // s, around an earlier grid's value
+constexpr double refined_half_width = 3e-12; // s, around a refined point's interpolated value
+constexpr double refine_half_width = 10e-12; // s, around a committed value searched again
 constexpr int widening_limit = 6;            // doublings of a bracket side
 constexpr double lowest_width = 1e-12;       // s, the narrowest pulse probed
+
+// One echoed probe
+struct Probe {
+    double offset = 0.0;
+    double final = 0.0;
+    double excursion = 0.0;
+    double delay = -1.0;
+    double margin = 0.0;                     // delay over reference less 1.10, or excursion share less 0.10
+    bool pass_fail = false;
+    bool pushout = false;
+    bool start_level = true;                 // output and stored nodes at their levels before the searched edge
+    int phase = 0;                           // 0 reference, 1 pass-fail, 2 pushout, 4 check
+};
 
 // A searched point. The bracket opens around a guess: zero, a weighted sum
 // of earlier points' results in the same deck (the nearest neighbour, or the
 // bilinear value of a grid cell's corners), or values known before the deck
-// (an earlier round's grid).
+// (an earlier round's grid). Probes of the same point and state made before
+// the deck (a centre or edge check) close either end of a bracket where they
+// lie inside its window, and count as probes of neither criterion.
 struct SearchPoint {
     double related = 0.0;                    // ns
     double constrained = 0.0;                // ns
     std::vector<std::pair<std::size_t, double>> guess;
     double half_width = first_half_width;    // s
     std::optional<std::pair<double, double>> prior;   // pass-fail and pushout, s
+    std::vector<Probe> known;
 };
+
+// The ends that known probes give a bracket whose window is guess plus and
+// minus half_width: the lowest pass and the highest failure of each
+// criterion inside it, with the margin of each pushout end
+struct StartBracket {
+    double low = 0.0;                        // s, fails pass-fail
+    double high = 0.0;                       // passes
+    bool low_known = false;
+    bool high_known = false;
+    double push_low = 0.0;                   // fails pushout
+    double push_high = 0.0;
+    bool push_low_known = false;
+    bool push_high_known = false;
+    double push_low_margin = 0.0;
+    double push_high_margin = 0.0;
+    bool push_low_passes = false;            // the push_low probe passed pass-fail, so its margin was measured
+};
+
+StartBracket start_bracket(double guess, double gap, double half_width, const std::vector<Probe>& known);
 
 struct SearchDeck {
     Job job;
@@ -60,18 +95,6 @@ SearchDeck make_search_deck(const CellDescription& cell, const ConstraintDescrip
                             const ConstraintState& state, const std::string& history, const Corner& corner,
                             const SimulationSetting& setting, const std::vector<std::string>& ports,
                             const std::vector<SearchPoint>& points);
-
-// One echoed probe
-struct Probe {
-    double offset = 0.0;
-    double final = 0.0;
-    double excursion = 0.0;
-    double delay = -1.0;
-    bool pass_fail = false;
-    bool pushout = false;
-    bool start_level = true;                 // output and stored nodes at their levels before the searched edge
-    int phase = 0;                           // 0 reference, 1 pass-fail, 2 pushout
-};
 
 struct PointResult {
     double pass_fail = 0.0;                  // s
@@ -98,5 +121,39 @@ std::string single_probe_deck(const CellDescription& cell, const ConstraintDescr
 
 // The echoed probe of such a deck
 Probe read_single_probe(const std::string& log);
+
+// A centre or edge check: the interpolated values of both columns, each
+// probed at plus and minus check_margin
+constexpr double check_margin = 2.5e-12;     // s
+
+struct CheckSpec {
+    double related = 0.0;                    // ns
+    double constrained = 0.0;                // ns, the related slew again on a pulse width
+    double pass_fail = 0.0;                  // s, interpolated
+    double pushout = 0.0;
+};
+
+struct CheckDeck {
+    Job job;
+    std::string cell;
+    std::string where;
+    std::vector<CheckSpec> points;
+};
+
+// One deck a state and history: each point's reference probe, then its
+// probes at pass-fail minus and plus the margin and pushout minus and plus
+CheckDeck make_check_deck(const CellDescription& cell, const ConstraintDescription& constraint,
+                          const ConstraintState& state, const std::string& history, const Corner& corner,
+                          const SimulationSetting& setting, const std::vector<std::string>& ports,
+                          const std::vector<CheckSpec>& points);
+
+struct CheckedPoint {
+    double reference = 0.0;                  // s, reference delay, 0 for a standing output
+    Probe reference_probe;
+    std::vector<Probe> probes;               // in the order of make_check_deck
+};
+
+// Every point's probes, each start level clean and the reference passing
+std::vector<CheckedPoint> read_check_log(const CheckDeck& deck, const std::string& log);
 
 }  // namespace nodelle::constraints

@@ -111,6 +111,7 @@ std::vector<TableWork> plan_tables(const CellDescription& cell, const Corner& co
                 throw SearchError(fmt::format("{} {}: no state searches {}", cell.name, constraint.name, name));
             }
             work.found.resize(work.states.size());
+            work.checked.resize(work.states.size());
             auto& table = work.table;
             table.constraint = constraint.name;
             table.pin = constraint.pin;
@@ -154,8 +155,9 @@ std::vector<TableWork> plan_tables(const CellDescription& cell, const Corner& co
                 (!constraint.pulse_width() && table.kit_constrained_index.size() < 2))
                 throw SearchError(fmt::format("{} {} {}: the kit grid needs two points on each axis", cell.name,
                                               constraint.name, name));
-            work.refiner = std::make_unique<TableRefiner>(table.kit_related_index, table.kit_constrained_index,
-                                                          refine_bound / table.time_unit);
+            work.refiner = std::make_unique<GridRefiner>(table.kit_related_index, table.kit_constrained_index,
+                                                         std::vector<std::string>{"pass_fail", "pushout"},
+                                                         constraint_limits);
             plans.push_back(std::move(work));
         }
     }
@@ -182,46 +184,24 @@ std::vector<std::vector<double>> state_grid(const TableWork& work, std::size_t s
     return values;
 }
 
-// The kit grid in a snake, then the centres from their corners, in one deck
-std::vector<SearchPoint> first_points(const TableWork& work,
-                                      const std::vector<std::pair<TablePoint, PointRole>>& needed,
+// The kit grid in a snake, each point warm-started from the one before
+std::vector<SearchPoint> first_points(const TableWork& work, const std::vector<TablePoint>& needed,
                                       std::vector<std::pair<TablePoint, PointRole>>& order)
 {
     const auto& related = work.table.kit_related_index;
     const auto& constrained = work.table.kit_constrained_index;
     const bool one_axis = constrained.empty();
-    const auto rows = related.size();
     const auto columns = one_axis ? 1 : constrained.size();
-    auto column_value = [&](std::size_t j) { return one_axis ? 0.0 : constrained[j]; };
 
     std::vector<SearchPoint> points;
-    std::vector<std::vector<std::size_t>> at(rows, std::vector<std::size_t>(columns));
-    for (std::size_t i = 0; i < rows; ++i) {
+    for (std::size_t i = 0; i < related.size(); ++i) {
         for (std::size_t step = 0; step < columns; ++step) {
             const auto j = i % 2 ? columns - 1 - step : step;
-            at[i][j] = points.size();
-            SearchPoint point{related[i], one_axis ? related[i] : constrained[j], {}, first_half_width, {}};
+            SearchPoint point{related[i], one_axis ? related[i] : constrained[j], {}, first_half_width, {}, {}};
             if (!points.empty())
                 point.guess = {{points.size() - 1, 1.0}};
             points.push_back(point);
-            order.emplace_back(TablePoint{related[i], column_value(j)}, PointRole::grid);
-        }
-    }
-    for (std::size_t i = 0; i + 1 < rows; ++i) {
-        const double x = 0.5 * (related[i] + related[i + 1]);
-        if (one_axis) {
-            points.push_back({x, x, {{at[i][0], 0.5}, {at[i + 1][0], 0.5}}, centre_half_width, {}});
-            order.emplace_back(TablePoint{x, 0.0}, PointRole::centre);
-            continue;
-        }
-        for (std::size_t j = 0; j + 1 < columns; ++j) {
-            const double y = 0.5 * (constrained[j] + constrained[j + 1]);
-            points.push_back({x,
-                              y,
-                              {{at[i][j], 0.25}, {at[i + 1][j], 0.25}, {at[i][j + 1], 0.25}, {at[i + 1][j + 1], 0.25}},
-                              centre_half_width,
-                              {}});
-            order.emplace_back(TablePoint{x, y}, PointRole::centre);
+            order.emplace_back(TablePoint{related[i], one_axis ? 0.0 : constrained[j]}, PointRole::grid);
         }
     }
     if (order.size() != needed.size())
@@ -230,129 +210,314 @@ std::vector<SearchPoint> first_points(const TableWork& work,
     return points;
 }
 
+// Points searched from each state's last whole grid, with the probes of any
+// check of the same point and state as bracket ends
+std::vector<SearchPoint> warm_points(const TableWork& work, std::size_t state,
+                                     const std::vector<std::pair<TablePoint, PointRole>>& order)
+{
+    const auto pass_fail = state_grid(work, state, false);
+    const auto pushout = state_grid(work, state, true);
+    std::vector<SearchPoint> points;
+    for (const auto& [point, role] : order) {
+        (void)role;
+        const double y = work.refiner->one_axis() ? point.first : point.second;
+        SearchPoint item{point.first, y, {}, refined_half_width, {}, {}};
+        item.prior = std::pair<double, double>{
+            interpolate(work.known_related, work.known_constrained, pass_fail, point.first, point.second),
+            interpolate(work.known_related, work.known_constrained, pushout, point.first, point.second)};
+        const auto probes = work.checked[state].find(point);
+        if (probes != work.checked[state].end())
+            item.known = probes->second;
+        points.push_back(item);
+    }
+    return points;
+}
+
+std::string round_label(const TableWork& work, const char* step)
+{
+    return fmt::format("round {} {}", work.refiner->rounds(), step);
+}
+
+// A centre or edge point as the deck reads it, interpolated values in s
+CheckSpec check_spec(const TableWork& work, const TablePoint& point)
+{
+    const auto estimate = work.refiner->estimate(point);
+    const double unit = work.table.time_unit;
+    return {point.first, work.refiner->one_axis() ? point.first : point.second, estimate.at("pass_fail") * unit,
+            estimate.at("pushout") * unit};
+}
+
+// The largest value over the states of each column at a searched point, in
+// the library's unit, recorded in the table
+SearchedPoint largest_at(TableWork& work, const TablePoint& point, PointRole role,
+                         const std::vector<const PointResult*>& per_state)
+{
+    const double unit = work.table.time_unit;
+    SearchedPoint searched;
+    searched.related = point.first;
+    searched.constrained = point.second;
+    searched.round = work.refiner->rounds();
+    searched.role = role;
+    std::vector<Candidate> pass_fail;
+    std::vector<Candidate> pushout;
+    for (std::size_t state = 0; state < per_state.size(); ++state) {
+        const auto& result = *per_state[state];
+        pass_fail.push_back({work.states[state]->name, work.histories[state], result.pass_fail / unit});
+        pushout.push_back({work.states[state]->name, work.histories[state], result.pushout / unit});
+        searched.transients += result.probes.size();
+    }
+    searched.pass_fail = largest_over_states(pass_fail);
+    searched.pushout = largest_over_states(pushout);
+    const auto pass_fail_by = largest_by_history(pass_fail);
+    for (const auto& [history, value] : largest_by_history(pushout))
+        searched.by_history[history] = {pass_fail_by.at(history), value};
+    return searched;
+}
+
 }  // namespace
 
-std::vector<SearchDeck>& next_decks(TableWork& work, const CellDescription& cell, const Corner& corner,
-                                    const SimulationSetting& setting, const std::vector<std::string>& ports)
+std::vector<Job> TableWork::jobs() const
+{
+    std::vector<Job> result;
+    for (const auto& deck : decks)
+        result.push_back(deck.job);
+    for (const auto& deck : check_decks)
+        result.push_back(deck.job);
+    return result;
+}
+
+void next_decks(TableWork& work, const CellDescription& cell, const Corner& corner, const SimulationSetting& setting,
+                const std::vector<std::string>& ports)
 {
     work.decks.clear();
+    work.check_decks.clear();
     work.deck_points.clear();
-    const auto needed = work.refiner->needed();
-    if (needed.empty())
-        return work.decks;
+    work.kind = DeckKind::none;
+    auto& refiner = *work.refiner;
 
-    const bool first = work.known_related.empty();
-    std::vector<std::pair<TablePoint, PointRole>> order;
-    std::vector<SearchPoint> shared;
-    if (first)
-        shared = first_points(work, needed, order);
-    else
-        order = needed;
-    work.deck_points = order;
-
-    for (std::size_t state = 0; state < work.states.size(); ++state) {
-        auto points = shared;
-        if (!first) {
-            // each state from its own last whole grid
-            const auto pass_fail = state_grid(work, state, false);
-            const auto pushout = state_grid(work, state, true);
-            for (const auto& [point, role] : order) {
-                (void)role;
-                const double y = work.refiner->one_axis() ? point.first : point.second;
-                SearchPoint item{point.first, y, {}, refine_half_width, {}};
-                item.prior = std::pair<double, double>{
-                    interpolate(work.known_related, work.known_constrained, pass_fail, point.first, point.second),
-                    interpolate(work.known_related, work.known_constrained, pushout, point.first, point.second)};
-                points.push_back(item);
-            }
+    // a table left out at its limits searches its failing centres for the miss
+    if (refiner.done()) {
+        if (refiner.passed() || work.missed)
+            return;
+        for (const auto& point : refiner.centres()) {
+            const auto* verdict = refiner.verdict(point, CheckRole::centre);
+            if (verdict && !verdict->passed)
+                work.deck_points.emplace_back(point, PointRole::centre);
         }
-        work.decks.push_back(make_search_deck(cell, *work.constraint, *work.states[state], work.histories[state],
-                                              corner, setting, ports, points));
-        work.decks.back().job.arc = fmt::format("{} round {}", work.decks.back().job.arc, work.refiner->rounds());
+        if (work.deck_points.empty())
+            throw SearchError(fmt::format("{} {}: refinement stopped with no failing centre", work.table.constraint,
+                                          work.table.table));
+        work.kind = DeckKind::miss;
+        for (std::size_t state = 0; state < work.states.size(); ++state) {
+            work.decks.push_back(make_search_deck(cell, *work.constraint, *work.states[state], work.histories[state],
+                                                  corner, setting, ports, warm_points(work, state, work.deck_points)));
+            work.decks.back().job.arc += " " + round_label(work, "miss");
+        }
+        return;
     }
-    return work.decks;
+
+    // new grid points
+    const auto unknown = refiner.unknown();
+    if (!unknown.empty()) {
+        work.kind = DeckKind::search;
+        const bool first = work.known_related.empty();
+        std::vector<SearchPoint> shared;
+        if (first) {
+            shared = first_points(work, unknown, work.deck_points);
+        } else {
+            for (const auto& point : unknown)
+                work.deck_points.emplace_back(point, PointRole::grid);
+        }
+        for (std::size_t state = 0; state < work.states.size(); ++state) {
+            work.decks.push_back(make_search_deck(cell, *work.constraint, *work.states[state], work.histories[state],
+                                                  corner, setting, ports,
+                                                  first ? shared : warm_points(work, state, work.deck_points)));
+            work.decks.back().job.arc += " " + round_label(work, "search");
+        }
+        return;
+    }
+
+    // centre or edge checks
+    const auto pending = refiner.pending();
+    if (pending.empty())
+        throw SearchError(fmt::format("{} {}: refinement has nothing to run and has not ended", work.table.constraint,
+                                      work.table.table));
+    work.kind = DeckKind::check;
+    std::vector<CheckSpec> specs;
+    for (const auto& [point, role] : pending) {
+        work.deck_points.emplace_back(point, role == CheckRole::centre ? PointRole::centre : PointRole::edge);
+        specs.push_back(check_spec(work, point));
+    }
+    const bool edges = pending.front().second == CheckRole::edge;
+    for (std::size_t state = 0; state < work.states.size(); ++state) {
+        work.check_decks.push_back(make_check_deck(cell, *work.constraint, *work.states[state], work.histories[state],
+                                                   corner, setting, ports, specs));
+        work.check_decks.back().job.arc += " " + round_label(work, edges ? "edges" : "centres");
+    }
+}
+
+CheckVerdict judge_check(const std::vector<StateCheck>& states, const std::string& where)
+{
+    if (states.empty())
+        throw SearchError(fmt::format("{}: a check needs at least one state", where));
+    CheckVerdict verdict;
+    verdict.passed = true;
+    std::string failures;
+    std::string passes;
+    for (const auto& [column, verdict_of, minus, plus] :
+         {std::tuple<const char*, bool Probe::*, std::size_t, std::size_t>{"pass-fail", &Probe::pass_fail, 0, 1},
+          {"pushout", &Probe::pushout, 2, 3}}) {
+        std::string plus_fails;
+        std::string minus_fails;
+        for (const auto& state : states) {
+            if (!state.probes || state.probes->probes.size() != 4)
+                throw SearchError(fmt::format("{}: state '{}' ({}) has no four check probes", where, state.state,
+                                              state.history));
+            const auto name = fmt::format("'{}' ({})", state.state, state.history);
+            if (!(state.probes->probes[plus].*verdict_of))
+                plus_fails += (plus_fails.empty() ? "" : ", ") + name;
+            if (!(state.probes->probes[minus].*verdict_of) && minus_fails.empty())
+                minus_fails = name;
+        }
+        const double value = 0.5 * (states.front().probes->probes[minus].offset +
+                                    states.front().probes->probes[plus].offset);
+        if (!plus_fails.empty())
+            failures += fmt::format("{}{} at v + {} ps fails in {} (v = {:.2f} ps)", failures.empty() ? "" : "; ",
+                                    column, check_margin * 1e12, plus_fails, value * 1e12);
+        if (minus_fails.empty())
+            failures += fmt::format("{}{} at v - {} ps passes in every state (v = {:.2f} ps)",
+                                    failures.empty() ? "" : "; ", column, check_margin * 1e12, value * 1e12);
+        if (!plus_fails.empty() || minus_fails.empty())
+            verdict.passed = false;
+        else
+            passes += fmt::format("{}{} at v - {} ps fails in {}", passes.empty() ? "" : "; ", column,
+                                  check_margin * 1e12, minus_fails);
+    }
+    verdict.detail = where + ": " + (verdict.passed ? passes : failures);
+    return verdict;
 }
 
 void take_round(TableWork& work, const std::vector<JobResult>& results)
 {
     auto& table = work.table;
-    if (results.size() != work.decks.size())
-        throw SearchError(fmt::format("{} {}: {} searches run for {} states", table.constraint, table.table,
-                                      results.size(), work.decks.size()));
-
-    // every state's points
-    std::vector<std::vector<PointResult>> per_state;
-    for (std::size_t k = 0; k < work.decks.size(); ++k) {
-        per_state.push_back(read_search_log(work.decks[k], results[k].log));
+    auto& refiner = *work.refiner;
+    const auto jobs = work.decks.size() + work.check_decks.size();
+    if (results.size() != jobs || jobs != work.states.size())
+        throw SearchError(fmt::format("{} {}: {} decks run for {} states", table.constraint, table.table,
+                                      results.size(), work.states.size()));
+    for (std::size_t k = 0; k < results.size(); ++k) {
         auto& run = table.states[k];
-        for (const auto& point : per_state.back())
-            run.transients += point.probes.size();
         run.decks += 1;
         run.cpu_seconds += results[k].cpu_seconds;
         run.cached = run.cached && results[k].cached;
     }
 
-    // largest over states, in the library's time unit
-    const double unit = table.time_unit;
-    for (std::size_t index = 0; index < work.deck_points.size(); ++index) {
-        const auto& [point, role] = work.deck_points[index];
-        SearchedPoint searched;
-        searched.related = point.first;
-        searched.constrained = point.second;
-        searched.round = work.refiner->rounds();
-        searched.role = role;
-        std::vector<Candidate> pass_fail;
-        std::vector<Candidate> pushout;
-        for (std::size_t state = 0; state < per_state.size(); ++state) {
-            const auto& result = per_state[state].at(index);
-            work.found[state][point] = result;
-            pass_fail.push_back({work.states[state]->name, work.histories[state], result.pass_fail / unit});
-            pushout.push_back({work.states[state]->name, work.histories[state], result.pushout / unit});
-            searched.transients += result.probes.size();
+    if (work.kind == DeckKind::search || work.kind == DeckKind::miss) {
+        std::vector<std::vector<PointResult>> per_state;
+        for (std::size_t k = 0; k < work.decks.size(); ++k) {
+            per_state.push_back(read_search_log(work.decks[k], results[k].log));
+            for (const auto& point : per_state.back()) {
+                table.states[k].transients += point.probes.size();
+                table.states[k].search_transients += point.probes.size();
+            }
         }
-        searched.pass_fail = largest_over_states(pass_fail);
-        searched.pushout = largest_over_states(pushout);
-        const auto pass_fail_by = largest_by_history(pass_fail);
-        for (const auto& [history, value] : largest_by_history(pushout))
-            searched.by_history[history] = {pass_fail_by.at(history), value};
-        table.points.push_back(searched);
-        work.refiner->supply(point, {searched.pass_fail.value, searched.pushout.value});
+        for (std::size_t index = 0; index < work.deck_points.size(); ++index) {
+            const auto& [point, role] = work.deck_points[index];
+            std::vector<const PointResult*> found;
+            for (std::size_t state = 0; state < per_state.size(); ++state) {
+                work.found[state][point] = per_state[state].at(index);
+                found.push_back(&per_state[state].at(index));
+            }
+            auto searched = largest_at(work, point, role, found);
+            table.points.push_back(searched);
+            if (work.kind == DeckKind::search) {
+                refiner.supply(point, {{"pass_fail", searched.pass_fail.value}, {"pushout", searched.pushout.value}});
+                continue;
+            }
+            // the latest centre check of the point
+            for (auto check = table.checks.rbegin(); check != table.checks.rend(); ++check)
+                if (check->role == PointRole::centre && check->related == point.first &&
+                    check->constrained == point.second) {
+                    check->searched = true;
+                    check->pass_fail = searched.pass_fail;
+                    check->pushout = searched.pushout;
+                    check->transients += searched.transients;
+                    break;
+                }
+        }
+        if (work.kind == DeckKind::miss)
+            work.missed = true;
+    } else if (work.kind == DeckKind::check) {
+        std::vector<std::vector<CheckedPoint>> per_state;
+        for (std::size_t k = 0; k < work.check_decks.size(); ++k) {
+            per_state.push_back(read_check_log(work.check_decks[k], results[k].log));
+            table.states[k].transients += 5 * per_state.back().size();
+            table.states[k].check_transients += 5 * per_state.back().size();
+        }
+        for (std::size_t index = 0; index < work.deck_points.size(); ++index) {
+            const auto& [point, role] = work.deck_points[index];
+            std::vector<StateCheck> states;
+            for (std::size_t state = 0; state < per_state.size(); ++state) {
+                const auto& checked = per_state[state].at(index);
+                auto& known = work.checked[state][point];
+                known.insert(known.end(), checked.probes.begin(), checked.probes.end());
+                states.push_back({work.states[state]->name, work.histories[state], &checked});
+            }
+            const auto where = refiner.one_axis()
+                                   ? fmt::format("{} at {:.4g} ns", role == PointRole::centre ? "centre" : "edge",
+                                                 point.first)
+                                   : fmt::format("{} at related {:.4g} ns, constrained {:.4g} ns",
+                                                 role == PointRole::centre ? "centre" : "edge", point.first,
+                                                 point.second);
+            const auto verdict = judge_check(states, where);
+            const auto estimate = refiner.estimate(point);
+            CentreCheck check;
+            check.related = point.first;
+            check.constrained = point.second;
+            check.role = role;
+            check.round = refiner.rounds();
+            check.interpolated_pass_fail = estimate.at("pass_fail");
+            check.interpolated_pushout = estimate.at("pushout");
+            check.passed = verdict.passed;
+            check.detail = verdict.detail;
+            check.transients = 5 * per_state.size();
+            table.checks.push_back(check);
+            refiner.judge(point, verdict);
+        }
+    } else {
+        throw SearchError(fmt::format("{} {}: no step in flight", table.constraint, table.table));
     }
 
-    // a grid round leaves the whole grid known to guess the next round from
-    bool whole = true;
-    for (double x : work.refiner->related()) {
-        if (work.refiner->one_axis())
-            whole = whole && work.refiner->known({x, 0.0});
-        for (double y : work.refiner->constrained())
-            whole = whole && work.refiner->known({x, y});
-    }
-    if (whole) {
-        work.known_related = work.refiner->related();
-        work.known_constrained = work.refiner->constrained();
+    // a grid searched whole is what the next round's guesses come from
+    if (work.kind == DeckKind::search && refiner.unknown().empty()) {
+        work.known_related = refiner.index_1();
+        work.known_constrained = refiner.index_2();
     }
     work.decks.clear();
+    work.check_decks.clear();
     work.deck_points.clear();
-    work.refiner->advance();
+    work.kind = DeckKind::none;
+    while (!refiner.done() && refiner.unknown().empty() && refiner.pending().empty())
+        refiner.advance();
 }
 
 void finish_table(TableWork& work)
 {
     auto& table = work.table;
     const auto& refiner = *work.refiner;
-    if (!refiner.done())
+    if (!refiner.done() || (!refiner.passed() && !work.missed))
         throw SearchError(fmt::format("{} {}: refinement has not ended", table.constraint, table.table));
 
     auto searched_at = [&](const TablePoint& point) -> const SearchedPoint& {
         for (const auto& item : table.points)
-            if (item.related == point.first && item.constrained == point.second)
+            if (item.related == point.first && item.constrained == point.second && item.role == PointRole::grid)
                 return item;
         throw SearchError(fmt::format("{} {}: no search at {} ns, {} ns", table.constraint, table.table,
                                       point.first, point.second));
     };
 
-    table.related_index = refiner.related();
-    table.constrained_index = refiner.constrained();
+    table.related_index = refiner.index_1();
+    table.constrained_index = refiner.index_2();
     table.rounds = refiner.rounds();
     table.pass_fail.clear();
     table.pushout.clear();
@@ -387,33 +552,54 @@ void finish_table(TableWork& work)
             add(y);
     }
 
-    table.checks.clear();
-    for (const auto& centre : refiner.centres()) {
-        const auto& item = searched_at(centre.point);
-        CheckPoint check;
-        check.related = centre.point.first;
-        check.constrained = centre.point.second;
-        check.pass_fail = item.pass_fail;
-        check.pushout = item.pushout;
-        check.interpolated_pass_fail = centre.interpolated.pass_fail;
-        check.interpolated_pushout = centre.interpolated.pushout;
-        check.transients = item.transients;
-        table.checks.push_back(check);
+    // the final grid's centres, and the worst searched miss of a table left out
+    const auto centres = refiner.centres();
+    std::size_t failing = 0;
+    table.worst_miss = 0.0;
+    table.worst_where.clear();
+    std::set<TablePoint> seen;
+    for (auto item = table.checks.rbegin(); item != table.checks.rend(); ++item) {
+        auto& check = *item;
+        const TablePoint point{check.related, check.constrained};
+        if (check.role != PointRole::centre || std::find(centres.begin(), centres.end(), point) == centres.end() ||
+            !seen.insert(point).second)
+            continue;
+        check.final = true;
+        if (check.passed)
+            continue;
+        ++failing;
+        if (!check.searched)
+            throw SearchError(fmt::format("{} {}: the failing centre at {} ns, {} ns was not searched",
+                                          table.constraint, table.table, check.related, check.constrained));
+        for (const auto& [column, searched, interpolated] :
+             {std::tuple<const char*, double, double>{"pass-fail", check.pass_fail.value, check.interpolated_pass_fail},
+              {"pushout", check.pushout.value, check.interpolated_pushout}}) {
+            const double miss = (searched - interpolated) * table.time_unit * 1e12;
+            if (std::fabs(miss) >= std::fabs(table.worst_miss)) {
+                table.worst_miss = miss;
+                table.worst_where = table.one_axis()
+                                        ? fmt::format("{} at {:.4g} ns: searched {:.1f} ps, linear {:.1f} ps", column,
+                                                      check.related, searched * table.time_unit * 1e12,
+                                                      interpolated * table.time_unit * 1e12)
+                                        : fmt::format("{} at related {:.4g} ns, constrained {:.4g} ns: searched "
+                                                      "{:.1f} ps, bilinear {:.1f} ps",
+                                                      column, check.related, check.constrained,
+                                                      searched * table.time_unit * 1e12,
+                                                      interpolated * table.time_unit * 1e12);
+            }
+        }
     }
-
-    table.worst_miss = refiner.worst_error() * table.time_unit * 1e12;
-    table.worst_where = refiner.worst_where();
     table.refined = refiner.passed();
-    table.written = std::fabs(table.worst_miss) * 1e-12 <= write_bound + rounding;
+    table.written = refiner.passed();
     table.reason.clear();
     if (!table.written)
-        table.reason = fmt::format("a centre lies {:.1f} ps from the interpolated value ({}), beyond {} ps, on a "
-                                   "{} grid, where refinement ended because {}",
-                                   std::fabs(table.worst_miss), table.worst_where, write_bound * 1e12,
-                                   table.one_axis() ? fmt::format("{}-point", table.related_index.size())
-                                                    : fmt::format("{} by {}", table.related_index.size(),
-                                                                  table.constrained_index.size()),
-                                   refiner.stop_reason());
+        table.reason = fmt::format(
+            "the centre check fails at {} of {} centres of the refined {} grid; searched, the worst lies {:+.1f} ps "
+            "from the interpolated value ({}); refinement ended because {}",
+            failing, centres.size(),
+            table.one_axis() ? fmt::format("{}-point", table.related_index.size())
+                             : fmt::format("{} by {}", table.related_index.size(), table.constrained_index.size()),
+            table.worst_miss, table.worst_where, refiner.stop_reason());
 }
 
 void check_setup_hold_sums(const std::string& cell, const std::vector<ConstraintTable>& tables)
@@ -536,17 +722,28 @@ nlohmann::json to_json(const ConstraintTable& table)
     json["transients"] = table.transients();
     json["cpu_seconds"] = table.cpu_seconds();
     json["checks"] = nlohmann::json::array();
-    for (const auto& check : table.checks)
-        json["checks"].push_back({{"related", check.related},
-                                  {"constrained", check.constrained},
-                                  {"pass_fail", check.pass_fail.value},
-                                  {"pass_fail_state", check.pass_fail.state},
-                                  {"pass_fail_history", check.pass_fail.history},
-                                  {"pushout", check.pushout.value},
-                                  {"pushout_state", check.pushout.state},
-                                  {"pushout_history", check.pushout.history},
-                                  {"interpolated_pass_fail", check.interpolated_pass_fail},
-                                  {"interpolated_pushout", check.interpolated_pushout}});
+    for (const auto& check : table.checks) {
+        nlohmann::json item = {{"related", check.related},
+                               {"constrained", check.constrained},
+                               {"role", role_name(check.role)},
+                               {"round", check.round},
+                               {"final", check.final},
+                               {"passed", check.passed},
+                               {"detail", check.detail},
+                               {"transients", check.transients},
+                               {"interpolated_pass_fail", check.interpolated_pass_fail},
+                               {"interpolated_pushout", check.interpolated_pushout},
+                               {"searched", check.searched}};
+        if (check.searched) {
+            item["pass_fail"] = check.pass_fail.value;
+            item["pass_fail_state"] = check.pass_fail.state;
+            item["pass_fail_history"] = check.pass_fail.history;
+            item["pushout"] = check.pushout.value;
+            item["pushout_state"] = check.pushout.state;
+            item["pushout_history"] = check.pushout.history;
+        }
+        json["checks"].push_back(item);
+    }
     json["points"] = nlohmann::json::array();
     for (const auto& point : table.points)
         json["points"].push_back({{"related", point.related},
@@ -565,6 +762,8 @@ nlohmann::json to_json(const ConstraintTable& table)
         json["states"].push_back({{"name", run.state},
                                   {"history", run.history},
                                   {"transients", run.transients},
+                                  {"search_transients", run.search_transients},
+                                  {"check_transients", run.check_transients},
                                   {"decks", run.decks},
                                   {"cpu_seconds", run.cpu_seconds},
                                   {"cached", run.cached}});

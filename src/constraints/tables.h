@@ -12,7 +12,7 @@
 #include <nlohmann/json.hpp>
 
 #include "characterise/description.h"
-#include "constraints/refine.h"
+#include "characterise/grid_refiner.h"
 #include "constraints/search.h"
 #include "corner/corner.h"
 #include "spice/deck.h"
@@ -40,16 +40,29 @@ Largest largest_over_states(const std::vector<Candidate>& values);
 // The largest value of each history
 std::map<std::string, double> largest_by_history(const std::vector<Candidate>& values);
 
-// A centre of the final grid, searched and held against the grid's
-// bilinear (one axis: linear) value
-struct CheckPoint {
+// (related, constrained) in the library's time unit; a one-axis table (a pulse
+// width) keeps constrained at 0
+using TablePoint = GridPoint;
+
+enum class PointRole { grid, centre, edge };
+
+// A centre or edge midpoint checked by probes at its interpolated value plus
+// and minus check_margin in every state and history. A failing centre of a
+// table left out at its limits is searched as well, for its miss.
+struct CentreCheck {
     double related = 0.0;                    // ns
     double constrained = 0.0;                // ns, 0 on a one-axis table
-    Largest pass_fail;
-    Largest pushout;
+    PointRole role = PointRole::centre;
+    int round = 0;
     double interpolated_pass_fail = 0.0;     // ns
     double interpolated_pushout = 0.0;
+    bool passed = false;
+    std::string detail;
     std::size_t transients = 0;              // every state
+    bool final = false;                      // a centre of the final grid
+    bool searched = false;
+    Largest pass_fail;                       // searched, where searched
+    Largest pushout;
 };
 
 // Every point searched in every round, largest over the states
@@ -71,6 +84,8 @@ struct StateRun {
     std::size_t decks = 0;                   // model loads
     double cpu_seconds = 0.0;
     bool cached = true;                      // every deck came from the cache
+    std::size_t search_transients = 0;       // of searched points, the kit grid's and refined ones
+    std::size_t check_transients = 0;        // of centre and edge checks
 };
 
 struct ConstraintTable {
@@ -91,12 +106,12 @@ struct ConstraintTable {
     std::map<std::string, std::vector<std::vector<double>>> history_pass_fail;
     std::map<std::string, std::vector<std::vector<double>>> history_pushout;
     std::vector<std::vector<std::size_t>> transients_at;   // every state, per grid point
-    std::vector<CheckPoint> checks;          // centres of the refined grid
+    std::vector<CentreCheck> checks;         // every centre and edge check of every round
     std::vector<SearchedPoint> points;
     std::vector<StateRun> states;
     int rounds = 0;
-    double worst_miss = 0.0;                 // ps, the largest |searched - interpolated| at the centres
-    bool refined = false;                    // every centre within refine_bound
+    double worst_miss = 0.0;                 // ps, searched minus interpolated at the worst failing centre
+    bool refined = false;                    // every centre of the final grid passed its check
     std::string worst_where;
     bool written = false;
     bool committed = false;                  // read from the committed results, not searched in this run
@@ -109,47 +124,62 @@ struct ConstraintTable {
     std::vector<std::vector<double>> values(bool pushout_column) const;
 };
 
-// A refined table is written once every centre of its final grid lies within
-// the 3 ps class bound less the search resolution of its interpolated value,
-// which the recheck at +3 and -3 ps can then confirm. Refinement itself splits
-// at 1.5 ps (refine_bound).
-constexpr double write_bound = 2.5e-12;      // s
-
 // Values are decimals read back from the deck and the library unit, so a sum
 // or difference that is exactly at a bound can land an ulp past it; the
 // comparisons against the bounds allow this much.
 constexpr double rounding = 1e-18;           // s
 
 // One table under refinement: its states, the refiner and what each state
-// found at each point. Each round searches the refiner's needed points in one
-// deck a state.
+// found at each point. Each step of a round runs one deck a state: the
+// search of the grid's new points, the check of its centres, the check of
+// the edge midpoints of the cells whose centre failed, and at the end the
+// search of the failing centres of a table left out.
+enum class DeckKind { none, search, check, miss };
+
 struct TableWork {
     ConstraintTable table;
     const ConstraintDescription* constraint = nullptr;
     std::vector<const ConstraintState*> states;   // one a state and history
     std::vector<std::string> histories;           // beside states
-    std::unique_ptr<TableRefiner> refiner;
-    std::vector<std::map<TablePoint, PointResult>> found;    // per state, in s
+    std::unique_ptr<GridRefiner> refiner;
+    std::vector<std::map<TablePoint, PointResult>> found;          // per state, in s
+    std::vector<std::map<TablePoint, std::vector<Probe>>> checked; // per state, check probes at each point
     std::vector<double> known_related;       // the last grid searched whole
     std::vector<double> known_constrained;
+    bool missed = false;                     // the failing centres of a stopped table were searched
 
-    // the round in flight
+    // the step in flight
+    DeckKind kind = DeckKind::none;
     std::vector<SearchDeck> decks;           // one a state
+    std::vector<CheckDeck> check_decks;      // one a state
     std::vector<std::pair<TablePoint, PointRole>> deck_points;
+
+    std::vector<Job> jobs() const;
 };
 
 std::vector<TableWork> plan_tables(const CellDescription& cell, const Corner& corner);
 
-// The decks of the table's next round, empty once it is done. The kit grid is
-// searched in a snake, each point warm-started from the one before and each
-// centre from its corners; later points start from the state's last whole
-// grid.
-std::vector<SearchDeck>& next_decks(TableWork& work, const CellDescription& cell, const Corner& corner,
-                                    const SimulationSetting& setting, const std::vector<std::string>& ports);
+// The decks of the table's next step, none once it is done. The kit grid is
+// searched in a snake, each point warm-started from the one before. A later
+// point starts from the state's interpolated value on its last whole grid,
+// with the probes of the check that found it as bracket ends.
+void next_decks(TableWork& work, const CellDescription& cell, const Corner& corner, const SimulationSetting& setting,
+                const std::vector<std::string>& ports);
 
-// Reads one round's searches, gives the refiner the largest over states and
-// advances it
+// Reads one step's decks, gives the refiner the largest values over states
+// or the verdicts of its checks, and advances it
 void take_round(TableWork& work, const std::vector<JobResult>& results);
+
+// A check passes under a column's criterion when the probe at the
+// interpolated value plus check_margin passes in every state and history and
+// the probe at minus check_margin fails in at least one; a check passes when
+// both columns do. Probes are in the order of make_check_deck.
+struct StateCheck {
+    std::string state;
+    std::string history;
+    const CheckedPoint* probes = nullptr;
+};
+CheckVerdict judge_check(const std::vector<StateCheck>& states, const std::string& where);
 
 // The refined table, its centres and whether it is written
 void finish_table(TableWork& work);

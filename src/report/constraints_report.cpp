@@ -15,7 +15,7 @@
 
 #include <fmt/format.h>
 
-#include "constraints/refine.h"
+#include "characterise/grid_refiner.h"
 #include "constraints/search.h"
 #include "report/kit_tables.h"
 
@@ -300,6 +300,8 @@ ConstraintTable table_from_json(const Json& group, const Json& entry, double tim
         run.state = text_member(item, "name", state_at);
         run.history = history_member(item, "history", table.histories, state_at);
         run.transients = count_member(item, "transients", state_at);
+        run.search_transients = count_member(item, "search_transients", state_at);
+        run.check_transients = count_member(item, "check_transients", state_at);
         run.decks = count_member(item, "decks", state_at);
         run.cpu_seconds = number_member(item, "cpu_seconds", state_at);
         run.cached = flag_member(item, "cached", state_at);
@@ -364,19 +366,37 @@ ConstraintTable table_from_json(const Json& group, const Json& entry, double tim
                 table.transients_at.back().push_back(searched_at(related, constrained).transients);
         }
 
-    // centres of the refined grid
+    // centre and edge checks of every round
     for (const auto& item : array_member(entry, "checks", at)) {
-        const auto check_at = at + " centre";
-        constraints::CheckPoint check;
+        const auto check_at = at + " check";
+        constraints::CentreCheck check;
         check.related = number_member(item, "related", check_at);
         check.constrained = number_member(item, "constrained", check_at);
-        check.pass_fail = {number_member(item, "pass_fail", check_at), text_member(item, "pass_fail_state", check_at),
-                           history_member(item, "pass_fail_history", table.histories, check_at)};
-        check.pushout = {number_member(item, "pushout", check_at), text_member(item, "pushout_state", check_at),
-                         history_member(item, "pushout_history", table.histories, check_at)};
+        const auto role = text_member(item, "role", check_at);
+        if (role == "centre")
+            check.role = constraints::PointRole::centre;
+        else if (role == "edge")
+            check.role = constraints::PointRole::edge;
+        else
+            throw ReportError(fmt::format("{}: unknown role '{}'", check_at, role));
+        const auto& round = member(item, "round", check_at);
+        if (!round.is_number_integer())
+            throw ReportError(fmt::format("{}: \"round\" is not a whole number", check_at));
+        check.round = round.get<int>();
+        check.final = flag_member(item, "final", check_at);
+        check.passed = flag_member(item, "passed", check_at);
+        check.detail = text_member(item, "detail", check_at);
+        check.transients = count_member(item, "transients", check_at);
         check.interpolated_pass_fail = number_member(item, "interpolated_pass_fail", check_at);
         check.interpolated_pushout = number_member(item, "interpolated_pushout", check_at);
-        check.transients = searched_at(check.related, check.constrained).transients;
+        check.searched = flag_member(item, "searched", check_at);
+        if (check.searched) {
+            check.pass_fail = {number_member(item, "pass_fail", check_at),
+                               text_member(item, "pass_fail_state", check_at),
+                               history_member(item, "pass_fail_history", table.histories, check_at)};
+            check.pushout = {number_member(item, "pushout", check_at), text_member(item, "pushout_state", check_at),
+                             history_member(item, "pushout_history", table.histories, check_at)};
+        }
         table.checks.push_back(check);
     }
     return table;
@@ -523,10 +543,39 @@ std::string table_title(const ConstraintTable& table)
                        table.related_pin);
 }
 
-double per_point(const ConstraintTable& table)
+// Transients a searched point and state: the kit grid's first round, the
+// points that refinement added, or every searched point
+enum class Searched { kit, refined, all };
+
+double per_point(const ConstraintTable& table, Searched which = Searched::all)
 {
-    const auto count = table.points.size() * table.states.size();
-    return count ? double(table.transients()) / double(count) : 0.0;
+    std::size_t points = 0;
+    std::size_t transients = 0;
+    for (const auto& point : table.points) {
+        const bool kit = point.round == 0 && point.role == constraints::PointRole::grid;
+        if ((which == Searched::kit && !kit) || (which == Searched::refined && kit))
+            continue;
+        points += 1;
+        transients += point.transients;
+    }
+    const auto count = points * table.states.size();
+    return count ? double(transients) / double(count) : 0.0;
+}
+
+std::size_t check_transients(const ConstraintTable& table)
+{
+    std::size_t count = 0;
+    for (const auto& state : table.states)
+        count += state.check_transients;
+    return count;
+}
+
+std::size_t final_centres(const ConstraintTable& table, bool passed)
+{
+    std::size_t count = 0;
+    for (const auto& check : table.checks)
+        count += check.final && check.passed == passed;
+    return count;
 }
 
 std::size_t decks_of(const ConstraintTable& table)
@@ -1059,25 +1108,35 @@ std::string searched_text(const ConstraintTable& table)
     for (const auto& state : table.states)
         names.push_back(quoted(state.state, state.history));
     const auto cached = cached_states(table);
-    return fmt::format(" Searched in {} at {} in {} ({}), {} ({:.1f} a point and state), {} and {:.0f} CPU s{}.",
-                       plural(std::size_t(table.rounds), "round"), plural(table.points.size(), "point"),
-                       plural(table.states.size(), "side state"), listed(names), plural(table.transients(),
-                       "transient"), per_point(table), plural(decks_of(table), "model load"), table.cpu_seconds(),
-                       cached ? fmt::format(", where the run cache served every deck of {} and its CPU time counts "
-                                            "zero",
-                                            plural(cached, "state"))
-                              : "");
+    const auto refined = std::count_if(table.points.begin(), table.points.end(), [](const auto& point) {
+        return point.round > 0 || point.role != constraints::PointRole::grid;
+    });
+    return fmt::format(
+        " Searched in {} in {} ({}): {} ({} of the kit grid at {:.1f} transients a point and state, {} added or "
+        "searched for a miss at {:.1f}) and {} at {} transients, {} in all, {} and {:.0f} CPU s{}.",
+        plural(std::size_t(table.rounds), "round"), plural(table.states.size(), "side state"), listed(names),
+        plural(table.points.size(), "searched point"), table.points.size() - std::size_t(refined),
+        per_point(table, Searched::kit), std::size_t(refined), per_point(table, Searched::refined),
+        plural(table.checks.size(), "centre or edge check"), check_transients(table),
+        plural(table.transients(), "transient"), plural(decks_of(table), "model load"), table.cpu_seconds(),
+        cached ? fmt::format(", where the run cache served every deck of {} and its CPU time counts zero",
+                             plural(cached, "state"))
+               : "");
 }
 
 std::string summary_text(const ConstraintTable& table)
 {
     const auto search = table.committed ? std::string(" in the committed search") : std::string();
     std::string text;
-    if (table.written)
+    if (table.written && table.committed)
         text = table.worst_where.empty()
                    ? fmt::format("Written, with the largest centre error {:+.1f} ps{}.", table.worst_miss, search)
                    : fmt::format("Written, with the largest centre error {:+.1f} ps ({}){}.", table.worst_miss,
                                  table.worst_where, search);
+    else if (table.written)
+        text = fmt::format("Written, with every one of the {} centres of its final grid passing the check at the "
+                           "interpolated value plus and minus {} ps.",
+                           final_centres(table, true), constraints::check_margin * 1e12);
     else
         text = "Left out: " + table.reason + ".";
 
@@ -1127,23 +1186,29 @@ std::string grid_text(const ConstraintTable& table, const KitTable& kit_values, 
 
 std::string centre_text(const ConstraintTable& table, bool detail)
 {
-    if (table.checks.empty())
+    if (final_centres(table, true) + final_centres(table, false) == 0)
         return "\nThe refined grid has no centre.\n";
-    std::string text = fmt::format("\nThe centres of the refined grid are given below, each searched and held "
-                                   "against the {} value of the grid.\n\n",
-                                   table.one_axis() ? "linear" : "bilinear");
+    std::string text = fmt::format("\nThe centres of the final grid are given below with the {} value of each "
+                                   "column, which the check probed at plus and minus {} ps in every state. A centre "
+                                   "that failed was searched for its miss.\n\n",
+                                   table.one_axis() ? "linear" : "bilinear", constraints::check_margin * 1e12);
     text += table.one_axis() ? "| Slew (ns) |" : "| Related (ns) | Constrained (ns) |";
-    text += " Pass-fail (ps) | Interpolated (ps) | Pushout (ps) | Interpolated (ps) | Set by |";
+    text += " Round | Interpolated pass-fail (ps) | Interpolated pushout (ps) | Check | Searched pass-fail (ps) | "
+            "Searched pushout (ps) |";
     text += detail ? " Transients |\n" : "\n";
     text += table.one_axis() ? "|---|" : "|---|---|";
-    text += "---|---|---|---|---|";
+    text += "---|---|---|---|---|---|";
     text += detail ? "---|\n" : "\n";
     for (const auto& check : table.checks) {
+        if (!check.final)
+            continue;
         text += table.one_axis() ? fmt::format("| {:.4g} |", check.related)
                                  : fmt::format("| {:.4g} | {:.4g} |", check.related, check.constrained);
-        text += fmt::format(" {} | {} | {} | {} | {} |", ps(in_ps(table, check.pass_fail.value)),
-                            ps(in_ps(table, check.interpolated_pass_fail)), ps(in_ps(table, check.pushout.value)),
-                            ps(in_ps(table, check.interpolated_pushout)), set_by(check.pass_fail, check.pushout));
+        text += fmt::format(" {} | {} | {} | {} | {} | {} |", check.round,
+                            ps(in_ps(table, check.interpolated_pass_fail)),
+                            ps(in_ps(table, check.interpolated_pushout)), check.passed ? "passes" : "fails",
+                            check.searched ? ps(in_ps(table, check.pass_fail.value)) : std::string("-"),
+                            check.searched ? ps(in_ps(table, check.pushout.value)) : std::string("-"));
         text += detail ? fmt::format(" {} |\n", check.transients) : "\n";
     }
     return text;
@@ -1157,6 +1222,18 @@ std::string detail_text(const ConstraintTable& table)
     for (const auto& state : table.states)
         text += fmt::format("| {} | {} | {} | {:.1f} | {} |\n", named(state.state, state.history), state.transients,
                             state.decks, state.cpu_seconds, state.cached ? "yes" : "no");
+
+    text += "\nEvery centre and edge check is given below by round.\n\n| Round | Role |";
+    text += table.one_axis() ? " Slew (ns) |" : " Related (ns) | Constrained (ns) |";
+    text += " Check | Finding |\n|---|---|";
+    text += table.one_axis() ? "---|" : "---|---|";
+    text += "---|---|\n";
+    for (const auto& check : table.checks) {
+        text += fmt::format("| {} | {} |", check.round, check.role == constraints::PointRole::centre ? "centre" : "edge");
+        text += table.one_axis() ? fmt::format(" {:.4g} |", check.related)
+                                 : fmt::format(" {:.4g} | {:.4g} |", check.related, check.constrained);
+        text += fmt::format(" {} | {} |\n", check.passed ? "passes" : "fails", check.detail);
+    }
 
     text += "\nEvery searched point is given below by round, each the largest over the states.\n\n| Round | Role |";
     text += table.one_axis() ? " Slew (ns) |" : " Related (ns) | Constrained (ns) |";
@@ -1191,12 +1268,16 @@ std::string criteria_text()
         "stands at its old rail with an excursion below {:.0f}% of the swing, and where GCLK must pulse, one whose "
         "GCLK reaches {:.0f}% of VDD and stays there until the falling CLK edge. Pushout also holds the output "
         "edge's delay to {:.2f} times its reference delay, or a standing output's excursion below {:.0f}% of the "
-        "swing, and is the value written to the library. A grid cell whose centre lies more than {} ps from the "
-        "interpolated value is split, up to {} points an axis and {} rounds, and a table is written only where "
-        "every centre of its refined grid lies within {} ps. The kit's value at the same point is read for "
-        "comparison and written nowhere.\n",
+        "swing, and is the value written to the library. The centre of every grid cell is checked in every state "
+        "and history by probes at the interpolated value v of each column plus and minus {} ps: v + {} ps must pass "
+        "that column's criterion in every state and v - {} ps must fail it in at least one. A cell whose centre "
+        "fails has its edge midpoints checked the same way against linear interpolation along the edge, and "
+        "gains a point on each axis that fails there, up to {} points an axis and {} rounds. A table is written "
+        "only where every centre of its final grid passes, and a table left out gives the miss found by searching "
+        "its failing centres. The kit's value at the same point is read for comparison and written nowhere.\n",
         100.0 * final_share, 100.0 * glitch_pass_fail, 100.0 * pulse_share, pushout_ratio, 100.0 * glitch_pushout,
-        refine_bound * 1e12, refine_points, refine_rounds, write_bound * 1e12);
+        check_margin * 1e12, check_margin * 1e12, check_margin * 1e12, constraint_limits.points,
+        constraint_limits.rounds);
 }
 
 std::string run_text(const std::vector<CellConstraints>& cells)
@@ -1219,8 +1300,10 @@ std::string overview_text(const std::vector<CellConstraints>& cells)
 {
     std::string text = "The tables of every cell are given below. The grid is the refined grid's related by "
                        "constrained slews, or its slews for a pulse width, and the transients count every state and "
-                       "round.\n\n| Cell | Table | Written | Grid | Rounds | Worst centre error (ps) | Transients | "
-                       "Transients a point and state | CPU s |\n|---|---|---|---|---|---|---|---|---|\n";
+                       "round. A table left out gives its searched miss. The transients a searched point and "
+                       "state are given for the kit grid and for the points that refinement added.\n\n| Cell | "
+                       "Table | Written | Grid | Rounds | Centres passing | Transients | Transients a point and "
+                       "state, kit and added | Checks | CPU s |\n|---|---|---|---|---|---|---|---|---|---|\n";
     std::size_t cached = 0;
     std::size_t committed = 0;
     for (const auto& cell : cells)
@@ -1230,14 +1313,19 @@ std::string overview_text(const std::vector<CellConstraints>& cells)
             const auto cpu = table.committed ? std::string("committed")
                              : all_cached    ? std::string("cached")
                                              : fmt::format("{:.0f}", table.cpu_seconds());
-            text += fmt::format("| {} | {} {} | {} | {} | {} | {:+.1f} | {} | {} | {} |\n", cell.cell,
+            const auto centres = final_centres(table, true) + final_centres(table, false);
+            text += fmt::format("| {} | {} {} | {} | {} | {} | {} | {} | {} | {} | {} |\n", cell.cell,
                                 table.constraint, table.table,
                                 table.written ? "yes"
-                                              : fmt::format("left out, misses by {:.1f} ps",
-                                                            std::fabs(table.worst_miss)),
-                                grid_size(table), table.rounds, table.worst_miss,
+                                              : fmt::format("left out, misses by {:+.1f} ps", table.worst_miss),
+                                grid_size(table), table.rounds,
+                                table.committed ? std::string("-")
+                                                : fmt::format("{} of {}", final_centres(table, true), centres),
                                 table.committed ? std::string("-") : std::to_string(table.transients()),
-                                table.committed ? std::string("-") : fmt::format("{:.1f}", per_point(table)), cpu);
+                                table.committed ? std::string("-")
+                                                : fmt::format("{:.1f}, {:.1f}", per_point(table, Searched::kit),
+                                                              per_point(table, Searched::refined)),
+                                table.committed ? std::string("-") : std::to_string(table.checks.size()), cpu);
             cached += cached_states(table);
             committed += table.committed ? 1 : 0;
         }

@@ -45,7 +45,7 @@ struct PointLog {
         int second = 0;
         for (std::size_t k = 0; k < probes.size(); ++k) {
             const auto& probe = probes[k];
-            lines += fmt::format("probe {} {} off={:.6g} fin={} exc=1.8 dly={} pf={} po={} pre={} ph={}\n", index, k,
+            lines += fmt::format("probe {} {} off={:.6g} fin={} exc=1.8 dly={} met=0 pf={} po={} pre={} ph={}\n", index, k,
                                  probe.offset, probe.pass_fail ? 1.8 : 0.0, probe.pass_fail ? "5e-11" : "-1",
                                  int(probe.pass_fail), int(probe.pushout), int(probe.start_level), probe.phase);
             first += probe.phase == 1;

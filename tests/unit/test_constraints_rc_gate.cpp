@@ -172,3 +172,85 @@ TEST(ConstraintSearchRcGate, WrongLevelBeforeTheSearchedEdgeFailsNamingTheState)
                 << message;
         }
 }
+
+// ---------------------------------------------------------------------------
+// centre checks and warm-started points
+// ---------------------------------------------------------------------------
+namespace {
+
+// One check of rc_gate's D setup rise at (0.05, 0.05 ns) with both columns
+// at the given values, run with a 0.1 ps step
+CheckedPoint check(double pass_fail, double pushout)
+{
+    const auto& cell = probe::rc_gate();
+    auto setting = probe::setting();
+    setting.netlist = cases + "/rc_gate.spice";
+    setting.time_step = 0.1e-12;
+    setting.search_step = 0.1e-12;
+    const auto& constraint = cell.constraints.at(0);
+    const auto& state = constraint.states.at(0);
+    const auto deck = make_check_deck(cell, constraint, state, history_held, probe::corner(), setting,
+                                      {"CLK", "D", "VGND", "VPWR", "Q"}, {{slew, slew, pass_fail, pushout}});
+    const Folder folder;
+    Runner runner((folder.path / "runs").string(), 1, nullptr);
+    const auto results = runner.run({deck.job});
+    return read_check_log(deck, results.at(0).log).at(0);
+}
+
+}  // namespace
+
+// The plus probe lies past the closed-form boundary by 0.05 ps or short of
+// it by 0.05 ps, and so does the minus probe; the pushout column sits at its
+// searched value, where plus passes and minus fails
+TEST(ConstraintCheckRcGate, ProbesJustPastEitherMarginSideWithTheBoundary)
+{
+    const auto searched = search("d_setup", "rise_constraint");
+    const double boundary = setup_boundary();
+    const double edge = 0.05e-12;
+    struct Case {
+        double value;
+        bool plus_passes;
+        bool minus_fails;
+    };
+    for (const auto& [value, plus_passes, minus_fails] :
+         {Case{boundary - check_margin + edge, true, true}, Case{boundary - check_margin - edge, false, true},
+          Case{boundary + check_margin - edge, true, true}, Case{boundary + check_margin + edge, true, false}}) {
+        const auto checked = check(value, searched.pushout);
+        ASSERT_EQ(checked.probes.size(), 4u);
+        EXPECT_EQ(checked.probes[1].pass_fail, plus_passes) << value * 1e12;
+        EXPECT_EQ(!checked.probes[0].pass_fail, minus_fails) << value * 1e12;
+        EXPECT_TRUE(checked.probes[3].pushout);
+        EXPECT_FALSE(checked.probes[2].pushout);
+        EXPECT_TRUE(checked.reference_probe.pass_fail && checked.reference_probe.pushout);
+    }
+}
+
+// A point warm-started from a check's probes lands where a cold search does,
+// with fewer probes
+TEST(ConstraintCheckRcGate, CheckProbesServeAsTheBracketEndsOfTheSearch)
+{
+    const auto cold = search("d_setup", "rise_constraint");
+    const auto checked = check(cold.pass_fail + 0.3e-12, cold.pushout - 0.3e-12);
+
+    const auto& cell = probe::rc_gate();
+    auto setting = probe::setting();
+    setting.netlist = cases + "/rc_gate.spice";
+    setting.time_step = 0.1e-12;
+    setting.search_step = 0.1e-12;
+    const auto& constraint = cell.constraints.at(0);
+    SearchPoint point{slew, slew, {}, refined_half_width, std::pair<double, double>{cold.pass_fail, cold.pushout},
+                      checked.probes};
+    const auto deck = make_search_deck(cell, constraint, constraint.states.at(0), history_held, probe::corner(),
+                                       setting, {"CLK", "D", "VGND", "VPWR", "Q"}, {point});
+    const Folder folder;
+    Runner runner((folder.path / "runs").string(), 1, nullptr);
+    const auto warm = read_search_log(deck, runner.run({deck.job}).at(0).log).at(0);
+    const double boundary = setup_boundary();
+    std::cout << fmt::format("rc_gate setup rise: cold {:.3f} ps in {} probes, warm {:.3f} ps in {} probes\n",
+                             cold.pass_fail * 1e12, cold.probes.size(), warm.pass_fail * 1e12, warm.probes.size());
+    EXPECT_GE(warm.pass_fail, boundary);
+    EXPECT_LE(warm.pass_fail, boundary + resolution);
+    EXPECT_NEAR(warm.pushout, cold.pushout, resolution);
+    EXPECT_LT(warm.probes.size(), cold.probes.size());
+    EXPECT_LE(warm.probes.size(), 10u);
+}

@@ -372,9 +372,13 @@ TEST(ConstraintsReport, ReadsEveryTableOfTheResults)
     EXPECT_EQ(setup.history_pushout.at("changed")[0][1], 0.1512);
     EXPECT_EQ(setup.states.at(1).history, "changed");
     EXPECT_EQ(setup.points.at(6).pushout.history, "changed");
-    EXPECT_EQ(setup.checks.at(0).pass_fail.history, "changed");
+    EXPECT_TRUE(setup.checks.at(0).passed);
+    EXPECT_FALSE(setup.checks.at(0).searched);
     EXPECT_EQ(setup.transients_at[1][0], 20u);
-    EXPECT_EQ(setup.checks.at(1).transients, 22u);
+    const auto& hold = table_of("d_hold", "rise_constraint");
+    ASSERT_EQ(hold.checks.size(), 1u);
+    EXPECT_FALSE(hold.checks.at(0).passed);
+    EXPECT_EQ(hold.checks.at(0).pass_fail.history, "changed");
 
     const auto& low = table_of("g_pulse", "fall_constraint");
     EXPECT_TRUE(low.one_axis());
@@ -487,7 +491,7 @@ TEST(ConstraintsReport, CommittedTableIsGivenFromItsGridAlone)
 TEST(ConstraintsReport, CommittedTableIsNamedInTheOverviewAndItsCell)
 {
     const auto text = constraints_report({committed_cell()}, kit(), {}, "make constraints-report", "abc1234");
-    EXPECT_NE(text.find("| cell_a | d_setup rise_constraint | yes | 3 x 2 | 2 | +1.2 | - | - | committed |\n"),
+    EXPECT_NE(text.find("| cell_a | d_setup rise_constraint | yes | 3 x 2 | 2 | - | - | - | - | committed |\n"),
               std::string::npos);
     EXPECT_NE(text.find("The table read from the committed results and not searched in this run is marked "
                         "committed, with a dash for the transients."),
@@ -568,11 +572,11 @@ TEST(ConstraintsReport, TwoAxisRefinedTableRendersValuesAndStates)
                         "(0.01, 0.5 ns), from the kit's 2 by 2."),
               std::string::npos);
 
-    // centres with searched and bilinear values
-    EXPECT_NE(text.find("| 0.3775 | 0.255 | 108.0 |"), std::string::npos);
-    EXPECT_NE(text.find("| 118.5 | 117.6 | D rises late (changed), pass-fail D rises early (held) |\n"),
+    // centres with their bilinear values and checks
+    EXPECT_NE(text.find("| 0.3775 | 0.255 | 2 | 108.8 | 117.6 | passes | - | - |\n"), std::string::npos);
+    EXPECT_NE(text.find("Written, with every one of the 2 centres of its final grid passing the check at the "
+                        "interpolated value plus and minus 2.5 ps."),
               std::string::npos);
-    EXPECT_NE(text.find("Written, with the largest centre error +1.2 ps"), std::string::npos);
 }
 
 TEST(ConstraintsReport, OneAxisTableRendersValuesAndStates)
@@ -583,9 +587,7 @@ TEST(ConstraintsReport, OneAxisTableRendersValuesAndStates)
     EXPECT_NE(text.find("| 1.5 | 410.0 | 430.5 | 20.5 | D changed to 1 while closed | 2500.0 |\n"),
               std::string::npos);
     EXPECT_NE(text.find("| 0.255 | 180.0 | 187.0 | 7.0 | D changed to 0 while closed | - |\n"), std::string::npos);
-    EXPECT_NE(text.find("| 0.3775 | 205.2 | 205.0 | 215.0 | 215.5 | D changed to 1 while closed, pass-fail D "
-                        "changed to 0 while closed |\n"),
-              std::string::npos);
+    EXPECT_NE(text.find("| 0.3775 | 2 | 205.0 | 215.5 | passes | - | - |\n"), std::string::npos);
     EXPECT_NE(text.find("The refined grid has 4 slews (0.01, 0.255, 0.5, 1.5 ns), from the kit's 3."),
               std::string::npos);
 
@@ -1175,18 +1177,19 @@ TEST(ConstraintsReport, HeadNamesReportAndRun)
               std::string::npos);
 }
 
-// 190 transients over 9 searched points in 4 states (2 states in 2
-// histories) is 5.3 a point and state; the CPU time is 6.5 + 6.0 + 5.5 + 5.5
-// = 23.5 s
+// d_setup: 87 transients over 4 kit points in 4 states (2 states in 2
+// histories) is 5.4 a point and state, 103 over the 5 added points 5.2; the
+// CPU time is 6.5 + 6.0 + 5.5 + 5.5 = 23.5 s. g_pulse fall: 36 over 3 kit
+// points and 34 over 4 added points in 2 states, 6.0 and 4.25
 TEST(ConstraintsReport, OverviewMatchesHandCalculation)
 {
     const auto& text = report();
-    EXPECT_NE(text.find("| cell_a | d_setup rise_constraint | yes | 3 x 2 | 2 | +1.2 | 190 | 5.3 | 24 |\n"),
+    EXPECT_NE(text.find("| cell_a | d_setup rise_constraint | yes | 3 x 2 | 2 | 2 of 2 | 190 | 5.4, 5.2 | 2 | 24 |\n"),
               std::string::npos);
-    EXPECT_NE(text.find("| cell_a | d_hold rise_constraint | left out, misses by 4.0 ps | 2 x 2 | 3 | -4.0 | 50 | "
-                        "10.0 | 7 |\n"),
+    EXPECT_NE(text.find("| cell_a | d_hold rise_constraint | left out, misses by -4.0 ps | 2 x 2 | 3 | 0 of 1 | 50 | "
+                        "10.0, 10.0 | 1 | 7 |\n"),
               std::string::npos);
-    EXPECT_NE(text.find("| cell_a | g_pulse fall_constraint | yes | 4 | 2 | -0.8 | 160 | 11.4 | 40 |\n"),
+    EXPECT_NE(text.find("| cell_a | g_pulse fall_constraint | yes | 4 | 2 | 3 of 3 | 160 | 6.0, 4.2 | 3 | 40 |\n"),
               std::string::npos);
     EXPECT_NE(text.find("The run cache served every deck of 2 side states, whose CPU time counts zero; a table "
                         "served whole is marked cached."),
@@ -1204,11 +1207,11 @@ TEST(ConstraintsReport, TableServedWholeByTheCacheIsMarkedCached)
             for (auto& state : table.states)
                 state.cached = true;
     const auto text = constraints_report({cell}, kit(), {}, "make constraints-report", "abc1234");
-    EXPECT_NE(text.find("| cell_a | d_hold rise_constraint | left out, misses by 4.0 ps | 2 x 2 | 3 | -4.0 | 50 | "
-                        "10.0 | cached |\n"),
+    EXPECT_NE(text.find("| cell_a | d_hold rise_constraint | left out, misses by -4.0 ps | 2 x 2 | 3 | 0 of 1 | 50 | "
+                        "10.0, 10.0 | 1 | cached |\n"),
               std::string::npos);
     // d_setup keeps one state simulated, so its CPU time stands
-    EXPECT_NE(text.find("| cell_a | d_setup rise_constraint | yes | 3 x 2 | 2 | +1.2 | 190 | 5.3 | 24 |\n"),
+    EXPECT_NE(text.find("| cell_a | d_setup rise_constraint | yes | 3 x 2 | 2 | 2 of 2 | 190 | 5.4, 5.2 | 2 | 24 |\n"),
               std::string::npos);
 }
 

@@ -108,11 +108,28 @@ std::string point_lines(std::size_t index, double pass_fail, double pushout)
                                       {pushout - step, pushout - step >= pass_fail, false, 2}};
     std::string lines;
     for (std::size_t k = 0; k < probes.size(); ++k)
-        lines += fmt::format("probe {} {} off={:.6g} fin=1.8 exc=1.8 dly=5e-11 pf={} po={} pre=1 ph={}\n", index, k,
+        lines += fmt::format("probe {} {} off={:.6g} fin=1.8 exc=1.8 dly=5e-11 met=0 pf={} po={} pre=1 ph={}\n", index, k,
                              probes[k].offset, int(probes[k].pass_fail), int(probes[k].pushout), probes[k].phase);
     return lines + fmt::format("search {} st=0 pf={:.6g} po={:.6g} lo={:.6g} plo={:.6g} ref=5e-11 n1=2 n2=2 wid1=0 "
                                "wid2=0 w1=1e-10 w2=1e-10\n",
                                index, pass_fail, pushout, pass_fail - step, pushout - step);
+}
+
+// The lines of one clean check, each probe passing where it lies at or past
+// the state's boundary in that column, values in seconds
+std::string check_lines(std::size_t index, const CheckSpec& spec, double pass_fail, double pushout)
+{
+    std::string lines = fmt::format("probe {} 0 off=2e-09 fin=1.8 exc=1.8 dly=5e-11 met=-0.1 pf=1 po=1 pre=1 ph=0\n",
+                                    index);
+    const std::vector<double> offsets = {spec.pass_fail - check_margin, spec.pass_fail + check_margin,
+                                         spec.pushout - check_margin, spec.pushout + check_margin};
+    for (std::size_t k = 0; k < offsets.size(); ++k) {
+        const bool passes = offsets[k] >= pass_fail;
+        const bool pushes = passes && offsets[k] >= pushout;
+        lines += fmt::format("probe {} {} off={:.9g} fin=1.8 exc=1.8 dly=5e-11 met={} pf={} po={} pre=1 ph=4\n",
+                             index, k + 1, offsets[k], pushes ? -0.01 : 0.01, int(passes), int(pushes));
+    }
+    return lines + fmt::format("checked {} ref=5e-11\n", index);
 }
 
 // A 2 by 2 kit grid whose corners all differ, searched in one or more side
@@ -134,13 +151,13 @@ std::pair<double, double> plane(const TablePoint& point)
     return {pass_fail, pass_fail + 5.0};
 }
 
-// A bend along the related axis alone, 1.6 ps at the centre of the kit grid
+// A bend along the related axis alone, 4 ps at the centre of the kit grid
 std::pair<double, double> bent(std::size_t, const TablePoint& point)
 {
     auto values = plane(point);
     const double u = (point.first - related_index[0]) / (related_index[1] - related_index[0]);
-    values.first += 6.4 * u * (1 - u);
-    values.second += 6.4 * u * (1 - u);
+    values.first += 16.0 * u * (1 - u);
+    values.second += 16.0 * u * (1 - u);
     return values;
 }
 
@@ -176,29 +193,68 @@ void start(Work& item, const std::vector<std::string>& names,
             table.states.push_back({state.name, history, 0, 0, 0.0, true});
         }
     item.work.found.resize(item.work.states.size());
-    item.work.refiner = std::make_unique<TableRefiner>(related_index, constrained_index, refine_bound / 1e-9);
+    item.work.checked.resize(item.work.states.size());
+    item.work.refiner = std::make_unique<GridRefiner>(related_index, constrained_index,
+                                                      std::vector<std::string>{"pass_fail", "pushout"},
+                                                      constraint_limits);
 }
 
-// One round of searches, as the decks would echo them
+bool finished(const Work& item)
+{
+    const auto& refiner = *item.work.refiner;
+    return refiner.done() && (refiner.passed() || item.work.missed);
+}
+
+// One step of a round as next_decks would choose it, with the logs that
+// its decks would echo
 void round(Work& item, const Values& value)
 {
     auto& work = item.work;
-    work.deck_points = work.refiner->needed();
+    auto& refiner = *work.refiner;
     work.decks.clear();
+    work.check_decks.clear();
+    work.deck_points.clear();
+    if (refiner.done()) {
+        work.kind = DeckKind::miss;
+        for (const auto& point : refiner.centres())
+            if (const auto* verdict = refiner.verdict(point, CheckRole::centre); verdict && !verdict->passed)
+                work.deck_points.emplace_back(point, PointRole::centre);
+    } else if (!refiner.unknown().empty()) {
+        work.kind = DeckKind::search;
+        for (const auto& point : refiner.unknown())
+            work.deck_points.emplace_back(point, PointRole::grid);
+    } else {
+        work.kind = DeckKind::check;
+        for (const auto& [point, role] : refiner.pending())
+            work.deck_points.emplace_back(point, role == CheckRole::centre ? PointRole::centre : PointRole::edge);
+    }
+
     std::vector<JobResult> results;
     for (std::size_t state = 0; state < work.states.size(); ++state) {
-        SearchDeck deck;
-        deck.cell = "judge_probe";
-        deck.where = fmt::format("follow rise_constraint '{}' ({})", work.states[state]->name, work.histories[state]);
+        const auto where =
+            fmt::format("follow rise_constraint '{}' ({})", work.states[state]->name, work.histories[state]);
         JobResult result;
         result.log = "Circuit: * nodelle constraint search\n";
+        SearchDeck deck{{}, "judge_probe", where, {}, {}};
+        CheckDeck check{{}, "judge_probe", where, {}};
         for (std::size_t index = 0; index < work.deck_points.size(); ++index) {
             const auto& point = work.deck_points[index].first;
-            deck.points.push_back({point.first, point.second, {}, first_half_width, {}});
             const auto [pass_fail, pushout] = value(state, point);
-            result.log += point_lines(index, pass_fail * 1e-12, pushout * 1e-12);
+            if (work.kind == DeckKind::check) {
+                const auto estimate = refiner.estimate(point);
+                const CheckSpec spec{point.first, point.second, estimate.at("pass_fail") * 1e-9,
+                                     estimate.at("pushout") * 1e-9};
+                check.points.push_back(spec);
+                result.log += check_lines(index, spec, pass_fail * 1e-12, pushout * 1e-12);
+            } else {
+                deck.points.push_back({point.first, point.second, {}, first_half_width, {}, {}});
+                result.log += point_lines(index, pass_fail * 1e-12, pushout * 1e-12);
+            }
         }
-        work.decks.push_back(deck);
+        if (work.kind == DeckKind::check)
+            work.check_decks.push_back(check);
+        else
+            work.decks.push_back(deck);
         results.push_back(result);
     }
     take_round(work, results);
@@ -208,7 +264,7 @@ void run(Work& item, const std::vector<std::string>& names, const Values& value,
          const std::vector<std::string>& histories = {history_held})
 {
     start(item, names, histories);
-    for (int count = 0; count < 20 && !item.work.refiner->done(); ++count)
+    for (int count = 0; count < 60 && !finished(item); ++count)
         round(item, value);
     finish_table(item.work);
 }
@@ -298,9 +354,9 @@ TEST(ConstraintSetupHoldSums, OtherPinIsNotCompared)
     EXPECT_EQ(error_of([&] { check_setup_hold_sums("judge_probe", tables); }), "no error");
 }
 
-TEST(ConstraintFinishTable, CentreWithinTheBoundIsWrittenOnTheKitGrid)
+TEST(ConstraintFinishTable, CentreJustInsideTheMarginIsWrittenOnTheKitGrid)
 {
-    for (const double miss : {1.49, 1.5})
+    for (const double miss : {2.49, -2.49})
         for (const bool pushout_column : {false, true}) {
             Work item;
             run(item, {"QF rises"}, [&](std::size_t, const TablePoint& point) {
@@ -313,25 +369,42 @@ TEST(ConstraintFinishTable, CentreWithinTheBoundIsWrittenOnTheKitGrid)
             EXPECT_TRUE(table.written) << table.reason;
             EXPECT_EQ(table.related_index, related_index);
             EXPECT_EQ(table.rounds, 0);
-            EXPECT_NEAR(table.worst_miss, miss, 1e-6);
             ASSERT_EQ(table.checks.size(), 1u);
-            EXPECT_EQ(table.points.size(), 5u);
+            EXPECT_TRUE(table.checks[0].final);
+            EXPECT_FALSE(table.checks[0].searched);
+            EXPECT_EQ(table.points.size(), 4u);
         }
 }
 
-TEST(ConstraintFinishTable, CentrePastTheBoundRefinesItsCell)
+TEST(ConstraintFinishTable, CentreJustPastTheMarginChecksItsEdges)
+{
+    for (const double miss : {2.51, -2.51})
+        for (const bool pushout_column : {false, true}) {
+            Work item;
+            start(item, {"QF rises"});
+            auto value = [&](std::size_t, const TablePoint& point) {
+                auto values = plane(point);
+                if (point == TablePoint{0.255, 0.775})
+                    (pushout_column ? values.second : values.first) += miss;
+                return values;
+            };
+            round(item, value);
+            round(item, value);
+            EXPECT_FALSE(item.work.refiner->done());
+            const auto edges = item.work.refiner->pending();
+            ASSERT_EQ(edges.size(), 4u) << miss;
+            for (const auto& [point, role] : edges)
+                EXPECT_EQ(role, CheckRole::edge);
+            EXPECT_NE(item.work.table.checks.at(0).detail.find(pushout_column ? "pushout" : "pass-fail"),
+                      std::string::npos)
+                << item.work.table.checks.at(0).detail;
+        }
+}
+
+TEST(ConstraintFinishTable, CentrePastTheMarginRefinesItsCell)
 {
     Work item;
-    start(item, {"QF rises"});
-    round(item, bent);
-    EXPECT_FALSE(item.work.refiner->done());
-    const auto edges = item.work.refiner->needed();
-    ASSERT_EQ(edges.size(), 4u);
-    for (const auto& [point, role] : edges)
-        EXPECT_EQ(role, PointRole::edge);
-    while (!item.work.refiner->done())
-        round(item, bent);
-    finish_table(item.work);
+    run(item, {"QF rises"}, bent);
     const auto& table = item.work.table;
     EXPECT_TRUE(table.written) << table.reason;
     EXPECT_EQ(table.related_index.size(), 3u);
@@ -340,20 +413,28 @@ TEST(ConstraintFinishTable, CentrePastTheBoundRefinesItsCell)
     EXPECT_NEAR(table.related_index[1], 0.255, 1e-12);
 }
 
-TEST(ConstraintFinishTable, TableThatNeverSettlesIsLeftOutWithItsMiss)
+TEST(ConstraintFinishTable, TableThatNeverSettlesIsLeftOutWithItsSearchedMiss)
 {
-    // a kink at 0.3 ns that no split of 7 points meets within 1.5 ps
+    // a kink at 0.3 ns that no grid of 12 points meets within 2.5 ps
     Work item;
     run(item, {"QF rises"}, [](std::size_t, const TablePoint& point) {
         auto values = plane(point);
-        const double kink = 400.0 * std::fabs(point.first - 0.3);
+        const double kink = 4000.0 * std::fabs(point.first - 0.3);
         return std::pair<double, double>{values.first + kink, values.second + kink};
     });
     const auto& table = item.work.table;
     EXPECT_FALSE(table.written);
-    EXPECT_GT(std::fabs(table.worst_miss), 1.5);
+    EXPECT_TRUE(item.work.missed);
+    EXPECT_GT(std::fabs(table.worst_miss), 2.5);
     EXPECT_NE(table.reason.find("from the interpolated value"), std::string::npos) << table.reason;
-    EXPECT_LE(table.related_index.size(), refine_points);
+    EXPECT_LE(table.related_index.size(), 12u);
+    EXPECT_LE(table.rounds, 5);
+    const auto failing = std::count_if(table.checks.begin(), table.checks.end(),
+                                       [](const auto& check) { return check.final && !check.passed; });
+    const auto searched = std::count_if(table.checks.begin(), table.checks.end(),
+                                        [](const auto& check) { return check.final && check.searched; });
+    EXPECT_GT(failing, 0);
+    EXPECT_EQ(searched, failing);
 }
 
 TEST(ConstraintFinishTable, LargerStateIsWrittenInEitherOrder)
@@ -564,10 +645,10 @@ TEST(ConstraintResearch, LargerStateReplacesTheCommittedPointInEitherOrder)
 // ---------------------------------------------------------------------------
 // decks of later rounds
 // ---------------------------------------------------------------------------
-// After a round on the kit grid, the edge midpoints of a missed cell are
-// searched at their own related and constrained slews, each from its state's
-// grid value there
-TEST(ConstraintNextDecks, EdgeRoundSearchesEachPointAtItsOwnSlews)
+// After the kit grid, its centre check and the edge check, the new points
+// are searched at their own related and constrained slews, each from its
+// state's grid value there and with the edge check's probes as bracket ends
+TEST(ConstraintNextDecks, NewPointsStartFromTheirStateAndTheEdgeCheck)
 {
     const auto cell = load_description(probe::cases + "/rc_gate.toml");
     const auto& constraint = cell.constraints.at(0);
@@ -576,47 +657,63 @@ TEST(ConstraintNextDecks, EdgeRoundSearchesEachPointAtItsOwnSlews)
     item.work.constraint = &constraint;
     item.work.states.assign(1, &constraint.states.at(0));
     round(item, bent);
+    round(item, bent);
+    round(item, bent);
+    ASSERT_FALSE(item.work.refiner->unknown().empty());
 
     auto setting = probe::setting();
     setting.netlist = probe::cases + "/rc_gate.spice";
-    const auto& decks = next_decks(item.work, cell, probe::corner(), setting, {"CLK", "D", "VGND", "VPWR", "Q"});
-    ASSERT_EQ(decks.size(), 1u);
-    const auto& points = decks[0].points;
-    ASSERT_EQ(points.size(), 4u);
-    ASSERT_EQ(item.work.deck_points.size(), 4u);
+    next_decks(item.work, cell, probe::corner(), setting, {"CLK", "D", "VGND", "VPWR", "Q"});
+    ASSERT_EQ(item.work.kind, DeckKind::search);
+    ASSERT_EQ(item.work.decks.size(), 1u);
+    const auto& points = item.work.decks[0].points;
+    ASSERT_EQ(points.size(), 2u);
+    ASSERT_EQ(item.work.deck_points.size(), 2u);
     for (std::size_t k = 0; k < points.size(); ++k) {
         const auto& [point, role] = item.work.deck_points[k];
-        EXPECT_EQ(role, PointRole::edge);
+        EXPECT_EQ(role, PointRole::grid);
+        EXPECT_NEAR(point.first, 0.255, 1e-12);
         EXPECT_EQ(points[k].related, point.first);
         EXPECT_EQ(points[k].constrained, point.second);
         ASSERT_TRUE(points[k].prior);
         EXPECT_NEAR(points[k].prior->first, plane(point).first * 1e-12, 1e-15);
+        EXPECT_EQ(points[k].half_width, refined_half_width);
         EXPECT_TRUE(points[k].guess.empty());
+        EXPECT_EQ(points[k].known.size(), 4u);
     }
-    // the two midpoints of the related axis lie at unequal slews
+    // the new points lie at unequal slews
     EXPECT_NE(points[0].related, points[0].constrained);
+    EXPECT_NE(item.work.decks[0].job.deck.find("ends known from the probes of a check"), std::string::npos);
 }
 
-// A table whose refinement stops short of 1.5 ps is still written while every
-// centre lies within 2.5 ps, the class bound less the resolution
-TEST(ConstraintFinishTable, StoppedTableIsWrittenWithinTheWriteBoundOnly)
+// A table stopped at its limits with a failing centre is left out, and its
+// miss is the failing centre searched, above or below the interpolated value
+TEST(ConstraintFinishTable, TableStoppedAtItsLimitsCarriesItsSearchedMiss)
 {
-    for (const double miss : {2.5, 2.51, -2.5, -2.51}) {
+    for (const double miss : {2.49, 2.51, -2.49, -2.51}) {
         Work item;
         start(item, {"QF rises"});
-        item.work.refiner = std::make_unique<TableRefiner>(related_index, constrained_index, refine_bound / 1e-9, 0);
-        round(item, [&](std::size_t, const TablePoint& point) {
+        item.work.refiner = std::make_unique<GridRefiner>(related_index, constrained_index,
+                                                          std::vector<std::string>{"pass_fail", "pushout"},
+                                                          GridLimits{0, 12});
+        auto value = [&](std::size_t, const TablePoint& point) {
             auto values = plane(point);
             if (point == TablePoint{0.255, 0.775})
                 values.first += miss;
             return values;
-        });
-        ASSERT_TRUE(item.work.refiner->done());
+        };
+        for (int count = 0; count < 5 && !finished(item); ++count)
+            round(item, value);
+        ASSERT_TRUE(finished(item));
         finish_table(item.work);
         const auto& table = item.work.table;
-        EXPECT_FALSE(table.refined);
-        EXPECT_EQ(table.written, std::fabs(miss) <= 2.5) << miss << ": " << table.reason;
-        EXPECT_NEAR(table.worst_miss, miss, 1e-6);
+        const bool inside = std::fabs(miss) < 2.5;
+        EXPECT_EQ(table.written, inside) << miss << ": " << table.reason;
+        EXPECT_EQ(item.work.missed, !inside);
+        if (!inside) {
+            EXPECT_NEAR(table.worst_miss, miss, 1e-6) << table.reason;
+            EXPECT_NE(table.reason.find("made its 0 rounds"), std::string::npos) << table.reason;
+        }
     }
 }
 
@@ -634,8 +731,10 @@ TEST(ConstraintFinishTable, WiderPulseOfTwoStatesIsWrittenInEitherOrder)
         table.table = "fall_constraint";
         table.variables = {"related_pin_transition"};
         table.kit_constrained_index.clear();
-        item.work.refiner = std::make_unique<TableRefiner>(related_index, std::vector<double>{}, refine_bound / 1e-9);
-        for (int count = 0; count < 20 && !item.work.refiner->done(); ++count)
+        item.work.refiner = std::make_unique<GridRefiner>(related_index, std::vector<double>{},
+                                                          std::vector<std::string>{"pass_fail", "pushout"},
+                                                          constraint_limits);
+        for (int count = 0; count < 20 && !finished(item); ++count)
             round(item, [&](std::size_t state, const TablePoint& point) {
                 // linear in slew, 'D to 0' 3 ps wider at the last slew only
                 double width = 150.0 + 100.0 * point.first;
