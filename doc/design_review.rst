@@ -5,7 +5,7 @@ Design review
 1 Findings and their coverage
 =============================
 
-Two reviews of the plan came before the code. The first gave the twelve findings R1 to R12 of the Nodelle design review (Section 1, Findings). The second gave four cases, S1 to S4, found by reading the plan and the specification with nothing simulated, and S1 and S2 were then probed in ngspice (Section 4). The constraint review gave Q1 to Q5 (Nodelle design review, Section 2, the constraint review). B1 to B11 were found while the constraint search, its refinement and its recheck were built, B12 to B15 while the scan cells were described, and B16 while the history of the old value was built, by trial runs, by the unit tests and by reading the code. The history and refinement review gave T1 to T8 (Nodelle design review, Section 3); T2 and T3 are covered here, and the others come with the refiner and the launcher. The table below gives each failing case, its severity, the fix or the reason for none, and the test, run or open item that covers it. A row whose part is not built yet names its key in signoff/pending, which CI prints.
+Two reviews of the plan came before the code. The first gave the twelve findings R1 to R12 of the Nodelle design review (Section 1, Findings). The second gave four cases, S1 to S4, found by reading the plan and the specification with nothing simulated, and S1 and S2 were then probed in ngspice (Section 4). The constraint review gave Q1 to Q5 (Nodelle design review, Section 2, the constraint review). B1 to B11 were found while the constraint search, its refinement and its recheck were built, B12 to B15 while the scan cells were described, and B16 while the history of the old value was built, by trial runs, by the unit tests and by reading the code. The history and refinement review gave T1 to T8 (Nodelle design review, Section 3); T1 to T5 are covered here, and T6 to T8 come with the launcher. The table below gives each failing case, its severity, the fix or the reason for none, and the test, run or open item that covers it. A row whose part is not built yet names its key in signoff/pending, which CI prints.
 
 .. list-table::
    :header-rows: 1
@@ -19,8 +19,8 @@ Two reviews of the plan came before the code. The first gave the twelve findings
    * - R1
      - A bracket of 2 ns bisected to 0.25 ps needs about 25 runs for both criteria (dlclkp_2 GATE rise setup at 0.5/0.5 ns), so a cap of 24 turns most searches into errors.
      - high
-     - Each point opens 50 ps either side of its neighbour's value (3 ps either side of the bilinear value between grid points), widens only the side that has not flipped, bisects pass-fail to 0.5 ps and closes pushout by an Illinois secant to 0.5 ps. The count limit is widening steps plus ceil(log2(width / 0.5 ps)) plus 4 a criterion, checked in the deck and again in C++.
-     - unit tests ConstraintSearchLog.CountLimitHoldsInEachPhase, ConstraintSearchLog.BracketJustPastTheResolutionFailsInEachCriterion and ConstraintSearchRcGate.*; the make lib run of Section 3 (10 to 16 transients a point and state, no limit hit)
+     - A kit grid point opens 50 ps either side of its neighbour's value, and a point that refinement adds opens 3 ps either side of its state's interpolated value, closed at either end by the probes of the check that found it. Each widens only the side that has not flipped, bisects pass-fail to 0.5 ps and closes pushout by a secant to 0.5 ps that bisects once it has kept one end twice. The count limit is widening steps plus ceil(log2(width / 0.5 ps)) plus 4 a criterion, checked in the deck and again in C++.
+     - unit tests ConstraintSearchLog.CountLimitHoldsInEachPhase, ConstraintSearchLog.BracketJustPastTheResolutionFailsInEachCriterion, ConstraintSecant.*, ConstraintCheckRcGate.CheckProbesServeAsTheBracketEndsOfTheSearch and ConstraintSearchRcGate.*; the make lib runs of Section 3 (no limit hit)
    * - R2
      - A constraint search must simulate failing offsets, and a failed measurement ended every job, so no constraint table could be written.
      - high
@@ -39,8 +39,8 @@ Two reviews of the plan came before the code. The first gave the twelve findings
    * - R5
      - The kit's 3 by 3 constraint tables bend by up to 38 ps between points, and nothing checked between them.
      - high
-     - Every grid cell's centre is searched. A cell whose centre misses the bilinear value by more than 1.5 ps has its edge midpoints searched and its axes split, up to 7 points an axis and three rounds, and a table is written once every centre of its final grid lies within 2.5 ps, the class bound less the resolution. At 7 by 7 only dlxtn_2 D fall hold comes within it (1.8 ps); the other seven setup and hold tables miss by 2.9 to 8.3 ps and the three pulse widths at 7 points by 5.2 to 7.2 ps, so they stay out with their misses.
-     - unit tests ConstraintRefine.*, ConstraintInterpolate.*, ConstraintFinishTable.* and ConstraintNextDecks.*; the make lib run of Section 3; make check-full; the model: rows of signoff/pending
+     - Every grid cell's centre is checked by probes at the interpolated value of each column plus and minus 2.5 ps in every state and history. A cell whose centre fails has its edge midpoints checked the same way and its axes split, up to 12 points an axis and five rounds, and a table is written once every centre of its final grid passes. A table that still fails is left out with the miss found by searching its failing centres. At the earlier rule (centres searched, 7 points, three rounds) only dlxtn_2 D fall hold was written; the other ten tables of the first cells missed by 2.6 to 7.2 ps.
+     - unit tests GridRefinerConstraint.*, GridInterpolate.*, ConstraintCheck.*, ConstraintFinishTable.* and ConstraintNextDecks.*; the make lib runs of Section 3; make check-full; the model: rows of signoff/pending
    * - R6
      - The CI budget left out the fault copies and used the wrong search cost.
      - high
@@ -215,7 +215,7 @@ Two reviews of the plan came before the code. The first gave the twelve findings
 2 Delay tables
 ==============
 
-Delay and slew tables start from the kit's index lines for each arc. The centre of every grid cell is simulated and compared with bilinear interpolation of its corners. Where a centre misses by more than 2.5% or 1 ps, whichever is larger, the four edge midpoints of that grid cell are simulated, and each axis whose linear interpolation misses along an edge gains the interval's midpoint. Both axes gain it where neither edge alone misses. This repeats for at most three rounds and 12 points an axis, and the grid after the last round is checked again.
+Delay and slew tables start from the kit's index lines for each arc, and are refined by the grid refiner that constraint tables share. The centre of every grid cell is simulated and compared with bilinear interpolation of its corners. Where a centre misses by more than 2.5% or 1 ps, whichever is larger, the four edge midpoints of that grid cell are simulated, and each axis whose linear interpolation misses along an edge gains the interval's midpoint. Both axes gain it where neither edge alone misses. This repeats for at most three rounds and 12 points an axis, and the grid after the last round is checked again. The unit test RefineReplay.DelayArcsKeepTheirCommittedGrids replays the shared refiner on the points that a run simulated and holds its grids to those committed at commit 1817fa5, before the refiners were merged.
 
 3 Runs
 ======

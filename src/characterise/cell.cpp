@@ -189,6 +189,8 @@ std::vector<CellResult> characterise(const std::vector<CellSetup>& cells, const 
             item.refiner = std::make_unique<GridRefiner>(table->second.index_1, table->second.index_2,
                                                          delay_tables, refinement.limits);
             item.result.arc = arc;
+            item.result.kit_index_1 = table->second.index_1;
+            item.result.kit_index_2 = table->second.index_2;
             work.push_back(std::move(item));
         }
     }
@@ -603,7 +605,9 @@ nlohmann::json to_json(const CellResult& result)
     for (const auto& arc : result.arcs) {
         json["arcs"].push_back(arc_json(arc));
 
-        // every simulated point, so that a refinement can be replayed
+        // the starting grid and every simulated point, so that a refinement can be replayed
+        json["arcs"].back()["kit_index_1"] = arc.kit_index_1;
+        json["arcs"].back()["kit_index_2"] = arc.kit_index_2;
         auto& points = json["arcs"].back()["points"];
         points = nlohmann::json::array();
         for (const auto& [point, values] : arc.points)

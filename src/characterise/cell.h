@@ -36,6 +36,8 @@ struct ArcResult {
     double worst_error = 0.0;                          // worst centre error of the last round, relative
     std::string worst_where;
     std::map<GridPoint, PointValues> points;           // every point simulated, slowest over the states
+    std::vector<double> kit_index_1;                   // the grid that refinement started from
+    std::vector<double> kit_index_2;
 };
 
 // The grid limits of delay tables and the bound that their centres and edge

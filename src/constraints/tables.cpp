@@ -1093,7 +1093,7 @@ std::vector<SearchDeck>& research_decks(TableWork& work, const CellDescription& 
 {
     const auto& [related, constrained] = work.deck_points.at(0).first;
     const auto column = committed.one_axis() ? 0 : research.constrained;
-    SearchPoint point{related, committed.one_axis() ? related : constrained, {}, refine_half_width, {}};
+    SearchPoint point{related, committed.one_axis() ? related : constrained, {}, refine_half_width, {}, {}};
     point.prior = std::pair<double, double>{committed.pass_fail.at(research.related).at(column).value * committed.time_unit,
                                             committed.pushout.at(research.related).at(column).value * committed.time_unit};
     work.decks.clear();

@@ -276,3 +276,24 @@ TEST(ConstraintSearchLog, CountLimitHoldsInEachPhase)
     second.probes.push_back({-12e-12, true, false, 2});
     expect_failure(log_of(second), "2 pass-fail and 8 pushout probes against limits of 12 and 7");
 }
+
+// Each criterion counts against its own limit: pass-fail at its limit of 13
+// and pushout at its limit of 7 pass together, though the sum passes both
+TEST(ConstraintSearchLog, PushoutProbesDoNotSpendThePassFailLimit)
+{
+    auto point = good_second();
+    point.first_widening = 1;
+    point.second_width = 4e-12;
+    for (int k = 1; k <= 11; ++k) {
+        const bool pass = k % 2 == 1;
+        const double offset = pass ? -15e-12 + k * 1e-12 : -15.5e-12 - k * 1e-12;
+        point.probes.insert(point.probes.begin() + 3, {offset, pass, pass && offset > -10.25e-12, 1});
+    }
+    for (int k = 1; k <= 5; ++k)
+        point.probes.push_back({k % 2 ? -10e-12 + k * 0.1e-12 : -10.5e-12 - k * 0.1e-12, true, k % 2 == 1, 2});
+    EXPECT_EQ(error_of(log_of(point)), "no error");
+
+    // one more pushout probe fails on pushout's limit alone
+    point.probes.push_back({-12e-12, true, false, 2});
+    expect_failure(log_of(point), "13 pass-fail and 8 pushout probes against limits of 13 and 7");
+}

@@ -105,15 +105,22 @@ The old value of the constrained pin has a history, which is a side state of eve
 
 The scan cells keep the one history in which their committed tables were searched until those tables are searched again, and signoff/pending lists this. With CLK falling P + 100 ps after its rise, a late but full GCLK pulse is cut by the fall and judged a failure, so pass-fail becomes a second delay limit. With the 2 ns high phase pass-fail asks whether GCLK pulses at all, and pushout whether it comes late. The pulse-width searches are the only probes whose clock high or low time is searched.
 
-Every point starts with a reference probe with the data edge (or a pulse of at least 2 ns) far on the safe side, which gives the reference delay and must pass. The pass-fail boundary is then bisected to 0.5 ps from a bracket around the neighbouring point's value, or around the state's interpolated value from the last whole grid, and the pushout boundary is found from there by a bracketed secant (Illinois) to 0.5 ps. The unsearched data edge keeps the reference delay plus 100 ps clear of the related and probed edges. Edge times lie on a 2^-50 s grid and the largest transient step is 2^-38 s (4 ps), a power of two, because breakpoints at whole picoseconds with a 1 ps step ended runs with "timestep too small". The C++ side reads every probe and fails on a status other than clean, an outcome that is not monotonic in the offset, a bracket wider than 0.5 ps, or a count past its limit (widening steps plus ceil(log2(width / 0.5 ps)) plus 4).
+Every point starts with a reference probe with the data edge (or a pulse of at least 2 ns) far on the safe side, which gives the reference delay and must pass. The pass-fail boundary is then bisected to 0.5 ps, and the pushout boundary is found from there by a bracketed secant to 0.5 ps, which takes a bisection step once it has kept one end twice. A point of the kit grid starts from a bracket of plus and minus 50 ps around the neighbouring point's value. A point that refinement adds starts from plus and minus 3 ps around the state's interpolated value on the last whole grid, and the probes of the check that found it close either end where they lie inside that window. The unsearched data edge keeps the reference delay plus 100 ps clear of the related and probed edges. Edge times lie on a 2^-50 s grid and the largest transient step is 2^-38 s (4 ps), a power of two, because breakpoints at whole picoseconds with a 1 ps step ended runs with "timestep too small". The C++ side reads every probe and fails on a status other than clean, an outcome that is not monotonic in the offset, a bracket wider than 0.5 ps, or a count past its limit. Each criterion has its own limit from its own bracket, widening steps plus ceil(log2(width / 0.5 ps)) plus 4, and probes known before the deck count against neither.
 
 A minimum pulse width is searched like a setup whose probed edge opens the pulse and whose related edge closes it, at the pin's own slew. A pulse narrower than its rail-to-rail ramp is probed as a runt with the same ramp rates whose 50% crossings stay w apart. Where GCLK must stand low after a CLK low pulse, it is judged from the closing edge's 50% crossing. Liberty's rise_constraint is the high pulse and fall_constraint the low pulse. The kit's values at 0.5 and 1.5 ns are exactly the ramp time, a full-swing floor, and are set beside the searched functional minimum in the report.
 
 ### 5.2 Refinement and writing
 
-Each table starts from the kit's index lines, in the order that the kit's template gives. The centre of every grid cell is searched and compared with bilinear interpolation of its corners (linear on a pulse width's one axis). Where either column misses a centre by more than 1.5 ps, the cell's four edge midpoints are searched, and each axis whose linear value misses along an edge gains the interval's midpoint, both axes where neither edge alone misses. An axis stops at 7 points. When more intervals miss than it has room for, those whose missed cells add up to the largest error are split first. Refinement runs for at most three rounds, and a table with every axis full stops at once. Each value is the largest over the table's side states.
+Delay and constraint tables share one grid refiner (src/characterise/grid_refiner.cpp), which takes the check of a grid cell as a parameter. Each table starts from the kit's index lines, in the order that the kit's template gives, and the centre of every grid cell is checked against bilinear interpolation of its corners (linear on a pulse width's one axis). Where a centre fails, the cell's four edge midpoints are checked against linear interpolation along their edges, and each axis that fails along an edge gains the interval's midpoint, both axes where neither edge alone fails. When more intervals ask for a point than an axis has room for, those asked for by the larger summed miss go first (a delay table measures its misses, a constraint check does not), then those asked for by more cells, then those at the smaller slews. A cell that no split touched keeps its verdict and is not checked again. The limits of each kind of table are given below.
 
-A table is written once every centre of its final grid lies within 2.5 ps (the 3 ps class bound less the resolution) of its interpolated value, so that the recheck at +3 and -3 ps can hold it. A table that misses is left out and stands in signoff/pending as model:CELL/CONSTRAINT/TABLE with its measured miss. Setup and hold of one edge are one boundary seen from both sides, so their sum at every point that both searched must not be below -0.5 ps, and a smaller sum is an error that names the point.
+| Table | Check of a centre or edge midpoint | Points an axis | Rounds |
+|---|---|---|---|
+| delay and slew | simulated, and within 2.5% or 1 ps of the interpolated value in every table | 12 | 3 |
+| constraint | probed at the interpolated value v of each column plus and minus 2.5 ps in every state and history: v + 2.5 ps must pass that column's criterion in every state, and v - 2.5 ps must fail it in at least one | 12 | 5 |
+
+A constraint check costs a reference probe and four probes a state. Each round of a constraint table runs up to three decks a state (the search of the new grid points, the centre check and the edge check), because the refiner needs every state's verdict before it picks midpoints. Each value is the largest over the table's side states.
+
+A constraint table is written once every centre of its final grid passes its check, which bounds the written surface to 2.5 ps of every centre so that the recheck at +3 and -3 ps can hold it. A table that still fails at its limits is left out, its failing centres are searched in every state, and it stands in signoff/pending as model:CELL/CONSTRAINT/TABLE with the largest of those searched misses. Setup and hold of one edge are one boundary seen from both sides, so their sum at every point that both searched must not be below -0.5 ps, and a smaller sum is an error that names the point.
 
 ### 5.3 Recheck and reports
 
