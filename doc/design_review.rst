@@ -5,7 +5,7 @@ Design review
 1 Findings and their coverage
 =============================
 
-Two reviews of the plan came before the code. The first gave the twelve findings R1 to R12 of the Nodelle design review (Section 1, Findings). The second gave four cases, S1 to S4, found by reading the plan and the specification with nothing simulated, and S1 and S2 were then probed in ngspice (Section 4). The constraint review gave Q1 to Q5 (Nodelle design review, Section 2, the constraint review). B1 to B11 were found while the constraint search, its refinement and its recheck were built, B12 to B15 while the scan cells were described, and B16 while the history of the old value was built, by trial runs, by the unit tests and by reading the code. The history and refinement review gave T1 to T8 (Nodelle design review, Section 3); T2 and T3 are covered here, and the others come with the refiner and the launcher. The table below gives each failing case, its severity, the fix or the reason for none, and the test, run or open item that covers it. A row whose part is not built yet names its key in signoff/pending, which CI prints.
+Two reviews of the plan came before the code. The first gave the twelve findings R1 to R12 of the Nodelle design review (Section 1, Findings). The second gave four cases, S1 to S4, found by reading the plan and the specification with nothing simulated, and S1 and S2 were then probed in ngspice (Section 4). The constraint review gave Q1 to Q5 (Nodelle design review, Section 2, the constraint review). B1 to B11 were found while the constraint search, its refinement and its recheck were built, B12 to B15 while the scan cells were described, and B16 while the history of the old value was built, by trial runs, by the unit tests and by reading the code. The history and refinement review gave T1 to T8 (Nodelle design review, Section 3); T2, T3 and T5 are covered here, and the others come with the refiner and the launcher. The table below gives each failing case, its severity, the fix or the reason for none, and the test, run or open item that covers it. A row whose part is not built yet names its key in signoff/pending, which CI prints.
 
 .. list-table::
    :header-rows: 1
@@ -206,6 +206,11 @@ Two reviews of the plan came before the code. The first gave the twelve findings
      - medium
      - Each committed results file carries both columns with the state and history of every value and each history's own values, and the reader refuses a file without any of them, naming the file and key. The recheck reads pass-fail from the results that the characteriser writes from it.
      - unit tests ConstraintCommitted.MissingOrGarbledEntryFails, ConstraintCommitted.TablesComeBackAsTheyWereWritten, ConstraintHistories.LargerHistoryIsWrittenAndEachIsKept and ConstraintLargest.LargerHistoryWinsInEitherOrderAndIsNamed; make check in CI
+   * - T5
+     - The CI recheck ran one deck a constraint timing group and initial condition, each loading the models, so its cost grew with the number of constraints. The CI budget had been set for 35 tables, and the review put the recheck of the 62 tables of six cells at 6 to 8.6 minutes on two cores.
+     - medium
+     - Each cell's recheck runs in one deck holding every constraint, table, point, state and history of the cell. Decks are split only where states need different initial conditions, because an .ic line holds for every transient of a deck. Every probe drives every input, a PWL vector is declared for each length that a probe uses, and the save list holds the output of every constraint and the stored nodes of every state, the only nodes that a measurement reads. The deck's own reader takes the log in the run, so that a garbled or missing echo names its probe with its constraint, and a table that names a constraint the cell lacks is refused. The full recheck cuts each of these decks into parts of at most 160 probes of whole table points. On two workers the largest cell's deck now sets the wall time. The recheck still includes nothing of the search.
+     - unit tests RecheckCellDeck.ThreeConstraintsInOneDeckReadAsInDecksOfTheirOwn (ngspice, 30 probes of three constraints of rc_gate in one deck, each reading equal to that of the constraint's own deck), RecheckCellDeck.SourcesVectorsAndSaveListServeEveryConstraint, RecheckCellDeck.StatesOfDifferentInitialConditionsTakeADeckEach, RecheckCellDeck.ProbeListNamingAConstraintTheCellLacksFails, RecheckCellDeck.GarbledOrMissingEchoOfTheSecondConstraintNamesIt, RecheckCellDeckParts.* and RecheckCellDeckReport.SentenceGivesTheDecksAndWhy; the two check-constraints runs of Section 3 on the CI sample, 18 decks before and 4 after, with identical verdict rows
    * - B16
      - In the changed history of dlclkp_2 GATE rise setup at 0.01/0.01 ns, the latch output a_643_307 stood at 0.99 V where the probe began, because its keeper let it settle more slowly than the reference delay (CLK to GCLK, 135 ps) plus 100 ps after GATE fell. The first full run stopped on the start-level check.
      - high
@@ -284,6 +289,12 @@ The runs below give the figures that the findings rest on. Times are wall times.
      - 21 min 27 s in all (39.4 CPU minutes), with a cold compiler cache: make test 349 s (516 unit tests passed), make SAMPLE=ci 292 s (each of the five points within 1 ps of its committed value in both columns, the largest difference 0.30 ps of pushout at dlxtn_2 D rise setup), make check 376 s (38 points of 35 tables in every state and history, 0 misses), signoff run 270 s of which the five fault copies took 255 s; SIGNOFF PASS
    * - ``make lib`` on 8 cores with an empty run cache, in a clean clone of commit 68d01b4, dlxtn_2 and dlclkp_2 searched and sdfxtp_1 and sdlclkp_4 read whole
      - 22 min 57 s (150.8 CPU minutes: 8824 s user, 222 s system), 109 decks, so wall time is 1.22 times CPU over 8 cores. The constraint tables of dlxtn_2 took 2936 CPU s and those of dlclkp_2 5523 CPU s. Both results files equal the committed ones apart from the line that names the commit
+   * - ``nodelle check-constraints`` with the arguments of ``make check`` on 2 workers, on the CI sample built by ``make SAMPLE=ci JOBS=2 cells`` at commit 1817fa5 (every constraint table read from lib/tt/), once with the program of commit 1817fa5 and once with that of the commit that adds T5, each with an empty run cache and run folder of its own; not committed
+     - before: 18 decks, so 18 model loads, in 7 min 23 s (879 CPU s: 861 user, 18 system); after: 4 decks, one a cell (sdfxtp_1 130 probes, sdlclkp_4 60, dlclkp_2 55, dlxtn_2 60), in 5 min 35 s (641 CPU s: 630 user, 10 system). Both rechecked 38 points of 35 tables in every state and history with 0 misses, and the 201 table rows of the two reports, with every probe's verdicts and D_ref, are identical (T5)
+   * - ``make check JOBS=2`` with the program of the commit that adds T5, on the same sample
+     - 7 min 10 s (738 CPU s) with the rebuild of the program and the pin capacitance check; the recheck ran 4 decks and its 201 table rows equal those of the run before the change
+   * - the dlxtn_2 deck of the run after the change (60 probes) run alone by ngspice with and without its save line, and the sdfxtp_1 deck cut to an operating point; not committed
+     - 69.2 s with the save line and 79.6 s without, with identical echo lines; loading the models and the sdfxtp_1 netlist and solving the operating point took 6.1 s
 
 The transients of each delay table, summed over its side states, are given below from the ``make lib`` run at commit f0f4dcf. The kit grid count holds the 49 grid points and 36 centres of each state.
 

@@ -1,10 +1,11 @@
 // ---------------------------------------------------------------------------
-// deck.cpp  recheck deck of one constraint timing group
+// deck.cpp  recheck deck of one cell's constraint tables
 // ---------------------------------------------------------------------------
 #include "recheck/deck.h"
 
 #include <algorithm>
 #include <cmath>
+#include <regex>
 #include <set>
 #include <tuple>
 
@@ -97,7 +98,7 @@ std::string largest(const std::string& target, const std::vector<std::string>& v
 
 const ConstraintState& state_of(const GroupDeck& deck, const PlannedProbe& probe)
 {
-    return deck.constraint.states.at(probe.state);
+    return constraint_of(deck, probe).states.at(probe.state);
 }
 
 // the most stored nodes of any state in the deck
@@ -171,9 +172,10 @@ std::string placement_lines(const PlannedProbe& probe, const Placement& fixed)
 
 std::string measure_lines(const GroupDeck& deck, const PlannedProbe& probe, double vdd, double step)
 {
+    const auto& constraint = constraint_of(deck, probe);
     const auto& state = state_of(deck, probe);
     const auto& schedule = probe.schedule;
-    const auto output = deck.constraint.output;
+    const auto output = constraint.output;
     const int old_level = state.start.at(output);
     std::string lines;
 
@@ -223,7 +225,7 @@ std::string measure_lines(const GroupDeck& deck, const PlannedProbe& probe, doub
     if (state.outcome == "pulse") {
         if (!schedule.fall)
             throw RecheckError(fmt::format("{} {} '{}': a pulse needs a falling clock edge to end it", deck.cell,
-                                           deck.constraint.name, state.name));
+                                           constraint.name, state.name));
         const auto high = spice_number(0.9 * vdd);
         lines += fmt::format("let rk_tf = {}\n", window_time(schedule.edges.at(*schedule.fall).start));
         lines += fmt::format("meas tran rk_hv FIND v({}) AT=$&rk_ts\n", output);
@@ -291,7 +293,7 @@ void check_start_levels(const GroupDeck& deck, const PlannedProbe& probe, const 
                                            "of its start level {}",
                                            label, node, volts, level));
     };
-    const auto& output = deck.constraint.output;
+    const auto& output = constraint_of(deck, probe).output;
     check(output, value("start"), state.start.at(output));
     std::size_t slot = 0;
     for (const auto& [node, level] : state.stored)
@@ -337,11 +339,16 @@ const std::vector<std::string>& echoed_names()
     return names;
 }
 
+const ConstraintDescription& constraint_of(const GroupDeck& deck, const PlannedProbe& probe)
+{
+    return deck.constraints.at(probe.constraint);
+}
+
 std::string probe_label(const GroupDeck& deck, const PlannedProbe& probe)
 {
     const auto& table = deck.tables.at(probe.table);
     const auto& point = table.points.at(probe.point).point;
-    auto label = fmt::format("{} {} {} {} point {} state {}", deck.cell, deck.constraint.name, table.table,
+    auto label = fmt::format("{} {} {} {} point {} state {}", deck.cell, constraint_of(deck, probe).name, table.table,
                              point.name, point_text(point), state_label(state_of(deck, probe).name, probe.history));
     if (probe.reference)
         return label + " reference";
@@ -351,12 +358,54 @@ std::string probe_label(const GroupDeck& deck, const PlannedProbe& probe)
 // ---------------------------------------------------------------------------
 // group_deck
 // ---------------------------------------------------------------------------
-std::vector<std::vector<TablePlan>> initial_condition_groups(const ConstraintDescription& constraint,
+namespace {
+
+const ConstraintDescription& named_constraint(const CellDescription& cell, const std::string& name)
+{
+    for (const auto& constraint : cell.constraints)
+        if (constraint.name == name)
+            return constraint;
+    throw RecheckError(fmt::format("{}: the probe list names constraint '{}', which the cell does not have", cell.name,
+                                   name));
+}
+
+// a reference and v + 3, v - 3 ps in both columns
+std::size_t point_probes(const TablePlan& plan)
+{
+    return plan.states.size() * plan.histories.size() * 5;
+}
+
+// The parser names a bad line by its point index, which is the probe's
+// place in the deck, so the error is given again with the probe's label.
+std::vector<PointValues> read_echoes(const std::string& log, const std::string& deck_name,
+                                     const std::vector<std::string>& measures, const std::vector<std::string>& labels)
+{
+    try {
+        return parse_measurements(log, measures, labels.size());
+    } catch (const MeasureError& error) {
+        static const std::regex point(R"(^point (\d{1,9})\b)");
+        const std::string what = error.what();
+        std::smatch match;
+        if (std::regex_search(what, match, point) && std::stoul(match[1]) < labels.size())
+            throw RecheckError(fmt::format("{}: {}", labels[std::stoul(match[1])], what));
+        throw RecheckError(fmt::format("{}: {}", deck_name, what));
+    }
+}
+
+}  // namespace
+
+std::size_t probe_count(const TablePlan& plan)
+{
+    return plan.points.size() * point_probes(plan);
+}
+
+std::vector<std::vector<TablePlan>> initial_condition_groups(const CellDescription& cell,
                                                              const std::vector<TablePlan>& plans)
 {
     std::vector<std::map<std::string, int>> keys;
     std::vector<std::vector<TablePlan>> groups;
-    for (const auto& plan : plans)
+    for (const auto& plan : plans) {
+        const auto& constraint = named_constraint(cell, plan.constraint);
         for (const auto s : plan.states) {
             const auto& state = constraint.states.at(s);
             const auto key = state.initial_condition ? state.stored : std::map<std::string, int>{};
@@ -367,27 +416,65 @@ std::vector<std::vector<TablePlan>> initial_condition_groups(const ConstraintDes
                 found = keys.end() - 1;
             }
             auto& group = groups[static_cast<std::size_t>(found - keys.begin())];
-            if (group.empty() || group.back().table != plan.table) {
+            if (group.empty() || group.back().constraint != plan.constraint || group.back().table != plan.table) {
                 group.push_back(plan);
                 group.back().states.clear();
             }
             group.back().states.push_back(s);
         }
+    }
     return groups;
 }
 
-GroupDeck group_deck(const CellDescription& cell, const ConstraintDescription& constraint,
-                     const std::vector<TablePlan>& tables, const Corner& corner, const SimulationSetting& setting,
-                     const std::vector<std::string>& ports)
+std::vector<std::vector<TablePlan>> probe_parts(const std::vector<TablePlan>& group, std::size_t probes)
+{
+    if (probes == 0)
+        throw RecheckError("a deck must be allowed at least one probe");
+    std::vector<std::vector<TablePlan>> parts(1);
+    std::size_t held = 0;
+    for (const auto& plan : group) {
+        const auto each = point_probes(plan);
+        for (const auto& value : plan.points) {
+            if (held > 0 && held + each > probes) {
+                parts.emplace_back();
+                held = 0;
+            }
+            auto& part = parts.back();
+            if (part.empty() || part.back().constraint != plan.constraint || part.back().table != plan.table) {
+                part.push_back(plan);
+                part.back().points.clear();
+            }
+            part.back().points.push_back(value);
+            held += each;
+        }
+    }
+    if (parts.back().empty())
+        parts.pop_back();
+    return parts;
+}
+
+GroupDeck group_deck(const CellDescription& cell, const std::vector<TablePlan>& tables, const Corner& corner,
+                     const SimulationSetting& setting, const std::vector<std::string>& ports)
 {
     GroupDeck deck;
     deck.cell = cell.name;
-    deck.constraint = constraint;
     deck.tables = tables;
     const double time_unit = seconds_per_time_unit(corner);
 
+    // constraints in the order the tables name them
+    std::vector<std::size_t> constraint_index;
+    for (const auto& table : tables) {
+        const auto& constraint = named_constraint(cell, table.constraint);
+        const auto found = std::find_if(deck.constraints.begin(), deck.constraints.end(),
+                                        [&](const auto& held) { return held.name == constraint.name; });
+        constraint_index.push_back(static_cast<std::size_t>(found - deck.constraints.begin()));
+        if (found == deck.constraints.end())
+            deck.constraints.push_back(constraint);
+    }
+
     // probes
     for (std::size_t t = 0; t < tables.size(); ++t) {
+        const auto& constraint = deck.constraints.at(constraint_index[t]);
         if (tables[t].states.empty())
             throw RecheckError(fmt::format("{} {} {}: no state probes this table", cell.name, constraint.name,
                                            tables[t].table));
@@ -397,7 +484,10 @@ GroupDeck group_deck(const CellDescription& cell, const ConstraintDescription& c
         for (std::size_t p = 0; p < tables[t].points.size(); ++p) {
             const auto& value = tables[t].points[p];
             for (const auto s : tables[t].states) {
-                const auto& state = constraint.states.at(s);
+                if (s >= constraint.states.size())
+                    throw RecheckError(fmt::format("{} {}: no state {} in {} states", cell.name, constraint.name, s,
+                                                   constraint.states.size()));
+                const auto& state = constraint.states[s];
                 if (state.table != tables[t].table)
                     throw RecheckError(fmt::format("{} {}: state '{}' probes {}, not {}", cell.name, constraint.name,
                                                    state.name, state.table, tables[t].table));
@@ -405,6 +495,7 @@ GroupDeck group_deck(const CellDescription& cell, const ConstraintDescription& c
                 for (const auto& history : tables[t].histories) {
                     auto add = [&](bool reference, std::size_t column, int sign, double offset) {
                         PlannedProbe probe;
+                        probe.constraint = constraint_index[t];
                         probe.table = t;
                         probe.point = p;
                         probe.state = s;
@@ -428,18 +519,20 @@ GroupDeck group_deck(const CellDescription& cell, const ConstraintDescription& c
         }
     }
     if (deck.probes.empty())
-        throw RecheckError(fmt::format("{} {}: nothing to recheck", cell.name, constraint.name));
+        throw RecheckError(fmt::format("{}: nothing to recheck", cell.name));
 
     // one initial condition a deck
     std::string initial;
     for (std::size_t k = 0; k < deck.probes.size(); ++k) {
         const auto& state = state_of(deck, deck.probes[k]);
         const auto lines = initial_lines(state, setting.vdd);
-        if (k > 0 && lines != initial)
-            throw RecheckError(fmt::format("{} {}: state '{}' and '{}' set different initial conditions, so they "
-                                           "need decks of their own",
-                                           cell.name, constraint.name, state_of(deck, deck.probes.front()).name,
-                                           state.name));
+        if (k > 0 && lines != initial) {
+            const auto& first = deck.probes.front();
+            throw RecheckError(fmt::format("{}: state '{}' of {} and '{}' of {} set different initial conditions, "
+                                           "so they need decks of their own",
+                                           cell.name, state_of(deck, first).name, constraint_of(deck, first).name,
+                                           state.name, constraint_of(deck, deck.probes[k]).name));
+        }
         initial = lines;
     }
 
@@ -452,6 +545,23 @@ GroupDeck group_deck(const CellDescription& cell, const ConstraintDescription& c
         } catch (const std::exception& error) {
             throw RecheckError(fmt::format("{}: {}", probe_label(deck, probe), error.what()));
         }
+    }
+
+    // Every probe drives every input, so the sources of the first probe
+    // serve the deck, and each probe reshapes all of them.
+    std::string sources;
+    std::set<std::string> driven;
+    for (const auto& source : fixed.front().sources) {
+        sources += fmt::format("V{} {} 0 {}\n", source.pin(), source.pin(), source.source_text());
+        driven.insert(source.pin());
+    }
+    for (std::size_t k = 0; k < fixed.size(); ++k) {
+        std::set<std::string> pins;
+        for (const auto& source : fixed[k].sources)
+            pins.insert(source.pin());
+        if (pins != driven)
+            throw RecheckError(fmt::format("{}: the probe drives other inputs than the deck's first probe",
+                                           probe_label(deck, deck.probes[k])));
     }
 
     // declarations
@@ -468,6 +578,22 @@ GroupDeck group_deck(const CellDescription& cell, const ConstraintDescription& c
     const auto slots = stored_slots(deck);
     for (std::size_t slot = 0; slot < slots; ++slot)
         control += fmt::format("let {} = 0\n", stored_vector(slot));
+
+    // Only the nodes that a meas reads are kept: every constraint's output
+    // and every state's stored nodes. The list holds for every tran of the
+    // deck.
+    std::set<std::string> kept;
+    for (const auto& probe : deck.probes) {
+        kept.insert(fmt::format("v({})", constraint_of(deck, probe).output));
+        for (const auto& [node, level] : state_of(deck, probe).stored) {
+            (void)level;
+            kept.insert(fmt::format("v({}{})", dut_prefix, node));
+        }
+    }
+    control += "save";
+    for (const auto& name : kept)
+        control += " " + name;
+    control += "\n";
 
     // probes
     // $& prints six digits, so the stop time reaches tran off the grid,
@@ -486,23 +612,30 @@ GroupDeck group_deck(const CellDescription& cell, const ConstraintDescription& c
         control += "destroy all\n";
     }
 
-    std::string sources;
-    for (const auto& source : fixed.front().sources)
-        sources += fmt::format("V{} {} 0 {}\n", source.pin(), source.pin(), source.source_text());
-
-    const auto title = fmt::format("nodelle constraint recheck {} {}", cell.name, constraint.name);
+    std::string names;
+    for (const auto& constraint : deck.constraints)
+        names += (names.empty() ? "" : ", ") + constraint.name;
+    const auto title = fmt::format("nodelle constraint recheck {}", cell.name);
     auto fields = deck_fields(cell, corner, setting, ports, title);
     fields["sources"] = sources;
     fields["loads"] = output_loads(cell, output_load) + initial;
     fields["probes"] = control;
     deck.job.name = title;
     deck.job.cell = cell.name;
-    deck.job.arc = constraint.name;
+    deck.job.arc = names;
     deck.job.deck = render(read_text(setting.decks + "/recheck.sp"), fields, "recheck.sp");
     deck.job.measures = echoed_names();
     for (std::size_t slot = 0; slot < slots; ++slot)
         deck.job.measures.push_back(stored_name(slot));
     deck.job.points = deck.probes.size();
+
+    // the echoes are read in the run, so that a bad line names its probe
+    std::vector<std::string> labels;
+    for (const auto& probe : deck.probes)
+        labels.push_back(probe_label(deck, probe));
+    deck.job.accept = [labels, name = deck.job.name, measures = deck.job.measures](const std::string& log) {
+        read_echoes(log, name, measures, labels);
+    };
     return deck;
 }
 
@@ -511,18 +644,27 @@ GroupDeck group_deck(const CellDescription& cell, const ConstraintDescription& c
 // ---------------------------------------------------------------------------
 std::vector<ProbeOutcome> read_group(const GroupDeck& deck, const JobResult& result, double vdd)
 {
-    if (result.points.size() != deck.probes.size())
-        throw RecheckError(fmt::format("{}: {} probes read, {} expected", deck.job.name, result.points.size(),
-                                       deck.probes.size()));
+    if (result.log.empty())
+        throw RecheckError(fmt::format("{}: the run returned no log", deck.job.name));
+    return read_group_log(deck, result.log, vdd);
+}
+
+std::vector<ProbeOutcome> read_group_log(const GroupDeck& deck, const std::string& log, double vdd)
+{
+    std::vector<std::string> labels;
+    for (const auto& probe : deck.probes)
+        labels.push_back(probe_label(deck, probe));
+    const auto points = read_echoes(log, deck.job.name, deck.job.measures, labels);
+
     std::vector<ProbeOutcome> outcomes;
     std::optional<double> reference_delay;
     for (std::size_t k = 0; k < deck.probes.size(); ++k) {
         const auto& probe = deck.probes[k];
         const auto& state = state_of(deck, probe);
-        const auto label = probe_label(deck, probe);
+        const auto& label = labels[k];
         auto value = [&](const std::string& name) {
-            const auto found = result.points[k].find(name);
-            if (found == result.points[k].end())
+            const auto found = points[k].find(name);
+            if (found == points[k].end())
                 throw RecheckError(fmt::format("{}: no {} echoed", label, name));
             return found->second;
         };
@@ -555,9 +697,9 @@ std::vector<ProbeOutcome> read_group(const GroupDeck& deck, const JobResult& res
             throw RecheckError(fmt::format("{}: the deck placed the related edge at {} s, the schedule at {} s", label,
                                            value("tr"), placement.related));
         if (probe.schedule.level_check)
-            check_start_levels(deck, probe, result.points[k], label, vdd);
+            check_start_levels(deck, probe, points[k], label, vdd);
 
-        const int old_level = state.start.at(deck.constraint.output);
+        const int old_level = state.start.at(constraint_of(deck, probe).output);
         if (probe.reference) {
             outcome.reference_delay = outcome.reading.delay;
             outcome.verdict = judge(state.outcome, outcome.reading, old_level, vdd, outcome.reading.delay);
@@ -580,17 +722,6 @@ std::vector<ProbeOutcome> read_group(const GroupDeck& deck, const JobResult& res
     return outcomes;
 }
 
-std::vector<ProbeOutcome> read_group_log(const GroupDeck& deck, const std::string& log, double vdd)
-{
-    JobResult result;
-    try {
-        result.points = parse_measurements(log, deck.job.measures, deck.job.points);
-    } catch (const MeasureError& error) {
-        throw RecheckError(fmt::format("{}: {}", deck.job.name, error.what()));
-    }
-    return read_group(deck, result, vdd);
-}
-
 // ---------------------------------------------------------------------------
 // judging
 // ---------------------------------------------------------------------------
@@ -610,6 +741,7 @@ struct Side {
 // One table point of a constraint, gathered over every deck that probes it
 struct PointCheck {
     const GroupDeck* deck = nullptr;
+    const ConstraintDescription* constraint = nullptr;
     std::string table;
     PointValue value;
     std::vector<Side> sides;
@@ -635,15 +767,17 @@ GroupResult judge_decks(const std::vector<GroupDeck>& decks, const std::vector<s
                                            deck.probes.size()));
         for (std::size_t k = 0; k < deck.probes.size(); ++k) {
             const auto& probe = deck.probes[k];
+            const auto& constraint = constraint_of(deck, probe);
             const auto& table = deck.tables.at(probe.table);
             const auto& value = table.points.at(probe.point);
-            const PointKey key{deck.constraint.name, table.table, value.point.name, value.point.related,
+            const PointKey key{constraint.name, table.table, value.point.name, value.point.related,
                                value.point.constrained};
             auto place = places.find(key);
             if (place == places.end()) {
                 place = places.emplace(key, checks.size()).first;
                 PointCheck added;
                 added.deck = &deck;
+                added.constraint = &constraint;
                 added.table = table.table;
                 added.value = value;
                 checks.push_back(added);
@@ -653,13 +787,13 @@ GroupResult judge_decks(const std::vector<GroupDeck>& decks, const std::vector<s
                 return side.state == probe.state && side.history == probe.history;
             });
             if (side == check.sides.end()) {
-                const auto& histories = deck.constraint.histories;
+                const auto& histories = constraint.histories;
                 Side added;
                 added.state = probe.state;
                 added.history = probe.history;
                 added.order = static_cast<std::size_t>(std::find(histories.begin(), histories.end(), probe.history) -
                                                        histories.begin());
-                added.label = state_label(deck.constraint.states.at(probe.state).name, probe.history);
+                added.label = state_label(constraint.states.at(probe.state).name, probe.history);
                 check.sides.push_back(added);
                 side = check.sides.end() - 1;
             }
@@ -677,6 +811,7 @@ GroupResult judge_decks(const std::vector<GroupDeck>& decks, const std::vector<s
     GroupResult result;
     for (auto& check : checks) {
         const auto& deck = *check.deck;
+        const auto& constraint = *check.constraint;
         const auto& point = check.value.point;
         std::sort(check.sides.begin(), check.sides.end(), [](const Side& a, const Side& b) {
             return std::tie(a.state, a.order, a.history) < std::tie(b.state, b.order, b.history);
@@ -689,11 +824,11 @@ GroupResult judge_decks(const std::vector<GroupDeck>& decks, const std::vector<s
             for (const auto& side : check.sides) {
                 if (!side.plus[column] || !side.minus[column])
                     throw RecheckError(fmt::format("{} {} {} state {}: a probe is missing", deck.cell,
-                                                   deck.constraint.name, check.table, side.label));
+                                                   constraint.name, check.table, side.label));
                 plus.push_back(*side.plus[column]);
                 minus.push_back(*side.minus[column]);
                 rows.push_back(fmt::format(
-                    "| {} | {} | {} | {:.6g} | {} | {} | {} | {} | {} | {} | {} |", deck.constraint.name, check.table,
+                    "| {} | {} | {} | {:.6g} | {} | {} | {} | {} | {} | {} | {} |", constraint.name, check.table,
                     point.name, point.related,
                     point.one_axis ? std::string("-") : fmt::format("{:.6g}", point.constrained), column_name(column),
                     picoseconds(v), side.label,
@@ -706,8 +841,8 @@ GroupResult judge_decks(const std::vector<GroupDeck>& decks, const std::vector<s
                 result.rows += row + fmt::format(" {} |\n", held ? "holds" : "miss");
             if (held)
                 continue;
-            ++result.misses[{deck.constraint.name, check.table}];
-            const auto name = fmt::format("{} {} {} {} {} point {}: v = {} ps", deck.cell, deck.constraint.name,
+            ++result.misses[{constraint.name, check.table}];
+            const auto name = fmt::format("{} {} {} {} {} point {}: v = {} ps", deck.cell, constraint.name,
                                           check.table, column_name(column), point.name, point_text(point),
                                           picoseconds(v));
             std::string every_side;
@@ -719,7 +854,7 @@ GroupResult judge_decks(const std::vector<GroupDeck>& decks, const std::vector<s
             }
             if (std::all_of(minus.begin(), minus.end(), [](bool pass) { return pass; }))
                 result.miss_lines.push_back(fmt::format("{}, v - 3 ps passes in every state{} ({})", name,
-                                                        deck.constraint.pulse_width() ? "" : " and history",
+                                                        constraint.pulse_width() ? "" : " and history",
                                                         every_side));
         }
     }

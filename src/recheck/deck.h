@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// deck.h  recheck deck of one constraint timing group
+// deck.h  recheck deck of one cell's constraint tables
 // ---------------------------------------------------------------------------
 #pragma once
 
@@ -30,6 +30,7 @@ struct PointValue {
 };
 
 struct TablePlan {
+    std::string constraint;            // its name in the cell description
     std::string table;
     std::vector<PointValue> points;
     std::vector<std::size_t> states;   // the constraint's states of this table
@@ -37,6 +38,7 @@ struct TablePlan {
 };
 
 struct PlannedProbe {
+    std::size_t constraint = 0;        // into GroupDeck::constraints
     std::size_t table = 0;             // into GroupDeck::tables
     std::size_t point = 0;
     std::size_t state = 0;             // into the constraint's states
@@ -51,7 +53,7 @@ struct PlannedProbe {
 
 struct GroupDeck {
     std::string cell;
-    ConstraintDescription constraint;
+    std::vector<ConstraintDescription> constraints;   // in the order the tables name them
     std::vector<TablePlan> tables;
     std::vector<PlannedProbe> probes;
     Job job;
@@ -65,18 +67,26 @@ double transient_step(double time_step);
 const std::vector<std::string>& echoed_names();
 
 // One deck, so one model load, for every table, point, state, history and
-// probe of a constraint. Probes come in the order table, point, state,
-// history, then the reference and v + 3, v - 3 ps of each column. The states
-// of one deck must share their initial condition, because an .ic line holds
-// for every transient of the deck.
-GroupDeck group_deck(const CellDescription& cell, const ConstraintDescription& constraint,
-                     const std::vector<TablePlan>& tables, const Corner& corner, const SimulationSetting& setting,
-                     const std::vector<std::string>& ports);
+// probe of the tables, which may belong to several constraints of the cell.
+// Probes come in the order table, point, state, history, then the reference
+// and v + 3, v - 3 ps of each column. The states of one deck must share their
+// initial condition, because an .ic line holds for every transient of the
+// deck.
+GroupDeck group_deck(const CellDescription& cell, const std::vector<TablePlan>& tables, const Corner& corner,
+                     const SimulationSetting& setting, const std::vector<std::string>& ports);
 
 // The tables split into groups whose states share one initial condition,
-// each for a deck of its own, in the order the states first appear
-std::vector<std::vector<TablePlan>> initial_condition_groups(const ConstraintDescription& constraint,
+// each for a deck of its own, in the order the states first appear. Tables
+// of different constraints share a group where their states allow it.
+std::vector<std::vector<TablePlan>> initial_condition_groups(const CellDescription& cell,
                                                              const std::vector<TablePlan>& plans);
+
+// A group cut into parts of whole table points, each part holding at most
+// `probes` probes where a single point allows it
+std::vector<std::vector<TablePlan>> probe_parts(const std::vector<TablePlan>& group, std::size_t probes);
+
+// The probes that a table's points give: five a point, state and history
+std::size_t probe_count(const TablePlan& plan);
 
 struct ProbeOutcome {
     Reading reading;
@@ -85,11 +95,14 @@ struct ProbeOutcome {
     std::optional<double> reference_delay;
 };
 
+const ConstraintDescription& constraint_of(const GroupDeck& deck, const PlannedProbe& probe);
 std::string probe_label(const GroupDeck& deck, const PlannedProbe& probe);
 
 // A reference probe that fails either criterion, a placement that the deck
 // and the schedule disagree on, an output or stored node off its start level
-// before the searched edge, or an unreadable echo is an error.
+// before the searched edge, or an unreadable echo is an error that names the
+// probe. The runner hands the deck's log to the job's accept, which reads it
+// the same way, so that a bad echo stops the run with the probe's name.
 std::vector<ProbeOutcome> read_group(const GroupDeck& deck, const JobResult& result, double vdd);
 std::vector<ProbeOutcome> read_group_log(const GroupDeck& deck, const std::string& log, double vdd);
 

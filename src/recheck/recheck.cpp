@@ -35,9 +35,8 @@ struct CellWork {
     WrittenCell written;
     std::vector<PlannedTable> tables;
     std::vector<GroupDeck> decks;
+    std::size_t conditions = 0;        // initial conditions that its states set
 };
-
-constexpr std::size_t full_deck_points = 8;
 
 std::vector<CheckPoint> table_points(const WrittenTable& table, RecheckMode mode)
 {
@@ -68,6 +67,7 @@ std::vector<TablePlan> table_plans(const RecheckCell& cell, const ConstraintDesc
             continue;
         const auto where = fmt::format("{} {} {}", cell.description.name, constraint.name, table.table);
         TablePlan plan;
+        plan.constraint = constraint.name;
         plan.table = table.table;
         try {
             for (const auto& point : table_points(table, mode)) {
@@ -89,24 +89,19 @@ std::vector<TablePlan> table_plans(const RecheckCell& cell, const ConstraintDesc
     return plans;
 }
 
-// A full recheck splits each table into decks of a few points, so that the
-// workers share the probes; CI keeps one deck a constraint and initial
-// condition.
-std::vector<std::vector<TablePlan>> deck_plans(const ConstraintDescription& constraint,
-                                               const std::vector<TablePlan>& plans, RecheckMode mode)
+// CI runs one deck a cell and initial condition. A full recheck cuts each
+// of those into parts of whole table points, so that the workers share the
+// probes.
+std::vector<std::vector<TablePlan>> deck_plans(const CellDescription& cell, const std::vector<TablePlan>& plans,
+                                               RecheckMode mode)
 {
-    const auto groups = initial_condition_groups(constraint, plans);
+    const auto groups = initial_condition_groups(cell, plans);
     if (mode == RecheckMode::ci)
         return groups;
     std::vector<std::vector<TablePlan>> decks;
     for (const auto& group : groups)
-        for (const auto& plan : group)
-            for (std::size_t first = 0; first < plan.points.size(); first += full_deck_points) {
-                auto part = plan;
-                const auto last = std::min(plan.points.size(), first + full_deck_points);
-                part.points.assign(plan.points.begin() + first, plan.points.begin() + last);
-                decks.push_back({part});
-            }
+        for (auto& part : probe_parts(group, full_deck_probes))
+            decks.push_back(std::move(part));
     return decks;
 }
 
@@ -177,6 +172,23 @@ std::string point_counts(const TablePlan& plan)
 
 }  // namespace
 
+std::string deck_sentence(std::size_t probes, std::size_t decks, std::size_t conditions, RecheckMode mode)
+{
+    if (decks == 1)
+        return fmt::format("The cell's {} probes ran in one deck, so the models were loaded once.", probes);
+    const auto apart =
+        conditions > 1
+            ? fmt::format(" Its states set {} different initial conditions, which cannot share a deck because an "
+                          ".ic line holds for every transient of the deck.",
+                          conditions)
+            : std::string();
+    if (mode == RecheckMode::ci)
+        return fmt::format("The cell's {} probes ran in {} decks, one for each initial condition.{}", probes, decks,
+                           apart);
+    return fmt::format("The cell's {} probes ran in {} decks of at most {} probes, each holding whole table points.{}",
+                       probes, decks, full_deck_probes, apart);
+}
+
 // ---------------------------------------------------------------------------
 // recheck_constraints
 // ---------------------------------------------------------------------------
@@ -194,22 +206,24 @@ RecheckSummary recheck_constraints(const std::vector<RecheckCell>& cells, const 
         CellWork item;
         item.cell = &cell;
         item.written = load_written(cell.description, cell.liberty_path, cell.results_path);
-        for (const auto& constraint : cell.description.constraints) {
-            const auto plans = table_plans(cell, constraint, item.written, mode);
-            if (plans.empty())
-                continue;
-            for (const auto& plan : plans)
+        std::vector<TablePlan> plans;
+        for (const auto& constraint : cell.description.constraints)
+            for (const auto& plan : table_plans(cell, constraint, item.written, mode)) {
                 item.tables.push_back({constraint.name, plan, nullptr});
-            const auto parts = deck_plans(constraint, plans, mode);
-            for (std::size_t part = 0; part < parts.size(); ++part) {
-                auto deck = group_deck(cell.description, constraint, parts[part], corner, cell.setting, cell.ports);
-                if (parts.size() > 1)
-                    deck.job.name += fmt::format(" {} part {} of {}", parts[part].front().table, part + 1,
-                                                 parts.size());
-                deck.job.cache = cell.cache;
-                jobs.push_back(deck.job);
-                item.decks.push_back(std::move(deck));
+                plans.push_back(plan);
             }
+        const auto parts =
+            plans.empty() ? std::vector<std::vector<TablePlan>>{} : deck_plans(cell.description, plans, mode);
+        item.conditions = plans.empty() ? 0 : initial_condition_groups(cell.description, plans).size();
+        for (std::size_t part = 0; part < parts.size(); ++part) {
+            auto deck = group_deck(cell.description, parts[part], corner, cell.setting, cell.ports);
+            if (parts.size() > 1) {
+                deck.job.name += fmt::format(" part {} of {}", part + 1, parts.size());
+                deck.job.arc = fmt::format("part {} of {}", part + 1, parts.size());
+            }
+            deck.job.cache = cell.cache;
+            jobs.push_back(deck.job);
+            item.decks.push_back(std::move(deck));
         }
         work.push_back(std::move(item));
     }
@@ -219,10 +233,15 @@ RecheckSummary recheck_constraints(const std::vector<RecheckCell>& cells, const 
                 if (written.constraint == table.constraint && written.table == table.plan.table)
                     table.written = &written;
 
+    const auto simulated = runner.simulated();
+    const auto cached = runner.cached();
     const auto results = jobs.empty() ? std::vector<JobResult>{} : runner.run(jobs);
 
     // verdicts and report
     RecheckSummary summary;
+    summary.decks = jobs.size();
+    summary.simulated_decks = runner.simulated() - simulated;
+    summary.cached_decks = runner.cached() - cached;
     summary.report = report_head(command, commit, mode);
     std::size_t job = 0;
     std::size_t section = 0;
@@ -243,6 +262,10 @@ RecheckSummary recheck_constraints(const std::vector<RecheckCell>& cells, const 
         if (item.tables.empty()) {
             summary.report += "The cell has no constraint table.\n";
         } else {
+            std::size_t probes = 0;
+            for (const auto& deck : item.decks)
+                probes += deck.probes.size();
+            summary.report += deck_sentence(probes, item.decks.size(), item.conditions, mode) + "\n\n";
             std::string counts;
             for (const auto& [constraint, plan, written] : item.tables) {
                 if (!written)
@@ -315,6 +338,10 @@ RecheckSummary recheck_constraints(const std::vector<RecheckCell>& cells, const 
         count(summary.misses - summary.left_out_misses, "miss", "misses"),
         count(summary.left_out_tables, "table", "tables"), count(summary.left_out_points, "point", "points"),
         count(summary.left_out_misses, "miss", "misses"));
+    summary.report += fmt::format("\nThe probes ran in {}, of which {} {} simulated, each with one load of the "
+                                  "models, and {} read from the run cache.\n",
+                                  count(summary.decks, "deck", "decks"), summary.simulated_decks,
+                                  summary.simulated_decks == 1 ? "was" : "were", summary.cached_decks);
     if (!summary.miss_lines.empty()) {
         summary.report += "\nThe misses are listed below by table and point.\n\n";
         for (const auto& line : summary.miss_lines)

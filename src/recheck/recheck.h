@@ -30,6 +30,15 @@ struct RecheckCell {
 // left out; full: every grid point, and every refinement centre of a written table
 enum class RecheckMode { ci, full };
 
+// A full recheck cuts a cell's probes into decks of this many or fewer, so
+// that eight workers share even one cell. A sdfxtp_1 recheck probe took
+// about 2.5 s in the CI sample, so such a deck runs about 7 minutes, against
+// about 6 s to load the models.
+constexpr std::size_t full_deck_probes = 160;
+
+// The report's sentence on the decks that a cell's probes ran in
+std::string deck_sentence(std::size_t probes, std::size_t decks, std::size_t conditions, RecheckMode mode);
+
 // The totals count both kinds of table, and the left_out fields the tables
 // that the search left out of the library alone.
 struct RecheckSummary {
@@ -39,6 +48,9 @@ struct RecheckSummary {
     std::size_t left_out_tables = 0;
     std::size_t left_out_points = 0;
     std::size_t left_out_misses = 0;
+    std::size_t decks = 0;
+    std::size_t simulated_decks = 0;    // each one load of the models
+    std::size_t cached_decks = 0;
     std::vector<std::string> miss_lines;
     std::string report;                 // Markdown
 };

@@ -68,13 +68,14 @@ GroupDeck one_point_deck(const CellDescription& cell, const std::string& table, 
                          const std::string& history)
 {
     TablePlan plan;
+    plan.constraint = cell.constraints.at(0).name;
     plan.table = table;
     plan.points = {{{"grid", 0.01, 0.5}, {0.3, 0.3}}};
     plan.states = {state};
     plan.histories = {history};
     auto setting = probe::setting();
     setting.netlist = probe::cases + "/rc_gate.spice";
-    return group_deck(cell, cell.constraints.at(0), {plan}, probe::corner(), setting,
+    return group_deck(cell, {plan}, probe::corner(), setting,
                       {"CLK", "D", "VGND", "VPWR", "Q"});
 }
 
@@ -227,6 +228,7 @@ TEST(RecheckHistoryDeck, InitialConditionSetsStoredNodesInsideTheDut)
 
     // a state without it needs a deck of its own
     TablePlan rise;
+    rise.constraint = "d_setup";
     rise.table = "rise_constraint";
     rise.points = {{{"grid", 0.01, 0.5}, {0.3, 0.3}}};
     rise.states = {0};
@@ -234,10 +236,10 @@ TEST(RecheckHistoryDeck, InitialConditionSetsStoredNodesInsideTheDut)
     auto fall = rise;
     fall.table = "fall_constraint";
     fall.states = {1};
-    EXPECT_THROW(group_deck(cell, cell.constraints.at(0), {rise, fall}, probe::corner(), probe::setting(),
+    EXPECT_THROW(group_deck(cell, {rise, fall}, probe::corner(), probe::setting(),
                             {"CLK", "D", "VGND", "VPWR", "Q"}),
                  RecheckError);
-    const auto groups = initial_condition_groups(cell.constraints.at(0), {rise, fall});
+    const auto groups = initial_condition_groups(cell, {rise, fall});
     ASSERT_EQ(groups.size(), 2u);
     EXPECT_EQ(groups[0].size(), 1u);
     EXPECT_EQ(groups[0][0].table, "rise_constraint");

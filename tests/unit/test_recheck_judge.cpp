@@ -29,26 +29,8 @@ Reading pulse(double gap, std::optional<double> low)
     return {0.0, vdd, 0.0, 50e-12, vdd, gap, low};
 }
 
+using cases::echo_log;
 using cases::rc_gate_deck;
-
-// echo lines as the deck would print them; `change` edits one probe's line
-std::string echo_log(const GroupDeck& deck, const std::function<void(std::size_t, std::string&)>& change = {})
-{
-    constexpr double reference_delay = 50e-12;
-    std::string log = "Circuit: * nodelle constraint recheck\n";
-    for (std::size_t k = 0; k < deck.probes.size(); ++k) {
-        const auto& probe = deck.probes[k];
-        const double delay = probe.measured_delay ? reference_delay : first_estimate;
-        const auto placement = place(probe.schedule, delay, vdd);
-        auto line = fmt::format(
-            "point {} final=0 top=1.8 bottom=0 delay={:.6G} peak=1.8 gap=6E-10 low=1.75 p={:.6G} tr={:.6G} start=0",
-            k, reference_delay, delay, placement.related);
-        if (change)
-            change(k, line);
-        log += line + "\n";
-    }
-    return log;
-}
 
 // the error that reading gives once probe `probe`'s line is changed
 std::string read_error(const GroupDeck& deck, std::size_t probe, const std::function<void(std::string&)>& change)

@@ -373,18 +373,20 @@ TEST(RecheckFullPoints, EveryIndexAndIntervalMidpointOfAFourPointTable)
 TEST(RecheckPulseDeck, JoinedEdgeStandAndFallLines)
 {
     TablePlan rise;
+    rise.constraint = clk_pulse().name;
     rise.table = "rise_constraint";
     rise.points = {{{"grid", 0.3, 0.3, true}, {0.2, 0.2}}};
     rise.states = {2};
     rise.histories = {history_none};
     TablePlan fall;
+    fall.constraint = clk_pulse().name;
     fall.table = "fall_constraint";
     fall.points = {{{"grid", 0.1, 0.1, true}, {0.1, 0.1}}};
     fall.states = {0, 1};
     fall.histories = {history_none};
     auto setting = probe::setting();
     setting.netlist = probe::cases + "/rc_gate.spice";
-    const auto deck = group_deck(pulse_cell(), clk_pulse(), {rise, fall}, probe::corner(), setting,
+    const auto deck = group_deck(pulse_cell(), {rise, fall}, probe::corner(), setting,
                                  {"CLK", "D", "VGND", "VPWR", "Q"});
     ASSERT_EQ(deck.probes.size(), 15u);
     const auto& text = deck.job.deck;

@@ -79,19 +79,22 @@ std::vector<std::vector<PointValues>> run_cases(const std::vector<Case>& cases_t
         auto setting = probe::setting();
         setting.netlist = netlist.string();
         TablePlan plan;
+        plan.constraint = pulse->name;
         plan.table = "rise_constraint";
         plan.points = {{{"grid", 0.05, 0.05}, {0.5, 0.5}}};
         plan.states.push_back(0);
         plan.histories = {history_changed};
-        auto deck = group_deck(cell, *pulse, {plan}, probe::corner(), setting,
+        auto deck = group_deck(cell, {plan}, probe::corner(), setting,
                                {"CLK", "D", "VGND", "VPWR", "QF", "QS", "QP"});
         deck.job.name += fmt::format(" case {}", k);
         jobs.push_back(deck.job);
     }
     Runner runner((folder.path / "runs").string(), 3, nullptr);
+    // the deck's own reader takes the log, so the echoes are parsed here
+    const auto finished = runner.run(jobs);
     std::vector<std::vector<PointValues>> results;
-    for (const auto& result : runner.run(jobs))
-        results.push_back(result.points);
+    for (std::size_t k = 0; k < jobs.size(); ++k)
+        results.push_back(parse_measurements(finished.at(k).log, jobs[k].measures, jobs[k].points));
     return results;
 }
 
@@ -138,13 +141,14 @@ TEST(RecheckPulseJudge, RuntCrossingAfterTheFallStartNeedsOnlyItsPeak)
     const double ramp = slew * 1e-9 / 0.6;
     const double width = 0.8 * ramp;                 // top at 90%
     TablePlan plan;
+    plan.constraint = cell.constraints.at(0).name;
     plan.table = "rise_constraint";
     plan.points = {{{"off-grid", slew, slew, true}, {width * 1e9, width * 1e9}}};
     plan.states.push_back(2);
     plan.histories = {history_none};
     auto setting = probe::setting();
     setting.netlist = cases + "/rc_gate.spice";
-    const auto deck = group_deck(cell, cell.constraints.at(0), {plan}, probe::corner(), setting,
+    const auto deck = group_deck(cell, {plan}, probe::corner(), setting,
                                  {"CLK", "D", "VGND", "VPWR", "Q"});
     Runner runner((folder.path / "runs").string(), 1, nullptr);
     const auto outcomes = read_group(deck, runner.run({deck.job}).at(0), vdd);

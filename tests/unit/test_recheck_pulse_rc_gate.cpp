@@ -359,9 +359,9 @@ TEST(RecheckPulseRcGate, ClosedFormTablesHoldAtTheCheckPoints)
     EXPECT_EQ(missed.miss_lines, expected) << missed.report;
 }
 
-// 25 probes a run for the written rise table at its three slews and two
-// midpoints, and 30 once for the fall table left out, at its three slews in
-// two states; the second run takes the fall table's deck from the cache
+// 25 probes for the written rise table at its three slews and two
+// midpoints, and 30 for the fall table left out, at its three slews in two
+// states, all in one deck; the second run simulates that deck once more
 TEST(RecheckPulseRcGate, FullRecheckListsEveryPointAndEachMiss)
 {
     const Folder folder;
@@ -393,6 +393,8 @@ TEST(RecheckPulseRcGate, FullRecheckListsEveryPointAndEachMiss)
               std::string::npos)
         << text;
     EXPECT_NE(text.find("| clk_pulse | fall_constraint | misses the interpolated value |"), std::string::npos) << text;
+    EXPECT_NE(text.find("The cell's 55 probes ran in one deck, so the models were loaded once."), std::string::npos)
+        << text;
     EXPECT_NE(text.find("2 tables of 1 cell were rechecked at 8 points, with 0 misses. Of these, 1 table written to "
                         "the library was rechecked at 5 points, with 0 misses, and 1 table left out by the search at "
                         "3 points, with 0 misses."),

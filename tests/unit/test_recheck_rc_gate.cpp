@@ -189,12 +189,23 @@ TEST(RecheckRcGate, ClosedFormTableHoldsAndAShiftedOneMisses)
               std::string::npos)
         << summary.report;
     EXPECT_EQ(runner.simulated(), 1u);
+    EXPECT_NE(summary.report.find("\n\nThe cell's 20 probes ran in one deck, so the models were loaded once.\n\n"),
+              std::string::npos)
+        << summary.report;
+    EXPECT_NE(summary.report.find("\nThe probes ran in 1 deck, of which 1 was simulated, each with one load of the "
+                                  "models, and 0 read from the run cache.\n"),
+              std::string::npos)
+        << summary.report;
 
     // unchanged inputs come from the cache
     const auto again = recheck_constraints({cell}, corner, runner, "test", "none");
     EXPECT_EQ(runner.simulated(), 1u);
     EXPECT_EQ(runner.cached(), 1u);
     EXPECT_EQ(again.misses, 0u);
+    EXPECT_NE(again.report.find("The probes ran in 1 deck, of which 0 were simulated, each with one load of the "
+                                "models, and 1 read from the run cache."),
+              std::string::npos)
+        << again.report;
 
     // 10 ps late: v - 3 ps passes in the only state and both histories, in both columns at both points
     auto shifted = written_cell(folder.path / "shifted", 0.010);
