@@ -1,6 +1,8 @@
 // ---------------------------------------------------------------------------
 // main.cpp  nodelle command line
 // ---------------------------------------------------------------------------
+#include <cctype>
+#include <cmath>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -98,6 +100,7 @@ struct CharacteriseOptions {
     std::vector<std::string> committed_cells; // CELL=PATH, the whole cell read rather than simulated
     std::vector<std::string> research;        // CELL/CONSTRAINT/TABLE/I[/J] of a committed table, written
     std::vector<std::string> search_again;    // the same, held to the committed values
+    double search_step = SimulationSetting{}.search_step;   // s
     unsigned workers = 0;
 };
 
@@ -118,6 +121,7 @@ std::vector<CellSetup> cell_setups(const CharacteriseOptions& options, const Cor
         setup.setting.decks = options.decks;
         setup.setting.vdd = corner.nom_voltage;
         setup.setting.temperature = corner.nom_temperature;
+        setup.setting.search_step = options.search_step;
         setup.ports = subckt_ports(read_text(netlist), name, netlist);
         netlists.push_back(netlist);
         setups.push_back(setup);
@@ -358,6 +362,18 @@ int run_pending(const std::string& list, const std::vector<std::string>& results
     return problems.empty() ? 0 : 1;
 }
 
+// a finite number above zero, the whole text read
+std::optional<double> positive_number(const std::string& text)
+{
+    if (text.empty() || std::isspace(static_cast<unsigned char>(text.front())))
+        return std::nullopt;
+    char* end = nullptr;
+    const double value = std::strtod(text.c_str(), &end);
+    if (end != text.c_str() + text.size() || !std::isfinite(value) || !(value > 0.0))
+        return std::nullopt;
+    return value;
+}
+
 void add_run_options(CLI::App* command, CharacteriseOptions& options)
 {
     command->add_option("--corner", options.corner)->required();
@@ -418,6 +434,17 @@ int main(int argc, char** argv)
         ->add_option("--search-again", options.search_again,
                      "CELL/CONSTRAINT/TABLE/I[/J]: search a committed grid point again, within 1 ps of its values")
         ->allow_extra_args(false);
+    characterise_command
+        ->add_option_function<std::string>(
+            "--search-step",
+            [&options](const std::string& text) { options.search_step = *positive_number(text) * 1e-12; },
+            "PS: the constraint search's transient step, rounded down to a power of two seconds")
+        ->check(CLI::Validator(
+            [](std::string& text) {
+                return positive_number(text) ? std::string()
+                                             : fmt::format("search step '{}' is not a positive number of ps", text);
+            },
+            "PS", "positive picoseconds"));
 
     CharacteriseOptions check_options;
     double check_bound = 0.20;
