@@ -438,13 +438,14 @@ int main(int argc, char** argv)
         ->add_option_function<std::string>(
             "--search-step",
             [&options](const std::string& text) { options.search_step = *positive_number(text) * 1e-12; },
-            "PS: the constraint search's transient step, rounded down to a power of two seconds")
+            "largest transient step of the constraint search in ps, rounded down to a power of two seconds")
+        ->type_name("PS")
         ->check(CLI::Validator(
             [](std::string& text) {
                 return positive_number(text) ? std::string()
                                              : fmt::format("search step '{}' is not a positive number of ps", text);
             },
-            "PS", "positive picoseconds"));
+            "", "positive picoseconds"));
 
     CharacteriseOptions check_options;
     double check_bound = 0.20;
