@@ -23,8 +23,9 @@ CELLS           := sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__sdlclkp_4 sky130_f
 DESCRIPTIONS    := $(foreach cell,$(CELLS),cells/$(cell).toml)
 LIBRARY         := nodelle_tt_025C_1v80
 
-# tools
-BUILD   := build
+# tools; the build folder is fixed, because nodelle's default paths and the
+# sign-off configuration (signoff/nodelle.toml) both name build/
+override BUILD := build
 NODELLE := $(BUILD)/cmake/nodelle
 TESTS   := $(BUILD)/cmake/nodelle_tests
 JOBS    ?= $(shell nproc)

@@ -196,6 +196,16 @@ Two reviews of the plan came before the code. The first gave the twelve findings
      - low
      - Every matching group is read. The table is taken from the one group that holds it, and two groups holding it are an error.
      - unit tests KitTables.TableInTheSecondOfTwoTimingGroupsIsRead and KitTables.TableInTwoTimingGroupsFails
+   * - T1
+     - Read as one count limit a search, a warm-started point with a 100 ps bracket has 12 transients, pass-fail takes 10 of them, and pushout gets two and cannot even bracket dlclkp_2 GATE rise setup, where it lies 88 to 102 ps above pass-fail.
+     - high
+     - Each criterion counts its own probes against its own limit, widening steps plus ceil(log2(width / 0.5 ps)) plus 4 from its own bracket. The deck takes pushout's width when pushout's bracket first closes, before the probe that would narrow it, and probes known before the deck (a check's) count against neither. The pushout secant takes a bisection step after two steps that kept the same end, in place of the Illinois halving.
+     - unit tests ConstraintSearchLog.CountLimitHoldsInEachPhase (one probe past each limit), ConstraintSearchLog.PushoutProbesDoNotSpendThePassFailLimit, ConstraintSecant.TwoStepsOnOneSideAreFollowedByABisection and ConstraintSecant.KnownEndsStartTheBracketAndSetItsLimit (the deck's loop run in ngspice on set margins); the make lib run of commit 5c1a200 in Section 3, with no limit hit
+   * - T4
+     - The 600 CPU-minute target did not hold as counted: a table refined from 3 by 3 to 10 by 10 creates about 116 cells to check, a refined point after a miss over 3 ps takes 10 to 12 transients, and a round needs up to three model loads a state.
+     - medium
+     - A centre or edge is checked by a reference probe and four probes a state rather than searched, a cell that no split touched keeps its verdict, and a new grid point is searched from plus and minus 3 ps around its state's interpolated value with the check's probes as bracket ends. On rc_gate such a point took 7 probes against 18 for a cold search. The largest transient step is measured again by the step trial (doc/reports/search_step.md).
+     - unit tests ConstraintCheckRcGate.CheckProbesServeAsTheBracketEndsOfTheSearch, ConstraintStartBracket.*, ConstraintNextDecks.NewPointsStartFromTheirStateAndTheEdgeCheck and GridRefinerConstraint.UncheckedCellsKeepTheirVerdict; the make lib run of commit 5c1a200 in Section 3 (transients a point and state per table); the step trial
    * - T2
      - The held history cannot set the stored value where the constrained pin gates capture (edfxtp_1 with DE low recirculates), and on sdfxtp_1 SCE fall hold the two histories would start from different stored values and be judged by different rows of the criteria table.
      - high

@@ -9,6 +9,7 @@
 #include <optional>
 #include <set>
 #include <sstream>
+#include <tuple>
 
 #include <fmt/format.h>
 
@@ -851,15 +852,35 @@ std::vector<PointResult> read_search_log(const SearchDeck& deck, const std::stri
             throw SearchError(fmt::format("{}: {} pass-fail and {} pushout probes against limits of {} and {}",
                                           where(index), first, second, first_limit, second_limit));
 
-        // probes known before the deck take part in both brackets
+        // the known probes that the deck took as bracket ends take part in both brackets
+        const auto& point = deck.points[index];
         auto judged = result.probes;
-        judged.insert(judged.end(), deck.points[index].known.begin(), deck.points[index].known.end());
+        if (!point.known.empty()) {
+            const auto start = start_bracket(point.prior->first, point.prior->second - point.prior->first,
+                                             point.half_width, point.known);
+            for (const auto& probe : point.known)
+                if ((start.low_known && probe.offset == start.low) || (start.high_known && probe.offset == start.high) ||
+                    (start.push_low_known && probe.offset == start.push_low) ||
+                    (start.push_high_known && probe.offset == start.push_high))
+                    judged.push_back(probe);
+        }
         for (const auto& probe : judged)
             if (probe.pushout && !probe.pass_fail)
                 throw SearchError(fmt::format("{}: pushout passes at {:.2f} ps where pass-fail does not",
                                               where(index), probe.offset * 1e12));
         const auto pass_fail = bracket(judged, &Probe::pass_fail, (where(index) + " pass-fail").c_str());
         const auto pushout = bracket(judged, &Probe::pushout, (where(index) + " pushout").c_str());
+
+        // every other known probe must agree with the closed brackets
+        for (const auto& probe : point.known)
+            for (const auto& [verdict, ends, name] :
+                 {std::tuple<bool, std::pair<double, double>, const char*>{probe.pass_fail, pass_fail, "pass-fail"},
+                  {probe.pushout, pushout, "pushout"}})
+                if (verdict ? probe.offset <= ends.second : probe.offset >= ends.first)
+                    throw SearchError(fmt::format("{}: a known probe at {:.2f} ps {} {} against the searched "
+                                                  "bracket {:.2f} to {:.2f} ps",
+                                                  where(index), probe.offset * 1e12, verdict ? "passes" : "fails",
+                                                  name, ends.second * 1e12, ends.first * 1e12));
         if (std::fabs(pass_fail.first - summary.pass_fail) > echo_tolerance ||
             std::fabs(pushout.first - summary.pushout) > echo_tolerance)
             throw SearchError(fmt::format("{}: the summary's {:.2f} and {:.2f} ps differ from the probes' {:.2f} and "

@@ -29,10 +29,10 @@ struct SimulationSetting {
     double vdd = 0.0;
     double temperature = 0.0;
     double time_step = 1e-12;    // tran step, which ngspice also takes as the largest step
-    // The constraint search's step. At 4 ps its values matched those at 1 ps
-    // to 0.05 ps on the three points tried, with probes 2.6 times faster; the
-    // recheck keeps time_step and so checks the search at the finer step.
-    double search_step = 4e-12;
+    // The constraint search's step, from the step trial of fifteen points
+    // (doc/reports/search_step.md): at 2 ps and 4 ps a point moved by more
+    // than 0.1 ps from its value at 1 ps
+    double search_step = 1e-12;
 };
 
 }  // namespace nodelle

@@ -27,9 +27,10 @@ struct Job {
     const RunCache* cache = nullptr;          // the job's own cache, in place of the runner's
     std::string cell{}, arc{};                // progress labels, else the name is printed
 
-    // Reads the whole log in place of the point parser, for decks that echo a
-    // varying number of lines; measures and points are then not used. A throw
-    // fails the job, and a log is cached only after it was accepted.
+    // Reads the whole log in place of the point parser, for decks that echo
+    // their own lines (searches, checks and the recheck); measures and points
+    // are then not used. A throw fails the job, and a log is cached only
+    // after it was accepted.
     std::function<void(const std::string&)> accept{};
 };
 

@@ -297,3 +297,42 @@ TEST(ConstraintSearchLog, PushoutProbesDoNotSpendThePassFailLimit)
     point.probes.push_back({-12e-12, true, false, 2});
     expect_failure(log_of(point), "13 pass-fail and 8 pushout probes against limits of 13 and 7");
 }
+
+// A check's probe that lies outside the window of a warm-started point is
+// not a bracket end of the deck, so the deck's own bracket stands; it must
+// still agree with that bracket
+TEST(ConstraintSearchLog, KnownProbeOutsideTheWindowIsHeldToTheBracketOnly)
+{
+    auto deck = two_points();
+    auto& point = deck.points[1];
+    point.guess.clear();
+    point.prior = std::pair<double, double>{-20e-12, -15e-12};
+    point.half_width = 3e-12;
+    // the pass-fail window is -23 to -17 ps: a pass at -14.9 ps lies above it, a failure at -22 ps inside it
+    Probe pass;
+    pass.offset = -14.9e-12;
+    pass.pass_fail = true;
+    pass.pushout = false;
+    Probe fail;
+    fail.offset = -22e-12;
+    point.known = {pass, fail};
+
+    auto read = [&](const PointLog& second) {
+        try {
+            read_search_log(deck, log_of(second));
+        } catch (const SearchError& error) {
+            return std::string(error.what());
+        }
+        return std::string("no error");
+    };
+    // the deck closes pass-fail at -15 ps and pushout at -10 ps, past the known pass at -14.9 ps
+    auto second = good_second();
+    second.probes.at(3) = {-10e-12, true, true, 2};
+    EXPECT_EQ(read(second), "no error");
+
+    // a known pass below the deck's highest failure disagrees
+    point.known[0].offset = -15.6e-12;
+    const auto message = read(second);
+    EXPECT_NE(message.find("-15.60 ps"), std::string::npos) << message;
+    EXPECT_NE(message.find(second_point), std::string::npos) << message;
+}

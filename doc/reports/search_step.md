@@ -2,7 +2,7 @@
 
 The constraint search runs every probe as a transient whose step, which ngspice also takes as its largest step, is the search step rounded down to a power of two seconds. The search step is set by `nodelle characterise --search-step PS` and is 4 ps by default. The shared architecture, Section 8.2, takes the largest power of two whose values stay within 0.1 ps of those at a 1 ps step at five points of each kind of table. This page records that trial, run at commit 2abdf92.
 
-The chosen step is 1 ps, which ngspice runs as 2^-40 s (0.909 ps). At 2 ps two of the fifteen points moved by more than 0.1 ps, the larger by 0.64 ps. The default in the product is left at 4 ps.
+The chosen step is 1 ps, which ngspice runs as 2^-40 s (0.909 ps). At 2 ps two of the fifteen points moved by more than 0.1 ps, the larger by 0.64 ps. The product takes 1 ps as its default from the commit after the trial.
 
 ## 1. Conditions
 
