@@ -62,7 +62,7 @@ PointResult search_rise(const CellDescription& cell, const ConstraintDescription
             continue;
         const auto deck = make_search_deck(cell, constraint, state, history_held, probe::corner(), setting,
                                            {"CLK", "GATE", "VGND", "VPWR", "GCLK"},
-                                           {{slew, slew, {}, first_half_width, {}}});
+                                           {{slew, slew, {}, first_half_width, {}, {}}});
         const Folder folder;
         Runner runner((folder.path / "runs").string(), 1, nullptr);
         const auto results = runner.run({deck.job});

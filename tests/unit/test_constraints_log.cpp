@@ -80,7 +80,7 @@ SearchDeck two_points()
     SearchDeck deck;
     deck.cell = "judge_probe";
     deck.where = "follow rise_constraint 'QF rises'";
-    deck.points = {{0.01, 0.05, {}, first_half_width, {}}, {0.5, 1.5, {{0, 1.0}}, first_half_width, {}}};
+    deck.points = {{0.01, 0.05, {}, first_half_width, {}, {}}, {0.5, 1.5, {{0, 1.0}}, first_half_width, {}, {}}};
     return deck;
 }
 

@@ -69,7 +69,7 @@ PointResult search(const CellDescription& cell, const std::string& state_name)
 {
     const auto& constraint = cell.constraints.at(0);
     const auto deck = make_search_deck(cell, constraint, state_of(constraint, state_name), history_none, probe::corner(),
-                                       rc_setting(), ports, {{slew, slew, {}, first_half_width, {}}});
+                                       rc_setting(), ports, {{slew, slew, {}, first_half_width, {}, {}}});
     const Folder folder;
     Runner runner((folder.path / "runs").string(), 1, nullptr);
     const auto results = runner.run({deck.job});

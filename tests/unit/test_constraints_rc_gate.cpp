@@ -90,7 +90,7 @@ PointResult search(const std::string& constraint_name, const std::string& table)
                 continue;
             const auto deck = make_search_deck(cell, constraint, state, probe::closed_form_history(constraint),
                                                probe::corner(), setting,
-                                               {"CLK", "D", "VGND", "VPWR", "Q"}, {{slew, slew, {}, first_half_width, {}}});
+                                               {"CLK", "D", "VGND", "VPWR", "Q"}, {{slew, slew, {}, first_half_width, {}, {}}});
             const Folder folder;
             Runner runner((folder.path / "runs").string(), 1, nullptr);
             const auto results = runner.run({deck.job});
@@ -143,7 +143,7 @@ TEST(ConstraintSearchRcGate, WrongLevelBeforeTheSearchedEdgeFailsNamingTheState)
 
     auto run = [&](const ConstraintState& state, const std::string& history) {
         const auto deck = make_search_deck(cell, constraint, state, history, probe::corner(), setting,
-                                           {"CLK", "D", "VGND", "VPWR", "Q"}, {{slew, slew, {}, first_half_width, {}}});
+                                           {"CLK", "D", "VGND", "VPWR", "Q"}, {{slew, slew, {}, first_half_width, {}, {}}});
         const Folder folder;
         Runner runner((folder.path / "runs").string(), 1, nullptr);
         try {

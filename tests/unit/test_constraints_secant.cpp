@@ -158,6 +158,5 @@ TEST(ConstraintSecant, KnownEndsStartTheBracketAndSetItsLimit)
     EXPECT_LE(trace.summary.at("n2"), count_limit(0, 4e-12));
     // every probe lies inside the known brackets
     for (const auto& [offset, phase] : trace.probes)
-        if (phase == 1)
-            EXPECT_TRUE(offset > 8e-12 && offset < 12e-12) << offset;
+        EXPECT_TRUE(phase != 1 || (offset > 8e-12 && offset < 12e-12)) << offset;
 }

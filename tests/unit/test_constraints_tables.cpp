@@ -767,7 +767,7 @@ TEST(ConstraintResearch, SearchesAreReadAtTheResearchPoint)
         SearchDeck deck;
         deck.cell = "judge_probe";
         deck.where = "follow rise_constraint research";
-        deck.points = {{0.5, 0.05, {}, refine_half_width, {}}};
+        deck.points = {{0.5, 0.05, {}, refine_half_width, {}, {}}};
         work.decks.push_back(deck);
         JobResult result;
         result.log = point_lines(0, (31.0 + state) * 1e-12, (36.0 + state) * 1e-12);
