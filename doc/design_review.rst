@@ -5,7 +5,7 @@ Design review
 1 Findings and their coverage
 =============================
 
-Two reviews of the plan came before the code. The first gave the twelve findings R1 to R12 of the Nodelle design review (Section 1, Findings). The second gave four cases, S1 to S4, found by reading the plan and the specification with nothing simulated, and S1 and S2 were then probed in ngspice (Section 4). The constraint review gave Q1 to Q5 (Nodelle design review, Section 2, the constraint review). B1 to B11 were found while the constraint search, its refinement and its recheck were built, B12 to B15 while the scan cells were described, and B16 while the history of the old value was built, by trial runs, by the unit tests and by reading the code. The history and refinement review gave T1 to T8 (Nodelle design review, Section 3); T1 to T5 are covered here, and T6 to T8 come with the launcher. The table below gives each failing case, its severity, the fix or the reason for none, and the test, run or open item that covers it. A row whose part is not built yet names its key in signoff/pending, which CI prints.
+Two reviews of the plan came before the code. The first gave the twelve findings R1 to R12 of the Nodelle design review (Section 1, Findings). The second gave four cases, S1 to S4, found by reading the plan and the specification with nothing simulated, and S1 and S2 were then probed in ngspice (Section 4). The constraint review gave Q1 to Q5 (Nodelle design review, Section 2, the constraint review). B1 to B11 were found while the constraint search, its refinement and its recheck were built, B12 to B15 while the scan cells were described, B16 while the history of the old value was built, and B17 while the centre check was built, by trial runs, by the unit tests and by reading the code. The history and refinement review gave T1 to T8 (Nodelle design review, Section 3); T1 to T5 are covered here, and T6 to T8 come with the launcher. The table below gives each failing case, its severity, the fix or the reason for none, and the test, run or open item that covers it. A row whose part is not built yet names its key in signoff/pending, which CI prints.
 
 .. list-table::
    :header-rows: 1
@@ -200,12 +200,12 @@ Two reviews of the plan came before the code. The first gave the twelve findings
      - Read as one count limit a search, a warm-started point with a 100 ps bracket has 12 transients, pass-fail takes 10 of them, and pushout gets two and cannot even bracket dlclkp_2 GATE rise setup, where it lies 88 to 102 ps above pass-fail.
      - high
      - Each criterion counts its own probes against its own limit, widening steps plus ceil(log2(width / 0.5 ps)) plus 4 from its own bracket. The deck takes pushout's width when pushout's bracket first closes, before the probe that would narrow it, and probes known before the deck (a check's) count against neither. The pushout secant takes a bisection step after two steps that kept the same end, in place of the Illinois halving.
-     - unit tests ConstraintSearchLog.CountLimitHoldsInEachPhase (one probe past each limit), ConstraintSearchLog.PushoutProbesDoNotSpendThePassFailLimit, ConstraintSecant.TwoStepsOnOneSideAreFollowedByABisection and ConstraintSecant.KnownEndsStartTheBracketAndSetItsLimit (the deck's loop run in ngspice on set margins); the make lib run of commit 5c1a200 in Section 3, with no limit hit
+     - unit tests ConstraintSearchLog.CountLimitHoldsInEachPhase (one probe past each limit), ConstraintSearchLog.PushoutProbesDoNotSpendThePassFailLimit, ConstraintSecant.TwoStepsOnOneSideAreFollowedByABisection and ConstraintSecant.KnownEndsStartTheBracketAndSetItsLimit (the deck's loop run in ngspice on set margins); the make lib run of commit 22836f9 in Section 3, with no limit hit
    * - T4
      - The 600 CPU-minute target did not hold as counted: a table refined from 3 by 3 to 10 by 10 creates about 116 cells to check, a refined point after a miss over 3 ps takes 10 to 12 transients, and a round needs up to three model loads a state.
      - medium
-     - A centre or edge is checked by a reference probe and four probes a state rather than searched, a cell that no split touched keeps its verdict, and a new grid point is searched from plus and minus 3 ps around its state's interpolated value with the check's probes as bracket ends. On rc_gate such a point took 7 probes against 18 for a cold search. The largest transient step is measured again by the step trial (doc/reports/search_step.md).
-     - unit tests ConstraintCheckRcGate.CheckProbesServeAsTheBracketEndsOfTheSearch, ConstraintStartBracket.*, ConstraintNextDecks.NewPointsStartFromTheirStateAndTheEdgeCheck and GridRefinerConstraint.UncheckedCellsKeepTheirVerdict; the make lib run of commit 5c1a200 in Section 3 (transients a point and state per table); the step trial
+     - A centre or edge is checked by a reference probe and four probes a state rather than searched, a cell that no split touched keeps its verdict, and a new grid point is searched from plus and minus 3 ps around its state's interpolated value with the check's probes as bracket ends. On rc_gate such a point took 7 probes against 18 for a cold search. The largest transient step was measured again by the step trial (doc/reports/search_step.md), which moved it from 4 ps to 1 ps and the search's CPU time up by a factor of about 2.7. In the run of the first cells an added point took 6.8 to 7.1 transients a state on hold tables, within the target of 8, but 9.9 to 13.7 on setups and pulse widths, above it.
+     - unit tests ConstraintCheckRcGate.CheckProbesServeAsTheBracketEndsOfTheSearch, ConstraintStartBracket.*, ConstraintNextDecks.NewPointsStartFromTheirStateAndTheEdgeCheck and GridRefinerConstraint.UncheckedCellsKeepTheirVerdict; the make lib run of commit 22836f9 in Section 3 (transients a point and state per table); the step trial
    * - T2
      - The held history cannot set the stored value where the constrained pin gates capture (edfxtp_1 with DE low recirculates), and on sdfxtp_1 SCE fall hold the two histories would start from different stored values and be judged by different rows of the criteria table.
      - high
@@ -226,6 +226,11 @@ Two reviews of the plan came before the code. The first gave the twelve findings
      - high
      - The old-value edge keeps P + 100 ps from the earlier ramp with P no less than the first estimate of 0.6 ns, in the search and in the recheck. With it the same search gave 54.7 ps pass-fail with every start level right.
      - unit tests ConstraintLayout.ChangedHistoryEndsTheOldValueBeforeTheEarlierRamp, RecheckHistory.ChangedSetupSetsTheOldValueBeforeAnEarlierProbedEdge and RecheckPlacement.ChangedOldValueEdgeEndsBeforeTheRelatedAndTheProbedEdgeStart; the make lib run of Section 3
+   * - B17
+     - In the first run of the centre check (4 ps step, commit 5c1a200), dlxtn_2 D rise setup at 1/0.1325 ns in the changed history stopped with "the summary's 79.25 ps differs from the probes' 79.14 ps". A check probe had passed at 79.14 ps, above the window of plus and minus 3 ps around the state's own interpolated value, so the deck did not take it as a bracket end and closed its own bracket at 79.25 ps, while the reader took every known probe into the bracket.
+     - high
+     - The reader takes as bracket ends only the known probes that the deck took, by the same start_bracket rule, and holds every other known probe to the closed brackets, so that one that disagrees is an error naming it.
+     - unit test ConstraintSearchLog.KnownProbeOutsideTheWindowIsHeldToTheBracketOnly; the make lib run of commit 22836f9 in Section 3
 
 2 Delay tables
 ==============
@@ -305,6 +310,12 @@ The runs below give the figures that the findings rest on. Times are wall times.
      - 7 min 10 s (738 CPU s) with the rebuild of the program and the pin capacitance check; the recheck ran 4 decks and its 201 table rows equal those of the run before the change
    * - the dlxtn_2 deck of the run after the change (60 probes) run alone by ngspice with and without its save line, and the sdfxtp_1 deck cut to an operating point; not committed
      - 69.2 s with the save line and 79.6 s without, with identical echo lines; loading the models and the sdfxtp_1 netlist and solving the operating point took 6.1 s
+   * - the step trial: fifteen points of dlxtn_2 and dlclkp_2 (five setup, five hold, five pulse width) searched again in every state and history at steps of 0.5, 1, 2, 4 and 8 ps, at commit 2abdf92 on 3 workers (doc/reports/search_step.md)
+     - at 2 ps the dlclkp_2 CLK low pulse at 1.5 ns moved by 0.64 ps in pushout, with final brackets that do not overlap those at 1 ps; at 4 ps the worst point moved by 0.62 ps and at 8 ps by 1.25 ps; 0.5 ps stayed within 0.08 ps of 1 ps. The search took 953 CPU s at 1 ps against 356 s at 4 ps. The chosen step is 1 ps (T4)
+   * - ``make lib`` on 8 cores with an empty run cache at commit 5c1a200 (4 ps step), with sdfxtp_1 and sdlclkp_4 read whole, on a machine shared with two other runs; not committed
+     - stopped after 32 min in the search of round 2 on the known-probe mismatch of B17
+   * - ``make lib`` on 8 cores with an empty run cache at commit 22836f9 (1 ps step), with sdfxtp_1 and sdlclkp_4 read whole
+     - 63 min 22 s (414 CPU minutes: 24,316 s user, 519 s system), 226 decks. All 11 constraint tables of dlxtn_2 and dlclkp_2 written, every centre of the final grids passing: setup and hold grids of 7 by 6 to 9 by 7 after two to four rounds, pulse widths on 10 points after three. Transients a searched point and state: 11.2 to 21.5 on the kit grid, 6.8 to 7.1 on the added points of the four hold tables, 11.4 to 13.7 on those of the setups and pulse widths. 16 to 124 centre and edge checks a table; 189 to 4649 CPU s a table (T1, T4, R5). The delay tables equalled those of commit 1817fa5 to the last digit
 
 The transients of each delay table, summed over its side states, are given below from the ``make lib`` run at commit f0f4dcf. The kit grid count holds the 49 grid points and 36 centres of each state.
 
