@@ -282,6 +282,12 @@ std::string known_text(const SearchPoint& point)
     return text;
 }
 
+// P after the reference probe
+std::string placement_text(const Judge& judge)
+{
+    return judge.outcome == "stand" ? "* a standing output keeps the first estimate as P" : "let s_pl = s_ref";
+}
+
 // The bracketed search of one point, from decks/constraint_point.sp
 std::string point_text(const std::string& point_template, std::size_t index, const SearchPoint& point,
                        const ProbeLayout& layout, const Judge& judge)
@@ -311,8 +317,7 @@ std::string point_text(const std::string& point_template, std::size_t index, con
         {"reference_probe", probe_text(layout, judge, true)},
         {"probe", indent(probe_text(layout, judge, false), 2)},
         {"echo", indent(probe_echo(index), 2)},
-        {"placement", judge.outcome == "stand" ? "* a standing output keeps the first estimate as P"
-                                               : "let s_pl = s_ref"},
+        {"placement", placement_text(judge)},
         {"guess", guess},
         {"gap", gap},
         {"half_width", number(point.half_width)},
@@ -355,6 +360,15 @@ std::string declarations(const std::string& body)
 // deck
 // ---------------------------------------------------------------------------
 namespace {
+
+// Constraint, table, state and history, for titles and messages
+std::string deck_where(const ConstraintDescription& constraint, const ConstraintState& state,
+                       const std::string& history)
+{
+    return history == history_none
+               ? fmt::format("{} {} '{}'", constraint.name, state.table, state.name)
+               : fmt::format("{} {} '{}' ({})", constraint.name, state.table, state.name, history);
+}
 
 // A stored node inside the cell, as ngspice names it in a flattened deck
 std::string stored_vector(const std::string& node) { return "xdut." + node; }
@@ -442,9 +456,7 @@ SearchDeck make_search_deck(const CellDescription& cell, const ConstraintDescrip
                                       state.table));
     SearchDeck deck;
     deck.cell = cell.name;
-    deck.where = history == history_none
-                     ? fmt::format("{} {} '{}'", constraint.name, state.table, state.name)
-                     : fmt::format("{} {} '{}' ({})", constraint.name, state.table, state.name, history);
+    deck.where = deck_where(constraint, state, history);
     deck.points = points;
 
     auto judge = make_judge(constraint, state, setting);
@@ -504,9 +516,7 @@ CheckDeck make_check_deck(const CellDescription& cell, const ConstraintDescripti
                                       state.table));
     CheckDeck deck;
     deck.cell = cell.name;
-    deck.where = history == history_none
-                     ? fmt::format("{} {} '{}'", constraint.name, state.table, state.name)
-                     : fmt::format("{} {} '{}' ({})", constraint.name, state.table, state.name, history);
+    deck.where = deck_where(constraint, state, history);
     deck.points = points;
 
     auto judge = make_judge(constraint, state, setting);
@@ -530,8 +540,7 @@ CheckDeck make_check_deck(const CellDescription& cell, const ConstraintDescripti
             {"estimate", number(delay_estimate)},
             {"reference_probe", probe_text(layout, judge, true)},
             {"echo", probe_echo(index)},
-            {"placement", judge.outcome == "stand" ? "* a standing output keeps the first estimate as P"
-                                                   : "let s_pl = s_ref"},
+            {"placement", placement_text(judge)},
             {"pass_fail", number(point.pass_fail)},
             {"pushout", number(point.pushout)},
             {"margin", number(check_margin)},

@@ -934,9 +934,13 @@ std::vector<ConstraintTable> read_committed(const CellDescription& cell, const C
                                                                                : constraint.timing_type))
                 throw SearchError(fmt::format("{}: '{}' differs from the description", group_where, key));
 
-        std::set<std::string> names;
-        for (const auto& state : constraint.states)
-            names.insert(state.table);
+        // in the order that plan_tables searches them, so that a library
+        // written from committed tables lists its templates as the searched one does
+        std::vector<std::string> names;
+        for (const std::string name : {"rise_constraint", "fall_constraint"})
+            if (std::any_of(constraint.states.begin(), constraint.states.end(),
+                            [&](const auto& state) { return state.table == name; }))
+                names.push_back(name);
         for (const auto& name : names) {
             const nlohmann::json* entry = nullptr;
             for (const auto& item : need(*found, "tables", group_where))

@@ -520,6 +520,30 @@ TEST(ConstraintCommitted, TablesComeBackAsTheyWereWritten)
     EXPECT_NE(json.at("generated").get<std::string>().find("abc1234"), std::string::npos);
 }
 
+// Committed tables come back in the order that plan_tables searches them,
+// rise before fall, whatever the order of the file, so that a library
+// written from them lists its templates as the searched one does
+TEST(ConstraintCommitted, TablesComeBackInTheSearchOrder)
+{
+    auto cell = committed_cell();
+    auto fall = cell.constraints[0].states[0];
+    fall.table = "fall_constraint";
+    cell.constraints[0].states.push_back(fall);
+    Work item;
+    run(item, {"early", "late"}, [](std::size_t, const TablePoint& point) { return plane(point); });
+    auto falling = item.work.table;
+    falling.table = "fall_constraint";
+    for (const bool fall_first : {true, false}) {
+        const auto tables = fall_first ? std::vector<ConstraintTable>{falling, item.work.table}
+                                       : std::vector<ConstraintTable>{item.work.table, falling};
+        const auto back = read_committed(cell, ns_corner(), committed_json(cell, tables, "make cells", "abc1234"),
+                                         "committed");
+        ASSERT_EQ(back.size(), 2u);
+        EXPECT_EQ(back[0].table, "rise_constraint");
+        EXPECT_EQ(back[1].table, "fall_constraint");
+    }
+}
+
 TEST(ConstraintCommitted, MissingOrGarbledEntryFails)
 {
     const auto cell = committed_cell();
