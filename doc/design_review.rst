@@ -315,7 +315,9 @@ The runs below give the figures that the findings rest on. Times are wall times.
    * - ``make lib`` on 8 cores with an empty run cache at commit 5c1a200 (4 ps step), with sdfxtp_1 and sdlclkp_4 read whole, on a machine shared with two other runs; not committed
      - stopped after 32 min in the search of round 2 on the known-probe mismatch of B17
    * - ``make lib`` on 8 cores with an empty run cache at commit 22836f9 (1 ps step), with sdfxtp_1 and sdlclkp_4 read whole
-     - 63 min 22 s (414 CPU minutes: 24,316 s user, 519 s system), 226 decks. All 11 constraint tables of dlxtn_2 and dlclkp_2 written, every centre of the final grids passing: setup and hold grids of 7 by 6 to 9 by 7 after two to four rounds, pulse widths on 10 points after three. Transients a searched point and state: 11.2 to 21.5 on the kit grid, 6.8 to 7.1 on the added points of the four hold tables, 11.4 to 13.7 on those of the setups and pulse widths. 16 to 124 centre and edge checks a table; 189 to 4649 CPU s a table (T1, T4, R5). The delay tables equalled those of commit 1817fa5 to the last digit
+     - 63 min 22 s (414 CPU minutes: 24,316 s user, 519 s system), 226 decks. All 11 constraint tables of dlxtn_2 and dlclkp_2 written, every centre of the final grids passing: setup and hold grids of 7 by 6 to 9 by 7 after two to four rounds, pulse widths on 10 points after three. Transients a searched point and state: 11.2 to 21.5 on the kit grid, 6.8 to 7.1 on the added points of the four hold tables, 11.4 to 13.7 on those of the setups and pulse widths. 16 to 124 centre and edge checks a table; 189 to 4649 CPU s a table (T1, T4, R5). The delay tables equalled those of commit 1817fa5 to the last digit. ``make commit-lib`` at commit 0d64bc8 wrote lib/tt/ from the same decks, served by the run cache
+   * - ``nodelle check-constraints --full`` on dlxtn_2 and dlclkp_2 with 6 workers and an empty run cache, on the tables of that run, at commit b4e5f50
+     - 23 min 22 s (134 CPU minutes) for 49 decks: 776 points, every grid point and every centre of the 11 written tables, both columns and every state and history, with 0 misses
 
 The transients of each delay table, summed over its side states, are given below from the ``make lib`` run at commit f0f4dcf. The kit grid count holds the 49 grid points and 36 centres of each state.
 

@@ -160,7 +160,7 @@ So that the search itself runs in every CI build, the points below are searched 
 
 The recheck (`make check`) then covers two points of every constraint table of every cell in both criteria and every state and history. A cell read from lib/tt/ is written to build/cells/ from its committed results by the same writer. The sign-off holds each rebuilt cell to its committed copy (`[[rebuilt]]`). `make` with no SAMPLE rebuilds everything, and `make commit-lib` then writes the committed copies of the cells that it searched. `RESEARCH=CELL/CONSTRAINT/TABLE/I[/J]` searches one grid point of a committed table again and puts its values in the library, which the builds of the pulse-width and SCE faults use. The fault builds leave `SEARCH_AGAIN` empty, so that each is judged by its own check alone.
 
-The committed tables of dlxtn_2 and dlclkp_2 come from `make lib` with sdfxtp_1 and sdlclkp_4 read whole, at commit 22836f9 with an empty run cache on 8 workers: 63 min 22 s and 414 CPU minutes for 226 decks. All 11 of their constraint tables were written, on grids of 7 to 9 points an axis (10 points for a pulse width) after two to four rounds. Those of sdfxtp_1 and sdlclkp_4 come from the run of the four cells at commit ac5aadb (1 h 17 min on 8 cores, 572 CPU minutes), searched before histories were. scripts/name-history added to their results files the history of each value, held for a setup and changed for a hold as those probes placed the old value, and changed no value.
+The committed tables of dlxtn_2 and dlclkp_2 come from `make lib` with sdfxtp_1 and sdlclkp_4 read whole, at commit 22836f9 with an empty run cache on 8 workers: 63 min 22 s and 414 CPU minutes for 226 decks, written to lib/tt/ by `make commit-lib` at commit 0d64bc8 from the run cache. `make check-full` on the two cells found 0 misses at 776 points. All 11 of their constraint tables were written, on grids of 7 to 9 points an axis (10 points for a pulse width) after two to four rounds. Those of sdfxtp_1 and sdlclkp_4 come from the run of the four cells at commit ac5aadb (1 h 17 min on 8 cores, 572 CPU minutes), searched before histories were. scripts/name-history added to their results files the history of each value, held for a setup and changed for a hold as those probes placed the old value, and changed no value.
 
 ## 8 Open items
 
