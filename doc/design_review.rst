@@ -5,7 +5,7 @@ Design review
 1 Findings and their coverage
 =============================
 
-Two reviews of the plan came before the code. The first gave the twelve findings R1 to R12 of the Nodelle design review (Section 1, Findings). The second gave four cases, S1 to S4, found by reading the plan and the specification with nothing simulated, and S1 and S2 were then probed in ngspice (Section 4). The constraint review gave Q1 to Q5 (Nodelle design review, Section 2, the constraint review). B1 to B11 were found while the constraint search, its refinement and its recheck were built, B12 to B15 while the scan cells were described, B16 while the history of the old value was built, and B17 while the centre check was built, by trial runs, by the unit tests and by reading the code. The history and refinement review gave T1 to T8 (Nodelle design review, Section 3); T1 to T5 are covered here, and T6 to T8 come with the launcher. The table below gives each failing case, its severity, the fix or the reason for none, and the test, run or open item that covers it. A row whose part is not built yet names its key in signoff/pending, which CI prints.
+Two reviews of the plan came before the code. The first gave the twelve findings R1 to R12 of the Nodelle design review (Section 1, Findings). The second gave four cases, S1 to S4, found by reading the plan and the specification with nothing simulated, and S1 and S2 were then probed in ngspice (Section 4). The constraint review gave Q1 to Q5 (Nodelle design review, Section 2, the constraint review). B1 to B11 were found while the constraint search, its refinement and its recheck were built, B12 to B15 while the scan cells were described, B16 while the history of the old value was built, and B17 and B18 while the centre check was built, by trial runs, by the unit tests and by reading the code. The history and refinement review gave T1 to T8 (Nodelle design review, Section 3); T1 to T5 are covered here, and T6 to T8 come with the launcher. The table below gives each failing case, its severity, the fix or the reason for none, and the test, run or open item that covers it. A row whose part is not built yet names its key in signoff/pending, which CI prints.
 
 .. list-table::
    :header-rows: 1
@@ -231,6 +231,11 @@ Two reviews of the plan came before the code. The first gave the twelve findings
      - high
      - The reader takes as bracket ends only the known probes that the deck took, by the same start_bracket rule, and holds every other known probe to the closed brackets, so that one that disagrees is an error naming it.
      - unit test ConstraintSearchLog.KnownProbeOutsideTheWindowIsHeldToTheBracketOnly; the make lib run of commit 22836f9 in Section 3
+   * - B18
+     - In the CI rehearsal of commit b4e5f50 the sign-off's rebuilt check failed on dlxtn_2 and dlclkp_2: the library that CI writes from the committed constraint tables listed its lu_table_templates in another order than the committed copy written from the search. The reader took each timing group's tables in name order (fall before rise) where the search takes rise first, and the refined grids now differ in size between the two tables, so their templates are two.
+     - medium
+     - The reader takes the tables in the order of the search, rise_constraint before fall_constraint.
+     - unit test ConstraintCommitted.TablesComeBackInTheSearchOrder; the CI rehearsal of the final commit
 
 2 Delay tables
 ==============
