@@ -5,7 +5,7 @@ Design review
 1 Findings and their coverage
 =============================
 
-Two reviews of the plan came before the code. The first gave the twelve findings R1 to R12 of the Nodelle design review (Section 1, Findings). The second gave four cases, S1 to S4, found by reading the plan and the specification with nothing simulated, and S1 and S2 were then probed in ngspice (Section 4). The constraint review gave Q1 to Q5 (Nodelle design review, Section 2, the constraint review). B1 to B11 were found while the constraint search, its refinement and its recheck were built, B12 to B15 while the scan cells were described, B16 while the history of the old value was built, and B17 and B18 while the centre check was built, by trial runs, by the unit tests and by reading the code. The history and refinement review gave T1 to T8 (Nodelle design review, Section 3); T1 to T5 are covered here, and T6 to T8 come with the launcher. The table below gives each failing case, its severity, the fix or the reason for none, and the test, run or open item that covers it. A row whose part is not built yet names its key in signoff/pending, which CI prints.
+Two reviews of the plan came before the code. The first gave the twelve findings R1 to R12 of the Nodelle design review (Section 1, Findings). The second gave four cases, S1 to S4, found by reading the plan and the specification with nothing simulated, and S1 and S2 were then probed in ngspice (Section 4). The constraint review gave Q1 to Q5 (Nodelle design review, Section 2, the constraint review). B1 to B11 were found while the constraint search, its refinement and its recheck were built, B12 to B15 while the scan cells were described, B16 while the history of the old value was built, and B17 to B19 while the centre check was built, by trial runs, by the unit tests and by reading the code. The history and refinement review gave T1 to T8 (Nodelle design review, Section 3); T1 to T5 are covered here, and T6 to T8 come with the launcher. The table below gives each failing case, its severity, the fix or the reason for none, and the test, run or open item that covers it. A row whose part is not built yet names its key in signoff/pending, which CI prints.
 
 .. list-table::
    :header-rows: 1
@@ -236,6 +236,11 @@ Two reviews of the plan came before the code. The first gave the twelve findings
      - medium
      - The reader takes the tables in the order of the search, rise_constraint before fall_constraint.
      - unit test ConstraintCommitted.TablesComeBackInTheSearchOrder; the CI rehearsal of the final commit
+   * - B19
+     - In the CI rehearsal of commit ba16cfb the fault constraint_axes_swapped failed the sign-off: make check stopped on "values need one row an index_1 entry" at dlclkp_2 GATE rise setup (9 by 7) rather than missing on a value. The planted bug swapped the axes of each table's values and kept its index lines, which reads cleanly only on a square grid, and the refined grids are no longer square. A variant that swapped the index lines too stopped on "indices differ" against the results.
+     - medium
+     - The planted bug swaps the values of square tables alone and writes the others as searched. Its header says so. The recheck's structural errors stay errors.
+     - the [[fault]] constraint_axes_swapped of signoff/nodelle.toml in the CI rehearsal of the final commit; ``make lib SAMPLE=ci SEARCH_AGAIN=`` and ``make check`` on a patched copy, which missed on dlxtn_2 D fall hold pushout
 
 2 Delay tables
 ==============

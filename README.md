@@ -134,7 +134,7 @@ The sign-off plants each fault below in a copy of the project, builds it and exp
 |---|---|---|
 | latch_d_to_q_from_gate_n | every output edge timed from the last clock-pin edge, so dlxtn_2 D to Q is timed from GATE_N | sign-off arcs check |
 | capacitance_partial_swing | pin charge divided by the 20% to 80% swing, so capacitances are written 1/0.6 too large | `make check` |
-| constraint_axes_swapped | the writer puts each setup and hold value at the other axis's slews | `make check`, on a value |
+| constraint_axes_swapped | the writer puts each value of a square setup or hold table at the other axis's slews (a table with more points on one axis is written as searched, because its swapped rows would not fit) | `make check`, on a value |
 | pulse_width_fifty_percent | a pulse width's GCLK judged by a 50% crossing instead of 90% of VDD; the build searches dlclkp_2's CLK high pulse again at its first slew | `make check`, on that value |
 | sce_toggles_scd | an SCE setup probe holds SCE at 1 and moves SCD instead; the build searches sdfxtp_1's SCE rise setup again at the grid point of the first related and the last constrained slew | `make check`, on that value |
 
