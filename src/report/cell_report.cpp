@@ -40,15 +40,7 @@ std::string cell_report(const CellResult& result, const liberty::Group* kit, con
                             "comparison only.\n",
                             constraints::resolution * 1e12);
 
-        // spread of the tables searched in this run
-        std::vector<constraints::ConstraintTable> searched;
-        for (const auto& table : result.constraints)
-            if (!table.committed)
-                searched.push_back(table);
-        if (!searched.empty())
-            text += history_spread_summary(searched);
-        if (!searched.empty() && searched.size() < result.constraints.size())
-            text += "\nThe tables read from the committed results are not in the table above.\n";
+        text += cell_findings_text(result.description.name, result.constraints, kit);
         for (const auto& table : result.constraints) {
             if (!table.committed) {
                 text += constraint_table_text(result.description.name, table, result.constraints, kit, "###", true);

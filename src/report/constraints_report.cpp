@@ -927,9 +927,14 @@ std::optional<std::string> ramp_sentence(const ConstraintTable& table, const lib
 }
 
 // ---------------------------------------------------------------------------
-// scan enable setup against the other setups
+// scan enable against the other pins
 // ---------------------------------------------------------------------------
-struct RisingSetup {
+const char* check_word(ScanCheck check) { return check == ScanCheck::setup ? "setup" : "hold"; }
+
+const char* timing_type_of(ScanCheck check) { return check == ScanCheck::setup ? "setup_rising" : "hold_rising"; }
+
+// One pin's rise and fall tables of a check, and the kit's
+struct PinCheck {
     std::string constraint;
     std::string pin;
     std::string related_pin;
@@ -939,21 +944,22 @@ struct RisingSetup {
     KitTable kit_fall;
 };
 
-std::vector<RisingSetup> rising_setups(const std::string& cell, const std::vector<ConstraintTable>& tables)
+std::vector<PinCheck> pin_checks(const std::string& cell, const std::vector<ConstraintTable>& tables,
+                                 ScanCheck check)
 {
-    std::vector<RisingSetup> setups;
+    std::vector<PinCheck> checks;
     for (const auto& table : tables) {
-        if (table.timing_type != "setup_rising")
+        if (table.timing_type != timing_type_of(check))
             continue;
-        auto found = std::find_if(setups.begin(), setups.end(),
-                                  [&](const RisingSetup& setup) { return setup.constraint == table.constraint; });
-        if (found == setups.end()) {
-            RisingSetup setup;
-            setup.constraint = table.constraint;
-            setup.pin = table.pin;
-            setup.related_pin = table.related_pin;
-            setups.push_back(setup);
-            found = std::prev(setups.end());
+        auto found = std::find_if(checks.begin(), checks.end(),
+                                  [&](const PinCheck& item) { return item.constraint == table.constraint; });
+        if (found == checks.end()) {
+            PinCheck item;
+            item.constraint = table.constraint;
+            item.pin = table.pin;
+            item.related_pin = table.related_pin;
+            checks.push_back(item);
+            found = std::prev(checks.end());
         }
         const auto at = fmt::format("{} {} {}", cell, table.constraint, table.table);
         if (found->pin != table.pin || found->related_pin != table.related_pin)
@@ -966,21 +972,25 @@ std::vector<RisingSetup> rising_setups(const std::string& cell, const std::vecto
             throw ReportError(fmt::format("{}: the table appears twice", at));
         slot = &table;
     }
-    return setups;
+    return checks;
 }
 
-// Both tables of a compared constraint, and the kit's
-void take_kit(const std::string& cell, RisingSetup& setup, const liberty::Group& kit)
+// Both tables of a compared constraint, and the kit's where a kit was read
+void take_kit(const std::string& cell, PinCheck& item, const liberty::Group* kit, ScanCheck check)
 {
-    if (!setup.rise || !setup.fall)
-        throw ReportError(fmt::format("{} {} {}: no such table in the results, so SCE setup cannot be compared", cell,
-                                      setup.constraint, setup.rise ? "fall_constraint" : "rise_constraint"));
-    setup.kit_rise = kit_table(&kit, cell, *setup.rise);
-    setup.kit_fall = kit_table(&kit, cell, *setup.fall);
-    if (!setup.kit_rise.table || !setup.kit_fall.table) {
-        const auto& name = setup.kit_rise.table ? setup.fall->table : setup.rise->table;
-        throw ReportError(fmt::format("{} {} {}: the kit has no {} table for setup_rising of {} against {}", cell,
-                                      setup.constraint, name, name, setup.pin, setup.related_pin));
+    if (!item.rise || !item.fall)
+        throw ReportError(fmt::format("{} {} {}: no such table in the results, so SCE {} cannot be compared", cell,
+                                      item.constraint, item.rise ? "fall_constraint" : "rise_constraint",
+                                      check_word(check)));
+    if (!kit)
+        return;
+    item.kit_rise = kit_table(kit, cell, *item.rise);
+    item.kit_fall = kit_table(kit, cell, *item.fall);
+    if (!item.kit_rise.table || !item.kit_fall.table) {
+        const auto& name = item.kit_rise.table ? item.fall->table : item.rise->table;
+        throw ReportError(fmt::format("{} {} {}: the kit has no {} table for {} of {} against {}", cell,
+                                      item.constraint, name, name, timing_type_of(check), item.pin,
+                                      item.related_pin));
     }
 }
 
@@ -1004,42 +1014,90 @@ double pushout_ps(const std::string& cell, const ConstraintTable& table, double 
 {
     const auto at = fmt::format("{} {} {}", cell, table.constraint, table.table);
     if (table.one_axis())
-        throw ReportError(fmt::format("{}: a setup table needs a constrained index", at));
+        throw ReportError(fmt::format("{}: a {} table needs a constrained index", at, table.timing_type));
     const auto [i, j] = kit_point_index(table, related, constrained, at);
     if (i >= table.pushout.size() || j >= table.pushout[i].size())
         throw ReportError(fmt::format("{}: the pushout values do not fit the grid", at));
     return in_ps(table, table.pushout[i][j].value);
 }
 
-double kit_point_ps(const std::string& cell, const RisingSetup& setup, const KitTable& kit_values,
+double kit_point_ps(const std::string& cell, const PinCheck& item, const KitTable& kit_values,
                     const ConstraintTable& table, double related, double constrained)
 {
     const auto value = kit_ps(kit_values, related, constrained);
     if (!value)
         throw ReportError(fmt::format("{} {} {}: the kit grid point at related {} ns, constrained {} ns is not on "
                                       "the kit table's grid",
-                                      cell, setup.constraint, table.table, related, constrained));
+                                      cell, item.constraint, table.table, related, constrained));
     return *value;
 }
 
 // The value Liberty's checks bind: the larger of rise and fall
-double bound_ps(const std::string& cell, const RisingSetup& setup, bool in_kit, double related, double constrained)
+double bound_ps(const std::string& cell, const PinCheck& item, bool in_kit, double related, double constrained)
 {
     if (in_kit)
-        return std::max(kit_point_ps(cell, setup, setup.kit_rise, *setup.rise, related, constrained),
-                        kit_point_ps(cell, setup, setup.kit_fall, *setup.fall, related, constrained));
-    return std::max(pushout_ps(cell, *setup.rise, related, constrained),
-                    pushout_ps(cell, *setup.fall, related, constrained));
+        return std::max(kit_point_ps(cell, item, item.kit_rise, *item.rise, related, constrained),
+                        kit_point_ps(cell, item, item.kit_fall, *item.fall, related, constrained));
+    return std::max(pushout_ps(cell, *item.rise, related, constrained),
+                    pushout_ps(cell, *item.fall, related, constrained));
 }
 
-// SCE setup minus another setup over the kit grid points
+// SCE and the cell's other pins of one check against the same clock
+struct ScanComparison {
+    ScanCheck check = ScanCheck::setup;
+    PinCheck scan;
+    std::vector<PinCheck> others;
+    std::vector<std::string> elsewhere;      // pins of another clock, not compared
+    bool kit = false;
+};
+
+std::optional<ScanComparison> scan_comparison(const std::string& cell, const std::vector<ConstraintTable>& tables,
+                                              const liberty::Group* kit, ScanCheck check)
+{
+    auto checks = pin_checks(cell, tables, check);
+    const auto scan = std::find_if(checks.begin(), checks.end(), [](const auto& item) { return item.pin == "SCE"; });
+    if (scan == checks.end())
+        return std::nullopt;
+    for (auto other = std::next(scan); other != checks.end(); ++other)
+        if (other->pin == "SCE")
+            throw ReportError(fmt::format("{}: {} and {} are both {} of SCE", cell, scan->constraint,
+                                          other->constraint, timing_type_of(check)));
+    ScanComparison result;
+    result.check = check;
+    result.kit = kit != nullptr;
+    result.scan = *scan;
+    take_kit(cell, result.scan, kit, check);
+    const auto& related = result.scan.rise->kit_related_index;
+    const auto& constrained = result.scan.rise->kit_constrained_index;
+    if (related.empty() || constrained.empty())
+        throw ReportError(fmt::format("{} {} {}: no kit grid", cell, scan->constraint, scan->rise->table));
+
+    for (auto& item : checks) {
+        if (item.pin == "SCE")
+            continue;
+        if (item.related_pin != scan->related_pin) {
+            result.elsewhere.push_back(fmt::format("{} {} (against {})", item.pin, check_word(check),
+                                                   item.related_pin));
+            continue;
+        }
+        for (const auto& other : result.others)
+            if (other.pin == item.pin)
+                throw ReportError(fmt::format("{}: {} and {} are both {} of {} against {}", cell, other.constraint,
+                                              item.constraint, timing_type_of(check), item.pin, item.related_pin));
+        take_kit(cell, item, kit, check);
+        result.others.push_back(item);
+    }
+    return result;
+}
+
+// SCE minus another pin over the kit grid points
 struct Spread {
     double least = 0.0;
     double greatest = 0.0;
     double middle = 0.0;
 };
 
-Spread spread_of(const std::string& cell, const RisingSetup& scan, const RisingSetup& other, bool in_kit)
+Spread spread_of(const std::string& cell, const PinCheck& scan, const PinCheck& other, bool in_kit)
 {
     const auto& related = scan.rise->kit_related_index;
     const auto& constrained = scan.rise->kit_constrained_index;
@@ -1061,12 +1119,13 @@ Spread spread_of(const std::string& cell, const RisingSetup& scan, const RisingS
 
 // "12.0 to 48.3 ps above D setup (30.1 ps ...)", with below and a range
 // through zero in their own words
-std::string spread_text(const Spread& spread, const std::string& other, const std::string& middle_words)
+std::string spread_text(const Spread& spread, const std::string& other, const char* word,
+                        const std::string& middle_words)
 {
     const bool above = spread.least >= -same_ps;
     const bool below = spread.greatest <= same_ps;
     if (above && below)
-        return fmt::format("level with {} setup within {} ps", other, same_ps);
+        return fmt::format("level with {} {} within {} ps", other, word, same_ps);
 
     std::string range;
     if (above)
@@ -1086,17 +1145,117 @@ std::string spread_text(const Spread& spread, const std::string& other, const st
         sense = " above";
     else if (!above && !below && spread.middle < -same_ps)
         sense = " below";
-    return fmt::format("{} {} setup ({} ps{}{})", range, other, ps(std::fabs(spread.middle)), sense, middle_words);
+    return fmt::format("{} {} {} ({} ps{}{})", range, other, word, ps(std::fabs(spread.middle)), sense,
+                       middle_words);
 }
 
-std::string compared_text(const std::string& cell, const RisingSetup& scan, const std::vector<RisingSetup>& others,
-                          bool in_kit)
+std::string compared_text(const std::string& cell, const ScanComparison& comparison, bool in_kit)
 {
     std::vector<std::string> parts;
-    for (const auto& other : others)
-        parts.push_back(spread_text(spread_of(cell, scan, other, in_kit), other.pin,
+    for (const auto& other : comparison.others)
+        parts.push_back(spread_text(spread_of(cell, comparison.scan, other, in_kit), other.pin,
+                                    check_word(comparison.check),
                                     parts.empty() && !in_kit ? " at the middle point" : ""));
     return listed(parts);
+}
+
+std::string comparison_sentences(const std::string& cell, const ScanComparison& comparison)
+{
+    const auto& scan = comparison.scan;
+    const auto* word = check_word(comparison.check);
+    if (comparison.others.empty())
+        return fmt::format("SCE {} is the cell's only {} constraint against {}, so it is compared with no other.",
+                           word, timing_type_of(comparison.check), scan.related_pin);
+
+    const auto& related = scan.rise->kit_related_index;
+    const auto& constrained = scan.rise->kit_constrained_index;
+    auto text = fmt::format("SCE {} is compared with the cell's other {}s against {} at the {} kit grid points, each "
+                            "value the larger of the rise and fall tables there (pushout in the simulated cell), and "
+                            "the middle point is related {} ns, constrained {} ns. In the simulated cell it lies {}.",
+                            word, word, scan.related_pin, related.size() * constrained.size(),
+                            related[(related.size() - 1) / 2], constrained[(constrained.size() - 1) / 2],
+                            compared_text(cell, comparison, false));
+    text += comparison.kit ? fmt::format(" In the kit it lies {}.", compared_text(cell, comparison, true))
+                           : std::string(" No kit library was read, so it is not compared in the kit.");
+
+    // tables left out of the library still hold their searched values
+    std::vector<const ConstraintTable*> compared = {scan.rise, scan.fall};
+    for (const auto& other : comparison.others)
+        compared.insert(compared.end(), {other.rise, other.fall});
+    std::vector<std::string> left_out;
+    std::vector<std::string> committed;
+    for (const auto* table : compared) {
+        if (!table->written)
+            left_out.push_back(table->constraint + " " + table->table);
+        if (table->committed)
+            committed.push_back(table->constraint + " " + table->table);
+    }
+    if (left_out.size() == 1)
+        text += fmt::format(" The simulated values of {} are its searched values, as the table is left out of the "
+                            "library.",
+                            left_out.front());
+    else if (!left_out.empty())
+        text += fmt::format(" The simulated values of {} are their searched values, as these tables are left out of "
+                            "the library.",
+                            listed(left_out));
+    if (committed.size() == compared.size())
+        text += " The simulated values of every compared table were read from the committed results and not "
+                "searched in this run.";
+    else if (!committed.empty())
+        text += fmt::format(" The simulated values of {} were read from the committed results and not searched in "
+                            "this run.",
+                            listed(committed));
+    if (!comparison.elsewhere.empty())
+        text += fmt::format(" {} {} not compared.", listed(comparison.elsewhere),
+                            comparison.elsewhere.size() == 1 ? "is" : "are");
+    return text;
+}
+
+// SCE beside the other pins at every kit grid point, simulated and in the kit
+std::string comparison_points(const std::string& cell, const ScanComparison& comparison)
+{
+    const auto& scan = comparison.scan;
+    const auto* word = check_word(comparison.check);
+    std::vector<bool> sides = {false};
+    if (comparison.kit)
+        sides.push_back(true);
+
+    std::string text = fmt::format("\nSCE {} and the other {}s against {} at each kit grid point are given below, "
+                                   "each value the larger of the rise and fall tables, simulated (pushout){}, with "
+                                   "SCE minus each other pin.\n\n| Related (ns) | Constrained (ns) |",
+                                   word, word, scan.related_pin, comparison.kit ? " and in the kit" : "");
+    std::size_t columns = 2;
+    for (const bool in_kit : sides) {
+        const auto* prefix = in_kit ? "Kit " : "";
+        text += fmt::format(" {}SCE (ps) |", prefix);
+        for (const auto& other : comparison.others)
+            text += fmt::format(" {}{} (ps) |", prefix, other.pin);
+        for (const auto& other : comparison.others)
+            text += fmt::format(" {}SCE minus {} (ps) |", prefix, other.pin);
+        columns += 1 + 2 * comparison.others.size();
+    }
+    text += "\n|";
+    for (std::size_t k = 0; k < columns; ++k)
+        text += "---|";
+    text += "\n";
+
+    for (double related : scan.rise->kit_related_index)
+        for (double constrained : scan.rise->kit_constrained_index) {
+            text += fmt::format("| {:.6g} | {:.6g} |", related, constrained);
+            for (const bool in_kit : sides) {
+                const double value = bound_ps(cell, scan, in_kit, related, constrained);
+                std::string values = fmt::format(" {} |", ps(value));
+                std::string differences;
+                for (const auto& other : comparison.others) {
+                    const double other_value = bound_ps(cell, other, in_kit, related, constrained);
+                    values += fmt::format(" {} |", ps(other_value));
+                    differences += fmt::format(" {} |", ps(value - other_value));
+                }
+                text += values + differences;
+            }
+            text += "\n";
+        }
+    return text;
 }
 
 // ---------------------------------------------------------------------------
@@ -1539,99 +1698,77 @@ std::string history_spread_summary(const std::vector<ConstraintTable>& tables)
         return "\nThe cell has no setup or hold table, so no history of the old value is compared.\n";
 
     std::string text = "\nThe largest spread between the held and changed histories of the old value over the kit "
-                       "grid points of each setup and hold table is given below. The spread is held minus changed, "
-                       "so a positive spread means that the held history sets the larger value.\n\n"
-                       "| Table | Histories | Pass-fail spread (ps) | Pushout spread (ps) |\n|---|---|---|---|\n";
+                       "grid points of each setup and hold table, and the point where it lies, is given below. The "
+                       "spread is held minus changed, so a positive spread means that the held history sets the "
+                       "larger value. A table searched in one history has no spread.\n\n"
+                       "| Table | Histories | Pass-fail spread (ps) | Pass-fail at (ns) | Pushout spread (ps) | "
+                       "Pushout at (ns) |\n|---|---|---|---|---|---|\n";
+    std::vector<std::string> committed;
     for (const auto* table : compared) {
+        if (table->committed)
+            committed.push_back(table->constraint + " " + table->table);
         if (const auto only = single_history(*table)) {
-            text += fmt::format("| {} {} | {} only | no spread | no spread |\n", table->constraint, table->table,
-                                *only);
+            text += fmt::format("| {} {} | {} only, {} not searched | no spread | none | no spread | none |\n",
+                                table->constraint, table->table, *only,
+                                *only == history_held ? history_changed : history_held);
             continue;
         }
         const auto spreads = history_spreads(*table);
-        text += fmt::format("| {} {} | held and changed | {} | {} |\n", table->constraint, table->table,
-                            ps(spread_ps(widest(spreads, false), false)), ps(spread_ps(widest(spreads, true), true)));
+        text += fmt::format("| {} {} | held and changed |", table->constraint, table->table);
+        for (const bool pushout : {false, true}) {
+            const auto& point = widest(spreads, pushout);
+            const double spread = spread_ps(point, pushout);
+            const auto at = std::fabs(spread) < same_ps
+                                ? fmt::format("every point within {} ps", same_ps)
+                                : fmt::format("related {:.6g}, constrained {:.6g}", point.related, point.constrained);
+            text += fmt::format(" {} | {} |", ps(spread), at);
+        }
+        text += "\n";
+    }
+    if (committed.size() == compared.size())
+        text += "\nThe values of every table above were read from the committed results and not searched in this "
+                "run.\n";
+    else if (!committed.empty())
+        text += fmt::format("\nThe values of {} were read from the committed results and not searched in this run.\n",
+                            listed(committed));
+    return text;
+}
+
+std::optional<std::string> scan_enable_finding(const std::string& cell, const std::vector<ConstraintTable>& tables,
+                                               const liberty::Group* kit, ScanCheck check)
+{
+    const auto comparison = scan_comparison(cell, tables, kit, check);
+    if (!comparison)
+        return std::nullopt;
+    return comparison_sentences(cell, *comparison);
+}
+
+std::string scan_enable_text(const std::string& cell, const std::vector<ConstraintTable>& tables,
+                             const liberty::Group* kit)
+{
+    const auto setup = scan_comparison(cell, tables, kit, ScanCheck::setup);
+    const auto hold = scan_comparison(cell, tables, kit, ScanCheck::hold);
+    if (!setup && !hold)
+        return "";
+    std::string text;
+    for (const auto check : {ScanCheck::setup, ScanCheck::hold}) {
+        const auto& comparison = check == ScanCheck::setup ? setup : hold;
+        if (!comparison) {
+            text += fmt::format("\nThe results hold no {} table of SCE, so SCE {} is not compared.\n",
+                                timing_type_of(check), check_word(check));
+            continue;
+        }
+        text += "\n" + comparison_sentences(cell, *comparison) + "\n";
+        if (!comparison->others.empty())
+            text += comparison_points(cell, *comparison);
     }
     return text;
 }
 
-std::optional<std::string> scan_enable_setup_finding(const std::string& cell, const std::vector<ConstraintTable>& tables,
-                                                     const liberty::Group& kit)
+std::string cell_findings_text(const std::string& cell, const std::vector<ConstraintTable>& tables,
+                               const liberty::Group* kit)
 {
-    auto setups = rising_setups(cell, tables);
-    const auto scan = std::find_if(setups.begin(), setups.end(), [](const auto& setup) { return setup.pin == "SCE"; });
-    if (scan == setups.end())
-        return std::nullopt;
-    for (auto other = std::next(scan); other != setups.end(); ++other)
-        if (other->pin == "SCE")
-            throw ReportError(fmt::format("{}: {} and {} are both setup_rising of SCE", cell, scan->constraint,
-                                          other->constraint));
-    take_kit(cell, *scan, kit);
-    const auto& related = scan->rise->kit_related_index;
-    const auto& constrained = scan->rise->kit_constrained_index;
-    if (related.empty() || constrained.empty())
-        throw ReportError(fmt::format("{} {} {}: no kit grid", cell, scan->constraint, scan->rise->table));
-
-    // other setups of the same clock
-    std::vector<RisingSetup> others;
-    std::vector<std::string> elsewhere;
-    for (auto& setup : setups) {
-        if (setup.pin == "SCE")
-            continue;
-        if (setup.related_pin != scan->related_pin) {
-            elsewhere.push_back(fmt::format("{} setup (against {})", setup.pin, setup.related_pin));
-            continue;
-        }
-        for (const auto& other : others)
-            if (other.pin == setup.pin)
-                throw ReportError(fmt::format("{}: {} and {} are both setup_rising of {} against {}", cell,
-                                              other.constraint, setup.constraint, setup.pin, setup.related_pin));
-        take_kit(cell, setup, kit);
-        others.push_back(setup);
-    }
-    if (others.empty())
-        return fmt::format("SCE setup is the cell's only setup_rising constraint against {}, so it is compared with "
-                           "no other.",
-                           scan->related_pin);
-
-    auto text = fmt::format("SCE setup is compared with the cell's other setups against {} at the {} kit grid points, "
-                            "each value the larger of the rise and fall tables there (pushout in the simulated cell), "
-                            "and the middle point is related {} ns, constrained {} ns. In the simulated cell it lies "
-                            "{}. In the kit it lies {}.",
-                            scan->related_pin, related.size() * constrained.size(), related[(related.size() - 1) / 2],
-                            constrained[(constrained.size() - 1) / 2], compared_text(cell, *scan, others, false),
-                            compared_text(cell, *scan, others, true));
-
-    // tables left out of the library still hold their searched values
-    std::vector<const ConstraintTable*> compared = {scan->rise, scan->fall};
-    for (const auto& setup : others)
-        compared.insert(compared.end(), {setup.rise, setup.fall});
-    std::vector<std::string> left_out;
-    std::vector<std::string> committed;
-    for (const auto* table : compared) {
-        if (!table->written)
-            left_out.push_back(table->constraint + " " + table->table);
-        if (table->committed)
-            committed.push_back(table->constraint + " " + table->table);
-    }
-    if (left_out.size() == 1)
-        text += fmt::format(" The simulated values of {} are its searched values, as the table is left out of the "
-                            "library.",
-                            left_out.front());
-    else if (!left_out.empty())
-        text += fmt::format(" The simulated values of {} are their searched values, as these tables are left out of "
-                            "the library.",
-                            listed(left_out));
-    if (committed.size() == compared.size())
-        text += " The simulated values of every compared table were read from the committed results and not "
-                "searched in this run.";
-    else if (!committed.empty())
-        text += fmt::format(" The simulated values of {} were read from the committed results and not searched in "
-                            "this run.",
-                            listed(committed));
-    if (!elsewhere.empty())
-        text += fmt::format(" {} {} not compared.", listed(elsewhere), elsewhere.size() == 1 ? "is" : "are");
-    return text;
+    return scan_enable_text(cell, tables, kit) + history_spread_summary(tables);
 }
 
 std::string constraint_table_text(const std::string& cell, const ConstraintTable& table,
@@ -1676,9 +1813,7 @@ std::string constraints_report(const std::vector<CellConstraints>& cells, const 
             continue;
         }
         text += committed_cell_text(cell.tables);
-        if (const auto scan = scan_enable_setup_finding(cell.cell, cell.tables, kit))
-            text += "\n" + *scan + "\n";
-        text += history_spread_summary(cell.tables);
+        text += cell_findings_text(cell.cell, cell.tables, &kit);
         int subsection = 0;
         for (const auto& table : cell.tables)
             text += constraint_table_text(cell.cell, table, cell.tables, &kit,

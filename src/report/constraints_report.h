@@ -71,7 +71,8 @@ struct HistorySpread {
 std::vector<HistorySpread> history_spreads(const constraints::ConstraintTable& table);
 
 // The largest held minus changed of each setup and hold table over its kit
-// grid points, in Markdown with its lead sentence
+// grid points and the point where it lies, in Markdown with its lead
+// sentence. A table searched in one history is named as such.
 std::string history_spread_summary(const std::vector<constraints::ConstraintTable>& tables);
 
 // One table in Markdown: summary, grid points with both criteria and the kit's
@@ -88,14 +89,27 @@ std::vector<std::string> constraint_findings(const std::string& cell, const cons
                                              const std::vector<constraints::ConstraintTable>& cell_tables,
                                              const liberty::Group* kit);
 
-// SCE setup against the cell's other setup_rising constraints of the same
-// clock at the kit grid points, each side the larger of its rise and fall
-// tables, in the simulated pushout and in the kit. Nothing where the cell has
-// no setup_rising on SCE. A missing table, kit table or grid point is an error
-// that names the cell, constraint and table.
-std::optional<std::string> scan_enable_setup_finding(const std::string& cell,
-                                                     const std::vector<constraints::ConstraintTable>& tables,
-                                                     const liberty::Group& kit);
+enum class ScanCheck { setup, hold };
+
+// SCE setup (setup_rising) or hold (hold_rising) against the cell's other
+// constraints of that type and clock at the kit grid points, each side the
+// larger of its rise and fall tables, in the simulated pushout and, where a
+// kit was read, in the kit. Nothing where the cell has no such table of SCE.
+// A missing table, kit table or grid point is an error that names the cell,
+// constraint, table and point.
+std::optional<std::string> scan_enable_finding(const std::string& cell,
+                                               const std::vector<constraints::ConstraintTable>& tables,
+                                               const liberty::Group* kit, ScanCheck check);
+
+// Both findings above, each followed by SCE and the other pins at every kit
+// grid point, in Markdown. Empty where the cell has no setup or hold of SCE.
+std::string scan_enable_text(const std::string& cell, const std::vector<constraints::ConstraintTable>& tables,
+                             const liberty::Group* kit);
+
+// What both reports give for a cell ahead of its tables: the SCE comparison
+// and the history spread of every setup and hold table
+std::string cell_findings_text(const std::string& cell, const std::vector<constraints::ConstraintTable>& tables,
+                               const liberty::Group* kit);
 
 // doc/reports/constraints.md
 std::string constraints_report(const std::vector<CellConstraints>& cells, const liberty::Group& kit,

@@ -20,6 +20,12 @@ namespace {
 const std::string cases = std::string(NODELLE_SOURCE_DIR) + "/tests/cases/report";
 const std::string results_path = cases + "/cell_a/tt.json";
 
+// cell_a's rows of the history spread summary
+const char* const spread_row = "| d_setup rise_constraint | held and changed | -4.7 | related 0.01, constrained 0.5 | "
+                               "5.1 | related 0.01, constrained 0.5 |\n";
+const char* const one_history_row = "| d_hold rise_constraint | changed only, held not searched | no spread | none | "
+                                    "no spread | none |\n";
+
 const liberty::Group& kit()
 {
     static const auto library = liberty::parse_file(cases + "/kit.lib");
@@ -326,7 +332,7 @@ const liberty::Group& scan_kit()
 std::string scan_finding(const std::vector<constraints::ConstraintTable>& tables,
                          const liberty::Group& kit = scan_kit())
 {
-    const auto finding = scan_enable_setup_finding("cell_s", tables, kit);
+    const auto finding = scan_enable_finding("cell_s", tables, &kit, ScanCheck::setup);
     return finding ? *finding : "(no finding)";
 }
 
@@ -334,7 +340,7 @@ std::string scan_error(const std::vector<constraints::ConstraintTable>& tables,
                        const liberty::Group& kit = scan_kit())
 {
     try {
-        scan_enable_setup_finding("cell_s", tables, kit);
+        scan_enable_finding("cell_s", tables, &kit, ScanCheck::setup);
     } catch (const ReportError& error) {
         return error.what();
     }
@@ -500,7 +506,10 @@ TEST(ConstraintsReport, CommittedTableIsNamedInTheOverviewAndItsCell)
                         "not searched in this run, so no transients, CPU time, side states or centres are given for "
                         "it."),
               std::string::npos);
-    EXPECT_NE(text.find("| d_setup rise_constraint | held and changed | -4.7 | 5.1 |\n"), std::string::npos);
+    EXPECT_NE(text.find(spread_row), std::string::npos);
+    EXPECT_NE(text.find("\nThe values of d_setup rise_constraint were read from the committed results and not "
+                        "searched in this run.\n"),
+              std::string::npos);
 }
 
 // The committed table names its states from the grid, each once, in the
@@ -642,21 +651,24 @@ TEST(ConstraintsReport, CellReportCarriesEveryTableInDetail)
               std::string::npos);
     EXPECT_NE(text.find("searched to 0.5 ps under both criteria"), std::string::npos);
     EXPECT_NE(text.find("| D rises late (changed) | 44 | 1 | 5.5 | yes |\n"), std::string::npos);
-    EXPECT_NE(text.find("| d_setup rise_constraint | held and changed | -4.7 | 5.1 |\n"), std::string::npos);
-    EXPECT_NE(text.find("| d_hold rise_constraint | changed only | no spread | no spread |\n"), std::string::npos);
+    EXPECT_NE(text.find(spread_row), std::string::npos);
+    EXPECT_NE(text.find(one_history_row), std::string::npos);
 }
 
-TEST(ConstraintsReport, CellReportLeavesCommittedTablesOutOfTheSpread)
+// The spread of a table read from the committed results is given from its
+// committed values and named as such
+TEST(ConstraintsReport, CellReportGivesTheSpreadOfCommittedTablesToo)
 {
     CellResult result;
     result.description.name = "cell_a";
     result.constraints = cell_a().tables;
     result.constraints[1].committed = true;
     const auto text = cell_report(result, &kit(), "make cells", "0123abc");
-    EXPECT_NE(text.find("| d_setup rise_constraint | held and changed | -4.7 | 5.1 |\n\nThe tables read from the "
-                        "committed results are not in the table above.\n"),
+    EXPECT_NE(text.find(spread_row), std::string::npos);
+    EXPECT_NE(text.find(std::string(one_history_row) +
+                        "\nThe values of d_hold rise_constraint were read from the committed results and not "
+                        "searched in this run.\n"),
               std::string::npos);
-    EXPECT_EQ(text.find("| d_hold rise_constraint | changed only |"), std::string::npos);
 }
 
 TEST(ConstraintsReport, CellReportOfATableWithoutHistoriesFails)
@@ -828,7 +840,7 @@ TEST(ConstraintsReport, HistorySpreadOfTheCaseSetupAtItsKitPoints)
                     "related 0.01 ns, constrained 0.5 ns (held 145.3 ps, changed 150.0 ps, changed larger) and "
                     "pushout by up to 5.1 ps at related 0.01 ns, constrained 0.5 ns (held 156.3 ps, changed 151.2 "
                     "ps, held larger)."));
-    EXPECT_NE(report().find("| d_setup rise_constraint | held and changed | -4.7 | 5.1 |\n"), std::string::npos);
+    EXPECT_NE(report().find(spread_row), std::string::npos);
 }
 
 // Held 4.2 ps above changed at the first point and 4.7 ps below it at the
@@ -906,8 +918,7 @@ TEST(ConstraintsReport, OneHistoryTableSaysSoWithoutASpread)
     EXPECT_TRUE(has(hold, "The table is searched in the changed history of the old value only, so there is no "
                           "spread."));
     EXPECT_EQ(section_of("d_hold", "rise_constraint").find("Pass-fail held (ps)"), std::string::npos);
-    EXPECT_NE(report().find("| d_hold rise_constraint | changed only | no spread | no spread |\n"),
-              std::string::npos);
+    EXPECT_NE(report().find(one_history_row), std::string::npos);
     EXPECT_THROW(history_spreads(table_of("d_hold", "rise_constraint")), ReportError);
 }
 
@@ -1100,9 +1111,9 @@ TEST(ConstraintsReport, ScanEnableSetupNamesTablesReadFromTheCommittedResults)
 
 TEST(ConstraintsReport, ScanEnableSetupOnlyWhereSceHasSetup)
 {
-    EXPECT_FALSE(scan_enable_setup_finding("cell_a", cell_a().tables, kit()));
+    EXPECT_FALSE(scan_enable_finding("cell_a", cell_a().tables, &kit(), ScanCheck::setup));
     auto tables = without(without(scan_tables(), "sce_setup", "rise_constraint"), "sce_setup", "fall_constraint");
-    EXPECT_FALSE(scan_enable_setup_finding("cell_s", tables, scan_kit()));
+    EXPECT_FALSE(scan_enable_finding("cell_s", tables, &scan_kit(), ScanCheck::setup));
     EXPECT_EQ(report().find("SCE setup"), std::string::npos);
 }
 
@@ -1157,10 +1168,15 @@ TEST(ConstraintsReport, ScanEnableSetupStandsOnceAtTheTopOfItsCell)
     cell.tables = scan_tables();
     const auto text = constraints_report({cell}, scan_kit(), {}, "make constraints-report", "abc1234");
     const auto finding = scan_finding(scan_tables());
-    const auto at = text.find("## 2 cell_s\n\n" + finding + "\n\nThe largest spread between the held");
+    const auto at = text.find("## 2 cell_s\n\n" + finding + "\n\nSCE setup and the other setups against CLK at each "
+                              "kit grid point are given below");
     EXPECT_NE(at, std::string::npos) << text.substr(0, 3000);
     EXPECT_EQ(text.find(scan_opening, at + finding.size()), std::string::npos);
     EXPECT_EQ(text.find(scan_opening), at + std::string("## 2 cell_s\n\n").size());
+    EXPECT_NE(text.find("\nThe results hold no hold_rising table of SCE, so SCE hold is not compared.\n\nThe largest "
+                        "spread between the held",
+                        at),
+              std::string::npos);
 }
 
 // ---------------------------------------------------------------------------
