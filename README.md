@@ -124,7 +124,7 @@ A constraint table is written once every centre of its final grid passes its che
 
 ### 5.3 Recheck and reports
 
-`make check` rechecks the constraint tables with code of its own (src/recheck/, which includes nothing from src/constraints/). A written two-axis table is checked at the grid point of the first related and the last constrained slew and at the off-grid point at 30% of the last related and 70% of the last constrained interval; a one-axis table at its first index and at 30% of its last interval. A table left out is checked at the grid point of the first related and the last constrained slew (a one-axis table at its first index), from its searched values in tt.json, and at no point off the grid. Each column's value v is run at v + 3 ps, which must pass in every state and history, and at v - 3 ps, which must fail in at least one. The recheck takes the histories of each table from tt.json and builds each history's stimulus with its own code. `make check-full` does the same at every grid point and every centre of a written table, and at every grid point of a table left out. build/cells/CELL/report.md and doc/reports/constraints.md give both criteria, the state and history that set each value, the refined grid, the transients, the kit's value at every kit grid point and both rechecks. For every table searched in both histories they give the spread between the histories (held less changed) at every kit grid point as a finding.
+`make check` rechecks the constraint tables with code of its own (src/recheck/, which includes nothing from src/constraints/). A written two-axis table is checked at the grid point of the first related and the last constrained slew and at the off-grid point at 30% of the last related and 70% of the last constrained interval; a one-axis table at its first index and at 30% of its last interval. A table left out is checked at the grid point of the first related and the last constrained slew (a one-axis table at its first index), from its searched values in tt.json, and at no point off the grid. Each column's value v is run at v + 3 ps, which must pass in every state and history, and at v - 3 ps, which must fail in at least one. The recheck takes the histories of each table from tt.json and builds each history's stimulus with its own code. `make check-full` does the same at every grid point and every centre of a written table, and at every grid point of a table left out. build/cells/CELL/report.md and doc/reports/constraints.md give both criteria, the state and history that set each value, the refined grid, the transients, the kit's value at every kit grid point and both rechecks. For every table searched in both histories they give the spread between the histories (held less changed) at every kit grid point as a finding. Ahead of a cell's tables both reports give, from the same code, the largest spread of every setup and hold table with the kit grid point where it lies (a table searched in one history is named as such), and for a cell with SCE setup and hold, SCE beside the cell's other setups and holds against the same clock at every kit grid point, each the larger of its rise and fall tables, simulated (pushout) and in the kit.
 
 ## 6 Planted faults
 
