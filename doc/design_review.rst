@@ -5,7 +5,7 @@ Design review
 1 Findings and their coverage
 =============================
 
-Two reviews of the plan came before the code. The first gave the twelve findings R1 to R12 of the Nodelle design review (Section 1, Findings). The second gave four cases, S1 to S4, found by reading the plan and the specification with nothing simulated, and S1 and S2 were then probed in ngspice (Section 4). The constraint review gave Q1 to Q5 (Nodelle design review, Section 2, the constraint review). B1 to B11 were found while the constraint search, its refinement and its recheck were built, B12 to B15 while the scan cells were described, B16 while the history of the old value was built, and B17 to B19 while the centre check was built, by trial runs, by the unit tests and by reading the code. The history and refinement review gave T1 to T8 (Nodelle design review, Section 3); T1 to T5 are covered here, and T6 to T8 come with the launcher. The table below gives each failing case, its severity, the fix or the reason for none, and the test, run or open item that covers it. A row whose part is not built yet names its key in signoff/pending, which CI prints.
+Two reviews of the plan came before the code. The first gave the twelve findings R1 to R12 of the Nodelle design review (Section 1, Findings). The second gave four cases, S1 to S4, found by reading the plan and the specification with nothing simulated, and S1 and S2 were then probed in ngspice (Section 4). The constraint review gave Q1 to Q5 (Nodelle design review, Section 2, the constraint review). B1 to B11 were found while the constraint search, its refinement and its recheck were built, B12 to B15 while the scan cells were described, B16 while the history of the old value was built, B17 to B19 while the centre check was built, and B20 while the history drop was built, by trial runs, by the unit tests and by reading the code. The history and refinement review gave T1 to T8 (Nodelle design review, Section 3); T1 to T5 are covered here, and T6 to T8 come with the launcher. The table below gives each failing case, its severity, the fix or the reason for none, and the test, run or open item that covers it. A row whose part is not built yet names its key in signoff/pending, which CI prints.
 
 .. list-table::
    :header-rows: 1
@@ -241,6 +241,11 @@ Two reviews of the plan came before the code. The first gave the twelve findings
      - medium
      - The planted bug swaps the values of square tables alone and writes the others as searched. Its header says so. The recheck's structural errors stay errors.
      - the [[fault]] constraint_axes_swapped of signoff/nodelle.toml in the CI rehearsal of the final commit; ``make lib SAMPLE=ci SEARCH_AGAIN=`` and ``make check`` on a patched copy, which missed on dlxtn_2 D fall hold pushout
+   * - B20
+     - Every round searched and checked both histories of the old value, although a history that lies more than 1 ps below the other at all nine kit grid points sets none of them, so each later round of a setup, hold, recovery or removal table cost twice the decks it needed. Dropping such a history leaves its values absent at every point added later, and a reader that took an absent value as 0 would put a false history spread in the report or a false sum of setup and hold.
+     - medium
+     - After a table's first round, a history whose largest value over the states lies more than 1 ps (drop_margin) below the other's at every kit grid point, in pass-fail and in pushout alike, is dropped, and the later searches, centre and edge checks and the search of failing centres build decks for the kept history only. The table records the history, its least margin and where it lay, and tt.json and the committed results carry it. The dropped history's values stay at the kit grid points and are null elsewhere. Every reader refuses a null in a history that was not dropped or at a kit grid point, and the sum of setup and hold is formed only where both tables searched the history. ``make check-full`` still rechecks a written table in both histories, because it takes them from the table's list of histories, which keeps the dropped one. No ``make lib`` run has used the drop yet.
+     - unit tests ConstraintHistoryDrop.* (1.01 and 0.99 ps, either history lower in either order, lower in pass-fail alone, a missing first-round value, the decks of every later step counted, the round trip of both results files with absent values and garbled ones); ConstraintHistories.LargerHistoryIsWrittenAndEachIsKept
 
 2 Delay tables
 ==============

@@ -318,7 +318,15 @@ std::vector<CellResult> characterise(const std::vector<CellSetup>& cells, const 
                                    : table.kind == constraints::DeckKind::check ? "checked"
                                                                                 : "searched for its miss";
                 const auto points = table.deck_points.size();
+                const bool had_drop = table.table.dropped.has_value();
                 constraints::take_round(table, own);
+                if (!had_drop && table.table.dropped)
+                    std::cout << fmt::format("nodelle: {} {} {}: the {} history lies at least {:.2f} ps below the "
+                                             "other at every kit grid point (least in {}), so the later rounds "
+                                             "leave it out\n",
+                                             cells[c].description.name, table.table.constraint, table.table.table,
+                                             table.table.dropped->history, table.table.dropped->margin,
+                                             table.table.dropped->where);
                 results[c].model_loads += count;
                 const auto& refiner = *table.refiner;
                 std::cout << fmt::format("nodelle: {} {} {}: {} {} point{}, {} by {} grid after {} round{}, {}\n",

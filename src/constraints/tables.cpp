@@ -56,6 +56,57 @@ std::map<std::string, double> largest_by_history(const std::vector<Candidate>& v
     return result;
 }
 
+std::optional<HistoryDrop> history_to_drop(const ConstraintTable& table)
+{
+    if (table.histories.size() != 2)
+        return std::nullopt;
+    const auto at = fmt::format("{} {}", table.constraint, table.table);
+    const auto kit_constrained = table.kit_constrained_index.empty() ? std::vector<double>{0.0}
+                                                                     : table.kit_constrained_index;
+
+    // the least margin by which each history lies below the other, in s
+    double least[2] = {0.0, 0.0};
+    std::string least_where[2];
+    bool first = true;
+    for (double x : table.kit_related_index)
+        for (double y : kit_constrained) {
+            const auto point = table.kit_constrained_index.empty()
+                                   ? fmt::format("{} ns", x)
+                                   : fmt::format("related {} ns, constrained {} ns", x, y);
+            const auto searched = std::find_if(table.points.begin(), table.points.end(), [&](const auto& item) {
+                return item.role == PointRole::grid && item.round == 0 && item.related == x && item.constrained == y;
+            });
+            if (searched == table.points.end())
+                throw SearchError(fmt::format("{}: no first-round search at {}", at, point));
+            std::pair<double, double> values[2];
+            for (std::size_t k = 0; k < 2; ++k) {
+                const auto found = searched->by_history.find(table.histories[k]);
+                if (found == searched->by_history.end() || !std::isfinite(found->second.first) ||
+                    !std::isfinite(found->second.second))
+                    throw SearchError(fmt::format("{}: no {} value at {} in the first round", at,
+                                                  table.histories[k], point));
+                values[k] = found->second;
+            }
+            for (const auto& [column, pushout] : {std::pair<const char*, bool>{"pass-fail", false}, {"pushout", true}})
+                for (std::size_t k = 0; k < 2; ++k) {
+                    const double own = pushout ? values[k].second : values[k].first;
+                    const double other = pushout ? values[1 - k].second : values[1 - k].first;
+                    const double margin = (other - own) * table.time_unit;
+                    if (first || margin < least[k]) {
+                        least[k] = margin;
+                        least_where[k] = fmt::format("{} at {}", column, point);
+                    }
+                }
+            first = false;
+        }
+    if (first)
+        throw SearchError(fmt::format("{}: no kit grid point", at));
+    for (std::size_t k = 0; k < 2; ++k)
+        if (least[k] > drop_margin + rounding)
+            return HistoryDrop{table.histories[k], least[k] * 1e12, least_where[k]};
+    return std::nullopt;
+}
+
 std::size_t ConstraintTable::transients() const
 {
     std::size_t count = 0;
@@ -250,7 +301,7 @@ CheckSpec check_spec(const TableWork& work, const TablePoint& point)
 // The largest value over the states of each column at a searched point, in
 // the library's unit, recorded in the table
 SearchedPoint largest_at(TableWork& work, const TablePoint& point, PointRole role,
-                         const std::vector<const PointResult*>& per_state)
+                         const std::vector<std::pair<std::size_t, const PointResult*>>& per_state)
 {
     const double unit = work.table.time_unit;
     SearchedPoint searched;
@@ -260,8 +311,8 @@ SearchedPoint largest_at(TableWork& work, const TablePoint& point, PointRole rol
     searched.role = role;
     std::vector<Candidate> pass_fail;
     std::vector<Candidate> pushout;
-    for (std::size_t state = 0; state < per_state.size(); ++state) {
-        const auto& result = *per_state[state];
+    for (const auto& [state, found] : per_state) {
+        const auto& result = *found;
         pass_fail.push_back({work.states[state]->name, work.histories[state], result.pass_fail / unit});
         pushout.push_back({work.states[state]->name, work.histories[state], result.pushout / unit});
         searched.transients += result.probes.size();
@@ -275,6 +326,15 @@ SearchedPoint largest_at(TableWork& work, const TablePoint& point, PointRole rol
 }
 
 }  // namespace
+
+std::vector<std::size_t> TableWork::searched_states() const
+{
+    std::vector<std::size_t> result;
+    for (std::size_t state = 0; state < states.size(); ++state)
+        if (!table.dropped || histories.at(state) != table.dropped->history)
+            result.push_back(state);
+    return result;
+}
 
 std::vector<Job> TableWork::jobs() const
 {
@@ -308,7 +368,7 @@ void next_decks(TableWork& work, const CellDescription& cell, const Corner& corn
             throw SearchError(fmt::format("{} {}: refinement stopped with no failing centre", work.table.constraint,
                                           work.table.table));
         work.kind = DeckKind::miss;
-        for (std::size_t state = 0; state < work.states.size(); ++state) {
+        for (const auto state : work.searched_states()) {
             work.decks.push_back(make_search_deck(cell, *work.constraint, *work.states[state], work.histories[state],
                                                   corner, setting, ports, warm_points(work, state, work.deck_points)));
             work.decks.back().job.arc += " " + round_label(work, "miss");
@@ -328,7 +388,7 @@ void next_decks(TableWork& work, const CellDescription& cell, const Corner& corn
             for (const auto& point : unknown)
                 work.deck_points.emplace_back(point, PointRole::grid);
         }
-        for (std::size_t state = 0; state < work.states.size(); ++state) {
+        for (const auto state : work.searched_states()) {
             work.decks.push_back(make_search_deck(cell, *work.constraint, *work.states[state], work.histories[state],
                                                   corner, setting, ports,
                                                   first ? shared : warm_points(work, state, work.deck_points)));
@@ -349,7 +409,7 @@ void next_decks(TableWork& work, const CellDescription& cell, const Corner& corn
         specs.push_back(check_spec(work, point));
     }
     const bool edges = pending.front().second == CheckRole::edge;
-    for (std::size_t state = 0; state < work.states.size(); ++state) {
+    for (const auto state : work.searched_states()) {
         work.check_decks.push_back(make_check_deck(cell, *work.constraint, *work.states[state], work.histories[state],
                                                    corner, setting, ports, specs));
         work.check_decks.back().job.arc += " " + round_label(work, edges ? "edges" : "centres");
@@ -401,12 +461,13 @@ void take_round(TableWork& work, const std::vector<JobResult>& results)
 {
     auto& table = work.table;
     auto& refiner = *work.refiner;
+    const auto searched = work.searched_states();
     const auto jobs = work.decks.size() + work.check_decks.size();
-    if (results.size() != jobs || jobs != work.states.size())
+    if (results.size() != jobs || jobs != searched.size())
         throw SearchError(fmt::format("{} {}: {} decks run for {} states", table.constraint, table.table,
-                                      results.size(), work.states.size()));
+                                      results.size(), searched.size()));
     for (std::size_t k = 0; k < results.size(); ++k) {
-        auto& run = table.states[k];
+        auto& run = table.states[searched[k]];
         run.decks += 1;
         run.cpu_seconds += results[k].cpu_seconds;
         run.cached = run.cached && results[k].cached;
@@ -417,21 +478,21 @@ void take_round(TableWork& work, const std::vector<JobResult>& results)
         for (std::size_t k = 0; k < work.decks.size(); ++k) {
             per_state.push_back(read_search_log(work.decks[k], results[k].log));
             for (const auto& point : per_state.back()) {
-                table.states[k].transients += point.probes.size();
-                table.states[k].search_transients += point.probes.size();
+                table.states[searched[k]].transients += point.probes.size();
+                table.states[searched[k]].search_transients += point.probes.size();
             }
         }
         for (std::size_t index = 0; index < work.deck_points.size(); ++index) {
             const auto& [point, role] = work.deck_points[index];
-            std::vector<const PointResult*> found;
-            for (std::size_t state = 0; state < per_state.size(); ++state) {
-                work.found[state][point] = per_state[state].at(index);
-                found.push_back(&per_state[state].at(index));
+            std::vector<std::pair<std::size_t, const PointResult*>> found;
+            for (std::size_t k = 0; k < per_state.size(); ++k) {
+                work.found[searched[k]][point] = per_state[k].at(index);
+                found.emplace_back(searched[k], &per_state[k].at(index));
             }
-            auto searched = largest_at(work, point, role, found);
-            table.points.push_back(searched);
+            const auto largest = largest_at(work, point, role, found);
+            table.points.push_back(largest);
             if (work.kind == DeckKind::search) {
-                refiner.supply(point, {{"pass_fail", searched.pass_fail.value}, {"pushout", searched.pushout.value}});
+                refiner.supply(point, {{"pass_fail", largest.pass_fail.value}, {"pushout", largest.pushout.value}});
                 continue;
             }
             // the latest centre check of the point
@@ -439,9 +500,9 @@ void take_round(TableWork& work, const std::vector<JobResult>& results)
                 if (check->role == PointRole::centre && check->related == point.first &&
                     check->constrained == point.second) {
                     check->searched = true;
-                    check->pass_fail = searched.pass_fail;
-                    check->pushout = searched.pushout;
-                    check->transients += searched.transients;
+                    check->pass_fail = largest.pass_fail;
+                    check->pushout = largest.pushout;
+                    check->transients += largest.transients;
                     break;
                 }
         }
@@ -451,14 +512,15 @@ void take_round(TableWork& work, const std::vector<JobResult>& results)
         std::vector<std::vector<CheckedPoint>> per_state;
         for (std::size_t k = 0; k < work.check_decks.size(); ++k) {
             per_state.push_back(read_check_log(work.check_decks[k], results[k].log));
-            table.states[k].transients += 5 * per_state.back().size();
-            table.states[k].check_transients += 5 * per_state.back().size();
+            table.states[searched[k]].transients += 5 * per_state.back().size();
+            table.states[searched[k]].check_transients += 5 * per_state.back().size();
         }
         for (std::size_t index = 0; index < work.deck_points.size(); ++index) {
             const auto& [point, role] = work.deck_points[index];
             std::vector<StateCheck> states;
-            for (std::size_t state = 0; state < per_state.size(); ++state) {
-                const auto& checked = per_state[state].at(index);
+            for (std::size_t k = 0; k < per_state.size(); ++k) {
+                const auto state = searched[k];
+                const auto& checked = per_state[k].at(index);
                 auto& known = work.checked[state][point];
                 known.insert(known.end(), checked.probes.begin(), checked.probes.end());
                 states.push_back({work.states[state]->name, work.histories[state], &checked});
@@ -488,8 +550,11 @@ void take_round(TableWork& work, const std::vector<JobResult>& results)
         throw SearchError(fmt::format("{} {}: no step in flight", table.constraint, table.table));
     }
 
-    // a grid searched whole is what the next round's guesses come from
+    // a grid searched whole is what the next round's guesses come from, and
+    // the first one decides whether a history is dropped
     if (work.kind == DeckKind::search && refiner.unknown().empty()) {
+        if (work.known_related.empty())
+            table.dropped = history_to_drop(table);
         work.known_related = refiner.index_1();
         work.known_constrained = refiner.index_2();
     }
@@ -538,6 +603,11 @@ void finish_table(TableWork& work)
             table.pushout.back().push_back(item.pushout);
             for (const auto& history : table.histories) {
                 const auto found = item.by_history.find(history);
+                if (found == item.by_history.end() && table.dropped && table.dropped->history == history) {
+                    table.history_pass_fail[history].back().push_back(absent);
+                    table.history_pushout[history].back().push_back(absent);
+                    continue;
+                }
                 if (found == item.by_history.end())
                     throw SearchError(fmt::format("{} {}: no {} value at {} ns, {} ns", table.constraint, table.table,
                                                   history, x, y));
@@ -648,15 +718,21 @@ void check_setup_hold_sums(const std::string& cell, const std::vector<Constraint
 // ---------------------------------------------------------------------------
 namespace {
 
-// each history's largest values, flat on one axis
+// each history's largest values, flat on one axis, an absent value as null
 nlohmann::json history_json(const ConstraintTable& table)
 {
+    auto value = [](double item) { return is_absent(item) ? nlohmann::json(nullptr) : nlohmann::json(item); };
     auto flat = [&](const std::vector<std::vector<double>>& grid) {
-        if (!table.one_axis())
-            return nlohmann::json(grid);
         nlohmann::json result = nlohmann::json::array();
-        for (const auto& row : grid)
-            result.push_back(row.at(0));
+        for (const auto& row : grid) {
+            if (table.one_axis()) {
+                result.push_back(value(row.at(0)));
+                continue;
+            }
+            result.push_back(nlohmann::json::array());
+            for (const double item : row)
+                result.back().push_back(value(item));
+        }
         return result;
     };
     nlohmann::json json = nlohmann::json::object();
@@ -664,6 +740,15 @@ nlohmann::json history_json(const ConstraintTable& table)
         json[history] = {{"pass_fail", flat(table.history_pass_fail.at(history))},
                          {"pushout", flat(table.history_pushout.at(history))}};
     return json;
+}
+
+nlohmann::json drop_json(const ConstraintTable& table)
+{
+    if (!table.dropped)
+        return nullptr;
+    return {{"history", table.dropped->history},
+            {"margin_ps", table.dropped->margin},
+            {"where", table.dropped->where}};
 }
 
 }  // namespace
@@ -715,6 +800,7 @@ nlohmann::json to_json(const ConstraintTable& table)
     json["pushout_history"] = states(table.pushout, &Largest::history);
     json["histories"] = table.histories;
     json["history_values"] = history_json(table);
+    json["history_dropped"] = drop_json(table);
     json["rounds"] = table.rounds;
     json["worst_miss_ps"] = table.worst_miss;
     json["refined"] = table.refined;
@@ -847,9 +933,10 @@ std::vector<std::vector<Largest>> grid_of(const nlohmann::json& values, const nl
     return grid;
 }
 
-// one history's values, rows by columns (one column on one axis)
+// one history's values, rows by columns (one column on one axis); null is
+// an absent value, which only a dropped history may hold
 std::vector<std::vector<double>> values_of(const nlohmann::json& values, std::size_t rows, std::size_t columns,
-                                           const std::string& where)
+                                           bool dropped, const std::string& where)
 {
     const bool one_axis = columns == 0;
     if (!values.is_array() || values.size() != rows)
@@ -859,9 +946,70 @@ std::vector<std::vector<double>> values_of(const nlohmann::json& values, std::si
         const auto row = one_axis ? nlohmann::json::array({values[i]}) : values[i];
         if (!row.is_array() || row.size() != (one_axis ? 1 : columns))
             throw SearchError(fmt::format("{}: row {} does not have {} values", where, i, columns));
-        grid.push_back(numbers(row, fmt::format("{} row {}", where, i)));
+        grid.emplace_back();
+        for (const auto& item : row) {
+            if (item.is_null() && dropped) {
+                grid.back().push_back(absent);
+                continue;
+            }
+            if (item.is_null())
+                throw SearchError(fmt::format("{} row {}: an absent value in a history that was not dropped", where,
+                                              i));
+            if (!item.is_number() || !std::isfinite(item.get<double>()))
+                throw SearchError(fmt::format("{} row {}: not a list of numbers", where, i));
+            grid.back().push_back(item.get<double>());
+        }
     }
     return grid;
+}
+
+// The dropped history, null where none was. Results committed before the
+// drop was built carry no entry, which reads as none.
+std::optional<HistoryDrop> drop_of(const nlohmann::json& entry, const std::vector<std::string>& histories,
+                                   const std::string& where)
+{
+    if (!entry.contains("history_dropped") || entry.at("history_dropped").is_null())
+        return std::nullopt;
+    const auto& item = entry.at("history_dropped");
+    const auto drop_where = where + " history_dropped";
+    const auto& history = need(item, "history", drop_where);
+    const auto& margin = need(item, "margin_ps", drop_where);
+    const auto& at = need(item, "where", drop_where);
+    if (!history.is_string() || !margin.is_number() || !std::isfinite(margin.get<double>()) || !at.is_string())
+        throw SearchError(fmt::format("{}: needs a history name, a margin in ps and where it lay", drop_where));
+    const auto name = history.get<std::string>();
+    if (histories.size() != 2 || std::find(histories.begin(), histories.end(), name) == histories.end())
+        throw SearchError(fmt::format("{}: '{}' is not one of two histories searched [{}]", drop_where, name,
+                                      fmt::join(histories, ", ")));
+    if (margin.get<double>() * 1e-12 <= drop_margin)
+        throw SearchError(fmt::format("{}: a margin of {} ps is not past the {} ps that a drop needs", drop_where,
+                                      margin.get<double>(), drop_margin * 1e12));
+    return HistoryDrop{name, margin.get<double>(), at.get<std::string>()};
+}
+
+// A dropped history must hold its values at every kit grid point
+void check_kit_values(const ConstraintTable& table, const std::string& where)
+{
+    const auto kit_constrained = table.one_axis() ? std::vector<double>{0.0} : table.kit_constrained_index;
+    auto index_of = [&](const std::vector<double>& index, double value, const char* axis) {
+        for (std::size_t k = 0; k < index.size(); ++k)
+            if (std::fabs(index[k] - value) <= 1e-12)
+                return k;
+        throw SearchError(fmt::format("{}: the kit's {} slew {} ns is not on the grid", where, axis, value));
+    };
+    for (double x : table.kit_related_index)
+        for (double y : kit_constrained) {
+            const auto i = index_of(table.related_index, x, "related");
+            const auto j = table.one_axis() ? 0 : index_of(table.constrained_index, y, "constrained");
+            for (const auto* grid : {&table.history_pass_fail, &table.history_pushout})
+                for (const auto& [history, values] : *grid)
+                    if (is_absent(values.at(i).at(j)))
+                        throw SearchError(fmt::format("{}: the {} history has no value at the kit grid point {}",
+                                                      where, history,
+                                                      table.one_axis() ? fmt::format("{} ns", x)
+                                                                       : fmt::format("related {} ns, constrained {} ns",
+                                                                                     x, y)));
+        }
 }
 
 }  // namespace
@@ -899,6 +1047,7 @@ nlohmann::json committed_json(const CellDescription& cell, const std::vector<Con
                                        {"pushout_history", grid_json(table.pushout, table.one_axis(), &Largest::history)},
                                        {"histories", table.histories},
                                        {"history_values", history_json(table)},
+                                       {"history_dropped", drop_json(table)},
                                        {"rounds", table.rounds},
                                        {"worst_miss_ps", table.worst_miss},
                                        {"refined", table.refined},
@@ -998,14 +1147,18 @@ std::vector<ConstraintTable> read_committed(const CellDescription& cell, const C
             if (!by_history.is_object() || by_history.size() != table.histories.size())
                 throw SearchError(fmt::format("{}: 'history_values' must hold each of [{}] and nothing else",
                                               table_where, fmt::join(table.histories, ", ")));
+            table.dropped = drop_of(*entry, table.histories, table_where);
             for (const auto& history : table.histories) {
                 const auto history_where = fmt::format("{} history_values {}", table_where, history);
                 const auto& values = need(by_history, history, table_where + " history_values");
-                table.history_pass_fail[history] =
-                    values_of(need(values, "pass_fail", history_where), rows, columns, history_where + " pass_fail");
-                table.history_pushout[history] =
-                    values_of(need(values, "pushout", history_where), rows, columns, history_where + " pushout");
+                const bool dropped = table.dropped && table.dropped->history == history;
+                table.history_pass_fail[history] = values_of(need(values, "pass_fail", history_where), rows, columns,
+                                                             dropped, history_where + " pass_fail");
+                table.history_pushout[history] = values_of(need(values, "pushout", history_where), rows, columns,
+                                                           dropped, history_where + " pushout");
             }
+            if (table.dropped)
+                check_kit_values(table, table_where);
             table.rounds = need(*entry, "rounds", table_where).get<int>();
             table.worst_miss = need(*entry, "worst_miss_ps", table_where).get<double>();
             table.refined = need(*entry, "refined", table_where).get<bool>();

@@ -3,8 +3,11 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
+#include <cmath>
+#include <limits>
 #include <map>
 #include <memory>
+#include <optional>
 #include <string>
 #include <utility>
 #include <vector>
@@ -47,8 +50,8 @@ using TablePoint = GridPoint;
 enum class PointRole { grid, centre, edge };
 
 // A centre or edge midpoint checked by probes at its interpolated value plus
-// and minus check_margin in every state and history. A failing centre of a
-// table left out at its limits is searched as well, for its miss.
+// and minus check_margin in every state and history still searched. A failing
+// centre of a table left out at its limits is searched as well, for its miss.
 struct CentreCheck {
     double related = 0.0;                    // ns
     double constrained = 0.0;                // ns, 0 on a one-axis table
@@ -63,6 +66,14 @@ struct CentreCheck {
     bool searched = false;
     Largest pass_fail;                       // searched, where searched
     Largest pushout;
+};
+
+// A history left out of a table's later rounds, because it lay more than
+// drop_margin below the other at every point of the first round in both columns
+struct HistoryDrop {
+    std::string history;                     // held or changed
+    double margin = 0.0;                     // ps, the least it lay below, over the points and columns
+    std::string where;                       // the column and point of that margin
 };
 
 // Every point searched in every round, largest over the states
@@ -102,7 +113,9 @@ struct ConstraintTable {
     std::vector<std::vector<Largest>> pass_fail;   // [related][constrained], one column on one axis
     std::vector<std::vector<Largest>> pushout;
     std::vector<std::string> histories;      // searched, in the description's order
-    // the largest over states within each history, per grid point
+    std::optional<HistoryDrop> dropped;      // left out after the first round
+    // the largest over states within each history, per grid point; a dropped
+    // history's values are absent (NaN) at the points it was not searched at
     std::map<std::string, std::vector<std::vector<double>>> history_pass_fail;
     std::map<std::string, std::vector<std::vector<double>>> history_pushout;
     std::vector<std::vector<std::size_t>> transients_at;   // every state, per grid point
@@ -129,6 +142,12 @@ struct ConstraintTable {
 // comparisons against the bounds allow this much.
 constexpr double rounding = 1e-18;           // s
 
+constexpr double drop_margin = 1e-12;        // s, a history this far below the other is dropped
+
+// A history's value at a point it was not searched at
+constexpr double absent = std::numeric_limits<double>::quiet_NaN();
+inline bool is_absent(double value) { return std::isnan(value); }
+
 // One table under refinement: its states, the refiner and what each state
 // found at each point. Each step of a round runs one deck a state: the
 // search of the grid's new points, the check of its centres, the check of
@@ -154,26 +173,38 @@ struct TableWork {
     std::vector<CheckDeck> check_decks;      // one a state
     std::vector<std::pair<TablePoint, PointRole>> deck_points;
 
+    // the states whose history is still searched, one deck each a step
+    std::vector<std::size_t> searched_states() const;
     std::vector<Job> jobs() const;
 };
 
+// The history to leave out of a table's later rounds: the one whose largest
+// value over the states lies more than drop_margin below the other's at every
+// kit grid point in both columns. Nothing on a table of one history, or where
+// neither lies that far below. A kit grid point without a first-round search
+// or a value of either history is an error that names the point.
+std::optional<HistoryDrop> history_to_drop(const ConstraintTable& table);
+
 std::vector<TableWork> plan_tables(const CellDescription& cell, const Corner& corner);
 
-// The decks of the table's next step, none once it is done. The kit grid is
-// searched in a snake, each point warm-started from the one before. A later
-// point starts from the state's interpolated value on its last whole grid,
-// with the probes of the check that found it as bracket ends.
+// The decks of the table's next step, none once it is done, one a state
+// whose history is still searched. The kit grid is searched in a snake, each
+// point warm-started from the one before. A later point starts from the
+// state's interpolated value on its last whole grid, with the probes of the
+// check that found it as bracket ends.
 void next_decks(TableWork& work, const CellDescription& cell, const Corner& corner, const SimulationSetting& setting,
                 const std::vector<std::string>& ports);
 
 // Reads one step's decks, gives the refiner the largest values over states
-// or the verdicts of its checks, and advances it
+// or the verdicts of its checks, and advances it. After the first round it
+// records the history that history_to_drop names, if any.
 void take_round(TableWork& work, const std::vector<JobResult>& results);
 
 // A check passes under a column's criterion when the probe at the
-// interpolated value plus check_margin passes in every state and history and
-// the probe at minus check_margin fails in at least one; a check passes when
-// both columns do. Probes are in the order of make_check_deck.
+// interpolated value plus check_margin passes in every state and history
+// given and the probe at minus check_margin fails in at least one; a check
+// passes when both columns do. A table that dropped a history gives the
+// states of the kept one only. Probes are in the order of make_check_deck.
 struct StateCheck {
     std::string state;
     std::string history;
@@ -185,8 +216,9 @@ CheckVerdict judge_check(const std::vector<StateCheck>& states, const std::strin
 void finish_table(TableWork& work);
 
 // Setup and hold of one edge are one boundary seen from both sides, so at
-// every point that both searched their sum is at least minus the resolution
-// in either column. Throws a SearchError naming the first point that is not.
+// every point that both searched in one history their sum is at least minus
+// the resolution in either column. A point where either table dropped the
+// history is not summed. Throws a SearchError naming the first point that is not.
 void check_setup_hold_sums(const std::string& cell, const std::vector<ConstraintTable>& tables);
 
 nlohmann::json to_json(const ConstraintTable& table);
@@ -199,7 +231,8 @@ nlohmann::json committed_json(const CellDescription& cell, const std::vector<Con
 
 // Reads the committed tables back for a cell whose constraints CI does not
 // search (Section 13.3). Every table of the description must be there, in
-// the library's time unit of the corner.
+// the library's time unit of the corner. A null history value is absent, and
+// only the dropped history may hold one, never at a kit grid point.
 std::vector<ConstraintTable> read_committed(const CellDescription& cell, const Corner& corner,
                                             const nlohmann::json& committed, const std::string& where);
 

@@ -193,12 +193,32 @@ std::vector<std::vector<Largest>> largest_member(const Json& entry, const char* 
     return grid;
 }
 
+// The history dropped after the first round, null where none was
+std::optional<constraints::HistoryDrop> drop_member(const Json& entry, const std::vector<std::string>& histories,
+                                                    const std::string& where)
+{
+    const auto& value = member(entry, "history_dropped", where);
+    if (value.is_null())
+        return std::nullopt;
+    const auto at = where + " \"history_dropped\"";
+    constraints::HistoryDrop drop{history_member(value, "history", histories, at),
+                                  number_member(value, "margin_ps", at), text_member(value, "where", at)};
+    if (histories.size() != 2)
+        throw ReportError(fmt::format("{}: a table of one history has none to drop", at));
+    if (!(drop.margin * 1e-12 > constraints::drop_margin))
+        throw ReportError(fmt::format("{}: a margin of {} ps is not past the {} ps that a drop needs", at,
+                                      drop.margin, constraints::drop_margin * 1e12));
+    return drop;
+}
+
 // Each history's largest values. The written value must be the one of the
-// history that it names, and no history may lie above it.
+// history that it names, and no history may lie above it. A dropped history
+// holds null where it was not searched, and a value at every kit grid point.
 void read_history_values(const Json& entry, ConstraintTable& table, const std::string& where)
 {
     const auto rows = table.related_index.size();
     const auto columns = table.constrained_index.size();
+    table.dropped = drop_member(entry, table.histories, where);
     const auto values_at = where + " \"history_values\"";
     const auto& values = member(entry, "history_values", where);
     if (!values.is_object())
@@ -210,9 +230,36 @@ void read_history_values(const Json& entry, ConstraintTable& table, const std::s
     for (const auto& history : table.histories) {
         const auto& item = member(values, history.c_str(), values_at);
         const auto history_at = fmt::format("{} \"{}\"", values_at, history);
-        table.history_pass_fail[history] = grid_member(item, "pass_fail", rows, columns, history_at, number_of);
-        table.history_pushout[history] = grid_member(item, "pushout", rows, columns, history_at, number_of);
+        const bool dropped = table.dropped && table.dropped->history == history;
+        auto value_of = [&](const Json& value, const std::string& at) {
+            if (value.is_null() && dropped)
+                return constraints::absent;
+            if (value.is_null())
+                throw ReportError(fmt::format("{}: holds an absent value in a history that was not dropped", at));
+            return number_of(value, at);
+        };
+        table.history_pass_fail[history] = grid_member(item, "pass_fail", rows, columns, history_at, value_of);
+        table.history_pushout[history] = grid_member(item, "pushout", rows, columns, history_at, value_of);
     }
+    if (table.dropped)
+        for (double related : table.kit_related_index)
+            for (double constrained : table.kit_constrained_index) {
+                auto index_of = [&](const std::vector<double>& axis, double value) {
+                    for (std::size_t k = 0; k < axis.size(); ++k)
+                        if (same_point(axis[k], value))
+                            return k;
+                    throw ReportError(fmt::format("{}: the kit grid point at related {} ns, constrained {} ns is not "
+                                                  "on the table's grid",
+                                                  values_at, related, constrained));
+                };
+                const auto i = index_of(table.related_index, related);
+                const auto j = index_of(table.constrained_index, constrained);
+                for (const auto* grid : {&table.history_pass_fail, &table.history_pushout})
+                    if (constraints::is_absent(grid->at(table.dropped->history)[i][j]))
+                        throw ReportError(fmt::format("{}: the dropped '{}' history has no value at the kit grid "
+                                                      "point at related {} ns, constrained {} ns",
+                                                      values_at, table.dropped->history, related, constrained));
+            }
 
     auto check = [&](const std::vector<std::vector<Largest>>& written,
                      const std::map<std::string, std::vector<std::vector<double>>>& by_history, const char* name) {
@@ -227,7 +274,8 @@ void read_history_values(const Json& entry, ConstraintTable& table, const std::s
                                                   "names",
                                                   values_at, name, point, value.history, name));
                 for (const auto& [history, grid] : by_history)
-                    if (grid[i][j] > value.value && !same_point(grid[i][j], value.value))
+                    if (!constraints::is_absent(grid[i][j]) && grid[i][j] > value.value &&
+                        !same_point(grid[i][j], value.value))
                         throw ReportError(fmt::format("{}: '{}' \"{}\" at {} lies above the written value",
                                                       values_at, history, name, point));
             }
@@ -868,8 +916,15 @@ std::optional<std::string> history_finding(const ConstraintTable& table)
         return fmt::format("The table is searched in the {} history of the old value only, so there is no spread.",
                            *only);
     const auto spreads = history_spreads(table);
-    return fmt::format("Over the {} kit grid points, the history of the old value moves {} and {}.", spreads.size(),
-                       moved_text(table, widest(spreads, false), false), moved_text(table, widest(spreads, true), true));
+    auto text = fmt::format("Over the {} kit grid points, the history of the old value moves {} and {}.",
+                            spreads.size(), moved_text(table, widest(spreads, false), false),
+                            moved_text(table, widest(spreads, true), true));
+    if (table.dropped)
+        text += fmt::format(" The {} history lay at least {:.2f} ps below the other at every kit grid point in both "
+                            "columns (least in {}), so it was dropped after the first round and the later points "
+                            "are searched and checked in the other history only.",
+                            table.dropped->history, table.dropped->margin, table.dropped->where);
+    return text;
 }
 
 std::string history_text(const ConstraintTable& table)
@@ -1517,6 +1572,10 @@ std::vector<HistorySpread> history_spreads(const ConstraintTable& table)
                 if (i >= values.size() || j >= values[i].size())
                     throw ReportError(fmt::format("{}: the {} values of the {} history do not fit the grid", at,
                                                   column, history));
+                if (constraints::is_absent(values[i][j]))
+                    throw ReportError(fmt::format("{}: the {} history has no {} value at the kit grid point at "
+                                                  "related {} ns, constrained {} ns",
+                                                  at, history, column, related, constrained));
                 return in_ps(table, values[i][j]);
             };
             spreads.push_back({related, constrained, value_at(held_pass_fail, "pass-fail", history_held),

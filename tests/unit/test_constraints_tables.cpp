@@ -230,7 +230,7 @@ void round(Work& item, const Values& value)
     }
 
     std::vector<JobResult> results;
-    for (std::size_t state = 0; state < work.states.size(); ++state) {
+    for (const auto state : work.searched_states()) {
         const auto where =
             fmt::format("follow rise_constraint '{}' ({})", work.states[state]->name, work.histories[state]);
         JobResult result;
