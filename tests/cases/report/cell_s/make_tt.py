@@ -69,6 +69,7 @@ def entry(pin, table, written, by_history):
     result["histories"] = histories
     result["history_values"] = {history: {"pass_fail": ns(grids[0]), "pushout": ns(grids[1])}
                                 for history, grids in by_history.items()}
+    result["history_dropped"] = None
     result.update({"rounds": 2, "worst_miss_ps": 0.0 if written else 3.4, "worst_where": "",
                    "transients": 0, "cpu_seconds": 0.0, "checks": [], "points": [], "states": []})
     return result
