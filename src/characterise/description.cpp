@@ -14,6 +14,20 @@
 
 namespace nodelle {
 
+// ---------------------------------------------------------------------------
+// stored state of a constraint probe
+// ---------------------------------------------------------------------------
+bool ConstraintState::set_by_initial_condition(const std::string& history) const
+{
+    return std::find(initial_condition.begin(), initial_condition.end(), history) != initial_condition.end();
+}
+
+std::vector<PreludeEdge> ConstraintState::prelude_in(const std::string& history) const
+{
+    return set_by_initial_condition(history) ? std::vector<PreludeEdge>{} : prelude;
+}
+
+
 namespace {
 
 std::string need_string(const toml::table& table, const std::string& key, const std::string& where)
@@ -216,8 +230,14 @@ void check_constraint_state(const CellDescription& cell, const ConstraintDescrip
     }
     if (!state.stored.empty() && constraint.pulse_width())
         throw DescriptionError(fmt::format("{}: a pulse width's state takes no stored levels", where));
-    if (state.initial_condition && (state.stored.empty() || !state.prelude.empty()))
-        throw DescriptionError(fmt::format("{}: an initial condition needs stored levels and no prelude", where));
+    if (!state.initial_condition.empty() && state.stored.empty())
+        throw DescriptionError(fmt::format("{}: an initial condition needs stored levels", where));
+    if (state.initial_condition.size() > 1 && !state.prelude.empty())
+        throw DescriptionError(fmt::format("{}: an initial condition in every history leaves no room for a prelude",
+                                           where));
+    if (state.initial_condition.size() == 1 && state.prelude.empty())
+        throw DescriptionError(fmt::format("{}: an initial condition in the {} history needs a prelude for the other",
+                                           where, state.initial_condition.front()));
 
     auto levels = state.start;
     for (std::size_t i = 0; i < state.prelude.size(); ++i) {
@@ -345,10 +365,18 @@ ConstraintDescription parse_constraint(const CellDescription& cell, const toml::
         else if (state_table.contains("stored"))
             throw DescriptionError(fmt::format("{}: 'stored' must be a table of node levels", state_where));
         if (state_table.contains("initial_condition")) {
-            auto value = state_table["initial_condition"].value<bool>();
-            if (!value || !state_table["initial_condition"].is_boolean())
-                throw DescriptionError(fmt::format("{}: 'initial_condition' must be true or false", state_where));
-            state.initial_condition = *value;
+            const auto& node = state_table["initial_condition"];
+            const auto flag = node.value<bool>();
+            const auto history = node.value<std::string>();
+            if (node.is_boolean() && flag) {
+                if (*flag)
+                    state.initial_condition = {history_held, history_changed};
+            } else if (node.is_string() && history && (*history == history_held || *history == history_changed)) {
+                state.initial_condition = {*history};
+            } else {
+                throw DescriptionError(fmt::format("{}: 'initial_condition' must be true, false, \"{}\" or \"{}\"",
+                                                   state_where, history_held, history_changed));
+            }
         }
         check_constraint_state(cell, constraint, state, state_where);
         for (const auto& other : constraint.states)

@@ -80,7 +80,10 @@ struct PreludeEdge {
 // just before the searched edge. Every setup and hold probe measures them
 // there, with the output, and a wrong level is an error. Where a prelude
 // cannot set them without moving the constrained pin, `initial_condition`
-// sets them by .ic in every history, and the state then has no prelude.
+// sets them by .ic, in every history (true, and the state has no prelude)
+// or in one (its name, and the prelude runs in the other). A flop's prelude
+// clock pulse captures the constrained pin's level, which is the old one in
+// the held history and the new one in the changed history.
 struct ConstraintState {
     std::string name;
     std::string table;                  // rise_constraint or fall_constraint
@@ -89,9 +92,12 @@ struct ConstraintState {
     std::string outcome;
     std::string delay_from;             // pin or pulse edge that times the output edge (follow, pulse)
     std::map<std::string, int> stored;  // storage node and its level before the searched edge
-    bool initial_condition = false;     // stored levels set by .ic
+    std::vector<std::string> initial_condition;   // histories whose stored levels .ic sets
 
     bool data_rises() const { return table == "rise_constraint"; }
+    bool set_by_initial_condition(const std::string& history) const;
+    // the prelude of one history, empty where .ic sets the stored levels
+    std::vector<PreludeEdge> prelude_in(const std::string& history) const;
 };
 
 // The old value of a setup or hold's constrained pin comes from the

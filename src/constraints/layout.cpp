@@ -76,7 +76,7 @@ ProbeLayout make_layout(const CellDescription& cell, const ConstraintDescription
     // prelude, from time 0
     double start = first_start;
     int count = 0;
-    for (const auto& edge : state.prelude) {
+    for (const auto& edge : state.prelude_in(history)) {
         if (edge.pin == constraint.pin && !constraint.pulse_width())
             throw DescriptionError(fmt::format("{} {} '{}': a prelude may not move the constrained pin", cell.name,
                                                constraint.name, state.name));

@@ -407,7 +407,8 @@ std::size_t trigger_edge(const ConstraintDescription& constraint, const Constrai
 }
 
 std::string render_deck(const CellDescription& cell, const ConstraintDescription& constraint,
-                        const ConstraintState& state, const Corner& corner, const SimulationSetting& setting,
+                        const ConstraintState& state, const std::string& history, const Corner& corner,
+                        const SimulationSetting& setting,
                         const std::vector<std::string>& ports, const ProbeLayout& layout, const std::string& title,
                         const std::string& body)
 {
@@ -433,7 +434,7 @@ std::string render_deck(const CellDescription& cell, const ConstraintDescription
 
     // stored levels that no prelude can set
     std::string loads = output_loads(cell, probe_load);
-    if (state.initial_condition)
+    if (state.set_by_initial_condition(history))
         for (const auto& [node, level] : state.stored)
             loads += fmt::format(".ic v({})={}\n", stored_vector(node), number(level * setting.vdd));
 
@@ -478,7 +479,8 @@ SearchDeck make_search_deck(const CellDescription& cell, const ConstraintDescrip
     deck.job.name = title;
     deck.job.cell = cell.name;
     deck.job.arc = deck.where;
-    deck.job.deck = render_deck(cell, constraint, state, corner, setting, ports, deck.layouts.front(), title, body);
+    deck.job.deck =
+        render_deck(cell, constraint, state, history, corner, setting, ports, deck.layouts.front(), title, body);
 
     // the runner caches a log only once its probes read cleanly
     SearchDeck header;
@@ -500,7 +502,7 @@ std::string single_probe_deck(const CellDescription& cell, const ConstraintDescr
     const auto body = fmt::format("let s_k = 0\nlet s_ph = 1\nlet s_off = {}\nlet s_pl = {}\nlet s_ref = {}\n",
                                   number(offset), number(placement), number(reference)) +
                       probe_text(layout, judge, false) + probe_echo(0);
-    return render_deck(cell, constraint, state, corner, setting, ports, layout,
+    return render_deck(cell, constraint, state, history, corner, setting, ports, layout,
                        fmt::format("nodelle single probe {} {} '{}' ({})", cell.name, constraint.name, state.name,
                                    history),
                        body);
@@ -555,7 +557,7 @@ CheckDeck make_check_deck(const CellDescription& cell, const ConstraintDescripti
     deck.job.name = title;
     deck.job.cell = cell.name;
     deck.job.arc = deck.where + " check";
-    deck.job.deck = render_deck(cell, constraint, state, corner, setting, ports, *first, title, body);
+    deck.job.deck = render_deck(cell, constraint, state, history, corner, setting, ports, *first, title, body);
 
     CheckDeck header;
     header.cell = deck.cell;

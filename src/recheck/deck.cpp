@@ -263,10 +263,10 @@ std::string echo_line(std::size_t index, std::size_t slots)
     return line + "\"\n";
 }
 
-// .ic lines for the storage nodes of a state that sets them so
-std::string initial_lines(const ConstraintState& state, double vdd)
+// .ic lines for the storage nodes of a state and history that sets them so
+std::string initial_lines(const ConstraintState& state, const std::string& history, double vdd)
 {
-    if (!state.initial_condition)
+    if (!state.set_by_initial_condition(history))
         return "";
     std::string lines = "\n* stored levels\n";
     for (const auto& [node, level] : state.stored)
@@ -404,23 +404,41 @@ std::vector<std::vector<TablePlan>> initial_condition_groups(const CellDescripti
 {
     std::vector<std::map<std::string, int>> keys;
     std::vector<std::vector<TablePlan>> groups;
+    auto place = [&](const TablePlan& plan, std::size_t state, const std::vector<std::string>& histories,
+                     const std::map<std::string, int>& key) {
+        auto found = std::find(keys.begin(), keys.end(), key);
+        if (found == keys.end()) {
+            keys.push_back(key);
+            groups.emplace_back();
+            found = keys.end() - 1;
+        }
+        auto& group = groups[static_cast<std::size_t>(found - keys.begin())];
+        if (group.empty() || group.back().constraint != plan.constraint || group.back().table != plan.table ||
+            group.back().histories != histories) {
+            group.push_back(plan);
+            group.back().states.clear();
+            group.back().histories = histories;
+        }
+        group.back().states.push_back(state);
+    };
+
+    // A state whose .ic holds in one history only is split by history,
+    // because an .ic line holds for every transient of its deck.
     for (const auto& plan : plans) {
         const auto& constraint = named_constraint(cell, plan.constraint);
         for (const auto s : plan.states) {
             const auto& state = constraint.states.at(s);
-            const auto key = state.initial_condition ? state.stored : std::map<std::string, int>{};
-            auto found = std::find(keys.begin(), keys.end(), key);
-            if (found == keys.end()) {
-                keys.push_back(key);
-                groups.emplace_back();
-                found = keys.end() - 1;
+            const auto everywhere =
+                !state.initial_condition.empty() &&
+                std::all_of(plan.histories.begin(), plan.histories.end(),
+                            [&](const auto& history) { return state.set_by_initial_condition(history); });
+            if (state.initial_condition.empty() || everywhere) {
+                place(plan, s, plan.histories, everywhere ? state.stored : std::map<std::string, int>{});
+                continue;
             }
-            auto& group = groups[static_cast<std::size_t>(found - keys.begin())];
-            if (group.empty() || group.back().constraint != plan.constraint || group.back().table != plan.table) {
-                group.push_back(plan);
-                group.back().states.clear();
-            }
-            group.back().states.push_back(s);
+            for (const auto& history : plan.histories)
+                place(plan, s, {history},
+                      state.set_by_initial_condition(history) ? state.stored : std::map<std::string, int>{});
         }
     }
     return groups;
@@ -440,7 +458,8 @@ std::vector<std::vector<TablePlan>> probe_parts(const std::vector<TablePlan>& gr
                 held = 0;
             }
             auto& part = parts.back();
-            if (part.empty() || part.back().constraint != plan.constraint || part.back().table != plan.table) {
+            if (part.empty() || part.back().constraint != plan.constraint || part.back().table != plan.table ||
+                part.back().states != plan.states || part.back().histories != plan.histories) {
                 part.push_back(plan);
                 part.back().points.clear();
             }
@@ -525,7 +544,7 @@ GroupDeck group_deck(const CellDescription& cell, const std::vector<TablePlan>& 
     std::string initial;
     for (std::size_t k = 0; k < deck.probes.size(); ++k) {
         const auto& state = state_of(deck, deck.probes[k]);
-        const auto lines = initial_lines(state, setting.vdd);
+        const auto lines = initial_lines(state, deck.probes[k].history, setting.vdd);
         if (k > 0 && lines != initial) {
             const auto& first = deck.probes.front();
             throw RecheckError(fmt::format("{}: state '{}' of {} and '{}' of {} set different initial conditions, "

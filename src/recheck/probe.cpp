@@ -176,7 +176,8 @@ Schedule schedule_probe(const CellDescription& cell, const ConstraintDescription
     // prelude
     auto levels = schedule.initial;
     Affine at{first_edge, 0.0};
-    for (const auto& edge : state.prelude) {
+    const auto prelude = state.prelude_in(history);
+    for (const auto& edge : prelude) {
         if (!constraint.pulse_width() && edge.pin == constraint.pin)
             throw RecheckError(fmt::format("{}: a prelude cannot move the constrained pin {}", where, edge.pin));
         if (!levels.count(edge.pin) || levels[edge.pin] == edge.to)
@@ -189,7 +190,7 @@ Schedule schedule_probe(const CellDescription& cell, const ConstraintDescription
     }
     if (levels != schedule.initial)
         throw RecheckError(fmt::format("{}: the prelude does not return every input to its start level", where));
-    schedule.window_start = state.prelude.empty() ? Affine{first_edge, 0.0} : at;
+    schedule.window_start = prelude.empty() ? Affine{first_edge, 0.0} : at;
 
     // pulse width window
     if (constraint.pulse_width()) {

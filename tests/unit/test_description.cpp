@@ -393,10 +393,12 @@ TEST(DescriptionConstraint, StoredLevelsAndTheirInitialCondition)
         "good.toml");
     const auto& state = cell.constraints.at(0).states.at(1);
     EXPECT_EQ(state.stored, (std::map<std::string, int>{{"n1", 1}, {"n2", 0}}));
-    EXPECT_TRUE(state.initial_condition);
+    EXPECT_EQ(state.initial_condition, (std::vector<std::string>{"held", "changed"}));
+    EXPECT_TRUE(state.prelude_in("held").empty());
+    EXPECT_TRUE(state.prelude_in("changed").empty());
 
     // a node of another form, a pin, a level other than 0 or 1, or an
-    // initial condition beside a prelude or without stored levels
+    // initial condition in every history beside a prelude or without stored levels
     expect_constraint_error(constraint({{"delay_from = \"A\"", "delay_from = \"A\"\nstored = { \"a_1#\" = 1 }"}}),
                             "not a plain netlist node name");
     expect_constraint_error(constraint({{"delay_from = \"A\"", "delay_from = \"A\"\nstored = { Y = 1 }"}}),
@@ -404,11 +406,40 @@ TEST(DescriptionConstraint, StoredLevelsAndTheirInitialCondition)
     expect_constraint_error(constraint({{"delay_from = \"A\"", "delay_from = \"A\"\nstored = { n1 = 2 }"}}), "n1");
     expect_constraint_error(constraint({{"delay_from = \"B\"", "delay_from = \"B\"\nstored = { n1 = 1 }\n"
                                                                  "initial_condition = true"}}),
-                            "an initial condition needs stored levels and no prelude");
+                            "an initial condition in every history leaves no room for a prelude");
     expect_constraint_error(constraint({{"delay_from = \"A\"", "delay_from = \"A\"\ninitial_condition = true"}}),
-                            "an initial condition needs stored levels and no prelude");
+                            "an initial condition needs stored levels");
     expect_constraint_error(constraint({{"delay_from = \"A\"", "delay_from = \"A\"\ninitial_condition = 1"}}),
-                            "'initial_condition' must be true or false");
+                            "'initial_condition' must be true, false, \"held\" or \"changed\"");
+    expect_constraint_error(constraint({{"delay_from = \"A\"", "delay_from = \"A\"\nstored = { n1 = 1 }\n"
+                                                                 "initial_condition = \"none\""}}),
+                            "'initial_condition' must be true, false, \"held\" or \"changed\"");
+}
+
+// A flop's prelude clock pulse captures the constrained pin's level, so the
+// stored level that the state needs comes from the prelude in one history
+// and from .ic in the other.
+TEST(DescriptionConstraint, InitialConditionInOneHistoryKeepsThePreludeInTheOther)
+{
+    const auto cell = parse_description(
+        constraint({{"delay_from = \"B\"", "delay_from = \"B\"\nstored = { n1 = 1 }\ninitial_condition = \"changed\""}}),
+        "good.toml");
+    const ConstraintState* state = nullptr;
+    for (const auto& candidate : cell.constraints.at(0).states)
+        if (!candidate.initial_condition.empty())
+            state = &candidate;
+    ASSERT_NE(state, nullptr);
+    EXPECT_FALSE(state->prelude.empty());
+    EXPECT_EQ(state->initial_condition, std::vector<std::string>{"changed"});
+    EXPECT_TRUE(state->set_by_initial_condition("changed"));
+    EXPECT_FALSE(state->set_by_initial_condition("held"));
+    EXPECT_TRUE(state->prelude_in("changed").empty());
+    EXPECT_EQ(state->prelude_in("held").size(), state->prelude.size());
+
+    // one history with no prelude for the other
+    expect_constraint_error(constraint({{"delay_from = \"A\"", "delay_from = \"A\"\nstored = { n1 = 1 }\n"
+                                                                 "initial_condition = \"held\""}}),
+                            "an initial condition in the held history needs a prelude for the other");
 }
 
 // ---------------------------------------------------------------------------
