@@ -7,7 +7,7 @@ let s_pl = {{estimate}}
 let s_ref = 0
 let s_off = {{reference_offset}}
 {{reference_probe}}
-{{echo}}
+{{reference_echo}}
 let s_refmet = s_met
 if (s_pf and s_po) eq 0
   let s_st = 3

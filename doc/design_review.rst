@@ -5,7 +5,7 @@ Design review
 1 Findings and their coverage
 =============================
 
-Two reviews of the plan came before the code. The first gave the twelve findings R1 to R12 of the Nodelle design review (Section 1, Findings). The second gave four cases, S1 to S4, found by reading the plan and the specification with nothing simulated, and S1 and S2 were then probed in ngspice (Section 4). The constraint review gave Q1 to Q5 (Nodelle design review, Section 2, the constraint review). B1 to B11 were found while the constraint search, its refinement and its recheck were built, B12 to B15 while the scan cells were described, B16 while the history of the old value was built, and B17 to B19 while the centre check was built, by trial runs, by the unit tests and by reading the code. The history and refinement review gave T1 to T8 (Nodelle design review, Section 3); T1 to T5 are covered here, and T6 to T8 come with the launcher. The table below gives each failing case, its severity, the fix or the reason for none, and the test, run or open item that covers it. A row whose part is not built yet names its key in signoff/pending, which CI prints.
+Two reviews of the plan came before the code. The first gave the twelve findings R1 to R12 of the Nodelle design review (Section 1, Findings). The second gave four cases, S1 to S4, found by reading the plan and the specification with nothing simulated, and S1 and S2 were then probed in ngspice (Section 4). The constraint review gave Q1 to Q5 (Nodelle design review, Section 2, the constraint review). B1 to B11 were found while the constraint search, its refinement and its recheck were built, B12 to B15 while the scan cells were described, B16 while the history of the old value was built, B17 to B19 while the centre check was built, and B20 while the search of an added point was made to take the check's reference probe, by trial runs, by the unit tests and by reading the code. The history and refinement review gave T1 to T8 (Nodelle design review, Section 3); T1 to T5 are covered here, and T6 to T8 come with the launcher. The table below gives each failing case, its severity, the fix or the reason for none, and the test, run or open item that covers it. A row whose part is not built yet names its key in signoff/pending, which CI prints.
 
 .. list-table::
    :header-rows: 1
@@ -241,6 +241,11 @@ Two reviews of the plan came before the code. The first gave the twelve findings
      - medium
      - The planted bug swaps the values of square tables alone and writes the others as searched. Its header says so. The recheck's structural errors stay errors.
      - the [[fault]] constraint_axes_swapped of signoff/nodelle.toml in the CI rehearsal of the final commit; ``make lib SAMPLE=ci SEARCH_AGAIN=`` and ``make check`` on a patched copy, which missed on dlxtn_2 D fall hold pushout
+   * - B20
+     - A point that refinement adds ran its reference probe again, though the centre or edge check that found it had run the same probe at the same slews, in the same state and history. The reference is the longest transient of a search, because its data edge lies 2 ns from the clock edge, so every added point paid for it twice in every state and history.
+     - medium
+     - The search deck takes the check's reference probe where its state and history holds one at the same point, sets the reference delay, margin and verdicts from it and runs no transient for it. It echoes the probe as its probe 0 marked from=check, so that the log shows which reference the point used. The deck refuses a reference from another point, state, history or layout, and the reader fails where a point that holds one runs its own or echoes other values, and where a point that holds none echoes one. Transient counts take in only the probes that ran. The taken delay has the six significant digits of the check's echo, so P and the margins of later probes can differ from those of a search that runs its own in the sixth digit. On three points of rc_gate every offset, verdict and value was the same either way, and one probe's margin was -0.0999996 against -0.1.
+     - unit tests ConstraintCheckRcGate.ReferenceTakenFromTheCheckSearchesAsTheOneRunAgain (ngspice, rc_gate setup held, hold fall changed and hold rise standing at 0.05/0.05 ns: 7, 5 and 7 transients with the reference run again, 6, 4 and 6 with it taken), ConstraintCheckRcGate.DeckRefusesAKnownReferenceThatIsNotThePoints, ConstraintSearchLog.TakenAndRunReferencesReadInOneDeck, ConstraintSearchLog.KnownReferenceRunAgainOrMissingFails, ConstraintSearchLog.TakenReferenceWhereNoneIsKnownFails, ConstraintSearchLog.GarbledTakenReferenceFails, ConstraintSearchLog.ReferenceOfAnotherPointFails, ConstraintSearchLog.GarbledKnownReferenceFails, ConstraintSearchLog.StandingReferenceWithoutDelayIsTaken, ConstraintNextDecks.NewPointsStartFromTheirStateAndTheEdgeCheck and ConstraintNextDecks.TakenReferenceIsNoTransientOfTheSearch; no ``make lib`` has run with it
 
 2 Delay tables
 ==============

@@ -25,6 +25,15 @@ namespace {
 // ---------------------------------------------------------------------------
 std::string number(double value) { return spice_number(value); }
 
+// 6 significant digits in the echo lines
+constexpr double echo_tolerance = 0.02e-12;  // s, of an offset
+constexpr double echo_share = 1e-5;          // of any other value
+
+bool same_echo(double first, double second)
+{
+    return std::fabs(first - second) <= echo_share * std::max(std::fabs(first), std::fabs(second));
+}
+
 std::string term_text(const Term& term)
 {
     std::string text = number(term.constant);
@@ -261,6 +270,25 @@ std::string probe_echo(std::size_t point)
                        point);
 }
 
+// The check's reference probe in place of the deck's own, echoed with a
+// marker so that the log shows it was not run here
+std::string known_reference_text(const KnownReference& known)
+{
+    const auto& probe = known.probe;
+    return fmt::format("* reference taken from the check of this point, state and history\n"
+                       "let s_fin = {}\nlet s_exc = {}\nlet s_d = {}\nlet s_met = {}\n"
+                       "let s_pf = {}\nlet s_po = {}\nlet s_pre = {}\nlet s_ref = {}\n",
+                       number(probe.final), number(probe.excursion), number(probe.delay), number(probe.margin),
+                       int(probe.pass_fail), int(probe.pushout), int(probe.start_level), number(known.reference));
+}
+
+std::string known_reference_echo(std::size_t point)
+{
+    return fmt::format("echo \"probe {} $&s_k off=$&s_off fin=$&s_fin exc=$&s_exc dly=$&s_d met=$&s_met "
+                       "pf=$&s_pf po=$&s_po pre=$&s_pre ph=$&s_ph from=check\"\n",
+                       point);
+}
+
 // Known bracket ends, set before the search loop
 std::string known_text(const SearchPoint& point)
 {
@@ -314,7 +342,8 @@ std::string point_text(const std::string& point_template, std::size_t index, con
         {"constrained", number(point.constrained)},
         {"reference_offset", number(layout.reference_offset)},
         {"estimate", number(delay_estimate)},
-        {"reference_probe", probe_text(layout, judge, true)},
+        {"reference_probe", point.reference ? known_reference_text(*point.reference) : probe_text(layout, judge, true)},
+        {"reference_echo", point.reference ? known_reference_echo(index) : indent(probe_echo(index), 2)},
         {"probe", indent(probe_text(layout, judge, false), 2)},
         {"echo", indent(probe_echo(index), 2)},
         {"placement", placement_text(judge)},
@@ -469,6 +498,19 @@ SearchDeck make_search_deck(const CellDescription& cell, const ConstraintDescrip
                 throw SearchError(fmt::format("{} {}: point {} guesses from point {}, which comes later", cell.name,
                                               deck.where, index, earlier));
         auto layout = make_layout(cell, constraint, state, corner, point.related, point.constrained, history);
+        if (point.reference) {
+            const auto where = fmt::format("{} {} at related {} ns, constrained {} ns", cell.name, deck.where,
+                                           point.related, point.constrained);
+            try {
+                check_known_reference(point, deck.where);
+            } catch (const SearchError& error) {
+                throw SearchError(fmt::format("{}: {}", where, error.what()));
+            }
+            if (std::fabs(point.reference->probe.offset - layout.reference_offset) > echo_tolerance)
+                throw SearchError(fmt::format("{}: the known reference ran at {:.2f} ps, the point's at {:.2f} ps",
+                                              where, point.reference->probe.offset * 1e12,
+                                              layout.reference_offset * 1e12));
+        }
         judge.trigger_edge = trigger_edge(constraint, state, layout);
         body += point_text(point_template, index, point, layout, judge);
         deck.layouts.push_back(std::move(layout));
@@ -636,9 +678,6 @@ int count_limit(int widening, double width)
 
 namespace {
 
-// 6 significant digits in the echo lines
-constexpr double echo_tolerance = 0.02e-12;
-
 struct SearchLine {
     int status = 0;
     double pass_fail = 0.0;
@@ -653,7 +692,8 @@ struct SearchLine {
 };
 
 std::map<std::string, std::string> fields_of(std::istringstream& stream, const std::string& line,
-                                             const std::vector<std::string>& names)
+                                             const std::vector<std::string>& names,
+                                             const std::vector<std::string>& optional = {})
 {
     std::map<std::string, std::string> fields;
     std::string token;
@@ -662,7 +702,8 @@ std::map<std::string, std::string> fields_of(std::istringstream& stream, const s
         if (equals == std::string::npos || equals == 0)
             throw SearchError(fmt::format("garbled entry '{}' in line: {}", token, line));
         const auto name = token.substr(0, equals);
-        if (std::find(names.begin(), names.end(), name) == names.end())
+        if (std::find(names.begin(), names.end(), name) == names.end() &&
+            std::find(optional.begin(), optional.end(), name) == optional.end())
             throw SearchError(fmt::format("unknown entry '{}' in line: {}", name, line));
         if (!fields.emplace(name, token.substr(equals + 1)).second)
             throw SearchError(fmt::format("entry '{}' stands twice in line: {}", name, line));
@@ -718,7 +759,8 @@ std::size_t index_of(std::istringstream& stream, std::size_t points, const std::
 
 Probe probe_of(std::istringstream& stream, const std::string& line)
 {
-    const auto fields = fields_of(stream, line, {"off", "fin", "exc", "dly", "met", "pf", "po", "pre", "ph"});
+    const auto fields =
+        fields_of(stream, line, {"off", "fin", "exc", "dly", "met", "pf", "po", "pre", "ph"}, {"from"});
     Probe probe;
     probe.offset = value_of(fields, "off", line);
     probe.final = value_of(fields, "fin", line);
@@ -729,6 +771,11 @@ Probe probe_of(std::istringstream& stream, const std::string& line)
     probe.pushout = flag_of(fields, "po", line);
     probe.start_level = flag_of(fields, "pre", line);
     probe.phase = whole_of(fields, "ph", line);
+    if (const auto from = fields.find("from"); from != fields.end()) {
+        if (from->second != "check")
+            throw SearchError(fmt::format("'from={}' names no check in line: {}", from->second, line));
+        probe.taken = true;
+    }
     return probe;
 }
 
@@ -758,6 +805,33 @@ std::pair<double, double> bracket(const std::vector<Probe>& probes, bool Probe::
 
 }  // namespace
 
+void check_known_reference(const SearchPoint& point, const std::string& where)
+{
+    if (!point.reference)
+        return;
+    const auto& known = *point.reference;
+    const auto& probe = known.probe;
+    if (known.related != point.related || known.constrained != point.constrained)
+        throw SearchError(fmt::format("the known reference is from the check at related {} ns, constrained {} ns",
+                                      known.related, known.constrained));
+    if (known.where != where)
+        throw SearchError(fmt::format("the known reference is from the check of {}", known.where));
+    if (probe.phase != 0 || probe.taken)
+        throw SearchError(fmt::format("the known reference is a probe of phase {}{}, not a check's own reference",
+                                      probe.phase, probe.taken ? " taken from elsewhere" : ""));
+    for (const double value : {probe.offset, probe.final, probe.excursion, probe.delay, probe.margin, known.reference})
+        if (!std::isfinite(value))
+            throw SearchError("the known reference holds a value that is not finite");
+    if (!probe.pass_fail || !probe.pushout || !probe.start_level)
+        throw SearchError(fmt::format("the known reference at {:.1f} ps does not pass (pf={} po={} pre={})",
+                                      probe.offset * 1e12, int(probe.pass_fail), int(probe.pushout),
+                                      int(probe.start_level)));
+    const bool standing = known.reference == 0.0 && probe.delay == -1.0;
+    if (!standing && !(known.reference > 0.0 && same_echo(known.reference, probe.delay)))
+        throw SearchError(fmt::format("the known reference delay {:.6g} s is not its probe's {:.6g} s",
+                                      known.reference, probe.delay));
+}
+
 std::vector<PointResult> read_search_log(const SearchDeck& deck, const std::string& log)
 {
     const auto count = deck.points.size();
@@ -782,6 +856,8 @@ std::vector<PointResult> read_search_log(const SearchDeck& deck, const std::stri
             const auto probe = probe_of(stream, line);
             if (probe.phase > 2 || (probe.phase == 0) != results[index].probes.empty())
                 throw SearchError(fmt::format("phase {} out of order in line: {}", probe.phase, line));
+            if (probe.taken && probe.phase != 0)
+                throw SearchError(fmt::format("a search probe marked from=check in line: {}", line));
             results[index].probes.push_back(probe);
             return;
         }
@@ -831,7 +907,34 @@ std::vector<PointResult> read_search_log(const SearchDeck& deck, const std::stri
                 throw SearchError(fmt::format("{}: the output or a stored node is not at the state's level before "
                                               "the searched edge (probe at {:.2f} ps)",
                                               where(index), probe.offset * 1e12));
+
+        // a reference known from the check is echoed as it was, not run again
+        const auto& point = deck.points[index];
         const auto& reference = result.probes.front();
+        try {
+            check_known_reference(point, deck.where);
+        } catch (const SearchError& error) {
+            throw SearchError(fmt::format("{}: {}", where(index), error.what()));
+        }
+        if (point.reference && !reference.taken)
+            throw SearchError(fmt::format("{}: the deck ran its own reference probe, where the check's is known",
+                                          where(index)));
+        if (!point.reference && reference.taken)
+            throw SearchError(fmt::format("{}: the reference is marked from=check, where the deck knows none",
+                                          where(index)));
+        if (point.reference) {
+            const auto& known = point.reference->probe;
+            if (std::fabs(reference.offset - known.offset) > echo_tolerance ||
+                !same_echo(reference.final, known.final) || !same_echo(reference.excursion, known.excursion) ||
+                !same_echo(reference.delay, known.delay) || !same_echo(reference.margin, known.margin) ||
+                reference.pass_fail != known.pass_fail || reference.pushout != known.pushout ||
+                reference.start_level != known.start_level || !same_echo(summary.reference, point.reference->reference))
+                throw SearchError(fmt::format("{}: the echoed reference (off={:.6g} dly={:.6g} met={:.6g} ref={:.6g}) "
+                                              "is not the check's (off={:.6g} dly={:.6g} met={:.6g} ref={:.6g})",
+                                              where(index), reference.offset, reference.delay, reference.margin,
+                                              summary.reference, known.offset, known.delay, known.margin,
+                                              point.reference->reference));
+        }
         if (summary.status == 3 || !reference.pass_fail || !reference.pushout)
             throw SearchError(fmt::format("{}: the reference probe at {:.1f} ps fails (final {} V, excursion {} V)",
                                           where(index), reference.offset * 1e12, reference.final,
@@ -862,7 +965,6 @@ std::vector<PointResult> read_search_log(const SearchDeck& deck, const std::stri
                                           where(index), first, second, first_limit, second_limit));
 
         // the known probes that the deck took as bracket ends take part in both brackets
-        const auto& point = deck.points[index];
         auto judged = result.probes;
         if (!point.known.empty()) {
             const auto start = start_bracket(point.prior->first, point.prior->second - point.prior->first,
@@ -899,6 +1001,8 @@ std::vector<PointResult> read_search_log(const SearchDeck& deck, const std::stri
         result.pass_fail = pass_fail.first;
         result.pushout = pushout.first;
         result.reference = summary.reference;
+        result.transients = static_cast<std::size_t>(
+            std::count_if(result.probes.begin(), result.probes.end(), [](const Probe& probe) { return !probe.taken; }));
     }
     return results;
 }
@@ -939,6 +1043,8 @@ std::vector<CheckedPoint> read_check_log(const CheckDeck& deck, const std::strin
             if (number_text != std::to_string(echoed[index].size()))
                 throw SearchError(fmt::format("probe {} out of order in line: {}", number_text, line));
             const auto probe = probe_of(stream, line);
+            if (probe.taken)
+                throw SearchError(fmt::format("a check probe marked from=check in line: {}", line));
             if (probe.phase != (echoed[index].empty() ? 0 : 4))
                 throw SearchError(fmt::format("phase {} out of order in line: {}", probe.phase, line));
             echoed[index].push_back(probe);
@@ -997,6 +1103,8 @@ Probe read_single_probe(const std::string& log)
         if (point != "0" || number_text != "0")
             throw SearchError(fmt::format("not the probe 0 0: {}", line));
         found = probe_of(stream, line);
+        if (found->taken)
+            throw SearchError(fmt::format("a single probe marked from=check: {}", line));
     }
     if (!found)
         throw SearchError("the log holds no probe line");

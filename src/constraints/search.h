@@ -47,6 +47,17 @@ struct Probe {
     bool pushout = false;
     bool start_level = true;                 // output and stored nodes at their levels before the searched edge
     int phase = 0;                           // 0 reference, 1 pass-fail, 2 pushout, 4 check
+    bool taken = false;                      // echoed from a check's log, not run in this deck
+};
+
+// The reference probe of a check at the same point, state and history,
+// which a search deck echoes in place of running it again
+struct KnownReference {
+    double related = 0.0;                    // ns
+    double constrained = 0.0;                // ns
+    std::string where;                       // constraint, table, state and history of the check
+    double reference = 0.0;                  // s, the check's reference delay, 0 for a standing output
+    Probe probe;
 };
 
 // A searched point. The bracket opens around a guess: zero, a weighted sum
@@ -54,7 +65,8 @@ struct Probe {
 // bilinear value of a grid cell's corners), or values known before the deck
 // (an earlier round's grid). Probes of the same point and state made before
 // the deck (a centre or edge check) close either end of a bracket where they
-// lie inside its window, and count as probes of neither criterion.
+// lie inside its window, and count as probes of neither criterion. A
+// reference known from such a check replaces the deck's reference probe.
 struct SearchPoint {
     double related = 0.0;                    // ns
     double constrained = 0.0;                // ns
@@ -62,7 +74,12 @@ struct SearchPoint {
     double half_width = first_half_width;    // s
     std::optional<std::pair<double, double>> prior;   // pass-fail and pushout, s
     std::vector<Probe> known;
+    std::optional<KnownReference> reference = std::nullopt;
 };
+
+// Throws a SearchError unless the point's known reference, if any, is a
+// clean reference probe of the same point in the deck's state and history
+void check_known_reference(const SearchPoint& point, const std::string& where);
 
 // The ends that known probes give a bracket whose window is guess plus and
 // minus half_width: the lowest pass and the highest failure of each
@@ -101,11 +118,14 @@ struct PointResult {
     double pushout = 0.0;                    // s
     double reference = 0.0;                  // s, reference delay, 0 for a standing output
     std::vector<Probe> probes;
+    std::size_t transients = 0;              // probes run in the deck, a taken reference not among them
 };
 
 // Reads and checks the echoed probes of a search deck: every point present,
 // the deck's status clean, outcomes monotonic in the offset, both brackets
-// closed to the resolution and the count within its limit
+// closed to the resolution and the count within its limit. A point with a
+// known reference must echo exactly that probe, marked from=check, and a
+// point without one must run its own.
 std::vector<PointResult> read_search_log(const SearchDeck& deck, const std::string& log);
 
 // widening steps plus ceil(log2(width / resolution)) plus 4

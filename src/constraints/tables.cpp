@@ -228,6 +228,9 @@ std::vector<SearchPoint> warm_points(const TableWork& work, std::size_t state,
         const auto probes = work.checked[state].find(point);
         if (probes != work.checked[state].end())
             item.known = probes->second;
+        const auto reference = work.references.find({state, point});
+        if (reference != work.references.end())
+            item.reference = reference->second;
         points.push_back(item);
     }
     return points;
@@ -264,7 +267,7 @@ SearchedPoint largest_at(TableWork& work, const TablePoint& point, PointRole rol
         const auto& result = *per_state[state];
         pass_fail.push_back({work.states[state]->name, work.histories[state], result.pass_fail / unit});
         pushout.push_back({work.states[state]->name, work.histories[state], result.pushout / unit});
-        searched.transients += result.probes.size();
+        searched.transients += result.transients;
     }
     searched.pass_fail = largest_over_states(pass_fail);
     searched.pushout = largest_over_states(pushout);
@@ -417,8 +420,8 @@ void take_round(TableWork& work, const std::vector<JobResult>& results)
         for (std::size_t k = 0; k < work.decks.size(); ++k) {
             per_state.push_back(read_search_log(work.decks[k], results[k].log));
             for (const auto& point : per_state.back()) {
-                table.states[k].transients += point.probes.size();
-                table.states[k].search_transients += point.probes.size();
+                table.states[k].transients += point.transients;
+                table.states[k].search_transients += point.transients;
             }
         }
         for (std::size_t index = 0; index < work.deck_points.size(); ++index) {
@@ -461,6 +464,9 @@ void take_round(TableWork& work, const std::vector<JobResult>& results)
                 const auto& checked = per_state[state].at(index);
                 auto& known = work.checked[state][point];
                 known.insert(known.end(), checked.probes.begin(), checked.probes.end());
+                const auto& spec = work.check_decks[state].points.at(index);
+                work.references[{state, point}] = {spec.related, spec.constrained, work.check_decks[state].where,
+                                                   checked.reference, checked.reference_probe};
                 states.push_back({work.states[state]->name, work.histories[state], &checked});
             }
             const auto where = refiner.one_axis()

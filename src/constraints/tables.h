@@ -144,6 +144,7 @@ struct TableWork {
     std::unique_ptr<GridRefiner> refiner;
     std::vector<std::map<TablePoint, PointResult>> found;          // per state, in s
     std::vector<std::map<TablePoint, std::vector<Probe>>> checked; // per state, check probes at each point
+    std::map<std::pair<std::size_t, TablePoint>, KnownReference> references;  // check references by state, point
     std::vector<double> known_related;       // the last grid searched whole
     std::vector<double> known_constrained;
     bool missed = false;                     // the failing centres of a stopped table were searched

@@ -1,6 +1,7 @@
 // ---------------------------------------------------------------------------
 // test_constraints_log.cpp  search log reader on written logs
 // ---------------------------------------------------------------------------
+#include <cmath>
 #include <string>
 #include <vector>
 
@@ -23,6 +24,7 @@ struct Echo {
     bool pushout = false;
     int phase = 1;
     bool start_level = true;
+    bool taken = false;
 };
 
 // The lines of one point: its probes in order and the summary, whose counts
@@ -45,9 +47,10 @@ struct PointLog {
         int second = 0;
         for (std::size_t k = 0; k < probes.size(); ++k) {
             const auto& probe = probes[k];
-            lines += fmt::format("probe {} {} off={:.6g} fin={} exc=1.8 dly={} met=0 pf={} po={} pre={} ph={}\n", index, k,
-                                 probe.offset, probe.pass_fail ? 1.8 : 0.0, probe.pass_fail ? "5e-11" : "-1",
-                                 int(probe.pass_fail), int(probe.pushout), int(probe.start_level), probe.phase);
+            lines += fmt::format("probe {} {} off={:.6g} fin={} exc=1.8 dly={} met=0 pf={} po={} pre={} ph={}{}\n",
+                                 index, k, probe.offset, probe.pass_fail ? 1.8 : 0.0, probe.pass_fail ? "5e-11" : "-1",
+                                 int(probe.pass_fail), int(probe.pushout), int(probe.start_level), probe.phase,
+                                 probe.taken ? " from=check" : "");
             first += probe.phase == 1;
             second += probe.phase == 2;
         }
@@ -105,10 +108,10 @@ std::string log_of(const PointLog& second, const std::string& from = "", const s
 PointLog good_second() { return good_point(1, -15e-12, -10e-12); }
 
 // The reader's message, or "no error"
-std::string error_of(const std::string& log)
+std::string error_of(const std::string& log, const SearchDeck& deck = two_points())
 {
     try {
-        read_search_log(two_points(), log);
+        read_search_log(deck, log);
     } catch (const SearchError& error) {
         return error.what();
     }
@@ -116,9 +119,9 @@ std::string error_of(const std::string& log)
 }
 
 // The message names the second point and says `reason`
-void expect_failure(const std::string& log, const std::string& reason)
+void expect_failure(const std::string& log, const std::string& reason, const SearchDeck& deck = two_points())
 {
-    const auto message = error_of(log);
+    const auto message = error_of(log, deck);
     EXPECT_NE(message.find(reason), std::string::npos) << message;
     EXPECT_NE(message.find(second_point), std::string::npos) << message;
 }
@@ -335,4 +338,152 @@ TEST(ConstraintSearchLog, KnownProbeOutsideTheWindowIsHeldToTheBracketOnly)
     const auto message = read(second);
     EXPECT_NE(message.find("-15.60 ps"), std::string::npos) << message;
     EXPECT_NE(message.find(second_point), std::string::npos) << message;
+}
+
+// ---------------------------------------------------------------------------
+// reference known from a check
+// ---------------------------------------------------------------------------
+namespace {
+
+// The reference probe of a check at the second point, as good_point echoes it
+KnownReference second_reference()
+{
+    KnownReference known;
+    known.related = 0.5;
+    known.constrained = 1.5;
+    known.where = two_points().where;
+    known.reference = 50e-12;
+    known.probe.offset = 2e-9;
+    known.probe.final = 1.8;
+    known.probe.excursion = 1.8;
+    known.probe.delay = 50e-12;
+    known.probe.pass_fail = true;
+    known.probe.pushout = true;
+    return known;
+}
+
+SearchDeck known_deck(const KnownReference& known = second_reference())
+{
+    auto deck = two_points();
+    deck.points[1].reference = known;
+    return deck;
+}
+
+// The second point echoing the check's reference in place of its own
+PointLog taken_second()
+{
+    auto point = good_second();
+    point.probes.front().taken = true;
+    return point;
+}
+
+}  // namespace
+
+TEST(ConstraintSearchLog, TakenAndRunReferencesReadInOneDeck)
+{
+    const auto results = read_search_log(known_deck(), log_of(taken_second()));
+    ASSERT_EQ(results.size(), 2u);
+    EXPECT_FALSE(results[0].probes.front().taken);
+    EXPECT_EQ(results[0].transients, 5u);
+    EXPECT_TRUE(results[1].probes.front().taken);
+    EXPECT_EQ(results[1].probes.size(), 5u);
+    EXPECT_EQ(results[1].transients, 4u);
+    EXPECT_DOUBLE_EQ(results[1].reference, 50e-12);
+    EXPECT_DOUBLE_EQ(results[1].pass_fail, -15e-12);
+    EXPECT_DOUBLE_EQ(results[1].pushout, -10e-12);
+
+    // without a known reference both points run their own
+    const auto cold = read_search_log(two_points(), log_of(good_second()));
+    EXPECT_EQ(cold[1].transients, 5u);
+}
+
+TEST(ConstraintSearchLog, KnownReferenceRunAgainOrMissingFails)
+{
+    expect_failure(log_of(good_second()), "the deck ran its own reference probe, where the check's is known",
+                   known_deck());
+    auto dropped = taken_second();
+    dropped.probes.erase(dropped.probes.begin());
+    expect_failure(log_of(dropped), "phase 1 out of order", known_deck());
+}
+
+TEST(ConstraintSearchLog, TakenReferenceWhereNoneIsKnownFails)
+{
+    expect_failure(log_of(taken_second()), "marked from=check, where the deck knows none");
+}
+
+TEST(ConstraintSearchLog, GarbledTakenReferenceFails)
+{
+    const auto deck = known_deck();
+    expect_failure(log_of(taken_second(), "from=check", "from=chek"), "'from=chek' names no check", deck);
+    expect_failure(log_of(taken_second(), "from=check", "from="), "names no check", deck);
+    expect_failure(log_of(taken_second(), "dly=5e-11", "dly=5.001e-11"), "is not the check's", deck);
+    expect_failure(log_of(taken_second(), "met=0 pf=1 po=1 pre=1 ph=0", "met=0.01 pf=1 po=1 pre=1 ph=0"),
+                   "is not the check's", deck);
+    expect_failure(log_of(taken_second(), "ref=5e-11", "ref=5.1e-11"), "is not the check's", deck);
+
+    // six digits of the echo lie within the tolerance, and a step past it does not
+    EXPECT_EQ(error_of(log_of(taken_second(), "dly=5e-11", "dly=5.00004e-11"), deck), "no error");
+    expect_failure(log_of(taken_second(), "dly=5e-11", "dly=5.00006e-11"), "is not the check's", deck);
+    EXPECT_EQ(error_of(log_of(taken_second(), "off=2e-09", "off=2.00001e-09"), deck), "no error");
+    expect_failure(log_of(taken_second(), "off=2e-09", "off=2.00003e-09"), "is not the check's", deck);
+
+    // the marker belongs to the reference alone
+    auto search = good_second();
+    search.probes.at(2).taken = true;
+    expect_failure(log_of(search), "a search probe marked from=check");
+}
+
+TEST(ConstraintSearchLog, ReferenceOfAnotherPointFails)
+{
+    // the log echoes another point's reference
+    expect_failure(log_of(taken_second(), "off=2e-09", "off=2.1e-09"), "is not the check's", known_deck());
+
+    // the deck was handed another point's, state's or history's
+    auto related = second_reference();
+    related.related = 0.01;
+    expect_failure(log_of(taken_second()), "from the check at related 0.01 ns, constrained 1.5 ns",
+                   known_deck(related));
+    auto constrained = second_reference();
+    constrained.constrained = 0.05;
+    expect_failure(log_of(taken_second()), "constrained 0.05 ns", known_deck(constrained));
+    auto history = second_reference();
+    history.where = "follow rise_constraint 'QF rises' (changed)";
+    expect_failure(log_of(taken_second()), "from the check of follow rise_constraint 'QF rises' (changed)",
+                   known_deck(history));
+}
+
+TEST(ConstraintSearchLog, GarbledKnownReferenceFails)
+{
+    auto failing = second_reference();
+    failing.probe.pushout = false;
+    expect_failure(log_of(taken_second()), "does not pass", known_deck(failing));
+    auto level = second_reference();
+    level.probe.start_level = false;
+    expect_failure(log_of(taken_second()), "does not pass", known_deck(level));
+    auto check_probe = second_reference();
+    check_probe.probe.phase = 4;
+    expect_failure(log_of(taken_second()), "not a check's own reference", known_deck(check_probe));
+    auto undefined = second_reference();
+    undefined.probe.delay = std::nan("");
+    expect_failure(log_of(taken_second()), "not finite", known_deck(undefined));
+    auto delay = second_reference();
+    delay.reference = 51e-12;
+    expect_failure(log_of(taken_second()), "is not its probe's", known_deck(delay));
+    auto standing = second_reference();
+    standing.reference = 0.0;
+    expect_failure(log_of(taken_second()), "is not its probe's", known_deck(standing));
+}
+
+// A standing output's reference has no delay, and its search echoes a
+// reference delay of 0
+TEST(ConstraintSearchLog, StandingReferenceWithoutDelayIsTaken)
+{
+    auto known = second_reference();
+    known.reference = 0.0;
+    known.probe.delay = -1.0;
+    auto log = log_of(taken_second(), "dly=5e-11 met=0 pf=1 po=1 pre=1 ph=0", "dly=-1 met=0 pf=1 po=1 pre=1 ph=0");
+    const auto deck = known_deck(known);
+    expect_failure(log, "is not the check's", deck);
+    log.replace(log.rfind("ref=5e-11"), 9, "ref=0");
+    EXPECT_EQ(error_of(log, deck), "no error");
 }

@@ -6,6 +6,7 @@
 #include <cmath>
 #include <filesystem>
 #include <iostream>
+#include <sstream>
 
 #include <unistd.h>
 
@@ -253,4 +254,179 @@ TEST(ConstraintCheckRcGate, CheckProbesServeAsTheBracketEndsOfTheSearch)
     EXPECT_NEAR(warm.pushout, cold.pushout, resolution);
     EXPECT_LT(warm.probes.size(), cold.probes.size());
     EXPECT_LE(warm.probes.size(), 10u);
+}
+
+// ---------------------------------------------------------------------------
+// reference taken from the check
+// ---------------------------------------------------------------------------
+namespace {
+
+const std::vector<std::string> ports = {"CLK", "D", "VGND", "VPWR", "Q"};
+
+const ConstraintState& state_of(const ConstraintDescription& constraint, const std::string& table)
+{
+    for (const auto& state : constraint.states)
+        if (state.table == table)
+            return state;
+    throw std::runtime_error(fmt::format("rc_gate has no {} {}", constraint.name, table));
+}
+
+const ConstraintDescription& constraint_of(const std::string& name)
+{
+    for (const auto& constraint : probe::rc_gate().constraints)
+        if (constraint.name == name)
+            return constraint;
+    throw std::runtime_error("rc_gate has no " + name);
+}
+
+std::string log_of(const Job& job)
+{
+    const Folder folder;
+    Runner runner((folder.path / "runs").string(), 1, nullptr);
+    return runner.run({job}).at(0).log;
+}
+
+}  // namespace
+
+// The check's reference probe is the one that the search would run, so a
+// point that takes it over is searched as one that runs it again, with one
+// transient fewer. Run on a pulse in the held history (setup), on a pulse in
+// the changed history, where P places the old-value edge (hold fall), and on
+// a standing output, whose reference has no delay (hold rise). The taken
+// reference delay has the six digits of the check's echo, so the margins of
+// later probes may differ from the run one's in the sixth digit.
+TEST(ConstraintCheckRcGate, ReferenceTakenFromTheCheckSearchesAsTheOneRunAgain)
+{
+    const auto& cell = probe::rc_gate();
+    auto setting = probe::setting();
+    setting.netlist = cases + "/rc_gate.spice";
+    setting.time_step = 0.1e-12;
+    setting.search_step = 0.1e-12;
+    for (const auto& [name, table] : std::vector<std::pair<std::string, std::string>>{
+             {"d_setup", "rise_constraint"}, {"d_hold", "fall_constraint"}, {"d_hold", "rise_constraint"}}) {
+        const auto& constraint = constraint_of(name);
+        const auto& state = state_of(constraint, table);
+        const auto history = probe::closed_form_history(constraint);
+        auto search = [&](const SearchPoint& point) {
+            const auto deck = make_search_deck(cell, constraint, state, history, probe::corner(), setting, ports,
+                                               {point});
+            return read_search_log(deck, log_of(deck.job)).at(0);
+        };
+
+        // a cold search, then a check 0.3 ps off its values
+        const auto cold = search({slew, slew, {}, first_half_width, {}, {}});
+        const auto check_deck = make_check_deck(cell, constraint, state, history, probe::corner(), setting, ports,
+                                                {{slew, slew, cold.pass_fail + 0.3e-12, cold.pushout - 0.3e-12}});
+        const auto checked = read_check_log(check_deck, log_of(check_deck.job)).at(0);
+
+        // the point warm from the check, with its reference run again and taken over
+        SearchPoint point{slew, slew, {}, refined_half_width, std::pair<double, double>{cold.pass_fail, cold.pushout},
+                          checked.probes};
+        const auto again = search(point);
+        point.reference = KnownReference{slew, slew, check_deck.where, checked.reference, checked.reference_probe};
+        const auto taken = search(point);
+        std::cout << fmt::format("rc_gate {} {} ({}): pass-fail {:.3f} and {:.3f} ps, pushout {:.3f} and {:.3f} ps, "
+                                 "reference {:.3f} and {:.3f} ps, {} and {} transients\n",
+                                 name, table, history, again.pass_fail * 1e12, taken.pass_fail * 1e12,
+                                 again.pushout * 1e12, taken.pushout * 1e12, again.reference * 1e12,
+                                 taken.reference * 1e12, again.transients, taken.transients);
+
+        // the search's own reference probe is the check's
+        const auto& own = again.probes.front();
+        const auto& known = checked.reference_probe;
+        EXPECT_FALSE(own.taken);
+        EXPECT_EQ(own.offset, known.offset) << name << " " << table;
+        EXPECT_EQ(own.final, known.final) << name << " " << table;
+        EXPECT_EQ(own.excursion, known.excursion) << name << " " << table;
+        EXPECT_EQ(own.delay, known.delay) << name << " " << table;
+        EXPECT_EQ(own.margin, known.margin) << name << " " << table;
+        EXPECT_EQ(again.reference, checked.reference) << name << " " << table;
+
+        // the same probes and values, and one transient fewer
+        ASSERT_EQ(taken.probes.size(), again.probes.size()) << name << " " << table;
+        EXPECT_TRUE(taken.probes.front().taken);
+        for (std::size_t k = 0; k < taken.probes.size(); ++k) {
+            EXPECT_EQ(taken.probes[k].offset, again.probes[k].offset) << name << " " << table << " probe " << k;
+            EXPECT_EQ(taken.probes[k].pass_fail, again.probes[k].pass_fail) << name << " " << table << " probe " << k;
+            EXPECT_EQ(taken.probes[k].pushout, again.probes[k].pushout) << name << " " << table << " probe " << k;
+            EXPECT_EQ(taken.probes[k].delay, again.probes[k].delay) << name << " " << table << " probe " << k;
+            EXPECT_LE(std::fabs(taken.probes[k].margin - again.probes[k].margin),
+                      1e-5 * std::max(std::fabs(taken.probes[k].margin), std::fabs(again.probes[k].margin)))
+                << name << " " << table << " probe " << k;
+        }
+        EXPECT_EQ(taken.pass_fail, again.pass_fail) << name << " " << table;
+        EXPECT_EQ(taken.pushout, again.pushout) << name << " " << table;
+        EXPECT_EQ(taken.reference, again.reference) << name << " " << table;
+        EXPECT_EQ(again.transients, again.probes.size());
+        EXPECT_EQ(taken.transients + 1, again.transients) << name << " " << table;
+    }
+}
+
+// A deck that takes a known reference runs no transient for it, and refuses
+// one that another point, history or layout ran, naming the point
+TEST(ConstraintCheckRcGate, DeckRefusesAKnownReferenceThatIsNotThePoints)
+{
+    const auto& cell = probe::rc_gate();
+    auto setting = probe::setting();
+    setting.netlist = cases + "/rc_gate.spice";
+    const auto& constraint = constraint_of("d_setup");
+    const auto& state = state_of(constraint, "rise_constraint");
+    const auto layout = make_layout(cell, constraint, state, probe::corner(), slew, slew, history_held);
+
+    KnownReference known;
+    known.related = slew;
+    known.constrained = slew;
+    known.where = "d_setup rise_constraint 'enable' (held)";
+    known.reference = 50e-12;
+    known.probe.offset = layout.reference_offset;
+    known.probe.final = 1.8;
+    known.probe.delay = 50e-12;
+    known.probe.margin = -0.1;
+    known.probe.pass_fail = true;
+    known.probe.pushout = true;
+
+    // the deck holds one transient statement fewer, the loop's probe alone
+    auto transients = [](const std::string& deck) {
+        std::size_t count = 0;
+        std::istringstream lines(deck);
+        std::string line;
+        while (std::getline(lines, line))
+            count += line.compare(std::min(line.find_first_not_of(' '), line.size()), 5, "tran ") == 0;
+        return count;
+    };
+    SearchPoint point{slew, slew, {}, first_half_width, {}, {}};
+    const auto run = make_search_deck(cell, constraint, state, history_held, probe::corner(), setting, ports, {point});
+    point.reference = known;
+    const auto taken =
+        make_search_deck(cell, constraint, state, history_held, probe::corner(), setting, ports, {point});
+    EXPECT_EQ(transients(run.job.deck), 2u);
+    EXPECT_EQ(transients(taken.job.deck), 1u);
+    EXPECT_NE(taken.job.deck.find("reference taken from the check"), std::string::npos);
+    EXPECT_EQ(run.job.deck.find("from=check"), std::string::npos);
+
+    auto deck_error = [&](const KnownReference& reference) {
+        point.reference = reference;
+        try {
+            make_search_deck(cell, constraint, state, history_held, probe::corner(), setting, ports, {point});
+        } catch (const SearchError& error) {
+            return std::string(error.what());
+        }
+        return std::string("no error");
+    };
+
+    const std::string named = "rc_gate d_setup rise_constraint 'enable' (held) at related 0.05 ns, constrained 0.05 ns";
+    auto offset = known;
+    offset.probe.offset += 0.03e-12;
+    auto related = known;
+    related.related = 0.1;
+    auto history = known;
+    history.where = "d_setup rise_constraint 'enable' (changed)";
+    for (const auto& [reference, reason] : std::vector<std::pair<KnownReference, std::string>>{
+             {offset, "the known reference ran at"},
+             {related, "from the check at related 0.1 ns"},
+             {history, "from the check of d_setup rise_constraint 'enable' (changed)"}}) {
+        const auto message = deck_error(reference);
+        EXPECT_NE(message.find(named), std::string::npos) << message;
+        EXPECT_NE(message.find(reason), std::string::npos) << message;
+    }
 }

@@ -59,6 +59,7 @@ Trace run_loop(double half_width, const std::string& known)
         {"estimate", "6e-10"},
         {"reference_probe", "let s_pf = 1\nlet s_po = 1\nlet s_met = -0.5\nlet s_ref = 1"},
         {"probe", probe_text},
+        {"reference_echo", echo_text},
         {"echo", echo_text},
         {"placement", "* no placement"},
         {"guess", "0"},

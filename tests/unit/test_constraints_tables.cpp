@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <cmath>
 #include <functional>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -93,7 +94,8 @@ std::vector<ConstraintTable> sums_of(double sum, bool pushout_column)
 constexpr double step = 0.5e-12;             // s, the resolution
 
 // The lines of one clean point search, values in seconds
-std::string point_lines(std::size_t index, double pass_fail, double pushout)
+std::string point_lines(std::size_t index, double pass_fail, double pushout,
+                        const std::optional<KnownReference>& taken = std::nullopt)
 {
     struct Echo {
         double offset;
@@ -108,8 +110,14 @@ std::string point_lines(std::size_t index, double pass_fail, double pushout)
                                       {pushout - step, pushout - step >= pass_fail, false, 2}};
     std::string lines;
     for (std::size_t k = 0; k < probes.size(); ++k)
-        lines += fmt::format("probe {} {} off={:.6g} fin=1.8 exc=1.8 dly=5e-11 met=0 pf={} po={} pre=1 ph={}\n", index, k,
-                             probes[k].offset, int(probes[k].pass_fail), int(probes[k].pushout), probes[k].phase);
+        if (k == 0 && taken)
+            lines += fmt::format("probe {} 0 off={:.9g} fin=1.8 exc=1.8 dly=5e-11 met=-0.1 pf=1 po=1 pre=1 ph=0 "
+                                 "from=check\n",
+                                 index, taken->probe.offset);
+        else
+            lines += fmt::format("probe {} {} off={:.6g} fin=1.8 exc=1.8 dly=5e-11 met=0 pf={} po={} pre=1 ph={}\n",
+                                 index, k, probes[k].offset, int(probes[k].pass_fail), int(probes[k].pushout),
+                                 probes[k].phase);
     return lines + fmt::format("search {} st=0 pf={:.6g} po={:.6g} lo={:.6g} plo={:.6g} ref=5e-11 n1=2 n2=2 wid1=0 "
                                "wid2=0 w1=1e-10 w2=1e-10\n",
                                index, pass_fail, pushout, pass_fail - step, pushout - step);
@@ -117,10 +125,11 @@ std::string point_lines(std::size_t index, double pass_fail, double pushout)
 
 // The lines of one clean check, each probe passing where it lies at or past
 // the state's boundary in that column, values in seconds
-std::string check_lines(std::size_t index, const CheckSpec& spec, double pass_fail, double pushout)
+std::string check_lines(std::size_t index, const CheckSpec& spec, double pass_fail, double pushout,
+                        double reference_offset = 2e-9)
 {
-    std::string lines = fmt::format("probe {} 0 off=2e-09 fin=1.8 exc=1.8 dly=5e-11 met=-0.1 pf=1 po=1 pre=1 ph=0\n",
-                                    index);
+    std::string lines = fmt::format("probe {} 0 off={:.9g} fin=1.8 exc=1.8 dly=5e-11 met=-0.1 pf=1 po=1 pre=1 ph=0\n",
+                                    index, reference_offset);
     const std::vector<double> offsets = {spec.pass_fail - check_margin, spec.pass_fail + check_margin,
                                          spec.pushout - check_margin, spec.pushout + check_margin};
     for (std::size_t k = 0; k < offsets.size(); ++k) {
@@ -164,6 +173,7 @@ std::pair<double, double> bent(std::size_t, const TablePoint& point)
 struct Work {
     std::vector<ConstraintState> states;
     TableWork work;
+    std::function<double(const TablePoint&)> reference_offset = [](const TablePoint&) { return 2e-9; };
 };
 
 void start(Work& item, const std::vector<std::string>& names,
@@ -232,7 +242,8 @@ void round(Work& item, const Values& value)
     std::vector<JobResult> results;
     for (std::size_t state = 0; state < work.states.size(); ++state) {
         const auto where =
-            fmt::format("follow rise_constraint '{}' ({})", work.states[state]->name, work.histories[state]);
+            fmt::format("{} rise_constraint '{}' ({})", work.table.constraint, work.states[state]->name,
+                        work.histories[state]);
         JobResult result;
         result.log = "Circuit: * nodelle constraint search\n";
         SearchDeck deck{{}, "judge_probe", where, {}, {}};
@@ -245,7 +256,8 @@ void round(Work& item, const Values& value)
                 const CheckSpec spec{point.first, point.second, estimate.at("pass_fail") * 1e-9,
                                      estimate.at("pushout") * 1e-9};
                 check.points.push_back(spec);
-                result.log += check_lines(index, spec, pass_fail * 1e-12, pushout * 1e-12);
+                result.log += check_lines(index, spec, pass_fail * 1e-12, pushout * 1e-12,
+                                          item.reference_offset(point));
             } else {
                 deck.points.push_back({point.first, point.second, {}, first_half_width, {}, {}});
                 result.log += point_lines(index, pass_fail * 1e-12, pushout * 1e-12);
@@ -669,17 +681,22 @@ TEST(ConstraintResearch, LargerStateReplacesTheCommittedPointInEitherOrder)
 // ---------------------------------------------------------------------------
 // decks of later rounds
 // ---------------------------------------------------------------------------
-// After the kit grid, its centre check and the edge check, the new points
-// are searched at their own related and constrained slews, each from its
-// state's grid value there and with the edge check's probes as bracket ends
-TEST(ConstraintNextDecks, NewPointsStartFromTheirStateAndTheEdgeCheck)
+namespace {
+
+// rc_gate's D setup rise in the state 'enable', after the kit grid, its
+// centre check and the edge check, with the new points' decks made
+void later_round(Work& item, const CellDescription& cell)
 {
-    const auto cell = load_description(probe::cases + "/rc_gate.toml");
     const auto& constraint = cell.constraints.at(0);
-    Work item;
     start(item, {"enable"});
     item.work.constraint = &constraint;
+    item.work.table.constraint = constraint.name;
     item.work.states.assign(1, &constraint.states.at(0));
+    item.reference_offset = [&cell, &constraint](const TablePoint& point) {
+        return make_layout(cell, constraint, constraint.states.at(0), probe::corner(), point.first, point.second,
+                           history_held)
+            .reference_offset;
+    };
     round(item, bent);
     round(item, bent);
     round(item, bent);
@@ -688,6 +705,19 @@ TEST(ConstraintNextDecks, NewPointsStartFromTheirStateAndTheEdgeCheck)
     auto setting = probe::setting();
     setting.netlist = probe::cases + "/rc_gate.spice";
     next_decks(item.work, cell, probe::corner(), setting, {"CLK", "D", "VGND", "VPWR", "Q"});
+}
+
+}  // namespace
+
+// After the kit grid, its centre check and the edge check, the new points
+// are searched at their own related and constrained slews, each from its
+// state's grid value there, with the edge check's probes as bracket ends
+// and its reference probe in place of their own
+TEST(ConstraintNextDecks, NewPointsStartFromTheirStateAndTheEdgeCheck)
+{
+    const auto cell = load_description(probe::cases + "/rc_gate.toml");
+    Work item;
+    later_round(item, cell);
     ASSERT_EQ(item.work.kind, DeckKind::search);
     ASSERT_EQ(item.work.decks.size(), 1u);
     const auto& points = item.work.decks[0].points;
@@ -704,10 +734,46 @@ TEST(ConstraintNextDecks, NewPointsStartFromTheirStateAndTheEdgeCheck)
         EXPECT_EQ(points[k].half_width, refined_half_width);
         EXPECT_TRUE(points[k].guess.empty());
         EXPECT_EQ(points[k].known.size(), 4u);
+        ASSERT_TRUE(points[k].reference);
+        EXPECT_EQ(points[k].reference->related, point.first);
+        EXPECT_EQ(points[k].reference->constrained, point.second);
+        EXPECT_EQ(points[k].reference->where, "d_setup rise_constraint 'enable' (held)");
+        EXPECT_DOUBLE_EQ(points[k].reference->reference, 50e-12);
     }
     // the new points lie at unequal slews
     EXPECT_NE(points[0].related, points[0].constrained);
-    EXPECT_NE(item.work.decks[0].job.deck.find("ends known from the probes of a check"), std::string::npos);
+    const auto& deck = item.work.decks[0].job.deck;
+    EXPECT_NE(deck.find("ends known from the probes of a check"), std::string::npos);
+    EXPECT_NE(deck.find("reference taken from the check of this point"), std::string::npos);
+    EXPECT_NE(deck.find("from=check"), std::string::npos);
+}
+
+// The taken reference is echoed but not run, so each new point adds four
+// transients to the state's counts where its log echoes five probes
+TEST(ConstraintNextDecks, TakenReferenceIsNoTransientOfTheSearch)
+{
+    const auto cell = load_description(probe::cases + "/rc_gate.toml");
+    Work item;
+    later_round(item, cell);
+    ASSERT_EQ(item.work.kind, DeckKind::search);
+    const auto& run = item.work.table.states.at(0);
+    const auto transients = run.transients;
+    const auto search_transients = run.search_transients;
+    const auto searched = item.work.table.points.size();
+
+    JobResult result;
+    result.log = "Circuit: * nodelle constraint search\n";
+    const auto points = item.work.decks.at(0).points;
+    for (std::size_t index = 0; index < points.size(); ++index) {
+        const auto [pass_fail, pushout] = bent(0, item.work.deck_points[index].first);
+        result.log += point_lines(index, pass_fail * 1e-12, pushout * 1e-12, points[index].reference);
+    }
+    take_round(item.work, {result});
+    EXPECT_EQ(run.transients - transients, 4 * points.size());
+    EXPECT_EQ(run.search_transients - search_transients, 4 * points.size());
+    ASSERT_EQ(item.work.table.points.size(), searched + points.size());
+    for (std::size_t k = searched; k < item.work.table.points.size(); ++k)
+        EXPECT_EQ(item.work.table.points[k].transients, 4u);
 }
 
 // A table stopped at its limits with a failing centre is left out, and its

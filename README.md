@@ -105,7 +105,7 @@ The old value of the constrained pin has a history, which is a side state of eve
 
 The scan cells keep the one history in which their committed tables were searched until those tables are searched again, and signoff/pending lists this. With CLK falling P + 100 ps after its rise, a late but full GCLK pulse is cut by the fall and judged a failure, so pass-fail becomes a second delay limit. With the 2 ns high phase pass-fail asks whether GCLK pulses at all, and pushout whether it comes late. The pulse-width searches are the only probes whose clock high or low time is searched.
 
-Every point starts with a reference probe with the data edge (or a pulse of at least 2 ns) far on the safe side, which gives the reference delay and must pass. The pass-fail boundary is then bisected to 0.5 ps, and the pushout boundary is found from there by a bracketed secant to 0.5 ps, which takes a bisection step once it has kept one end twice. A point of the kit grid starts from a bracket of plus and minus 50 ps around the neighbouring point's value. A point that refinement adds starts from plus and minus 3 ps around the state's interpolated value on the last whole grid, and the probes of the check that found it close either end where they lie inside that window. The unsearched data edge keeps the reference delay plus 100 ps clear of the related and probed edges. Edge times lie on a 2^-50 s grid and the largest transient step is 2^-40 s (0.909 ps), a power of two, because breakpoints at whole picoseconds with a step of exactly 1 ps ended runs with "timestep too small". The step is the largest power of two whose searched values stayed within 0.1 ps of those at 1 ps on fifteen points of dlxtn_2 and dlclkp_2 (doc/reports/search_step.md); at 2^-39 and 2^-38 s a point moved by 0.64 and 0.62 ps. The C++ side reads every probe and fails on a status other than clean, an outcome that is not monotonic in the offset, a bracket wider than 0.5 ps, or a count past its limit. Each criterion has its own limit from its own bracket, widening steps plus ceil(log2(width / 0.5 ps)) plus 4, and probes known before the deck count against neither.
+Every point starts with a reference probe with the data edge (or a pulse of at least 2 ns) far on the safe side, which gives the reference delay and must pass. A point that refinement adds takes that probe from a check that ran at the same point in the same state and history, where there is one, and does not run it again. The pass-fail boundary is then bisected to 0.5 ps, and the pushout boundary is found from there by a bracketed secant to 0.5 ps, which takes a bisection step once it has kept one end twice. A point of the kit grid starts from a bracket of plus and minus 50 ps around the neighbouring point's value. A point that refinement adds starts from plus and minus 3 ps around the state's interpolated value on the last whole grid, and the probes of the check that found it close either end where they lie inside that window. The unsearched data edge keeps the reference delay plus 100 ps clear of the related and probed edges. Edge times lie on a 2^-50 s grid and the largest transient step is 2^-40 s (0.909 ps), a power of two, because breakpoints at whole picoseconds with a step of exactly 1 ps ended runs with "timestep too small". The step is the largest power of two whose searched values stayed within 0.1 ps of those at 1 ps on fifteen points of dlxtn_2 and dlclkp_2 (doc/reports/search_step.md); at 2^-39 and 2^-38 s a point moved by 0.64 and 0.62 ps. The C++ side reads every probe and fails on a status other than clean, an outcome that is not monotonic in the offset, a bracket wider than 0.5 ps, or a count past its limit. Each criterion has its own limit from its own bracket, widening steps plus ceil(log2(width / 0.5 ps)) plus 4, and probes known before the deck count against neither.
 
 A minimum pulse width is searched like a setup whose probed edge opens the pulse and whose related edge closes it, at the pin's own slew. A pulse narrower than its rail-to-rail ramp is probed as a runt with the same ramp rates whose 50% crossings stay w apart. Where GCLK must stand low after a CLK low pulse, it is judged from the closing edge's 50% crossing. Liberty's rise_constraint is the high pulse and fall_constraint the low pulse. The kit's values at 0.5 and 1.5 ns are exactly the ramp time, a full-swing floor, and are set beside the searched functional minimum in the report.
 
