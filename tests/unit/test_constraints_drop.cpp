@@ -5,6 +5,7 @@
 #include <cmath>
 #include <fstream>
 #include <functional>
+#include <optional>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -14,6 +15,7 @@
 
 #include "probe.h"
 
+#include "constraints/layout.h"
 #include "constraints/tables.h"
 #include "report/constraints_report.h"
 
@@ -73,10 +75,14 @@ ConstraintTable first_round(const Below& below, const std::vector<std::string>& 
 constexpr double step = 0.5e-12;             // s, the resolution
 
 // The lines of one clean point search, values in s
-std::string search_lines(std::size_t index, double pass_fail, double pushout)
+std::string search_lines(std::size_t index, double pass_fail, double pushout,
+                         const std::optional<KnownReference>& taken = std::nullopt)
 {
     std::string lines =
-        fmt::format("probe {} 0 off=2e-09 fin=1.8 exc=1.8 dly=5e-11 met=0 pf=1 po=1 pre=1 ph=0\n", index);
+        taken ? fmt::format("probe {} 0 off={:.9g} fin=1.8 exc=1.8 dly=5e-11 met=-0.1 pf=1 po=1 pre=1 ph=0 "
+                            "from=check\n",
+                            index, taken->probe.offset)
+              : fmt::format("probe {} 0 off=2e-09 fin=1.8 exc=1.8 dly=5e-11 met=0 pf=1 po=1 pre=1 ph=0\n", index);
     lines += fmt::format("probe {} 1 off={:.9g} fin=1.8 exc=1.8 dly=5e-11 met=0 pf=1 po=0 pre=1 ph=1\n", index,
                          pass_fail);
     lines += fmt::format("probe {} 2 off={:.9g} fin=1.8 exc=1.8 dly=5e-11 met=0 pf=0 po=0 pre=1 ph=1\n", index,
@@ -91,10 +97,11 @@ std::string search_lines(std::size_t index, double pass_fail, double pushout)
 }
 
 // The lines of one clean check, each probe passing at or past the boundary
-std::string check_lines(std::size_t index, const CheckSpec& spec, double pass_fail, double pushout)
+std::string check_lines(std::size_t index, const CheckSpec& spec, double pass_fail, double pushout,
+                        double reference_offset)
 {
-    std::string lines =
-        fmt::format("probe {} 0 off=2e-09 fin=1.8 exc=1.8 dly=5e-11 met=-0.1 pf=1 po=1 pre=1 ph=0\n", index);
+    std::string lines = fmt::format(
+        "probe {} 0 off={:.9g} fin=1.8 exc=1.8 dly=5e-11 met=-0.1 pf=1 po=1 pre=1 ph=0\n", index, reference_offset);
     const std::vector<double> offsets = {spec.pass_fail - check_margin, spec.pass_fail + check_margin,
                                          spec.pushout - check_margin, spec.pushout + check_margin};
     for (std::size_t k = 0; k < offsets.size(); ++k) {
@@ -175,7 +182,11 @@ void refine(Refined& run, double below, GridLimits limits = constraint_limits)
                 for (std::size_t index = 0; index < deck.points.size(); ++index) {
                     const auto& spec = deck.points[index];
                     const auto [pass_fail, pushout] = bent(history, {spec.related, spec.constrained}, below);
-                    result.log += check_lines(index, spec, pass_fail * 1e-12, pushout * 1e-12);
+                    const auto& constraint = run.cell.constraints.at(0);
+                    const auto offset = make_layout(run.cell, constraint, *work.states[searched[k]], probe::corner(),
+                                                    spec.related, spec.constrained, history)
+                                            .reference_offset;
+                    result.log += check_lines(index, spec, pass_fail * 1e-12, pushout * 1e-12, offset);
                 }
                 if (run.decks.size() > 1)
                     run.where.push_back(deck.where);
@@ -183,7 +194,8 @@ void refine(Refined& run, double below, GridLimits limits = constraint_limits)
                 const auto& deck = work.decks.at(k);
                 for (std::size_t index = 0; index < deck.points.size(); ++index) {
                     const auto [pass_fail, pushout] = bent(history, work.deck_points[index].first, below);
-                    result.log += search_lines(index, pass_fail * 1e-12, pushout * 1e-12);
+                    result.log += search_lines(index, pass_fail * 1e-12, pushout * 1e-12,
+                                               deck.points[index].reference);
                 }
                 if (run.decks.size() > 1)
                     run.where.push_back(deck.where);
