@@ -5,7 +5,7 @@ Design review
 1 Findings and their coverage
 =============================
 
-Two reviews of the plan came before the code. The first gave the twelve findings R1 to R12 of the Nodelle design review (Section 1, Findings). The second gave four cases, S1 to S4, found by reading the plan and the specification with nothing simulated, and S1 and S2 were then probed in ngspice (Section 4). The constraint review gave Q1 to Q5 (Nodelle design review, Section 2, the constraint review). B1 to B11 were found while the constraint search, its refinement and its recheck were built, B12 to B15 while the scan cells were described, B16 while the history of the old value was built, and B17 to B19 while the centre check was built, by trial runs, by the unit tests and by reading the code. The history and refinement review gave T1 to T8 (Nodelle design review, Section 3); T1 to T5 are covered here, and T6 to T8 come with the launcher. The table below gives each failing case, its severity, the fix or the reason for none, and the test, run or open item that covers it. A row whose part is not built yet names its key in signoff/pending, which CI prints.
+Two reviews of the plan came before the code. The first gave the twelve findings R1 to R12 of the Nodelle design review (Section 1, Findings). The second gave four cases, S1 to S4, found by reading the plan and the specification with nothing simulated, and S1 and S2 were then probed in ngspice (Section 4). The constraint review gave Q1 to Q5 (Nodelle design review, Section 2, the constraint review). B1 to B11 were found while the constraint search, its refinement and its recheck were built, B12 to B15 while the scan cells were described, B16 while the history of the old value was built, B17 to B19 while the centre check was built, and B20 while the rounds were moved onto one job queue, by trial runs, by the unit tests and by reading the code. The history and refinement review gave T1 to T8 (Nodelle design review, Section 3); T1 to T5 are covered here, and T6 to T8 come with the launcher. The table below gives each failing case, its severity, the fix or the reason for none, and the test, run or open item that covers it. A row whose part is not built yet names its key in signoff/pending, which CI prints.
 
 .. list-table::
    :header-rows: 1
@@ -242,6 +242,12 @@ Two reviews of the plan came before the code. The first gave the twelve findings
      - The planted bug swaps the values of square tables alone and writes the others as searched. Its header says so. The recheck's structural errors stay errors.
      - the [[fault]] constraint_axes_swapped of signoff/nodelle.toml in the CI rehearsal of the final commit; ``make lib SAMPLE=ci SEARCH_AGAIN=`` and ``make check`` on a patched copy, which missed on dlxtn_2 D fall hold pushout
 
+   * - B20
+     - In the ``make lib`` run of commit 68d01b4 on 8 cores the wall time was 1.22 times the CPU time over the cores, past the 1.15 of the shared architecture, Section 15. Each refinement round ran the decks of every table and delay arc as one batch and advanced no table before the last deck of the batch had ended, so the longest search deck of a round left the other workers idle.
+     - medium
+     - The workers take their jobs from one queue of groups, one group a step of a table, the sweeps of a delay arc's round, their repeat at twice the spacing, a cell's research points or a capacitance sweep. When the last job of a group ends, its table or arc takes the results and queues its next step at once while the other decks run. Constraint steps, research points and capacitance sweeps lead the queue and the delay sweeps follow, so the first round starts in the order of the batch. Each table and arc runs the same decks as before and reads them in the same order, so the results, the cache entries and each table's messages are those of the batch loop. Only the start times of the jobs, the worker folder that runs each, and the order of the progress lines of different tables can differ. After a failure no job starts and no table takes a step, and the failure of the job queued first is thrown once the running jobs have ended. The wall time of a full ``make lib`` with the queue has not been measured, so the figure stands as plan:budget:wall_time in signoff/pending.
+     - unit tests JobQueue.SecondGroupsNextStepStartsBeforeTheFirstGroupsLongJobEnds, JobQueue.ResultsReturnToTheirGroupInJobOrder, JobQueue.LeadGroupsStartAheadOfPlainGroupsQueuedBefore, JobQueue.FailedJobStopsTheQueueAndIsNamedOnceTheRunningJobsEnd, JobQueue.TwoFailuresNameTheJobQueuedFirst and JobQueue.DoneThatThrowsStopsTheQueue (the first of these failed on a scratch edit that took ended groups only once the queue stood idle, as the batch loop did; not committed); the two runs of dlxtn_2 in Section 3 that name B20
+
 2 Delay tables
 ==============
 
@@ -328,6 +334,10 @@ The runs below give the figures that the findings rest on. Times are wall times.
      - 63 min 22 s (414 CPU minutes: 24,316 s user, 519 s system), 226 decks. All 11 constraint tables of dlxtn_2 and dlclkp_2 written, every centre of the final grids passing: setup and hold grids of 7 by 6 to 9 by 7 after two to four rounds, pulse widths on 10 points after three. Transients a searched point and state: 11.2 to 21.5 on the kit grid, 6.8 to 7.1 on the added points of the four hold tables, 11.4 to 13.7 on those of the setups and pulse widths. 16 to 124 centre and edge checks a table; 189 to 4649 CPU s a table (T1, T4, R5). The delay tables equalled those of commit 1817fa5 to the last digit. ``make commit-lib`` at commit 0d64bc8 wrote lib/tt/ from the same decks, served by the run cache
    * - ``nodelle check-constraints --full`` on dlxtn_2 and dlclkp_2 with 6 workers and an empty run cache, on the tables of that run, at commit b4e5f50
      - 23 min 22 s (134 CPU minutes) for 49 decks: 776 points, every grid point and every centre of the 11 written tables, both columns and every state and history, with 0 misses
+   * - ``nodelle characterise`` on 2 workers on dlxtn_2 with its GATE_N low pulse width as the only constraint (d_setup and d_hold taken out of a scratch copy of its description), with the program of the commit that adds B20 and an empty run cache, then from the filled cache with that program and with the program of commit 03a1ddd, in a scratch folder; not committed
+     - 7 min 39 s (832 CPU s: 813 user, 19 system), 19 decks; the table was written on 10 points after 3 rounds with every centre passing, and its steps ran while the delay sweeps of the first round were still running. Both programs then served all 19 decks from the cache, and their tt.lib, tt.json, results.json, report.md and standard output are byte-identical. The run that simulated differs from them only in the CPU seconds and the cache flags of the table's states (B20)
+   * - the same with the whole description, dlxtn_2's constraint tables read from lib/tt/ and d_setup rise_constraint 0/last and gate_n_low fall_constraint 0 searched again; not committed
+     - 1 min 10 s, 4 research decks simulated and 3 sweeps from the cache, both points within 1 ps of the committed values (the largest difference 0.32 ps, d_setup pass-fail). Both programs then served all 7 decks from the cache, with byte-identical outputs and standard output, which also equal those of the run that simulated (B20)
 
 The transients of each delay table, summed over its side states, are given below from the ``make lib`` run at commit f0f4dcf. The kit grid count holds the 49 grid points and 36 centres of each state.
 

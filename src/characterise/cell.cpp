@@ -12,12 +12,19 @@
 #include <fmt/format.h>
 
 #include "characterise/delay.h"
+#include "spice/job_queue.h"
 
 namespace nodelle {
 
 namespace {
 
 const std::vector<std::string> delay_tables = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+
+struct Pending {
+    std::size_t state = 0;
+    std::vector<GridPoint> points;
+    DelaySweep sweep;
+};
 
 struct ArcWork {
     std::size_t cell = 0;
@@ -26,13 +33,8 @@ struct ArcWork {
     // per point, per state, the measured values
     std::map<GridPoint, std::vector<std::map<std::string, double>>> states;
     ArcResult result;
-};
-
-struct Pending {
-    std::size_t work = 0;
-    std::size_t state = 0;
-    std::vector<GridPoint> points;
-    DelaySweep sweep;
+    bool kit_grid = true;                 // the step in flight is on the kit grid
+    std::vector<Pending> sweeps;          // in flight
 };
 
 // Worst over the states that measured each table, and which state that was
@@ -58,32 +60,140 @@ PointValues combine(const std::vector<std::map<std::string, double>>& per_state,
     return combined;
 }
 
-// Runs the delay sweeps behind `lead`, the long jobs that start first, and
-// returns the lead jobs' results
-std::vector<JobResult> run_sweeps(std::vector<Pending>& pending, std::vector<ArcWork>& work,
-                                  const std::vector<CellSetup>& cells, const Corner& corner, Runner& runner,
-                                  std::vector<CellResult>& results, const std::vector<Job>& lead = {})
+// The grid points and the checks of the present phase that have no values yet
+std::vector<GridPoint> delay_points(const GridRefiner& refiner)
 {
-    if (pending.empty() && lead.empty())
-        return {};
-    std::vector<Job> jobs = lead;
-    for (const auto& item : pending)
-        jobs.push_back(item.sweep.job);
-    auto outputs = runner.run(jobs);
-    std::vector<JobResult> lead_results(outputs.begin(), outputs.begin() + static_cast<long>(lead.size()));
-    outputs.erase(outputs.begin(), outputs.begin() + static_cast<long>(lead.size()));
+    auto points = refiner.unknown();
+    for (const auto& [point, role] : refiner.pending())
+        if (!refiner.known(point) && std::find(points.begin(), points.end(), point) == points.end())
+            points.push_back(point);
+    return points;
+}
 
+void judge_delays(GridRefiner& refiner, const MissBound& bound)
+{
+    if (!refiner.unknown().empty())
+        return;
+    for (const auto& [point, role] : refiner.pending())
+        refiner.judge(point, delay_verdict(point, refiner.at(point), refiner.estimate(point), bound));
+}
+
+// ---------------------------------------------------------------------------
+// rounds on the job queue
+// ---------------------------------------------------------------------------
+// Each constraint table and delay arc queues its next step once its own
+// decks of the step before have been read, so that no table waits for the
+// longest deck of another.
+class Rounds {
+public:
+    Rounds(const std::vector<CellSetup>& cells, const Corner& corner, const DelayRefinement& refinement,
+           std::vector<CellResult>& results, JobQueue& queue)
+        : cells_(cells), corner_(corner), refinement_(refinement), results_(results), queue_(queue)
+    {
+    }
+
+    void next_table_step(std::size_t cell, constraints::TableWork& table);
+    void next_arc_step(ArcWork& item);
+
+private:
+    void take_table_step(std::size_t cell, constraints::TableWork& table, const std::vector<JobResult>& own);
+    void queue_sweeps(ArcWork& item, std::vector<Pending> sweeps);
+    void take_sweeps(ArcWork& arc_work, const std::vector<JobResult>& outputs);
+    void end_arc_step(ArcWork& item);
+
+    const std::vector<CellSetup>& cells_;
+    const Corner& corner_;
+    const DelayRefinement& refinement_;
+    std::vector<CellResult>& results_;
+    JobQueue& queue_;
+};
+
+// constraint searches are the longest jobs, so they lead the queue
+void Rounds::next_table_step(std::size_t cell, constraints::TableWork& table)
+{
+    const auto& setup = cells_[cell];
+    constraints::next_decks(table, setup.description, corner_, setup.setting, setup.ports);
+    auto jobs = table.jobs();
+    if (jobs.empty())
+        return;
+    for (auto& job : jobs)
+        job.cache = setup.cache;
+    queue_.add_lead(std::move(jobs), [this, cell, &table](const std::vector<JobResult>& own) {
+        take_table_step(cell, table, own);
+        next_table_step(cell, table);
+    });
+}
+
+void Rounds::take_table_step(std::size_t cell, constraints::TableWork& table, const std::vector<JobResult>& own)
+{
+    const char* step = table.kind == constraints::DeckKind::search  ? "searched"
+                       : table.kind == constraints::DeckKind::check ? "checked"
+                                                                    : "searched for its miss";
+    const auto points = table.deck_points.size();
+    constraints::take_round(table, own);
+    results_[cell].model_loads += own.size();
+    const auto& refiner = *table.refiner;
+    std::cout << fmt::format("nodelle: {} {} {}: {} {} point{}, {} by {} grid after {} round{}, {}\n",
+                             cells_[cell].description.name, table.table.constraint, table.table.table, step, points,
+                             points == 1 ? "" : "s", refiner.index_1().size(),
+                             std::max<std::size_t>(refiner.index_2().size(), 1), refiner.rounds(),
+                             refiner.rounds() == 1 ? "" : "s",
+                             refiner.done() ? (refiner.passed() ? "every centre passes"
+                                                                : "stopped because " + refiner.stop_reason())
+                                            : "going on")
+              << std::flush;
+}
+
+void Rounds::next_arc_step(ArcWork& item)
+{
+    while (!item.refiner->done()) {
+        const auto points = delay_points(*item.refiner);
+        if (points.empty()) {
+            end_arc_step(item);
+            continue;
+        }
+        const auto& setup = cells_[item.cell];
+        const auto& arc = setup.description.arcs[item.arc];
+        std::vector<SweepPoint> sweep_points;
+        for (const auto& [slew, load] : points)
+            sweep_points.push_back({slew, load, 1.0});
+        std::vector<Pending> sweeps;
+        for (std::size_t s = 0; s < arc.states.size(); ++s) {
+            sweeps.push_back({s, points,
+                              make_delay_sweep(setup.description, arc, arc.states[s], corner_, setup.setting,
+                                               setup.ports, sweep_points)});
+            sweeps.back().sweep.job.cache = setup.cache;
+            sweeps.back().sweep.job.cell = setup.description.name;
+            sweeps.back().sweep.job.arc = fmt::format("{} '{}'", arc.name, arc.states[s].name);
+        }
+        queue_sweeps(item, std::move(sweeps));
+        return;
+    }
+}
+
+void Rounds::queue_sweeps(ArcWork& item, std::vector<Pending> sweeps)
+{
+    std::vector<Job> jobs;
+    for (const auto& pending : sweeps)
+        jobs.push_back(pending.sweep.job);
+    item.sweeps = std::move(sweeps);
+    queue_.add(std::move(jobs), [this, &item](const std::vector<JobResult>& outputs) { take_sweeps(item, outputs); });
+}
+
+// Reads the arc's sweeps and runs the points that did not settle once more
+// before the step ends
+void Rounds::take_sweeps(ArcWork& arc_work, const std::vector<JobResult>& outputs)
+{
+    const auto& setup = cells_[arc_work.cell];
     std::vector<Pending> retries;
-    for (std::size_t index = 0; index < pending.size(); ++index) {
-        auto& item = pending[index];
-        auto& arc_work = work[item.work];
-        const auto& setup = cells[arc_work.cell];
-        const auto outcomes = read_delay_sweep(item.sweep, outputs[index], corner, setup.setting.vdd);
-        results[arc_work.cell].model_loads += 1;
+    for (std::size_t index = 0; index < arc_work.sweeps.size(); ++index) {
+        auto& item = arc_work.sweeps[index];
+        const auto outcomes = read_delay_sweep(item.sweep, outputs[index], corner_, setup.setting.vdd);
+        results_[arc_work.cell].model_loads += 1;
         arc_work.result.sweeps += 1;
         arc_work.result.transients += item.points.size();
 
-        Pending retry{item.work, item.state, {}, {}};
+        Pending retry{item.state, {}, {}};
         std::vector<SweepPoint> retry_points;
         for (std::size_t point = 0; point < outcomes.size(); ++point) {
             if (!outcomes[point].settled) {
@@ -105,7 +215,7 @@ std::vector<JobResult> run_sweeps(std::vector<Pending>& pending, std::vector<Arc
         if (!retry.points.empty()) {
             const auto& description = setup.description;
             const auto& arc = description.arcs[arc_work.arc];
-            retry.sweep = make_delay_sweep(description, arc, arc.states[item.state], corner, setup.setting,
+            retry.sweep = make_delay_sweep(description, arc, arc.states[item.state], corner_, setup.setting,
                                            setup.ports, retry_points);
             retry.sweep.job.cache = setup.cache;
             retry.sweep.job.cell = description.name;
@@ -113,26 +223,24 @@ std::vector<JobResult> run_sweeps(std::vector<Pending>& pending, std::vector<Arc
             retries.push_back(std::move(retry));
         }
     }
-    run_sweeps(retries, work, cells, corner, runner, results);
-    return lead_results;
-}
-
-// The grid points and the checks of the present phase that have no values yet
-std::vector<GridPoint> delay_points(const GridRefiner& refiner)
-{
-    auto points = refiner.unknown();
-    for (const auto& [point, role] : refiner.pending())
-        if (!refiner.known(point) && std::find(points.begin(), points.end(), point) == points.end())
-            points.push_back(point);
-    return points;
-}
-
-void judge_delays(GridRefiner& refiner, const MissBound& bound)
-{
-    if (!refiner.unknown().empty())
+    if (!retries.empty()) {
+        queue_sweeps(arc_work, std::move(retries));
         return;
-    for (const auto& [point, role] : refiner.pending())
-        refiner.judge(point, delay_verdict(point, refiner.at(point), refiner.estimate(point), bound));
+    }
+    end_arc_step(arc_work);
+    next_arc_step(arc_work);
+}
+
+void Rounds::end_arc_step(ArcWork& item)
+{
+    for (const auto& point : delay_points(*item.refiner))
+        item.refiner->supply(point, combine(item.states.at(point), nullptr));
+    if (item.kit_grid) {
+        item.result.kit_grid_transients = item.result.transients;
+        item.kit_grid = false;
+    }
+    judge_delays(*item.refiner, refinement_.bound);
+    item.refiner->advance();
 }
 
 }  // namespace
@@ -243,133 +351,56 @@ std::vector<CellResult> characterise(const std::vector<CellSetup>& cells, const 
         measured_cells.push_back(c);
     }
 
-    // refinement rounds, every arc, table and state in one batch; the
-    // constraint searches are the longest jobs and start first
-    bool first_batch = true;
-    while (true) {
-        std::vector<Job> lead;
-        for (std::size_t c = 0; c < cells.size(); ++c) {
-            for (auto& table : tables[c]) {
-                constraints::next_decks(table, cells[c].description, corner, cells[c].setting, cells[c].ports);
-                for (auto job : table.jobs()) {
-                    job.cache = cells[c].cache;
-                    lead.push_back(job);
-                }
-            }
-        }
-        if (first_batch) {
-            for (std::size_t c = 0; c < cells.size(); ++c)
-                for (auto& work : research[c])
-                    for (auto& deck : work.decks) {
-                        deck.job.cache = cells[c].cache;
-                        lead.push_back(deck.job);
-                    }
-            for (const auto& sweep : capacitance_sweeps)
-                lead.push_back(sweep.job);
-        }
+    // refinement rounds, each table and arc on its own
+    JobQueue queue(runner);
+    Rounds rounds(cells, corner, refinement, results, queue);
+    for (std::size_t c = 0; c < cells.size(); ++c)
+        for (auto& table : tables[c])
+            rounds.next_table_step(c, table);
 
-        std::vector<Pending> pending;
-        for (std::size_t w = 0; w < work.size(); ++w) {
-            auto& item = work[w];
-            if (item.refiner->done())
-                continue;
-            const auto points = delay_points(*item.refiner);
-            if (points.empty())
-                continue;
-            const auto& setup = cells[item.cell];
-            const auto& arc = setup.description.arcs[item.arc];
-            std::vector<SweepPoint> sweep_points;
-            for (const auto& [slew, load] : points)
-                sweep_points.push_back({slew, load, 1.0});
-            for (std::size_t s = 0; s < arc.states.size(); ++s) {
-                pending.push_back({w, s, points,
-                                   make_delay_sweep(setup.description, arc, arc.states[s], corner, setup.setting,
-                                                    setup.ports, sweep_points)});
-                pending.back().sweep.job.cache = setup.cache;
-                pending.back().sweep.job.cell = setup.description.name;
-                pending.back().sweep.job.arc = fmt::format("{} '{}'", arc.name, arc.states[s].name);
-            }
-        }
-        if (pending.empty() && lead.empty()) {
-            bool all_done = true;
-            for (auto& item : work) {
-                if (!item.refiner->done()) {
-                    judge_delays(*item.refiner, refinement.bound);
-                    item.refiner->advance();
-                    all_done = false;
-                }
-            }
-            if (all_done)
-                break;
+    // research points of a cell, applied in their order
+    for (std::size_t c = 0; c < cells.size(); ++c) {
+        if (research[c].empty())
             continue;
-        }
-
-        const auto lead_results = run_sweeps(pending, work, cells, corner, runner, results, lead);
-        std::size_t next = 0;
-        for (std::size_t c = 0; c < cells.size(); ++c) {
-            for (auto& table : tables[c]) {
-                const auto count = table.decks.size() + table.check_decks.size();
-                if (count == 0)
-                    continue;
-                std::vector<JobResult> own(lead_results.begin() + static_cast<long>(next),
-                                           lead_results.begin() + static_cast<long>(next + count));
+        std::vector<Job> jobs;
+        for (auto& work : research[c])
+            for (auto& deck : work.decks) {
+                deck.job.cache = cells[c].cache;
+                jobs.push_back(deck.job);
+            }
+        queue.add_lead(std::move(jobs), [&, c](const std::vector<JobResult>& outputs) {
+            std::size_t next = 0;
+            for (std::size_t k = 0; k < research[c].size(); ++k) {
+                auto& work = research[c][k];
+                const auto count = work.decks.size();
+                constraints::take_research(work, {outputs.begin() + static_cast<long>(next),
+                                                  outputs.begin() + static_cast<long>(next + count)});
                 next += count;
-                const char* step = table.kind == constraints::DeckKind::search  ? "searched"
-                                   : table.kind == constraints::DeckKind::check ? "checked"
-                                                                                : "searched for its miss";
-                const auto points = table.deck_points.size();
-                constraints::take_round(table, own);
                 results[c].model_loads += count;
-                const auto& refiner = *table.refiner;
-                std::cout << fmt::format("nodelle: {} {} {}: {} {} point{}, {} by {} grid after {} round{}, {}\n",
-                                         cells[c].description.name, table.table.constraint, table.table.table, step,
-                                         points, points == 1 ? "" : "s", refiner.index_1().size(),
-                                         std::max<std::size_t>(refiner.index_2().size(), 1), refiner.rounds(),
-                                         refiner.rounds() == 1 ? "" : "s",
-                                         refiner.done() ? (refiner.passed() ? "every centre passes"
-                                                                            : "stopped because " + refiner.stop_reason())
-                                                        : "going on")
-                          << std::flush;
+                for (auto& table : results[c].constraints)
+                    if (table.constraint == research_points[c][k].constraint &&
+                        table.table == research_points[c][k].table)
+                        std::cout << fmt::format("nodelle: {} {}\n", cells[c].description.name,
+                                                 constraints::apply_research(table, research_points[c][k], work))
+                                  << std::flush;
             }
-        }
-        if (first_batch) {
-            for (std::size_t c = 0; c < cells.size(); ++c) {
-                for (std::size_t k = 0; k < research[c].size(); ++k) {
-                    auto& work = research[c][k];
-                    const auto count = work.decks.size();
-                    constraints::take_research(work, {lead_results.begin() + static_cast<long>(next),
-                                                      lead_results.begin() + static_cast<long>(next + count)});
-                    next += count;
-                    results[c].model_loads += count;
-                    for (auto& table : results[c].constraints)
-                        if (table.constraint == research_points[c][k].constraint &&
-                            table.table == research_points[c][k].table)
-                            std::cout << fmt::format("nodelle: {} {}\n", cells[c].description.name,
-                                                     constraints::apply_research(table, research_points[c][k], work))
-                                      << std::flush;
-                }
-            }
-            for (std::size_t k = 0; k < measured_cells.size(); ++k) {
-                const auto c = measured_cells[k];
-                results[c].capacitance = read_capacitance_sweep(capacitance_sweeps[k], lead_results[next + k], corner,
-                                                                cells[c].setting.vdd);
-                results[c].model_loads += 1;
-            }
-        }
-        for (auto& item : work) {
-            if (item.refiner->done())
-                continue;
-            for (const auto& point : delay_points(*item.refiner)) {
-                const auto& per_state = item.states.at(point);
-                item.refiner->supply(point, combine(per_state, nullptr));
-            }
-            if (first_batch)
-                item.result.kit_grid_transients = item.result.transients;
-            judge_delays(*item.refiner, refinement.bound);
-            item.refiner->advance();
-        }
-        first_batch = false;
+        });
     }
+
+    // pin capacitance
+    for (std::size_t k = 0; k < measured_cells.size(); ++k) {
+        queue.add_lead({capacitance_sweeps[k].job}, [&, k](const std::vector<JobResult>& outputs) {
+            const auto c = measured_cells[k];
+            results[c].capacitance =
+                read_capacitance_sweep(capacitance_sweeps[k], outputs.at(0), corner, cells[c].setting.vdd);
+            results[c].model_loads += 1;
+        });
+    }
+
+    // delay arcs, behind every lead group
+    for (auto& item : work)
+        rounds.next_arc_step(item);
+    queue.run();
 
     for (std::size_t c = 0; c < cells.size(); ++c) {
         if (cells[c].committed_constraints)

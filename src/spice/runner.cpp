@@ -171,25 +171,9 @@ std::vector<JobResult> Runner::run(const std::vector<Job>& jobs)
     // progress
     std::size_t finished = 0;
     auto report = [&](const Job& job, const std::exception_ptr& error) {
-        std::string label = job.cell;
-        if (!job.arc.empty()) label += (label.empty() ? "" : " ") + job.arc;
-        if (label.empty()) label = job.name;
-
-        // a failure is named at once, since the run goes on to its end
-        std::string why;
-        if (error) {
-            try {
-                std::rethrow_exception(error);
-            } catch (const std::exception& caught) {
-                why = fmt::format(": {}", caught.what());
-            } catch (...) {
-                why = ": not a standard exception";
-            }
-        }
         std::lock_guard<std::mutex> lock(progress_mutex);
         ++finished;
-        std::cerr << fmt::format("nodelle: {} {}, {} of {}{}\n", label, error ? "failed" : "done", finished,
-                                 jobs.size(), why);
+        std::cerr << progress_line(job, error, finished, jobs.size());
     };
 
     // Worker i starts on job i and then takes the next free job in order.
@@ -222,6 +206,27 @@ std::vector<JobResult> Runner::run(const std::vector<Job>& jobs)
         if (error) std::rethrow_exception(error);
     }
     return results;
+}
+
+std::string Runner::progress_line(const Job& job, const std::exception_ptr& error, std::size_t finished,
+                                  std::size_t total)
+{
+    std::string label = job.cell;
+    if (!job.arc.empty()) label += (label.empty() ? "" : " ") + job.arc;
+    if (label.empty()) label = job.name;
+
+    // a failure is named at once, because the run ends only later
+    std::string why;
+    if (error) {
+        try {
+            std::rethrow_exception(error);
+        } catch (const std::exception& caught) {
+            why = fmt::format(": {}", caught.what());
+        } catch (...) {
+            why = ": not a standard exception";
+        }
+    }
+    return fmt::format("nodelle: {} {}, {} of {}{}\n", label, error ? "failed" : "done", finished, total, why);
 }
 
 JobResult Runner::run_one(const Job& job, unsigned worker)

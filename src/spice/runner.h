@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
+#include <exception>
 #include <functional>
 #include <stdexcept>
 #include <string>
@@ -57,7 +58,13 @@ public:
     std::size_t cached() const { return cached_; }
 
 private:
+    friend class JobQueue;
+
     JobResult run_one(const Job& job, unsigned worker);
+
+    // "nodelle: LABEL done, N of M", or failed and the error
+    static std::string progress_line(const Job& job, const std::exception_ptr& error, std::size_t finished,
+                                     std::size_t total);
 
     std::string folder_;
     unsigned workers_;

@@ -53,7 +53,7 @@ The flow is one C++ program, `nodelle`, driven by make. Its stages are listed be
 | Constraint recheck | `nodelle check-constraints` | per-cell libraries and results | build/checks/constraints.md, and with `--full` build/checks/constraints-full.md |
 | Constraints report | `nodelle constraints-report` | per-cell results, kit Liberty, both recheck reports | build/reports/constraints.md |
 
-Decks are generated from the templates in decks/. A sweep is one deck that loads the models once and walks its points with `alter`, `tran` and `meas` in a `.control` loop. Workers run one ngspice each in their own folder (build/runs/wNN), started with `-n` so that no `.spiceinit` is read, and print a line to stderr as each deck ends. Results are cached in build/cache under the SHA-256 of the deck text, the netlist, the ngspice version line and the content of every model file that the deck loads, found by following the model library's `.lib` section and its includes.
+Decks are generated from the templates in decks/. A sweep is one deck that loads the models once and walks its points with `alter`, `tran` and `meas` in a `.control` loop. Workers run one ngspice each in their own folder (build/runs/wNN), started with `-n` so that no `.spiceinit` is read, and print a line to stderr as each deck ends. The workers share one queue, and each constraint table and delay arc adds its next step to it as soon as its own decks have been read, so a long search deck holds only its own worker. Constraint steps lead the queue. Results are cached in build/cache under the SHA-256 of the deck text, the netlist, the ngspice version line and the content of every model file that the deck loads, found by following the model library's `.lib` section and its includes.
 
 ## 4 Cells and arcs
 
