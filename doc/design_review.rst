@@ -5,7 +5,7 @@ Design review
 1 Findings and their coverage
 =============================
 
-Two reviews of the plan came before the code. The first gave the twelve findings R1 to R12 of the Nodelle design review (Section 1, Findings). The second gave four cases, S1 to S4, found by reading the plan and the specification with nothing simulated, and S1 and S2 were then probed in ngspice (Section 4). The constraint review gave Q1 to Q5 (Nodelle design review, Section 2, the constraint review). B1 to B11 were found while the constraint search, its refinement and its recheck were built, B12 to B15 while the scan cells were described, B16 while the history of the old value was built, B17 to B19 while the centre check was built, B20 while the history drop was built, B21 while the search of an added point was made to take the check's reference probe, and B22 while the rounds were moved onto one job queue, by trial runs, by the unit tests and by reading the code. The history and refinement review gave T1 to T8 (Nodelle design review, Section 3); T1 to T5 are covered here, and T6 to T8 come with the launcher. The table below gives each failing case, its severity, the fix or the reason for none, and the test, run or open item that covers it. A row whose part is not built yet names its key in signoff/pending, which CI prints.
+Two reviews of the plan came before the code. The first gave the twelve findings R1 to R12 of the Nodelle design review (Section 1, Findings). The second gave four cases, S1 to S4, found by reading the plan and the specification with nothing simulated, and S1 and S2 were then probed in ngspice (Section 4). The constraint review gave Q1 to Q5 (Nodelle design review, Section 2, the constraint review). B1 to B11 were found while the constraint search, its refinement and its recheck were built, B12 to B15 while the scan cells were described, B16 while the history of the old value was built, B17 to B19 while the centre check was built, B20 while the history drop was built, B21 while the search of an added point was made to take the check's reference probe, B22 while the rounds were moved onto one job queue, and B23 while sdfxtp_1 was described for both histories, by trial runs, by the unit tests and by reading the code. The history and refinement review gave T1 to T8 (Nodelle design review, Section 3); T1 to T5 are covered here, and T6 to T8 come with the launcher. The table below gives each failing case, its severity, the fix or the reason for none, and the test, run or open item that covers it. A row whose part is not built yet names its key in signoff/pending, which CI prints.
 
 .. list-table::
    :header-rows: 1
@@ -257,6 +257,11 @@ Two reviews of the plan came before the code. The first gave the twelve findings
      - medium
      - The workers take their jobs from one queue of groups, one group a step of a table, the sweeps of a delay arc's round, their repeat at twice the spacing, a cell's research points or a capacitance sweep. When the last job of a group ends, its table or arc takes the results and queues its next step at once while the other decks run. Constraint steps, research points and capacitance sweeps lead the queue and the delay sweeps follow, so the first round starts in the order of the batch. Each table and arc runs the same decks as before and reads them in the same order, so the results, the cache entries and each table's messages are those of the batch loop. Only the start times of the jobs, the worker folder that runs each, and the order of the progress lines of different tables can differ. After a failure no job starts and no table takes a step, and the failure of the job queued first is thrown once the running jobs have ended. The wall time of a full ``make lib`` with the queue has not been measured, so the figure stands as plan:budget:wall_time in signoff/pending.
      - unit tests JobQueue.SecondGroupsNextStepStartsBeforeTheFirstGroupsLongJobEnds, JobQueue.ResultsReturnToTheirGroupInJobOrder, JobQueue.LeadGroupsStartAheadOfPlainGroupsQueuedBefore, JobQueue.FailedJobStopsTheQueueAndIsNamedOnceTheRunningJobsEnd, JobQueue.TwoFailuresNameTheJobQueuedFirst and JobQueue.DoneThatThrowsStopsTheQueue (the first of these failed on a scratch edit that took ended groups only once the queue stood idle, as the batch loop did; not committed); the two runs of dlxtn_2 in Section 3 that name B22
+   * - B23
+     - A flop's prelude clock pulse stores the level of the constrained pin, which is its old level in the held history and its new level in the changed one. sdfxtp_1's setups could therefore keep their stored value from the prelude only in the held history, and its holds only in the changed one. Setting the value by .ic in every history instead moved sdfxtp_1 setups by up to 6.6 ps against the prelude, while holds did not move, because the clock pulse leaves charge in the master's feedback that the operating point does not.
+     - high
+     - A state's ``initial_condition`` names the one history in which .ic sets its stored levels, and the prelude runs in the other (``true`` keeps .ic in every history with no prelude). sdfxtp_1's setups take .ic in the changed history and its holds in the held one. The recheck puts the two histories of such a state in decks of their own, because an .ic line holds for every transient of a deck. The trial and its figures are in the constraint probe-time report (Constraint probe time, Sections 2 and 3).
+     - unit tests DescriptionConstraint.InitialConditionInOneHistoryKeepsThePreludeInTheOther, DescriptionConstraint.StoredLevelsAndTheirInitialCondition, ConstraintInitialCondition.PreludeRunsInOneHistoryAndInitialConditionInTheOther and RecheckCellDeck.InitialConditionOfOneHistorySplitsItsStateByHistory; the research runs of the probe-time trial at commits 03a1ddd and 4816220, in which the searches that keep the prelude equalled the baseline
 
 2 Delay tables
 ==============

@@ -1,6 +1,7 @@
 // ---------------------------------------------------------------------------
 // test_recheck_cell_deck.cpp  one recheck deck for a cell's constraints
 // ---------------------------------------------------------------------------
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <regex>
@@ -260,6 +261,39 @@ TEST(RecheckCellDeck, StatesOfDifferentInitialConditionsTakeADeckEach)
     EXPECT_EQ(error_of([&] { deck_of(cell, {hold_rise, setup_fall}); }),
               "rc_gate: state 'Q stays low as D rises' of d_hold and 'disable' of d_setup set different initial "
               "conditions, so they need decks of their own");
+}
+
+// .ic in the changed history only: the setup's rising D splits into a held
+// deck that runs the prelude and a changed deck that sets n instead
+TEST(RecheckCellDeck, InitialConditionOfOneHistorySplitsItsStateByHistory)
+{
+    const auto cell = edited({{"name       = \"enable\"\n",
+                               "name       = \"enable\"\nprelude    = [{ pin = \"CLK\", to = 1 }, { pin = \"CLK\", to = 0 }]\n"
+                               "stored  = { n = 0 }\ninitial_condition = \"changed\"\n"}});
+    const auto groups = initial_condition_groups(cell, {setup_rise});
+    ASSERT_EQ(groups.size(), 2u);
+    ASSERT_EQ(groups[0].size(), 1u);
+    ASSERT_EQ(groups[1].size(), 1u);
+    EXPECT_EQ(groups[0][0].histories, std::vector<std::string>{history_held});
+    EXPECT_EQ(groups[1][0].histories, std::vector<std::string>{history_changed});
+
+    const auto held = deck_of(cell, groups[0]);
+    const auto changed = deck_of(cell, groups[1]);
+    EXPECT_EQ(held.job.deck.find(".ic "), std::string::npos);
+    EXPECT_NE(changed.job.deck.find("\n.ic v(xdut.n)=0\n"), std::string::npos);
+
+    // the prelude's two CLK edges run in the held history alone
+    ASSERT_FALSE(held.probes.empty());
+    ASSERT_FALSE(changed.probes.empty());
+    const auto clock_edges = [](const PlannedProbe& probe) {
+        return std::count_if(probe.schedule.edges.begin(), probe.schedule.edges.end(),
+                             [](const auto& edge) { return edge.pin == "CLK"; });
+    };
+    EXPECT_EQ(clock_edges(held.probes.front()), clock_edges(changed.probes.front()) + 2);
+
+    // both histories in one deck are refused
+    EXPECT_NE(error_of([&] { deck_of(cell, {setup_rise}); }).find("set different initial conditions"),
+              std::string::npos);
 }
 
 // ---------------------------------------------------------------------------
