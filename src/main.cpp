@@ -225,17 +225,24 @@ int run_characterise(const CharacteriseOptions& options)
     if (!options.kit_liberty.empty())
         kit = liberty::parse_file(options.kit_liberty);
     const auto* kit_library = kit ? &*kit : nullptr;
+    // Every cell's results are written before any report, so that a report
+    // that cannot be made does not lose the run's simulations with it.
+    for (const auto& result : results) {
+        const auto folder = options.out + "/" + result.description.name;
+        write_file(folder + "/" + corner.name + ".json", to_json(result).dump(2) + "\n");
+        write_file(folder + "/results.json", committed_json(result, options.command, options.commit).dump(1) + "\n");
+    }
     for (const auto& result : results) {
         const auto& name = result.description.name;
         const auto folder = options.out + "/" + name;
         const auto library_name = fmt::format("{}_{}", options.library_prefix, name);
         const auto library = cell_library(corner, result, library_name);
-        const auto report = cell_report(result, kit_library, options.command, options.commit);
         write_file(folder + "/" + corner.name + ".lib",
                    generated_banner(options.command, options.commit) + liberty::print(library));
-        write_file(folder + "/" + corner.name + ".json", to_json(result).dump(2) + "\n");
-        write_file(folder + "/results.json", committed_json(result, options.command, options.commit).dump(1) + "\n");
-        write_file(folder + "/report.md", report);
+    }
+    for (const auto& result : results) {
+        const auto report = cell_report(result, kit_library, options.command, options.commit);
+        write_file(options.out + "/" + result.description.name + "/report.md", report);
         std::cout << report << "\n";
     }
     std::cout << fmt::format("{} sweeps simulated, {} from the cache, {} workers\n", runner.simulated(),
