@@ -1,6 +1,6 @@
 # Constraint probe time
 
-A constraint probe is one ngspice transient from time 0 to the end of its last edge plus the placement delay P and 500 ps. At the 1 ps search step (2^-40 s, doc/reports/search_step.md) ngspice takes about 1100 time points a nanosecond whether or not a node moves, so a probe's CPU time follows its length. This page records where the time of a sdfxtp_1 probe goes and a trial of two ways to shorten it. Neither kept every value within 0.1 ps, so the probe is unchanged. The runs were made at commit 03a1ddd and with the per-history initial condition of commit 4816220.
+A constraint probe is one ngspice transient from time 0 to the end of its last edge plus the placement delay P and 500 ps. At the 1 ps search step (2^-40 s, Constraint search step, Section 7) ngspice takes about 1100 time points a nanosecond whether or not a node moves, so a probe's CPU time follows its length. This page records where the time of a sdfxtp_1 probe goes and a trial of two ways to shorten it. Neither kept every value within 0.1 ps, so the probe is unchanged. The runs were made at commit 03a1ddd and with the per-history initial condition of commit 4816220.
 
 ## 1. Where a probe's time goes
 
