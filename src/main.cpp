@@ -17,6 +17,7 @@
 #include "characterise/cell.h"
 #include "characterise/description.h"
 #include "characterise/rc_capacitance.h"
+#include "constraints/search.h"
 #include "corner/corner.h"
 #include "liberty/liberty.h"
 #include "liberty/merge.h"
@@ -100,9 +101,25 @@ struct CharacteriseOptions {
     std::vector<std::string> committed_cells; // CELL=PATH, the whole cell read rather than simulated
     std::vector<std::string> research;        // CELL/CONSTRAINT/TABLE/I[/J] of a committed table, written
     std::vector<std::string> search_again;    // the same, held to the committed values
-    double search_step = SimulationSetting{}.search_step;   // s
+    std::optional<double> search_step;                      // s
+    std::optional<double> search_largest_step;              // s
+    std::optional<double> search_trtol;
     unsigned workers = 0;
 };
+
+// The search's step setting. A search step given alone is also its largest
+// step, as it was before the largest step was an option.
+SimulationSetting search_steps(const CharacteriseOptions& options)
+{
+    SimulationSetting setting;
+    if (options.search_step)
+        setting.search_step = setting.search_largest_step = *options.search_step;
+    if (options.search_largest_step)
+        setting.search_largest_step = *options.search_largest_step;
+    if (options.search_trtol)
+        setting.search_trtol = *options.search_trtol;
+    return setting;
+}
 
 std::vector<CellSetup> cell_setups(const CharacteriseOptions& options, const Corner& corner,
                                    std::vector<std::string>& netlists)
@@ -121,7 +138,10 @@ std::vector<CellSetup> cell_setups(const CharacteriseOptions& options, const Cor
         setup.setting.decks = options.decks;
         setup.setting.vdd = corner.nom_voltage;
         setup.setting.temperature = corner.nom_temperature;
-        setup.setting.search_step = options.search_step;
+        const auto steps = search_steps(options);
+        setup.setting.search_step = steps.search_step;
+        setup.setting.search_largest_step = steps.search_largest_step;
+        setup.setting.search_trtol = steps.search_trtol;
         setup.ports = subckt_ports(read_text(netlist), name, netlist);
         netlists.push_back(netlist);
         setups.push_back(setup);
@@ -166,6 +186,8 @@ struct RunInputs {
 
 int run_characterise(const CharacteriseOptions& options)
 {
+    constraints::check_step_setting(search_steps(options));
+
     RunInputs inputs(options);
     const auto& corner = inputs.corner;
     auto& runner = inputs.runner;
@@ -446,6 +468,32 @@ int main(int argc, char** argv)
                                              : fmt::format("search step '{}' is not a positive number of ps", text);
             },
             "", "positive picoseconds"));
+    characterise_command
+        ->add_option_function<std::string>(
+            "--search-largest-step",
+            [&options](const std::string& text) { options.search_largest_step = *positive_number(text) * 1e-12; },
+            "largest transient step of the constraint search in ps, rounded down to a power of two seconds, "
+            "no less than the search step")
+        ->type_name("PS")
+        ->check(CLI::Validator(
+            [](std::string& text) {
+                return positive_number(text)
+                           ? std::string()
+                           : fmt::format("search largest step '{}' is not a positive number of ps", text);
+            },
+            "", "positive picoseconds"));
+    characterise_command
+        ->add_option_function<std::string>(
+            "--search-trtol",
+            [&options](const std::string& text) { options.search_trtol = *positive_number(text); },
+            "truncation-error factor of the constraint search's transients (ngspice TRTOL)")
+        ->type_name("FACTOR")
+        ->check(CLI::Validator(
+            [](std::string& text) {
+                return positive_number(text) ? std::string()
+                                             : fmt::format("search trtol '{}' is not a positive number", text);
+            },
+            "", "positive factor"));
 
     CharacteriseOptions check_options;
     double check_bound = 0.20;

@@ -73,6 +73,7 @@ struct Judge {
     bool trigger_rises = false;
     std::size_t trigger_edge = 0;     // index into the layout's edges
     double time_step = 1e-12;
+    double largest_step = 1e-12;
     std::vector<std::pair<std::string, int>> start_levels;   // vector and level before the searched edge
 };
 
@@ -175,7 +176,10 @@ std::string probe_text(const ProbeLayout& layout, const Judge& judge, bool refer
     // transient and the measures that always exist
     const double half = 0.5 * judge.vdd;
     const double old_rail = judge.old_level * judge.vdd;
-    text += fmt::format("tran {:.17g} $&s_tend\n", judge.time_step);
+    if (judge.largest_step > judge.time_step)
+        text += fmt::format("tran {:.17g} $&s_tend 0 {:.17g}\n", judge.time_step, judge.largest_step);
+    else
+        text += fmt::format("tran {:.17g} $&s_tend\n", judge.time_step);
     // a pulse width's standing output is judged from the closing edge's 50% crossing
     if (layout.pulse && judge.outcome == "stand")
         text += "let s_rs = s_tr\n";
@@ -237,10 +241,10 @@ std::string probe_text(const ProbeLayout& layout, const Judge& judge, bool refer
         text += fmt::format("if s_mpk ge {}\n", number(high));
         text += fmt::format("  meas tran s_mt90 WHEN v({})={} RISE=1 TD=$&s_tt\n", judge.output, number(high));
         text += "  let s_pf = 1\n";
-        // a window shorter than two steps may hold no time point, where MIN
-        // would give 0, so it is judged by its end sample
+        // a window shorter than two largest steps may hold no time point,
+        // where MIN would give 0, so it is judged by its end sample
         text += "  let s_tq = s_mt90 + 1p\n  if s_tq lt s_tf\n";
-        text += fmt::format("    if (s_tf - s_tq) ge {:.17g}\n", 2.0 * judge.time_step);
+        text += fmt::format("    if (s_tf - s_tq) ge {:.17g}\n", 2.0 * judge.largest_step);
         text += fmt::format("      meas tran s_mmn MIN v({}) FROM=$&s_tq TO=$&s_tf\n", judge.output);
         text += "    else\n";
         text += fmt::format("      meas tran s_mmn FIND v({}) AT=$&s_tf\n", judge.output);
@@ -386,7 +390,9 @@ Judge make_judge(const ConstraintDescription& constraint, const ConstraintState&
     judge.outcome = state.outcome;
     judge.vdd = setting.vdd;
     judge.old_level = state.start.at(constraint.output);
+    check_step_setting(setting);
     judge.time_step = grid_step(setting.search_step);
+    judge.largest_step = grid_step(setting.search_largest_step);
     if (state.outcome != "stand") {
         judge.trigger_pin = constraint.pulse_width() ? constraint.pin : state.delay_from;
         if (constraint.pulse_width())
@@ -437,14 +443,38 @@ std::string render_deck(const CellDescription& cell, const ConstraintDescription
         for (const auto& [node, level] : state.stored)
             loads += fmt::format(".ic v({})={}\n", stored_vector(node), number(level * setting.vdd));
 
+    // trtol at ngspice's default is left unwritten, so that the deck and its
+    // cache entry stay as they were before the setting
+    std::string options;
+    if (setting.search_trtol != default_trtol)
+        options = fmt::format("option trtol={}\n", setting.search_trtol);
+
     auto fields = deck_fields(cell, corner, setting, ports, title);
     fields["sources"] = sources;
     fields["loads"] = loads;
-    fields["search"] = declarations(body) + vectors + save + "\n" + body;
+    fields["search"] = options + declarations(body) + vectors + save + "\n" + body;
     return render(read_text(setting.decks + "/constraint.sp"), fields, "constraint.sp");
 }
 
 }  // namespace
+
+void check_step_setting(const SimulationSetting& setting)
+{
+    const double step = setting.search_step;
+    const double largest = setting.search_largest_step;
+    const double trtol = setting.search_trtol;
+    if (!std::isfinite(step) || !(step > 0.0))
+        throw SearchError(fmt::format("the search step of {:g} ps is not a positive step", step * 1e12));
+    if (!std::isfinite(largest) || !(largest >= step))
+        throw SearchError(fmt::format("the search's largest step of {:g} ps is below its step of {:g} ps", largest * 1e12,
+                                      step * 1e12));
+    if (!(largest <= largest_step_limit))
+        throw SearchError(fmt::format("the search's largest step of {:g} ps is above the {:g} ps limit", largest * 1e12,
+                                      largest_step_limit * 1e12));
+    if (!std::isfinite(trtol) || !(trtol > 0.0) || !(trtol <= default_trtol))
+        throw SearchError(
+            fmt::format("the search's trtol of {:g} is not above 0 and at most {:g}", trtol, default_trtol));
+}
 
 SearchDeck make_search_deck(const CellDescription& cell, const ConstraintDescription& constraint,
                             const ConstraintState& state, const std::string& history, const Corner& corner,

@@ -36,6 +36,17 @@ constexpr double refine_half_width = 10e-12; // s, around a committed value sear
 constexpr int widening_limit = 6;            // doublings of a bracket side
 constexpr double lowest_width = 1e-12;       // s, the narrowest pulse probed
 
+// Limits of the search's step setting. No largest step above 16 ps was
+// tried. From 2^-35 s a build of ngspice without XSPICE would also merge
+// breakpoints one 2^-50 s grid step apart, because it clears breakpoints
+// closer than 5e-5 of the largest step.
+constexpr double largest_step_limit = 16e-12;   // s
+constexpr double default_trtol = 7.0;           // ngspice's own
+
+// Throws where the largest step is below the step or above its limit, or
+// trtol is not above 0 and at most its default
+void check_step_setting(const SimulationSetting& setting);
+
 // One echoed probe
 struct Probe {
     double offset = 0.0;

@@ -33,6 +33,10 @@ struct SimulationSetting {
     // (doc/reports/search_step.md): at 2 ps and 4 ps a point moved by more
     // than 0.1 ps from its value at 1 ps
     double search_step = 1e-12;
+    // Its largest step (ngspice's TMAX) and truncation-error factor (TRTOL).
+    // At these defaults the step is fixed, and the deck is as before.
+    double search_largest_step = 1e-12;
+    double search_trtol = 7.0;
 };
 
 }  // namespace nodelle
