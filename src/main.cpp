@@ -460,7 +460,8 @@ int main(int argc, char** argv)
         ->add_option_function<std::string>(
             "--search-step",
             [&options](const std::string& text) { options.search_step = *positive_number(text) * 1e-12; },
-            "largest transient step of the constraint search in ps, rounded down to a power of two seconds")
+            "transient step of the constraint search in ps, rounded down to a power of two seconds, and its "
+            "largest step unless --search-largest-step is given")
         ->type_name("PS")
         ->check(CLI::Validator(
             [](std::string& text) {
