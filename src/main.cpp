@@ -113,9 +113,8 @@ SimulationSetting search_steps(const CharacteriseOptions& options)
 {
     SimulationSetting setting;
     if (options.search_step)
-        setting.search_step = setting.search_largest_step = *options.search_step;
-    if (options.search_largest_step)
-        setting.search_largest_step = *options.search_largest_step;
+        setting.search_step = *options.search_step;
+    setting.search_largest_step = options.search_largest_step;
     if (options.search_trtol)
         setting.search_trtol = *options.search_trtol;
     return setting;

@@ -392,7 +392,7 @@ Judge make_judge(const ConstraintDescription& constraint, const ConstraintState&
     judge.old_level = state.start.at(constraint.output);
     check_step_setting(setting);
     judge.time_step = grid_step(setting.search_step);
-    judge.largest_step = grid_step(setting.search_largest_step);
+    judge.largest_step = grid_step(setting.search_largest_step.value_or(setting.search_step));
     if (state.outcome != "stand") {
         judge.trigger_pin = constraint.pulse_width() ? constraint.pin : state.delay_from;
         if (constraint.pulse_width())
@@ -461,7 +461,7 @@ std::string render_deck(const CellDescription& cell, const ConstraintDescription
 void check_step_setting(const SimulationSetting& setting)
 {
     const double step = setting.search_step;
-    const double largest = setting.search_largest_step;
+    const double largest = setting.search_largest_step.value_or(step);
     const double trtol = setting.search_trtol;
     if (!std::isfinite(step) || !(step > 0.0))
         throw SearchError(fmt::format("the search step of {:g} ps is not a positive step", step * 1e12));

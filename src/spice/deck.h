@@ -4,6 +4,7 @@
 #pragma once
 
 #include <map>
+#include <optional>
 #include <stdexcept>
 #include <string>
 
@@ -33,11 +34,11 @@ struct SimulationSetting {
     // (search step report, Section 7): at 2 ps and 4 ps a point moved by
     // more than 0.1 ps from its value at 1 ps
     double search_step = 1e-12;
-    // Its largest step (ngspice's TMAX) and truncation-error factor (TRTOL).
-    // No larger step with a tighter trtol held every point within 0.1 ps of
-    // the fixed 1 ps step (search tolerance report, Section 7), so the step
-    // stays fixed.
-    double search_largest_step = 1e-12;
+    // Its largest step (ngspice's TMAX), the search step where not set, and
+    // truncation-error factor (TRTOL). No larger step with a tighter trtol
+    // held every point within 0.1 ps of the fixed 1 ps step (search
+    // tolerance report, Section 7), so the step stays fixed.
+    std::optional<double> search_largest_step;
     double search_trtol = 7.0;
 };
 

@@ -117,6 +117,21 @@ TEST(SearchTolerance, DefaultSettingWritesTheFixedStepAndNoTrtol)
     }
 }
 
+// The unit tests' 0.1 ps search step must stay a fixed step
+TEST(SearchTolerance, SearchStepSetAloneIsAlsoTheLargestStep)
+{
+    auto setting = rc_setting(1e-12, 7.0);
+    setting.search_largest_step.reset();
+    setting.search_step = 0.1e-12;
+    const auto [search, check] = pulse_decks(setting);
+    for (const auto& deck : {search, check}) {
+        const auto trans = lines_starting(deck, "tran ");
+        ASSERT_FALSE(trans.empty());
+        for (const auto& line : trans)
+            EXPECT_EQ(line, "tran 5.6843418860808015e-14 $&s_tend");
+    }
+}
+
 TEST(SearchTolerance, LargestStepAndTrtolAreWrittenIntoSearchAndCheckDecks)
 {
     const auto [search, check] = pulse_decks(rc_setting(8e-12, 1.0));
