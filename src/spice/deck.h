@@ -31,13 +31,13 @@ struct SimulationSetting {
     double temperature = 0.0;
     double time_step = 1e-12;    // tran step, which ngspice also takes as the largest step
     // The constraint search's step, from the step trial of fifteen points
-    // (search step report, Section 7): at 2 ps and 4 ps a point moved by
+    // (Constraint search step, Section 7): at 2 ps and 4 ps a point moved by
     // more than 0.1 ps from its value at 1 ps
     double search_step = 1e-12;
     // Its largest step (ngspice's TMAX), the search step where not set, and
     // truncation-error factor (TRTOL). No larger step with a tighter trtol
-    // held every point within 0.1 ps of the fixed 1 ps step (search
-    // tolerance report, Section 7), so the step stays fixed.
+    // held every point within 0.1 ps of the fixed 1 ps step (Constraint search
+    // tolerance, Section 7), so the step stays fixed.
     std::optional<double> search_largest_step;
     double search_trtol = 7.0;
 };
