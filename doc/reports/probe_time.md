@@ -81,4 +81,4 @@ With both histories searched, the states of the trial points spread as below (ru
 | sce_hold fall 'SCD = 0 kept over D = 1' | -511.33 / -509.77 | -509.45 / -507.55 | -1.88 / -2.22 |
 | sce_hold fall 'SCD = 1 kept over D = 0' | -460.08 / -406.37 | -450.39 / -396.67 | -9.69 / -9.70 |
 
-The time that remains to be saved lies in the step, which is its own trial, and in work the search repeats: the reference probe that a check has already run, the history that lies well below the other after the first round, and workers left idle at the end of each round.
+The step was tried on its own (Constraint search tolerance): no larger largest step with a tighter truncation tolerance kept every value of fifteen points within 0.1 ps, so the 1 ps fixed step stays. That trial also found about 285 CPU s a run that does not depend on the step, mostly model loads of about 8 s a deck. What remains to be saved lies in work the search repeats: the reference probe that a check has already run (design review, B21), the history that lies well below the other after the first round (B20), and workers left idle at the end of each round (B22).
