@@ -353,6 +353,10 @@ The runs below give the figures that the findings rest on. Times are wall times.
      - 7 min 39 s (832 CPU s: 813 user, 19 system), 19 decks; the table was written on 10 points after 3 rounds with every centre passing, and its steps ran while the delay sweeps of the first round were still running. Both programs then served all 19 decks from the cache, and their tt.lib, tt.json, results.json, report.md and standard output are byte-identical. The run that simulated differs from them only in the CPU seconds and the cache flags of the table's states (B22)
    * - the same with the whole description, dlxtn_2's constraint tables read from lib/tt/ and d_setup rise_constraint 0/last and gate_n_low fall_constraint 0 searched again; not committed
      - 1 min 10 s, 4 research decks simulated and 3 sweeps from the cache, both points within 1 ps of the committed values (the largest difference 0.32 ps, d_setup pass-fail). Both programs then served all 7 decks from the cache, with byte-identical outputs and standard output, which also equal those of the run that simulated (B22)
+   * - the probe-time trial: seven points of sdfxtp_1 (D, SCD and SCE setup and hold, CLK high pulse) searched again in every state, 1 ps step, 2 workers a run, with the stored value set by the prelude, by .ic, and by .ic with a probe ending at the last 50% crossing plus P plus 100 ps, at commit 03a1ddd; then both histories at commit 4816220 on 4 workers
+     - a sdfxtp_1 setup probe of 4.66 ns is 5171 time points at about 0.3 ms each, 26% of them in the prelude and 20% in the settle tail; .ic in place of the prelude moved setups by up to 6.6 ps and left holds unchanged (B23); the short tail moved hold pass-fail by up to 79.4 ps; 474, 433 and 367 CPU s for 190, 193 and 186 transients (Constraint probe time)
+   * - the tolerance trial: the fifteen points of the step trial at largest steps of 4, 8 and 16 ps with trtol from 1 to 1e-6, and a 0.5 ps fixed step, at commit 53d90e9 on 3 workers
+     - no setting kept every value within 0.1 ps of the 1 ps fixed step; the closest, 16 ps with trtol 1e-5, moved two of thirty entries by 0.31 ps at 70% of the CPU time; about 285 CPU s a run does not depend on the step (Constraint search tolerance)
 
 The transients of each delay table, summed over its side states, are given below from the ``make lib`` run at commit f0f4dcf. The kit grid count holds the 49 grid points and 36 centres of each state.
 
