@@ -13,6 +13,7 @@
 
 #include <gtest/gtest.h>
 
+#include "temp_folder.h"
 #include "spice/cache.h"
 #include "spice/runner.h"
 
@@ -25,23 +26,10 @@ using nodelle::Runner;
 
 namespace {
 
-class TempFolder {
+// a scratch folder of this test's own
+class TempFolder : public probe::TempFolder {
 public:
-    TempFolder()
-    {
-        std::string pattern = (fs::temp_directory_path() / "nodelle-runner-XXXXXX").string();
-        if (!::mkdtemp(pattern.data())) throw std::runtime_error("mkdtemp failed");
-        path_ = pattern;
-    }
-    ~TempFolder()
-    {
-        std::error_code ignored;
-        fs::remove_all(path_, ignored);
-    }
-    const fs::path& path() const { return path_; }
-
-private:
-    fs::path path_;
+    TempFolder() : probe::TempFolder("nodelle-runner") {}
 };
 
 std::string read_text(const fs::path& path)
