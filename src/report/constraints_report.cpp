@@ -592,21 +592,26 @@ std::string table_title(const ConstraintTable& table)
 }
 
 // Transients a searched point and state: the kit grid's first round, the
-// points that refinement added, or every searched point
+// points that refinement added, or every searched point. A point after the
+// first round counts the states of the kept history alone where a history
+// was dropped, because only those were searched there.
 enum class Searched { kit, refined, all };
 
 double per_point(const ConstraintTable& table, Searched which = Searched::all)
 {
-    std::size_t points = 0;
+    const auto kept = table.dropped ? static_cast<std::size_t>(std::count_if(
+                                          table.states.begin(), table.states.end(),
+                                          [&](const auto& state) { return state.history != table.dropped->history; }))
+                                    : table.states.size();
+    std::size_t count = 0;
     std::size_t transients = 0;
     for (const auto& point : table.points) {
         const bool kit = point.round == 0 && point.role == constraints::PointRole::grid;
         if ((which == Searched::kit && !kit) || (which == Searched::refined && kit))
             continue;
-        points += 1;
+        count += kit ? table.states.size() : kept;
         transients += point.transients;
     }
-    const auto count = points * table.states.size();
     return count ? double(transients) / double(count) : 0.0;
 }
 

@@ -1301,3 +1301,29 @@ TEST(ConstraintsReport, GarbledResultsReplaceTheReportWithTheError)
     EXPECT_NE(text.find("The report stopped: "), std::string::npos);
     EXPECT_NE(text.find("garbled.json"), std::string::npos);
 }
+
+// A point searched after the first round of a table that dropped a history
+// ran in the kept history's states alone, so its transients are shared
+// among those states and not among every state of the table.
+TEST(ConstraintsReport, AddedPointsOfADroppedHistoryCountTheKeptStatesAlone)
+{
+    auto table = table_of("d_setup", "rise_constraint");
+    ASSERT_EQ(table.states.size(), 4u);     // two states, each in both histories
+    ASSERT_GE(table.points.size(), 2u);
+    table.points.resize(2);
+    table.points[0].round = 0;
+    table.points[0].role = constraints::PointRole::grid;
+    table.points[0].transients = 20;
+    table.points[1].round = 1;
+    table.points[1].role = constraints::PointRole::grid;
+    table.points[1].transients = 6;
+
+    const auto counts = [&] { return constraint_table_text("cell_a", table, cell_a().tables, &kit(), "###", true); };
+    EXPECT_NE(counts().find("1 of the kit grid at 5.0 transients a point and state, 1 added or searched for a miss "
+                            "at 1.5)"),
+              std::string::npos);
+    table.dropped = constraints::HistoryDrop{"changed", 2.0, "pushout at related 0.01 ns, constrained 0.01 ns"};
+    EXPECT_NE(counts().find("1 of the kit grid at 5.0 transients a point and state, 1 added or searched for a miss "
+                            "at 3.0)"),
+              std::string::npos);
+}
