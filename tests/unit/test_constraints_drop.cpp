@@ -479,8 +479,17 @@ TEST(ConstraintHistoryDrop, CommittedResultsOfEveryCellStillRead)
         std::vector<ConstraintTable> tables;
         EXPECT_EQ(error_of([&] { tables = read_committed(cell, ns_corner(), json, name); }), "no error");
         EXPECT_FALSE(tables.empty()) << name;
-        for (const auto& table : tables)
-            EXPECT_FALSE(table.dropped) << name << " " << table.constraint << " " << table.table;
+        // a drop names one of the table's histories, at least the margin below the other
+        for (const auto& table : tables) {
+            if (!table.dropped)
+                continue;
+            const auto where = name + " " + table.constraint + " " + table.table;
+            EXPECT_EQ(table.histories.size(), 2u) << where;
+            EXPECT_NE(std::find(table.histories.begin(), table.histories.end(), table.dropped->history),
+                      table.histories.end())
+                << where;
+            EXPECT_GT(table.dropped->margin, drop_margin * 1e12) << where;
+        }
     }
 }
 

@@ -94,16 +94,16 @@ Each constraint table is searched in every side state that it must serve, with 5
 | stand | dlxtn_2 D hold, dlclkp_2 GATE fall setup, CLK low pulse with GATE changed to 0 | output ends within 10% of its old rail, glitch below 50% of the swing | and glitch below 10% of the swing |
 | pulse | dlclkp_2 GATE rise setup, CLK high pulse, CLK low pulse with GATE changed to 1 | GCLK's peak reaches 90% of VDD, and where it does so before the clock starts to fall it stays there until then | and its delay is at most 1.10 times the reference delay |
 
-The old value of the constrained pin has a history, which is a side state of every setup and hold search. In the held history the pin stands at its old level from the operating point. In the changed history it starts at its new level, and an edge sets the old level, its ramp ending P + 100 ps before the earlier of the related and probed ramps, where P is the reference delay but no less than 0.6 ns. The floor is there because dlclkp_2's latch node, behind its keeper, was still at 55% of VDD 235 ps after GATE fell (design review, B16). The stored value is the same in both histories. Every setup and hold probe measures the output, and the storage nodes that the state names (dlclkp_2's latch output a_643_307), where the earlier of the related and probed ramps starts, and a level more than 10% of VDD from the state's is an error that names the state and history. Where a prelude cannot set a stored value without moving the constrained pin, the state sets it by an initial condition on those nodes instead (`initial_condition = true`); no cell built so far needs one. The table below gives the histories that each cell is searched in.
+The old value of the constrained pin has a history, which is a side state of every setup and hold search. In the held history the pin stands at its old level from the operating point. In the changed history it starts at its new level, and an edge sets the old level, its ramp ending P + 100 ps before the earlier of the related and probed ramps, where P is the reference delay but no less than 0.6 ns. The floor is there because dlclkp_2's latch node, behind its keeper, was still at 55% of VDD 235 ps after GATE fell (design review, B16). The stored value is the same in both histories. Every setup and hold probe measures the output, and the storage nodes that the state names (dlclkp_2's latch output a_643_307), where the earlier of the related and probed ramps starts, and a level more than 10% of VDD from the state's is an error that names the state and history. Where a prelude cannot set a stored value without moving the constrained pin, an initial condition on those nodes sets it instead. `initial_condition = "changed"` (or `"held"`) names the one history in which .ic sets the value, and the prelude runs in the other, while `initial_condition = true` sets it by .ic in every history and allows no prelude. A flop's prelude clock pulse stores the constrained pin's level, which is the old level in the held history and the new level in the changed one, so a flop's setup takes .ic in the changed history and its hold in the held one (design review, B23). The prelude is kept wherever it can set the value, because .ic at the operating point moved sdfxtp_1 setups by up to 6.6 ps against a clock pulse 1.2 ns before (Constraint probe time, Section 3). The table below gives the histories that each cell is searched in.
 
 | Cell | Histories | Related high phase in clock-gate setup and hold |
 |---|---|---|
 | dlxtn_2 | held and changed | none |
 | dlclkp_2 | held and changed | CLK stays high 2 ns after its rising ramp ends |
 | sdfxtp_1 | setups held, holds changed | none |
-| sdlclkp_4 | setups held, holds changed | CLK falls P + 100 ps after its rising ramp, as when its tables were searched |
+| sdlclkp_4 | held and changed | CLK stays high 2 ns after its rising ramp ends |
 
-The scan cells keep the one history in which their committed tables were searched until those tables are searched again, and signoff/pending lists this. With CLK falling P + 100 ps after its rise, a late but full GCLK pulse is cut by the fall and judged a failure, so pass-fail becomes a second delay limit. With the 2 ns high phase pass-fail asks whether GCLK pulses at all, and pushout whether it comes late. The pulse-width searches are the only probes whose clock high or low time is searched.
+sdfxtp_1 keeps the one history in which its committed tables were searched until they are searched again, and signoff/pending lists this. With CLK falling P + 100 ps after its rise, a late but full GCLK pulse is cut by the fall and judged a failure, so pass-fail becomes a second delay limit. With the 2 ns high phase pass-fail asks whether GCLK pulses at all, and pushout whether it comes late. The pulse-width searches are the only probes whose clock high or low time is searched.
 
 Every point starts with a reference probe with the data edge (or a pulse of at least 2 ns) far on the safe side, which gives the reference delay and must pass. A point that refinement adds takes that probe from a check that ran at the same point in the same state and history, where there is one, and does not run it again. The pass-fail boundary is then bisected to 0.5 ps, and the pushout boundary is found from there by a bracketed secant to 0.5 ps, which takes a bisection step once it has kept one end twice. A point of the kit grid starts from a bracket of plus and minus 50 ps around the neighbouring point's value. A point that refinement adds starts from plus and minus 3 ps around the state's interpolated value on the last whole grid, and the probes of the check that found it close either end where they lie inside that window. The unsearched data edge keeps the reference delay plus 100 ps clear of the related and probed edges. Edge times lie on a 2^-50 s grid and the largest transient step is 2^-40 s (0.909 ps), a power of two, because breakpoints at whole picoseconds with a step of exactly 1 ps ended runs with "timestep too small". The step is the largest power of two whose searched values stayed within 0.1 ps of those at 1 ps on fifteen points of dlxtn_2 and dlclkp_2 (doc/reports/search_step.md); at 2^-39 and 2^-38 s a point moved by 0.64 and 0.62 ps. The C++ side reads every probe and fails on a status other than clean, an outcome that is not monotonic in the offset, a bracket wider than 0.5 ps, or a count past its limit. Each criterion has its own limit from its own bracket, widening steps plus ceil(log2(width / 0.5 ps)) plus 4, and probes known before the deck count against neither.
 
@@ -118,7 +118,7 @@ Delay and constraint tables share one grid refiner (src/characterise/grid_refine
 | delay and slew | simulated, and within 2.5% or 1 ps of the interpolated value in every table | 12 | 3 |
 | constraint | probed at the interpolated value v of each column plus and minus 2.5 ps in every state and history: v + 2.5 ps must pass that column's criterion in every state, and v - 2.5 ps must fail it in at least one | 12 | 5 |
 
-A constraint check costs a reference probe and four probes a state. Each round of a constraint table runs up to three decks a state (the search of the new grid points, the centre check and the edge check), because the refiner needs every state's verdict before it picks midpoints. Each value is the largest over the table's side states.
+A constraint check costs a reference probe and four probes a state. After a table's first round, a history whose largest value over the states lies more than 1 ps below the other's at every kit grid point, in both columns, is left out of the later rounds, and the table records the history and its least margin (design review, B20). `make check-full` still rechecks both histories. Each round of a constraint table runs up to three decks a state (the search of the new grid points, the centre check and the edge check), because the refiner needs every state's verdict before it picks midpoints. Each value is the largest over the table's side states.
 
 A constraint table is written once every centre of its final grid passes its check, which bounds the written surface to 2.5 ps of every centre so that the recheck at +3 and -3 ps can hold it. A table that still fails at its limits is left out, its failing centres are searched in every state, and it stands in signoff/pending as model:CELL/CONSTRAINT/TABLE with the largest of those searched misses. Setup and hold of one edge are one boundary seen from both sides, so their sum at every point that both searched must not be below -0.5 ps, and a smaller sum is an error that names the point.
 
@@ -160,7 +160,7 @@ So that the search itself runs in every CI build, the points below are searched 
 
 The recheck (`make check`) then covers two points of every constraint table of every cell in both criteria and every state and history. A cell read from lib/tt/ is written to build/cells/ from its committed results by the same writer. The sign-off holds each rebuilt cell to its committed copy (`[[rebuilt]]`). `make` with no SAMPLE rebuilds everything, and `make commit-lib` then writes the committed copies of the cells that it searched. `RESEARCH=CELL/CONSTRAINT/TABLE/I[/J]` searches one grid point of a committed table again and puts its values in the library, which the builds of the pulse-width and SCE faults use. The fault builds leave `SEARCH_AGAIN` empty, so that each is judged by its own check alone.
 
-The committed tables of dlxtn_2 and dlclkp_2 come from `make lib` with sdfxtp_1 and sdlclkp_4 read whole, at commit 22836f9 with an empty run cache on 8 workers: 63 min 22 s and 414 CPU minutes for 226 decks, written to lib/tt/ by `make commit-lib` at commit 0d64bc8 from the run cache. `make check-full` on the two cells found 0 misses at 776 points. All 11 of their constraint tables were written, on grids of 7 to 9 points an axis (10 points for a pulse width) after two to four rounds. Those of sdfxtp_1 and sdlclkp_4 come from the run of the four cells at commit ac5aadb (1 h 17 min on 8 cores, 572 CPU minutes), searched before histories were. scripts/name-history added to their results files the history of each value, held for a setup and changed for a hold as those probes placed the old value, and changed no value.
+The committed tables of dlxtn_2 and dlclkp_2 come from `make lib` with sdfxtp_1 and sdlclkp_4 read whole, at commit 22836f9 with an empty run cache on 8 workers: 63 min 22 s and 414 CPU minutes for 226 decks, written to lib/tt/ by `make commit-lib` at commit 0d64bc8 from the run cache. `make check-full` on the two cells found 0 misses at 776 points. All 11 of their constraint tables were written, on grids of 7 to 9 points an axis (10 points for a pulse width) after two to four rounds. Those of sdlclkp_4 come from `make lib` with the other three cells read whole, at commit 27715d1 on 6 workers with none of its decks in the run cache: 1 h 46 min and 587 CPU minutes for 221 decks, of which its constraint tables took 543 CPU minutes. Nine of its ten constraint tables were written, on grids of 7 to 12 points an axis after three or four rounds, and its CLK low pulse stands in signoff/pending with a searched miss of 3.0 ps at its 12-point limit. `make check-full` on dlxtn_2, dlclkp_2 and sdlclkp_4 (the program of commit 27715d1) found 0 misses at 1730 points, 954 of them sdlclkp_4's. Those of sdfxtp_1 come from the run of the four cells at commit ac5aadb (1 h 17 min on 8 cores, 572 CPU minutes), searched before histories were. scripts/name-history added to its results file the history of each value, held for a setup and changed for a hold as those probes placed the old value, and changed no value.
 
 ## 8 Open items
 
