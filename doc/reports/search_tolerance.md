@@ -44,12 +44,12 @@ nodelle netlist --spice $KIT/spice/sky130_fd_sc_hd.spice --cell CELL \
 cmake -S . -B /tmp/b-steptol -DCMAKE_BUILD_TYPE=Release && cmake --build /tmp/b-steptol -j 2 --target nodelle
 ```
 
-One run without `--research` filled a cache with the delay and capacitance sweeps of dlxtn_2 and dlclkp_2. Each setting then ran once, one after the other, with its own output and run folders and a copy of that cache, so that each run simulated its research searches alone.
+EXTRACTED is the build/extracted folder that `make netlists` wrote in another checkout of the same program. One run without `--research` filled a cache with the delay and capacitance sweeps of dlxtn_2 and dlclkp_2. Each setting then ran once, one after the other, with its own output and run folders and a copy of that cache, so that each run simulated its research searches alone.
 
 ```
 taskset -c 1,2,3 nodelle characterise --corner /tmp/steptol/flow/corner/tt.json \
     --models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice --section tt \
-    --netlists /tmp/steptol/flow/netlists --extracted /work/main/build/extracted \
+    --netlists /tmp/steptol/flow/netlists --extracted EXTRACTED \
     --runs RUN/runs --cache RUN/cache --out RUN/cells --workers 3 --commit 53d90e9 \
     --command "search tolerance trial, NAME" \
     --kit-liberty $KIT/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
