@@ -358,7 +358,7 @@ The runs below give the figures that the findings rest on. Times are wall times.
    * - the tolerance trial: the fifteen points of the step trial at largest steps of 4, 8 and 16 ps with trtol from 1 to 1e-6, and a 0.5 ps fixed step, at commit 53d90e9 on 3 workers
      - no setting kept every value within 0.1 ps of the 1 ps fixed step; the closest, 16 ps with trtol 1e-5, moved two of thirty entries by 0.31 ps at 70% of the CPU time; about 285 CPU s a run does not depend on the step (Constraint search tolerance)
    * - ``make lib JOBS=6`` at commit 27715d1 with sdfxtp_1, dlxtn_2 and dlclkp_2 read whole, none of sdlclkp_4's decks in the run cache, on a machine that also ran the tolerance trial on 3 workers for the first 40 minutes
-     - 1 h 46 min 29 s (587 CPU minutes: 34,600 s user, 600 s system), 221 decks, so wall time is 1.09 times CPU over 6 workers. sdlclkp_4's constraint tables took 32,597 CPU s. Nine of its ten tables were written, on grids of 7 by 6 to 12 by 10 after three or four rounds, every centre of each final grid passing; its CLK low pulse stopped at 12 points with one centre failing, searched 3.0 ps from the linear value (pass-fail at 0.02531 ns). The changed history was dropped after the first round from GATE fall setup and SCE fall setup, and the held history from SCE fall hold (B20). Transients a searched point and state: 11.3 to 19.8 on the kit grid, 2.8 to 12.6 on the added points
+     - 1 h 46 min 29 s (587 CPU minutes: 34,600 s user, 600 s system), 221 decks, so wall time is 1.09 times CPU over 6 workers. sdlclkp_4's constraint tables took 32,597 CPU s. Nine of its ten tables were written, on grids of 7 by 6 to 12 by 10 after three or four rounds, every centre of each final grid passing; its CLK low pulse stopped at 12 points with one centre failing, searched 3.0 ps from the linear value (pass-fail at 0.02531 ns). The changed history was dropped after the first round from GATE fall setup and SCE fall setup, and the held history from SCE fall hold (B20). Transients a searched point and state: 11.3 to 19.8 on the kit grid and 5.6 to 12.6 on the added points, those of a table that dropped a history shared among its kept states (the run's own report had shared them among all states)
    * - ``nodelle check-constraints --full`` on dlxtn_2, dlclkp_2 and sdlclkp_4 with the program of commit 27715d1 on the tables of that run, the first two cells served by the run cache of the b4e5f50 recheck
      - 0 misses at 1730 points, every grid point and centre of 21 tables (954 points of sdlclkp_4, with its left-out CLK low pulse at its 12 grid points). A first attempt on 8 workers stopped after about 30 minutes, because a second nodelle run was started on the same runs folder and overwrote its logs; the second attempt, on 6 workers with a folder of its own, took 19 min 55 s (98 CPU minutes), served 87 decks from the cache and simulated 22
 
