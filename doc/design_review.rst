@@ -5,7 +5,7 @@ Design review
 1 Findings and their coverage
 =============================
 
-Two reviews of the plan came before the code. The first gave the twelve findings R1 to R12 of the Nodelle design review (Section 1, Findings). The second gave four cases, S1 to S4, found by reading the plan and the specification with nothing simulated, and S1 and S2 were then probed in ngspice (Section 4). The constraint review gave Q1 to Q5 (Nodelle design review, Section 2, the constraint review). B1 to B11 were found while the constraint search, its refinement and its recheck were built, B12 to B15 while the scan cells were described, B16 while the history of the old value was built, B17 to B19 while the centre check was built, B20 while the history drop was built, B21 while the search of an added point was made to take the check's reference probe, B22 while the rounds were moved onto one job queue, and B23 while sdfxtp_1 was described for both histories, by trial runs, by the unit tests and by reading the code. The history and refinement review gave T1 to T8 (Nodelle design review, Section 3); T1 to T5 are covered here, and T6 to T8 come with the launcher. The table below gives each failing case, its severity, the fix or the reason for none, and the test, run or open item that covers it. A row whose part is not built yet names its key in signoff/pending, which CI prints.
+Two reviews of the plan came before the code. The first gave the twelve findings R1 to R12 of the Nodelle design review (Section 1, Findings). The second gave four cases, S1 to S4, found by reading the plan and the specification with nothing simulated, and S1 and S2 were then probed in ngspice (Section 4). The constraint review gave Q1 to Q5 (Nodelle design review, Section 2, the constraint review). B1 to B11 were found while the constraint search, its refinement and its recheck were built, B12 to B15 while the scan cells were described, B16 while the history of the old value was built, B17 to B19 while the centre check was built, B20 while the history drop was built, B21 while the search of an added point was made to take the check's reference probe, B22 while the rounds were moved onto one job queue, B23 while sdfxtp_1 was described for both histories, and B24 in README Section 4, by trial runs, by the unit tests and by reading the code. The history and refinement review gave T1 to T8 (Nodelle design review, Section 3); T1 to T5 are covered here, and T6 to T8 come with the launcher. The table below gives each failing case, its severity, the fix or the reason for none, and the test, run or open item that covers it. A row whose part is not built yet names its key in signoff/pending, which CI prints.
 
 .. list-table::
    :header-rows: 1
@@ -262,6 +262,11 @@ Two reviews of the plan came before the code. The first gave the twelve findings
      - high
      - A state's ``initial_condition`` names the one history in which .ic sets its stored levels, and the prelude runs in the other (``true`` keeps .ic in every history with no prelude). sdfxtp_1's setups take .ic in the changed history and its holds in the held one. The recheck puts the two histories of such a state in decks of their own, because an .ic line holds for every transient of a deck. The trial and its figures are in the constraint probe-time report (Constraint probe time, Sections 2 and 3).
      - unit tests DescriptionConstraint.InitialConditionInOneHistoryKeepsThePreludeInTheOther, DescriptionConstraint.StoredLevelsAndTheirInitialCondition, ConstraintInitialCondition.PreludeRunsInOneHistoryAndInitialConditionInTheOther and RecheckCellDeck.InitialConditionOfOneHistorySplitsItsStateByHistory; the research runs of the probe-time trial at commits 03a1ddd and 4816220, in which the searches that keep the prelude equalled the baseline
+   * - B24
+     - README Section 4 gave the clock gates' CLK to GCLK tables one state, and sdfxtp_1's and sdlclkp_4's left-out constraint tables as written.
+     - low
+     - The rows name every state and the written tables.
+     - the committed results files, read
 
 2 Delay tables
 ==============

@@ -62,9 +62,9 @@ The cells built so far are listed below. The other two cells of the study and th
 | Cell | Netlist | Delay arcs | Constraint arcs | Liberty groups |
 |---|---|---|---|---|
 | sky130_fd_sc_hd__dlxtn_2 | kit SPICE, plain | D to Q (combinational, positive_unate, when !GATE_N), GATE_N to Q (falling_edge) | D against GATE_N, setup_rising and hold_rising; min_pulse_width of GATE_N low | latch, pg_pin |
-| sky130_fd_sc_hd__dlclkp_2 | Magic extraction, C only | CLK to GCLK (combinational, positive_unate, latch holding 1) | GATE against CLK, setup_rising and hold_rising; min_pulse_width of CLK high and low | clock_gating_integrated_cell latch_posedge, clock_gate pin attributes, internal node M0, statetable, pg_pin |
-| sky130_fd_sc_hd__sdfxtp_1 | Magic extraction, C only | CLK to Q (rising_edge, non_unate, slowest of four scan-mux states) | D, SCD and SCE against CLK, setup_rising and hold_rising; min_pulse_width of CLK high and low | ff with next_state, test_cell with signal_type, pg_pin |
-| sky130_fd_sc_hd__sdlclkp_4 | kit SPICE, plain | CLK to GCLK (combinational, positive_unate, latch holding 1 through GATE, SCE or both) | GATE and SCE against CLK, setup_rising and hold_rising; min_pulse_width of CLK high and low | clock_gating_integrated_cell latch_posedge_precontrol, clock_gate pin attributes including clock_gate_test_pin, internal node M0, statetable, pg_pin |
+| sky130_fd_sc_hd__dlclkp_2 | Magic extraction, C only | CLK to GCLK (combinational, positive_unate, slowest of the latch holding 1 through GATE and of GATE released while CLK is high) | GATE against CLK, setup_rising and hold_rising; min_pulse_width of CLK high and low | clock_gating_integrated_cell latch_posedge, clock_gate pin attributes, internal node M0, statetable, pg_pin |
+| sky130_fd_sc_hd__sdfxtp_1 | Magic extraction, C only | CLK to Q (rising_edge, non_unate, slowest of four scan-mux states) | D, SCD and SCE against CLK, setup_rising and hold_rising; min_pulse_width of CLK high and low. Only SCD fall setup is written, and the other tables are left out (signoff/pending) | ff with next_state, test_cell with signal_type, pg_pin |
+| sky130_fd_sc_hd__sdlclkp_4 | kit SPICE, plain | CLK to GCLK (combinational, positive_unate, slowest of the latch holding 1 through GATE, SCE or both and of GATE or SCE released while CLK is high) | GATE and SCE against CLK, setup_rising and hold_rising; min_pulse_width of CLK high and low. The CLK low pulse is left out (signoff/pending) | clock_gating_integrated_cell latch_posedge_precontrol, clock_gate pin attributes including clock_gate_test_pin, internal node M0, statetable, pg_pin |
 
 A flip-flop's stored level is not set by its inputs at the operating point, so each CLK to Q state of sdfxtp_1 stores its start value with an unmeasured first clock edge, and each of its constraint states clocks the start value into Q in a prelude. The side states of the scan cells are given below. Every state of a table is searched at every point in every history of the old value (Section 5.1), and the largest value is written with the state and history that set it.
 
