@@ -367,7 +367,7 @@ The runs below give the figures that the findings rest on. Times are wall times.
    * - ``nodelle check-constraints --full`` on dlxtn_2, dlclkp_2 and sdlclkp_4 with the program of commit 27715d1 on the tables of that run, the first two cells served by the run cache of the b4e5f50 recheck
      - 0 misses at 1730 points, every grid point and centre of 21 tables (954 points of sdlclkp_4, with its left-out CLK low pulse at its 12 grid points). A first attempt on 8 workers stopped after about 30 minutes, because a second nodelle run was started on the same runs folder and overwrote its logs; the second attempt, on 6 workers with a folder of its own, took 19 min 55 s (98 CPU minutes), served 87 decks from the cache and simulated 22
    * - ``bash .ci/run`` under ``taskset -c 0,1`` with an empty HOME, in a clean clone of commit 187f995, with no other run of this session beside it
-     - 31 min 33 s in all (58.3 CPU minutes user): make test 380 s (610 unit tests passed), make SAMPLE=ci 291 s, make check 509 s, signoff run 713 s of which the five faults took 693 s; SIGNOFF PASS, within the 40 minutes of the shared architecture, Section 15. The rehearsal of commit caffbfa had taken 44 min 51 s
+     - 31 min 33 s in all (58.3 CPU minutes user): make test 380 s (610 unit tests passed), make SAMPLE=ci 291 s, make check 509 s, signoff run 713 s of which the five faults took 693 s; SIGNOFF PASS, within the 40 minutes of the shared architecture, Section 15, though the fault copies are past their 7 minutes (plan:budget:fault_copies). The rehearsal of commit caffbfa had taken 44 min 51 s
 
 The transients of each delay table, summed over its side states, are given below from the ``make lib`` run at commit f0f4dcf. The kit grid count holds the 49 grid points and 36 centres of each state.
 
